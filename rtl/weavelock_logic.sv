@@ -1,0 +1,433 @@
+// weavelock loop logic, reference clock domain
+//
+// The sequencer takes the DCO from its strap codes to lock. BAND steps the coarse band on each QFD
+// event, FREQ walks the fine code with a stride that halves at every reversal, PHASE closes the
+// bang-bang integral at full gain with a proportional boost on the fine code, and TRACK holds lock at
+// the tracking gear while watching for loss of lock. The integral is a 16-bit accumulator read out as
+// acc[15:6] at every gear, so changing the gear never moves the code.
+
+`timescale 1ns / 1ps
+
+module weavelock_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [5:0]  cal_band,
+    input  logic [9:0]  cal_fine,
+    input  logic        cal_preset,
+    input  logic        bb_up,
+    input  logic        qfd_up,
+    input  logic        qfd_dn,
+    input  logic [2:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic [5:0]  band,
+    output logic [9:0]  fine,
+    output logic [1:0]  m,
+    output logic        lock,
+    output logic        lol,
+    output logic        search_fail
+);
+
+    // Sequencer timing, in reference cycles
+    localparam int BLANK_CYCLES       = 2;
+    localparam int QUIET_CYCLES       = 96;
+    localparam int PHASE_WINDOW       = 64;
+    localparam int PHASE_RUN          = 8;
+    localparam int LOCK_CYCLES        = 64;
+    localparam int PRESET_LOCK_CYCLES = 16;
+    localparam int LOL_RUN            = 48;
+    localparam int RAIL_CYCLES        = 64;
+    localparam int BAND_CAP           = 1250;
+    localparam int FREQ_CAP           = 400;
+    localparam int PHASE_CAP          = 250;
+
+    // Two synchronizer edges plus the RESET exit pass between release and the first TRACK cycle, so
+    // the preload is short by those three to make lock rise exactly PRESET_LOCK_CYCLES after release.
+    localparam int PRESET_GOOD = LOCK_CYCLES - PRESET_LOCK_CYCLES + 3;
+
+    localparam logic [2:0] ADDR_CTRL        = 3'd0;
+    localparam logic [2:0] ADDR_BAND_PRESET = 3'd1;
+    localparam logic [2:0] ADDR_FINE_PRESET = 3'd2;
+    localparam logic [2:0] ADDR_GAINS       = 3'd3;
+    localparam logic [2:0] ADDR_STATUS      = 3'd4;
+    localparam logic [2:0] ADDR_CODES       = 3'd5;
+
+    localparam logic [5:0] FINE_CENTRE = 6'h20;
+
+    typedef enum logic [2:0] {
+        RESET = 3'd0,
+        BAND  = 3'd1,
+        FREQ  = 3'd2,
+        PHASE = 3'd3,
+        TRACK = 3'd4,
+        FAIL  = 3'd5
+    } state_t;
+
+    // Reset synchronizer
+    logic [1:0] reset_sync;
+    logic       run_n;
+    logic       holding;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign run_n   = reset_sync[1];
+    assign holding = !(rst_n && run_n);
+
+    // Registers
+    logic       enable, relock_enable, preset, prop_enable;
+    logic [1:0] m_code;
+    logic [5:0] band_preset;
+    logic [9:0] fine_preset;
+    logic [2:0] k_track;
+    logic [5:0] boost;
+
+    wire write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
+    wire write_gains  = reg_we && reg_addr == ADDR_GAINS;
+    wire write_status = reg_we && reg_addr == ADDR_STATUS;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            enable        <= 1'b1;
+            m_code        <= 2'd1;
+            relock_enable <= 1'b1;
+            k_track       <= 3'd5;
+            boost         <= 6'd32;
+            prop_enable   <= 1'b1;
+        end else begin
+            if (write_ctrl) begin
+                enable        <= reg_wdata[0];
+                relock_enable <= reg_wdata[3];
+                // m = 3 has no divider setting, so such a write keeps the old ratio
+                if (reg_wdata[2:1] != 2'd3) m_code <= reg_wdata[2:1];
+            end
+            if (write_gains) begin
+                k_track     <= reg_wdata[2:0];
+                boost       <= reg_wdata[8:3];
+                prop_enable <= reg_wdata[9];
+            end
+        end
+
+    // The straps load while the reset is held, so they act as reset values without async-load flops.
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge clk)
+        if (!run_n) begin
+            band_preset <= cal_band;
+            fine_preset <= cal_fine;
+            preset      <= cal_preset;
+        end else begin
+            if (reg_we && reg_addr == ADDR_BAND_PRESET) band_preset <= reg_wdata[5:0];
+            if (reg_we && reg_addr == ADDR_FINE_PRESET) fine_preset <= reg_wdata[9:0];
+            if (write_ctrl)                             preset      <= reg_wdata[4];
+        end
+
+    // Sequencer state
+    state_t      state, state_next;
+    logic [10:0] cycles, cycles_next;
+    logic [6:0]  quiet, quiet_next;
+    logic [1:0]  blank, blank_next;
+    logic        last_up, last_up_next;
+    logic        have_direction, have_direction_next;
+    logic [1:0]  reversals, reversals_next;
+    logic [1:0]  stride_shift, stride_shift_next;
+    logic [1:0]  wraps, wraps_next;
+    logic [5:0]  run, run_next;
+    logic        last_decision;
+    logic [6:0]  good, good_next;
+    logic [2:0]  net, net_next;
+    logic [6:0]  rail, rail_next;
+    logic        lock_q, lock_next;
+    logic        lol_q, lol_next;
+
+    // Codes
+    logic [5:0]  band_code, band_next;
+    logic [15:0] acc, acc_next;
+    logic [9:0]  fine_code, fine_next;
+
+    // Per-cycle terms
+    logic        qfd_event;
+    logic        reversal;
+    logic [5:0]  run_now;
+    logic [2:0]  gear;
+    logic [15:0] integral_step;
+    logic [15:0] integral_acc;
+    logic [15:0] stride_step;
+    logic [2:0]  net_now;
+    logic        fine_at_rail;
+    logic        band_at_end;
+    logic        fault;
+    logic [9:0]  integral_fine;
+    logic [9:0]  next_fine;
+    logic [10:0] boosted;
+    logic [9:0]  boosted_fine;
+
+    function automatic logic [15:0] add_sat(input logic [15:0] value, input logic [15:0] step,
+                                            input logic up);
+        logic [15:0] sum;
+        if (up) begin
+            sum = value + step;
+            return (sum < value) ? 16'hFFFF : sum;
+        end
+        return (value < step) ? 16'h0000 : value - step;
+    endfunction
+
+    // Integral gear, k = 0 in PHASE
+    assign gear          = (state == PHASE) ? 3'd0 : ((k_track > 3'd6) ? 3'd6 : k_track);
+    assign integral_step = 16'd1 << (3'd6 - gear);
+    assign integral_acc  = add_sat(acc, integral_step, bb_up);
+    assign integral_fine = integral_acc[15:6];
+
+    wire        clear_lol = write_status && reg_wdata[1];
+    wire [9:0]  acc_fine  = acc[15:6];
+
+    always_comb begin
+        qfd_event = qfd_up || qfd_dn;
+        reversal  = have_direction && (qfd_up != last_up);
+        run_now   = (run != 6'd0 && bb_up == last_decision) ? ((run == 6'd63) ? run : run + 6'd1)
+                                                             : 6'd1;
+
+        state_next          = state;
+        cycles_next         = (cycles == 11'h7FF) ? cycles : cycles + 11'd1;
+        quiet_next          = quiet;
+        blank_next          = blank;
+        last_up_next        = last_up;
+        have_direction_next = have_direction;
+        reversals_next      = reversals;
+        stride_shift_next   = stride_shift;
+        wraps_next          = wraps;
+        run_next            = run_now;
+        good_next           = good;
+        net_next            = net;
+        lock_next           = lock_q;
+        lol_next            = lol_q && !clear_lol;
+        band_next           = band_code;
+        acc_next            = acc;
+        stride_step         = 16'd0;
+        net_now             = net;
+        fault               = 1'b0;
+
+        fine_at_rail = acc_fine == 10'd0 || acc_fine == 10'h3FF;
+        band_at_end  = band_code == 6'd0 || band_code == 6'd63;
+        rail_next    = (fine_at_rail && band_at_end) ? ((rail == 7'h7F) ? rail : rail + 7'd1) : 7'd0;
+
+        case (state)
+            RESET: begin
+                band_next = band_preset;
+                acc_next  = {fine_preset, FINE_CENTRE};
+                rail_next = 7'd0;
+                if (enable && preset) state_next = TRACK;
+                else if (enable)      state_next = BAND;
+            end
+
+            BAND: begin
+                rail_next = 7'd0;
+                if (blank != 2'd0) begin
+                    blank_next = blank - 2'd1;
+                    quiet_next = quiet + 7'd1;
+                end else if (qfd_event) begin
+                    blank_next          = 2'(BLANK_CYCLES);
+                    quiet_next          = 7'd0;
+                    last_up_next        = qfd_up;
+                    have_direction_next = 1'b1;
+                    if (reversal) reversals_next = reversals + 2'd1;
+                    if (qfd_up) begin
+                        band_next = band_code + 6'd1;
+                        if (band_code == 6'd63) wraps_next = wraps + 2'd1;
+                    end else if (band_code != 6'd0) begin
+                        band_next = band_code - 6'd1;
+                    end
+                end else begin
+                    quiet_next = quiet + 7'd1;
+                end
+
+                if (wraps_next == 2'd2 || cycles == 11'(BAND_CAP - 1))
+                    state_next = FAIL;
+                else if (reversals_next == 2'd2 || quiet_next == 7'(QUIET_CYCLES))
+                    state_next = FREQ;
+            end
+
+            FREQ: begin
+                if (blank != 2'd0) begin
+                    blank_next = blank - 2'd1;
+                    quiet_next = quiet + 7'd1;
+                end else if (qfd_event) begin
+                    blank_next          = 2'(BLANK_CYCLES);
+                    quiet_next          = 7'd0;
+                    last_up_next        = qfd_up;
+                    have_direction_next = 1'b1;
+                    if (reversal) stride_shift_next = stride_shift + 2'd1;
+                    stride_step = 16'h1000 >> stride_shift_next;
+                    acc_next    = add_sat(acc, stride_step, qfd_up);
+                end else begin
+                    quiet_next = quiet + 7'd1;
+                end
+
+                // A reversal at the last stride means the code dithers across the target.
+                if (rail_next == 7'(RAIL_CYCLES) || cycles == 11'(FREQ_CAP - 1))
+                    state_next = FAIL;
+                else if ((blank == 2'd0 && qfd_event && reversal && stride_shift == 2'd2) ||
+                         quiet_next == 7'(QUIET_CYCLES))
+                    state_next = PHASE;
+
+                if (state_next == PHASE) acc_next = acc;
+            end
+
+            PHASE: begin
+                acc_next   = integral_acc;
+                quiet_next = (run_now >= 6'(PHASE_RUN)) ? 7'd0 : quiet + 7'd1;
+
+                if (rail_next == 7'(RAIL_CYCLES) || cycles == 11'(PHASE_CAP - 1))
+                    state_next = FAIL;
+                else if (quiet_next == 7'(PHASE_WINDOW))
+                    state_next = TRACK;
+            end
+
+            TRACK: begin
+                acc_next = integral_acc;
+
+                // QFD net count, saturating at -4 and +3
+                net_now = net;
+                if (qfd_up && !qfd_dn && net != 3'sd3)  net_now = net + 3'd1;
+                if (qfd_dn && !qfd_up && net != 3'b100) net_now = net - 3'd1;
+                net_next = net_now;
+
+                fault = run_now >= 6'(LOL_RUN) ||
+                        ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
+                        integral_fine == 10'd0 || integral_fine == 10'h3FF;
+
+                if (fault) begin
+                    good_next = 7'd0;
+                    net_next  = 3'd0;
+                    lock_next = 1'b0;
+                    if (lock_q) lol_next = 1'b1;
+                    if (relock_enable) state_next = BAND;
+                end else begin
+                    good_next = (good == 7'h7F) ? good : good + 7'd1;
+                    if (!lock_q && good_next == 7'(LOCK_CYCLES)) begin
+                        lock_next = 1'b1;
+                        net_next  = 3'd0;
+                    end
+                end
+
+                if (rail_next == 7'(RAIL_CYCLES)) state_next = FAIL;
+            end
+
+            FAIL: begin
+                run_next  = 6'd0;
+                rail_next = 7'd0;
+            end
+
+            default: state_next = FAIL;
+        endcase
+
+        if (!enable) state_next = RESET;
+
+        // State entry
+        if (state_next != state) begin
+            cycles_next         = 11'd0;
+            quiet_next          = 7'd0;
+            blank_next          = 2'd0;
+            have_direction_next = 1'b0;
+            reversals_next      = 2'd0;
+            stride_shift_next   = 2'd0;
+            wraps_next          = 2'd0;
+            run_next            = 6'd0;
+            good_next           = 7'd0;
+            net_next            = 3'd0;
+            rail_next           = 7'd0;
+            lock_next           = 1'b0;
+            if (state_next == BAND && state != RESET) acc_next = {fine_preset, FINE_CENTRE};
+            if (state_next == TRACK && state == RESET) good_next = 7'(PRESET_GOOD);
+        end
+
+    end
+
+    // Fine code out, with the PHASE boost
+    assign next_fine    = acc_next[15:6];
+    assign boosted      = bb_up ? {1'b0, next_fine} + {5'd0, boost} : {1'b0, next_fine} - {5'd0, boost};
+    assign boosted_fine = boosted[9:0];
+
+    always_comb begin
+        if (state_next == FAIL)
+            fine_next = fine_code;
+        else if (state_next == PHASE && boosted > 11'h3FF)
+            fine_next = bb_up ? 10'h3FF : 10'h000;
+        else if (state_next == PHASE)
+            fine_next = boosted_fine;
+        else
+            fine_next = next_fine;
+    end
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            state          <= RESET;
+            cycles         <= 11'd0;
+            quiet          <= 7'd0;
+            blank          <= 2'd0;
+            last_up        <= 1'b0;
+            have_direction <= 1'b0;
+            reversals      <= 2'd0;
+            stride_shift   <= 2'd0;
+            wraps          <= 2'd0;
+            run            <= 6'd0;
+            last_decision  <= 1'b0;
+            good           <= 7'd0;
+            net            <= 3'd0;
+            rail           <= 7'd0;
+            lock_q         <= 1'b0;
+            lol_q          <= 1'b0;
+            search_fail    <= 1'b0;
+        end else begin
+            state          <= state_next;
+            cycles         <= cycles_next;
+            quiet          <= quiet_next;
+            blank          <= blank_next;
+            last_up        <= last_up_next;
+            have_direction <= have_direction_next;
+            reversals      <= reversals_next;
+            stride_shift   <= stride_shift_next;
+            wraps          <= wraps_next;
+            run            <= run_next;
+            last_decision  <= bb_up;
+            good           <= good_next;
+            net            <= net_next;
+            rail           <= rail_next;
+            lock_q         <= lock_next;
+            lol_q          <= lol_next;
+            search_fail    <= state_next == FAIL;
+        end
+
+    always_ff @(posedge clk)
+        if (!run_n) begin
+            band_code <= cal_band;
+            acc       <= {cal_fine, FINE_CENTRE};
+            fine_code <= cal_fine;
+        end else begin
+            band_code <= band_next;
+            acc       <= acc_next;
+            fine_code <= fine_next;
+        end
+
+    // Register read, one cycle after the address
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) reg_rdata <= 16'd0;
+        else case (reg_addr)
+            ADDR_CTRL:        reg_rdata <= {11'd0, preset, relock_enable, m_code, enable};
+            ADDR_BAND_PRESET: reg_rdata <= {10'd0, band_preset};
+            ADDR_FINE_PRESET: reg_rdata <= {6'd0, fine_preset};
+            ADDR_GAINS:       reg_rdata <= {6'd0, prop_enable, boost, k_track};
+            ADDR_STATUS:      reg_rdata <= {10'd0, state, search_fail, lol_q, lock_q};
+            ADDR_CODES:       reg_rdata <= {band_code, fine_code};
+            default:          reg_rdata <= 16'd0;
+        endcase
+
+    // The straps drive the codes while reset is held, so the DCO starts on them from time zero.
+    assign band = holding ? cal_band : band_code;
+    assign fine = holding ? cal_fine : fine_code;
+    assign m    = holding ? 2'd1     : m_code;
+    assign lock = lock_q;
+    assign lol  = lol_q;
+
+endmodule

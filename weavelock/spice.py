@@ -1,0 +1,119 @@
+"""Run ngspice decks for the command benches, under signoff or by hand."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Corners for hand runs; under signoff the header comes from $SIGNOFF_HEADER
+CORNERS = {
+    "typical": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
+    "slow": dict(process="SS", vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
+    "fast": dict(process="FF", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
+}
+
+# ngspice reports these and still exits 0 (ASAP7 time-step aborts among them)
+ABORTS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                    r"interrupted due to error|unable to open input file|no such command|doAnalyses: ")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "typical")
+
+
+def vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner_name()]["vdd"]
+
+
+def header_text():
+    """Models, temperature and corner parameters."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    corner = CORNERS[corner_name()]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        f".include {pdk}/asap7/models/ngspice/7nm_{corner['process']}.pm",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param rscale={corner['rscale']} cscale={corner['cscale']} cwire=0.15e-15 sigma_vt=0.020",
+    ]) + "\n"
+
+
+def netlist_include():
+    """The cells: signoff's netlist, or the project's own build for hand runs."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    files = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not files:
+        raise SimulationFailed("no cell netlists in build/cells: run make netlists")
+    return "".join(f'.include "{path}"\n' for path in files)
+
+
+def run_folder(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "runs" / bench / corner_name())
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _init_dir(folder):
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ["SPICE_USERINIT_DIR"]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(folder)
+
+
+def run(deck, folder, name, minutes=30):
+    """Write and run one deck in batch mode; return its log, or raise on any abort."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment = os.environ | {"SPICE_USERINIT_DIR": _init_dir(folder), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{path.name} ran past {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or (match := ABORTS.search(text)):
+        reason = match[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationFailed(f"ngspice failed on {path} ({reason.strip()}); see {log}")
+    return text
+
+
+def measures(text):
+    """name = value lines of a log, as floats (the last print of each name wins)."""
+    values = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            pass
+    return values
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file, with or without wr_singlescale."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationFailed(f"{path} holds no data")
+    paired = data.shape[1] % 2 == 0 and all(np.array_equal(data[:, 0], data[:, column]) for column in range(2, data.shape[1], 2))
+    return data[:, 0], data[:, 1::2] if paired else data[:, 1:]
+
+
+def device_count():
+    """Transistors in the cells that the deck includes."""
+    files = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else sorted((ROOT / "build" / "cells").glob("*.spice"))
+    return sum(1 for path in files for line in path.read_text().split("\n") if re.match(r"(?i)n\w*\s", line))
