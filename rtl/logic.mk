@@ -3,13 +3,14 @@
 LOGIC_RTL   := rtl/weavelock_logic.sv rtl/weavelock_cosim.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: cosim reset-test
+.PHONY: cosim reset-test logic-tb
 
 cosim: $(LOGIC_BUILD)/weavelock_cosim.so
 
 # vlnggen names the library after the first .v argument, so a stub that includes the sources sets
 # the name. The compiler flags of the environment and of a parent make are cleared so that nothing
-# such as -march=native reaches the build, and the log is checked for it afterwards.
+# such as -march=native reaches the build, and the log is checked for it afterwards. The library is
+# renamed into place so that a simulation still holding the old one keeps running.
 $(LOGIC_BUILD)/weavelock_cosim.so: $(LOGIC_RTL) rtl/logic.mk
 	rm -rf $(LOGIC_BUILD)/cosim
 	mkdir -p $(LOGIC_BUILD)/cosim
@@ -21,7 +22,8 @@ $(LOGIC_BUILD)/weavelock_cosim.so: $(LOGIC_RTL) rtl/logic.mk
 	@if grep -q -e '%Error' -e 'march=native' $(LOGIC_BUILD)/cosim/vlnggen.log || \
 	    ! test -f $(LOGIC_BUILD)/cosim/weavelock_cosim.so; then \
 	    cat $(LOGIC_BUILD)/cosim/vlnggen.log; echo "cosim build failed"; exit 1; fi
-	cp $(LOGIC_BUILD)/cosim/weavelock_cosim.so $@
+	cp $(LOGIC_BUILD)/cosim/weavelock_cosim.so $@.new
+	mv -f $@.new $@
 
 # Icarus reset test: prints reset_unknown_outputs = N, fails only when it cannot run
 reset-test: $(LOGIC_BUILD)/reset_test.vvp
@@ -33,3 +35,15 @@ reset-test: $(LOGIC_BUILD)/reset_test.vvp
 $(LOGIC_BUILD)/reset_test.vvp: tb/reset_test.sv rtl/weavelock_logic.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ tb/reset_test.sv rtl/weavelock_logic.sv
+
+# Icarus testbench closed around its own SystemVerilog loop (not the model): prints sv_loop_failed_checks and sv_loop_cases_run
+logic-tb: $(LOGIC_BUILD)/logic_tb.vvp
+	vvp -n $< > $(LOGIC_BUILD)/logic_tb.log 2>&1 || { cat $(LOGIC_BUILD)/logic_tb.log; exit 1; }
+	@cat $(LOGIC_BUILD)/logic_tb.log
+	@grep -q '^sv_loop_failed_checks = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic_tb.log && \
+	    grep -q '^sv_loop_cases_run = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic_tb.log || \
+	    { echo "logic testbench printed no result"; exit 1; }
+
+$(LOGIC_BUILD)/logic_tb.vvp: tb/logic_tb.sv rtl/weavelock_logic.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -o $@ tb/logic_tb.sv rtl/weavelock_logic.sv

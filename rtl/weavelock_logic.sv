@@ -157,6 +157,7 @@ module weavelock_logic (
     logic [2:0]  net_now;
     logic        fine_at_rail;
     logic        band_at_end;
+    logic        long_run;
     logic        fault;
     logic [9:0]  integral_fine;
     logic [9:0]  next_fine;
@@ -206,6 +207,7 @@ module weavelock_logic (
         acc_next            = acc;
         stride_step         = 16'd0;
         net_now             = net;
+        long_run            = 1'b0;
         fault               = 1'b0;
 
         fine_at_rail = acc_fine == 10'd0 || acc_fine == 10'h3FF;
@@ -288,14 +290,16 @@ module weavelock_logic (
                 acc_next = integral_acc;
 
                 // QFD net count, saturating at -4 and +3
-                net_now = net;
                 if (qfd_up && !qfd_dn && net != 3'sd3)  net_now = net + 3'd1;
                 if (qfd_dn && !qfd_up && net != 3'b100) net_now = net - 3'd1;
                 net_next = net_now;
 
-                fault = run_now >= 6'(LOL_RUN) ||
-                        ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
-                        integral_fine == 10'd0 || integral_fine == 10'h3FF;
+                // Before lock a long run means the integral is still pulling in, so it only
+                // restarts the count. A slip or a rail sends the search back at any time.
+                long_run = run_now >= 6'(LOL_RUN);
+                fault    = (lock_q && long_run) ||
+                           ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
+                           integral_fine == 10'd0 || integral_fine == 10'h3FF;
 
                 if (fault) begin
                     good_next = 7'd0;
@@ -303,6 +307,8 @@ module weavelock_logic (
                     lock_next = 1'b0;
                     if (lock_q) lol_next = 1'b1;
                     if (relock_enable) state_next = BAND;
+                end else if (long_run) begin
+                    good_next = 7'd0;
                 end else begin
                     good_next = (good == 7'h7F) ? good : good + 7'd1;
                     if (!lock_q && good_next == 7'(LOCK_CYCLES)) begin

@@ -5,13 +5,12 @@
 module logic_tb;
 
     // Behavioural loop
-    localparam real F_REF      = 250.0e6;
-    localparam real F_BAND0    = 2.7e9;
-    localparam real BAND_RATIO = 1.016477;    // 2.8 to 1 over 63 band steps
-    localparam real ALPHA      = 2.5e-4;
-    localparam real BETA       = 5.0e-4;
-    localparam int  QFD_HOLD   = 6;
-    localparam int  GUARD_SPAN = 8;
+    localparam real F_REF       = 250.0e6;
+    localparam real F_BAND0     = 2.7e9;
+    localparam real BAND_RATIO  = 1.016477;    // 2.8 to 1 over 63 band steps
+    localparam real BETA        = 5.0e-4;
+    localparam int  QFD_HOLD    = 6;
+    localparam int  GUARD_SPAN  = 8;
     localparam int  GUARD_EDGES = 12;
 
     logic        clk = 1'b0;
@@ -35,7 +34,7 @@ module logic_tb;
 
     // Loop state: phi counts I cycles at the reference edges, so the phase error is its distance
     // to the nearest integer and a late feedback edge leaves phi just below an integer.
-    real scale;
+    real scale, alpha;
     real phi, guard_mark;
     int  quadrant_last, hold, cycle, guard_count;
     bit  force_up;
@@ -50,7 +49,7 @@ module logic_tb;
     endfunction
 
     function automatic real dco_hz(input int band_code, input int fine_code, input bit prop);
-        return scale * F_BAND0 * (BAND_RATIO ** band_code) * (1.0 + ALPHA * (fine_code - 512.0))
+        return scale * F_BAND0 * (BAND_RATIO ** band_code) * (1.0 + alpha * (fine_code - 512.0))
                * (1.0 + BETA * (prop ? 0.5 : -0.5));
     endfunction
 
@@ -98,9 +97,10 @@ module logic_tb;
         end
     endtask
 
-    task automatic start_case(input real dco_scale, input int band_strap, input int fine_strap,
-                              input bit preset_strap, input real phase);
+    task automatic start_case(input real dco_scale, input real fine_lsb, input int band_strap,
+                              input int fine_strap, input bit preset_strap, input real phase);
         scale         = dco_scale;
+        alpha         = fine_lsb;
         phi           = phase;
         guard_mark    = phase;
         guard_count   = 0;
@@ -123,33 +123,38 @@ module logic_tb;
         qfd_dn        = 1'b0;
         rst_n         = 1'b0;
         repeat (4) @(posedge clk);
+
+        // Release just after a falling edge, so the loop takes its first step on the next one
         @(negedge clk);
-        rst_n = 1'b1;
+        #0.1 rst_n = 1'b1;
         cases_run++;
     endtask
 
+    // The loop runs on every cycle out of reset, register accesses included
+    always @(posedge clk) if (rst_n) begin
+        #0.5;
+        if (lock && lock_cycle < 0)        lock_cycle = cycle;
+        if (lol && lol_cycle < 0)          lol_cycle  = cycle;
+        if (search_fail && fail_cycle < 0) fail_cycle = cycle;
+
+        // The integral code must not move when the gear changes
+        if (state_last == 3 && dut.state == 4 &&
+            (dut.acc[15:6] > integral_last + 1 || dut.acc[15:6] + 1 < integral_last ||
+             fine != dut.acc[15:6]))
+            jumps++;
+        state_last    = dut.state;
+        integral_last = dut.acc[15:6];
+    end
+
+    always @(negedge clk) if (rst_n) begin
+        loop_step();
+        run = (bb_up == last_decision) ? run + 1 : 1;
+        last_decision = bb_up;
+        if (dut.state == 4 && run > longest_run) longest_run = run;
+    end
+
     task automatic run_cycles(input int count);
-        repeat (count) begin
-            @(posedge clk);
-            #0.5;
-            if (lock && lock_cycle < 0)        lock_cycle = cycle;
-            if (lol && lol_cycle < 0)          lol_cycle  = cycle;
-            if (search_fail && fail_cycle < 0) fail_cycle = cycle;
-
-            // The integral code must not move when the gear changes
-            if (state_last == 3 && dut.state == 4 &&
-                (dut.acc[15:6] > integral_last + 1 || dut.acc[15:6] + 1 < integral_last ||
-                 fine != dut.acc[15:6]))
-                jumps++;
-            state_last    = dut.state;
-            integral_last = dut.acc[15:6];
-
-            @(negedge clk);
-            loop_step();
-            run = (bb_up == last_decision) ? run + 1 : 1;
-            last_decision = bb_up;
-            if (dut.state == 4 && run > longest_run) longest_run = run;
-        end
+        repeat (count) @(posedge clk);
     endtask
 
     task automatic read_register(input logic [2:0] address, output logic [15:0] value);
@@ -171,33 +176,49 @@ module logic_tb;
     function automatic int nearest_fine(input int band_code);
         real ratio;
         ratio = 5.0e9 / (scale * F_BAND0 * (BAND_RATIO ** band_code));
-        return int'((ratio - 1.0) / ALPHA + 512.0);
+        return int'((ratio - 1.0) / alpha + 512.0);
     endfunction
 
     logic [15:0] value;
+    int          worst;
 
     initial begin
-        // Cold start from band 0 at 5.0 GHz
-        start_case(1.0, 0, 512, 1'b0, 0.3);
-        run_cycles(1500);
-        $display("cold_start.lock_cycle = %0d", lock_cycle);
-        $display("cold_start.error_ps = %0.2f", error_ps(phi));
-        check("cold_start locks within 5 us", lock_cycle >= 0 && lock_cycle <= 1250);
-        check("cold_start no search_fail", fail_cycle < 0);
-        check("cold_start no code jump into TRACK", jumps == 0);
+        // Cold start from band 0 at 5.0 GHz, eight start phases, fine LSB a quarter and a half of beta
+        for (int half = 0; half < 2; half++) begin
+            worst = 0;
+            for (int start = 0; start < 8; start++) begin
+                start_case(1.0, BETA / (half ? 2.0 : 4.0), 0, 512, 1'b0, start / 8.0);
+                run_cycles(1300);
+                check($sformatf("cold_start half=%0d phase=%0d locks within 5 us", half, start),
+                      lock_cycle >= 0 && lock_cycle <= 1250);
+                check($sformatf("cold_start half=%0d phase=%0d no search_fail", half, start),
+                      fail_cycle < 0);
+                check($sformatf("cold_start half=%0d phase=%0d no code jump into TRACK", half, start),
+                      jumps == 0);
+                if (lock_cycle < 0 || lock_cycle > worst) worst = (lock_cycle < 0) ? 99999 : lock_cycle;
+            end
+            if (half) $display("cold_start_half.worst_lock_cycle = %0d", worst);
+            else      $display("cold_start_quarter.worst_lock_cycle = %0d", worst);
+        end
 
         // Start 110% fast on band 63: the search wraps and comes back from below
-        start_case(1.389, 63, 512, 1'b0, 0.7);
-        run_cycles(1500);
-        $display("start_fast.lock_cycle = %0d", lock_cycle);
-        check("start_fast locks within 5 us", lock_cycle >= 0 && lock_cycle <= 1250);
-        check("start_fast no search_fail", fail_cycle < 0);
-        check("start_fast locks at 5.0 GHz",
-              dco_hz(band, fine, 1'b0) > 4.95e9 && dco_hz(band, fine, 1'b0) < 5.05e9);
+        worst = 0;
+        for (int start = 0; start < 4; start++) begin
+            start_case(1.389, BETA / 2.0, 63, 512, 1'b0, start / 4.0 + 0.1);
+            run_cycles(1300);
+            check($sformatf("start_fast phase=%0d locks within 5 us", start),
+                  lock_cycle >= 0 && lock_cycle <= 1250);
+            check($sformatf("start_fast phase=%0d no search_fail", start), fail_cycle < 0);
+            check($sformatf("start_fast phase=%0d locks at 5.0 GHz", start),
+                  dco_hz(band, fine, 1'b0) > 4.95e9 && dco_hz(band, fine, 1'b0) < 5.05e9);
+            if (lock_cycle < 0 || lock_cycle > worst) worst = (lock_cycle < 0) ? 99999 : lock_cycle;
+        end
+        $display("start_fast.worst_lock_cycle = %0d", worst);
 
         // Preset into TRACK with a 20 ps phase step
         scale = 1.0;
-        start_case(1.0, 37, nearest_fine(37), 1'b1, -0.005);
+        alpha = BETA / 2.0;
+        start_case(1.0, BETA / 2.0, 37, nearest_fine(37), 1'b1, -0.005);
         run_cycles(300);
         $display("step_20ps.lock_cycle = %0d", lock_cycle);
         $display("step_20ps.longest_run = %0d", longest_run);
@@ -218,27 +239,28 @@ module logic_tb;
         force_up = 1'b1;
         run_cycles(3);
         force_up = 1'b0;
+        run_cycles(1);
         check("QFD slip sets lol", lol);
         check("QFD slip clears lock", !lock);
         write_register(3'd4, 16'h0002);
         check("lol clears on write one", !lol);
 
         // Reference above the range: the band search wraps twice
-        start_case(0.5, 0, 512, 1'b0, 0.1);
+        start_case(0.5, BETA / 2.0, 0, 512, 1'b0, 0.1);
         run_cycles(3000);
         $display("above_range.fail_cycle = %0d", fail_cycle);
         check("above_range raises search_fail", fail_cycle >= 0);
         check("above_range never locks", lock_cycle < 0);
 
-        // Reference below the range
-        start_case(2.4, 0, 512, 1'b0, 0.1);
+        // Reference below the range and within 25% of band 0: the search sits on band 0 until its cap
+        start_case(2.2, BETA / 2.0, 0, 512, 1'b0, 0.1);
         run_cycles(3000);
         $display("below_range.fail_cycle = %0d", fail_cycle);
         check("below_range raises search_fail", fail_cycle >= 0);
         check("below_range never locks", lock_cycle < 0);
 
-        $display("failed_checks = %0d", failed_checks);
-        $display("cases_run = %0d", cases_run);
+        $display("sv_loop_failed_checks = %0d", failed_checks);
+        $display("sv_loop_cases_run = %0d", cases_run);
         $finish;
     end
 

@@ -1,0 +1,197 @@
+Loop logic
+==========
+
+The logic runs on the 250 MHz reference clock and sets the DCO's band and fine codes and the divider ratio.
+A sequencer walks the loop from its start codes to lock: a coarse band search steered by the QFD, a fine
+frequency search, a phase pull-in at full integral gain and then tracking. The bang-bang integral sits in a
+16-bit accumulator ``acc`` whose top ten bits are the fine code. The BBPD decision also drives the DCO's
+proportional unit directly, outside the logic. The RTL is ``rtl/weavelock_logic.sv`` and is the one source
+for synthesis, for co-simulation in ngspice and for the model.
+
+Ports
+-----
+
+===============  =====  =====================================================================
+Port             Dir    Function
+===============  =====  =====================================================================
+clk              in     reference clock, every flop on the rising edge
+rst_n            in     reset, asserted low asynchronously, released through two flops
+cal_band[5:0]    in     strap, start band (reset value of BAND_PRESET)
+cal_fine[9:0]    in     strap, start fine code (reset value of FINE_PRESET)
+cal_preset       in     strap, release straight into TRACK (reset value of CTRL.preset)
+bb_up            in     BBPD decision, retimed on the falling edge, 1 = feedback late
+qfd_up, qfd_dn   in     QFD events, retimed on the falling edge, up = feedback slow
+reg_addr[2:0]    in     register address
+reg_wdata[15:0]  in     write data
+reg_we           in     write strobe, one cycle
+reg_rdata[15:0]  out    read data, registered, valid one cycle after the address
+band[5:0]        out    band code, 0 slowest, 63 fastest
+fine[9:0]        out    fine code, higher is faster
+m[1:0]           out    divider code, M - 4 (1 gives 5.0 GHz)
+lock             out    lock detect
+lol              out    loss of lock, sticky
+search_fail      out    the search cannot reach the target
+===============  =====  =====================================================================
+
+Every output comes from a flop, except that the codes and ``m`` show the straps (and ``m`` = 1) while the
+reset is held. The DCO therefore runs on the strap codes from time zero, before the first clock edge.
+
+Sequencer
+---------
+
+All counts are reference cycles of 4 ns. A QFD event is a cycle with ``qfd_up`` or ``qfd_dn`` high. When both
+are high the band and fine searches take it as up, following the QFD's own rule for double steps.
+
+=======  ================================================  ===============================================  ======
+State    Action                                            Exit                                             Cap
+=======  ================================================  ===============================================  ======
+RESET    codes from BAND_PRESET and FINE_PRESET            released and enable set: TRACK with preset,
+                                                           otherwise BAND
+BAND     each event steps the band by one, then 2          second direction reversal or 96 quiet cycles:    1250
+         blanking cycles; up from 63 wraps to 0, down at   FREQ; second wrap: FAIL
+         0 stays
+FREQ     each event steps the fine code by the stride,     reversal at stride 16 or 96 quiet cycles:        400
+         then 2 blanking cycles; the stride halves at      PHASE
+         each reversal, 64, 32, 16
+PHASE    integral at k = 0, fine code = integral           64 cycles without a run of 8 equal decisions:    250
+         +/- boost by the current decision                 TRACK
+TRACK    integral at k = k_track                           loss of lock with relock_enable: BAND
+FAIL     codes held, search_fail high                      enable cleared
+=======  ================================================  ===============================================  ======
+
+A state that reaches its cap goes to FAIL. The caps are twice the budgets of the architecture (2.5, 0.8 and
+0.5 us). FREQ, PHASE and TRACK also go to FAIL when the fine code sits at a rail (0 or 1023) on band 0 or
+band 63 for 64 cycles. Clearing ``enable`` returns to RESET from any state, and setting it again restarts
+the search.
+
+Events that arrive during blanking are ignored, because they come from samples taken before the step. Quiet
+cycles are counted from the last accepted event, blanking included. BAND keeps its band when it is entered
+again from TRACK and restarts the fine code from FINE_PRESET. A reversal at stride 16 means the fine code is
+dithering across the target, so FREQ hands over to PHASE without a further step.
+
+The boost in PHASE is a proportional term on the fine code, 32 LSB by default, which pulls in about 1%. It
+goes away at the change to TRACK, and the accumulator does not move there.
+
+Integral
+--------
+
+Each decision adds 2^(6-k) to ``acc`` when ``bb_up`` = 1 and subtracts it otherwise, saturating at 0 and
+65535. The fine code is ``acc[15:6]`` at every gear, so changing k changes the gain and never the code. At
+k = 0 one decision moves the fine code by one LSB. At k = 5 it moves ``acc`` by 2, so 32 equal decisions
+move the fine code by one LSB. A k_track above 6 is taken as 6.
+
+Whenever the accumulator is loaded from a fine code its low six bits are set to 32 (mid-LSB). A run of up
+decisions from a fresh preset therefore moves the fine code after 16 decisions and then once every 32.
+
+Lock and loss of lock
+---------------------
+
+Lock is asserted after 64 good cycles in TRACK. Entering TRACK straight from reset with ``cal_preset`` set,
+the count is preloaded so that lock rises on the 16th rising clock edge after ``rst_n`` goes high. Two of
+those edges are spent in the reset synchronizer and one in the RESET exit.
+
+Once locked, any of these is a loss of lock:
+
+- a run of 48 equal decisions,
+- a QFD slip, the net count (up minus down, per cycle) since lock leaving -1 to +1,
+- the fine code reaching 0 or 1023.
+
+A harmonic-guard event shows up as a held ``qfd_up`` and so as a slip. A loss of lock clears ``lock``, sets
+``lol`` (which stays until a 1 is written to STATUS bit 1) and, with ``relock_enable``, returns to BAND.
+A 20 ps reference step gives about 21 equal decisions, well short of 48.
+
+Before lock the slip and rail conditions also return to BAND, but a run of 48 only restarts the good-cycle
+count. PHASE can hand over an integral a few LSB off target, because the phase pull-in winds it up, and at
+k = 5 it then takes a run of 50 to 150 decisions to walk in. Treating that run as a failure sent the search
+back to BAND again and again in 5 of 24 cold starts of the behavioural loop below (12 start phases at
+each fine LSB).
+
+Registers
+---------
+
+The port is synchronous to ``clk``. A write takes effect on the edge where ``reg_we`` is high. Read data is
+registered and belongs to the address of the previous cycle. Unlisted bits read as 0. Addresses 6 and 7
+read as 0.
+
+=======  ============  ======  ==============  =========================================================
+Address  Register      Bits    Field           Reset and use
+=======  ============  ======  ==============  =========================================================
+0        CTRL          0       enable          1
+                       2:1     m               1 (M = 5); a write of 3 is ignored
+                       3       relock_enable   1
+                       4       preset          cal_preset
+1        BAND_PRESET   5:0     band            cal_band, start band of BAND, or TRACK band with preset
+2        FINE_PRESET   9:0     fine            cal_fine
+3        GAINS         2:0     k_track         5
+                       8:3     boost           32, fine LSB
+                       9       prop_enable     1
+4        STATUS (r)    0       lock
+                       1       lol             write 1 to clear
+                       2       search_fail
+                       5:3     state           RESET 0, BAND 1, FREQ 2, PHASE 3, TRACK 4, FAIL 5
+5        CODES (r)     9:0     fine            the fine output
+                       15:10   band            the band output
+=======  ============  ======  ==============  =========================================================
+
+With the straps at their defaults (band 0, fine 512, preset 0) CTRL reads 0x000B after reset and GAINS reads
+0x0305. Note that ``prop_enable`` is a register bit only. The proportional unit is driven by the BBPD output
+directly and has no gate in this port list, so the proportional path stays on in RESET.
+
+Co-simulation
+-------------
+
+``rtl/weavelock_cosim.sv`` wraps the logic for ngspice's ``d_cosim`` with one input vector and one output
+vector, because the Verilator bridge reorders named ports. The register port is tied off, so the straps set
+every code. In a ``d_cosim`` bracket list the first node is the most significant bit, so the nodes are
+listed in exactly this order:
+
+======  ===================================================================================
+Vector  Bracket order, most significant first
+======  ===================================================================================
+input   clk rst_n cal_preset cal_band5 ... cal_band0 cal_fine9 ... cal_fine0 bb_up qfd_up qfd_dn
+output  band5 ... band0 fine9 ... fine0 m1 m0 lock lol search_fail
+======  ===================================================================================
+
+The input vector is ``in_vec[21:0]`` (``clk`` is bit 21, ``qfd_dn`` bit 0) and the output vector is
+``out_vec[20:0]`` (``band5`` is bit 20, ``search_fail`` bit 0). ``make cosim`` builds
+``build/logic/weavelock_cosim.so`` with ngspice's ``vlnggen``, which compiles with ``-fpic`` and Verilator's
+default ``-Os``. The build clears compiler flags from the environment and fails if ``-march=native``
+appears in its log. Set the model's ``delay`` (we use 40 ps) because the default is 1 ns.
+
+Verification
+------------
+
+Three checks were run on this RTL, all at one point because no analog corner bears on them.
+
+- ``benches/cosim_smoke.sp`` (run with ``ngspice -b`` from the project root after ``make cosim``) drives the
+  shared library through ``adc_bridge`` inputs from a 250 MHz pulse and PWL sources, each through 100 ohm
+  with 20 ps edges, and reads the codes through ``dac_bridge`` outputs with 20 ps edges and a 0.7 V high
+  level. With ``cal_preset`` = 1, band 37 and fine 600, the codes equal the straps in reset and after
+  release, 32 equal decisions move the fine code by exactly one LSB, lock rises on the 16th edge after
+  release, and a run of 47 keeps lock while the 48th decision sets ``lol``. It prints
+  ``smoke_failures = 0``.
+- ``make reset-test`` runs Icarus with the straps driven, samples every output before the first clock edge,
+  during four clocked reset cycles and for 24 cycles after release, and prints
+  ``reset_unknown_outputs = 0``.
+- ``make logic-tb`` closes the logic in Icarus around a behavioural loop stepped once per reference cycle.
+  The DCO spans 2.8 to 1 over 64 geometric bands, the proportional unit is 5e-4 and the fine LSB is
+  a quarter or a half of that. The QFD works on the sampled quadrant with the double-step hold and the
+  harmonic guard. It prints ``sv_loop_failed_checks`` and ``sv_loop_cases_run``. These are not the figures of the logic_bench rows, which belong to the bench closed around the phase-domain model.
+
+=========================================================  =====================  ============
+Testbench case                                             Figure                 Result
+=========================================================  =====================  ============
+cold start from band 0, 8 phases, LSB a quarter of beta    worst lock cycle       745
+cold start from band 0, 8 phases, LSB half of beta         worst lock cycle       1068
+start 110% fast on band 63, 4 phases                       worst lock cycle       677
+preset with a 20 ps step                                   lock cycle             15
+preset with a 20 ps step                                   longest run, lol       22, never
+forced QFD slip in lock, then STATUS bit 1 written         lol                    set, cleared
+reference above the range                                  search_fail cycle      502
+reference below the range (band 0 within 25%)              search_fail cycle      1252
+=========================================================  =====================  ============
+
+All 23 cases pass (``failed_checks = 0``). Cycles count from the release of reset, and the lock limit is
+1250 cycles (5 us). The worst cold start with the LSB at half of beta uses 85% of it, so the model's
+lock-time run at the corners will decide the margin. These runs use a behavioural loop, not the project's
+model, and they do not stand in for the model's ``lock_time`` row.
