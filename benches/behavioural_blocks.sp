@@ -2,7 +2,7 @@
 
 * Gate and flop timing
 .param t_gate=10p t_clock=15p t_output=5p t_edge=20p
-.param t_differentiator=150p t_glitch=100p t_clear=100p t_match=30p t_reference_buffer=25p
+.param t_differentiator=150p t_glitch=100p t_clear=100p t_reference_buffer=25p
 
 * DCO table
 .param f_band0=3.2g f_band63=9.0g alpha=1.5e-4 beta=6e-4
@@ -25,7 +25,6 @@
 .model delay_differentiator d_buffer rise_delay={t_differentiator} fall_delay={t_differentiator}
 .model delay_glitch d_buffer rise_delay={t_glitch} fall_delay={t_glitch}
 .model delay_clear d_buffer rise_delay={t_clear} fall_delay={t_clear}
-.model delay_match d_buffer rise_delay={t_match} fall_delay={t_match}
 .model delay_reference d_buffer rise_delay={t_reference_buffer} fall_delay={t_reference_buffer}
 .model code_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={t_edge} t_fall={t_edge}
 
@@ -34,8 +33,10 @@ abuffer in out delay_reference
 .ends
 
 * The ring is a d_osc whose control node carries the frequency in GHz. d_osc integrates phase at every
-* analog step and places each edge from the remaining phase, so the edges keep their timing to well
-* under a femtosecond between code changes.
+* analog step and places each edge from the phase still to go, so edges are exact while the codes hold.
+* Across a code change it takes the new frequency for the whole step, which the 20 ps code ramp keeps
+* under a hundredth of a picosecond for the proportional step. The control table starts at 1 Hz because
+* d_osc reports an error for a zero frequency at the operating point.
 .subckt dco_model band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3
 + fine2 fine1 fine0 bb_up out outb vdd vss params: phase=0
 acode [band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1
@@ -104,9 +105,10 @@ aretime late refb NULL NULL bb_up NULL flop
 .ends
 
 * Each new sample pair is differentiated by a delay element and correlated with the quadrant it
-* lands in. A double-quadrant step fires up and down together, and the glitch delay leaves the up
-* pulse longer, so only up survives the exclusion gates. Events are caught in latches, retimed on the
-* reference falling edge and cleared right after it.
+* lands in. A double-quadrant step fires up and down together, and the exclusion gates cancel the two
+* exactly where they overlap. The glitch delay leaves the up pulse longer, so its tail survives and the
+* step counts as up, which then sets the hold. Events are caught in latches, retimed on the reference
+* falling edge and cleared right after it.
 .subckt qfd_model i_s q_s i ref qfd_up qfd_dn vdd vss
 atie one tie_high
 arefb ref refb gate_inverter
@@ -129,13 +131,17 @@ adn [dn_q dn_i] dn gate_or
 adouble [up dn] double gate_and
 
 * glitch element and exclusion
-aup_delay up up_late delay_glitch
+* Each AND gate takes one input through a buffer and the other through an inverter of the same delay,
+* so both edges of a double step arrive together and cancel without a sliver.
+aup_late up up_late delay_glitch
 aup_wide [up up_late] up_wide gate_or
+adn_even dn dn_even gate_buffer
+aup_wide_even up_wide up_wide_even gate_buffer
 aup_wideb up_wide up_wideb gate_inverter
-adn_delay dn dn_late delay_match
-adn_lateb dn_late dn_lateb gate_inverter
-aup_only [up_wide dn_lateb] up_only gate_and
-adn_only [dn_late up_wideb] dn_only gate_and
+adn_even_even dn_even dn_even_even gate_buffer
+adn_evenb dn_even dn_evenb gate_inverter
+aup_only [up_wide_even dn_evenb] up_only gate_and
+adn_only [dn_even_even up_wideb] dn_only gate_and
 
 * event latches
 aclear_delay refb refb_late delay_clear
@@ -165,8 +171,9 @@ astart_lateb window_start_late window_start_lateb gate_inverter
 acount_clear [window_start window_start_lateb] count_clear gate_and
 aguard [many window_end] guard gate_and
 
-* hold of six reference cycles
-atrigger [double_seen guard] trigger gate_or
+* hold of six reference cycles, set by the up that a double step leaves and by the guard
+aglitch_up [up_seen double_seen] glitch_up gate_and
+atrigger [glitch_up guard] trigger gate_or
 ahold1 trigger refb NULL NULL hold1 NULL flop
 ahold2 hold1 refb NULL NULL hold2 NULL flop
 ahold3 hold2 refb NULL NULL hold3 NULL flop

@@ -1,6 +1,6 @@
 weavelock loop on behavioural blocks with the logic in d_cosim
-* Run from the project root after `make -f rtl/logic.mk cosim`. The defaults are the cold start from
-* band 63 at M = 5; the runner in weavelock.benches.behavioural also sets the preset start.
+* The defaults are the cold start from band 63 at M = 5. weavelock.benches.behavioural sets the other
+* starts, runs the deck in its own folder and reads the wave_*.txt files it writes.
 
 .include benches/behavioural_blocks.sp
 

@@ -139,7 +139,7 @@ def loop_deck(band, fine, ref_delay, stop, probe=False):
 
 
 def run_loop(folder, name, deck):
-    spice.run(deck, folder, name, minutes=35)
+    spice.run(deck, folder, name)
     target = folder / f"{name}.txt"
     (folder / "loop.txt").rename(target)
     return spice.read_wrdata(target)

@@ -73,18 +73,14 @@ def _init_dir(folder):
     return str(folder)
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name):
     """Write and run one deck in batch mode; return its log, or raise on any abort."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     environment = os.environ | {"SPICE_USERINIT_DIR": _init_dir(folder), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{path.name} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     if done.returncode != 0 or (match := ABORTS.search(text)):

@@ -1,4 +1,4 @@
-"""Closed loop on the behavioural blocks with the logic in d_cosim: cold start and preset start."""
+"""Closed loop on the behavioural blocks with the logic in d_cosim: cold starts, a preset start and the QFD model."""
 
 import argparse
 import re
@@ -24,15 +24,26 @@ T_REFERENCE = 1 / F_REFERENCE
 M = 5
 F_TARGET = 4 * M * F_REFERENCE
 STEP_ERROR = 20e-12
+FIRST_ERROR_TOLERANCE = 2e-12
 LOCK_LIMIT_PS = 10.0
 HOLD_CYCLES = 200
 COLD_STOP = 6e-6
-ALIGN_STOP = 3e-9
 PRESET_STOP = 3e-6
+ALIGN_STOP = 3e-9
 
-# Status register address and field, and the deck node that carries the logic clock
+# Cold starts: band 63 is about +80% at typical, band 42 about +27%, inside the glitch's own range
+COLD_STARTS = {"cold": 63, "glitch": 42}
+
+# QFD model grid in fractional frequency error, the far points from two reference phases
+QFD_SIGN = [-0.25, -0.20, -0.15, -0.10, -0.05, -0.02, 0.02, 0.05, 0.10, 0.15, 0.20, 0.25]
+QFD_FAR = [-0.60, -0.50, -0.40, -0.30, 0.30, 0.40, 0.50, 0.75, 1.00, 1.25, 1.50]
+QFD_PHASES = [0, 90]
+QFD_SKIP = 10
+QFD_CYCLES = 200
+
+# Status register address and its state field, and the deck net that carries the logic clock
 STATUS_ADDRESS = 4
-STATE_FIELD = slice(3, 6)
+STATE_SHIFT, STATE_WIDTH = 3, 3
 CLOCK_ALIAS = {"clk": "ref"}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -53,8 +64,7 @@ def block_parameters():
             for name, value in re.findall(r"(\w+)=(\S+)", line):
                 if not value.startswith("{"):
                     values[name] = spice_number(value)
-    needed = ["f_band0", "f_band63", "alpha", "beta", "t_reference_buffer"]
-    missing = [name for name in needed if name not in values]
+    missing = [name for name in ("f_band0", "f_band63", "alpha", "beta", "t_reference_buffer") if name not in values]
     if missing:
         raise ValueError(f"{BLOCKS.name} lacks .param {', '.join(missing)}")
     return values
@@ -94,7 +104,7 @@ def deck_order(deck):
     return match[1].split(), match[2].split()
 
 
-# deck and run
+# deck and runs
 
 def deck_text(settings):
     deck = DECK.read_text()
@@ -116,12 +126,13 @@ def deck_text(settings):
     return deck
 
 
-def simulate(settings, folder, name):
+def run_deck(deck, folder, name):
+    """One ngspice run in its own folder; returns the CPU seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("wave_*.txt"):
         old.unlink()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck_text(settings), folder, name)
+    spice.run(deck, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -129,7 +140,7 @@ def simulate(settings, folder, name):
 # digital waveforms
 
 class Net:
-    """A digital net from wrdata: level after each event, held until the next one."""
+    """A digital net from wrdata: the level after each event, held until the next one."""
 
     def __init__(self, folder, name):
         path = folder / f"wave_{name}.txt"
@@ -162,24 +173,35 @@ def code(folder, prefix, width, times):
     return sum(Net(folder, f"{prefix}{bit}").at(times) << bit for bit in range(width))
 
 
-def phase_errors(reference_edges, i):
-    """Feedback I edge nearest each reference rising edge, less that edge (late is positive)."""
-    feedback = np.sort(np.concatenate([i.edges(True), i.edges(False)]))
-    if feedback.size < 2:
-        raise SimulationFailed("I has fewer than two edges")
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback edge nearest each reference edge, less that reference edge (late is positive)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback = np.sort(np.asarray(feedback_edges, dtype=float))
+    if reference_edges.size == 0 or feedback.size < 2:
+        raise ValueError("phase error needs reference edges and at least two feedback edges")
     index = np.clip(np.searchsorted(feedback, reference_edges), 1, feedback.size - 1)
     before, after = feedback[index - 1], feedback[index]
     nearest = np.where(reference_edges - before < after - reference_edges, before, after)
     return nearest - reference_edges
 
 
+def longest_run(bits):
+    """Longest run of equal values."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ValueError("no decisions")
+    breaks = np.flatnonzero(np.diff(bits) != 0)
+    bounds = np.concatenate(([-1], breaks, [bits.size - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
 class Record:
-    """Per-reference-cycle view of one run: detector samples before each edge, codes after it."""
+    """Per-reference-cycle view of a loop run: detector samples before each edge, codes after it."""
 
     def __init__(self, folder):
         self.folder = folder
         self.edges = Net(folder, "ref").edges(True)
-        if self.edges.size < 10:
+        if self.edges.size < HOLD_CYCLES + 10:
             raise SimulationFailed(f"{folder}: only {self.edges.size} reference edges")
         before = self.edges - 1e-12
         after = self.edges + T_REFERENCE / 2
@@ -193,16 +215,18 @@ class Record:
         self.lock = Net(folder, "lock").at(after)
         self.lol = Net(folder, "lol").at(after)
         self.search_fail = Net(folder, "search_fail").at(after)
-        self.error = phase_errors(self.edges, Net(folder, "i"))
+        i = Net(folder, "i")
+        self.error = phase_errors(self.edges, np.concatenate([i.edges(True), i.edges(False)]))
 
         # QFD causes, read just before the retiming edge that clears them
         caught = self.edges + T_REFERENCE / 2 - 5e-12
         self.double = Net(folder, "double").at(caught)
         self.guard = Net(folder, "guard").at(caught)
-        self.release = Net(folder, "rst_n").edges(True)
-        if self.release.size != 1:
-            raise SimulationFailed(f"{folder}: reset released {self.release.size} times")
-        self.release = self.release[0]
+
+        release = Net(folder, "rst_n").edges(True)
+        if release.size != 1:
+            raise SimulationFailed(f"{folder}: reset released {release.size} times")
+        self.release = release[0]
 
 
 # logic replay for the sequencer state
@@ -235,11 +259,21 @@ endmodule
 """)
 
 
+def state_names():
+    match = re.search(r"typedef enum logic \[2:0\] \{(.*?)\}", LOGIC.read_text(), re.S)
+    if not match:
+        raise ValueError(f"{LOGIC.name} has no state enumeration")
+    names = {int(value): name for name, value in re.findall(r"(\w+)\s*=\s*3'd(\d)", match[1])}
+    if not {"BAND", "TRACK"} <= set(names.values()):
+        raise ValueError(f"{LOGIC.name}: states BAND and TRACK not found in {names}")
+    return names
+
+
 def replay_states(record, strap_band, strap_fine, strap_preset):
     """Sequencer state after each edge, from the RTL in Icarus driven by the run's own samples.
 
-    The co-simulation top has no state output, so the same inputs are replayed through the
-    register port, and the replayed codes must match the co-simulated ones edge for edge.
+    The co-simulation top has no state output, so the same inputs are replayed with the register
+    port on STATUS, and the replayed codes, lock and lol must match the co-simulated ones at every edge.
     """
     folder = record.folder
     stimulus = np.stack([record.rst_n, record.bb_up, record.qfd_up, record.qfd_dn], axis=1)
@@ -255,22 +289,13 @@ def replay_states(record, strap_band, strap_fine, strap_preset):
     rows = [line.split() for line in ran.stdout.splitlines() if re.fullmatch(r"(\d+ ){5}\d+", line)]
     if ran.returncode != 0 or len(rows) != len(stimulus):
         raise SimulationFailed(f"replay gave {len(rows)} of {len(stimulus)} cycles:\n{ran.stdout}{ran.stderr}")
-    table = np.array(rows, dtype=int)
+    table = np.array(rows, dtype=np.int64)
 
-    # STATUS is registered, so edge n reads the state that edge n-1 left
-    status = table[:, 1]
-    state = np.full(len(stimulus), -1)
-    state[:-1] = (status[1:] >> STATE_FIELD.start) & ((1 << (STATE_FIELD.stop - STATE_FIELD.start)) - 1)
-    mismatch = int(np.sum((table[:, 2] != record.band) | (table[:, 3] != record.fine) |
-                          (table[:, 4] != record.lock) | (table[:, 5] != record.lol)))
-    return state[:-1], mismatch
-
-
-def state_names():
-    match = re.search(r"typedef enum logic \[2:0\] \{(.*?)\}", LOGIC.read_text(), re.S)
-    if not match:
-        raise ValueError(f"{LOGIC.name} has no state enumeration")
-    return {int(value): name for name, value in re.findall(r"(\w+)\s*=\s*3'd(\d)", match[1])}
+    # STATUS is registered, so edge n + 1 shows the state that edge n left
+    state = (table[1:, 1] >> STATE_SHIFT) & ((1 << STATE_WIDTH) - 1)
+    mismatches = int(np.sum((table[:, 2] != record.band) | (table[:, 3] != record.fine) |
+                            (table[:, 4] != record.lock) | (table[:, 5] != record.lol)))
+    return state, mismatches
 
 
 # results
@@ -280,126 +305,195 @@ def first(condition):
     return int(index[0]) if index.size else None
 
 
-def longest_run(bits):
-    longest = current = 0
-    for previous, value in zip(np.r_[-1, bits[:-1]], bits):
-        current = current + 1 if value == previous else 1
-        longest = max(longest, current)
-    return longest
-
-
-def common_results(prefix, record, state, mismatch, cpu_seconds):
+def loop_results(prefix, record, state, mismatches, cpu_seconds):
     names = state_names()
     results = {}
-    cycles = len(state)
-    entries = [(index, names.get(int(state[index]), str(state[index]))) for index in range(1, cycles)
-               if state[index] != state[index - 1]]
-    for index, name in entries:
-        key = f"{prefix}_enter_{name.lower()}_us"
-        if key not in results:
-            results[key] = (record.edges[index] - record.release) * 1e6
+    for index in range(1, len(state)):
+        if state[index] != state[index - 1]:
+            key = f"{prefix}_enter_{names.get(int(state[index]), str(state[index])).lower()}_us"
+            results.setdefault(key, (record.edges[index] - record.release) * 1e6)
 
-    lock = first(record.lock[:cycles] == 1)
-    results[f"{prefix}_lock_time_us"] = (record.edges[lock] - record.release) * 1e6 if lock is not None else float("nan")
+    lock = first(record.lock == 1)
+    results[f"{prefix}_lock_time_us"] = (record.edges[lock] - record.release) * 1e6 if lock is not None else np.nan
     results[f"{prefix}_lol"] = int(record.lol.max())
     results[f"{prefix}_search_fail"] = int(record.search_fail.max())
     results[f"{prefix}_m_code"] = int(record.m[-1])
     results[f"{prefix}_final_band"] = int(record.band[-1])
     results[f"{prefix}_final_fine"] = int(record.fine[-1])
 
-    hold = slice(len(record.edges) - HOLD_CYCLES, len(record.edges))
-    error_ps = record.error[hold] * 1e12
-
     # A slip is the QFD net count since lock leaving -1 to +1, as the logic counts it
+    hold = slice(len(record.edges) - HOLD_CYCLES, len(record.edges))
     slip = np.zeros(len(record.edges), dtype=bool)
     if lock is not None:
         net = np.cumsum(record.qfd_up[lock:] - record.qfd_dn[lock:])
         slip[lock:] = np.abs(net) > 1
         results[f"{prefix}_qfd_net_max_after_lock"] = int(np.max(np.abs(net)))
-    slip = slip[hold]
+
+    error_ps = record.error[hold] * 1e12
     results[f"{prefix}_hold_cycles"] = measure.lock_held_cycles(error_ps, record.lock[hold], record.lol[hold],
-                                                                slip, LOCK_LIMIT_PS)
+                                                                slip[hold], LOCK_LIMIT_PS)
     results[f"{prefix}_hold_error_max_ps"] = float(np.max(np.abs(error_ps)))
     results[f"{prefix}_hold_error_pp_ps"] = float(np.ptp(error_ps))
-    results[f"{prefix}_hold_bb_duty"] = float(record.bb_up[hold].mean())
-    results[f"{prefix}_hold_residual_ppm"] = measure.residual_error(record.bb_up[hold], block_parameters()["beta"]) * 1e6
-    results[f"{prefix}_replay_mismatches"] = mismatch
+    results[f"{prefix}_hold_residual_ppm"] = measure.residual_error(
+        record.bb_up[hold], block_parameters()["beta"]) * 1e6
+    results[f"{prefix}_replay_mismatches"] = mismatches
     results[f"{prefix}_cpu_s"] = cpu_seconds
-    return results
+    return results, lock
 
 
-def cold_start(folder):
-    settings = dict(strap_band=63, strap_fine=512, strap_preset=0, reference_phase=0, ring_phase=0,
+def loop_failures(prefix, results, lock):
+    failures = []
+    if lock is None:
+        failures.append(f"{prefix}: no lock")
+    if results[f"{prefix}_lol"] or results[f"{prefix}_search_fail"]:
+        failures.append(f"{prefix}: lol or search_fail set")
+    if results[f"{prefix}_hold_cycles"] < HOLD_CYCLES:
+        failures.append(f"{prefix}: lock held for {results[f'{prefix}_hold_cycles']} of the last {HOLD_CYCLES} cycles")
+    if results[f"{prefix}_replay_mismatches"]:
+        failures.append(f"{prefix}: the replayed logic differs from the co-simulation")
+    return failures
+
+
+def cold_start(folder, start_band, prefix):
+    settings = dict(strap_band=start_band, strap_fine=512, strap_preset=0, reference_phase=0,
                     t_stop=f"{COLD_STOP:g}")
-    cpu = simulate(settings, folder, "cold")
+    cpu = run_deck(deck_text(settings), folder, prefix)
     record = Record(folder)
-    state, mismatch = replay_states(record, 63, 512, 0)
-    results = {"cold_release_us": record.release * 1e6}
+    state, mismatches = replay_states(record, start_band, 512, 0)
+    results = {f"{prefix}_start_band": start_band, f"{prefix}_release_us": record.release * 1e6}
 
-    wrap = first((record.band[1:] == 0) & (record.band[:-1] == 63))
-    results["cold_wrap_us"] = (record.edges[wrap + 1] - record.release) * 1e6 if wrap is not None else float("nan")
-    results["cold_wraps"] = int(np.sum((record.band[1:] == 0) & (record.band[:-1] == 63)))
+    wrapped = np.flatnonzero((record.band[1:] == 0) & (record.band[:-1] == 63)) + 1
+    results[f"{prefix}_wraps"] = int(wrapped.size)
+    results[f"{prefix}_wrap_us"] = (record.edges[wrapped[0]] - record.release) * 1e6 if wrapped.size else np.nan
 
     # What drove the band search: the logic takes at edge n what the QFD caught in cycle n - 1
-    names = {name: value for value, name in state_names().items()}
-    searching = np.flatnonzero(state[:-1] == names["BAND"]) + 1
-    for part, edges in (("before_wrap", searching[searching <= (wrap if wrap is not None else -1) + 1]),
-                        ("after_wrap", searching[searching > (wrap if wrap is not None else -1) + 1])):
-        results[f"cold_{part}_qfd_up"] = int(record.qfd_up[edges].sum())
-        results[f"cold_{part}_qfd_dn"] = int(record.qfd_dn[edges].sum())
-        results[f"cold_{part}_double_steps"] = int(record.double[edges - 1].sum())
-        results[f"cold_{part}_guard"] = int(record.guard[edges - 1].sum())
-    results.update(common_results("cold", record, state, mismatch, cpu))
-    return results, record, state
+    band_state = {name: value for value, name in state_names().items()}["BAND"]
+    searching = np.flatnonzero(state[:-1] == band_state) + 1
+    wrap = wrapped[0] if wrapped.size else len(record.edges)
+    for part, edges in (("before_wrap", searching[searching <= wrap]), ("after_wrap", searching[searching > wrap])):
+        results[f"{prefix}_{part}_qfd_up"] = int(record.qfd_up[edges].sum())
+        results[f"{prefix}_{part}_qfd_dn"] = int(record.qfd_dn[edges].sum())
+        results[f"{prefix}_{part}_double_steps"] = int(record.double[edges - 1].sum())
+        results[f"{prefix}_{part}_guard"] = int(record.guard[edges - 1].sum())
+
+    loop, lock = loop_results(prefix, record, state, mismatches, cpu)
+    results.update(loop)
+    failures = loop_failures(prefix, results, lock)
+    if not wrapped.size:
+        failures.append(f"{prefix}: the band never wrapped")
+    return results, failures, record, state
 
 
 def preset_codes(parameters):
-    """Band and fine code that put 5.0 GHz midway between the proportional unit's two states."""
+    """Band nearest mid fine, and the fine code that puts 5.0 GHz midway between the proportional states."""
     best = None
     for band in range(64):
         centre = dco_frequency(parameters, band, 512, 0.5)
         fine = int(round(512 + (F_TARGET / centre - 1) / parameters["alpha"]))
-        if 0 <= fine <= 1023:
-            error = F_TARGET / dco_frequency(parameters, band, fine, 0.5) - 1
-            if best is None or abs(fine - 512) < abs(best[1] - 512):
-                best = (band, fine, error)
+        if 0 <= fine <= 1023 and (best is None or abs(fine - 512) < abs(best[1] - 512)):
+            best = (band, fine, F_TARGET / dco_frequency(parameters, band, fine, 0.5) - 1)
     return best
 
 
 def preset_start(folder):
     parameters = block_parameters()
-    band, fine, error = preset_codes(parameters)
+    band, fine, table_error = preset_codes(parameters)
 
-    # The ring starts at phase 0 with every divider flop low, so I first rises on the ring's
-    # (2k - 1)th rising edge, k = 3 for M = 5, after the buffer, the three flops and the
-    # ratio gates. The reference edge is placed STEP_ERROR ahead of it.
     # The logic's outputs take their straps only after its output delay, so the ring's first
     # cycle runs on other codes. A short run with the reference held back finds the first I
     # edge, and the reference is then placed STEP_ERROR ahead of it.
-    settings = dict(strap_band=band, strap_fine=fine, strap_preset=1, reference_phase=0, ring_phase=0,
+    settings = dict(strap_band=band, strap_fine=fine, strap_preset=1, reference_phase=0,
                     t_stop=f"{ALIGN_STOP:g}")
-    cpu = simulate(settings, folder, "align")
+    cpu = run_deck(deck_text(settings), folder, "align")
     first_i = Net(folder, "i").edges(True)
     if first_i.size == 0 or first_i[0] > T_REFERENCE / 2:
         raise SimulationFailed("no I edge before the first reference edge of the alignment run")
-    reference_edge = first_i[0] - STEP_ERROR - block_parameters()["t_reference_buffer"]
-    reference_phase = (0.5 - reference_edge * F_REFERENCE) * 360
+    reference_edge = first_i[0] - STEP_ERROR - parameters["t_reference_buffer"]
+    settings.update(reference_phase=f"{(0.5 - reference_edge * F_REFERENCE) * 360:.6f}", t_stop=f"{PRESET_STOP:g}")
 
-    settings.update(reference_phase=f"{reference_phase:.6f}", t_stop=f"{PRESET_STOP:g}")
-    cpu += simulate(settings, folder, "preset")
+    cpu += run_deck(deck_text(settings), folder, "preset")
     record = Record(folder)
-    state, mismatch = replay_states(record, band, fine, 1)
+    state, mismatches = replay_states(record, band, fine, 1)
 
-    results = {"preset_band": band, "preset_fine": fine, "preset_table_error_ppm": error * 1e6,
-               "preset_first_error_ps": record.error[0] * 1e12}
-    t63 = first(np.abs(record.error * 1e12) <= STEP_ERROR * 1e12 * (1 - 0.632))
-    results["preset_t63_cycles"] = t63 if t63 is not None else -1
-    outside = np.flatnonzero(np.abs(record.error * 1e12) > LOCK_LIMIT_PS)
-    results["preset_settled_cycles"] = int(outside[-1] + 1) if outside.size else 0
-    after_release = record.edges > record.release
-    results["preset_longest_run"] = longest_run(record.bb_up[after_release])
-    results.update(common_results("preset", record, state, mismatch, cpu))
-    return results, record, state
+    error_ps = record.error * 1e12
+    t63 = first(np.abs(error_ps) <= STEP_ERROR * 1e12 * (1 - 0.632))
+    outside = np.flatnonzero(np.abs(error_ps) > LOCK_LIMIT_PS)
+    results = {"preset_band": band, "preset_fine": fine, "preset_table_error_ppm": table_error * 1e6,
+               "preset_first_error_ps": error_ps[0],
+               "preset_t63_cycles": t63 if t63 is not None else -1,
+               "preset_settled_cycles": int(outside[-1] + 1) if outside.size else 0,
+               "preset_longest_run": longest_run(record.bb_up[record.edges > record.release])}
+    loop, lock = loop_results("preset", record, state, mismatches, cpu)
+    results.update(loop)
+
+    failures = loop_failures("preset", results, lock)
+    if abs(record.error[0] - STEP_ERROR) > FIRST_ERROR_TOLERANCE:
+        failures.append(f"preset: first decision sees {error_ps[0]:.2f} ps, not {STEP_ERROR * 1e12:.0f} ps")
+    return results, failures
+
+
+# QFD model at fixed feedback frequencies
+
+QFD_DECK = Template("""* weavelock QFD model at a fixed feedback frequency
+.include "${blocks}"
+vsupply vdd 0 0.7
+vreference_control reference_control 0 ${reference_ghz}
+areference reference_control ref_source reference_oscillator
+.model reference_oscillator d_osc cntl_array=[-1 0 20] freq_array=[1 1 20e9] duty_cycle=0.5
++ init_phase=${phase} rise_delay=1p fall_delay=1p
+vring_control ring_control 0 ${ring_ghz}
+aring ring_control ring fixed_ring
+.model fixed_ring d_osc cntl_array=[-1 0 20] freq_array=[1 1 20e9] duty_cycle=0.5
++ init_phase=0 rise_delay=1p fall_delay=1p
+am1 m1 tie_low
+am0 m0 tie_high
+.model tie_low d_pulldown
+xreference ref_source ref vdd 0 ref_buffer_model
+xdiv2 ring div2 vdd 0 div_tspc2_model
+xdivm div2 m1 m0 divm vdd 0 div_m_model
+xms2 divm i q vdd 0 div_ms2_model
+xsamplers ref i q i_s q_s vdd 0 samplers_model
+xqfd i_s q_s i ref qfd_up qfd_dn vdd 0 qfd_model
+.save v(ring_control)
+.control
+set num_threads=1
+tran 100p ${stop} 0 100p
+wrdata wave_ref.txt ref
+wrdata wave_qfd_up.txt qfd_up
+wrdata wave_qfd_dn.txt qfd_dn
+.endc
+.end
+""")
+
+
+def qfd_label(error):
+    return f"{'plus' if error > 0 else 'minus'}{round(abs(error) * 100)}"
+
+
+def qfd_check(folder):
+    results, failures, cpu = {}, [], 0.0
+    points = [(error, 0) for error in QFD_SIGN] + [(error, phase) for error in QFD_FAR for phase in QFD_PHASES]
+    for error, phase in points:
+        name = f"qfd_{qfd_label(error)}_{phase}"
+        deck = QFD_DECK.substitute(blocks=BLOCKS, reference_ghz=F_REFERENCE / 1e9, phase=phase,
+                                   ring_ghz=F_TARGET * (1 + error) / 1e9,
+                                   stop=f"{(QFD_SKIP + QFD_CYCLES + 1) * T_REFERENCE:g}")
+        cpu += run_deck(deck, folder / name, name)
+        edges = Net(folder / name, "ref").edges(True)[QFD_SKIP:QFD_SKIP + QFD_CYCLES]
+        if edges.size != QFD_CYCLES:
+            raise SimulationFailed(f"{name}: {edges.size} of {QFD_CYCLES} reference edges")
+        up = Net(folder / name, "qfd_up").at(edges - 1e-12)
+        dn = Net(folder / name, "qfd_dn").at(edges - 1e-12)
+        net = measure.qfd_net_count(up, dn)
+        results[f"qfd_model_net_{qfd_label(error)}" + (f"_phase{phase}" if error in QFD_FAR else "")] = net
+
+        # right sign inside +-25% (up when the feedback is slow), a net up beyond it
+        expected = -np.sign(error) if abs(error) <= 0.25 else 1
+        if np.sign(net) != expected:
+            failures.append(f"QFD model: net {net} at {error:+.0%} from phase {phase}")
+    results["qfd_model_wrong_points"] = len(failures)
+    results["qfd_model_cpu_s"] = cpu
+    return results, failures
 
 
 def plot(record, state, path):
@@ -409,27 +503,26 @@ def plot(record, state, path):
 
     names = state_names()
     time_us = (record.edges - record.release) * 1e6
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7.5, 6.0), dpi=90)
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7.5, 6.0))
     axes[0].step(time_us, record.band, where="post", color="tab:blue", linewidth=1)
     axes[0].set_ylabel("band")
+    axes[0].set_ylim(-2, 64)
     axes[1].step(time_us, record.fine, where="post", color="tab:green", linewidth=1)
     axes[1].set_ylabel("fine")
     axes[2].plot(time_us, record.error * 1e12, ".", markersize=1.5, color="tab:red")
     axes[2].set_yscale("symlog", linthresh=10)
     axes[2].set_ylabel("phase error (ps)")
     axes[2].set_xlabel("time from reset release (us)")
-    for index in range(1, len(state)):
-        if state[index] != state[index - 1]:
-            for axis in axes:
-                axis.axvline(time_us[index], color="0.6", linewidth=0.6, linestyle="--")
-            axes[0].text(time_us[index], 66, names.get(int(state[index]), "?"), fontsize=7, rotation=90,
-                         va="bottom", ha="right")
+
+    marks = [(index, names.get(int(state[index]), "?")) for index in range(1, len(state))
+             if state[index] != state[index - 1]]
     lock = first(record.lock == 1)
     if lock is not None:
+        marks.append((lock, "lock"))
+    for index, label in marks:
         for axis in axes:
-            axis.axvline(time_us[lock], color="k", linewidth=0.8)
-        axes[0].text(time_us[lock], 66, "lock", fontsize=7, rotation=90, va="bottom", ha="right")
-    axes[0].set_ylim(-2, 64)
+            axis.axvline(time_us[index], color="0.5", linewidth=0.6, linestyle="--")
+        axes[0].text(time_us[index], 65, label, fontsize=7, rotation=90, va="bottom", ha="center")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -439,30 +532,40 @@ def plot(record, state, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", choices=["cold", "preset", "both"], default="both")
+    parser.add_argument("--run", choices=["cold", "glitch", "preset", "qfd", "all"], default="all")
     parser.add_argument("--folder", type=Path, default=None)
-    parser.add_argument("--plot", type=Path, default=None, help="PNG of the cold start")
+    parser.add_argument("--plot", type=Path, default=None, help="PNG of the cold start from band 63")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or spice.run_folder("behavioural")
 
-    results = {}
+    def wanted(name):
+        return arguments.run in (name, "all")
+
+    results, failures = {}, []
     try:
-        if arguments.run in ("cold", "both"):
-            cold, record, state = cold_start(folder / "cold")
-            results.update(cold)
-            if arguments.plot:
-                plot(record, state, arguments.plot)
-        if arguments.run in ("preset", "both"):
-            results.update(preset_start(folder / "preset")[0])
+        for prefix, start_band in COLD_STARTS.items():
+            if wanted(prefix):
+                cold, missed, record, state = cold_start(folder / prefix, start_band, prefix)
+                results.update(cold)
+                failures += missed
+                if prefix == "cold" and arguments.plot:
+                    plot(record, state, arguments.plot)
+        if wanted("preset"):
+            preset, missed = preset_start(folder / "preset")
+            results.update(preset)
+            failures += missed
+        if wanted("qfd"):
+            qfd, missed = qfd_check(folder / "qfd")
+            results.update(qfd)
+            failures += missed
     except (SimulationFailed, ValueError) as failure:
-        for name, value in results.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        print(f"behavioural loop failed: {failure}", file=sys.stderr)
-        return 1
+        failures.append(str(failure))
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    for failure in failures:
+        print(f"behavioural loop miss: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,400 @@
+Behavioural loop
+================
+
+The behavioural loop closes the whole PLL on simple models of every analog block, with the real loop
+logic running through d_cosim. It is the first closed loop of the design and it shows the quadricorrelator
+technique at work. A DCO started far above the target still makes the band counter count up, the counter
+wraps to the slowest band, the search comes back to the target from below, and the BBPD takes over and holds
+lock. Everything except the DCO control is XSPICE digital, so a 6 us cold start takes about 3 s of CPU.
+
+The deck is ``benches/loop_behavioural.sp`` and the models are in ``benches/behavioural_blocks.sp``. The
+runner ``python3 -m weavelock.benches.behavioural`` sets the straps and the start phases, runs ngspice, reads
+the waveforms and prints every result as ``name = value``.
+
+Models
+------
+
+Each model keeps the port list of its cell. Gates have 10 ps of delay and every flop has 20 ps from clock
+to output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Model
+     - Timing
+   * - ref_buffer
+     - a buffer
+     - 25 ps
+   * - dco
+     - the codes pass a DAC bridge into a B-source that computes the frequency, and a ``d_osc`` integrates it
+       into phase
+     - 20 ps code ramps, output buffer 10 ps
+   * - div_tspc2
+     - a flop that toggles
+     - 20 ps
+   * - div_m
+     - twisted ring of three flops, see below
+     - 50 ps from input to output
+   * - div_ms2
+     - I toggles on the input's rising edge and Q copies I on its falling edge
+     - 30 ps, Q lags I by the input's high time
+   * - samplers
+     - two flops on the reference rising edge
+     - 20 ps
+   * - bbpd
+     - XNOR of the samples into a flop on the reference falling edge
+     - 30 ps after the falling edge
+   * - qfd
+     - differentiator, correlator, glitch element, latches, harmonic guard, hold and retiming, see below
+     - retimed on the reference falling edge
+   * - logic
+     - the RTL, compiled by Verilator and loaded by d_cosim
+     - 80 ps output delay
+
+The reference is a digital clock at 250 MHz into the buffer model. Every net in this deck is an XSPICE
+digital net, so there is no analog node to drive through a source impedance. The transistor benches drive
+the reference buffer through 100 ohm.
+
+DCO
+~~~
+
+The band table is geometric from 3.2 GHz at band 0 to 9.0 GHz at band 63, which is a step of 1.65%:
+
+.. math::
+
+   f = f_0(b) \left(1 + \alpha\,(\mathrm{fine} - 512) + \beta\,\mathrm{bb\_up}\right), \qquad
+   f_0(b) = 3.2\ \mathrm{GHz} \cdot (9.0 / 3.2)^{b/63}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - band step
+     - 1.65%
+     - band 27 is 4.984 GHz and band 28 is 5.067 GHz at mid fine
+   * - alpha (fine LSB)
+     - 1.5e-4
+     - fine span 15.3%
+   * - beta (proportional step)
+     - 6e-4
+     - p = 2.4 ps of phase per reference cycle, so s = 1.2 ps
+
+``d_osc`` integrates phase at every analog step and places each edge from the phase still to go, so edges
+are exact while the codes hold still. Across a code change it uses the new frequency for the whole step. With
+the 20 ps code ramp this costs under a hundredth of a picosecond for the proportional step and under 0.2 ps
+for a band step. The one large error is at time zero, because d_cosim drives every code low until its
+first output delay has passed. The preset run allows for this, as described under Runs.
+
+Divider by M
+~~~~~~~~~~~~
+
+Three flops A, B and C form a shift register clocked by the divider input, and A takes the inverse of a
+tap. M = 6 taps C (a plain Johnson ring), M = 4 taps B, and M = 5 feeds back the NOR of B and C, which skips
+one of the six states. For M = 5, C is high for two input cycles out of five. A flop on the falling edge
+copies C half a cycle later, and the output is the OR of the two, which is high for 2.5 cycles. Every M
+therefore gives a 50% duty. The falling-edge flops here and in div_ms2 take an inverted clock, and the
+rising-edge flops take a buffer of the same delay, so Q lags I by exactly a quarter period.
+
+QFD
+~~~
+
+The samplers take I and Q on each reference rising edge. Their pair (i_s, q_s) names the quadrant of the
+feedback phase, with the order 10, 11, 01, 00 as the phase advances. A slow feedback steps backwards through
+that order (10 to 00, for example) and asks for up, and a fast one steps forwards and asks for down.
+
+We follow the wide-range digital quadricorrelator of the thesis "Low power mm-wave transmitter architecture
+with on-chip resonator / All digital Phase Locked Loop (PLL)", section 6.5:
+
+1. A delay element of 150 ps and an XOR turn each change of i_s and of q_s into a pulse.
+2. Four AND gates correlate the pulses with the new quadrant. Up is a q_s pulse while i_s and q_s differ or
+   an i_s pulse while they agree. Down is the other two combinations.
+3. A double-quadrant step changes both samples at once, so up and down fire together. Two exclusion gates
+   pass up while down is absent and down while up is absent, and their inputs are timed so that coincident
+   edges cancel exactly. The glitch element ORs up with a copy delayed by 100 ps, so after a double step the
+   last 100 ps of the widened up survive and the step counts as up.
+4. Latches catch up, down and the coincidence of the two. The outputs are retimed on the reference falling
+   edge, and a 100 ps pulse after that edge clears the latches.
+5. An up that a double step left, and the harmonic guard, both set a hold. Six flops on the falling edge
+   stretch it, so qfd_up stays high for six reference cycles and qfd_dn is held low meanwhile.
+6. The harmonic guard counts I rising edges in a 4-bit ripple counter. A Johnson ring on the reference marks
+   windows of eight cycles, a latch remembers a count of 12 (bits 3 and 2), and the window's last cycle reads
+   it and then clears the counter. Edges during the 100 ps clear are lost, so the count is exact to one.
+
+For example, a feedback 30% fast turns by 108 degrees per reference cycle. One cycle in five is a double step,
+and the six-cycle hold then covers every cycle, so the net count is up.
+
+Runs
+----
+
+The runner makes four kinds of run. Each loop run is one ngspice process with one thread, in its own folder.
+
+``cold``
+   Reset with cal_preset low and start band 63 (9.0 GHz, +80%), fine 512, M = 5. Reset is released at
+   11 ns and the run stops at 6 us.
+``glitch``
+   The same cold start from band 42 (6.38 GHz, +27.5%). This start sits inside the glitch's own range, between
+   +25% and +75%, where the sampled rotation makes double steps.
+``preset``
+   cal_preset high with band 27 and fine 531, the codes that put 5.0 GHz midway between the two states of the
+   proportional unit (32 ppm below the midpoint by the table). A 3 ns run first finds the first I edge, and
+   the reference is then placed 20 ps ahead of it, so the feedback is 20 ps late at the first decision. The
+   run stops at 3 us.
+``qfd``
+   The divider and QFD models fed by a fixed ring frequency at every point of the qfd_sign and qfd_far grids,
+   the far points from two reference phases (0 and 90 degrees). The net count of retimed up and down samples
+   is taken over 200 reference cycles after 10.
+
+Times are counted from reset release. The phase error of a cycle is the time from the reference rising edge
+to the nearest I edge of either polarity, positive when the feedback is late. In lock the reference sits on
+an I edge, so this is the error at the detector input. Lock is held over the last 200 cycles when every
+cycle has an error within 10 ps, lock high, lol low and a QFD net count since lock within -1 to +1.
+
+The co-simulation top has no state output. The runner therefore replays the run's own per-cycle inputs
+(rst_n, bb_up, qfd_up, qfd_dn) through the same RTL in Icarus with the register port reading STATUS, and
+takes the state from there. The replayed band, fine, lock and lol must match the co-simulated ones at every
+edge, and the runner fails otherwise.
+
+Results
+-------
+
+All runs below used the logic built from the RTL in this tree, with the command
+``python3 -m weavelock.benches.behavioural --folder /work/runs/behavioural --plot doc/behavioural_cold_start.png``.
+Every run ended with exit code 0 and with no miss, and the whole command took 15 s of CPU.
+
+.. image:: ../behavioural_cold_start.png
+   :alt: band, fine code and phase error of the cold start from band 63
+
+Cold starts
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - cold (band 63)
+     - glitch (band 42)
+   * - wrap to band 0
+     - 0.015 us
+     - 0.267 us
+   * - wraps
+     - 1
+     - 1
+   * - BAND entered
+     - 0.011 us
+     - 0.011 us
+   * - FREQ entered
+     - 0.887 us
+     - 1.151 us
+   * - PHASE entered
+     - 1.547 us
+     - 1.811 us
+   * - TRACK entered
+     - 1.911 us
+     - 2.175 us
+   * - lock asserted
+     - 2.167 us
+     - 2.431 us
+   * - final band and fine
+     - 28, 422
+     - 28, 422
+   * - lol, search_fail
+     - 0, 0
+     - 0, 0
+   * - lock held, last 200 cycles
+     - 200
+     - 200
+   * - phase error in the hold, largest and peak to peak
+     - 1.74 ps, 3.11 ps
+     - 1.74 ps, 3.11 ps
+   * - residual frequency error from the bb_up duty
+     - 0 ppm
+     - 0 ppm
+   * - largest QFD net count after lock
+     - 1
+     - 1
+   * - replay mismatches
+     - 0
+     - 0
+   * - CPU
+     - about 3 s
+     - about 3 s
+
+The final codes give 4.9985 GHz with the proportional load on and 5.0016 GHz with it off, so the target sits
+between them.
+
+What drove the band search, counted over the BAND state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run and part
+     - qfd_up samples
+     - qfd_dn samples
+     - double steps (glitch)
+     - guard events
+   * - cold, before the wrap
+     - 1
+     - 0
+     - 0
+     - 0
+   * - cold, after the wrap
+     - 66
+     - 2
+     - 7
+     - 1
+   * - glitch, before the wrap
+     - 64
+     - 0
+     - 30
+     - 5
+   * - glitch, after the wrap
+     - 66
+     - 2
+     - 7
+     - 1
+
+From band 63 the first QFD event already wraps the counter. At +80% the feedback turns by 288 degrees a
+cycle, which the samples read as 72 degrees backwards, so that event is a plain single step and not the glitch.
+The guard also fired at the end of the first window of eight cycles, just after the wrap. In both runs the
+one guard event after the wrap comes from the window that holds the wrap. From band 42 the climb to band 63 is the glitch's work, with 30 double steps. The guard joins above +62.5%.
+After the wrap both runs climb from band 0 (-36%), where 7 double steps help, and the two runs then follow
+the same path. The BAND state ends on a QFD event, which always happens at a quadrant boundary, so both runs
+enter FREQ with nearly the same phase.
+
+The QFD events near the target are few because their rate is 4|x| per cycle. In the cold run band 27
+(-0.3%) waited 86 cycles for its next up. Band 28 (+1.3%) gave a down after 20 cycles, which was the first
+reversal, and band 27 an up after 10 more, which was the second. BAND therefore ended on band 28. FREQ
+moved the fine code from 512 down by two strides of 64 and back up by 32, and left after 96 quiet cycles.
+PHASE took 91 cycles and TRACK raised lock 64 cycles after its entry.
+
+In lock the BBPD dithers across an I edge, so i_s changes while q_s stays. The QFD therefore gives alternating
+up and down events in lock, about one every other cycle, and its net count never leaves -1 to +1.
+
+Preset start
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - phase error at the first decision
+     - 20.0 ps
+   * - cycles to fall within 7.4 ps (t63)
+     - 11
+   * - last cycle outside 10 ps
+     - 9
+   * - longest run of equal decisions
+     - 15
+   * - TRACK entered, lock
+     - 0.010 us, 0.062 us
+   * - lol, search_fail
+     - 0, 0
+   * - lock held, last 200 cycles
+     - 200
+   * - phase error in the hold, largest and peak to peak
+     - 1.51 ps, 2.88 ps
+   * - residual frequency error from the bb_up duty
+     - -6 ppm
+   * - replay mismatches
+     - 0
+   * - CPU, with the 3 ns alignment run
+     - about 2 s
+
+A t63 of 11 cycles is an effective bandwidth of 1/(2 pi 11 x 4 ns) = 3.6 MHz, close to the estimate of
+1.5 + 12.6/s = 12 cycles for s = 1.2 ps. The longest run of 15 equal decisions is far from the 48 that set
+loss of lock. The limit cycle of 2.9 ps peak to peak sits under the estimate 2(1 + D)s = 3.6 ps.
+
+QFD model
+~~~~~~~~~
+
+Net count of retimed up less down samples over 200 reference cycles, for a feedback slower and faster than
+the target by the same fraction. The far points gave the same count from both reference phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Net count, slow
+     - Net count, fast
+   * - 2%
+     - 16
+     - -16
+   * - 5%
+     - 40
+     - -40
+   * - 10%
+     - 80
+     - -80
+   * - 15%
+     - 120
+     - -120
+   * - 20%
+     - 160
+     - -160
+   * - 25%
+     - 200
+     - -200
+   * - 30%, 40%, 50%
+     - 200
+     - 200
+   * - 60%
+     - 200
+     - not run
+   * - 75%
+     - not run
+     - 200
+   * - 100%
+     - not run
+     - 150
+   * - 125%
+     - not run
+     - 100
+   * - 150%
+     - not run
+     - 200
+
+Inside ±25% the count is 4|x| per cycle with the right sign. Beyond it the count is up everywhere. At +100%
+I and Q stand still and only the guard acts (six cycles of hold in every window of eight). At +125% the
+samples turn forwards by 90 degrees a cycle and give down, and the guard's hold outweighs it.
+
+To see what the glitch does, the far grid and four sign points were also run once, by hand, on a copy of the
+blocks in which the glitch element's OR takes up twice instead of up and its delayed copy. Double steps then
+cancel, and nothing else changed. The sign points were unchanged, but the far grid gave the counts below from
+both phases. At +30% and +40% the count then follows the single steps. Between -50% and -60% it is zero or
+down, so a DCO that slow would be pushed further down and stay on band 0. The glitch is what makes the
+count up on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedback error
+     - -60%
+     - -50%
+     - -40%
+     - -30%
+     - +30%
+     - +40%
+     - +50%
+     - +75% to +150%
+   * - Net count without the glitch
+     - -80
+     - 0
+     - 80
+     - 160
+     - -160
+     - -80
+     - 150
+     - 100 to 200
+
+Limits of these runs
+--------------------
+
+The models have no noise, no corner and no supply, and their delays are fixed guesses, not fits to the
+transistor benches. The DCO table is a smooth geometric law, so it cannot show a band overlap problem. The
+loop runs only at M = 5, because the co-simulation top ties the register port off and the logic resets to
+M = 5. Nothing here is a sign-off figure.

@@ -1,0 +1,138 @@
+"""Quadricorrelator bench: net up and down count of the detectors against frequency error."""
+
+import math
+import resource
+import sys
+
+import numpy as np
+
+from .. import measure, spice
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+EDGE = 20e-12
+SOURCE_OHMS = 100
+FIRST_EDGE = 1e-9
+SKIP_CYCLES = 2
+MAX_STEP = 50e-12
+JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
+
+# x is f_feedback / f_target - 1, in percent
+SIGN_ERRORS = (-25, -20, -15, -10, -5, -2, 2, 5, 10, 15, 20, 25)
+SIGN_PHASE = 45
+FAR_ERRORS = (-60, -50, -40, -30, 30, 40, 50, 75, 100, 125, 150)
+FAR_PHASES = {"a": 0, "b": 135}
+FAR_CYCLES = 24
+SIGN_STEPS = 3
+
+# Each point starts with the hold idle and the guard window in its clear state, as after
+# a quiet stretch; the first two cycles still carry the samplers' power-up state.
+START_STATE = {"xqfd.w0": 0, "xqfd.w1": 0, "xqfd.w2": 0, "xqfd.h1": 0, "xqfd.h2": 1,
+               "xqfd.guard": 0, "xqfd.c0": 1, "xqfd.c1": 1, "xqfd.c2": 1, "xqfd.c3": 1}
+
+
+def point_name(error, phase_tag=None):
+    sign = "m" if error < 0 else "p"
+    name = f"net_{sign}{abs(error)}"
+    return f"{name}_{phase_tag}" if phase_tag else name
+
+
+def clock_source(name, node, frequency, rise_time):
+    """Pulse source through the source resistance, its rising 50% crossing at rise_time."""
+    period = 1 / frequency
+    start = rise_time - EDGE / 2
+    delay = start - period * math.ceil(start / period)
+    width = period / 2 - EDGE
+    return (f"v{name} {node}_source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})\n"
+            f"r{name} {node}_source {node} {SOURCE_OHMS}")
+
+
+def deck(error, phase, cycles):
+    """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
+    feedback = F_REF * (1 + error / 100)
+    feedback_period = 1 / feedback
+    i_rise = FIRST_EDGE - phase / 360 * feedback_period
+    stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.75) * PERIOD
+    initial = " ".join(f"v({node})={{{level}*vdd}}" for node, level in START_STATE.items())
+    return "\n".join([
+        f"* weavelock qfd bench, x = {error:+d} %, I at {phase} degrees",
+        spice.header_text(),
+        spice.netlist_include(),
+        "vdd vdd 0 {vdd}",
+        clock_source("ref", "ref", F_REF, FIRST_EDGE),
+        clock_source("i", "i", feedback, i_rise),
+        clock_source("q", "q", feedback, i_rise + feedback_period / 4),
+        "xsamplers ref i q i_s q_s vdd 0 samplers",
+        "xbbpd i_s q_s ref bb_up vdd 0 bbpd",
+        "xqfd i_s q_s i ref qfd_up qfd_dn vdd 0 qfd",
+        "* next stages: the proportional driver and two logic inputs",
+        *[f"nload{net}p {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTIONS}\n"
+          f"nload{net}n {net}_load {net} 0 0 nmos_lvt l=20n nfin=2 {JUNCTIONS}" for net in ("bb_up", "qfd_up", "qfd_dn")],
+        f".ic {initial}",
+        ".options method=trap",
+        f".tran 1p {stop:.6e} 0 {MAX_STEP} uic",
+        ".control",
+        "run",
+        "wrdata detectors.txt v(ref) v(qfd_up) v(qfd_dn) v(bb_up) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def sign_cycles(error):
+    """Enough cycles for SIGN_STEPS quadrant steps, at 4 |x| steps a cycle."""
+    return math.ceil(SIGN_STEPS / (4 * abs(error) / 100))
+
+
+def net_count(folder, name):
+    t, columns = spice.read_wrdata(folder / f"{name}.txt")
+    level = spice.vdd() / 2
+    edges = measure.crossings(t, columns[:, 0], level, "rise")[SKIP_CYCLES:]
+    if edges.size < 2:
+        raise spice.SimulationFailed(f"{name}: {edges.size} reference edges after the start")
+    up = measure.sample_levels(t, columns[:, 1], edges, level)
+    dn = measure.sample_levels(t, columns[:, 2], edges, level)
+    power = measure.mean_power_mw(t, columns[:, 4], spice.vdd())
+    return measure.qfd_net_count(up, dn), power
+
+
+def run_point(folder, error, phase, cycles, name):
+    spice.run(deck(error, phase, cycles), folder, name)
+    (folder / "detectors.txt").rename(folder / f"{name}.txt")
+    return net_count(folder, name)
+
+
+def main():
+    folder = spice.run_folder("qfd")
+    nets, powers = {}, []
+
+    for error in SIGN_ERRORS:
+        name = point_name(error)
+        nets[name], power = run_point(folder, error, SIGN_PHASE, sign_cycles(error), name)
+        powers.append(power)
+
+    for error in FAR_ERRORS:
+        for tag, phase in FAR_PHASES.items():
+            name = point_name(error, tag)
+            nets[name], power = run_point(folder, error, phase, FAR_CYCLES, name)
+            powers.append(power)
+
+    # up is right for slow feedback (x < 0), down for fast
+    sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
+    far = [nets[point_name(error, tag)] for error in FAR_ERRORS for tag in FAR_PHASES]
+
+    for name, net in nets.items():
+        print(f"{name} = {net}")
+    print(f"sign_net_min = {int(min(sign_right))}")
+    print(f"far_net_up_min = {int(min(far))}")
+    print(f"power_mw = {np.mean(powers):.4f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, ValueError) as failure:
+        print(f"qfd bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
