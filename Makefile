@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists loop test signoff check clean
+.PHONY: all build netlists loop behavioural test signoff check clean
 all: build loop
 
 build: netlists cosim
@@ -20,6 +20,11 @@ build/cells/%.spice: cells/%.sch weavelock/netlist.py $(wildcard cells/asap7/*.s
 loop: build
 	$(PYTHON) -m weavelock.loop
 
+# loop on behavioural blocks with the real logic: cold starts through the wrap
+behavioural: cosim
+	mkdir -p runs/behavioural
+	$(PYTHON) -m weavelock.benches.behavioural --folder runs/behavioural
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -28,7 +33,7 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: build test signoff
+check: build test behavioural signoff
 
 clean:
 	rm -rf build runs

@@ -311,3 +311,34 @@ def test_garbled_waveforms_raise(call, garble):
 def test_missing_or_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# phase error and decision runs
+
+def test_phase_error_sign_late_is_positive():
+    reference = np.array([10e-9, 14e-9])
+    feedback = np.array([9e-9, 10.02e-9, 12e-9, 13.99e-9, 16e-9])
+    assert measure.phase_errors(reference, feedback) == pytest.approx([20e-12, -10e-12], abs=1e-15)
+
+
+def test_phase_error_takes_the_nearer_edge_either_side():
+    assert measure.phase_errors([5e-9], [4.9e-9, 5.3e-9])[0] == pytest.approx(-0.1e-9)
+    assert measure.phase_errors([5e-9], [4.7e-9, 5.1e-9])[0] == pytest.approx(0.1e-9)
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(ValueError):
+        measure.phase_errors([], [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.phase_errors([1e-9], [1e-9])
+
+
+def test_longest_run_counts_equal_decisions():
+    assert measure.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert measure.longest_run([0, 1, 1, 1, 1]) == 4
+    assert measure.longest_run([1, 1, 1, 1, 0]) == 4
+
+
+def test_longest_run_of_nothing_fails():
+    with pytest.raises(ValueError):
+        measure.longest_run([])

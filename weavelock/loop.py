@@ -145,13 +145,6 @@ def run_loop(folder, name, deck):
     return spice.read_wrdata(target)
 
 
-def nearest_edges(times, edges):
-    """For each time, the signed distance to the nearest edge (edge minus time)."""
-    index = np.clip(np.searchsorted(edges, times), 1, len(edges) - 1)
-    before, after = edges[index - 1] - times, edges[index] - times
-    return np.where(np.abs(before) < np.abs(after), before, after)
-
-
 def main():
     started = time.time()
     folder = spice.run_folder("loop")
@@ -182,7 +175,7 @@ def main():
     if len(ref_rise) < cycles:
         raise SimulationFailed(f"only {len(ref_rise)} reference edges in the run")
     i_edges = np.sort(np.concatenate([measure.crossings(t, i_wave, half, "rise"), measure.crossings(t, i_wave, half, "fall")]))
-    error = nearest_edges(ref_rise, i_edges)
+    error = measure.phase_errors(ref_rise, i_edges)
     first_error = error[0]
     if abs(first_error - STEP_ERROR) > 2e-12:
         raise SimulationFailed(f"phase error at the first decision is {first_error * 1e12:.2f} ps, not 20 ps within 2 ps")

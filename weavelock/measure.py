@@ -232,3 +232,25 @@ def residual_error(bb_up, beta):
     bb_up = _bits("bb_up", bb_up, 2)
     beta = _scalar("beta", beta, positive=True)
     return beta * (2.0 * bb_up.mean() - 1.0)
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback edge nearest each reference edge, less that reference edge (late is positive)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback = np.sort(np.asarray(feedback_edges, dtype=float))
+    if reference_edges.size == 0 or feedback.size < 2:
+        raise ValueError("phase error needs reference edges and at least two feedback edges")
+    index = np.clip(np.searchsorted(feedback, reference_edges), 1, feedback.size - 1)
+    before, after = feedback[index - 1], feedback[index]
+    nearest = np.where(reference_edges - before < after - reference_edges, before, after)
+    return nearest - reference_edges
+
+
+def longest_run(bits):
+    """Longest run of equal values."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ValueError("no decisions")
+    breaks = np.flatnonzero(np.diff(bits) != 0)
+    bounds = np.concatenate(([-1], breaks, [bits.size - 1]))
+    return int(np.max(np.diff(bounds)))

@@ -173,28 +173,6 @@ def code(folder, prefix, width, times):
     return sum(Net(folder, f"{prefix}{bit}").at(times) << bit for bit in range(width))
 
 
-def phase_errors(reference_edges, feedback_edges):
-    """Feedback edge nearest each reference edge, less that reference edge (late is positive)."""
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    feedback = np.sort(np.asarray(feedback_edges, dtype=float))
-    if reference_edges.size == 0 or feedback.size < 2:
-        raise ValueError("phase error needs reference edges and at least two feedback edges")
-    index = np.clip(np.searchsorted(feedback, reference_edges), 1, feedback.size - 1)
-    before, after = feedback[index - 1], feedback[index]
-    nearest = np.where(reference_edges - before < after - reference_edges, before, after)
-    return nearest - reference_edges
-
-
-def longest_run(bits):
-    """Longest run of equal values."""
-    bits = np.asarray(bits)
-    if bits.size == 0:
-        raise ValueError("no decisions")
-    breaks = np.flatnonzero(np.diff(bits) != 0)
-    bounds = np.concatenate(([-1], breaks, [bits.size - 1]))
-    return int(np.max(np.diff(bounds)))
-
-
 class Record:
     """Per-reference-cycle view of a loop run: detector samples before each edge, codes after it."""
 
@@ -216,7 +194,7 @@ class Record:
         self.lol = Net(folder, "lol").at(after)
         self.search_fail = Net(folder, "search_fail").at(after)
         i = Net(folder, "i")
-        self.error = phase_errors(self.edges, np.concatenate([i.edges(True), i.edges(False)]))
+        self.error = measure.phase_errors(self.edges, np.concatenate([i.edges(True), i.edges(False)]))
 
         # QFD causes, read just before the retiming edge that clears them
         caught = self.edges + T_REFERENCE / 2 - 5e-12
@@ -422,7 +400,7 @@ def preset_start(folder):
                "preset_first_error_ps": error_ps[0],
                "preset_t63_cycles": t63 if t63 is not None else -1,
                "preset_settled_cycles": int(outside[-1] + 1) if outside.size else 0,
-               "preset_longest_run": longest_run(record.bb_up[record.edges > record.release])}
+               "preset_longest_run": measure.longest_run(record.bb_up[record.edges > record.release])}
     loop, lock = loop_results("preset", record, state, mismatches, cpu)
     results.update(loop)
 
