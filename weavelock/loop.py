@@ -156,10 +156,11 @@ def main():
     band, fine, beta, f_preset = preset(dco)
 
     # free-running probe: where the I edges fall before the first reference edge
-    probe_stop, probe_edge = 11e-9, 10e-9
+    probe_stop, probe_edge = 16e-9, 15e-9
     t, v = run_loop(folder, "probe", loop_deck(band, fine, probe_edge, probe_stop, probe=True))
     i_rise = measure.crossings(t, v[:, 0], half, "rise")
-    buffer_delay = measure.crossings(t, v[:, 1], half, "rise")[0] - (probe_edge + 10e-12)
+    ref_rise = measure.crossings(t, v[:, 1], half, "rise")
+    buffer_delay = ref_rise[ref_rise > probe_edge][0] - (probe_edge + 10e-12)
     start = i_rise[(i_rise > 6e-9) & (i_rise < probe_edge - 1e-9)]
     if not len(start):
         raise SimulationFailed("no I edge between 6 ns and the probe edge: the divider chain did not start")
@@ -171,7 +172,8 @@ def main():
     t, v = run_loop(folder, "loop", loop_deck(band, fine, ref_delay, stop))
     i_wave, ref, out, bb_up, qfd_up, qfd_dn, lock, lol, supply = v.T
 
-    ref_rise = measure.crossings(t, ref, half, "rise")[:cycles]
+    ref_rise = measure.crossings(t, ref, half, "rise")
+    ref_rise = ref_rise[ref_rise > ref_delay][:cycles]
     if len(ref_rise) < cycles:
         raise SimulationFailed(f"only {len(ref_rise)} reference edges in the run")
     i_edges = np.sort(np.concatenate([measure.crossings(t, i_wave, half, "rise"), measure.crossings(t, i_wave, half, "fall")]))

@@ -15,6 +15,11 @@ SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
 MAX_STEP = 50e-12
+
+# The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
+# default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
+# "timestep too small" a few picoseconds after a clock edge.
+OPTIONS = "method=trap chgtol=1e-17"
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # x is f_feedback / f_target - 1, in percent
@@ -22,13 +27,39 @@ SIGN_ERRORS = (-25, -20, -15, -10, -5, -2, 2, 5, 10, 15, 20, 25)
 SIGN_PHASE = 45
 FAR_ERRORS = (-60, -50, -40, -30, 30, 40, 50, 75, 100, 125, 150)
 FAR_PHASES = {"a": 0, "b": 135}
-FAR_CYCLES = 24
-SIGN_STEPS = 3
+FAR_CYCLES = 14
+SIGN_STEPS = 2
 
-# Each point starts with the hold idle and the guard window in its clear state, as after
-# a quiet stretch; the first two cycles still carry the samplers' power-up state.
-START_STATE = {"xqfd.w0": 0, "xqfd.w1": 0, "xqfd.w2": 0, "xqfd.h1": 0, "xqfd.h2": 1,
-               "xqfd.guard": 0, "xqfd.c0": 1, "xqfd.c1": 1, "xqfd.c2": 1, "xqfd.c3": 1}
+# Each point starts as after a quiet stretch: the samplers and the previous-sample flops
+# hold the first sample, the hold is idle, the guard window is in its clear state and both
+# retiming flops are low. ngspice finds no operating point for the dynamic nodes, so the
+# run starts from these levels (uic), and every TSPC flop is given its output, first-stage
+# and second-stage levels to keep start-up glitches off the hold trigger.
+FLOPS = {"w0": ("w0x", "w0y"), "w1": ("w1x", "w1y"), "w2": ("w2x", "w2y"),
+         "h1": ("h1x", "h1y"), "h2": ("h2x", "h2y"), "guard": ("gx", "gy"),
+         "c0": ("c0x", "c0y"), "c1": ("c1x", "c1y"), "c2": ("c2x", "c2y"), "c3": ("c3x", "c3y"),
+         "up_n": ("upx", "upy"), "dn_n": ("dnx", "dny"), "ip_n": ("ipx", "ipy"), "qp_n": ("qpx", "qpy")}
+START = {"w0": 0, "w1": 0, "w2": 0, "h1": 0, "h2": 1, "guard": 0,
+         "c0": 1, "c1": 1, "c2": 1, "c3": 1, "up_n": 1, "dn_n": 1,
+         "trig_n": 1, "trig": 0, "slow": 0, "fast": 0, "refb": 1}
+PRECHARGED = ("set_i", "rst_i", "int_i", "inr_i", "set_q", "rst_q", "int_q", "inr_q")
+
+
+def start_state(phase):
+    """Initial levels, with I and Q as the first reference edge will find them."""
+    i_level = int((phase % 360) < 180)
+    q_level = int(90 <= (phase % 360) < 270)
+    samples = {"i_s": i_level, "q_s": q_level}
+    qfd = dict(START, ip_n=1 - i_level, qp_n=1 - q_level, ip=i_level, qp=q_level,
+               i_n=1 - i_level, q_n=1 - q_level)
+    for output, (first, second) in FLOPS.items():
+        level = qfd[output]
+        qfd.update({first: level, second: 1 - level})
+    samplers = {"i_sb": 1 - i_level, "q_sb": 1 - q_level, **{node: 1 for node in PRECHARGED}}
+    levels = [*[(node, level) for node, level in samples.items()],
+              *[(f"xqfd.{node}", level) for node, level in qfd.items()],
+              *[(f"xsamplers.{node}", level) for node, level in samplers.items()]]
+    return " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
 
 
 def point_name(error, phase_tag=None):
@@ -52,8 +83,7 @@ def deck(error, phase, cycles):
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
     i_rise = FIRST_EDGE - phase / 360 * feedback_period
-    stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.75) * PERIOD
-    initial = " ".join(f"v({node})={{{level}*vdd}}" for node, level in START_STATE.items())
+    stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.1) * PERIOD
     return "\n".join([
         f"* weavelock qfd bench, x = {error:+d} %, I at {phase} degrees",
         spice.header_text(),
@@ -68,8 +98,8 @@ def deck(error, phase, cycles):
         "* next stages: the proportional driver and two logic inputs",
         *[f"nload{net}p {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTIONS}\n"
           f"nload{net}n {net}_load {net} 0 0 nmos_lvt l=20n nfin=2 {JUNCTIONS}" for net in ("bb_up", "qfd_up", "qfd_dn")],
-        f".ic {initial}",
-        ".options method=trap",
+        f".ic {start_state(phase)}",
+        f".options {OPTIONS}",
         f".tran 1p {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "run",
@@ -81,8 +111,8 @@ def deck(error, phase, cycles):
 
 
 def sign_cycles(error):
-    """Enough cycles for SIGN_STEPS quadrant steps, at 4 |x| steps a cycle."""
-    return math.ceil(SIGN_STEPS / (4 * abs(error) / 100))
+    """Enough cycles for SIGN_STEPS quadrant steps at 4 |x| steps a cycle, and one more."""
+    return math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
 
 
 def net_count(folder, name):

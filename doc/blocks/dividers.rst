@@ -1,0 +1,192 @@
+Dividers
+========
+
+The feedback path divides the DCO by 4M in three cells. ``div_tspc2`` halves the DCO tap, ``div_m`` divides
+that by M (4, 5 or 6), and ``div_ms2`` halves again and hands out I and Q at 250 MHz. At 5.0 GHz with M = 5
+the three run at 5.0 GHz, 2.5 GHz and 500 MHz at their inputs. None of them has a reset, so every state
+they can wake up in must lead to the right division within a few cycles.
+
+Every device is LVT at 20 nm. The cells hold 94 transistors (13, 57 and 24), and at 5.0 GHz they draw about
+0.011 mW together, far inside their 3 mW share of the budget (architecture, Budgets).
+
+div_tspc2
+---------
+
+A true single-phase clock (TSPC) flop with its output fed back to its input. Stage 1 holds ``a = not q``
+while the clock is low, stage 2 precharges ``b`` and pulls it low at the rising edge if ``a`` is high, and
+stage 3 sets ``q = not b`` while the clock is high. Because ``q`` changes at every rising edge, the output
+never has to hold a high level across an edge, which is where a TSPC stage 3 dips.
+
+The only clock is the DCO's buffered tap, and TSPC needs a clock with a real slope, so nothing else may
+drive this cell. Two inverters after ``q`` drive the 14 clock gates of ``div_m``.
+
+``q`` rises one stage later than it falls, because ``b`` has to fall first. Left alone, this makes the
+output's high time short by about one stage delay (47.8% at 5 GHz, typical), and for M = 5 that error
+reaches the output of ``div_m`` through its half-cycle latch. The sizes below move it to about 51.7%, which
+puts the M = 5 duty within 0.2% of 50 at every corner.
+
+======  =====  ======================================================
+Stage   Fins   Reason
+======  =====  ======================================================
+1       P 2+2  two PMOS in series against 1 NMOS fin
+        N 1
+2       P 2    precharges ``b`` within half a 15 GHz cycle
+        N 3+3  ``b`` falls early, so ``q`` rises early
+3       P 3    speeds the late ``q`` edge
+        N 1+1  slows the early ``q`` edge
+buffer  2/3    NMOS stronger, again for the late edge
+buffer  4/4    drives the ``div_m`` clock
+======  =====  ======================================================
+
+div_m
+-----
+
+Three TSPC flops (``q1``, ``q2``, ``q3``) form a twisted ring whose feedback into ``q1`` depends on the
+code m = M - 4. ``q3`` copies ``q2``, and ``q2`` copies ``q1`` except in the states that only a power-up can
+produce. The inputs of the flops are built into their first stages.
+
+=====  ==============================  =========================================  ============
+M      q1 next                         cycle of q1 q2 q3                          q2 high
+=====  ==============================  =========================================  ============
+4      not q2                          100, 110, 011, 001                         2 of 4
+5      not (q2 or q3)                  000, 100, 110, 011, 001                    2 of 5
+6      not q3                          000, 100, 110, 111, 011, 001               3 of 6
+=====  ==============================  =========================================  ============
+
+A plain three-flop Johnson counter for M = 6 can lock up in 010 and 101, where it divides by 2. The
+input of ``q2`` is therefore ``q1 and (q2 or not q3)``, which equals ``q1`` in every state of the three
+cycles above and sends 101 to 000. We checked every one of the eight states for every M by simulation, see
+Start-up below. The code 11 is not used. It divides by 6 at 42% duty.
+
+For M = 4 and 6 the output is ``q2`` delayed by half an input cycle in a TSPC latch that is open while the
+clock is low (``q2_half``), inverted. For M = 5, ``q2`` is high for 2 of 5 cycles, and the output gate
+takes ``q2 or q2_half``, which is high for 2.5 cycles. The output rises with ``q2_half`` falling and falls
+with ``q2`` rising, two stages after a clock edge each. The dip that stage 3 of ``q2`` shows when it stays
+high across an edge is covered by ``q2_half``, which is high at that moment. For M = 4 and 6 the output
+follows ``q2_half`` alone, so that dip never reaches it.
+
+``q2_half`` falls one stage later than it rises, which for M = 4 and 6 made the duty 49.6%. A 1-fin PMOS
+pair in the latch's second stage slows the rise and brings it to 50.0%.
+
+=======================  =====  ====================================================
+Group                    Fins   Reason
+=======================  =====  ====================================================
+mode inverter            1/1    static level
+flop inputs and flops    2      settle well inside a 7.5 GHz input cycle, with up to
+                                four PMOS in series in the ``q1`` input for M = 4
+complements q1b, q2b     1/1    drive two to four gates with half a cycle of slack
+latch, first stage       2      ``half`` rises early, so ``q2_half`` falls early
+latch, second stage      P 1    slow ``q2_half`` rise evens the M = 4 and 6 duty
+                         N 2
+output gate              2      drives the ``div_ms2`` input
+=======================  =====  ====================================================
+
+div_ms2
+-------
+
+Two static latches with clocked keepers. The master is open while the clock is high and stores
+``master = not slave``, and ``i = not master``. The slave is open while the clock is low and stores
+``slave = not i``, and ``q = not slave``. I therefore toggles after each rising input edge and Q copies it
+after the falling edge, so Q lags I by the high time of the ``div_m`` output, which is a quarter of the I
+period when that duty is 50%. The keepers hold the storage nodes through half periods of up to 2.8 ns
+(band 0 of the slow corner with M = 6).
+
+Each latch needs both clock phases. With ``clk`` from a second inverter, the two phases were one inverter
+delay apart, which shifted the rising I and Q edges one way and the falling edges the other (skew from
++10.9 to +24.4 ps at 5 GHz, M = 5, typical). ``clk`` is now taken through a pass gate that is always on, whose
+delay matches the ``clkb`` inverter, and the spread fell to 3.5 ps.
+
+=====================  =====  =================================================
+Group                  Fins   Reason
+=====================  =====  =================================================
+clkb inverter          1/1    four clock gates
+clk pass gate          1/1    matches the inverter delay
+latches and keepers    1      under 2 GHz at the input
+I and Q drivers        2/2    samplers and, on I, the QFD harmonic guard
+=====================  =====  =================================================
+
+Start-up
+--------
+
+Every state of the three ``div_m`` flops was set with ``.ic`` for each M, with the other nodes starting
+at 0 V, in a hand run at typical with the pulse drive described below. All 24 runs divide correctly after
+at most three output cycles of ``div_m``. The slowest is the all-zero start with M = 4, and most runs are
+right from the first or second cycle. With every divider node set at random (8 fixed seeds for each M), the
+chain divided by 4M from the first or second I period on. The chain bench starts every divider node at 0 V.
+
+Chain bench
+-----------
+
+``benches/chain.sp`` runs the DCO at bands 0 and 63 (fine code 512, ``bb_up`` low, every code through
+1 kohm) into the three dividers, for M = 4, 5 and 6. The DCO's second tap drives ``out_buffer`` and
+``spine_stage``. I and Q drive the samplers, which are clocked by a 250 MHz pulse with 20 ps edges through
+100 ohm and ``ref_buffer``. The QFD guard counter's clock on I is represented by a 2-fin inverter input, and
+every net between blocks carries ``cwire``. Each band first gets a short run whose DCO period sets the step
+(50 a cycle) and the length (4.5 I periods) of its three runs, which start from ``uic`` with the ring's
+``.ic``.
+
+The post script ``weavelock.benches.chain_post`` skips the first I period and takes the rising I
+edges after that as the window. Over that same window it compares the I frequency with the DCO frequency
+divided by 4M. A case whose ratio is off by more than 0.1%, or which shows fewer than two I edges, counts
+as a divide error. It also prints, for each case, the ``div_m`` duty, the worst I/Q skew (the Q edge after
+each I edge of the same direction, less a quarter of the I period) and the divider supply power.
+
+Measured figures
+----------------
+
+Chain bench by ``signoff sim signoff/weavelock.toml chain --corner NAME``, schematic netlists, one thread.
+The duty and skew cover all six cases. The 5.0 GHz point lies between the two bands at every corner, and the
+duty error in picoseconds hardly changes between them.
+
+=================================  ========  ========  ========
+Figure                             typical   slow      fast
+=================================  ========  ========  ========
+DCO at band 0, GHz                 2.900     2.128     3.713
+DCO at band 63, GHz                9.709     6.840     13.689
+divide_errors (max 0)              0         0         0
+largest ratio error, %             0.007     0.008     0.007
+div_m duty, M = 5, %               50.08     50.11     50.06
+                                   50.13     50.18     50.10
+div_m duty, all cases, %           49.99     49.98     49.97
+                                   to 50.13  to 50.18  to 50.10
+worst I/Q skew, ps (max 30)        6.3       7.3       5.3
+divider power, band 63, M = 5, mW  0.022     0.014     0.037
+CPU time of the bench, s           202
+=================================  ========  ========  ========
+
+The duty rows for M = 5 give band 0 above band 63. The divider power scales with frequency, and at 5.0 GHz
+it comes to 0.011 mW at typical. The CPU time was taken with four to five other simulations sharing the
+machine, and an identical run before it took 171 s.
+
+Highest input frequency at which each cell still divides correctly, from hand runs outside CI. A pulse
+with edges of 20 ps (a quarter period above 12.5 GHz) drives each cell through 100 ohm and an inverter, and
+each cell is loaded by the cells after it. The grid steps are 1 to 4 GHz, so the true limits lie up to one
+step higher.
+
+=========================  ========  ========  ===========  ==========================
+Cell                       typical   slow      fast         needed at its input
+=========================  ========  ========  ===========  ==========================
+div_tspc2, GHz             32        24        40 or more   15.1 (1.1 times band 63,
+                                                            fast)
+div_m, worst M, GHz        18        12        24 or more   7.5
+div_ms2, GHz               16        12        20           1.9
+=========================  ========  ========  ===========  ==========================
+
+``div_tspc2`` also divides correctly at 1 GHz at the slow corner, below band 0 there.
+
+With the wire loads doubled (``cwire`` 0.3 fF, hand runs of the chain deck and its post script), there is
+no divide error at the slow and fast corners, the ``div_m`` duty stays within 49.93 to 50.22% and the worst
+I/Q skew is 9.0 ps (slow).
+
+The chain deck was also run by hand at the two crossings of the specification's ranges, slow and cold (SS,
+0.665 V, -40 C) and fast and hot at low supply (FF, 0.665 V, 125 C). The DCO then spans 2.710 to 8.218 GHz
+and 2.706 to 10.019 GHz. Neither shows a divide error, the ``div_m`` duty stays within 49.94 to 50.16%, and
+the worst I/Q skew is 5.2 ps.
+
+Open points
+-----------
+
+- The QFD guard counter on I is represented by an inverter input, not by the QFD cell.
+- The top-frequency runs load ``div_ms2`` with inverter inputs in place of the samplers.
+- Duty and skew are measured at bands 0 and 63, not at the band nearest 5.0 GHz.
+- The mismatch of the latches and of the ``div_m`` output gate has not been run, and adds to the I/Q skew.

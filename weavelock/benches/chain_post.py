@@ -1,0 +1,109 @@
+"""Divider chain figures from the runs of benches/chain.sp: division, div_m duty, I/Q skew, power."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, spice
+
+BANDS = (0, 63)
+RATIOS = (4, 5, 6)
+TOLERANCE = 1e-3
+SETTLE_PERIODS = 1.0
+COLUMNS = ("dco", "div2", "divm", "i", "q", "current")
+
+
+def read_case(folder, band, m):
+    name = f"chain_band{band}_m{m}"
+    t, columns = spice.read_wrdata(folder / name)
+    if columns.shape[1] != len(COLUMNS):
+        raise spice.SimulationFailed(f"{name}: {columns.shape[1]} columns, {len(COLUMNS)} expected")
+    return t, dict(zip(COLUMNS, columns.T))
+
+
+def divided_window(t, dco, i, m, level):
+    """Rising I edges once the chain has settled, and the DCO frequency between the first and last.
+
+    A chain that has stopped or divides far too slowly leaves fewer than two edges; it then
+    reads as an I frequency of zero rather than as a failed run.
+    """
+    settle = t[0] + SETTLE_PERIODS * 4 * m / measure.frequency(t, dco, level)
+    edges = measure.crossings(t, i, level, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < 2:
+        return edges, 0.0, measure.frequency(t, dco, level, start=settle)
+    f_i = (edges.size - 1) / (edges[-1] - edges[0])
+    return edges, f_i, measure.frequency(t, dco, level, start=edges[0], stop=edges[-1])
+
+
+def duty_pct(t, v, level, start, stop):
+    """Mean high time over whole cycles between start and stop, in percent of the period."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising edges in the window, at least 2 needed")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the cycle from {begin:.4e} s")
+        shares.append((inside[0] - begin) / (end - begin))
+    return 100 * float(np.mean(shares))
+
+
+def iq_skew_ps(t, i, q, level, start, stop, f_i):
+    """Largest deviation of Q from a quarter I period behind I, over rising and falling edges."""
+    quarter = 0.25 / f_i
+    worst = None
+    for edge in ("rise", "fall"):
+        i_edges = measure.crossings(t, i, level, edge)
+        q_edges = measure.crossings(t, q, level, edge)
+        for time in i_edges[(i_edges >= start) & (i_edges <= stop)]:
+            later = q_edges[q_edges > time]
+            if later.size == 0:
+                continue
+            skew = later[0] - time - quarter
+            if worst is None or abs(skew) > abs(worst):
+                worst = skew
+    if worst is None:
+        raise ValueError("no Q edge follows an I edge in the window")
+    return worst * 1e12
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = spice.vdd()
+    level = vdd / 2
+    errors = 0
+    figures = {}
+    for band in BANDS:
+        for m in RATIOS:
+            t, wave = read_case(folder, band, m)
+            edges, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
+            ratio_error = f_i * 4 * m / f_dco - 1
+            if abs(ratio_error) > TOLERANCE:
+                errors += 1
+            case = f"band{band}_m{m}"
+            figures[f"dco_ghz_{case}"] = f_dco / 1e9
+            figures[f"i_mhz_{case}"] = f_i / 1e6
+            figures[f"ratio_error_pct_{case}"] = 100 * ratio_error
+            if edges.size >= 3:
+                start, stop = edges[0], edges[-1]
+                window = (t >= start) & (t <= stop)
+                figures[f"div_m_duty_pct_{case}"] = duty_pct(t, wave["divm"], level, start, stop)
+                figures[f"iq_skew_ps_{case}"] = iq_skew_ps(t, wave["i"], wave["q"], level, start, stop, f_i)
+                figures[f"divider_power_mw_{case}"] = measure.mean_power_mw(t[window], wave["current"][window], vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"divide_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, ValueError, OSError) as failure:
+        print(f"chain post failed: {failure}", file=sys.stderr)
+        sys.exit(1)
