@@ -3,3 +3,21 @@ Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them.
 
+Preset start left TRACK on the QFD's power-up hold
+--------------------------------------------------
+
+The first transistor closed loop (hand run at the typical corner) stepped the band from 37 to 38 five
+cycles after reset release and never locked. The QFD's previous-sample flops power up in an arbitrary
+state, so the first reference edge looked like a double-quadrant step and the six-cycle hold drove
+qfd_up. In TRACK the logic counted those cycles as a QFD slip and went back to BAND. The fix blanks QFD
+events for the first 8 cycles of TRACK, which covers the hold and the retiming. The logic testbench case
+startup_hold now releases a preset with the hold active; the RTL before the fix fails it.
+
+A hand run changed circuit halfway
+----------------------------------
+
+In the same hand run the probe deck and the closed-loop deck saw different DCO netlists, because
+build/cells was rebuilt between them, and the first decision landed 47 ps early instead of 20 ps late.
+Hand runs now take one snapshot of the cell netlists per process. Under signoff the netlist is already
+one file per run.
+

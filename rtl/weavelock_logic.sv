@@ -37,6 +37,7 @@ module weavelock_logic (
     localparam int LOCK_CYCLES        = 64;
     localparam int PRESET_LOCK_CYCLES = 16;
     localparam int LOL_RUN            = 48;
+    localparam int TRACK_QFD_BLANK    = 8;
     localparam int RAIL_CYCLES        = 64;
     localparam int BAND_CAP           = 1250;
     localparam int FREQ_CAP           = 400;
@@ -126,6 +127,7 @@ module weavelock_logic (
     // Sequencer state
     state_t      state, state_next;
     logic [10:0] cycles, cycles_next;
+    logic        qfd_live;
     logic [6:0]  quiet, quiet_next;
     logic [1:0]  blank, blank_next;
     logic        last_up, last_up_next;
@@ -182,6 +184,8 @@ module weavelock_logic (
 
     wire        clear_lol = write_status && reg_wdata[1];
     wire [9:0]  acc_fine  = acc[15:6];
+
+    assign qfd_live = cycles >= 11'(TRACK_QFD_BLANK);
 
     always_comb begin
         qfd_event = qfd_up || qfd_dn;
@@ -289,9 +293,11 @@ module weavelock_logic (
             TRACK: begin
                 acc_next = integral_acc;
 
-                // QFD net count, saturating at -4 and +3
-                if (qfd_up && !qfd_dn && net != 3'sd3)  net_now = net + 3'd1;
-                if (qfd_dn && !qfd_up && net != 3'b100) net_now = net - 3'd1;
+                // QFD net count, saturating at -4 and +3. The first cycles after entry are
+                // blanked because the QFD's six-cycle hold can still carry an up from the
+                // samples taken before TRACK (after a preset release, from power-up state).
+                if (qfd_live && qfd_up && !qfd_dn && net != 3'sd3)  net_now = net + 3'd1;
+                if (qfd_live && qfd_dn && !qfd_up && net != 3'b100) net_now = net - 3'd1;
                 net_next = net_now;
 
                 // Before lock a long run means the integral is still pulling in, so it only

@@ -227,6 +227,15 @@ module logic_tb;
         check("step_20ps never sets lol", lol_cycle < 0);
         check("step_20ps settles within 10 ps", error_ps(phi) < 10.0 && error_ps(phi) > -10.0);
 
+        // Preset release while the QFD still holds an up from its power-up samples
+        start_case(1.0, BETA / 2.0, 37, nearest_fine(37), 1'b1, -0.005);
+        hold = QFD_HOLD;
+        run_cycles(300);
+        $display("startup_hold.lock_cycle = %0d", lock_cycle);
+        check("startup_hold keeps the preset band", band == 6'd37);
+        check("startup_hold lock 16 cycles after release", lock_cycle >= 0 && lock_cycle <= 16);
+        check("startup_hold never sets lol", lol_cycle < 0);
+
         // Register map, with lol from a forced QFD slip and its write-one clear
         read_register(3'd0, value);
         check("CTRL reset value", value == 16'h001B);

@@ -3,11 +3,13 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+_snapshot = None
 
 # Corners for hand runs; under signoff the header comes from $SIGNOFF_HEADER
 CORNERS = {
@@ -49,14 +51,23 @@ def header_text():
     ]) + "\n"
 
 
-def netlist_include():
-    """The cells: signoff's netlist, or the project's own build for hand runs."""
+def netlist_path():
+    """The cells: signoff's netlist, or for hand runs one snapshot of build/cells per process,
+    so that a rebuild during a long bench cannot change the circuit between its decks."""
+    global _snapshot
     if "SIGNOFF_NETLIST" in os.environ:
-        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    files = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if not files:
-        raise SimulationFailed("no cell netlists in build/cells: run make netlists")
-    return "".join(f'.include "{path}"\n' for path in files)
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    if _snapshot is None:
+        files = sorted((ROOT / "build" / "cells").glob("*.spice"))
+        if not files:
+            raise SimulationFailed("no cell netlists in build/cells: run make netlists")
+        _snapshot = Path(tempfile.mkdtemp(prefix="weavelock-cells-")) / "cells.spice"
+        _snapshot.write_text("".join(path.read_text() for path in files))
+    return _snapshot
+
+
+def netlist_include():
+    return f'.include "{netlist_path()}"\n'
 
 
 def run_folder(bench):
@@ -110,6 +121,5 @@ def read_wrdata(path):
 
 
 def device_count():
-    """Transistors in the cells that the deck includes."""
-    files = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else sorted((ROOT / "build" / "cells").glob("*.spice"))
-    return sum(1 for path in files for line in path.read_text().split("\n") if re.match(r"(?i)n\w*\s", line))
+    """Transistors in the cells that the decks include."""
+    return sum(1 for line in netlist_path().read_text().split("\n") if re.match(r"(?i)n\w*\s", line))
