@@ -21,3 +21,23 @@ build/cells was rebuilt between them, and the first decision landed 47 ps early 
 Hand runs now take one snapshot of the cell netlists per process. Under signoff the netlist is already
 one file per run.
 
+Divider chain had no DC operating point
+---------------------------------------
+
+The chain deck failed its operating point ("Transient op failed, timestep too small") because the dynamic
+TSPC nodes float at DC, and an RVT version of div_tspc2 also failed at the fast corner. Benches now start
+with uic, and the dividers stay LVT.
+
+I/Q skew from the clock inverter of div_ms2
+-------------------------------------------
+
+The skew between I and Q ran from +10.9 to +24.4 ps at 5 GHz, M = 5, typical, from the delay of the clkb
+inverter and the duty error of div_m. A matched pass gate on clk and resizing of the div_m output stage
+brought the worst skew over the chain bench to 6.3 ps at typical (chain bench, signoff sim, schematic).
+
+False divide errors from the start-up window
+--------------------------------------------
+
+The chain bench first reported +0.87% and +1.6% division errors because its measurement window included
+the start-up of the chain. The post script now skips the first I period.
+
