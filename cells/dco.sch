@@ -104,37 +104,37 @@ C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=vss}
 T {dummy tap} 1550 240 0 0 0.15 0.15 {}
 
 T {Band bank: pass, load, keeper per unit; 0 turns the load on} 0 300 0 0 0.25 0.25 {}
-T {Bits 0 and 1 sit on ring1 alone, which saves twelve devices. A load gathered on one node pulls less than the same load spread over three, so they get 3.2 and 7 units in place of 3 and 6, which evens the steps at typical.} 0 330 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 400 0 0 {name=N13 model=pmos_slvt l=20n nfin=128}
+T {Bits 0 and 1 sit on ring1 alone at 3 and 6 units, which saves twelve devices. Their pass gates couple to one ring node only, so the band inputs need a stiff driver (about 100 ohm) to keep these two weights.} 0 330 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 400 0 0 {name=N13 model=pmos_slvt l=20n nfin=120}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=ring1}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=band0}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=load0_1}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vdd}
-T {3.2 x 40 fins: SLVT passes more of the swing} 50 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 300 400 0 0 {name=N14 model=nmos_slvt l=40n nfin=282}
+T {3 x 40 fins: SLVT passes more of the swing} 50 440 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 300 400 0 0 {name=N14 model=nmos_slvt l=40n nfin=264}
 C {lab_pin.sym} 320 370 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l54 lab=load0_1}
 C {lab_pin.sym} 320 430 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l56 lab=vss}
-T {3.2 x 88 fins, 40n: more gate cap per fin} 350 440 0 0 0.15 0.15 {}
+T {3 x 88 fins, 40n: more gate cap per fin} 350 440 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 600 400 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 370 0 0 {name=l57 lab=load0_1}
 C {lab_pin.sym} 580 400 0 0 {name=l58 lab=band0}
 C {lab_pin.sym} 620 430 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l60 lab=vss}
 T {1 fin: holds the load low when off} 650 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 900 400 0 0 {name=N16 model=pmos_slvt l=20n nfin=280}
+C {asap7/pfet.sym} 900 400 0 0 {name=N16 model=pmos_slvt l=20n nfin=240}
 C {lab_pin.sym} 920 370 0 0 {name=l61 lab=ring1}
 C {lab_pin.sym} 880 400 0 0 {name=l62 lab=band1}
 C {lab_pin.sym} 920 430 0 0 {name=l63 lab=load1_1}
 C {lab_pin.sym} 920 400 0 0 {name=l64 lab=vdd}
-T {7 x 40 fins} 950 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 400 0 0 {name=N17 model=nmos_slvt l=40n nfin=616}
+T {6 x 40 fins} 950 440 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 400 0 0 {name=N17 model=nmos_slvt l=40n nfin=528}
 C {lab_pin.sym} 1220 370 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l66 lab=load1_1}
 C {lab_pin.sym} 1220 430 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l68 lab=vss}
-T {7 x 88 fins} 1250 440 0 0 0.15 0.15 {}
+T {6 x 88 fins} 1250 440 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1500 400 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1520 370 0 0 {name=l69 lab=load1_1}
 C {lab_pin.sym} 1480 400 0 0 {name=l70 lab=band1}

@@ -41,3 +41,35 @@ False divide errors from the start-up window
 The chain bench first reported +0.87% and +1.6% division errors because its measurement window included
 the start-up of the chain. The post script now skips the first I period.
 
+Band bank of plain varactors lacked range
+-----------------------------------------
+
+A switched MOS varactor swings only about 3:1 in capacitance (0.023 fF of overlap per fin at any length),
+so a band bank of varactors left band 63 far below 9 GHz. The band units are now MOS capacitors behind
+pass devices.
+
+Floating band load nodes
+------------------------
+
+A pass device and capacitor with no keeper left the load node floating when off, and ngspice stopped on a
+singular matrix at bands 62 and 63. Each unit now has a 1-fin keeper.
+
+Proportional swing too wide over corners
+----------------------------------------
+
+An LVT PMOS varactor gave a proportional swing of 2.07 to 3.31 ps, above 3.0 ps at the slow corner. An
+SLVT NMOS varactor at 40 nm gives 2.09 to 2.90 ps (dco bench, hand runs at each corner, schematic).
+
+DCO operating point at slow and cold
+------------------------------------
+
+An operating point forced by .ic did not converge at SS, 0.665 V and -40 C under any stepping method.
+Every DCO run now starts with uic from set levels on the ring and code nodes.
+
+Code inputs need a stiff drive
+------------------------------
+
+Fed through 1 kohm, band bits 0 and 1 (on one ring node only) lost up to a fifth of their weight and the
+band step reached 5.7% at the fast corner, because the code nets carry large pass gates (about 0.2 pF on
+band5). The benches now drive the codes through 100 ohm, which a standard-cell output of the logic can give.
+

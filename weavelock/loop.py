@@ -15,7 +15,7 @@ STEP = 2e-12
 STEP_ERROR = 20e-12
 SETTLE_CYCLES = 24
 HOLD_CYCLES = 32
-DRIVE_OHMS = 1000
+DRIVE_OHMS = 100
 COSIM = ROOT / "build" / "logic" / "weavelock_cosim.so"
 
 BAND_BITS = [f"band{bit}" for bit in range(5, -1, -1)]

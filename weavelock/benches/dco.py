@@ -14,11 +14,15 @@ BANDS = 64
 FINE_TOP = 1023
 TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9, "6g0": 6.0e9}
 REFERENCE_PERIOD = 4e-9
-CODE_OHMS = 1000
+
+# The band inputs carry about 0.2 pF of pass gates that couple to the ring, so they are driven
+# stiffly. Through 1 kohm the single-node bits 0 and 1 lose up to a fifth of their weight.
+CODE_OHMS = 100
 
 # sweep: two runs per band, each paced by the previous band's period
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 3
 SWEEP_CYCLES = 4
+# 56 keeps at least 50 steps a cycle when a run is up to 12% faster than the one that paced it.
 STEPS_PER_CYCLE = 56
 FIRST_STEP = 4e-12
 FIRST_PERIOD_LIMIT = 600e-12
@@ -72,6 +76,8 @@ def deck(control):
         f"cclk clk 0 {{{SPINE_INPUT}*cscale}}",
         "cwout out 0 {cwire}",
         "cwoutb outb 0 {cwire}",
+        # Every run starts with uic from these levels, because an operating point forced by .ic
+        # does not converge at slow process and -40 C.
         ".ic v(xdco.ring1)=0 v(xdco.ring2)={vdd} " + code_levels(),
         ".options method=trap klu",
         ".control",
@@ -185,7 +191,8 @@ def main():
     # fine span and band step where the bank is most loaded, at the band used for 4.0 GHz
     band_4g0, _ = code_for(f_low, f_high, TARGETS["4g0"])
     span_4g0 = (f_high[band_4g0] / f_low[band_4g0] - 1) * 100
-    step_4g0 = (f_low[band_4g0 + 1] / f_low[band_4g0] - 1) * 100
+    upper = min(band_4g0 + 1, BANDS - 1)
+    step_4g0 = (f_low[upper] / f_low[upper - 1] - 1) * 100
 
     band_5g0, fine_5g0 = code_for(f_low, f_high, TARGETS["5g0"])
     lsb_ppm = (f_high[band_5g0] - f_low[band_5g0]) / FINE_TOP / TARGETS["5g0"] * 1e6
