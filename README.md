@@ -1,0 +1,77 @@
+# weavelock
+
+weavelock is a clock-generator IP for an SoC on ASAP7 at 0.7 V. It is an integer-N bang-bang all-digital
+PLL that multiplies a 250 MHz reference by 4M to give 5.0 GHz (M = 5), or 4.0 and 6.0 GHz (M = 4 and 6).
+A three-stage inverter ring DCO with 64 coarse bands and a 10-bit fine bank is steered by two detectors
+that share one pair of reference-clocked samplers. A wide-range digital quadricorrelator (QFD) drives the
+band search. Its delay element adds an intentional glitch, so a frequency far above the target still
+counts the band up until it wraps to the slowest band and comes back from below. An Alexander bang-bang
+phase detector then holds phase, driving one small proportional load in the ring directly and the
+integral counter that sets the fine bank.
+
+```
+ ref 250 MHz ─► ref_buffer ─┬─► samplers ─► i_s, q_s ──┬─► bbpd ─► bb_up ─────────────► dco (proportional)
+                            │      ▲ I, Q               └─► qfd ──► qfd_up, qfd_dn ─┐
+                            └─► clk ────────────────────────────────────────────► logic: sequencer, band
+                                   │                                               search, integral, lock
+   div_ms2 ◄── div_m (4/5/6) ◄── div_tspc2 ◄──────────────────── dco (3-stage ring) ◄── band, fine
+   I, Q 250 MHz                                                      │ 5.0 GHz
+                                                                     ▼
+                                                     out_buffer ─► spine_stage ─► clk_out
+```
+
+The analog blocks are xschem schematics on the PDK's BSIM-CMG models, the level above them is hand-written
+SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+
+## Results
+
+Every figure below is from the schematic (pre-layout, with junction areas and 0.15 fF on every local net),
+and names the run that made it. Rows not yet met or not yet built are listed in `signoff/pending`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| lock_typical | at least 32 cycles held | 32 cycles | loop bench, hand run `make loop`, typical, schematic |
+| deterministic_jitter | at most 10 ps | 4.33 ps peak-to-peak TIE | same loop run |
+| reference_spur | at most -35 dBc | -87.0 dBc | same loop run |
+| power | at most 30 mW | 3.53 mW (logic not included) | same loop run |
+| bands_4g0, bands_5g0, bands_6g0 | at least 3% | 6.57, 7.46, 8.20% | dco bench, `signoff sim ... dco --corner typical`, schematic |
+| divider_chain | 0 cases | 0 at typical, slow and fast | chain bench, `signoff sim ... chain`, schematic |
+
+The same loop run starts with a 20 ps reference phase error (19.99 ps measured at the first decision), slews
+it out at about 1 ps a cycle and holds a limit cycle of about 3 ps peak-to-peak around -3 ps. It simulates
+478 transistors for 56 reference cycles at 2 ps steps in 27.5 minutes on one thread. The preset was band 37,
+fine 439, with a proportional swing of 2.37 ps a reference cycle and a residual frequency error of -37 ppm
+read from the bb_up duty.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command installed on this machine, which the project needs but
+does not contain. It runs every bench of `signoff/weavelock.toml` at the typical, slow and fast corners and
+holds each figure to the locked limits in `signoff/weavelock.limits.toml`. Only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Set-up and use
+
+```
+python3 -m pip install -r requirements.txt
+make check
+```
+
+`make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand,
+printing its figures. `make check` builds, runs the unit tests and the behavioural loop, then runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs `.ci/run`, which
+installs the Python packages and calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys,
+OpenROAD and the ASAP7 PDK under `$PDK_ROOT` must be installed.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| cells/ | xschem leaf cells and the ASAP7 device symbols |
+| spice/ | the hand-written level above the cells |
+| benches/ | ngspice decks |
+| rtl/, tb/ | the logic and its testbenches |
+| weavelock/ | the netlist step, the bench scripts and the measurement code |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, block notes and plots |
+| tests/ | unit tests and their cases |
