@@ -1,6 +1,5 @@
 """Closed-loop transistor run at 5.0 GHz: preset from the DCO, a 20 ps step, then the hold."""
 
-import sys
 import time
 
 import numpy as np
@@ -228,8 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "loop bench")

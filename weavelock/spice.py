@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -123,3 +124,12 @@ def read_wrdata(path):
 def device_count():
     """Transistors in the cells that the decks include."""
     return sum(1 for line in netlist_path().read_text().split("\n") if re.match(r"(?i)n\w*\s", line))
+
+
+def bench_entry(main, name):
+    """Run a bench's main; any failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (SimulationFailed, ValueError, OSError) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,6 @@
 """Divider chain figures from the runs of benches/chain.sp: division, div_m duty, I/Q skew, power."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -102,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationFailed, ValueError, OSError) as failure:
-        print(f"chain post failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "chain post")

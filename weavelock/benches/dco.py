@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -229,8 +228,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationFailed, ValueError, OSError) as failure:
-        print(f"dco bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "dco bench")

@@ -3,6 +3,7 @@
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,9 +27,16 @@ JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 *
 SIGN_ERRORS = (-25, -20, -15, -10, -5, -2, 2, 5, 10, 15, 20, 25)
 SIGN_PHASE = 45
 FAR_ERRORS = (-60, -50, -40, -30, 30, 40, 50, 75, 100, 125, 150)
-FAR_PHASES = {"a": 0, "b": 135}
+
+# Phase a starts just after the rising edge of I. It is not 0, because at the exact ratios
+# (+-50%, +150%) a sample right on an I edge reads whatever a fraction of a picosecond of
+# sampler offset or step error decides, and that is not the QFD under test.
+FAR_PHASES = {"a": 10, "b": 135}
 FAR_CYCLES = 14
 SIGN_STEPS = 2
+
+# The grid takes about 18 CPU minutes, so two single-threaded runs go at a time.
+WORKERS = 2
 
 # Each point starts as after a quiet stretch: the samplers and the previous-sample flops
 # hold the first sample, the hold is idle, the guard window is in its clear state and both
@@ -78,7 +86,7 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles):
+def deck(error, phase, cycles, name):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
@@ -103,7 +111,7 @@ def deck(error, phase, cycles):
         f".tran 1p {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "run",
-        "wrdata detectors.txt v(ref) v(qfd_up) v(qfd_dn) v(bb_up) i(vdd)",
+        f"wrdata {name}.txt v(ref) v(qfd_up) v(qfd_dn) v(bb_up) i(vdd)",
         ".endc",
         ".end",
         "",
@@ -128,25 +136,28 @@ def net_count(folder, name):
 
 
 def run_point(folder, error, phase, cycles, name):
-    spice.run(deck(error, phase, cycles), folder, name)
-    (folder / "detectors.txt").rename(folder / f"{name}.txt")
+    # one folder a point, so that parallel runs never share a .spiceinit being written
+    folder = folder / name
+    folder.mkdir(exist_ok=True)
+    spice.run(deck(error, phase, cycles, name), folder, name)
     return net_count(folder, name)
 
 
 def main():
     folder = spice.run_folder("qfd")
-    nets, powers = {}, []
+    points = [(error, SIGN_PHASE, sign_cycles(error), point_name(error)) for error in SIGN_ERRORS]
+    points += [(error, phase, FAR_CYCLES, point_name(error, tag))
+               for error in FAR_ERRORS for tag, phase in FAR_PHASES.items()]
 
-    for error in SIGN_ERRORS:
-        name = point_name(error)
-        nets[name], power = run_point(folder, error, SIGN_PHASE, sign_cycles(error), name)
-        powers.append(power)
-
-    for error in FAR_ERRORS:
-        for tag, phase in FAR_PHASES.items():
-            name = point_name(error, tag)
-            nets[name], power = run_point(folder, error, phase, FAR_CYCLES, name)
-            powers.append(power)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(run_point, folder, *point) for point in points]
+        try:
+            results = [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    nets = {point[3]: net for point, (net, _) in zip(points, results)}
+    powers = [power for _, power in results]
 
     # up is right for slow feedback (x < 0), down for fast
     sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
