@@ -6,7 +6,7 @@ S {}
 E {}
 T {I and Q samplers, sense-amplifier flops on the rising reference edge} -200 -1000 0 0 0.3 0.3 {}
 T {I split: the always-on 40n gate delays the complement as much as the first inverter delays the true side,
-so the pair sees I rising and falling alike; 2-fin inverters drive the 3-fin pair} -200 -420 0 0 0.15 0.15 {}
+and 2-fin PMOS over 1-fin NMOS in the first inverters puts rising and falling I at the same sampling point} -200 -420 0 0 0.15 0.15 {}
 T {Q split, sized exactly as I} -200 -920 0 0 0.15 0.15 {}
 T {I sense amp: 4-fin tail, 3-fin pair, 2-fin cross pair, 1-fin pull-ups and precharge;
 the always-on 1-fin device across the pair keeps the loser low when I moves after the decision} -200 -130 0 0 0.15 0.15 {}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 340 -330 0 0 {name=lia1s lab=vdd}
 C {lab_pin.sym} 300 -300 0 0 {name=lia1g lab=i_g}
 C {lab_pin.sym} 340 -270 0 0 {name=lia1d lab=i_a}
 C {lab_pin.sym} 340 -300 0 0 {name=lia1b lab=vdd}
-C {asap7/nfet.sym} 480 -300 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 480 -300 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 500 -330 0 0 {name=lia2d lab=i_a}
 C {lab_pin.sym} 460 -300 0 0 {name=lia2g lab=i_g}
 C {lab_pin.sym} 500 -270 0 0 {name=lia2s lab=vss}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 660 -330 0 0 {name=lic1s lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=lic1g lab=i}
 C {lab_pin.sym} 660 -270 0 0 {name=lic1d lab=i_c}
 C {lab_pin.sym} 660 -300 0 0 {name=lic1b lab=vdd}
-C {asap7/nfet.sym} 800 -300 0 0 {name=Nic2 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 800 -300 0 0 {name=Nic2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -330 0 0 {name=lic2d lab=i_c}
 C {lab_pin.sym} 780 -300 0 0 {name=lic2g lab=i}
 C {lab_pin.sym} 820 -270 0 0 {name=lic2s lab=vss}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 340 -830 0 0 {name=lqa1s lab=vdd}
 C {lab_pin.sym} 300 -800 0 0 {name=lqa1g lab=q_g}
 C {lab_pin.sym} 340 -770 0 0 {name=lqa1d lab=q_a}
 C {lab_pin.sym} 340 -800 0 0 {name=lqa1b lab=vdd}
-C {asap7/nfet.sym} 480 -800 0 0 {name=Nqa2 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 480 -800 0 0 {name=Nqa2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 500 -830 0 0 {name=lqa2d lab=q_a}
 C {lab_pin.sym} 460 -800 0 0 {name=lqa2g lab=q_g}
 C {lab_pin.sym} 500 -770 0 0 {name=lqa2s lab=vss}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 660 -830 0 0 {name=lqc1s lab=vdd}
 C {lab_pin.sym} 620 -800 0 0 {name=lqc1g lab=q}
 C {lab_pin.sym} 660 -770 0 0 {name=lqc1d lab=q_c}
 C {lab_pin.sym} 660 -800 0 0 {name=lqc1b lab=vdd}
-C {asap7/nfet.sym} 800 -800 0 0 {name=Nqc2 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 800 -800 0 0 {name=Nqc2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -830 0 0 {name=lqc2d lab=q_c}
 C {lab_pin.sym} 780 -800 0 0 {name=lqc2g lab=q}
 C {lab_pin.sym} 820 -770 0 0 {name=lqc2s lab=vss}

@@ -73,3 +73,32 @@ Fed through 1 kohm, band bits 0 and 1 (on one ring node only) lost up to a fifth
 band step reached 5.7% at the fast corner, because the code nets carry large pass gates (about 0.2 pF on
 band5). The benches now drive the codes through 100 ohm, which a standard-cell output of the logic can give.
 
+Sampler sampled late against a mid-rail reference
+-------------------------------------------------
+
+A sense amplifier comparing I against a reference at the inverter threshold sampled 12 to 24 ps after the
+reference edge, because the reference side sat at threshold and discharged slowly. The amplifier now
+compares full-swing true and complement copies of the input, and samples within about 2 ps of the
+reference edge (bisection hand runs, schematic, no mismatch).
+
+Sampler outputs stuck between the rails
+---------------------------------------
+
+When I moved during the decision the losing output stayed at 0.3 to 0.6 V. An always-on NMOS between the
+drains of the input pair gives that side a path to ground, so both outputs reach the rails.
+
+Rising and falling I sampled at different times
+-----------------------------------------------
+
+With a plain inverter pair ahead of the sampler, rising and falling I were sampled about 6 ps apart, and
+at +-50% from a 0 degree start every double step read as a slow step plus a fast step (net -1). A matched
+split with 2P/1N first inverters brought the gap to 0.3 ps, and the qfd bench's first start phase moved
+to 10 degrees, because at exactly 0 degrees the result rests on sub-picosecond offsets.
+
+Time step too small in the QFD decks
+------------------------------------
+
+ngspice stopped with "timestep too small" a few ps after clock edges, because its default charge
+tolerance is far above the charge on these small nodes. The qfd bench uses trap integration,
+chgtol=1e-17 and a 50 ps maximum step, and starts from set levels on the flop nodes.
+

@@ -2,7 +2,6 @@
 
 import math
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -36,7 +35,8 @@ FAR_CYCLES = 14
 SIGN_STEPS = 2
 
 # The grid takes about 18 CPU minutes, so two single-threaded runs go at a time.
-WORKERS = 2
+# signoff gives each bench one core
+WORKERS = 1
 
 # Each point starts as after a quiet stretch: the samplers and the previous-sample flops
 # hold the first sample, the hold is idle, the guard window is in its clear state and both
@@ -172,8 +172,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationFailed, ValueError) as failure:
-        print(f"qfd bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "qfd bench")

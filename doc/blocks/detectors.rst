@@ -1,0 +1,267 @@
+Detectors
+=========
+
+Both detectors work from one pair of samples. The ``samplers`` cell takes I and Q on the rising reference
+edge, the ``bbpd`` cell turns the two samples into the early/late decision ``bb_up``, and the ``qfd`` cell
+compares them with the samples of the previous cycle to steer the band search through ``qfd_up`` and
+``qfd_dn``. All three outputs are retimed on the falling reference edge, so the logic, which runs on the
+rising edge, always finds them settled.
+
+The three cells hold 285 transistors (56, 23 and 206) and no capacitors. They draw about 3 uW at 250 MHz,
+far inside the 1 mW that the budget gives them together with the reference buffer (architecture, Budgets),
+and they load the reference buffer with about 1.6 fF.
+
+Signs and quadrants
+-------------------
+
+We write the frequency error as x = f_feedback / f_target - 1, so x > 0 means the feedback runs fast. Q lags I
+by a quarter period. At the sampling instant the feedback has a phase theta (in cycles, 0 at the rising edge
+of I), and the samples ``(i_s, q_s)`` fall in one of four quadrants:
+
+==========  ============  ============================================
+theta       i_s q_s       note
+==========  ============  ============================================
+0 to 1/4    1 0           just after the rising edge of I
+1/4 to 1/2  1 1
+1/2 to 3/4  0 1           just after the falling edge of I
+3/4 to 1    0 0
+==========  ============  ============================================
+
+A fast feedback moves theta forward, so the quadrant steps 10, 11, 01, 00, 10. A slow feedback steps
+10, 00, 01, 11, 10. Drawn with ``q_s`` on the horizontal axis and ``i_s`` on the vertical axis, the slow
+sequence turns counter-clockwise, and it must raise ``qfd_up`` (feedback slow, count the band up). The fast
+sequence turns clockwise and raises ``qfd_dn``.
+
+In lock the reference edge sits on an I edge while Q is mid-level. A late feedback has theta just below 0
+(samples 00) or just below 1/2 (samples 11), so ``bb_up = XNOR(i_s, q_s)`` is 1 on both I edges, and 0
+when the feedback is early (samples 10 or 01). This is the Alexander rule with Q as the data sample.
+
+Samplers
+--------
+
+Each channel is a sense-amplifier flop. A StrongARM sense amplifier evaluates on the rising reference edge,
+and a NAND latch holds its decision as ``i_s`` (or ``q_s``) through the low half of the cycle.
+
+The sense amplifier compares full-swing complementary copies of the input, not the input against a
+mid-rail reference. The copies come from a small split: one inverter pair gives the true side, and an
+always-on transmission gate followed by one inverter gives the complement with the same delay. A
+single-ended amplifier against a reference at the inverter threshold sampled 12 to 24 ps late, because
+the reference side of the pair sat at threshold and discharged slowly. With the split, the pair always sees
+one input rising quickly, and the sampling point moves to within about 2 ps of the reference edge.
+
+An always-on NMOS joins the two drains of the input pair. When I moves after the decision has started, the
+losing side would otherwise keep its output half way between the rails (it was seen at 0.3 V and 0.6 V);
+the extra device gives that side a path to ground through the other input, so the outputs always reach
+the rails.
+
+================  =========  =====  ============================================================
+Device            P/N fins   l      Reason
+================  =========  =====  ============================================================
+split gate        1/1        40 nm  delays the complement as much as the first inverter
+split inverters   2/1        20 nm  the strong PMOS puts rising and falling I at the same point
+driver            2/2        20 nm  drives the 3-fin input
+tail              4          20 nm  fast regeneration
+input pair        3          20 nm  gain against kickback and offset
+cross pair        1/2        20 nm  regeneration
+precharge         1          20 nm  four devices, at the outputs and at the pair
+pair short        1          20 nm  always on, keeps the losing output at ground
+latch             1/2        20 nm  NAND pair, series NMOS twice the PMOS
+================  =========  =====  ============================================================
+
+All sampler devices are LVT. Both channels are built and sized alike, so the two sampling points match.
+
+The table gives the time of the I crossing at which the I sampler changes its decision, relative to the
+reference crossing, both measured at 50% at the source. It was found by bisection on the schematic without
+mismatch (hand runs outside CI). A negative value means the flop samples slightly before the reference
+crossing, and in lock the I edge sits there.
+
+==========  ===========  ============
+Corner      I rising     I falling
+==========  ===========  ============
+typical     -1.06 ps     -0.77 ps
+slow        -2.04 ps     -0.87 ps
+fast        -0.58 ps     -1.16 ps
+==========  ===========  ============
+
+The static phase error row, worst over the mismatch run at the slow corner, comes from the BBPD bench,
+which is not built yet.
+
+BBPD
+----
+
+The XNOR of the two samples is built into the first stage of a TSPC flop clocked by the inverted
+reference, so the decision is taken on the falling reference edge, half a cycle after the samples. The
+XNOR uses the same series stack for ``i_s`` and ``q_s``, and each sample also drives one local inverter for
+its complement, so neither sample path is faster than the other. An output inverter (2 fins each, LVT)
+drives the DCO's proportional-unit driver and the logic with a static level. The thesis uses the Alexander
+detector the same way, as an early/late counter input (section 6.6). Every other device is one-fin
+RVT, because the flop has 2 ns to settle and RVT leaks little enough to hold the TSPC's dynamic nodes at
+125 C.
+
+QFD
+---
+
+The QFD follows the wide-range digital quadricorrelator of "Low power mm-wave transmitter architecture
+with on-chip resonator / All digital Phase Locked Loop (PLL)" (chapter 6, sections 6.4 and 6.5), with the
+samplers as its mixers and low-pass filters and a clocked one-cycle delay as its differentiator.
+
+Classifier. Two TSPC flops on the rising reference edge keep the previous samples (``ip_n``, ``qp_n``,
+inverted, with their complements). Two 4:1 transmission-gate multiplexers, selected by the present
+samples, pick the previous-sample bit that marks a slow step into the present quadrant (``slow``) and the one
+that marks a fast step (``fast``):
+
+=======  ==================  ==================  ===============
+present  slow from           fast from           double from
+=======  ==================  ==================  ===============
+10       11                  00                  01
+11       01                  10                  00
+01       00                  11                  10
+00       10                  01                  11
+=======  ==================  ==================  ===============
+
+The multiplexer for ``slow`` passes the previous-sample bit that is high for both the slow and the double
+predecessor, and the one for ``fast`` likewise. A double step (say 01 to 10) therefore sets both, so
+``slow and fast`` is the double-step detector. This is where both of the thesis's outputs fire, and its
+delay element, which widens the up pulse, becomes a hold here.
+
+Hold. A double step or the guard sets a two-flop counter to 11 (``trig``). The counter is clocked by
+``w0``, the reference divided by two, and steps 11, 10, 00, 01 and stays at 01. While it is away from 01,
+``qfd_up`` is forced high and ``qfd_dn`` is held low. A double step therefore gives up for 6 or 7 cycles
+(the cycle of the step and 5 or 6 more, depending on the phase of ``w0``), and a new trigger restarts the
+count.
+
+Harmonic guard. A 4-bit ripple counter counts I rising edges. A divide-by-8 counter on the falling reference
+edge sets the counter to 1111 for one reference cycle in eight (window state 000, which this down counter
+never passes through on the way), and the counter counts down for the other seven. After 12 edges
+``c3`` and ``c2`` are both low, and a TSPC flop on the rising reference edge reads that as ``guard``. The
+flag stays up from the 12th edge to the 15th, so a read on every reference edge catches it for any x below
++300%, even though the counter rolls over on the 16th edge. The count over seven cycles is 7(1 + x)
+rounded down or up, so the guard fires in every window for x above +71.4% and never for x below +57.1%.
+Between those limits the rotation alone already gives up pulses (architecture, Blocks and ports). The guard
+feeds ``trig``, so it brings the same hold.
+
+Retiming. Two TSPC flops on the falling reference edge take ``slow`` or the hold for up, and ``fast`` without
+the hold for down, in their first stages. A one-fin LVT inverter after each gives a static output.
+
+============================  ===========  ==================================================
+Group                         Devices      Notes
+============================  ===========  ==================================================
+clock and sample complements  6
+previous samples              22           two TSPC flops and two inverters
+slow and fast multiplexers    24           transmission gates
+hold trigger                  8            AOI21 and inverter
+window counter and clear      33           three TSPC flops, NOR3
+hold counter                  28           two TSPC flops with set, two inverters
+retiming                      30           two TSPC flops with logic, two output inverters
+I edge counter                44           four TSPC flops with set
+guard flop                    11
+============================  ===========  ==================================================
+
+All QFD devices are one-fin RVT at 20 nm except the two output inverters. The plan allowed about 150
+devices for the QFD. The guard alone takes 88 of the 206, and the counters cannot share flops, because the
+window must count the reference and the hold must restart at any cycle.
+
+Testbench
+---------
+
+``python3 -m weavelock.benches.qfd`` (bench ``qfd``) runs the three cells together. The 250 MHz reference and
+I and Q at 250 MHz (1 + x), in exact quadrature, each come from a pulse source with 20 ps edges through
+100 ohm. The samplers feed the BBPD and the QFD, and each output drives a 2-fin inverter standing for the
+proportional driver and the logic inputs.
+
+Each point starts as after a quiet stretch: the samples and the previous samples hold what the first
+reference edge will find, the hold is idle, the window is in its clear state and the retiming flops are
+low. ngspice finds no operating point for the dynamic nodes, so the run starts from these levels with
+``uic``. The outputs are sampled on every rising reference edge from the third on, and the net count is
+the number of cycles with ``qfd_up`` high less the number with ``qfd_dn`` high.
+
+====================  =====================================================================
+Row                   Figure
+====================  =====================================================================
+qfd_sign              ``sign_net_min``, the least net count in the right direction over
+                      x = +-2, 5, 10, 15, 20 and 25%, I at 45 degrees at the first sample.
+                      The right direction is up for x < 0 and down for x > 0, so the figure
+                      is the least of -sign(x) net.
+qfd_far               ``far_net_up_min``, the least net count over x = -60, -50, -40, -30, +30,
+                      +40, +50, +75, +100, +125 and +150%, each with I at 10 degrees (``_a``) and
+                      at 135 degrees (``_b``) at the first sample. Up is right on both sides of
+                      the range: below -25% the feedback is slow, and above +30% the search must
+                      climb and wrap.
+====================  =====================================================================
+
+The small errors run long enough for two quadrant steps and one more cycle (26 cycles at 2%, 3 at 25%), and
+the far points run 14 cycles. The bench also prints each point's net (``net_p2``, ``net_m30_a``, ...; up
+less down, not corrected for sign), the mean supply power of the three cells and their load inverters, and
+the CPU minutes of its ngspice runs. It uses trap integration with a 50 ps maximum step and a charge tolerance of 1e-17 C. With
+the default tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep too small".
+
+Phase ``_a`` starts just after the rising edge of I rather than on it. With I at 0 degrees, the exact ratios
+of +-50% and +150% put every sample right on an edge of I for the whole run, and each reading of I is then
+decided by a fraction of a picosecond of sampler offset, mismatch or step error. A sampler that reads I the
+same on both edges turns every double step into a slow and a fast single step. Runs at 0 degrees gave nets
+of 1 to 7 at +-50% (typical and slow), and -1 with an earlier sampler whose rising and falling sampling
+points were 1.8 ps apart. In the loop this case needs a frequency error exact to about 1e-5 and a phase held
+within a picosecond, so the band search does not dwell there.
+
+Measured figures
+----------------
+
+All figures are from the schematic. The typical column is the run ``signoff sim signoff/weavelock.toml qfd
+--corner typical``. The slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C) columns are hand runs of the
+same bench command outside CI, on the same netlists, one grid point at a time. Nets are up less down.
+
+==========  =======  =====  =====     ==========  =======  =====  =====
+Point       typical  slow   fast      Point       typical  slow   fast
+==========  =======  =====  =====     ==========  =======  =====  =====
+net_m25     4        4      4         net_m60_a   13       13     13
+net_m20     4        4      4         net_m60_b   15       15     15
+net_m15     4        4      4         net_m50_a   15       15     15
+net_m10     3        3      3         net_m50_b   15       15     15
+net_m5      2        2      2         net_m40_a   15       15     15
+net_m2      2        2      2         net_m40_b   15       15     15
+net_p2      -2       -2     -2        net_m30_a   15       15     15
+net_p5      -2       -2     -2        net_m30_b   15       15     15
+net_p10     -3       -3     -3        net_p30_a   7        7      7
+net_p15     -4       -4     -4        net_p30_b   11       11     11
+net_p20     -4       -4     -4        net_p40_a   13       13     13
+net_p25     -4       -4     -4        net_p40_b   15       15     15
+                                      net_p50_a   15       15     15
+                                      net_p50_b   15       15     15
+                                      net_p75_a   15       15     15
+                                      net_p75_b   15       15     15
+                                      net_p100_a  7        7      7
+                                      net_p100_b  7        7      7
+                                      net_p125_a  3        3      3
+                                      net_p125_b  3        3      3
+                                      net_p150_a  15       15     15
+                                      net_p150_b  15       15     15
+==========  =======  =====  =====     ==========  =======  =====  =====
+
+==================  =======  ======  ======  ============
+Figure              typical  slow    fast    Limit
+==================  =======  ======  ======  ============
+sign_net_min        2        2       2       at least 1
+far_net_up_min      3        3       3       at least 1
+power_mw            0.0026   0.0026  0.0030
+cpu_minutes         21.1     17.8    19.5
+==================  =======  ======  ======  ============
+
+The weakest far point is +125%, where the rotation reads a fast step every cycle. The guard fires about five
+cycles into each window, and its hold covers six of every eight cycles, so the net grows by about one for
+every two cycles once the first window has passed.
+
+The grid takes 17 to 21 CPU minutes on one thread per run, against the 8 minutes planned, because the
+small charge tolerance keeps the step between about 5 and 15 ps through each of the 15 to 25 switching
+events of a cycle (about 350 steps a cycle). The bench therefore runs two points at a time. The typical run
+above took 10.7 minutes of wall time that way, while other benches shared the machine. The slow and fast
+runs went one point at a time.
+
+Open items
+----------
+
+- The QFD holds 206 transistors against the 150 planned, and the samplers and BBPD 79 against 70, so the
+  closed-loop deck grows by about 65 devices over its 420.
+- The static phase error row (BBPD bench with the mismatch run) is not built yet. The sampling points above
+  are without mismatch.
+- ngspice finds no DC operating point for the dynamic nodes of the TSPC flops, so every run of these cells
+  starts from set levels with ``uic``.
