@@ -5,8 +5,9 @@ The logic runs on the 250 MHz reference clock and sets the DCO's band and fine c
 A sequencer walks the loop from its start codes to lock: a coarse band search steered by the QFD, a fine
 frequency search, a phase pull-in at full integral gain and then tracking. The bang-bang integral sits in a
 16-bit accumulator ``acc`` whose top ten bits are the fine code. The BBPD decision also drives the DCO's
-proportional unit directly, outside the logic. The RTL is ``rtl/weavelock_logic.sv`` and is the one source
-for synthesis, for co-simulation in ngspice and for the model.
+proportional unit directly, outside the logic. The RTL is ``rtl/weavelock_logic.sv``. It is the one source
+for co-simulation in ngspice now, and is meant to serve synthesis and the phase-domain model too, which
+are not built yet.
 
 Ports
 -----
@@ -105,6 +106,11 @@ count. PHASE can hand over an integral a few LSB off target, because the phase p
 k = 5 it then takes a run of 50 to 150 decisions to walk in. Treating that run as a failure sent the search
 back to BAND again and again in 5 of 24 cold starts of the behavioural loop below (12 start phases at
 each fine LSB).
+
+QFD events in the first 8 cycles of TRACK are ignored. After a preset release the QFD's previous-sample
+flops hold their power-up state, so the first reference edge can look like a double step, and the QFD then
+holds ``qfd_up`` for six cycles. Counted as a slip, that sent the first transistor closed loop back to BAND
+five cycles after release.
 
 Registers
 ---------
