@@ -36,12 +36,25 @@ and names the run that made it. Rows not yet met or not yet built are listed in 
 | power | at most 30 mW | 3.53 mW (logic not included) | same loop run |
 | bands_4g0, bands_5g0, bands_6g0 | at least 3% | 6.57, 7.46, 8.20% | dco bench, `signoff sim ... dco --corner typical`, schematic |
 | divider_chain | 0 cases | 0 at typical, slow and fast | chain bench, `signoff sim ... chain`, schematic |
+| qfd_sign | at least 1 pulse | 2 pulses (least net count in the right direction, within 25%) | qfd bench, `signoff sim ... qfd --corner typical`, schematic; slow and fast hand runs give the same |
+| qfd_far | at least 1 pulse | 3 pulses (least net count up, beyond 25%, two start phases) | same qfd runs |
+| logic_reset | 0 outputs | 0 unknown outputs after reset | Icarus reset test, `make reset-test` |
 
 The same loop run starts with a 20 ps reference phase error (19.99 ps measured at the first decision), slews
 it out at about 1 ps a cycle and holds a limit cycle of about 3 ps peak-to-peak around -3 ps. It simulates
 478 transistors for 56 reference cycles at 2 ps steps in 27.5 minutes on one thread. The preset was band 37,
 fine 439, with a proportional swing of 2.37 ps a reference cycle and a residual frequency error of -37 ppm
 read from the bb_up duty.
+
+The behavioural loop (`make behavioural`, XSPICE blocks around the real logic in d_cosim) shows the band
+search at work. From band 63 at M = 5 the band counter wraps to band 0, climbs back to the target and locks
+2.17 us after reset release. From band 42 (+27.5%) the intentional glitch turns 30 double steps into up
+counts that drive the band over the wrap, and the loop locks at 2.43 us. These are model runs with
+chosen block delays, not sign-off figures (doc/blocks/behavioural_loop.rst).
+
+Each block has a short design note in `doc/blocks/`. Design failures met so far, with their causes and
+fixes, are in `doc/failures.rst`, and the design review's findings with what covers them are in
+`doc/design_review.rst`.
 
 ## Sign-off
 
