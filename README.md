@@ -25,26 +25,32 @@ SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice thr
 
 ## Results
 
-Every figure below is from the schematic (pre-layout, with junction areas and 0.15 fF on every local net),
-and names the run that made it. Rows not yet met or not yet built are listed in `signoff/pending`.
+Every figure below is from the schematic (pre-layout, with junction areas and 0.15 fF on every local net)
+and comes from one `signoff run signoff/weavelock.toml` on a clean clone, which ended SIGNOFF OPEN with
+every row that is not on the pending list met at all three corners. Rows not yet met or not yet built are
+listed in `signoff/pending`.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| lock_typical | at least 32 cycles held | 32 cycles | loop bench, hand run `make loop`, typical, schematic |
-| deterministic_jitter | at most 10 ps | 4.33 ps peak-to-peak TIE | same loop run |
-| reference_spur | at most -35 dBc | -87.0 dBc | same loop run |
-| power | at most 30 mW | 3.53 mW (logic not included) | same loop run |
-| bands_4g0, bands_5g0, bands_6g0 | at least 3% | 6.57, 7.46, 8.20% | dco bench, `signoff sim ... dco --corner typical`, schematic |
-| divider_chain | 0 cases | 0 at typical, slow and fast | chain bench, `signoff sim ... chain`, schematic |
-| qfd_sign | at least 1 pulse | 2 pulses (least net count in the right direction, within 25%) | qfd bench, `signoff sim ... qfd --corner typical`, schematic; slow and fast hand runs give the same |
-| qfd_far | at least 1 pulse | 3 pulses (least net count up, beyond 25%, two start phases) | same qfd runs |
-| logic_reset | 0 outputs | 0 unknown outputs after reset | Icarus reset test, `make reset-test` |
+| Row | Limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| bands_4g0 | at least 3% | 6.57% | 7.61% | 5.63% | dco |
+| bands_5g0 | at least 3% | 7.46% | 8.37% | 6.72% | dco |
+| bands_6g0 | at least 3% | 8.20% | 8.94% | 7.86% | dco |
+| divider_chain | 0 cases | 0 | 0 | 0 | chain |
+| qfd_sign | at least 1 pulse | 2 | 2 | 2 | qfd |
+| qfd_far | at least 1 pulse | 3 | 3 | 3 | qfd |
+| lock_typical, lock_corners | at least 32 cycles | 32 | 32 | 32 | loop |
+| deterministic_jitter | at most 10 ps | 4.33 ps | 4.53 ps | 3.70 ps | loop |
+| reference_spur | at most -35 dBc | -87.0 dBc | -77.5 dBc | -88.6 dBc | loop |
+| power (typical only) | at most 30 mW | 3.53 mW | 2.20 mW | 5.82 mW | loop, logic not included |
+| logic_reset | 0 outputs | 0 | | | logic (Icarus) |
 
-The same loop run starts with a 20 ps reference phase error (19.99 ps measured at the first decision), slews
-it out at about 1 ps a cycle and holds a limit cycle of about 3 ps peak-to-peak around -3 ps. It simulates
-478 transistors for 56 reference cycles at 2 ps steps in 27.5 minutes on one thread. The preset was band 37,
-fine 439, with a proportional swing of 2.37 ps a reference cycle and a residual frequency error of -37 ppm
-read from the bb_up duty.
+The loop bench starts each corner in TRACK from preset codes with a 20 ps reference phase error (19.99,
+20.00 and 19.90 ps measured at the first decision), slews it out at about 1 ps a cycle and then holds a
+limit cycle of about 3 ps peak-to-peak, offset by -3 to -6 ps. It simulates 478 transistors for 56
+reference cycles at 2 ps steps, which took 28.0, 27.5 and 30.5 minutes on one thread each while the eight
+cores ran the other benches. The typical preset was band 37, fine 439, with a proportional swing of 2.37 ps
+a reference cycle and a residual frequency error of -37 ppm read from the bb_up duty in the hold (-182 ppm
+at the slow corner, against a swing of 2.91 ps).
 
 The behavioural loop (`make behavioural`, XSPICE blocks around the real logic in d_cosim) shows the band
 search at work. From band 63 at M = 5 the band counter wraps to band 0, climbs back to the target and locks
