@@ -4,7 +4,9 @@
 // event, FREQ walks the fine code with a stride that halves at every reversal, PHASE closes the
 // bang-bang integral at full gain with a proportional boost on the fine code, and TRACK holds lock at
 // the tracking gear while watching for loss of lock. The integral is a 16-bit accumulator read out as
-// acc[15:6] at every gear, so changing the gear never moves the code.
+// acc[15:6] at every gear, so changing the gear never moves the code. BAND ignores downs while the
+// QFD holds an up, hands over to FREQ at the ends of the range, and the search gives up after its
+// fourth return from TRACK.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +20,10 @@ module weavelock_logic (
     input  logic        qfd_up,
     input  logic        qfd_dn,
     input  logic [2:0]  reg_addr,
+    // No register has a field above bit 9, but the port keeps the 16-bit width of the map
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] reg_wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic        reg_we,
     output logic [15:0] reg_rdata,
     output logic [5:0]  band,
@@ -39,9 +44,13 @@ module weavelock_logic (
     localparam int LOL_RUN            = 48;
     localparam int TRACK_QFD_BLANK    = 8;
     localparam int RAIL_CYCLES        = 64;
+    localparam int HOLD_BLANK_CYCLES  = 8;
+    localparam int ENTRY_BLANK_CYCLES = 15;
     localparam int BAND_CAP           = 1250;
     localparam int FREQ_CAP           = 400;
     localparam int PHASE_CAP          = 250;
+    localparam int RETURN_LIMIT       = 4;
+    localparam int RETURN_CLEAR       = 1024;
 
     // Two synchronizer edges plus the RESET exit pass between release and the first TRACK cycle, so
     // the preload is short by those three to make lock rise exactly PRESET_LOCK_CYCLES after release.
@@ -78,7 +87,7 @@ module weavelock_logic (
     assign holding = !(rst_n && run_n);
 
     // Registers
-    logic       enable, relock_enable, preset, prop_enable;
+    logic       enable, relock_enable, preset;
     logic [1:0] m_code;
     logic [5:0] band_preset;
     logic [9:0] fine_preset;
@@ -96,7 +105,6 @@ module weavelock_logic (
             relock_enable <= 1'b1;
             k_track       <= 3'd5;
             boost         <= 6'd32;
-            prop_enable   <= 1'b1;
         end else begin
             if (write_ctrl) begin
                 enable        <= reg_wdata[0];
@@ -105,9 +113,8 @@ module weavelock_logic (
                 if (reg_wdata[2:1] != 2'd3) m_code <= reg_wdata[2:1];
             end
             if (write_gains) begin
-                k_track     <= reg_wdata[2:0];
-                boost       <= reg_wdata[8:3];
-                prop_enable <= reg_wdata[9];
+                k_track <= reg_wdata[2:0];
+                boost   <= reg_wdata[8:3];
             end
         end
 
@@ -133,8 +140,13 @@ module weavelock_logic (
     logic        last_up, last_up_next;
     logic        have_direction, have_direction_next;
     logic [1:0]  reversals, reversals_next;
+    logic        up_pending, up_pending_next;
+    logic        qfd_up_last;
+    logic [3:0]  hold_blank, hold_blank_next;
+    logic        wrapped, wrapped_next;
     logic [1:0]  stride_shift, stride_shift_next;
-    logic [1:0]  wraps, wraps_next;
+    logic [1:0]  returns, returns_next;
+    logic [9:0]  locked_cycles, locked_cycles_next;
     logic [5:0]  run, run_next;
     logic        last_decision;
     logic [6:0]  good, good_next;
@@ -151,6 +163,9 @@ module weavelock_logic (
     // Per-cycle terms
     logic        qfd_event;
     logic        reversal;
+    logic        hold_seen;
+    logic        in_hold;
+    logic        range_end;
     logic [5:0]  run_now;
     logic [2:0]  gear;
     logic [15:0] integral_step;
@@ -193,6 +208,14 @@ module weavelock_logic (
         run_now   = (run != 6'd0 && bb_up == last_decision) ? ((run == 6'd63) ? run : run + 6'd1)
                                                              : 6'd1;
 
+        // Hold window. Near the target an up lasts one cycle, so ups in two cycles running come
+        // from the QFD's hold (or from single steps more than 12.5% slow, where no down is due).
+        hold_seen       = qfd_up && qfd_up_last;
+        hold_blank_next = hold_seen ? 4'(HOLD_BLANK_CYCLES)
+                                    : (hold_blank == 4'd0) ? 4'd0 : hold_blank - 4'd1;
+        in_hold         = hold_seen || hold_blank != 4'd0;
+        range_end       = 1'b0;
+
         state_next          = state;
         cycles_next         = (cycles == 11'h7FF) ? cycles : cycles + 11'd1;
         quiet_next          = quiet;
@@ -200,8 +223,11 @@ module weavelock_logic (
         last_up_next        = last_up;
         have_direction_next = have_direction;
         reversals_next      = reversals;
+        up_pending_next     = 1'b0;
+        wrapped_next        = wrapped;
         stride_shift_next   = stride_shift;
-        wraps_next          = wraps;
+        returns_next        = returns;
+        locked_cycles_next  = 10'd0;
         run_next            = run_now;
         good_next           = good;
         net_next            = net;
@@ -220,37 +246,61 @@ module weavelock_logic (
 
         case (state)
             RESET: begin
-                band_next = band_preset;
-                acc_next  = {fine_preset, FINE_CENTRE};
-                rail_next = 7'd0;
+                band_next    = band_preset;
+                acc_next     = {fine_preset, FINE_CENTRE};
+                rail_next    = 7'd0;
+                returns_next = 2'd0;
                 if (enable && preset) state_next = TRACK;
                 else if (enable)      state_next = BAND;
             end
 
             BAND: begin
                 rail_next = 7'd0;
+
+                // A single up sets the direction one cycle late, once the next cycle has shown
+                // that it was not the start of a hold. Ups inside the hold window step the band
+                // but leave the direction and the reversal count alone.
+                if (up_pending && !hold_seen) begin
+                    if (have_direction && !last_up) reversals_next = reversals + 2'd1;
+                    last_up_next        = 1'b1;
+                    have_direction_next = 1'b1;
+                end
+
+                // Past either end of the bands only the fine bank can help, so a down at band 0, or
+                // an up at band 63 after the wrap, hands over to FREQ and its rail rule decides.
                 if (blank != 2'd0) begin
                     blank_next = blank - 2'd1;
                     quiet_next = quiet + 7'd1;
-                end else if (qfd_event) begin
+                end else if (qfd_up) begin
+                    blank_next      = 2'(BLANK_CYCLES);
+                    quiet_next      = 7'd0;
+                    up_pending_next = !in_hold;
+                    if (band_code != 6'd63) begin
+                        band_next = band_code + 6'd1;
+                    end else if (!wrapped) begin
+                        // Band 0 can lie so far below the target that single downs come between
+                        // the double steps, so the window stays open until their holds take over.
+                        band_next       = 6'd0;
+                        wrapped_next    = 1'b1;
+                        hold_blank_next = 4'(ENTRY_BLANK_CYCLES);
+                    end else begin
+                        range_end = 1'b1;
+                    end
+                end else if (qfd_dn && !in_hold) begin
                     blank_next          = 2'(BLANK_CYCLES);
                     quiet_next          = 7'd0;
-                    last_up_next        = qfd_up;
+                    last_up_next        = 1'b0;
                     have_direction_next = 1'b1;
-                    if (reversal) reversals_next = reversals + 2'd1;
-                    if (qfd_up) begin
-                        band_next = band_code + 6'd1;
-                        if (band_code == 6'd63) wraps_next = wraps + 2'd1;
-                    end else if (band_code != 6'd0) begin
-                        band_next = band_code - 6'd1;
-                    end
+                    if (have_direction && last_up) reversals_next = reversals_next + 2'd1;
+                    if (band_code != 6'd0) band_next = band_code - 6'd1;
+                    else                   range_end = 1'b1;
                 end else begin
                     quiet_next = quiet + 7'd1;
                 end
 
-                if (wraps_next == 2'd2 || cycles == 11'(BAND_CAP - 1))
+                if (cycles == 11'(BAND_CAP - 1))
                     state_next = FAIL;
-                else if (reversals_next == 2'd2 || quiet_next == 7'(QUIET_CYCLES))
+                else if (reversals_next == 2'd2 || quiet_next == 7'(QUIET_CYCLES) || range_end)
                     state_next = FREQ;
             end
 
@@ -307,12 +357,21 @@ module weavelock_logic (
                            ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
                            integral_fine == 10'd0 || integral_fine == 10'h3FF;
 
+                // Relock budget, restored by a long enough lock
+                if (lock_q) locked_cycles_next = locked_cycles + 10'd1;
+                if (lock_q && locked_cycles == 10'(RETURN_CLEAR - 1)) returns_next = 2'd0;
+
                 if (fault) begin
                     good_next = 7'd0;
                     net_next  = 3'd0;
                     lock_next = 1'b0;
                     if (lock_q) lol_next = 1'b1;
-                    if (relock_enable) state_next = BAND;
+                    if (relock_enable && returns_next == 2'(RETURN_LIMIT - 1)) begin
+                        state_next = FAIL;
+                    end else if (relock_enable) begin
+                        state_next   = BAND;
+                        returns_next = returns_next + 2'd1;
+                    end
                 end else if (long_run) begin
                     good_next = 7'd0;
                 end else begin
@@ -343,14 +402,18 @@ module weavelock_logic (
             blank_next          = 2'd0;
             have_direction_next = 1'b0;
             reversals_next      = 2'd0;
+            up_pending_next     = 1'b0;
+            wrapped_next        = 1'b0;
             stride_shift_next   = 2'd0;
-            wraps_next          = 2'd0;
+            locked_cycles_next  = 10'd0;
             run_next            = 6'd0;
             good_next           = 7'd0;
             net_next            = 3'd0;
             rail_next           = 7'd0;
             lock_next           = 1'b0;
             if (state_next == BAND && state != RESET) acc_next = {fine_preset, FINE_CENTRE};
+            // The guard can take 15 cycles to fire, and the first QFD events are from old samples
+            if (state_next == BAND) hold_blank_next = 4'(ENTRY_BLANK_CYCLES);
             if (state_next == TRACK && state == RESET) good_next = 7'(PRESET_GOOD);
         end
 
@@ -381,8 +444,13 @@ module weavelock_logic (
             last_up        <= 1'b0;
             have_direction <= 1'b0;
             reversals      <= 2'd0;
+            up_pending     <= 1'b0;
+            qfd_up_last    <= 1'b0;
+            hold_blank     <= 4'd0;
+            wrapped        <= 1'b0;
             stride_shift   <= 2'd0;
-            wraps          <= 2'd0;
+            returns        <= 2'd0;
+            locked_cycles  <= 10'd0;
             run            <= 6'd0;
             last_decision  <= 1'b0;
             good           <= 7'd0;
@@ -399,8 +467,13 @@ module weavelock_logic (
             last_up        <= last_up_next;
             have_direction <= have_direction_next;
             reversals      <= reversals_next;
+            up_pending     <= up_pending_next;
+            qfd_up_last    <= qfd_up;
+            hold_blank     <= hold_blank_next;
+            wrapped        <= wrapped_next;
             stride_shift   <= stride_shift_next;
-            wraps          <= wraps_next;
+            returns        <= returns_next;
+            locked_cycles  <= locked_cycles_next;
             run            <= run_next;
             last_decision  <= bb_up;
             good           <= good_next;
@@ -429,7 +502,7 @@ module weavelock_logic (
             ADDR_CTRL:        reg_rdata <= {11'd0, preset, relock_enable, m_code, enable};
             ADDR_BAND_PRESET: reg_rdata <= {10'd0, band_preset};
             ADDR_FINE_PRESET: reg_rdata <= {6'd0, fine_preset};
-            ADDR_GAINS:       reg_rdata <= {6'd0, prop_enable, boost, k_track};
+            ADDR_GAINS:       reg_rdata <= {7'd0, boost, k_track};
             ADDR_STATUS:      reg_rdata <= {10'd0, state, search_fail, lol_q, lock_q};
             ADDR_CODES:       reg_rdata <= {band_code, fine_code};
             default:          reg_rdata <= 16'd0;

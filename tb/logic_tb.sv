@@ -87,6 +87,7 @@ module logic_tb;
     int failed_checks = 0;
     int cases_run = 0;
     int lock_cycle, lol_cycle, fail_cycle, longest_run, run, jumps;
+    int returns_seen, losses, slip_after, locked_for;
     bit last_decision;
     int state_last, integral_last;
 
@@ -114,6 +115,10 @@ module logic_tb;
         longest_run   = 0;
         run           = 0;
         jumps         = 0;
+        returns_seen  = 0;
+        losses        = 0;
+        slip_after    = 0;
+        locked_for    = 0;
         state_last    = 0;
         cal_band      = 6'(band_strap);
         cal_fine      = 10'(fine_strap);
@@ -142,8 +147,16 @@ module logic_tb;
             (dut.acc[15:6] > integral_last + 1 || dut.acc[15:6] + 1 < integral_last ||
              fine != dut.acc[15:6]))
             jumps++;
+        if (state_last == 4 && dut.state == 1) returns_seen++;
         state_last    = dut.state;
         integral_last = dut.acc[15:6];
+    end
+
+    // Forced QFD slip a set number of cycles into each lock
+    always @(negedge clk) if (rst_n && slip_after > 0) begin
+        locked_for = lock ? locked_for + 1 : 0;
+        if (locked_for == slip_after) losses++;
+        force_up = locked_for >= slip_after && locked_for < slip_after + 3;
     end
 
     always @(negedge clk) if (rst_n) begin
@@ -215,6 +228,63 @@ module logic_tb;
         end
         $display("start_fast.worst_lock_cycle = %0d", worst);
 
+        // Starts 115% and 127% fast on band 63, where the aliased rotation gives downs between the
+        // guard's holds and the search must not hand over to FREQ at twice the target
+        worst = 0;
+        for (int ratio = 0; ratio < 2; ratio++)
+            for (int start = 0; start < 8; start++) begin
+                start_case(ratio ? 1.5013 : 1.4219, BETA / 2.0, 63, 512, 1'b0, start / 8.0);
+                run_cycles(1300);
+                check($sformatf("alias_zone ratio=%0d phase=%0d locks within 5 us", ratio, start),
+                      lock_cycle >= 0 && lock_cycle <= 1250);
+                check($sformatf("alias_zone ratio=%0d phase=%0d no search_fail", ratio, start),
+                      fail_cycle < 0);
+                check($sformatf("alias_zone ratio=%0d phase=%0d locks at 5.0 GHz", ratio, start),
+                      dco_hz(band, fine, 1'b0) > 4.95e9 && dco_hz(band, fine, 1'b0) < 5.05e9);
+                if (lock_cycle < 0 || lock_cycle > worst) worst = (lock_cycle < 0) ? 99999 : lock_cycle;
+            end
+        $display("alias_zone.worst_lock_cycle = %0d", worst);
+
+        // Targets 3% either side of the centres of band 0 and band 63, inside their fine spans,
+        // from start bands 0 and 63
+        worst = 0;
+        for (int target = 0; target < 4; target++)
+            for (int start = 0; start < 4; start++) begin
+                start_case(target == 0 ? 1.9074 : target == 1 ? 1.7963 : target == 2 ? 0.6812 : 0.6415,
+                           BETA / 2.0, (start < 2) ? 0 : 63, 512, 1'b0, start / 4.0 + 0.1);
+                run_cycles(2500);
+                check($sformatf("range_end target=%0d start=%0d locks", target, start), lock_cycle >= 0);
+                check($sformatf("range_end target=%0d start=%0d no search_fail", target, start),
+                      fail_cycle < 0);
+                check($sformatf("range_end target=%0d start=%0d locks at 5.0 GHz", target, start),
+                      dco_hz(band, fine, 1'b0) > 4.95e9 && dco_hz(band, fine, 1'b0) < 5.05e9);
+                if (lock_cycle < 0 || lock_cycle > worst) worst = (lock_cycle < 0) ? 99999 : lock_cycle;
+            end
+        $display("range_end.worst_lock_cycle = %0d", worst);
+
+        // A slip 100 cycles into every lock: the fourth loss ends the search
+        scale = 1.0;
+        alpha = BETA / 2.0;
+        start_case(1.0, BETA / 2.0, 37, nearest_fine(37), 1'b1, -0.005);
+        slip_after = 100;
+        run_cycles(6000);
+        slip_after = 0;
+        force_up   = 1'b0;
+        $display("relock_bound.losses = %0d", losses);
+        $display("relock_bound.fail_cycle = %0d", fail_cycle);
+        check("relock_bound three returns to BAND", returns_seen == 3);
+        check("relock_bound fourth loss raises search_fail", losses == 4 && fail_cycle >= 0);
+
+        // A slip 1100 cycles into every lock: each lock clears the count, so the search goes on
+        start_case(1.0, BETA / 2.0, 37, nearest_fine(37), 1'b1, -0.005);
+        slip_after = 1100;
+        run_cycles(12000);
+        slip_after = 0;
+        force_up   = 1'b0;
+        $display("relock_cleared.losses = %0d", losses);
+        check("relock_cleared five losses, five returns", losses >= 5 && returns_seen == losses);
+        check("relock_cleared no search_fail", fail_cycle < 0);
+
         // Preset into TRACK with a 20 ps phase step
         scale = 1.0;
         alpha = BETA / 2.0;
@@ -240,7 +310,7 @@ module logic_tb;
         read_register(3'd0, value);
         check("CTRL reset value", value == 16'h001B);
         read_register(3'd3, value);
-        check("GAINS reset value", value == 16'h0305);
+        check("GAINS reset value", value == 16'h0105);
         read_register(3'd1, value);
         check("BAND_PRESET from straps", value == 16'd37);
         read_register(3'd4, value);
@@ -254,14 +324,16 @@ module logic_tb;
         write_register(3'd4, 16'h0002);
         check("lol clears on write one", !lol);
 
-        // Reference above the range: the band search wraps twice
+        // Reference above the range: the second arrival at band 63 hands over to FREQ, whose rail
+        // rule ends it
         start_case(0.5, BETA / 2.0, 0, 512, 1'b0, 0.1);
         run_cycles(3000);
         $display("above_range.fail_cycle = %0d", fail_cycle);
         check("above_range raises search_fail", fail_cycle >= 0);
         check("above_range never locks", lock_cycle < 0);
 
-        // Reference below the range and within 25% of band 0: the search sits on band 0 until its cap
+        // Reference below the range and within 25% of band 0: a down at band 0 hands over to FREQ, whose
+        // rail rule ends it
         start_case(2.2, BETA / 2.0, 0, 512, 1'b0, 0.1);
         run_cycles(3000);
         $display("below_range.fail_cycle = %0d", fail_cycle);

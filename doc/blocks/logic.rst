@@ -48,15 +48,16 @@ State    Action                                            Exit                 
 =======  ================================================  ===============================================  ======
 RESET    codes from BAND_PRESET and FINE_PRESET            released and enable set: TRACK with preset,
                                                            otherwise BAND
-BAND     each event steps the band by one, then 2          second direction reversal or 96 quiet cycles:    1250
-         blanking cycles; up from 63 wraps to 0, down at   FREQ; second wrap: FAIL
-         0 stays
+BAND     each accepted event steps the band by one, then   second direction reversal, 96 quiet cycles, a    1250
+         2 blanking cycles; the first up from 63 wraps to  down at band 0 or an up at band 63 after the
+         0                                                 wrap: FREQ
 FREQ     each event steps the fine code by the stride,     reversal at stride 16 or 96 quiet cycles:        400
          then 2 blanking cycles; the stride halves at      PHASE
          each reversal, 64, 32, 16
 PHASE    integral at k = 0, fine code = integral           64 cycles without a run of 8 equal decisions:    250
          +/- boost by the current decision                 TRACK
-TRACK    integral at k = k_track                           loss of lock with relock_enable: BAND
+TRACK    integral at k = k_track                           loss of lock with relock_enable: BAND, or FAIL
+                                                           at the fourth return
 FAIL     codes held, search_fail high                      enable cleared
 =======  ================================================  ===============================================  ======
 
@@ -72,6 +73,66 @@ dithering across the target, so FREQ hands over to PHASE without a further step.
 
 The boost in PHASE is a proportional term on the fine code, 32 LSB by default, which pulls in about 1%. It
 goes away at the change to TRACK, and the accumulator does not move there.
+
+Every path from reset ends in lock or FAIL. BAND, FREQ and PHASE have their caps, and TRACK can send the
+search back at most three times before FAIL, unless lock has held for 1024 cycles in between (see below).
+TRACK before lock has no cap of its own. It leaves on a slip or a rail, and every run of 48 there moves the
+integral by 1.5 LSB, so a frequency error that TRACK cannot pull in ends at a rail.
+
+Band search
+-----------
+
+The QFD's hold forces ``qfd_up`` high and ``qfd_dn`` low for 6 or 7 cycles after a double step or a
+harmonic-guard event, while a single step gives an event in one cycle only. Within 12.5% of the target the
+sampled phase turns less than 45 degrees a cycle, so single steps never come in two cycles running, and
+more than 12.5% slow they are all ups. BAND therefore reads an up in two cycles running as a hold and opens
+a hold window, which stays open until 8 cycles after the last up of the hold. Inside the window downs are
+ignored, and ups step the band but set no direction and count no reversal. Outside the window a single up
+sets the direction one cycle late, once the next cycle has shown no up, so the first cycle of a hold never
+counts as a reversal either. The window is watched in every cycle, so the ups of a hold that fall in BAND's
+2 blanking cycles still open it.
+
+This is the architecture's rule, which ignores downs and reversals for 8 cycles after each guard event,
+in a form the logic can see. Every guard event starts a hold, and the window opens on the hold's second
+cycle and closes 13 or 14 cycles after the guard event. Above +71.4% the guard fires once in every window
+of 8 cycles, so two holds are at most 3 cycles apart and the window stays open all through the alias
+zone. Take a cold start from band 63 at +110% (M = 5, typical). The samples advance 396 degrees a cycle,
+which reads as a fast 36 degrees and gives a down every 2.5 cycles between the guard's holds. Counted as
+reversals, those downs would hand over to FREQ at twice the target. Inside the window none of them reaches
+the band counter, so BAND climbs through the holds, wraps and comes back to the target from below. The window also
+opens on the holds of double steps (from about +25% to +71% and below -25%), where it drops only downs that
+go against the net up the QFD is designed to give.
+
+Near the target the rule costs next to nothing. Within 12.5% of the target the window does not open, and
+from 12.5% to 25% slow, where single ups can open it, every event is an up anyway. The only change there is
+that a reversal made by an up hands over to FREQ one cycle later. That cycle falls in BAND's blanking,
+whose events come from samples taken before the step.
+
+BAND also opens the window for 15 cycles when it is entered and when it wraps from band 63 to band 0. At
+entry the guard can take a whole window of 8 cycles plus its 7 counting cycles to fire for the first time,
+and the QFD's first outputs come from samples taken before BAND. After the wrap, band 0 can lie 60% or
+more below the target. There the rotation gives single fast steps between its double steps (at -64%, which
+is band 0 of the slow corner for M = 6, 57% of the steps are single fast steps), and only the holds of the
+double steps keep those downs out. When BAND starts above the target, the entry window delays the first
+down by at most 15 cycles (60 ns).
+
+Ends of the range
+-----------------
+
+A down at band 0, outside the hold window, hands over to FREQ. It means that the target lies below band 0's
+centre, where only the fine bank can reach it. FREQ walks the fine code down, and if the target lies below
+the fine span too, the fine code sits at 0 and the rail rule (64 cycles at a rail on band 0 or band 63)
+sets ``search_fail``.
+
+The first up at band 63 wraps to band 0. After the wrap an up at band 63 hands over to FREQ, because the
+search has climbed from band 0 all the way back, so the target lies above band 63's centre. FREQ's rail
+rule then decides as at band 0, and a second wrap cannot happen. A target above band 63's centre costs a
+second climb from band 0, at 3 cycles or more a band, which the BAND cap covers.
+
+A reference outside the range ends in FAIL through the same rules. Below band 0's fine span, BAND hands
+over at band 0 and FREQ's fine code reaches 0. Above band 63's, the search climbs, wraps, climbs again, and
+FREQ's fine code reaches 1023. Well outside the span the QFD keeps giving events in one direction, so FREQ
+neither reverses nor falls quiet, and PHASE and TRACK are never reached.
 
 Integral
 --------
@@ -100,6 +161,11 @@ Once locked, any of these is a loss of lock:
 A harmonic-guard event shows up as a held ``qfd_up`` and so as a slip. A loss of lock clears ``lock``, sets
 ``lol`` (which stays until a 1 is written to STATUS bit 1) and, with ``relock_enable``, returns to BAND.
 A 20 ps reference step gives about 21 equal decisions, well short of 48.
+
+The sequencer counts its returns from TRACK to BAND in ``returns``, whether they follow a loss of lock or a
+slip or rail before lock. The fourth return goes to FAIL instead, and 1024 consecutive cycles of lock
+(4.1 us) clear the count. Without the bound a search that hands over at the wrong frequency and slips in
+TRACK would start again for ever, because every return clears the other counts.
 
 Before lock the slip and rail conditions also return to BAND, but a run of 48 only restarts the good-cycle
 count. PHASE can hand over an integral a few LSB off target, because the phase pull-in winds it up, and at
@@ -130,7 +196,6 @@ Address  Register      Bits    Field           Reset and use
 2        FINE_PRESET   9:0     fine            cal_fine
 3        GAINS         2:0     k_track         5
                        8:3     boost           32, fine LSB
-                       9       prop_enable     1
 4        STATUS (r)    0       lock
                        1       lol             write 1 to clear
                        2       search_fail
@@ -140,8 +205,8 @@ Address  Register      Bits    Field           Reset and use
 =======  ============  ======  ==============  =========================================================
 
 With the straps at their defaults (band 0, fine 512, preset 0) CTRL reads 0x000B after reset and GAINS reads
-0x0305. Note that ``prop_enable`` is a register bit only. The proportional unit is driven by the BBPD output
-directly and has no gate in this port list, so the proportional path stays on in RESET.
+0x0105. The proportional unit is driven by the BBPD output directly and has no gate in this port list, so
+the proportional path stays on in RESET.
 
 Co-simulation
 -------------
@@ -167,7 +232,9 @@ appears in its log. Set the model's ``delay`` (we use 40 ps) because the default
 Verification
 ------------
 
-Three checks were run on this RTL, all at one point because no analog corner bears on them.
+Four checks were run on this RTL, all at one point because no analog corner bears on them.
+``verilator --lint-only -Wall rtl/weavelock_logic.sv`` is clean, with one waiver for the unused top bits of
+``reg_wdata``.
 
 - ``benches/cosim_smoke.sp`` (run with ``ngspice -b`` from the project root after ``make cosim``) drives the
   shared library through ``adc_bridge`` inputs from a 250 MHz pulse and PWL sources, each through 100 ohm
@@ -182,22 +249,28 @@ Three checks were run on this RTL, all at one point because no analog corner bea
 - ``make logic-tb`` closes the logic in Icarus around a behavioural loop stepped once per reference cycle.
   The DCO spans 2.8 to 1 over 64 geometric bands, the proportional unit is 5e-4 and the fine LSB is
   a quarter or a half of that. The QFD works on the sampled quadrant with the double-step hold and the
-  harmonic guard. It prints ``sv_loop_failed_checks`` and ``sv_loop_cases_run``. These are not the figures of the logic_bench rows, which belong to the bench closed around the phase-domain model.
+  harmonic guard, and it answers one cycle sooner than the retimed circuit. The testbench prints
+  ``sv_loop_failed_checks`` and ``sv_loop_cases_run``. These are not the figures of the logic_bench rows,
+  which belong to the bench closed around the phase-domain model.
 
-=========================================================  =====================  ============
-Testbench case                                             Figure                 Result
-=========================================================  =====================  ============
-cold start from band 0, 8 phases, LSB a quarter of beta    worst lock cycle       745
-cold start from band 0, 8 phases, LSB half of beta         worst lock cycle       1068
-start 110% fast on band 63, 4 phases                       worst lock cycle       677
-preset with a 20 ps step                                   lock cycle             15
-preset with a 20 ps step                                   longest run, lol       22, never
-forced QFD slip in lock, then STATUS bit 1 written         lol                    set, cleared
-reference above the range                                  search_fail cycle      502
-reference below the range (band 0 within 25%)              search_fail cycle      1252
-=========================================================  =====================  ============
+=============================================================  ============================  ============
+Testbench case                                                 Figure                        Result
+=============================================================  ============================  ============
+cold start from band 0, 8 phases, LSB a quarter of beta        worst lock cycle              780
+cold start from band 0, 8 phases, LSB half of beta             worst lock cycle              1109
+start 110% fast on band 63, 4 phases                           worst lock cycle              863
+start 115% and 127% fast on band 63, 8 phases each             worst lock cycle, at 5 GHz    960
+targets 3% off the centres of bands 0 and 63, 4 starts each    worst lock cycle, at 5 GHz    943
+preset with a 20 ps step                                       lock cycle                    15
+preset with a 20 ps step                                       longest run, lol              22, never
+forced QFD slip in lock, then STATUS bit 1 written             lol                           set, cleared
+QFD slip 100 cycles into every lock                            losses, search_fail cycle     4, 1769
+QFD slip 1100 cycles into every lock, 12000 cycles             losses, search_fail           8, never
+reference above the range                                      search_fail cycle             481
+reference below the range (band 0 within 25%)                  search_fail cycle             108
+=============================================================  ============================  ============
 
-All 23 cases pass (``failed_checks = 0``). Cycles count from the release of reset, and the lock limit is
-1250 cycles (5 us). The worst cold start with the LSB at half of beta uses 85% of it, so the model's
+All 58 cases pass (``failed_checks = 0``). Cycles count from the release of reset, and the lock limit is
+1250 cycles (5 us). The worst cold start with the LSB at half of beta uses 89% of it, so the model's
 lock-time run at the corners will decide the margin. These runs use a behavioural loop, not the project's
 model, and they do not stand in for the model's ``lock_time`` row.
