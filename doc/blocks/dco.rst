@@ -115,8 +115,12 @@ state, and consecutive periods differ by about 0.2% (0.4 ps at 5 GHz).
 
 A second process runs the band whose fine range holds 5.0 GHz nearest its middle, at the fine code
 interpolated in period, for 24 cycles at a 2 ps step, with ``bb_up`` at 0 and then at 1. That gives the
-proportional swing, the frequency at the 5.0 GHz code and the DCO's supply power. The tuning table of each
-run is left in the run folder as ``tuning.csv``.
+proportional swing, the frequency at the 5.0 GHz code and the DCO's supply power. The same process then
+runs that code for 8 cycles with the DCO's supply, and the supply of ``div_tspc2`` and ``out_buffer``, at
+0.99 and 1.01 times ``vdd``. The code inputs stay at ``vdd``, because in the IP they come from the logic.
+The two short runs add 2500 time steps to the bench. Over 8 cycles the proportional step would still read
+3% high, but the supply sensitivity is within 0.05% of its 24-cycle value. The tuning table of each run is
+left in the run folder as ``tuning.csv``.
 
 =====================  ==================================================================================
 Figure                 Definition
@@ -132,6 +136,7 @@ band_5g0, fine_5g0     codes nearest 5.0 GHz
 fine_lsb_ppm           mean fine step at ``band_5g0``, in ppm of 5.0 GHz
 beta_ppm               proportional step at the 5.0 GHz codes, (f1 - f0)/f0
 prop_swing_ps          phase the proportional unit moves in one 4 ns reference cycle
+supply_sensitivity     frequency change in % for a 1% change of the DCO's supply, at the 5.0 GHz codes
 power_mw               DCO supply power at the 5.0 GHz codes, ``bb_up`` at 0
 devices                transistors in the ``dco`` subcircuit
 =====================  ==================================================================================
@@ -143,7 +148,9 @@ Typical is the run ``signoff sim signoff/weavelock.toml dco --corner typical``. 
 of the same bench at the corners of the specification (slow: SS, 0.665 V, 125 C, passives +20%; fast: FF,
 0.735 V, -40 C, passives -20%). The two crossings of the specification's ranges are hand runs too (slow
 cold: SS, 0.665 V, -40 C, passives +20%; fast hot: FF, 0.665 V, 125 C, passives -20%). All figures are from
-the schematic, and each run took 2.2 to 3.5 CPU minutes on one thread.
+the schematic, and each run took 2.2 to 3.5 CPU minutes on one thread. The supply sensitivity was added
+to the bench after those runs, so only typical has it, from a later run of the same command that gave the
+same figures otherwise and took 5.87 CPU minutes.
 
 ================================  ========  ========  ========  =========  =========
 Figure                            typical   slow      fast      slow cold  fast hot
@@ -163,6 +170,7 @@ band_5g0, fine_5g0                37, 436   52, 463   21, 542   42, 557    39, 4
 fine_lsb_ppm                      90.9      105.1     78.8      82.1       101.7
 beta_ppm                          594       726       523       537        665
 prop_swing_ps (2.0 to 3.0)        2.37      2.90      2.09      2.15       2.66
+supply_sensitivity, %/%           1.17
 power_mw (at most 6 at typical)   3.40      2.06      5.69      2.40       3.46
 devices                           89        89        89        89         89
 ================================  ========  ========  ========  =========  =========
@@ -170,6 +178,100 @@ devices                           89        89        89        89         89
 In every run the largest band step is the one into band 63. With the wire loads doubled (``cwire`` 0.3 fF,
 typical, hand run) the overlaps move by at most 0.12 percentage points and the swing by 0.02 ps, because
 every ring node carries several hundred femtofarads.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the DCO's phase noise
+is an estimate. We combine the impulse sensitivity function (ISF) of each ring node, found from small
+charge kicks, with the device noise at the bias points of the cycle, after Hajimiri and Lee ("A general
+theory of phase noise in electrical oscillators", IEEE JSSC, 1998). ``weavelock.model.blocks_dco`` does
+this at the 5.0 GHz code of each corner for the phase-domain model, in the same deck as the testbench
+above. The ring nodes are reached through ``dco_probe``, a copy of the cell with ``ring1``, ``ring2`` and
+``ring3`` added to its ports.
+
+The kicks are 3 fC, 1 to 1.5% of a node's charge swing, each a 2 ps trapezoid of current into one node.
+One transient at 200 steps a cycle takes 24 kicks on each node, one kick every two cycles, the nodes in
+turn, and the phase moves on by 15 degrees every three kicks. The edges before the first kick (the rising
+and falling crossings of ``vdd``/2 on each node) give the free-running period T and a grid for each kind
+of edge. From one cycle after a kick up to the next kick, the edges lag that grid by a constant amount,
+and the kick's step Δt is the change of that lag. An edge within half a pulse before a kick is left out,
+because it has already taken part of the charge. The phase step per charge is then
+
+.. math::
+
+   \frac{d\phi}{dq} = -\frac{2\pi\,\Delta t}{T\,q}
+
+so a kick that brings the edges forward is positive, and the normalised ISF is
+:math:`\Gamma = q_{max}\,d\phi/dq` with :math:`q_{max} = C\,V_{swing}`. C is the charge over the jump
+that the kick leaves against the same point one period earlier. A last kick of 6 fC on ``ring1`` checks
+that the response is linear.
+
+The noise sources are the NMOS and the PMOS of the stage that drives each node. A ``.noise`` run holds
+each device at the gate and drain voltages of its stage one period before each kick, with ideal sources,
+and reads its drain noise current through a current-controlled source. Each spectrum is fitted as
+:math:`S(f) = S_w + K/f` from 1 kHz to 10 GHz. With :math:`\langle\,\rangle` the mean over the cycle,
+white noise gives
+
+.. math::
+
+   a_{th} = \frac{1}{8\pi^2} \sum_{nodes} \left\langle \left(\frac{d\phi}{dq}\right)^2
+   \left(S_{w,n} + S_{w,p}\right) \right\rangle
+
+and flicker, taken as one slow source per device whose strength follows its bias, gives
+
+.. math::
+
+   a_{fl} = \frac{1}{8\pi^2} \sum_{nodes} \sum_{n,\,p}
+   \left\langle \frac{d\phi}{dq} \sqrt{K} \right\rangle^2, \qquad
+   \mathcal{L}(\Delta f) = 10 \log_{10}\left(\frac{a_{th}}{\Delta f^2} + \frac{a_{fl}}{\Delta f^3}\right)
+   \ \mathrm{dBc/Hz}
+
+For a constant noise density this is Hajimiri and Lee's
+:math:`\mathcal{L} = \Gamma_{rms}^2 S / (2 q_{max}^2 \Delta\omega^2)`, and
+:math:`\langle \Gamma \sqrt{K/K_{max}} \rangle` is the dc value of their effective ISF for flicker
+up-conversion. Note that q_max only scales Γ and drops out of a_th and a_fl.
+
+The figures below are from the schematic, in a hand run of ``blocks_dco.measure`` at typical (band 37,
+fine 432, 4.995 GHz). The white densities of a stage ran from 2.4e-22 to 6.4e-22 A²/Hz over the cycle,
+and K of one device reached 2.9e-15 A² (NMOS) and 1.95e-15 A² (PMOS).
+
+==========================================  ========  ========  ========
+Figure                                      ring1     ring2     ring3
+==========================================  ========  ========  ========
+C from the kicks, fF                        313       403       280
+swing, V                                    0.681     0.651     0.693
+q_max, fC                                   213       262       194
+gamma_rms                                   0.705     0.895     0.715
+gamma_dc                                    -0.109    -0.083    -0.079
+effective gamma_dc, NMOS flicker            -0.192    -0.260    -0.183
+effective gamma_dc, PMOS flicker            0.153     0.211     0.165
+a_th, Hz                                    57.8      61.7      66.3
+a_fl, Hz²                                   4.07e7    5.20e7    3.92e7
+==========================================  ========  ========  ========
+
+The sums are a_th = 186 Hz and a_fl = 1.32e8 Hz², which give -97.3 dBc/Hz at 1 MHz from white noise
+alone and -95.0 dBc/Hz in all, against the architecture's budget of about -92 dBc/Hz. The two parts are
+equal at 0.71 MHz. The 6 fC kick gave 2.3% more phase per charge than the 3 fC kicks at its phase, and the
+settled edges scattered by 0.3 fs rms about their lag, against steps of up to 0.52 ps. In an earlier run
+with four cycles between kicks, reading the edges from half a cycle after each kick rather than from 2.7
+cycles changed no step by more than 1.1 fs, so two cycles between kicks are enough.
+
+The estimate counts only the ring inverters. The band, fine and proportional loads, the taps and the
+supply are noiseless here, and the layout will add capacitance. The same run gave the other parameters of
+the model: the tuning table (bands 0, 6, ..., 60 and 63, and the bands on either side of the 4.0, 5.0 and
+6.0 GHz codes), beta of 589 ppm and a supply sensitivity of 1.17. Against the full sweep of the testbench
+at typical (hand run), interpolating log(f) linearly in band between the table's bands was within 12.9%
+of a band step (0.38% of f). beta grows with frequency, so a beta measured at one code does not hold at
+the others. An earlier hand run that also took the 4.0 GHz code gave 465, 589 and 712 ppm at the 4.0, 5.0
+and 6.0 GHz codes (band 24 fine 441, band 37 fine 432, band 45 fine 599). Over 24 cycles beta carries
+about 1% of scatter. Its value over each pair of cycles swings by about 8% in a slow beat, and the final
+run read 721 ppm at band 45 fine 600, one LSB up. The run took 4.7 CPU minutes, about half of it in the
+kick transient.
+
+A hand run at the fast corner (band 21, fine 536) gave a_th = 95.6 Hz and a_fl = 1.09e8 Hz², which is
+-96.9 dBc/Hz at 1 MHz, with gamma_rms of 0.81 to 0.90 and node capacitances of 480 to 590 fF. It gave beta
+of 523 ppm and a supply sensitivity of 0.88, and took 4.9 CPU minutes. The slow corner has not been run.
 
 Open points
 -----------
@@ -179,5 +281,7 @@ Open points
 - At the fast, hot, low-supply crossing the step at band 63 is 4.08%, above the 4% of the architecture.
 - Band 0 at fine 1023 is 3.88 GHz at the fast corner. The bottom of the range (fine 0) is 3.64 GHz.
 - At the fast corner the proportional swing is 2.09 ps, close to the 2.0 ps floor.
-- No noise estimate has been made. The DCO's random jitter will come from the model's ISF and ``.noise``
-  runs.
+- The ring has no regulator. At 1.17% per 1% of supply (typical), 1 mV on the DCO's supply moves the
+  frequency by about 1670 ppm, nearly three proportional steps, so the supply must be quiet or regulated.
+- The flicker part of the phase-noise estimate rests on BSIM-CMG's default flicker parameters, because the
+  ASAP7 cards carry none.

@@ -1,4 +1,4 @@
-"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, fine and proportional steps, power."""
+"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, fine and proportional steps, supply sensitivity, power."""
 
 import os
 import re
@@ -26,9 +26,11 @@ STEPS_PER_CYCLE = 56
 FIRST_STEP = 4e-12
 FIRST_PERIOD_LIMIT = 600e-12
 
-# proportional step and power at the 5.0 GHz code
+# proportional step, supply sensitivity and power at the 5.0 GHz code
 PROP_CYCLES = 24
 PROP_STEP = 2e-12
+SUPPLY_STEP = 0.01
+SUPPLY_CYCLES = 8
 
 # inputs of the stages after div_tspc2 and out_buffer (div_m, spine_stage)
 DIV_M_INPUT = "1.5f"
@@ -55,29 +57,42 @@ def code_sources():
 def code_levels():
     levels = [f"v(band{bit})={bit_value('band', bit)}" for bit in range(6)]
     levels += [f"v(fine{bit})={bit_value('fine', bit)}" for bit in range(10)]
-    return " ".join(levels + ["v(bb_up)={vdd*bb}", "v(vdd_dco)={vdd}", "v(vdd_load)={vdd}"])
+    return " ".join(levels + ["v(bb_up)={vdd*bb}", "v(vdd_dco)={vdd*supply}", "v(vdd_load)={vdd*supply}"])
 
 
-def deck(control):
+def deck(control, probe=False, extra=()):
+    """The DCO into its loads. With probe, the cell is a copy whose ring nodes are ports
+    (ring1, ring2, ring3 at the top level), so that sources can reach them."""
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
+    if probe:
+        cell = [probe_cell(netlist_text())]
+        instance = f"xdco {ports} bb_up out outb vdd_dco 0 ring1 ring2 ring3 dco_probe"
+        rings = ("ring1", "ring2")
+    else:
+        cell = []
+        instance = f"xdco {ports} bb_up out outb vdd_dco 0 dco"
+        rings = ("xdco.ring1", "xdco.ring2")
+    # The codes come from the logic, so they stay at vdd while supply moves the DCO and its loads.
     return "\n".join([
         "* weavelock dco bench",
         spice.header_text(),
         spice.netlist_include(),
-        ".param band=0 fine=0 bb=0",
-        "vdco vdd_dco 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
+        *cell,
+        ".param band=0 fine=0 bb=0 supply=1",
+        "vdco vdd_dco 0 {vdd*supply}",
+        "vload vdd_load 0 {vdd*supply}",
         *code_sources(),
-        f"xdco {ports} bb_up out outb vdd_dco 0 dco",
+        instance,
         "xdiv out div vdd_load 0 div_tspc2",
         "xbuf outb clk vdd_load 0 out_buffer",
         f"cdiv div 0 {{{DIV_M_INPUT}*cscale}}",
         f"cclk clk 0 {{{SPINE_INPUT}*cscale}}",
         "cwout out 0 {cwire}",
         "cwoutb outb 0 {cwire}",
+        *extra,
         # Every run starts with uic from these levels, because an operating point forced by .ic
         # does not converge at slow process and -40 C.
-        ".ic v(xdco.ring1)=0 v(xdco.ring2)={vdd} " + code_levels(),
+        f".ic v({rings[0]})=0 v({rings[1]})={{vdd*supply}} " + code_levels(),
         ".options method=trap klu",
         ".control",
         *control,
@@ -86,23 +101,30 @@ def deck(control):
     ]) + "\n"
 
 
-def set_codes(band, fine, bb):
-    return [f"alterparam band={band}", f"alterparam fine={fine}", f"alterparam bb={bb}", "reset"]
+def set_codes(band, fine, bb, supply=1):
+    return [f"alterparam band={band}", f"alterparam fine={fine}", f"alterparam bb={bb}",
+            f"alterparam supply={supply}", "reset"]
 
 
-def sweep_control(half):
-    """Bands 0 to 63 at fine 0 and 1023; each run's step and length follow the last period seen."""
+def sweep_control(half, bands=range(BANDS), steps_per_cycle=STEPS_PER_CYCLE, seed=None):
+    """Bands in ascending order at fine 0 and 1023. Each run's step and length follow the last
+    period seen at its fine code. A sweep without a seed starts at band 0 from a fixed step, and
+    a seed gives the periods (fine 0, fine 1023) of a slower band for the first runs."""
+    bands = list(bands)
+    if any(later <= earlier for earlier, later in zip(bands, bands[1:])) or (seed is None and bands[0] != 0):
+        raise ValueError(f"a sweep runs upwards, from band 0 unless seeded, got {bands}")
     edges = SETTLE_CYCLES + SWEEP_CYCLES
     # created before the first analysis, so they live in the constants plot and outlast each run
-    lines = ["let period_low = 0", "let period_high = 0"]
-    for band in range(BANDS):
+    low, high = seed or (0, 0)
+    lines = [f"let period_low = {low:.6e}", f"let period_high = {high:.6e}"]
+    for band in bands:
         for fine, period in ((0, "period_low"), (FINE_TOP, "period_high")):
             lines += set_codes(band, fine, 0)
-            if band == 0 and fine == 0:
+            if seed is None and band == 0 and fine == 0:
                 lines.append(f"tran {FIRST_STEP} {FIRST_PERIOD_LIMIT * (edges + 1)} 0 {FIRST_STEP} uic")
             else:
-                source = "period_low" if band == 0 else period
-                lines += [f"let step = {source}/{STEPS_PER_CYCLE}",
+                source = "period_low" if seed is None and band == 0 else period
+                lines += [f"let step = {source}/{steps_per_cycle}",
                           f"let stop = {source}*{edges + 1}",
                           "tran $&step $&stop 0 $&step uic"]
             # Faster runs follow, so the next run of this fine code takes its pace from this one.
@@ -113,13 +135,31 @@ def sweep_control(half):
     return lines
 
 
-def prop_control(band, fine):
-    stop = (SETTLE_CYCLES + PROP_CYCLES + 1.5) / TARGETS["5g0"]
+def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES):
+    """Runs at one code, each given as (name, bb, supply)."""
+    stop = (SETTLE_CYCLES + cycles + 1.5) / target
     lines = []
-    for bb in (0, 1):
-        lines += set_codes(band, fine, bb)
-        lines += [f"tran {PROP_STEP} {stop:.4e} 0 {PROP_STEP} uic", f"wrdata prop_bb{bb} v(out) i(vdco)"]
+    for name, bb, supply in runs:
+        lines += set_codes(band, fine, bb, supply)
+        lines += [f"tran {PROP_STEP} {stop:.4e} 0 {PROP_STEP} uic", f"wrdata {name} v(out) i(vdco)"]
     return lines
+
+
+PROP_RUNS = [("prop_bb0", 0, 1), ("prop_bb1", 1, 1)]
+SUPPLY_RUNS = [("supply_low", 0, 1 - SUPPLY_STEP), ("supply_high", 0, 1 + SUPPLY_STEP)]
+
+
+def prop_control(band, fine):
+    # The supply runs are short. Over 8 cycles beta still reads 3% high at typical, while the
+    # supply sensitivity is within 0.05% of its 24-cycle value.
+    return code_control(band, fine, PROP_RUNS) + code_control(band, fine, SUPPLY_RUNS, cycles=SUPPLY_CYCLES)
+
+
+def supply_sensitivity(f_low, f_nominal, f_high, step=SUPPLY_STEP):
+    """Relative frequency change per relative supply change, from runs at 1 - step and 1 + step."""
+    if min(f_low, f_nominal, f_high) <= 0 or not 0 < step < 0.5:
+        raise ValueError("supply sensitivity needs positive frequencies and a step between 0 and 0.5")
+    return (f_high - f_low) / f_nominal / (2 * step)
 
 
 def run_name(band, fine):
@@ -142,12 +182,29 @@ def read_run(folder, name, vdd, cycles):
     return frequency, power
 
 
-def dco_devices(netlist_text):
-    """Transistors in the dco subcircuit of a netlist."""
+def dco_subckt(netlist_text):
     match = re.search(r"(?ims)^\.subckt\s+dco\s.*?^\.ends", netlist_text)
     if not match:
         raise spice.SimulationFailed("no dco subcircuit in the netlist")
-    return sum(1 for line in match[0].splitlines()[1:] if line[:1].upper() in ("N", "M"))
+    return match[0]
+
+
+def dco_devices(netlist_text):
+    """Transistors in the dco subcircuit of a netlist."""
+    return sum(1 for line in dco_subckt(netlist_text).splitlines()[1:] if line[:1].upper() in ("N", "M"))
+
+
+def probe_cell(netlist_text):
+    """The dco subcircuit renamed dco_probe, with ring1, ring2 and ring3 added to its ports."""
+    lines = dco_subckt(netlist_text).splitlines()
+    last = 0
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    head = " ".join([lines[0]] + [line[1:] for line in lines[1:last + 1]]).split()
+    if len(head) < 3 or any(node in head[2:] for node in ("ring1", "ring2", "ring3")):
+        raise spice.SimulationFailed("the dco subcircuit's ports already hold a ring node")
+    head[1] = "dco_probe"
+    return "\n".join([" ".join(head + ["ring1", "ring2", "ring3"])] + lines[last + 1:])
 
 
 def netlist_text():
@@ -200,6 +257,8 @@ def main():
     f_loaded, power = read_run(folder, "prop_bb0", vdd, PROP_CYCLES)
     f_released, _ = read_run(folder, "prop_bb1", vdd, PROP_CYCLES)
     beta = (f_released - f_loaded) / f_loaded
+    f_supply_low, _ = read_run(folder, "supply_low", vdd * (1 - SUPPLY_STEP), SUPPLY_CYCLES)
+    f_supply_high, _ = read_run(folder, "supply_high", vdd * (1 + SUPPLY_STEP), SUPPLY_CYCLES)
 
     figures = {
         "overlap_4g0_pct": overlaps["4g0"],
@@ -217,6 +276,7 @@ def main():
         "fine_lsb_ppm": lsb_ppm,
         "beta_ppm": beta * 1e6,
         "prop_swing_ps": beta * REFERENCE_PERIOD * 1e12,
+        "supply_sensitivity": supply_sensitivity(f_supply_low, f_loaded, f_supply_high),
         "power_mw": power,
         "devices": dco_devices(netlist_text()),
     }
