@@ -79,11 +79,42 @@ Against the budgets in the architecture (Blocks and ports, Budgets), the referen
 every corner run, and the output path uses about 0.12 mW of its 2 mW. The rest of that budget is margin,
 because a larger output buffer would not speed up the spine stage, whose edge is set by its own 40 fF.
 
+Model parameters
+----------------
+
+``weavelock/model/blocks_path.py`` estimates the random jitter of both paths for the phase-domain model
+from the devices' noise, with the method described in dividers.rst (Model parameters). Each stage is
+biased half way with its neighbours held at their levels in the transient, and its output noise from 10 kHz
+to 1 THz is divided by the slope of its edge. The figures are per edge, rms, and overstate the noise that
+one edge collects.
+
+The reference path is taken on its rising edge, the one the samplers use, from the transient of the
+sampler run, where ``ref_buffer`` drives the samplers, the BBPD and the QFD as in the loop. The reference
+source and its 100 ohm are left out. The output path is taken for a rising edge at the spine output, with
+``out_buffer`` fed at 5.0 GHz by a source with 20 ps edges through 100 ohm in place of the DCO's tap and
+``spine_stage`` with its 40 fF as the load. The DCO's own noise is not included.
+
+========================================  =======  =======  =======
+Jitter, fs rms per edge                   typical  slow     fast
+========================================  =======  =======  =======
+ref_buffer, first stage                   158      210      119
+ref_buffer, second stage                  51       80       32
+ref_buffer                                166      225      123
+out_buffer, first stage                   183      268      127
+out_buffer, second stage                  80       116      56
+spine_stage                               64       110      36
+out_buffer and spine_stage                210      312      143
+========================================  =======  =======  =======
+
+Into its real loads the reference edge at the samplers' clock input rises in 6.8, 10.0 and 5.0 ps (10 to
+90%, typical, slow, fast), well inside the 25 ps budget and faster than into the 6 fF used above. These
+are from the schematic, in the hand runs of ``measure()`` listed in detectors.rst (Model parameters).
+
 Open points
 -----------
 
 - The reference edge was measured into capacitors standing for the sampler, BBPD, QFD and logic clock
   inputs, not into those cells.
-- No noise estimate has been made for these cells. Their share of the random-jitter budget (0.7 ps rms)
-  will come from the model's sensitivity runs.
+- The jitter per edge above is an estimate that holds each stage half way, so it overstates what one edge
+  collects. The model adds it to the random jitter as white noise (doc/blocks/model.rst).
 - The cells are exercised in the loop bench only. They have no bench or row of their own.

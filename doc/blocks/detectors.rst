@@ -256,6 +256,87 @@ events of a cycle (about 350 steps a cycle). The bench therefore runs two points
 above took 10.7 minutes of wall time that way, while other benches shared the machine. The slow and fast
 runs went one point at a time.
 
+Model parameters
+----------------
+
+The phase-domain model takes its sampling point and the samplers' noise from
+``weavelock/model/blocks_path.py``. The model bench calls ``measure()`` at every corner, and the loop bench
+calls ``sampler_offsets()`` on its own, so that the model starts from the same detector offset as the
+transistors.
+
+The deck is the loop's detector front end without mismatch. The reference comes from a 100 ohm source with
+20 ps edges through ``ref_buffer``, I and Q come from ``div_ms2``, whose input is driven the same way, and the
+samplers drive the BBPD and the QFD, whose outputs each drive a 2-fin inverter. One transient covers two
+reference cycles. A rising I edge meets the first reference edge with Q low, and a falling I edge meets the
+second with Q high, which is where Q sits in lock. ``bb_up`` is read 120 ps after each falling reference
+edge, once the BBPD has retimed the decision.
+
+A short first run measures where both I edges land and centres a 20 ps bracket on each reference edge.
+Eight more runs in the same ngspice process move both I edges at once (``alterparam`` on the edge times at
+the ``div_ms2`` input) and halve both brackets, which end 0.08 ps wide. The tolerance matters at this scale.
+With ngspice's default the sampling point moved by up to 0.55 ps in the source-driven set-up described
+below, which therefore runs with reltol = 1e-4 (1e-5 changed nothing). The loop deck, with its smoother
+edges, runs with reltol = 3e-4, which stays within 0.03 ps of 1e-4 at typical and halves the run time.
+
+The offset is the I crossing at the samplers' input less the reference crossing at their clock input
+(``clk_logic``), both half way, at the point where ``bb_up`` flips. A negative offset means that the
+decision is taken before the reference crossing. These are the nodes at which the loop bench measures its
+phase error, and the model uses these figures. Because I comes straight from ``div_ms2``, the samplers'
+input is also the I source. The samplers' kickback moves the I crossing a little with the decision, so the
+two runs that bound the final bracket lie up to 0.124 ps apart at the samplers' input, and the offset is
+their mean.
+
+===============================  =======  =======  =======
+Offset, ps                       typical  slow     fast
+===============================  =======  =======  =======
+I rising                         -3.83    -5.75    -2.73
+I falling                        -2.47    -2.81    -1.97
+I rising, reference at source    11.85    13.42    10.38
+I falling, reference at source   13.19    16.33    11.11
+===============================  =======  =======  =======
+
+These are from the schematic, in hand runs of ``SIGNOFF_CORNER=NAME python3 -m weavelock.model.blocks_path
+--folder runs/h3/NAME`` on the netlists of ``make netlists``, two ngspice runs at a time. The last two rows
+take the reference at its source, ahead of ``ref_buffer``, whose delay into the detectors is the difference
+(15.7 ps at typical). ``sampler_offsets()`` alone took 1.12 CPU minutes at typical, and the whole
+``measure()`` took 2.36, 2.25 and 2.69 CPU minutes at typical, slow and fast.
+
+The set-up of the sampler table above (reference, I and Q straight from 100 ohm sources, no
+``ref_buffer``) was run with the same bisection at typical (``--table``). It gives -2.00 ps for a rising and
+-0.35 ps for a falling I edge at the sources (-2.07 and -0.43 ps at the samplers' inputs), against -1.06 and
+-0.77 ps in the table. The falling edge depends on what went before it. Taken as the first edge of a run
+(an earlier version of this deck ran each edge on its own), it gave -1.29 ps at reltol = 1e-4 and -0.75 ps
+at the default tolerance, which is close to the table. After a rising edge one cycle earlier it gives
+-0.35 ps. With I from ``div_ms2`` the same change is small (-2.56 ps as the first edge and -2.44 ps after a
+rising one, both at reltol = 1e-4). The rising entry of the table was not reproduced at either tolerance
+(-1.84 ps at the default). In the loop, the
+steeper reference edge out of ``ref_buffer`` (6.8 ps from 10 to 90% at typical) and the I edge of
+``div_ms2`` put the sampling point 1.8 ps (rising) and 2.0 ps (falling) earlier than in the table's set-up.
+
+The samplers' random jitter is an estimate from device noise, made as described in dividers.rst (Model
+parameters). It covers the split inverters, ``i_c`` and ``i_b`` on the true side and ``i_a`` on the
+complement, each counted at half its time error because each moves one side of the comparison. It also
+covers the sense amplifier in its integrating phase, with both pair inputs at their crossing level, the
+clock high, and ``set_i`` and ``rst_i`` held at their mean level at the decision. Its noise between the
+pair's drains is referred to the pair input, integrated up to its 3 dB corner or 1 / (2 t) with t the
+10 to 90% rise of ``clk_logic``, whichever is lower, and divided by the slope of ``i_b - i_a``. The
+regeneration, the Q channel and the BBPD's retiming are left out, because they do not move the decision
+on an I edge.
+
+=======================================  =======  =======  =======
+Sampler jitter, fs rms per decision      typical  slow     fast
+=======================================  =======  =======  =======
+split inverter i_c                       235      363      153
+split inverter i_b                       142      226      89
+split inverter i_a                       269      437      167
+sense amplifier                          44       73       29
+samplers, input-referred                 197      315      125
+=======================================  =======  =======  =======
+
+The rising and falling sampling points differ by 1.4 ps at typical and 2.9 ps at slow, and the table's set-up
+showed that the falling point moves by about 1 ps with what the samplers did one cycle before. Both are
+without mismatch, and the BBPD bench's mismatch run will add to them.
+
 Open items
 ----------
 

@@ -183,6 +183,94 @@ The chain deck was also run by hand at the two crossings of the specification's 
 and 2.706 to 10.019 GHz. Neither shows a divide error, the ``div_m`` duty stays within 49.94 to 50.16%, and
 the worst I/Q skew is 5.2 ps.
 
+Model parameters
+----------------
+
+``weavelock/model/blocks_path.py`` measures the divider chain for the phase-domain model at every corner. A
+source with 20 ps edges drives the ``div_tspc2`` input through 100 ohm at 4M times 250 MHz, in place of the
+DCO, and the chain is loaded as in the loop: ``div_ms2`` drives the samplers and a 2-fin inverter for the
+QFD guard input, and every net between blocks carries ``cwire``. The reference is held low, so the
+samplers load I without kicking it back. The dividers start from ``q1 q2 q3`` = 110, which lies on the cycle
+of every M, the first I period is skipped, and every I half period after it must last 2M input periods, or
+the run fails.
+
+The divider delay runs from a rising edge at the ``div_tspc2`` input to the I edge that it makes at the
+samplers' input, both taken half way. Each I edge is traced back to the rising ``div_m`` edge before it, the
+falling ``div_tspc2`` edge before that (the half-cycle latch opens while its clock is low) and the rising
+input edge before that. The model takes the mean over the rising and falling I edges of the run. A falling
+I edge comes later than a rising one, by the amount given in the last three rows.
+
+=============================  =======  =======  =======
+Divider delay, ps              typical  slow     fast
+=============================  =======  =======  =======
+M = 4, 4.0 GHz                 89.14    119.26   69.08
+M = 5, 5.0 GHz                 91.87    123.52   70.76
+M = 6, 6.0 GHz                 88.55    118.85   67.95
+div_tspc2 at M = 5             31.65    40.44    25.81
+div_m at M = 5                 23.87    32.73    17.96
+div_ms2 at M = 5               36.35    50.34    26.99
+falling less rising, M = 4     4.03     6.73     2.73
+falling less rising, M = 5     3.29     5.71     1.77
+falling less rising, M = 6     3.88     6.65     2.42
+=============================  =======  =======  =======
+
+The I/Q skew is the Q edge less a quarter of the I period after each I edge of the same direction, at the
+outputs of ``div_ms2`` with M = 5 at 5.0 GHz. The model takes the larger in magnitude.
+
+=============================  =======  =======  =======
+I/Q skew, ps                   typical  slow     fast
+=============================  =======  =======  =======
+rising edges                   3.63     5.21     1.84
+falling edges                  0.51     1.07     -0.21
+=============================  =======  =======  =======
+
+These are from the schematic, in the hand runs of ``measure()`` listed in detectors.rst (Model parameters).
+The skew at 5.0 GHz lies inside the 6.3, 7.3 and 5.3 ps that the chain bench finds at bands 0 and 63.
+
+Random jitter estimates
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model also needs the random jitter that each block adds to the edges it passes on, and we estimate it
+from the devices' noise in ``.noise``. ngspice finds no operating point for the TSPC flops' dynamic nodes
+(a noise deck that held the whole QFD gave up after five minutes), so each stage is cut out of the deck
+whose transient it comes from. The stage is every device joined to its output through drains and sources,
+with the gates that its nets drive and the capacitors on its nets. Every other net is held by a source at
+its level in the transient at the moment the output crosses half way. The stage's data input is then swept
+until the output sits half way, and clocked stages keep their clock at its level just after the edge. The
+output noise, integrated from 10 kHz to 1 THz, divided by the slope of the output edge in the transient
+(30 to 70%, the slower edge where both directions are on the path), gives an rms time error per edge.
+Stages on one path add in quadrature. The noise runs use the Sparse solver, because KLU does not run
+``.noise``.
+
+These are estimates from simulated device noise. Held half way, a stage keeps its full small-signal gain,
+and its output pole (0.6 to 4.5 GHz at typical) then sets the band, while a real edge passes through that
+region in a few picoseconds. The figures therefore overstate the noise that one edge collects. Flicker noise
+is included from 10 kHz, and the model treats it as if it were white from edge to edge.
+
+For the dividers the stages are those on the path of an I edge: the ``q`` stage, the ``qb`` inverter and the
+output inverter of ``div_tspc2``, the ``half`` and ``q2_half`` latch stages and the output gate of
+``div_m`` (which also drives ``div_ms2``'s clock pass gate), and the ``clkb`` inverter, the master latch and
+the I driver of ``div_ms2``. The slopes come from the M = 5 chain. The DCO, the precharged ``b`` node of
+``div_tspc2`` and the source resistance are left out.
+
+=============================  =======  =======  =======  ====================
+Stage, fs rms per I edge       typical  slow     fast     slope at typical,
+                                                          mV/ps
+=============================  =======  =======  =======  ====================
+div_tspc2 q                    354      516      246      27.7
+div_tspc2 qb                   223      343      153      45.1
+div_tspc2 out                  112      157      71       59.9
+div_m half                     220      305      171      54.4
+div_m q2_half                  169      205      137      68.0
+div_m out                      348      554      212      27.2
+div_ms2 clkb                   255      379      178      52.8
+div_ms2 master                 573      849      405      19.3
+div_ms2 i                      247      399      164      30.4
+dividers, per I edge           916      1369     636
+=============================  =======  =======  =======  ====================
+
+The master latch contributes most, because its output swings slowest (19 mV/ps at typical).
+
 Open points
 -----------
 
