@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists loop behavioural test signoff check clean
+.PHONY: all build netlists loop behavioural model logic-cases test signoff check clean
 all: build loop
 
 build: netlists cosim
@@ -24,6 +24,18 @@ loop: build
 behavioural: cosim
 	mkdir -p runs/behavioural
 	$(PYTHON) -m weavelock.benches.behavioural --folder runs/behavioural
+
+# model bench by hand at SIGNOFF_CORNER (typical unless set), in runs/model/<corner>
+model: netlists
+	$(PYTHON) -m weavelock.benches.model
+
+# the logic bench's parameter cases, measured on the schematic at the typical and fast corners
+MODEL_CASE_ENV := env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_VDD -u SIGNOFF_DIR
+logic-cases: netlists
+	$(MODEL_CASE_ENV) SIGNOFF_CORNER=typical $(PYTHON) -m weavelock.benches.model \
+	    --params-only tests/cases/model_params_typical.json
+	$(MODEL_CASE_ENV) SIGNOFF_CORNER=fast $(PYTHON) -m weavelock.benches.model \
+	    --params-only tests/cases/model_params_fast.json
 
 test:
 	$(PYTHON) -m pytest -q tests

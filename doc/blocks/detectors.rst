@@ -135,10 +135,13 @@ edge sets the counter to 1111 for one reference cycle in eight (window state 000
 never passes through on the way), and the counter counts down for the other seven. After 12 edges
 ``c3`` and ``c2`` are both low, and a TSPC flop on the rising reference edge reads that as ``guard``. The
 flag stays up from the 12th edge to the 15th, so a read on every reference edge catches it for any x below
-+300%, even though the counter rolls over on the 16th edge. The count over seven cycles is 7(1 + x)
-rounded down or up, so the guard fires in every window for x above +71.4% and never for x below +57.1%.
-Between those limits the rotation alone already gives up pulses (architecture, Blocks and ports). The guard
-feeds ``trig``, so it brings the same hold.
++300%, even though the counter rolls over on the 16th edge. The window opens and closes on falling
+reference edges but the flag is read on rising ones, so the last read of a window has seen 6.5 cycles of I
+edges, not 7. The guard therefore fires in every window for x above 12/6.5 - 1 = +84.6% and never for x
+below 11/6.5 - 1 = +69.2% (the plan's +71.4% and +57.1% assume a full seven cycles). One schematic run at
++78% raised the guard in two windows of four, as the model predicts (model.rst, QFD). Between +25% and
+beyond +95% the rotation alone already gives up pulses, so the loop does not lean on the guard below
++84.6%. The guard feeds ``trig``, so it brings the same hold.
 
 Retiming. Two TSPC flops on the falling reference edge take ``slow`` or the hold for up, and ``fast`` without
 the hold for down, in their first stages. A one-fin LVT inverter after each gives a static output.

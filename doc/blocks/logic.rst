@@ -94,7 +94,7 @@ counts as a reversal either. The window is watched in every cycle, so the ups of
 
 This is the architecture's rule, which ignores downs and reversals for 8 cycles after each guard event,
 in a form the logic can see. Every guard event starts a hold, and the window opens on the hold's second
-cycle and closes 13 or 14 cycles after the guard event. Above +71.4% the guard fires once in every window
+cycle and closes 13 or 14 cycles after the guard event. Above +84.6% the guard fires once in every window
 of 8 cycles, so two holds are at most 3 cycles apart and the window stays open all through the alias
 zone. Take a cold start from band 63 at +110% (M = 5, typical). The samples advance 396 degrees a cycle,
 which reads as a fast 36 degrees and gives a down every 2.5 cycles between the guard's holds. Counted as

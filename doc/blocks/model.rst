@@ -1,0 +1,293 @@
+Phase-domain model
+==================
+
+The phase-domain model steps the whole loop once per reference cycle. The analog side (DCO, dividers,
+samplers, BBPD, QFD and noise) is plain Python in ``weavelock/model/analog.py``, and the logic is the RTL
+itself, ``rtl/weavelock_logic.sv``, compiled by Verilator and driven by cocotb. The same SystemVerilog
+therefore runs in ngspice, in the model and in synthesis. Every block parameter comes from transistor runs
+of the schematic at the corner under test (``blocks_dco`` and ``blocks_path``), so no block constant is
+chosen by hand. It gives the lock time, the step response and bandwidth, the random jitter and the
+largest supply step the loop rides through.
+
+Loop elements
+-------------
+
+Phases are counted in cycles. The DCO phase is :math:`\phi`, the I phase :math:`\theta` (a rising I edge
+at every whole number), the reference period :math:`T` and the cycle index :math:`k`, with reference edge
+:math:`k` at :math:`kT`.
+
+DCO
+~~~
+
+The band table holds the frequencies at fine codes 0 and 1023 of the measured bands, with the proportional
+load on. Between measured bands :math:`\log f` is interpolated linearly in the band code, and within a band
+the period is linear in the fine code :math:`c`:
+
+.. math::
+
+   T_{osc}(b, c) = T_0(b) + \bigl(T_{1023}(b) - T_0(b)\bigr)\,\frac{c}{1023}, \qquad
+   f(b, c, p) = \frac{1 + \beta p}{T_{osc}(b, c)}\; \sigma \left(1 + S\,\frac{\Delta V}{V}\right)
+
+where :math:`p` is ``bb_up``, :math:`\beta` the proportional step, :math:`S` the supply sensitivity and
+:math:`\sigma` a frequency scale that scenarios use for jumps beyond pull-in. A start at a given multiple of
+the target (``start_ratio``) scales the strap codes' frequency to that value until the logic first moves a
+code.
+
+Phase and latency
+~~~~~~~~~~~~~~~~~
+
+The BBPD decision :math:`p_k` of sample :math:`k` is retimed on the falling edge, half a cycle after the
+sample, and drives the proportional unit directly. The logic's codes :math:`b_k, c_k` change on the rising
+edge :math:`k`. One cycle therefore advances the DCO phase by
+
+.. math::
+
+   \phi_{k+1} = \phi_k + \frac{T}{2}\bigl(f(b_k, c_k, p_{k-1}) + f(b_k, c_k, p_k)\bigr), \qquad
+   \theta_{k+1} = \theta_k + \frac{\phi_{k+1} - \phi_k}{4M}
+
+The logic takes :math:`p_k` at edge :math:`k + 1` and sets the fine code there, so the integral acts one
+cycle after the sample and the proportional path half a cycle after it. The architecture counts 1.5
+cycles for the integral, but the RTL adds the decision into ``acc`` on the same edge that registers it.
+Before cycle 0 the retimed decision is taken as 0.
+
+Dividers and samplers
+~~~~~~~~~~~~~~~~~~~~~
+
+The I edge lags its DCO edge by the measured divider delay :math:`d_M`, and Q lags I by a quarter period
+plus the measured skew :math:`s_{IQ}`. At reference edge :math:`k`, moved later by any reference step
+:math:`\tau` and by the reference jitter, the I phase is
+
+.. math::
+
+   \theta(kT + \tau) = \theta_k + (\tau - d_M)\, f_I, \qquad \theta_Q = \theta - \tfrac{1}{4} - s_{IQ} f_I
+
+with :math:`f_I` the I frequency over the second half of the previous cycle. A sampler's decision flips when
+a rising I edge comes :math:`o_r` after the reference edge (:math:`o_f` for a falling edge), so it reads high
+when the latest edge before its own decision point was a rising one. The same offsets apply to Q. The phase
+error ``error_s`` is the time from the reference edge to the nearest I edge of either polarity, positive
+when the feedback is late.
+
+BBPD
+~~~~
+
+:math:`p_k = \mathrm{XNOR}(i_s, q_s)`, 1 when the feedback is late on either I edge, retimed half a cycle
+later.
+
+QFD
+~~~
+
+The QFD works on the sampled quadrants, so a phase advance of more than a quarter cycle per reference
+cycle aliases as it does in the circuit. It follows ``detectors.rst`` gate by gate:
+
+- Classifier. With the quadrants numbered 10, 11, 01, 00 in the order of a fast feedback, a step of +1
+  between samples sets ``fast``, a step of -1 sets ``slow``, and a step of 2 sets both.
+- Hold. A double step or the guard (``trig``) sets a two-flop counter to 11 for as long as it lasts. The
+  counter steps 11, 10, 00, 01 on rising edges of ``w0``, the reference divided by two on its falling
+  edges, and rests at 01. Away from 01 it forces up and blocks down, for 6 or 7 cycles depending on the
+  phase of ``w0``. A new trigger restarts it.
+- Harmonic guard. A 3-bit down counter on the falling reference edge holds the 4-bit I edge counter set
+  while it is at 000, one cycle in eight. The guard flop reads on the rising edge whether the count since
+  the window opened stands between 12 and 15. The counter rolls over at the 16th edge.
+- Retiming. On the falling edge, up is ``slow`` or the hold, and down is ``fast`` without the hold.
+
+The start state is the qfd bench's: previous samples equal to the first samples, hold idle, window counter
+at 000 so that the first falling edge opens a window, edge counter set, outputs low.
+
+The window opens on a falling edge and closes on the eighth, but the guard reads on rising edges, so the
+last read of a window sees 6.5 cycles of I edges, not 7. The guard therefore fires in every window above
+12/6.5 - 1 = +84.6% and never below 11/6.5 - 1 = +69.2%, where the plan gives +71.4% and +57.1% for a full seven cycles. One
+schematic run of the qfd cell at +78% (I at 10 degrees, 30 cycles, the bench's deck with the guard and
+window nodes saved) raised the guard in the first and fourth windows and not in the second and third,
+exactly as the model does. The rotation alone gives up from +25% to beyond +95%, so the loop does not
+depend on the guard in that range.
+
+Noise
+~~~~~
+
+Noise is off unless a scenario asks for it. Every source is drawn from ``numpy.random.default_rng(seed)`` in
+one fixed order, so a run with one source alone sees the same draws as the run with all of them. The DCO's
+phase noise at the carrier :math:`f_c` where it was measured is
+:math:`\mathcal{L}(\Delta f) = a_{th}/\Delta f^2 + a_{fl}/\Delta f^3`. We apply it as fractional frequency
+noise, so it scales with the DCO's own frequency:
+
+- thermal: white frequency noise, a random walk of the output's timing with variance
+  :math:`a_{th} T / f_c^2` per cycle,
+- flicker: a 1/f fractional frequency :math:`y` with :math:`S_y(f) = 2 a_{fl} / (f_c^2 f)`, drawn with
+  Kasdin's fractional integration filter,
+- dividers and samplers: white timing jitter of the I and Q sampling, :math:`\sqrt{j_{div}^2 + j_{smp}^2}`
+  per sample,
+- reference buffer: white timing jitter of each reference edge,
+- output buffers: white timing jitter added to ``out_phase_s`` only.
+
+Co-simulation
+-------------
+
+``cosim.run(dut, params, scenario)`` runs one scenario in any cocotb test on ``weavelock_logic`` and returns
+a ``Trace``. It drives ``clk`` itself, holds ``rst_n`` low for four cycles with the straps applied, and
+releases it half a cycle before reference edge 0. Two edges later, when the reset synchronizer has let go,
+it writes CTRL (enable, M, relock_enable and preset from the scenario). Each cycle it waits for the falling
+edge, reads the codes the logic set on the rising edge, steps the analog side, and drives ``bb_up``,
+``qfd_up`` and ``qfd_dn`` for the next rising edge. Scenario events (reference phase steps, frequency scale,
+supply steps, register writes and reads, resets) take effect in the cycle they name. ``runner.simulate``
+builds the RTL once per run folder (``sim_build``, with ``--public-flat-rw`` so that ``state`` can be read,
+and with the environment's compiler flags cleared) and runs every scenario of a call in one simulator
+process. ``runner.run_module`` runs another cocotb module, such as the logic bench's, against the same build.
+
+A Trace holds, per cycle: band, fine, M, state, lock, lol, search_fail, the decisions, the phase error and
+its unwrapped form, the mean DCO frequency, the output's excess phase against an ideal :math:`4 M f_{ref}`
+grid in seconds, and the register read data.
+
+Figures
+-------
+
+=====================  ================================================================================
+Figure                 Definition
+=====================  ================================================================================
+lock_time_us           Time from reset release to lock, worst over M = 4, 5, 6 from bands 0, 32 and 63
+                       (fine 512), and over starts at +100% and +110% (M = 5) from the band nearest
+                       that frequency. A start that does not lock within 2500 cycles reads 10 us.
+bandwidth_mhz          :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes (the
+                       code whose two proportional states straddle 5.0 GHz most evenly).
+t63_cycles             First cycle at which the error has fallen to 37% of the step, cycle 0 being the
+                       first decision.
+slew_ps                Mean fall of the error per cycle from the first decision to t63.
+rj_rms_ps              Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window, linear
+                       trend removed), with the bins where the noiseless run has a line (more than a tenth
+                       of the noisy run's local median, widened by three bins) replaced by that median,
+                       integrated from 10 kHz to 125 MHz.
+rj_<source>_ps         The same with one source alone.
+limit_cycle_rms_ps     The noiseless run's output phase over the same band, nothing removed.
+supply_step_max_pct    Largest supply step, in percent of vdd, applied in lock, that causes no slip. A
+                       slip is the unwrapped phase error moving by more than a quarter of an I period (the
+                       nearest edge changes), the QFD net count since the step leaving -1 to +1, or lol.
+                       Bisection in the logarithm of the step between 0.001% and 10%, 10 steps, for a
+                       rise and a fall of the supply; the smaller is printed.
+=====================  ================================================================================
+
+In a bang-bang loop any noise breaks the limit cycle's pattern, so its power leaves the discrete lines of
+the noiseless run and spreads into the continuum. The line removal then finds little to remove, and each
+source's share contains most of the limit cycle as well. The shares therefore do not add in quadrature to
+``rj_rms_ps``, and ``limit_cycle_rms_ps`` is printed beside them to show how much of each share that is.
+
+Running the model
+-----------------
+
+``python3 -m weavelock.benches.model`` (bench ``model``) measures the blocks at the corner under test in
+its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, runs every scenario and
+prints the figures as ``name = value``, with the block figures it used. The lock starts, the step and the
+noise runs share one simulator process, and the supply search starts one per bisection step. The traces are
+saved in the folder's ``model`` subfolder. ``--params-only OUT`` writes the measured parameters to OUT and
+stops, which ``make logic-cases`` uses to write ``tests/cases/model_params_typical.json`` and
+``tests/cases/model_params_fast.json`` for the logic bench. ``python3 -m weavelock.plots RUN_FOLDER`` draws
+the two plots below from a bench run's saved traces.
+
+Measured parameters
+-------------------
+
+The table gives the parameters the model bench measured on the schematic at each corner, in hand runs of
+``python3 -m weavelock.benches.model`` with ``SIGNOFF_CORNER`` set, outside signoff, on the cells and RTL of
+this tree. The DCO block run took 4.5, 4.5 and 5.3 CPU minutes, and the path block run 3.0, 3.2 and 3.4
+(typical, slow, fast).
+
+==============================================  ==========  ==========  ==========
+Parameter                                       typical     slow        fast
+==============================================  ==========  ==========  ==========
+band 0 at fine 0 (GHz)                          2.840       2.079       3.638
+band 63 at fine 1023 (GHz)                      10.423      7.313       14.765
+measured bands                                  19          20          20
+preset code for 5.0 GHz (band, fine)            37, 429     52, 457     21, 533
+preset midpoint error (ppm)                     +1.1        -5.8        -7.2
+beta, proportional step (ppm)                   589         727         523
+alpha, fine LSB at the preset (ppm)             89.5        103.8       79.1
+supply sensitivity (df/f over dV/V)             1.17        1.36        0.88
+divider delay, M = 4, 5, 6 (ps)                 89, 92, 89  119, 124,   69, 71, 68
+                                                            119
+I/Q skew (ps)                                   3.63        5.21        1.84
+sampler offset, rising and falling I (ps)       -3.82,      -5.80,      -2.72,
+                                                -2.56       -2.72       -1.97
+a_th (Hz)                                       186         384         96
+a_fl (Hz^2)                                     1.32e8      1.49e8      1.09e8
+L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.7       -96.9
+jitter, dividers (ps rms per edge)              0.92        1.37        0.64
+jitter, samplers (ps rms)                       0.33        0.31        0.12
+jitter, ref_buffer (ps rms)                     0.17        0.22        0.12
+jitter, out_buffer and spine_stage (ps rms)     0.21        0.31        0.14
+==============================================  ==========  ==========  ==========
+
+The sampler offsets are measured between the I crossing at the samplers' input and the reference crossing
+at their clock input, which are the nodes the loop bench uses for its phase error. The offsets in
+detectors.rst are taken at the sources, so they differ. The stage jitters are estimates from device noise
+(``.noise`` at each stage's switching point over the slope of its edge), and the DCO noise comes from the
+impulse sensitivity of 24 kicks per ring node with ``.noise`` at each kick's bias point. The ASAP7 cards
+carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figure.
+
+Results
+-------
+
+All figures are from the model, at the parameters above, in the same runs. Every run exited 0.
+
+==========================  ==========  ==========  ==========  ==========================================
+Figure                      typical     slow        fast        Note
+==========================  ==========  ==========  ==========  ==========================================
+lock_time_us                1.99        2.52        2.60        worst of 11 starts: M = 4 from band 32,
+                                                                M = 6 from band 0, M = 5 from band 63
+lock_time_p100_us           1.62        2.20        2.45        M = 5, start at twice the target
+lock_time_p110_us           1.62        2.01        2.41
+lock_failures               0           0           0           of 11 starts, bound 10 us
+bandwidth_mhz               3.32        3.98        2.84
+t63_cycles                  12          10          14
+slew_ps                     1.08        1.28        0.94        beta x 2 ns is 1.18, 1.45 and 1.05 ps
+rj_rms_ps                   1.07        1.42        0.88        seed 1, 65536 cycles in lock
+rj_dco_thermal_ps           0.72        0.94        0.69
+rj_dco_flicker_ps           0.74        0.92        0.69
+rj_path_ps                  1.02        1.36        0.86
+rj_buffers_ps               0.67        0.99        0.74
+limit_cycle_rms_ps          0.65        0.98        0.77        noiseless run, 10 kHz to 125 MHz
+supply_step_max_pct         0.029       0.030       0.034       about 0.2 mV; a rise of the supply is worse
+cpu_minutes                 9.9         10.4        11.1        ngspice, Verilator and the model
+model_seconds               137         156         139         CPU of the model part alone
+==========================  ==========  ==========  ==========  ==========================================
+
+The lock times stay well under the 5 us limit at every start. Every start more than 25% above the target
+wraps to band 0 and climbs back, as in the plot below. The highest is the fast corner's start from band 63
+at M = 4, at +244%, which the guard still reads correctly. The step's t63 follows the plan's estimate
+1.5 + 12.6/s closely (13.2, 11.4 and 14.9 cycles for the slews above). The largest supply step lies a
+little above the proportional unit's reach, beta/2 over the supply sensitivity (0.025%, 0.027% and
+0.030%). Beyond that reach the integral at k = 5, one fine LSB per 32 decisions, must take up the rest
+before the phase drifts a quarter of an I period, and for a step of a few times the reach it cannot.
+
+.. image:: ../model_cold_start.png
+   :alt: band, fine code and DCO frequency of the typical cold start from band 63 at M = 5
+
+.. image:: ../model_phase_noise.png
+   :alt: phase noise of the model output by source at the typical corner
+
+The plots are drawn by ``python3 -m weavelock.plots`` from the typical run's saved traces. The noiseless
+curve shows the limit cycle's lines, at 250/14 MHz and its harmonics at the typical preset. Every noisy
+curve sits on the same floor of about -110 dBc/Hz from 100 kHz to 30 MHz, which is the limit cycle with its
+pattern broken by the noise, as the Figures section explains. Only the flicker curve rises clearly above it,
+below 50 kHz.
+
+QFD against the schematic
+-------------------------
+
+The model's QFD was run open-loop at every point of the qfd bench (I and Q in exact quadrature at
+250 MHz (1 + x), the bench's start state and start phases, its cycle counts and its reading of the
+retimed outputs), with each corner's measured sampler offsets. All 34 nets equal the schematic's nets in
+detectors.rst at all three corners, including +30% (7 and 11), +100% (7) and +125% (3), which depend on the
+hold length and on the guard's window. ``tests/test_model_analog.py`` repeats this for every point.
+
+The one difference with detectors.rst is the guard's range, covered under QFD above. The unit tests keep
+the +71.4% claim as a listed miss (``test_guard_fires_in_every_window_above_71_percent``, an expected
+failure) and check the circuit's limits, +69.2% and +84.6%.
+
+Limits
+------
+
+- The model steps once per reference cycle. Within a cycle the frequency is constant in each half, so edges
+  that move within a cycle, and the QFD's glitches at sample changes, are not modelled.
+- The beta of the 5.0 GHz preset is used at every band. The DCO block run shows beta growing with
+  frequency, which changes the pull-in of PHASE and TRACK at 4.0 and 6.0 GHz but not the band search.
+- Supply steps move the DCO only. The dividers' delay and the samplers' offsets keep their values.
+- Random jitter is an estimate from simulated sensitivities and device noise. No transient here carries
+  device noise, and the limit cycle is part of every noisy figure, as explained above.

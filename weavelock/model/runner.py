@@ -1,0 +1,106 @@
+"""Build the logic with Verilator and run model scenarios through cocotb."""
+
+import json
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import cocotb_tools.runner as cocotb_runner
+from cocotb_tools.check_results import get_results
+
+from ..spice import ROOT, SimulationFailed
+from .jobs import JOB_VARIABLE
+from .params import Params
+from .scenario import Scenario, Trace
+
+RTL = ROOT / "rtl" / "weavelock_logic.sv"
+TOP = "weavelock_logic"
+JOB_MODULE = "weavelock.model.jobs"
+COMPILER_VARIABLES = ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS", "OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL",
+                      "MAKEFLAGS", "MFLAGS")
+
+
+@contextmanager
+def _clean_environment():
+    """Compiler flags of the environment stay out of the build, so nothing like -march=native gets in."""
+    saved = {name: os.environ.pop(name) for name in COMPILER_VARIABLES if name in os.environ}
+    try:
+        yield
+    finally:
+        os.environ.update(saved)
+
+
+def build(folder):
+    """Verilate the logic into folder/sim_build, unless the build there is newer than the RTL."""
+    build_dir = Path(folder).resolve() / "sim_build"
+    binary = build_dir / TOP
+    log = build_dir / "build.log"
+    if not RTL.is_file():
+        raise SimulationFailed(f"{RTL} is missing")
+    if binary.is_file() and log.is_file() and binary.stat().st_mtime > RTL.stat().st_mtime:
+        return build_dir
+
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = cocotb_runner.get_runner("verilator")
+    # signoff gives a bench one core, so the C++ compiles one at a time
+    cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
+    try:
+        with _clean_environment():
+            runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build_dir, build_args=["--public-flat-rw"],
+                         always=True, log_file=log)
+    except (RuntimeError, SystemExit) as failure:
+        raise SimulationFailed(f"Verilator build failed ({failure}); see {log}") from None
+    text = log.read_text()
+    if "march=native" in text or "%Error" in text or not binary.is_file():
+        raise SimulationFailed(f"Verilator build of {RTL.name} is unusable; see {log}")
+    return build_dir
+
+
+def run_module(folder, module, extra_env=None, name="results"):
+    """Run a cocotb test module against the build in folder/sim_build; raise on any failed test."""
+    folder = Path(folder).resolve()
+    build_dir = build(folder)
+    results = folder / f"{name}.xml"
+    log = folder / f"{name}.log"
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner = cocotb_runner.get_runner("verilator")
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=folder,
+                    extra_env=dict(extra_env or {}), results_xml=str(results), log_file=log)
+    except (RuntimeError, SystemExit) as failure:
+        raise SimulationFailed(f"simulation of {module} failed ({failure}); see {log}") from None
+    try:
+        tests, failed = get_results(results)
+    except RuntimeError:
+        raise SimulationFailed(f"simulation of {module} left no results; see {log}") from None
+    if tests == 0 or failed:
+        raise SimulationFailed(f"{failed} of {tests} cocotb tests of {module} failed; see {log}")
+    return results
+
+
+def simulate(params, scenarios, folder):
+    """Traces of the scenarios, all run in one simulator process. params is one Params for all
+    scenarios or a list with one for each."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if isinstance(params, Params):
+        params = [params] * len(scenarios)
+    if len(params) != len(scenarios) or not scenarios:
+        raise ValueError("give one Params, or one for each scenario, and at least one scenario")
+
+    traces = folder / "traces"
+    traces.mkdir(exist_ok=True)
+    runs = []
+    for index, (values, scenario) in enumerate(zip(params, scenarios)):
+        if not isinstance(scenario, Scenario) or not isinstance(values, Params):
+            raise ValueError("simulate takes Params and Scenario objects")
+        path = traces / f"{index:03d}.npz"
+        path.unlink(missing_ok=True)
+        runs.append({"params": values.to_dict(), "scenario": scenario.to_dict(), "trace": str(path)})
+    job = folder / "job.json"
+    job.write_text(json.dumps({"runs": runs}, default=lambda value: value.tolist()))
+
+    run_module(folder, JOB_MODULE, {JOB_VARIABLE: str(job)}, name="model")
+    return [Trace.load(run["trace"]) for run in runs]
