@@ -3,7 +3,7 @@
 LOGIC_RTL   := rtl/weavelock_logic.sv rtl/weavelock_cosim.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: cosim reset-test logic-tb
+.PHONY: cosim reset-test
 
 cosim: $(LOGIC_BUILD)/weavelock_cosim.so
 
@@ -35,15 +35,3 @@ reset-test: $(LOGIC_BUILD)/reset_test.vvp
 $(LOGIC_BUILD)/reset_test.vvp: tb/reset_test.sv rtl/weavelock_logic.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ tb/reset_test.sv rtl/weavelock_logic.sv
-
-# Icarus testbench closed around its own SystemVerilog loop (not the model): prints sv_loop_failed_checks and sv_loop_cases_run
-logic-tb: $(LOGIC_BUILD)/logic_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/logic_tb.log 2>&1 || { cat $(LOGIC_BUILD)/logic_tb.log; exit 1; }
-	@cat $(LOGIC_BUILD)/logic_tb.log
-	@grep -q '^sv_loop_failed_checks = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic_tb.log && \
-	    grep -q '^sv_loop_cases_run = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic_tb.log || \
-	    { echo "logic testbench printed no result"; exit 1; }
-
-$(LOGIC_BUILD)/logic_tb.vvp: tb/logic_tb.sv rtl/weavelock_logic.sv
-	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $@ tb/logic_tb.sv rtl/weavelock_logic.sv

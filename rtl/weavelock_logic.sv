@@ -64,6 +64,7 @@ module weavelock_logic (
     localparam logic [2:0] ADDR_CODES       = 3'd5;
 
     localparam logic [5:0] FINE_CENTRE = 6'h20;
+    localparam logic [9:0] FINE_MID    = 10'd512;
 
     typedef enum logic [2:0] {
         RESET = 3'd0,
@@ -411,7 +412,9 @@ module weavelock_logic (
             net_next            = 3'd0;
             rail_next           = 7'd0;
             lock_next           = 1'b0;
-            if (state_next == BAND && state != RESET) acc_next = {fine_preset, FINE_CENTRE};
+            // The band search runs at mid-scale, so the fine span around the band it stops on reaches
+            // both sides of the target. FINE_PRESET serves only the preset start into TRACK.
+            if (state_next == BAND) acc_next = {FINE_MID, FINE_CENTRE};
             // The guard can take 15 cycles to fire, and the first QFD events are from old samples
             if (state_next == BAND) hold_blank_next = 4'(ENTRY_BLANK_CYCLES);
             if (state_next == TRACK && state == RESET) good_next = 7'(PRESET_GOOD);

@@ -68,7 +68,8 @@ the search.
 
 Events that arrive during blanking are ignored, because they come from samples taken before the step. Quiet
 cycles are counted from the last accepted event, blanking included. BAND keeps its band when it is entered
-again from TRACK and restarts the fine code from FINE_PRESET. A reversal at stride 16 means the fine code is
+again from TRACK, and it always restarts the fine code at mid-scale (512), so the fine span around the
+band it stops on reaches both sides of the target. FINE_PRESET serves only the preset start into TRACK. A reversal at stride 16 means the fine code is
 dithering across the target, so FREQ hands over to PHASE without a further step.
 
 The boost in PHASE is a proportional term on the fine code, 32 LSB by default, which pulls in about 1%. It
@@ -232,7 +233,7 @@ appears in its log. Set the model's ``delay`` (we use 40 ps) because the default
 Verification
 ------------
 
-Four checks were run on this RTL, all at one point because no analog corner bears on them.
+Three checks were run on this RTL, all at one point because no analog corner bears on them.
 ``verilator --lint-only -Wall rtl/weavelock_logic.sv`` is clean, with one waiver for the unused top bits of
 ``reg_wdata``.
 
@@ -246,31 +247,134 @@ Four checks were run on this RTL, all at one point because no analog corner bear
 - ``make reset-test`` runs Icarus with the straps driven, samples every output before the first clock edge,
   during four clocked reset cycles and for 24 cycles after release, and prints
   ``reset_unknown_outputs = 0``.
-- ``make logic-tb`` closes the logic in Icarus around a behavioural loop stepped once per reference cycle.
-  The DCO spans 2.8 to 1 over 64 geometric bands, the proportional unit is 5e-4 and the fine LSB is
-  a quarter or a half of that. The QFD works on the sampled quadrant with the double-step hold and the
-  harmonic guard, and it answers one cycle sooner than the retimed circuit. The testbench prints
-  ``sv_loop_failed_checks`` and ``sv_loop_cases_run``. These are not the figures of the logic_bench rows,
-  which belong to the bench closed around the phase-domain model.
+- ``python3 -m weavelock.benches.logic`` closes the logic around the phase-domain model (below).
 
-=============================================================  ============================  ============
-Testbench case                                                 Figure                        Result
-=============================================================  ============================  ============
-cold start from band 0, 8 phases, LSB a quarter of beta        worst lock cycle              780
-cold start from band 0, 8 phases, LSB half of beta             worst lock cycle              1109
-start 110% fast on band 63, 4 phases                           worst lock cycle              863
-start 115% and 127% fast on band 63, 8 phases each             worst lock cycle, at 5 GHz    960
-targets 3% off the centres of bands 0 and 63, 4 starts each    worst lock cycle, at 5 GHz    943
-preset with a 20 ps step                                       lock cycle                    15
-preset with a 20 ps step                                       longest run, lol              22, never
-forced QFD slip in lock, then STATUS bit 1 written             lol                           set, cleared
-QFD slip 100 cycles into every lock                            losses, search_fail cycle     4, 1769
-QFD slip 1100 cycles into every lock, 12000 cycles             losses, search_fail           8, never
-reference above the range                                      search_fail cycle             481
-reference below the range (band 0 within 25%)                  search_fail cycle             108
-=============================================================  ============================  ============
+Logic bench
+-----------
 
-All 58 cases pass (``failed_checks = 0``). Cycles count from the release of reset, and the lock limit is
-1250 cycles (5 us). The worst cold start with the LSB at half of beta uses 89% of it, so the model's
-lock-time run at the corners will decide the margin. These runs use a behavioural loop, not the project's
-model, and they do not stand in for the model's ``lock_time`` row.
+The logic bench runs the RTL on Verilator and closes its loops around the phase-domain model
+(``weavelock/model``), which steps the DCO, dividers, samplers, BBPD and QFD once per reference cycle.
+``python3 -m weavelock.benches.logic`` first runs ``make -s reset-test``, then verilates
+``rtl/weavelock_logic.sv`` once into the run folder and runs every case of ``tb/logic_bench.py`` in one
+cocotb process. Each case starts the logic from reset through ``weavelock.model.cosim.run``. The block
+parameters are those of the typical and fast corners, from ``tests/cases/model_params_typical.json`` and
+``tests/cases/model_params_fast.json`` (``make logic-cases`` writes them). We take the fast set as well
+because its band 63 sits near 14.8 GHz, so a cold start there at M = 4 begins near +269%, deep in the
+QFD's alias zone.
+
+Every check in the test source is written as its pass condition, and the bench prints that text for a
+miss. It prints one line a case (``pass`` or ``miss``, the case name, a short note and the failed
+conditions), then ``failed_checks`` (failed conditions over all cases) and ``cases_run``. It exits
+non-zero only when something cannot run: the reset test, the Verilator build or the simulator fails, a
+parameter file is missing, or a case crashes or does not finish. A failed condition is counted and
+listed, never raised.
+
+Cycles count reference edges from the release of reset. The lock limit is 1250 cycles (5 us), and a lock
+is at the target when the DCO is within 0.5% of 4 M f_ref. Out of range the QFD never stops giving
+events, so FREQ neither falls quiet nor reverses at stride 16, and it fails on its rail rule or its cap.
+search_fail must therefore rise within 1653 cycles, which are the BAND and FREQ caps plus the two
+synchronizer edges and the RESET exit.
+
+=====================================================  ======  ==========================================
+Cases                                                  Runs    Pass conditions
+=====================================================  ======  ==========================================
+cold start at M = 4, 5, 6 from bands 0, 32, 63         18      lock within 1250 cycles, no search_fail,
+                                                               at the target at lock, fine code change
+                                                               from PHASE into TRACK at most boost + 1
+cold start at M = 5 from band 0, 8 start phases        16      as above
+start at +100% and +110% (4 phases) at M = 5, and      11      every locked cycle at the target (never at
+the top of the range at M = 4 fast (+269%), fine               a harmonic), lock within 1250 cycles, no
+strap 512                                                      search_fail
+start at +115% and +127% at M = 5, 8 phases            32      as above
+start at +110% (4 phases, typical) and +269%           5       as above
+(M = 4, fast) from band 63 with the fine strap at
+1023
+reference below band 0 fine 0 (target 0.85 times)      8       search_fail within 1653 cycles, lock never
+and above band 63 fine 1023 (1.15 times), from bands           asserted
+0 and 63
+target at fine 256 and 768 of band 0 and band 63,      24      lock within 2500 cycles, at the target,
+from bands 0, 32 and 63                                        no search_fail
+FREQ sweep: start ratios 0.95 to 1.05 (about three     48      lock within 1250 cycles, at the target,
+band steps either way), 4 start phases                         every FREQ visit steps 64, 32, 16 halving
+                                                               at each reversal and leaves by a reversal
+                                                               at 16 or after 96 quiet cycles, no jump
+                                                               into TRACK
+FREQ schedule over the whole sweep                     1       a halving, an exit by a reversal at 16 and
+                                                               an exit after 96 quiet cycles each occur
+preset start with a 20 ps error                        2       lock on the 16th edge, no lol, longest run
+                                                               in TRACK under 48, error within 10 ps over
+                                                               the last 100 of 300 cycles
+20 ps reference step in TRACK, both signs              4       lock held, no lol, error within 10 ps over
+                                                               the last 100 cycles
+frequency jump of +3% and -3% in TRACK                 4       lol set, relock within 1250 cycles at the
+                                                               target, lol held until STATUS bit 1 is
+                                                               written and clear after, lock held
+jumps after each relock, 200 cycles into lock          1       relock after the first three losses, three
+                                                               returns to BAND, search_fail at the fourth
+                                                               loss and not before
+jumps after each relock, 1124 cycles into lock         1       relock after each of 5 losses, no
+                                                               search_fail
+register values after a preset release                 1       CTRL, BAND_PRESET, FINE_PRESET, GAINS,
+                                                               STATUS and CODES read back
+register accesses in every state, M = 5 to 4 in        1       every read-back, lol set by the M change,
+TRACK, lol clear, enable off and on                            relock at 4.0 GHz within 1250 cycles, lol
+                                                               clear, RESET while enable is clear, relock
+                                                               at 5.0 GHz after it is set
+register accesses in FAIL                              1       STATUS and GAINS read-back, codes held,
+                                                               search_fail drops with enable clear and
+                                                               rises again after it is set
+boost written as 20 before PHASE                       1       lock within 1250 cycles, fine code change
+                                                               into TRACK at most 21 LSB
+preset release with a QFD hold                         1       the hold is seen, preset band kept, lock on
+                                                               the 16th edge, no lol
+=====================================================  ======  ==========================================
+
+These carry over every case of the SystemVerilog-loop testbench: its cold starts and alias-zone starts by
+phase, the targets near the ends of the range, the relock bound with slips early and late in each lock,
+the preset with the 20 ps error, the startup hold, the register reset values, the forced slip with its
+lol clear (here a frequency jump) and the two out-of-range references.
+
+A few stimuli need a word. A start ratio is applied at the strap codes, and the model trims the DCO there
+to the exact start frequency until the logic first moves the codes. The model starts its QFD with the
+previous samples equal to the first ones, so for the startup hold we make the double step with a
+reference glitch of half an I period for one cycle right after a preset release. The register cases and
+the repeated jumps place each event from an earlier run. The model is deterministic, so a run with one
+more event repeats every cycle before it exactly.
+
+Verilator is two-state, so this bench cannot see an unknown output. Unknown outputs are left to the Icarus
+reset test, which the bench runs first and whose ``reset_unknown_outputs`` it prints.
+
+Results
+~~~~~~~
+
+One run of the bench (``python3 -m weavelock.benches.logic``, after the fine code was set to mid-scale
+at BAND entry), with the model and the committed typical and fast parameters, gave
+``reset_unknown_outputs = 0``, ``cases_run = 180`` and ``failed_checks = 0``. It took 0.8 CPU minutes,
+the Verilator build included. These are model figures, not schematic ones.
+
+=====================================================  =================  ========  ========
+Cases                                                  Figure             typical   fast
+=====================================================  =================  ========  ========
+cold starts, all M, bands and phases                   worst lock cycle   507       654
+starts at +100% to +269% with the fine strap at 512    worst lock cycle   563       682
+starts at +110% and +269% with the fine strap at 1023  worst lock cycle   482       490
+targets in the fine spans of bands 0 and 63            worst lock cycle   804       759
+FREQ sweep                                             worst lock cycle   526       567
+out of range                                           search_fail cycle  101-116   106-122
+20 ps step in TRACK                                    peak error         23.7 ps   22.9 ps
+frequency jump of 3%                                   relock cycles      572-656   390-590
+=====================================================  =================  ========  ========
+
+Every first lock of the run is within 0.043% of 4 M f_ref, and the largest fine code change from PHASE into
+TRACK is 33 LSB (boost + 1). At the fast corner every FREQ visit of the sweep left after 96 quiet cycles,
+so the exit by a reversal at stride 16 was seen at typical only. The fourth loss in a row raised
+search_fail at cycle 2394, and five losses each 1124 cycles into lock raised none.
+
+The first run of the bench failed four checks in two of the starts with the fine strap at 1023
+(``harmonic_m5_x2.1_fine1023_phase0.28_typical`` and ``harmonic_m4_top_fine1023_fast``). BAND then ran at
+the fine code that FINE_PRESET gave it, so from a strap at the rail it stopped on the band whose fine 1023
+lay just below the target, and FREQ and PHASE could not reach past the rail. BAND now always starts the
+fine code at mid-scale, and FINE_PRESET serves only the preset start (doc/failures.rst).
+
+The planted fault ``tests/faults/integral_sign.patch`` flips the integral's sign. Applied to a copy of
+the project, it raised ``failed_checks`` to 400, with misses in 167 of the 180 cases.
