@@ -102,3 +102,35 @@ ngspice stopped with "timestep too small" a few ps after clock edges, because it
 tolerance is far above the charge on these small nodes. The qfd bench uses trap integration,
 chgtol=1e-17 and a 50 ps maximum step, and starts from set levels on the flop nodes.
 
+
+Band search stopped short of a target from a fine strap at the rail
+-------------------------------------------------------------------
+
+The first run of the logic bench around the phase-domain model failed two starts far above the target
+with the fine strap at 1023 (+110% at typical and +269% at the fast corner, M = 4). BAND searched at the
+fine code that FINE_PRESET gave it, so it stopped on a band whose fine 1023 lay 0.2% and 0.5% below the
+target, and FREQ and PHASE could not reach past the rail. The same starts from fine 512 locked. BAND now
+always starts the fine code at mid-scale, FINE_PRESET serves only the preset start, and the bench passes
+all 180 cases (doc/blocks/logic.rst, Logic bench).
+
+Harmonic guard counted 6.5 cycles, not 7
+----------------------------------------
+
+The model, written to the circuit, showed the guard firing in every window only above +84.6%, against the
++71.4% of the QFD notes. The window opens and closes on falling reference edges while the flag is read on
+rising ones, so the last read has seen 6.5 cycles of I edges. One schematic run of the qfd cell at +78%
+raised the guard in two windows of four, as the model predicted. No circuit change was needed, because
+the rotation alone gives up pulses from +25% to beyond +95%. The notes now give the built range, and the
+unit test that holds the first claim stays in as an expected failure.
+
+Sampling point earlier in the loop than in the detector notes
+-------------------------------------------------------------
+
+The model bench measures the samplers' decision point with the reference through ref_buffer and I and Q
+through div_ms2, as in the loop. At typical the decision flips with the I edge 3.8 ps (rising) and 2.5 ps
+(falling) before the reference at the samplers, where the hand bisection of the detector notes, with
+both clocks straight from sources, gave 1.06 and 0.77 ps. Rerunning that set-up gave -2.00 and -0.35 ps
+and showed a falling point that moves by about 1 ps with the previous cycle and by up to 0.55 ps with
+ngspice's default tolerance. The loop's hold error of -1.7 to -5.1 ps at typical sits around the new
+figure, so the early lock point comes mostly from the samplers. The fix belongs to the static phase
+error work and is listed in signoff/pending.
