@@ -23,30 +23,30 @@ Findings of the first review
      - blocker
      - Harmonic guard in the QFD (I edges over 8 reference cycles, 12 or more forces up with the hold), far grid
        up to +150% from two start phases, dividers rated to 1.1 times band 63 of the fast corner.
-     - qfd bench far points from two start phases (row qfd_far); chain bench (row divider_chain). The model's
-       cold starts from bands 32 and 63 and a logic-bench case 110% fast are pending with the model and the
-       logic bench.
+     - qfd bench far points from two start phases (row qfd_far); chain bench (row divider_chain); the model's
+       cold starts from bands 0, 32 and 63 at every corner (row lock_time); logic-bench starts at +100% to
+       +269%, which must lock at the target.
    * - R2
      - Loss of lock fires on the sign-off step itself. A 20 ps step gives about 21 equal decisions, and a run
        limit of 16 set the sticky flag. Counting every QFD pulse as a slip also fires in lock.
      - blocker
      - Run limit 48, and a slip is the QFD net count leaving -1 to +1 since lock.
-     - loop bench (rows lock_typical and lock_corners count a cycle as held only with lock high and lol low).
-       The logic-bench case is pending with the logic bench.
+     - loop bench (rows lock_typical and lock_corners count a cycle as held only with lock high and lol low);
+       logic-bench 20 ps steps of both signs in TRACK, which must keep lol low.
    * - R3
      - The unipolar proportional unit slews at half the assumed rate, so at p = 1 ps the bandwidth is 1.5 MHz
        and 8.75 ps of the step remains at cycle 24.
      - blocker
      - Unit sized for a swing of 2.0 to 3.0 ps a cycle, retimed on the reference falling edge.
-     - dco bench prints prop_swing_ps; the loop bench prints it again from its own deck. The model's half
-       (rows loop_bandwidth and step_agreement) is pending with the model.
+     - dco bench prints prop_swing_ps; the loop bench prints it again from its own deck; the model bench
+       (row loop_bandwidth) and the loop bench (row step_agreement).
    * - R4
      - Gear exits wait for QFD events whose rate goes to zero near the target, so lock time passes 5 us and a
        reference outside the range hangs the search.
      - blocker
      - Quiet-cycle exits (96 cycles), a cycle cap per state, and search_fail on two wraps, a rail or an overrun.
-     - pending: the model's lock_time row and logic-bench cases above and below the range come with the model
-       and the logic bench. The RTL carries the exits and caps.
+     - the model's lock_time row at every corner; logic-bench references below and above the range, which
+       must end in search_fail within the caps with lock never asserted.
    * - R5
      - Presets written through the register port leave the DCO on band 0 for three writes, so TRACK starts
        about 1.5 ns off.
@@ -60,16 +60,17 @@ Findings of the first review
      - major
      - bb_up = XNOR(i_s, q_s), bb_up = 1 removes the load and counts up, acc adds plus or minus 2^(6-k), fine is
        always acc[15:6].
-     - RTL and the co-simulation smoke deck; loop bench lock rows. The PHASE to TRACK case is pending with the
-       logic bench.
+     - RTL and the co-simulation smoke deck; loop bench lock rows; the logic bench checks every PHASE to
+       TRACK change for a fine-code jump over the boost plus one LSB, and the planted integral_sign fault
+       must fail it.
    * - R7
      - The step response depends on the preset's residual frequency error, which a separate DCO bench cannot
        set to 37 ppm.
      - major
      - The loop bench picks the preset from DCO runs in its own deck at its own time step and reads e from the
        bb_up duty in the hold.
-     - loop bench prints residual_error_ppm and preset_error_ppm. Starting the model from the same codes and e
-       is pending with the model.
+     - loop bench prints residual_error_ppm and preset_error_ppm, and starts the model's step from the same
+       codes and e (row step_agreement).
    * - R8
      - The loop bench ran close to or over 30 minutes with 385 to 450 devices.
      - major
@@ -102,7 +103,7 @@ These cases came from a second reading of the plan. Each is kept here in our own
        cycles, the 96 quiet cycles never come and the cap ends in search_fail with the target in range.
      - major
      - FREQ also exits to PHASE on a direction reversal at stride 16, where the error is already under 16 LSB.
-     - RTL. A logic-bench sweep of the initial fine error and phase is pending with the logic bench.
+     - RTL; the logic bench's sweep of initial fine error and phase through FREQ (48 starts).
    * - S2
      - The closed-loop run is 56 cycles but lock asserts only after 64 good cycles, so lock and the slip check
        never act in the run and the lock rows could pass without them.
@@ -115,10 +116,89 @@ These cases came from a second reading of the plan. Each is kept here in our own
        42% while the rms stays under 20%.
      - major
      - Report the larger of the rms figure and the relative difference in t63.
-     - pending with the model and the step_agreement figure.
+     - loop bench (step_agreement_pct prints the larger, and both parts).
    * - S4
      - The static phase error search written for one I edge misses the other, where a sampler's offset can give
        8 ps against the 6 ps limit.
      - major
      - Search the threshold on both I edges with Q at its level for every seed and report the worst.
      - pending with the bbpd bench (row static_phase_error).
+
+Findings of the review after the first loop
+-------------------------------------------
+
+The measured first loop and the plan's changes after it were read again by a reviewer who had no part in
+them, with cases run on the first loop outside the project. Each finding was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Band 63 runs at 10.4 GHz at typical and 14.8 GHz at fast, so cold starts begin near +100% (M = 5,
+       typical) and up to +269% (M = 4, fast). Between +100% and +125% the aliased rotation gives downs
+       between the guard's held ups, BAND sees two reversals at twice the target and hands over to FREQ, and
+       relock clears every count, so the loop can cycle with no lock and no search_fail.
+     - blocker
+     - In BAND, ups in two cycles running (the QFD's hold, which every guard event starts) open a window that
+       ignores downs and reversals until 8 cycles after the hold's last up, and BAND entry and the wrap open
+       one of 15 cycles. The sequencer counts its returns to BAND, clears the count after 1024 cycles of lock
+       and sets search_fail at the fourth return.
+     - logic bench cold starts at M = 4, 5 and 6 from bands 0, 32 and 63 with the fast corner's parameters,
+       and its repeated loss of lock case; the model's lock_time row at every corner.
+   * - A2
+     - The loop bench's fast corner already takes 30.5 minutes, and loading the preset deck fully adds more.
+     - major
+     - The preset search is trimmed so the bench takes no longer than before; the device cut comes with the
+       corners work.
+     - loop bench prints devices and minutes. The cut to 25 minutes is pending (loop_runtime).
+   * - A3
+     - The model bench would read the BBPD bench's results, which exist only at the slow corner and in
+       another folder, so a fault copy that reruns the model bench alone would find no offset.
+     - major
+     - The model bench measures the samplers' offset in its own deck at its own corner.
+     - model bench (blocks_path.sampler_offsets); the planted proportional-unit fault reruns the model
+       bench alone.
+   * - A4
+     - Just above +25% the QFD reads down over a short window although its long-run net is up.
+     - major
+     - The onset is printed as its own figure and stays on the pending list until it reaches 25%.
+     - pending with the corners work (qfd bench points between +25% and +30%).
+   * - A5
+     - The loop settles 3.4 ps early with no mismatch, which with the worst seed at slow nears the 6 ps
+       limit.
+     - major
+     - Find and remove the systematic part before the mismatch run.
+     - pending with the corners work (loop bench mean hold error, bbpd bench).
+   * - A6
+     - The ring moves about 1.2% in frequency for 1% of supply, so a supply step of well under 1 mV
+       exceeds the proportional step.
+     - major
+     - No regulator in scope. The dco bench prints the supply sensitivity and the model the largest supply
+       step ridden through without a cycle slip, and the datasheet will state both.
+     - dco bench (supply_sensitivity); model bench (supply_step_max_pct).
+   * - A7
+     - A target in band 0's fine span below its centre gives steady downs at band 0, so BAND neither
+       reverses nor falls quiet and search_fail rises at the cap although the fine bank could reach it. The
+       same holds above band 63's centre.
+     - major
+     - A down at band 0 hands over to FREQ, and an up at band 63 after a wrap likewise, where FREQ's rail
+       rule decides.
+     - logic bench targets inside the fine span of band 0 and band 63 on both sides of each centre, and
+       references below and above the range that must end in search_fail.
+   * - A8
+     - GAINS.prop_enable did nothing, because bb_up drives the proportional unit directly.
+     - minor
+     - Field removed from the RTL, the register map and the docs.
+     - logic bench register cases read GAINS back after reset and after writes.
+   * - A9
+     - The loop bench's preset deck loaded div_tspc2 but not div_m and div_ms2, so the residual error e
+       differed from the loop's own (-182 ppm at slow).
+     - major
+     - The preset deck carries the whole loop load.
+     - loop bench residual_error_ppm, and step_agreement, which starts the model from that e.
