@@ -227,7 +227,7 @@ class Analog:
         self.scale = 1.0
         self.supply = 0.0
         self.reference_shift = 0.0
-        self.bb = 0
+        self.bb = scenario.start_bb_up
         self.m = m_start
         self.straps = (scenario.cal_band, scenario.cal_fine)
         self.override = None

@@ -123,7 +123,7 @@ def phase_noise_dbc(record, f_ref, f_out):
 
 # step response
 
-def step_scenario(params, band, fine, residual, step_s=20e-12, cycles=24, m=5):
+def step_scenario(params, band, fine, residual, step_s=20e-12, cycles=24, m=5, start_bb_up=0):
     """Preset start in TRACK with the feedback step_s late at the first decision, the DCO scaled so
     that the bb_up duty in lock would be (1 + residual / beta) / 2."""
     target = 4 * m * params.f_ref_hz
@@ -131,14 +131,15 @@ def step_scenario(params, band, fine, residual, step_s=20e-12, cycles=24, m=5):
     scale = load_on / Dco(params).frequency(band, fine)
     return Scenario(name="step", m=m, f_ref_hz=params.f_ref_hz, cal_band=band, cal_fine=fine, cal_preset=True,
                     start_error_s=step_s, cycles=cycles, events=[Event(0, "freq_scale", scale)],
-                    stop_on_fail=False)
+                    stop_on_fail=False, start_bb_up=start_bb_up)
 
 
-def step_response(params, band, fine, residual, step_s=20e-12, cycles=24, folder=None):
+def step_response(params, band, fine, residual, step_s=20e-12, cycles=24, folder=None, start_bb_up=0):
     """Phase error per cycle (s) of the noiseless step from those codes, first decision first."""
     if folder is None:
         raise ValueError("step_response needs a run folder for its build")
-    trace = simulate(params.quiet(), [step_scenario(params, band, fine, residual, step_s, cycles)], folder)[0]
+    scenario = step_scenario(params, band, fine, residual, step_s, cycles, start_bb_up=start_bb_up)
+    trace = simulate(params.quiet(), [scenario], folder)[0]
     if len(trace) != cycles:
         raise ValueError(f"step run stopped after {len(trace)} of {cycles} cycles")
     return trace.error_s.copy()

@@ -50,6 +50,8 @@ class Scenario:
     stop_on_fail: bool = True
     # I phase in cycles at the first reference edge, for starts without start_error_s
     start_phase: float = 0.125
+    # bb_up before the first decision, as the BBPD's retiming flop powers up
+    start_bb_up: int = 0
 
     def __post_init__(self):
         if self.m not in (4, 5, 6):
@@ -60,6 +62,8 @@ class Scenario:
             raise ValueError("a run needs at least one cycle")
         if self.start_ratio is not None and not self.start_ratio > 0:
             raise ValueError("start_ratio must be positive")
+        if self.start_bb_up not in (0, 1):
+            raise ValueError("start_bb_up must be 0 or 1")
         self.events = sorted((event if isinstance(event, Event) else Event(**event) for event in self.events),
                              key=lambda event: event.cycle)
 

@@ -1,0 +1,280 @@
+import re
+
+import numpy as np
+import pytest
+
+from weavelock import loop
+from weavelock.spice import SimulationFailed
+
+STEP = 20e-12
+
+
+# synthetic DCO: period linear in band and fine code, with uneven steps
+
+class SyntheticDco:
+    """Period linear in the band code with an uneven step, and in the fine code with a bow of 10% in its
+    step across the span and a small error in each bit."""
+
+    def __init__(self, top_period, band_step, fine_span, beta, seed=3):
+        rng = np.random.default_rng(seed)
+        self.band_error = band_step * rng.uniform(-0.1, 0.1, 64)
+        self.bit_error = fine_span / 1023 * rng.uniform(-0.05, 0.05, 10)
+        self.top_period, self.band_step, self.fine_span, self.beta = top_period, band_step, fine_span, beta
+        self.calls = []
+
+    def period(self, band, fine, bb_up=0):
+        x = fine / 1023
+        fine_load = self.fine_span * (1 - (x + 0.1 * (x * x - x))) - sum(
+            error for bit, error in enumerate(self.bit_error) if fine >> bit & 1)
+        band_load = (63 - band) * self.band_step + self.band_error[band]
+        return (self.top_period + band_load + fine_load) / (1 + self.beta * bb_up)
+
+    def frequency(self, band, fine, bb_up=0, coarse=False, floor=None):
+        self.calls.append((band, fine, bb_up))
+        return 1 / self.period(band, fine, bb_up)
+
+
+def best_code(dco, target=loop.F_OUT):
+    """Exhaustive answer: band whose fine range holds target nearest its middle, then the nearest code."""
+    middles = {}
+    for band in range(64):
+        low, high = 1 / dco.period(band, 0), 1 / dco.period(band, 1023)
+        if low <= target <= high:
+            middles[band] = abs((dco.period(band, 0) + dco.period(band, 1023)) / 2 - 1 / target)
+    band = min(middles, key=middles.get)
+    beta = dco.period(band, 512, 0) / dco.period(band, 512, 1) - 1
+    centred = target / (1 + beta / 2)
+    fine = min(range(1024), key=lambda code: abs(dco.period(band, code) - 1 / centred))
+    return band, fine
+
+
+# typical-, slow- and fast-like rings (5.0 GHz near bands 37, 52 and 21)
+CORNERS = {
+    "typical": dict(top_period=91e-12, band_step=3.86e-12, fine_span=18.5e-12, beta=594e-6),
+    "slow": dict(top_period=134.6e-12, band_step=5.19e-12, fine_span=19.4e-12, beta=726e-6),
+    "fast": dict(top_period=63.6e-12, band_step=3.13e-12, fine_span=14.0e-12, beta=523e-6),
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_preset_finds_the_best_code_in_few_runs(corner, seed):
+    dco = SyntheticDco(**CORNERS[corner], seed=seed)
+    band, fine, beta, frequency, span = loop.preset(dco)
+    assert (band, fine) == best_code(dco)
+    assert beta == pytest.approx(CORNERS[corner]["beta"], rel=1e-9)
+    assert frequency == pytest.approx(1 / dco.period(band, fine))
+    assert span == pytest.approx((1 / dco.period(band, 0), 1 / dco.period(band, 1023)))
+    # the preset's own frequency is asked for again at the end, which a Dco answers from its table
+    assert dco.calls[-1] in dco.calls[:-1]
+    assert len(dco.calls) - 1 == len(set(dco.calls)) <= 11
+
+
+def test_dco_runs_each_code_once_through_its_waveform(monkeypatch, tmp_path):
+    synthetic = SyntheticDco(**CORNERS["typical"])
+    names = []
+
+    def fake_run(deck, folder, name):
+        band, fine, bb_up = map(int, re.match(r"dco_b(\d+)_f(\d+)_p(\d)", name).groups())
+        stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+        t, v = ring(synthetic.frequency(band, fine, bb_up), stop=stop)
+        np.savetxt(folder / "dco.txt", np.column_stack([t, v * 2 * loop.spice.vdd() / 0.7]))
+        names.append(name)
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    dco = loop.Dco(tmp_path)
+    band, fine, beta, frequency, span = loop.preset(dco)
+    assert (band, fine) == best_code(synthetic)
+    assert frequency == pytest.approx(1 / synthetic.period(band, fine), rel=5e-6)
+    assert beta == pytest.approx(CORNERS["typical"]["beta"], rel=0.02)
+    assert len(names) == len(set(names)) == dco.runs
+    assert dco.table().count("\n") == len(dco.known) + 1
+
+    # a code measured coarsely is run again when it is asked for in full, and only then
+    coarse = [key for key, (_, is_coarse) in dco.known.items() if is_coarse][0]
+    dco.frequency(*coarse, coarse=True)
+    assert dco.runs == len(names)
+    dco.frequency(*coarse)
+    assert dco.runs == len(names) and names[-1] == "dco_b{}_f{}_p{}".format(*coarse)
+
+
+def test_preset_fails_when_no_band_holds_the_target():
+    dco = SyntheticDco(**CORNERS["typical"])
+    dco.top_period = 300e-12
+    with pytest.raises(SimulationFailed):
+        loop.preset(dco)
+
+
+def test_preset_fails_when_bb_up_slows_the_ring():
+    dco = SyntheticDco(**{**CORNERS["typical"], "beta": -594e-6})
+    with pytest.raises(SimulationFailed):
+        loop.preset(dco)
+
+
+# frequency of a ring waveform
+
+def ring(frequency, stop=5e-9, step=2e-12, alternate=0.0):
+    """Raised cosine whose periods are (1 + alternate) and (1 - alternate) times 1/frequency in turn,
+    sampled every step; it rises through 0.35 at a quarter of each period."""
+    t = np.arange(0, stop, step)
+    first = (1 + alternate) / frequency
+    pairs, rest = np.divmod(t, 2 / frequency)
+    phase = np.where(rest < first, rest / first, 1 + (rest - first) / (2 / frequency - first))
+    return t, 0.35 - 0.35 * np.cos(2 * np.pi * (2 * pairs + phase))
+
+
+def test_dco_frequency_of_a_known_ring_within_two_ppm():
+    for frequency in (4.99e9, 5.0e9, 5.013e9):
+        t, v = ring(frequency)
+        assert loop.dco_frequency(t, v, 0.35) == pytest.approx(frequency, rel=2e-6)
+
+
+def test_dco_frequency_counts_whole_pairs_of_periods():
+    t, v = ring(5.0e9, alternate=1e-3)
+    assert loop.dco_frequency(t, v, 0.35) == pytest.approx(5.0e9, rel=5e-6)
+    with pytest.raises(ValueError):
+        loop.dco_frequency(t, v, 0.35, cycles=7)
+
+
+def test_cubic_edges_beat_linear_ones():
+    t, v = ring(4.99e9)
+    refined = loop.rising_edges(t, v, 0.35)
+    linear = loop.measure.crossings(t, v, 0.35, "rise")
+    exact = (np.arange(refined.size) + 0.25) / 4.99e9
+    assert np.max(np.abs(refined - exact)) < 0.2 * np.max(np.abs(linear - exact))
+
+
+def test_dco_frequency_needs_enough_edges():
+    t, v = ring(5.0e9, stop=4.5e-9)
+    with pytest.raises(SimulationFailed):
+        loop.dco_frequency(t, v, 0.35)
+
+
+def test_dco_frequency_rejects_a_ring_still_settling():
+    t, v = ring(5.0e9)
+    # the second half of the window runs 100 ppm slower than the first
+    t_warped = np.where(t > 3.8e-9, 3.8e-9 + (t - 3.8e-9) * 1.0001, t)
+    with pytest.raises(SimulationFailed):
+        loop.dco_frequency(t_warped, v, 0.35)
+    assert loop.dco_frequency(t_warped, v, 0.35, start=4.0e-9, cycles=4) == pytest.approx(5.0e9 / 1.0001, rel=2e-6)
+
+
+def test_dco_frequency_rejects_garbage():
+    with pytest.raises(ValueError):
+        loop.dco_frequency([0.0, 1e-12, np.nan], [0.0, 0.7, 0.0], 0.35)
+
+
+# first usable I edge
+
+def test_first_i_edge_skips_the_start_up():
+    edges = np.array([0.003, 1.959, 5.961, 9.963]) * 1e-9
+    assert loop.first_i_edge(edges, 3e-9, 7e-9) == pytest.approx(5.961e-9)
+
+
+def test_first_i_edge_fails_on_a_wrong_division():
+    edges = np.arange(6) * 4.8e-9
+    with pytest.raises(SimulationFailed):
+        loop.first_i_edge(edges, 3e-9, 7e-9)
+
+
+# step agreement
+
+def t63_stand_in(errors, step):
+    below = np.flatnonzero(np.asarray(errors) <= 0.37 * step)
+    return int(below[0]) if below.size else None
+
+
+def slew(start_ps, rate_ps, cycles=24, floor_ps=-3.0):
+    return np.maximum(start_ps - rate_ps * np.arange(cycles), floor_ps) * 1e-12
+
+
+def test_step_agreement_of_a_known_pair():
+    schematic = slew(20.0, 1.0)
+    model = schematic + 1e-12
+    figures = loop.step_agreement(schematic, model, t63_stand_in)
+    assert figures["step_rms_diff_pct"] == pytest.approx(5.0)
+    assert figures["t63_schematic_cycles"] == 13
+    assert figures["t63_model_cycles"] == 14
+    assert figures["step_t63_diff_pct"] == pytest.approx(100 / 13)
+    assert figures["step_agreement_pct"] == pytest.approx(100 / 13)
+
+
+def test_step_agreement_takes_the_larger_part_either_way():
+    schematic = slew(20.0, 1.0)
+    offset = schematic - 3e-12
+    offset[:14] = schematic[:14]
+    by_rms = loop.step_agreement(schematic, offset, t63_stand_in)
+    assert by_rms["step_t63_diff_pct"] == 0
+    assert by_rms["step_agreement_pct"] == by_rms["step_rms_diff_pct"] > 0
+
+    slower = slew(20.0, 0.8)
+    by_t63 = loop.step_agreement(schematic, slower, t63_stand_in)
+    assert by_t63["step_t63_diff_pct"] > by_t63["step_rms_diff_pct"]
+    assert by_t63["step_agreement_pct"] == by_t63["step_t63_diff_pct"] == pytest.approx(300 / 13)
+    # the schematic's t63 is the reference
+    assert loop.step_agreement(slower, schematic, t63_stand_in)["step_t63_diff_pct"] == pytest.approx(300 / 16)
+
+
+def test_step_agreement_catches_a_factor_of_two():
+    schematic = slew(20.0, 1.0)
+    figures = loop.step_agreement(schematic, slew(20.0, 2.0), t63_stand_in)
+    assert figures["t63_model_cycles"] == 7
+    assert figures["step_agreement_pct"] > 40
+    doubled = loop.step_agreement(schematic, 2 * schematic, t63_stand_in)
+    assert doubled["step_rms_diff_pct"] > 40
+
+
+@pytest.mark.parametrize("model", [None, "twenty", [1e-12, np.nan] * 12, np.zeros(23), np.zeros((24, 2)), [20e-12]])
+def test_step_agreement_rejects_a_missing_or_garbled_model(model):
+    with pytest.raises(ValueError):
+        loop.step_agreement(slew(20.0, 1.0), model, t63_stand_in)
+
+
+def test_step_agreement_fails_when_the_error_never_settles():
+    with pytest.raises(ValueError):
+        loop.step_agreement(slew(20.0, 1.0), slew(20.0, 0.1), t63_stand_in)
+
+
+def test_step_agreement_with_the_model_definition_of_t63():
+    from weavelock.model import figures
+
+    schematic = slew(20.0, 1.0)
+    result = loop.step_agreement(schematic, schematic + 1e-12, figures.t63_cycles)
+    assert (result["t63_schematic_cycles"], result["t63_model_cycles"]) == (13, 14)
+    with pytest.raises(ValueError):
+        loop.step_agreement(schematic, slew(20.0, 0.1), figures.t63_cycles)
+
+
+# model side, with a stand-in for the cocotb run
+
+@pytest.mark.parametrize("offsets", [None, (1.5e-12, -0.5e-12)])
+def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path, offsets):
+    """A failed offset run leaves the model's offsets at zero and is flagged."""
+    from weavelock.model import blocks_path, figures
+
+    calls = {}
+
+    def stand_in(params, band, fine, residual, step_s, cycles, folder, start_bb_up):
+        calls.update(params=params, band=band, fine=fine, residual=residual, step_s=step_s, cycles=cycles,
+                     folder=folder, start_bb_up=start_bb_up)
+        return slew(20.0, 1.25, cycles)
+
+    monkeypatch.setattr(figures, "step_response", stand_in)
+    if offsets is None:
+        def failing(folder):
+            raise ValueError("final fall bracket spans 0.108 ps of I edge, more than 0.1 ps")
+        monkeypatch.setattr(blocks_path, "sampler_offsets", failing)
+    else:
+        monkeypatch.setattr(blocks_path, "sampler_offsets", lambda folder: offsets, raising=False)
+
+    errors, measured, t63 = loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
+    assert errors == pytest.approx(slew(20.0, 1.25))
+    assert measured == (offsets is not None)
+    assert t63 is figures.t63_cycles
+    assert (calls["band"], calls["fine"], calls["residual"], calls["step_s"], calls["cycles"]) == (37, 440, -37e-6, 20e-12, 24)
+    assert calls["start_bb_up"] == 1
+    params = calls["params"]
+    assert params.table_bands == [37]
+    assert (params.table_f_fine0_hz, params.table_f_fine1023_hz, params.beta) == ([4.8167e9], [5.2818e9], 590e-6)
+    expected = offsets or (0.0, 0.0)
+    assert (params.sampler_offset_rise_s, params.sampler_offset_fall_s) == expected
