@@ -207,21 +207,13 @@ def band_level(record, low, high, f_out):
     return frequencies[band], 10 ** (level[band] / 10)
 
 
-def test_thermal_noise_gives_its_phase_noise_at_the_carrier():
-    a_th = 631.0
-    results, _ = open_loop(fixed_error(0.0, dco_thermal_hz=a_th), 1 << 15, noise=True)
+@pytest.mark.parametrize("field, value, power, cycles, low", [("dco_thermal_hz", 631.0, 2, 1 << 15, 0.5e6),
+                                                               ("dco_flicker_hz2", 1e8, 3, 1 << 16, 0.2e6)])
+def test_dco_noise_gives_its_phase_noise_at_the_carrier(field, value, power, cycles, low):
+    results, _ = open_loop(fixed_error(0.0, **{field: value}), cycles, noise=True)
     record = np.array([r.out_phase_s for r in results])
-    frequencies, measured = band_level(record, 0.5e6, 2e6, 5e9)
-    expected = a_th / frequencies ** 2
-    assert 10 * math.log10(np.mean(measured / expected)) == pytest.approx(0, abs=1.0)
-
-
-def test_flicker_noise_gives_its_phase_noise_at_the_carrier():
-    a_fl = 1e8
-    results, _ = open_loop(fixed_error(0.0, dco_flicker_hz2=a_fl), 1 << 16, noise=True)
-    record = np.array([r.out_phase_s for r in results])
-    frequencies, measured = band_level(record, 0.2e6, 2e6, 5e9)
-    expected = a_fl / frequencies ** 3
+    frequencies, measured = band_level(record, low, 2e6, 5e9)
+    expected = value / frequencies ** power
     assert 10 * math.log10(np.mean(measured / expected)) == pytest.approx(0, abs=1.0)
 
 
