@@ -48,7 +48,8 @@ edge :math:`k`. One cycle therefore advances the DCO phase by
 The logic takes :math:`p_k` at edge :math:`k + 1` and sets the fine code there, so the integral acts one
 cycle after the sample and the proportional path half a cycle after it. The architecture counts 1.5
 cycles for the integral, but the RTL adds the decision into ``acc`` on the same edge that registers it.
-Before cycle 0 the retimed decision is taken as 0.
+Before cycle 0 the retimed decision is the scenario's ``start_bb_up``, 0 unless a run gives the level at
+which the BBPD's retiming flop powered up (the loop bench's step comparison does).
 
 Dividers and samplers
 ~~~~~~~~~~~~~~~~~~~~~
@@ -184,10 +185,12 @@ the two plots below from a bench run's saved traces.
 Measured parameters
 -------------------
 
-The table gives the parameters the model bench measured on the schematic at each corner, in hand runs of
-``python3 -m weavelock.benches.model`` with ``SIGNOFF_CORNER`` set, outside signoff, on the cells and RTL of
-this tree. The DCO block run took 4.5, 4.5 and 5.3 CPU minutes, and the path block run 3.0, 3.2 and 3.4
-(typical, slow, fast).
+The table gives the parameters the model bench measured on the schematic at each corner. The sampler
+offsets are from the bench ``model`` of one ``signoff run signoff/weavelock.toml`` on a clean clone (the
+sign-off run of the README). The other rows are from hand runs of ``python3 -m weavelock.benches.model``
+with ``SIGNOFF_CORNER`` set, on the same cells, and the sign-off run printed the same beta, alpha, preset,
+supply sensitivity and L(1 MHz). The DCO block run took 4.5, 4.5 and 5.3 CPU minutes in the hand runs, and
+the path block run 3.0, 3.2 and 3.4 (typical, slow, fast).
 
 ==============================================  ==========  ==========  ==========
 Parameter                                       typical     slow        fast
@@ -203,8 +206,8 @@ supply sensitivity (df/f over dV/V)             1.17        1.36        0.88
 divider delay, M = 4, 5, 6 (ps)                 89, 92, 89  119, 124,   69, 71, 68
                                                             119
 I/Q skew (ps)                                   3.63        5.21        1.84
-sampler offset, rising and falling I (ps)       -3.82,      -5.80,      -2.72,
-                                                -2.56       -2.72       -1.97
+sampler offset, rising and falling I (ps)       -3.83,      -5.75,      -2.73,
+                                                -2.47       -2.81       -1.97
 a_th (Hz)                                       186         384         96
 a_fl (Hz^2)                                     1.32e8      1.49e8      1.09e8
 L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.7       -96.9
@@ -224,7 +227,8 @@ carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figu
 Results
 -------
 
-All figures are from the model, at the parameters above, in the same runs. Every run exited 0.
+All figures are from the model, in the bench ``model`` of the sign-off run on a clean clone. Every run
+exited 0.
 
 ==========================  ==========  ==========  ==========  ==========================================
 Figure                      typical     slow        fast        Note
@@ -237,15 +241,15 @@ lock_failures               0           0           0           of 11 starts, bo
 bandwidth_mhz               3.32        3.98        2.84
 t63_cycles                  12          10          14
 slew_ps                     1.08        1.28        0.94        beta x 2 ns is 1.18, 1.45 and 1.05 ps
-rj_rms_ps                   1.07        1.42        0.88        seed 1, 65536 cycles in lock
+rj_rms_ps                   1.05        1.43        0.87        seed 1, 65536 cycles in lock
 rj_dco_thermal_ps           0.72        0.94        0.69
 rj_dco_flicker_ps           0.74        0.92        0.69
-rj_path_ps                  1.02        1.36        0.86
-rj_buffers_ps               0.67        0.99        0.74
+rj_path_ps                  1.00        1.36        0.86
+rj_buffers_ps               0.68        0.99        0.75
 limit_cycle_rms_ps          0.65        0.98        0.77        noiseless run, 10 kHz to 125 MHz
 supply_step_max_pct         0.029       0.030       0.034       about 0.2 mV; a rise of the supply is worse
-cpu_minutes                 9.9         10.4        11.1        ngspice, Verilator and the model
-model_seconds               137         156         139         CPU of the model part alone
+cpu_minutes                 9.7         9.5         9.8         ngspice, Verilator and the model
+model_seconds               149         143         145         CPU of the model part alone
 ==========================  ==========  ==========  ==========  ==========================================
 
 The lock times stay well under the 5 us limit at every start. Every start more than 25% above the target
@@ -262,7 +266,8 @@ before the phase drifts a quarter of an I period, and for a step of a few times 
 .. image:: ../model_phase_noise.png
    :alt: phase noise of the model output by source at the typical corner
 
-The plots are drawn by ``python3 -m weavelock.plots`` from the typical run's saved traces. The noiseless
+The plots are drawn by ``python3 -m weavelock.plots`` from the saved traces of the model bench at typical in
+the sign-off run. The noiseless
 curve shows the limit cycle's lines, at 250/14 MHz and its harmonics at the typical preset. Every noisy
 curve sits on the same floor of about -110 dBc/Hz from 100 kHz to 30 MHz, which is the limit cycle with its
 pattern broken by the noise, as the Figures section explains. Only the flicker curve rises clearly above it,

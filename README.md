@@ -25,32 +25,68 @@ SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice thr
 
 ## Results
 
-Every figure below is from the schematic (pre-layout, with junction areas and 0.15 fF on every local net)
-and comes from one `signoff run signoff/weavelock.toml` on a clean clone, which ended SIGNOFF OPEN with
-every row that is not on the pending list met at all three corners. Rows not yet met or not yet built are
+Every figure below comes from one `signoff run signoff/weavelock.toml` by `.ci/run` on a clean clone of this
+tree, with an empty HOME, on the eight-core machine of the project. That run ended SIGNOFF OPEN, because
+rows of later work stand on the pending list, and every row of the table was met at every corner it
+carries. The schematic rows are transistor runs of the pre-layout cells, with junction areas and 0.15 fF on
+every local net. The model rows are the phase-domain model (doc/blocks/model.rst), fed at each corner by
+block runs of the same schematic, and the logic rows run the RTL. Rows not yet met or not yet built are
 listed in `signoff/pending`.
 
-| Row | Limit | typical | slow | fast | Bench |
+| Row | Limit | typical | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| bands_4g0 | at least 3% | 6.57% | 7.61% | 5.63% | dco |
-| bands_5g0 | at least 3% | 7.46% | 8.37% | 6.72% | dco |
-| bands_6g0 | at least 3% | 8.20% | 8.94% | 7.86% | dco |
-| divider_chain | 0 cases | 0 | 0 | 0 | chain |
-| qfd_sign | at least 1 pulse | 2 | 2 | 2 | qfd |
-| qfd_far | at least 1 pulse | 3 | 3 | 3 | qfd |
-| lock_typical, lock_corners | at least 32 cycles | 32 | 32 | 32 | loop |
-| deterministic_jitter | at most 10 ps | 4.33 ps | 4.53 ps | 3.70 ps | loop |
-| reference_spur | at most -35 dBc | -87.0 dBc | -77.5 dBc | -88.6 dBc | loop |
-| power (typical only) | at most 30 mW | 3.53 mW | 2.20 mW | 5.82 mW | loop, logic not included |
-| logic_reset | 0 outputs | 0 | | | logic (Icarus) |
+| bands_4g0 | at least 3% | 6.57% | 7.61% | 5.63% | schematic, dco |
+| bands_5g0 | at least 3% | 7.46% | 8.37% | 6.72% | schematic, dco |
+| bands_6g0 | at least 3% | 8.20% | 8.94% | 7.86% | schematic, dco |
+| divider_chain | 0 cases | 0 | 0 | 0 | schematic, chain |
+| qfd_sign | at least 1 pulse | 2 | 2 | 2 | schematic, qfd |
+| qfd_far | at least 1 pulse | 3 | 3 | 3 | schematic, qfd |
+| lock_typical, lock_corners | at least 32 cycles | 32 | 32 | 32 | schematic, loop |
+| deterministic_jitter | at most 10 ps | 4.26 ps | 4.05 ps | 4.25 ps | schematic, loop |
+| reference_spur | at most -35 dBc | -79.5 dBc | -75.4 dBc | -88.7 dBc | schematic, loop |
+| power (typical only) | at most 30 mW | 3.53 mW | 2.20 mW | 5.82 mW | schematic, loop (logic not included) |
+| step_agreement | at most 20% | 10% | 5.8% | 10% | schematic and model, loop |
+| random_jitter (an estimate) | at most 5 ps | 1.05 ps | 1.43 ps | 0.87 ps | model, model |
+| lock_time | at most 5 us | 1.99 us | 2.52 us | 2.60 us | model, model |
+| loop_bandwidth | 2.0 to 4.5 MHz | 3.32 MHz | 3.98 MHz | 2.84 MHz | model, model |
+| logic_bench | 0 failed checks | 0 | | | RTL around the model, logic |
+| logic_bench_cases | at least 5 cases | 180 | | | RTL around the model, logic |
+| logic_reset | 0 outputs | 0 | | | RTL in Icarus, logic |
 
-The loop bench starts each corner in TRACK from preset codes with a 20 ps reference phase error (19.99,
-20.00 and 19.90 ps measured at the first decision), slews it out at about 1 ps a cycle and then holds a
-limit cycle of about 3 ps peak-to-peak, offset by -3 to -6 ps. It simulates 478 transistors for 56
-reference cycles at 2 ps steps, which took 28.0, 27.5 and 30.5 minutes on one thread each while the eight
-cores ran the other benches. The typical preset was band 37, fine 439, with a proportional swing of 2.37 ps
-a reference cycle and a residual frequency error of -37 ppm read from the bb_up duty in the hold (-182 ppm
-at the slow corner, against a swing of 2.91 ps).
+The stretch rows were met too: deterministic jitter under 6 ps and random jitter under 4 ps at every corner.
+
+The loop bench starts each corner in TRACK from preset codes with a 20 ps reference phase error (19.97,
+20.01 and 19.94 ps at the first decision), slews it out and holds a limit cycle of about 4 ps
+peak-to-peak. Its preset deck carries the DCO's whole loop load (div_tspc2, div_m at M = 5, div_ms2 with
+the samplers, out_buffer and spine_stage) at the loop's 2 ps step, and a search of 8 or 9 DCO runs picks
+the code. The residual frequency error read from the bb_up duty over the hold was 0, -45 and -99 ppm,
+against proportional steps of 596, 726 and 528 ppm. After the transistor run the bench measures the
+samplers' decision point in its own deck and runs the model's 20 ps step from the same codes, residual
+error and power-up decision of the BBPD. step_agreement is the larger of the rms difference over the 24
+settling cycles (5.2%, 5.8% and 4.0% of the step) and the relative difference in t63 (10 against 11
+cycles, 9 against 9, and 10 against 11, transistors against model). The bench simulates 478 transistors
+for 56 reference cycles and took 43.0, 41.4 and 46.8 minutes on one thread each, of which about 2 for the
+preset search, while the other benches shared the machine.
+
+The model bench measures its blocks at each corner (a DCO tuning table of 19 or 20 bands, the
+proportional step, the supply sensitivity, the DCO's phase noise from an impulse sensitivity function and
+.noise, the divider delays, I/Q skew, the samplers' decision points and the path jitter) and then runs the
+model around the RTL. Lock time is the worst of eleven starts (M = 4, 5 and 6 from bands 0, 32 and 63,
+and starts at +100% and +110%), and every start above +25% wraps to band 0 and climbs back, as in the
+plot below. The DCO alone gives -95.0, -92.7 and -96.9 dBc/Hz at 1 MHz from 5.0 GHz. The ring has no
+supply regulation: the frequency moves 1.17, 1.36 and 0.88% for 1% of supply (dco bench), and the
+largest supply step that the locked loop rides without a cycle slip is 0.029, 0.030 and 0.034% of vdd
+(about 0.2 mV, model). The model bench took 9.7, 9.5 and 9.8 CPU minutes.
+
+![Cold start from band 63 at M = 5, typical corner, model](doc/model_cold_start.png)
+
+![Phase noise by source at 5.0 GHz, typical corner, model](doc/model_phase_noise.png)
+
+The logic bench closes the RTL on Verilator around the model, with the typical and fast corners' block
+parameters (committed in tests/cases, written by `make logic-cases`). Its 180 cases cover cold starts over
+M and start band, starts up to +269% in the alias zone, references outside the range, targets at the
+ends of the range, a sweep through FREQ, the 20 ps step, frequency jumps with relock, the bound on
+relocks, register access in every state and the PHASE to TRACK change (doc/blocks/logic.rst).
 
 The behavioural loop (`make behavioural`, XSPICE blocks around the real logic in d_cosim) shows the band
 search at work. From band 63 at M = 5 the band counter wraps to band 0, climbs back to the target and locks
@@ -77,10 +113,11 @@ make check
 ```
 
 `make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand,
-printing its figures. `make check` builds, runs the unit tests and the behavioural loop, then runs
+printing its figures. `make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set). `make check` builds, runs the unit tests and the behavioural loop, then runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs `.ci/run`, which
-installs the Python packages and calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys,
-OpenROAD and the ASAP7 PDK under `$PDK_ROOT` must be installed.
+installs the Python packages (cocotb among them, which runs the RTL on Verilator inside the model) and
+calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 PDK under
+`$PDK_ROOT` must be installed.
 
 ## Layout of the repository
 
@@ -90,7 +127,7 @@ OpenROAD and the ASAP7 PDK under `$PDK_ROOT` must be installed.
 | spice/ | the hand-written level above the cells |
 | benches/ | ngspice decks |
 | rtl/, tb/ | the logic and its testbenches |
-| weavelock/ | the netlist step, the bench scripts and the measurement code |
+| weavelock/ | the netlist step, the bench scripts, the measurement code and the phase-domain model |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, block notes and plots |
-| tests/ | unit tests and their cases |
+| tests/ | unit tests, the logic bench's parameter cases and the planted faults |
