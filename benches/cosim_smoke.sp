@@ -121,6 +121,7 @@ meas tran lol_at_run_48 find lol_bit at=667n
 meas tran lock_at_run_48 find lock_bit at=667n
 meas tran lol_rise when v(lol)=0.35 rise=1
 let decisions_to_lol = floor((lol_rise - 2n) / 4n) - 118
+* BAND restarts the fine code at mid-scale after a loss of lock
 meas tran fine_after_relock find fine_code at=667n
 
 let failures = (band_in_reset ne 37) + (fine_in_reset ne 600) + (m_in_reset ne 1)
@@ -129,7 +130,7 @@ let failures = (band_in_reset ne 37) + (fine_in_reset ne 600) + (m_in_reset ne 1
 + + (fine_after_32_more_down ne 599) + (lock_edges_after_release ne 16)
 + + (lol_at_run_47 ne 0) + (lock_at_run_47 ne 1) + (lol_at_run_48 ne 1) + (lock_at_run_48 ne 0)
 + + (decisions_to_lol ne 48)
-+ + (fine_after_relock ne 600)
++ + (fine_after_relock ne 512)
 
 echo
 echo "band_in_reset = $&band_in_reset"
