@@ -25,10 +25,12 @@ SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice thr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/weavelock.toml` by `.ci/run` on a clean clone of this
-tree, with an empty HOME, on the eight-core machine of the project. That run ended SIGNOFF OPEN, because
-rows of later work stand on the pending list, and every row of the table was met at every corner it
-carries. The schematic rows are transistor runs of the pre-layout cells, with junction areas and 0.15 fF on
+Every figure below comes from the `signoff run signoff/weavelock.toml` inside `.ci/run` on a clean clone of
+this tree, with an empty HOME, on the eight-core machine of the project. Every row of the table was met at
+every corner it carries. That run ended SIGNOFF FAIL only because six of these rows still stood on the
+pending list, where signoff counts a row with nothing failing under it as a fault. With them removed, a
+second whole run ended SIGNOFF OPEN, for the rows of later work on the pending list, and printed the same
+figures. The schematic rows are transistor runs of the pre-layout cells, with junction areas and 0.15 fF on
 every local net. The model rows are the phase-domain model (doc/blocks/model.rst), fed at each corner by
 block runs of the same schematic, and the logic rows run the RTL. Rows not yet met or not yet built are
 listed in `signoff/pending`.
@@ -65,8 +67,9 @@ samplers' decision point in its own deck and runs the model's 20 ps step from th
 error and power-up decision of the BBPD. step_agreement is the larger of the rms difference over the 24
 settling cycles (5.2%, 5.8% and 4.0% of the step) and the relative difference in t63 (10 against 11
 cycles, 9 against 9, and 10 against 11, transistors against model). The bench simulates 478 transistors
-for 56 reference cycles and took 43.0, 41.4 and 46.8 minutes on one thread each, of which about 2 for the
-preset search, while the other benches shared the machine.
+for 56 reference cycles and took 43.0, 41.4 and 46.8 minutes on one thread each in the first run (39.3,
+38.0 and 43.2 in the second), of which about 2 for the preset search, while the other benches shared the
+machine.
 
 The model bench measures its blocks at each corner (a DCO tuning table of 19 or 20 bands, the
 proportional step, the supply sensitivity, the DCO's phase noise from an impulse sensitivity function and
