@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 
 from weavelock.benches import logic as bench
-from weavelock.benches.logic import BAND, FAIL, FREQ, PHASE, RESET, TRACK
+from weavelock.model.scenario import BAND, FAIL, FREQ, PHASE, RESET, TRACK, state_name
 from weavelock.model.analog import Dco
 from weavelock.model.cosim import run
 from weavelock.model.params import Params
@@ -408,12 +408,9 @@ class Accesses:
             states.add(state)
             if expect is None:
                 expect = int(trace.band[cycle + 1]) << 10 | int(trace.fine[cycle + 1])
-            result.check(f"register {address} reads 0x{expect:04X} at cycle {cycle} (in {STATE_NAMES[state]})",
+            result.check(f"register {address} reads 0x{expect:04X} at cycle {cycle} (in {state_name(state)})",
                          read_back(trace, cycle) == expect)
         return states
-
-
-STATE_NAMES = ("RESET", "BAND", "FREQ", "PHASE", "TRACK", "FAIL", "state 6", "state 7")
 
 
 async def registers(dut, result, corner):

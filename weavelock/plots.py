@@ -20,13 +20,12 @@ import numpy as np  # noqa: E402
 
 from .model import figures  # noqa: E402
 from .model.params import Params  # noqa: E402
-from .model.scenario import Trace  # noqa: E402
+from .model.scenario import Trace, state_name  # noqa: E402
 
 NOISE_RUNS = {"noise_all": "all sources", "noise_dco_thermal": "DCO thermal", "noise_dco_flicker": "DCO flicker",
               "noise_path": "dividers and samplers", "noise_buffers": "buffers", "noise_clean": "no noise"}
 LOW, HIGH = 10e3, 125e6
 BINS = 160
-STATES = {0: "RESET", 1: "BAND", 2: "FREQ", 3: "PHASE", 4: "TRACK", 5: "FAIL"}
 
 
 def smoothed(frequencies, level):
@@ -84,7 +83,7 @@ def cold_start_plot(folder, params, name, out):
         for change in changes:
             axis.axvline(time_us[change], color="grey", linewidth=0.4)
     for change in changes:
-        axes[0].annotate(STATES.get(int(trace.state[change]), "?"), (time_us[change], 63), fontsize=7,
+        axes[0].annotate(state_name(int(trace.state[change])), (time_us[change], 63), fontsize=7,
                          rotation=90, va="top", ha="right")
     if trace.lock_cycle is not None:
         locked = figures.lock_time_us(trace)

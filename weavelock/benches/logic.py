@@ -11,14 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from ..model.scenario import BAND, FAIL, FREQ, PHASE, RESET, TRACK
 from ..spice import ROOT, SimulationFailed
 
 TEST_MODULE = "logic_bench"
 RESULTS_NAME = "logic_bench.json"
 PARAMETER_FILES = {corner: ROOT / "tests" / "cases" / f"model_params_{corner}.json" for corner in ("typical", "fast")}
-
-# Sequencer states, as STATUS reads them
-RESET, BAND, FREQ, PHASE, TRACK, FAIL = range(6)
 
 # FREQ strides in fine LSB (the accumulator steps 4096, 2048 and 1024)
 STRIDES = (64, 32, 16)
@@ -241,7 +239,6 @@ def simulate(folder, select=None):
         environment["LOGIC_BENCH_SELECT"] = select
     if str(ROOT / "tb") not in sys.path:
         sys.path.insert(0, str(ROOT / "tb"))
-    runner.build(folder)
     runner.run_module(folder, TEST_MODULE, environment, name="logic_bench")
     return read_results(results)
 

@@ -7,6 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
+# Sequencer states as the RTL encodes them (Trace.state, STATUS.state)
+STATE_NAMES = ("RESET", "BAND", "FREQ", "PHASE", "TRACK", "FAIL")
+RESET, BAND, FREQ, PHASE, TRACK, FAIL = range(len(STATE_NAMES))
+
+
+def state_name(code):
+    return STATE_NAMES[code] if 0 <= code < len(STATE_NAMES) else f"state {code}"
+
 EVENT_KINDS = ("ref_phase_step", "freq_scale", "supply_step", "write", "read", "reset")
 
 
