@@ -58,18 +58,18 @@ Nguard_p guard i vdd_load vdd_load pmos_lvt l=20n nfin=2 asej='2 * 9.18e-16' ade
 Nguard_n guard i 0 0 nmos_lvt l=20n nfin=2 asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'
 
 * wire load on the nets between blocks
-cw_dco_out dco_out 0 {cwire}
-cw_dco_outb dco_outb 0 {cwire}
-cw_spine_in spine_in 0 {cwire}
-cw_div2 div2 0 {cwire}
-cw_divm divm 0 {cwire}
-cw_i i 0 {cwire}
-cw_q q 0 {cwire}
-cw_ref_in ref_in 0 {cwire}
-cw_ref ref 0 {cwire}
-cw_i_s i_s 0 {cwire}
-cw_q_s q_s 0 {cwire}
-cw_guard guard 0 {cwire}
+cw_dco_out dco_out 0 {cnet}
+cw_dco_outb dco_outb 0 {cnet}
+cw_spine_in spine_in 0 {cnet}
+cw_div2 div2 0 {cnet}
+cw_divm divm 0 {cnet}
+cw_i i 0 {cnet}
+cw_q q 0 {cnet}
+cw_ref_in ref_in 0 {cnet}
+cw_ref ref 0 {cnet}
+cw_i_s i_s 0 {cnet}
+cw_q_s q_s 0 {cnet}
+cw_guard guard 0 {cnet}
 
 * The ring starts from a set phase and every divider node from 0 V, which is one of the states
 * the dividers can power up in.

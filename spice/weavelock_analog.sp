@@ -24,11 +24,11 @@ xbbpd i_s q_s clk_logic bb_up vdd vss bbpd
 xqfd i_s q_s i clk_logic qfd_up qfd_dn vdd vss qfd
 
 * wire load on the local nets
-cw_dco_out dco_out vss {cwire}
-cw_dco_outb dco_outb vss {cwire}
-cw_spine_in spine_in vss {cwire}
-cw_div2 div2 vss {cwire}
-cw_divm divm vss {cwire}
-cw_i_s i_s vss {cwire}
-cw_q_s q_s vss {cwire}
+cw_dco_out dco_out vss {cnet}
+cw_dco_outb dco_outb vss {cnet}
+cw_spine_in spine_in vss {cnet}
+cw_div2 div2 vss {cnet}
+cw_divm divm vss {cnet}
+cw_i_s i_s vss {cnet}
+cw_q_s q_s vss {cnet}
 .ends weavelock_analog

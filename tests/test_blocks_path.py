@@ -318,7 +318,7 @@ CELLS = """* two cells
 .subckt inv in out vdd vss
 N1 out in vdd vdd pmos_lvt l=20n nfin=2
 N2 out in vss vss nmos_lvt l=20n nfin=1
-Cwire_out out vss {cwire}
+Cwire_out out vss {cnet}
 .ends
 .subckt nand a b y vdd vss
 N1 y a vdd vdd pmos_lvt l=20n nfin=1
@@ -334,7 +334,7 @@ vsrc src 0 pulse(0 0.7 1n 20p 20p 1n 2n)
 x1 src n1 vdd 0 inv
 x2 n1 c y vdd 0 nand
 nload_p out_l y vdd vdd pmos_lvt l=20n nfin=2
-cw_y y 0 {cwire}
+cw_y y 0 {cnet}
 .end
 """
 

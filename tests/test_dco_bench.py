@@ -11,7 +11,7 @@ N1 a a vss vss nmos_lvt l=20n nfin=1
 N1 out band5 vss vss nmos_lvt l=20n nfin=2
 N2 out band5 vdd vdd pmos_lvt l=20n nfin=2
 C1 out vss 1f
-Cwire_x x vss {cwire}
+Cwire_x x vss {cnet}
 .ends
 """
 

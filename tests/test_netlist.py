@@ -20,7 +20,7 @@ def test_subckt_restored_with_continuation():
 def test_wire_load_on_internal_nets_only():
     text = convert(CASE.read_text(), "cells/inverter.sch")
     wires = [line for line in lines_of(text) if line.startswith("Cwire_")]
-    assert wires == ["Cwire_mid mid vss {cwire}"]
+    assert wires == ["Cwire_mid mid vss {cnet}"]
 
 
 def test_passives_follow_the_corner_spread():

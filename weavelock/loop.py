@@ -43,7 +43,7 @@ def tran(stop):
 
 
 def driven(net, level):
-    return f"v{net} {net}_drive 0 {{{level}*vdd}}\nr{net} {net}_drive {net} {DRIVE_OHMS}\ncw_{net} {net} 0 {{cwire}}"
+    return f"v{net} {net}_drive 0 {{{level}*vdd}}\nr{net} {net}_drive {net} {DRIVE_OHMS}\ncw_{net} {net} 0 {{cnet}}"
 
 
 def dco_deck(band, fine, bb_up, stop):
@@ -60,7 +60,7 @@ def dco_deck(band, fine, bb_up, stop):
     # The samplers load I and Q as in the loop, with their clock held low, which leaves the input
     # stages that I and Q drive as they are. The four gates of the QFD's guard on I are left out.
     lines.append("xsamp 0 i q i_s q_s vdd 0 samplers")
-    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ["dco_out", "dco_outb", "spine_in", "clk_out", "div2", "divm", "i", "q", "i_s", "q_s"]]
+    lines += [f"cw_{net} {net} 0 {{cnet}}" for net in ["dco_out", "dco_outb", "spine_in", "clk_out", "div2", "divm", "i", "q", "i_s", "q_s"]]
     lines.append(tran(stop))
     lines.append(".control\nset wr_singlescale\nrun\nwrdata dco.txt v(dco_out)\n.endc\n.end\n")
     return "\n".join(lines)
@@ -278,7 +278,7 @@ def loop_deck(band, fine, ref_delay, stop, probe=False):
     lines.append("rref ref_src ref_in 100")
     lines.append("xana ref_in " + " ".join(CODE_NETS) + " m1 m0 clk_logic bb_up qfd_up qfd_dn i q clk_out vdd 0 weavelock_analog")
     for net in ["ref_in", *CODE_NETS, "m1", "m0", "clk_logic", "bb_up", "qfd_up", "qfd_dn", "i", "q", "clk_out"]:
-        lines.append(f"cw_{net} {net} 0 {{cwire}}")
+        lines.append(f"cw_{net} {net} 0 {{cnet}}")
 
     # logic in co-simulation
     lines.append("vrst rst_a 0 pwl(0 0 0.5n 0 0.52n {vdd})")

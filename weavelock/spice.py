@@ -49,7 +49,16 @@ def header_text():
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         f".param rscale={corner['rscale']} cscale={corner['cscale']} cwire=0.15e-15 sigma_vt=0.020",
+        f'.include "{ROOT}/spice/wires{wires()}.spice"',
     ]) + "\n"
+
+
+def wires():
+    """Wire loads on every local net for hand runs: 1, or 2 in place of a layout."""
+    count = os.environ.get("WEAVELOCK_WIRES", "1")
+    if count not in ("1", "2"):
+        raise SimulationFailed(f"WEAVELOCK_WIRES must be 1 or 2, not {count!r}")
+    return count
 
 
 def netlist_path():

@@ -87,8 +87,8 @@ def deck(control, probe=False, extra=()):
         "xbuf outb clk vdd_load 0 out_buffer",
         f"cdiv div 0 {{{DIV_M_INPUT}*cscale}}",
         f"cclk clk 0 {{{SPINE_INPUT}*cscale}}",
-        "cwout out 0 {cwire}",
-        "cwoutb outb 0 {cwire}",
+        "cwout out 0 {cnet}",
+        "cwoutb outb 0 {cnet}",
         *extra,
         # Every run starts with uic from these levels, because an operating point forced by .ic
         # does not converge at slow process and -40 C.

@@ -252,7 +252,7 @@ def sampler_deck(drive="divider", saves=()):
         "xbbpd i_s q_s clk_logic bb_up vdd 0 bbpd",
         "xqfd i_s q_s i clk_logic qfd_up qfd_dn vdd 0 qfd",
         *[_inverter_load(net) for net in ("bb_up", "qfd_up", "qfd_dn")],
-        *[f"cw_{net} {net} 0 {{cwire}}" for net in (*wires, "i_s", "q_s", "bb_up", "qfd_up", "qfd_dn")],
+        *[f"cw_{net} {net} 0 {{cnet}}" for net in (*wires, "i_s", "q_s", "bb_up", "qfd_up", "qfd_dn")],
         f".ic {_levels(levels + bbpd)} {qfd.start_state(START_PHASE)}",
         f".options {SAMPLER_OPTIONS[drive]}",
         f".save v(bb_up) v({source_node}) v({reference_source}) {_vectors(_recorded(SAMPLER_NODES, saves))}",
@@ -457,7 +457,7 @@ def chain_deck(m, outputs=False, saves=()):
                   "xspine spine_in clk_out vdd 0 spine_stage"]
         wires += ["dco_outb", "spine_in"]
     lines += [
-        *[f"cw_{net} {net} 0 {{cwire}}" for net in wires],
+        *[f"cw_{net} {net} 0 {{cnet}}" for net in wires],
         f".ic {_levels(DIVIDER_START.items())}",
         ".options method=trap",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",

@@ -1,0 +1,2 @@
+* wire load of every local net: one estimate, spread with the other capacitors
+.param cnet={cwire*cscale}
