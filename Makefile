@@ -45,6 +45,26 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# every spec row at the three corners with every local net at two wire loads, in place of a layout.
+# The run has its own folder so that the default run in build/signoff/weavelock stays, and its
+# failures are results, so the copy and the report go ahead whatever its verdict.
+.PHONY: margins margins-baseline margins-report
+MARGINS_RUN := signoff run signoff/weavelock.toml --only spec -D wires=2 --out build/signoff/weavelock-wires2
+margins: build
+	rm -rf build/signoff/weavelock-wires2
+	-$(MARGINS_RUN)
+	$(PYTHON) -m weavelock.margins save build/signoff/weavelock-wires2 doc/margins/wires2.csv \
+	    --wires 2 --command "$(MARGINS_RUN)"
+	$(MAKE) margins-report
+
+# the default sign-off run (make signoff) as the one-wire-load side; copy it before the tree moves on
+margins-baseline:
+	$(PYTHON) -m weavelock.margins save build/signoff/weavelock doc/margins/wires1.csv \
+	    --wires 1 --command "signoff run signoff/weavelock.toml"
+
+margins-report:
+	$(PYTHON) -m weavelock.margins
+
 check: build test behavioural signoff
 
 clean:
