@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from weavelock.benches import model as bench
+from weavelock.benches.model import NOISE_SOURCES, noise_shares
 from weavelock.model import figures
 from weavelock.model.scenario import Trace
 
@@ -100,3 +101,32 @@ def test_band_rms_counts_everything_in_the_band():
     noisy, line = synthetic(1 << 16, 1e-12, 5e-12, 6)
     assert figures.band_rms_ps(noisy, F_REF) == pytest.approx(math.hypot(1, 5), rel=0.03)
     assert figures.band_rms_ps(line, F_REF, 10e6, 125e6) < 0.05
+
+
+# noise shares with the broken limit cycle's floor removed
+
+def noise_figures(floor, shares):
+    rj = {"floor": floor, **{source: math.hypot(share, floor) for source, share in zip(NOISE_SOURCES, shares)}}
+    rj["all"] = math.sqrt(floor ** 2 + sum(share ** 2 for share in shares))
+    return rj
+
+
+def test_shares_lose_the_floor_and_add_in_quadrature():
+    rj = noise_figures(0.6, [0.3, 0.4, 0.8, 0.1])
+    values = noise_shares(rj)
+    assert [values[f"rj_{source}_ps"] for source in NOISE_SOURCES] == pytest.approx([0.3, 0.4, 0.8, 0.1])
+    assert values["rj_shares_rss_ps"] == pytest.approx(rj["all"])
+    assert values["rj_path_alone_ps"] == pytest.approx(1.0)
+
+
+def test_a_share_below_the_floor_reads_zero():
+    rj = noise_figures(0.6, [0.3, 0.4, 0.8, 0.1])
+    rj["buffers"] = 0.5
+    assert noise_shares(rj)["rj_buffers_ps"] == 0.0
+
+
+def test_shares_need_the_floor_run():
+    rj = noise_figures(0.6, [0.3, 0.4, 0.8, 0.1])
+    del rj["floor"]
+    with pytest.raises(KeyError):
+        noise_shares(rj)

@@ -156,7 +156,11 @@ rj_rms_ps              Phase noise of the output in lock over :math:`2^{16}` cyc
                        trend removed), with the bins where the noiseless run has a line (more than a tenth
                        of the noisy run's local median, widened by three bins) replaced by that median,
                        integrated from 10 kHz to 125 MHz.
-rj_<source>_ps         The same with one source alone.
+rj_floor_ps            The same with every source at 1% of its power (0.1 of its amplitude).
+rj_<source>_alone_ps   The same with one source alone.
+rj_<source>_ps         That source's share, rj_<source>_alone_ps with rj_floor_ps removed in quadrature
+                       (0 where the run alone reads below the floor).
+rj_shares_rss_ps       The shares and the floor added in quadrature, to compare with rj_rms_ps.
 limit_cycle_rms_ps     The noiseless run's output phase over the same band, nothing removed.
 supply_step_max_pct    Largest supply step, in percent of vdd, applied in lock, that causes no slip. A
                        slip is the unwrapped phase error moving by more than a quarter of an I period (the
@@ -166,9 +170,16 @@ supply_step_max_pct    Largest supply step, in percent of vdd, applied in lock, 
 =====================  ================================================================================
 
 In a bang-bang loop any noise breaks the limit cycle's pattern, so its power leaves the discrete lines of
-the noiseless run and spreads into the continuum. The line removal then finds little to remove, and each
-source's share contains most of the limit cycle as well. The shares therefore do not add in quadrature to
-``rj_rms_ps``, and ``limit_cycle_rms_ps`` is printed beside them to show how much of each share that is.
+the noiseless run and spreads into the continuum, where the line removal cannot find it. A run with one
+source alone therefore carries most of the limit cycle as well, and the raw figures of the sources alone
+added in quadrature to 1.59 ps against an rj_rms_ps of 1.05 ps (typical case parameters, hand run). Taking
+each share as the total less the total without that source was tried next and gave 0.78 ps, because the
+sources do not act independently on a bang-bang detector. The floor run measures what breaking the lines
+alone costs. It reads 0.65 ps at typical and 0.75 ps at fast, close to ``limit_cycle_rms_ps``, and with it
+removed from each source the shares and the floor add to 1.13 ps against 1.05 ps at typical and 0.86 ps
+against 0.88 ps at fast (hand runs of the model on ``tests/cases/model_params_typical.json`` and
+``model_params_fast.json``, seed 1). At fast the DCO's two sources alone read below the floor, so their
+shares print as 0 and the random jitter there is mostly the dithered limit cycle.
 
 Running the model
 -----------------

@@ -62,6 +62,16 @@ def measure_params(folder):
     return Params.from_blocks(spice.corner_name(), spice.vdd(), dco, path), dco, path
 
 
+def weakened(params, power=0.01):
+    """params with every noise source at a small fraction of its power, which breaks the limit cycle's
+    lines as any noise does but adds almost no noise of its own."""
+    amplitude = math.sqrt(power)
+    return dataclasses.replace(
+        params, dco_thermal_hz=params.dco_thermal_hz * power, dco_flicker_hz2=params.dco_flicker_hz2 * power,
+        jitter_divider_s=params.jitter_divider_s * amplitude, jitter_sampler_s=params.jitter_sampler_s * amplitude,
+        jitter_ref_buffer_s=params.jitter_ref_buffer_s * amplitude, jitter_output_s=params.jitter_output_s * amplitude)
+
+
 def only(params, names):
     """params with every noise source off except the named fields."""
     quiet = params.quiet()
@@ -93,7 +103,8 @@ def noise_runs(params, band, fine):
     """(params, scenario) for the noiseless run, every source together and each source alone."""
     cycles = NOISE_SETTLE_CYCLES + NOISE_CYCLES
     runs = {"clean": (params.quiet(), preset_scenario("noise_clean", band, fine, cycles)),
-            "all": (params, preset_scenario("noise_all", band, fine, cycles, noise=True))}
+            "all": (params, preset_scenario("noise_all", band, fine, cycles, noise=True)),
+            "floor": (weakened(params), preset_scenario("noise_floor", band, fine, cycles, noise=True))}
     for source, names in NOISE_SOURCES.items():
         runs[source] = (only(params, names), preset_scenario(f"noise_{source}", band, fine, cycles, noise=True))
     return runs
@@ -154,6 +165,23 @@ def supply_search(params, band, fine, folder):
 
 # figures
 
+def noise_shares(rj):
+    """Each source's share of the random jitter. Any noise turns the limit cycle's lines into a
+    continuum that the line removal cannot find, so the share of a source alone holds that floor too.
+    The floor is measured with every source at 1% of its power and removed from each share in
+    quadrature, and the shares and the floor then add in quadrature to about rj_rms_ps."""
+    floor = rj["floor"]
+    values = {"rj_floor_ps": floor}
+    shares = []
+    for source in NOISE_SOURCES:
+        share = math.sqrt(max(rj[source] ** 2 - floor ** 2, 0.0))
+        shares.append(share)
+        values[f"rj_{source}_ps"] = share
+        values[f"rj_{source}_alone_ps"] = rj[source]
+    values["rj_shares_rss_ps"] = math.sqrt(sum(share ** 2 for share in shares) + floor ** 2)
+    return values
+
+
 def block_figures(params, dco, band, fine):
     table = Dco(params)
     alpha = table.frequency(band, fine + 1) / table.frequency(band, fine) - 1
@@ -208,11 +236,13 @@ def run_model(params, folder):
     # random jitter, the lines of the noiseless run removed
     clean = noise_traces.pop("clean").out_phase_s[-NOISE_CYCLES:]
     unlocked = 0
+    rj = {}
     for source, trace in noise_traces.items():
         held = trace.lock[-NOISE_CYCLES:]
         unlocked += int(not np.all(held) or np.any(trace.lol[-NOISE_CYCLES:]))
-        value = figures.rj_rms_ps(trace.out_phase_s[-NOISE_CYCLES:], clean, F_REF)
-        results["rj_rms_ps" if source == "all" else f"rj_{source}_ps"] = value
+        rj[source] = figures.rj_rms_ps(trace.out_phase_s[-NOISE_CYCLES:], clean, F_REF)
+    results["rj_rms_ps"] = rj["all"]
+    results.update(noise_shares(rj))
     results["limit_cycle_rms_ps"] = figures.band_rms_ps(clean, F_REF)
     results["rj_noise_runs_unlocked"] = unlocked
     results["noise_seed"] = NOISE_SEED
