@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {I and Q samplers, sense-amplifier flops on the rising reference edge} -200 -1000 0 0 0.3 0.3 {}
-T {I split: the always-on 40n gate delays the complement as much as the first inverter delays the true side,
-and 2-fin PMOS over 1-fin NMOS in the first inverters puts rising and falling I at the same sampling point} -200 -420 0 0 0.15 0.15 {}
+T {I split: the always-on 40n gate delays the complement as much as the first inverter delays the true side;
+2/2 fins in every inverter put rising and falling I at the same sampling point when I comes from div_ms2} -200 -420 0 0 0.15 0.15 {}
 T {Q split, sized exactly as I} -200 -920 0 0 0.15 0.15 {}
-T {I sense amp: 4-fin tail, 3-fin pair, 2-fin cross pair, 1-fin pull-ups and precharge;
+T {clock gate: always on, 3 fins, delays the tails' clock as much as the split delays I, so the two track over corners} 1300 -130 0 0 0.15 0.15 {}
+T {I sense amp: 4-fin tail on clk_d, 3-fin pair, 2-fin cross pair, 1-fin pull-ups and precharge;
 the always-on 1-fin device across the pair keeps the loser low when I moves after the decision} -200 -130 0 0 0.15 0.15 {}
-T {I latch: NAND pair, 2-fin NMOS stacks against 1-fin PMOS} -200 170 0 0 0.15 0.15 {}
+T {I latch: 2-fin set and reset pull-ups over a keeper pair whose 1-fin 40n NMOS they always overpower} -200 170 0 0 0.15 0.15 {}
 T {Q sense amp, sized exactly as I so the two paths match} -200 470 0 0 0.15 0.15 {}
 T {Q latch, as I} -200 770 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=ref}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 340 -330 0 0 {name=lia1s lab=vdd}
 C {lab_pin.sym} 300 -300 0 0 {name=lia1g lab=i_g}
 C {lab_pin.sym} 340 -270 0 0 {name=lia1d lab=i_a}
 C {lab_pin.sym} 340 -300 0 0 {name=lia1b lab=vdd}
-C {asap7/nfet.sym} 480 -300 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 480 -300 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 500 -330 0 0 {name=lia2d lab=i_a}
 C {lab_pin.sym} 460 -300 0 0 {name=lia2g lab=i_g}
 C {lab_pin.sym} 500 -270 0 0 {name=lia2s lab=vss}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 660 -330 0 0 {name=lic1s lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=lic1g lab=i}
 C {lab_pin.sym} 660 -270 0 0 {name=lic1d lab=i_c}
 C {lab_pin.sym} 660 -300 0 0 {name=lic1b lab=vdd}
-C {asap7/nfet.sym} 800 -300 0 0 {name=Nic2 model=nmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 800 -300 0 0 {name=Nic2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 -330 0 0 {name=lic2d lab=i_c}
 C {lab_pin.sym} 780 -300 0 0 {name=lic2g lab=i}
 C {lab_pin.sym} 820 -270 0 0 {name=lic2s lab=vss}
@@ -75,7 +76,7 @@ C {lab_pin.sym} 340 -830 0 0 {name=lqa1s lab=vdd}
 C {lab_pin.sym} 300 -800 0 0 {name=lqa1g lab=q_g}
 C {lab_pin.sym} 340 -770 0 0 {name=lqa1d lab=q_a}
 C {lab_pin.sym} 340 -800 0 0 {name=lqa1b lab=vdd}
-C {asap7/nfet.sym} 480 -800 0 0 {name=Nqa2 model=nmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 480 -800 0 0 {name=Nqa2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 500 -830 0 0 {name=lqa2d lab=q_a}
 C {lab_pin.sym} 460 -800 0 0 {name=lqa2g lab=q_g}
 C {lab_pin.sym} 500 -770 0 0 {name=lqa2s lab=vss}
@@ -85,7 +86,7 @@ C {lab_pin.sym} 660 -830 0 0 {name=lqc1s lab=vdd}
 C {lab_pin.sym} 620 -800 0 0 {name=lqc1g lab=q}
 C {lab_pin.sym} 660 -770 0 0 {name=lqc1d lab=q_c}
 C {lab_pin.sym} 660 -800 0 0 {name=lqc1b lab=vdd}
-C {asap7/nfet.sym} 800 -800 0 0 {name=Nqc2 model=nmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 800 -800 0 0 {name=Nqc2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 -830 0 0 {name=lqc2d lab=q_c}
 C {lab_pin.sym} 780 -800 0 0 {name=lqc2g lab=q}
 C {lab_pin.sym} 820 -770 0 0 {name=lqc2s lab=vss}
@@ -100,9 +101,19 @@ C {lab_pin.sym} 1140 -830 0 0 {name=lqb2d lab=q_b}
 C {lab_pin.sym} 1100 -800 0 0 {name=lqb2g lab=q_c}
 C {lab_pin.sym} 1140 -770 0 0 {name=lqb2s lab=vss}
 C {lab_pin.sym} 1140 -800 0 0 {name=lqb2b lab=vss}
+C {asap7/pfet.sym} 1300 -300 0 0 {name=Nk1 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1320 -330 0 0 {name=lk1s lab=ref}
+C {lab_pin.sym} 1280 -300 0 0 {name=lk1g lab=vss}
+C {lab_pin.sym} 1320 -270 0 0 {name=lk1d lab=clk_d}
+C {lab_pin.sym} 1320 -300 0 0 {name=lk1b lab=vdd}
+C {asap7/nfet.sym} 1460 -300 0 0 {name=Nk2 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1480 -330 0 0 {name=lk2d lab=clk_d}
+C {lab_pin.sym} 1440 -300 0 0 {name=lk2g lab=vdd}
+C {lab_pin.sym} 1480 -270 0 0 {name=lk2s lab=ref}
+C {lab_pin.sym} 1480 -300 0 0 {name=lk2b lab=vss}
 C {asap7/nfet.sym} 0 0 0 0 {name=Ni1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 -30 0 0 {name=li1d lab=tail_i}
-C {lab_pin.sym} -20 0 0 0 {name=li1g lab=ref}
+C {lab_pin.sym} -20 0 0 0 {name=li1g lab=clk_d}
 C {lab_pin.sym} 20 30 0 0 {name=li1s lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=li1b lab=vss}
 C {asap7/nfet.sym} 160 0 0 0 {name=Ni2 model=nmos_lvt l=20n nfin=3}
@@ -160,7 +171,7 @@ C {lab_pin.sym} 1780 -30 0 0 {name=li20d lab=int_i}
 C {lab_pin.sym} 1740 0 0 0 {name=li20g lab=vdd}
 C {lab_pin.sym} 1780 30 0 0 {name=li20s lab=inr_i}
 C {lab_pin.sym} 1780 0 0 0 {name=li20b lab=vss}
-C {asap7/pfet.sym} 0 300 0 0 {name=Ni12 model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 0 300 0 0 {name=Ni12 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 270 0 0 {name=li12s lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=li12g lab=set_i}
 C {lab_pin.sym} 20 330 0 0 {name=li12d lab=i_s}
@@ -170,17 +181,12 @@ C {lab_pin.sym} 180 270 0 0 {name=li13s lab=vdd}
 C {lab_pin.sym} 140 300 0 0 {name=li13g lab=i_sb}
 C {lab_pin.sym} 180 330 0 0 {name=li13d lab=i_s}
 C {lab_pin.sym} 180 300 0 0 {name=li13b lab=vdd}
-C {asap7/nfet.sym} 320 300 0 0 {name=Ni14 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 320 300 0 0 {name=Ni14 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 340 270 0 0 {name=li14d lab=i_s}
-C {lab_pin.sym} 300 300 0 0 {name=li14g lab=set_i}
-C {lab_pin.sym} 340 330 0 0 {name=li14s lab=lat_i}
+C {lab_pin.sym} 300 300 0 0 {name=li14g lab=i_sb}
+C {lab_pin.sym} 340 330 0 0 {name=li14s lab=vss}
 C {lab_pin.sym} 340 300 0 0 {name=li14b lab=vss}
-C {asap7/nfet.sym} 480 300 0 0 {name=Ni15 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 500 270 0 0 {name=li15d lab=lat_i}
-C {lab_pin.sym} 460 300 0 0 {name=li15g lab=i_sb}
-C {lab_pin.sym} 500 330 0 0 {name=li15s lab=vss}
-C {lab_pin.sym} 500 300 0 0 {name=li15b lab=vss}
-C {asap7/pfet.sym} 640 300 0 0 {name=Ni16 model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 640 300 0 0 {name=Ni16 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 660 270 0 0 {name=li16s lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=li16g lab=rst_i}
 C {lab_pin.sym} 660 330 0 0 {name=li16d lab=i_sb}
@@ -190,19 +196,14 @@ C {lab_pin.sym} 820 270 0 0 {name=li17s lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=li17g lab=i_s}
 C {lab_pin.sym} 820 330 0 0 {name=li17d lab=i_sb}
 C {lab_pin.sym} 820 300 0 0 {name=li17b lab=vdd}
-C {asap7/nfet.sym} 960 300 0 0 {name=Ni18 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 960 300 0 0 {name=Ni18 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 980 270 0 0 {name=li18d lab=i_sb}
-C {lab_pin.sym} 940 300 0 0 {name=li18g lab=rst_i}
-C {lab_pin.sym} 980 330 0 0 {name=li18s lab=lbt_i}
+C {lab_pin.sym} 940 300 0 0 {name=li18g lab=i_s}
+C {lab_pin.sym} 980 330 0 0 {name=li18s lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=li18b lab=vss}
-C {asap7/nfet.sym} 1120 300 0 0 {name=Ni19 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1140 270 0 0 {name=li19d lab=lbt_i}
-C {lab_pin.sym} 1100 300 0 0 {name=li19g lab=i_s}
-C {lab_pin.sym} 1140 330 0 0 {name=li19s lab=vss}
-C {lab_pin.sym} 1140 300 0 0 {name=li19b lab=vss}
 C {asap7/nfet.sym} 0 600 0 0 {name=Nq1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 570 0 0 {name=lq1d lab=tail_q}
-C {lab_pin.sym} -20 600 0 0 {name=lq1g lab=ref}
+C {lab_pin.sym} -20 600 0 0 {name=lq1g lab=clk_d}
 C {lab_pin.sym} 20 630 0 0 {name=lq1s lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=lq1b lab=vss}
 C {asap7/nfet.sym} 160 600 0 0 {name=Nq2 model=nmos_lvt l=20n nfin=3}
@@ -260,7 +261,7 @@ C {lab_pin.sym} 1780 570 0 0 {name=lq20d lab=int_q}
 C {lab_pin.sym} 1740 600 0 0 {name=lq20g lab=vdd}
 C {lab_pin.sym} 1780 630 0 0 {name=lq20s lab=inr_q}
 C {lab_pin.sym} 1780 600 0 0 {name=lq20b lab=vss}
-C {asap7/pfet.sym} 0 900 0 0 {name=Nq12 model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 0 900 0 0 {name=Nq12 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 870 0 0 {name=lq12s lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=lq12g lab=set_q}
 C {lab_pin.sym} 20 930 0 0 {name=lq12d lab=q_s}
@@ -270,17 +271,12 @@ C {lab_pin.sym} 180 870 0 0 {name=lq13s lab=vdd}
 C {lab_pin.sym} 140 900 0 0 {name=lq13g lab=q_sb}
 C {lab_pin.sym} 180 930 0 0 {name=lq13d lab=q_s}
 C {lab_pin.sym} 180 900 0 0 {name=lq13b lab=vdd}
-C {asap7/nfet.sym} 320 900 0 0 {name=Nq14 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 320 900 0 0 {name=Nq14 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 340 870 0 0 {name=lq14d lab=q_s}
-C {lab_pin.sym} 300 900 0 0 {name=lq14g lab=set_q}
-C {lab_pin.sym} 340 930 0 0 {name=lq14s lab=lat_q}
+C {lab_pin.sym} 300 900 0 0 {name=lq14g lab=q_sb}
+C {lab_pin.sym} 340 930 0 0 {name=lq14s lab=vss}
 C {lab_pin.sym} 340 900 0 0 {name=lq14b lab=vss}
-C {asap7/nfet.sym} 480 900 0 0 {name=Nq15 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 500 870 0 0 {name=lq15d lab=lat_q}
-C {lab_pin.sym} 460 900 0 0 {name=lq15g lab=q_sb}
-C {lab_pin.sym} 500 930 0 0 {name=lq15s lab=vss}
-C {lab_pin.sym} 500 900 0 0 {name=lq15b lab=vss}
-C {asap7/pfet.sym} 640 900 0 0 {name=Nq16 model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 640 900 0 0 {name=Nq16 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 660 870 0 0 {name=lq16s lab=vdd}
 C {lab_pin.sym} 620 900 0 0 {name=lq16g lab=rst_q}
 C {lab_pin.sym} 660 930 0 0 {name=lq16d lab=q_sb}
@@ -290,13 +286,8 @@ C {lab_pin.sym} 820 870 0 0 {name=lq17s lab=vdd}
 C {lab_pin.sym} 780 900 0 0 {name=lq17g lab=q_s}
 C {lab_pin.sym} 820 930 0 0 {name=lq17d lab=q_sb}
 C {lab_pin.sym} 820 900 0 0 {name=lq17b lab=vdd}
-C {asap7/nfet.sym} 960 900 0 0 {name=Nq18 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 960 900 0 0 {name=Nq18 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 980 870 0 0 {name=lq18d lab=q_sb}
-C {lab_pin.sym} 940 900 0 0 {name=lq18g lab=rst_q}
-C {lab_pin.sym} 980 930 0 0 {name=lq18s lab=lbt_q}
+C {lab_pin.sym} 940 900 0 0 {name=lq18g lab=q_s}
+C {lab_pin.sym} 980 930 0 0 {name=lq18s lab=vss}
 C {lab_pin.sym} 980 900 0 0 {name=lq18b lab=vss}
-C {asap7/nfet.sym} 1120 900 0 0 {name=Nq19 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1140 870 0 0 {name=lq19d lab=lbt_q}
-C {lab_pin.sym} 1100 900 0 0 {name=lq19g lab=q_s}
-C {lab_pin.sym} 1140 930 0 0 {name=lq19s lab=vss}
-C {lab_pin.sym} 1140 900 0 0 {name=lq19b lab=vss}

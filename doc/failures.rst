@@ -134,3 +134,44 @@ and showed a falling point that moves by about 1 ps with the previous cycle and 
 ngspice's default tolerance. The loop's hold error of -1.7 to -5.1 ps at typical sits around the new
 figure, so the early lock point comes mostly from the samplers. The fix belongs to the static phase
 error work and is listed in signoff/pending.
+
+Coarser step or gear slowed the ring in the closed loop
+-------------------------------------------------------
+
+To shorten the loop bench we ran the typical closed-loop deck for 20 ns with a 4 ps maximum step, and
+again with gear of order 2 at 2 ps. Both slowed the ring by about 1000 ppm against the 2 ps trapezoidal
+run: the first decision came at 25.9 and 25.6 ps instead of 20.0 ps, and the error then grew by about
+4 ps a reference cycle where the 2 ps run slews it down by 1.5 ps. That is more than the proportional
+step of 596 ppm, so the loop cannot hold it. The ring's numerical frequency error grows with the square
+of the step (a hand run with a 1 ps step found band 37 at fine 0 216 ppm faster than at 2 ps), so the
+preset search and the closed loop stay on trapezoidal integration at the same 2 ps step from start to end.
+
+Longer QFD hold drops a preset start out of lock
+------------------------------------------------
+
+To bring the QFD's up onset closer to +25%, the hold counter was clocked from ``w2`` instead of ``w0``,
+which holds up for 18 to 25 cycles instead of 6 or 7. At typical the qfd bench then read up from all four
+start phases at +26%, but the logic bench failed ``startup_hold_typical``. TRACK ignores the QFD only for
+its first 8 cycles (TRACK_QFD_BLANK), so the rest of a long hold counts into the net, the net leaves -1
+to +1, and the preset start loses lock. The hold went back to ``w0``. A longer hold needs that blank
+raised to cover it first.
+
+reltol 3e-3 stops the qfd bench at +125%
+----------------------------------------
+
+To cut the qfd bench's run time, reltol was raised from 1e-3 to 3e-3. The +125% point (phase ``_a``)
+then stopped with "timestep too small" at 13.5 ns, the same failure that the small charge tolerance
+had cured. The bench uses trtol = 20 instead, which took 31% fewer Newton iterations on that point
+(16,299 against 23,535) and ran through.
+
+Samplers deciding before the reference edge
+-------------------------------------------
+
+With I from div_ms2 and the reference from ref_buffer, the samplers decided 3.8 ps (rising I) and 2.5 ps
+(falling I) before the reference at typical, and up to 5.8 ps at slow. The split puts two gate delays
+between I and the input pair, while the tails took the reference directly, and the slow I edge from
+div_ms2 lengthens the first of those delays. The tails now take their clock through an always-on 3-fin
+transmission gate, which delays it by about as much and tracks the split over the corners, and the first
+split inverters have 2-fin NMOS to bring the two I edges together. The model bench's measurement now
+gives -0.34 to +0.52 ps at all three corners. A clock through two inverters overshot to 8 to 10 ps late,
+and a 1-fin gate to 1.4 and 3.6 ps late.

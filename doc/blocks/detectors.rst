@@ -7,9 +7,10 @@ compares them with the samples of the previous cycle to steer the band search th
 ``qfd_dn``. All three outputs are retimed on the falling reference edge, so the logic, which runs on the
 rising edge, always finds them settled.
 
-The three cells hold 285 transistors (56, 23 and 206) and no capacitors. They draw about 3 uW at 250 MHz,
-far inside the 1 mW that the budget gives them together with the reference buffer (architecture, Budgets),
-and they load the reference buffer with about 1.6 fF.
+The samplers hold 54 transistors and the BBPD 19 (the QFD's count is in its own section), and none of the
+three cells has a capacitor. They draw about 3 uW at 250 MHz, far inside the 1 mW that the budget gives
+them together with the reference buffer (architecture, Budgets), and they load the reference buffer with
+about 1.6 fF.
 
 Signs and quadrants
 -------------------
@@ -40,63 +41,150 @@ Samplers
 --------
 
 Each channel is a sense-amplifier flop. A StrongARM sense amplifier evaluates on the rising reference edge,
-and a NAND latch holds its decision as ``i_s`` (or ``q_s``) through the low half of the cycle.
+and a small latch holds its decision as ``i_s`` (or ``q_s``) through the low half of the cycle.
 
 The sense amplifier compares full-swing complementary copies of the input, not the input against a
 mid-rail reference. The copies come from a small split: one inverter pair gives the true side, and an
 always-on transmission gate followed by one inverter gives the complement with the same delay. A
 single-ended amplifier against a reference at the inverter threshold sampled 12 to 24 ps late, because
-the reference side of the pair sat at threshold and discharged slowly. With the split, the pair always sees
-one input rising quickly, and the sampling point moves to within about 2 ps of the reference edge.
+the reference side of the pair sat at threshold and discharged slowly.
+
+The split puts two gate delays between I and the pair, while the reference used to reach the tails
+directly. With I from div_ms2 the samplers therefore decided 2.5 to 5.8 ps before the reference edge,
+more at the slow corner than at the fast one, and the loop locked early by as much. The tails now take
+their clock (``clk_d``) through an always-on 3-fin transmission gate shared by both channels. It delays the
+clock by about as much as the split delays the data, and both delays come from transistor resistance, so
+they track over the corners. The precharge devices stay on ``ref`` and release a few picoseconds before the
+tails turn on, which does no harm. The first inverters of the split have 2-fin NMOS, because with I from
+div_ms2 the 1-fin NMOS made the rising I edge read 1.4 ps earlier than the falling one (2.9 ps at slow).
 
 An always-on NMOS joins the two drains of the input pair. When I moves after the decision has started, the
 losing side would otherwise keep its output half way between the rails (it was seen at 0.3 V and 0.6 V);
 the extra device gives that side a path to ground through the other input, so the outputs always reach
 the rails.
 
+The latch is a keeper pair of cross-coupled inverters with a 2-fin PMOS on each side. When ``set_i``
+falls, its PMOS pulls ``i_s`` up against the keeper's 1-fin, 40 nm NMOS, which it overpowers by about four
+to one, and the keeper follows. It has two devices fewer per channel than the NAND latch it replaces, and
+each sense-amplifier output drives one PMOS gate whatever the latch holds.
+
 ================  =========  =====  ============================================================
 Device            P/N fins   l      Reason
 ================  =========  =====  ============================================================
 split gate        1/1        40 nm  delays the complement as much as the first inverter
-split inverters   2/1        20 nm  the strong PMOS puts rising and falling I at the same point
+split inverters   2/2        20 nm  equal fins put both I edges at the same point with I from div_ms2
 driver            2/2        20 nm  drives the 3-fin input
+clock gate        3/3        20 nm  shared, delays the tails' clock as much as the split delays I
 tail              4          20 nm  fast regeneration
 input pair        3          20 nm  gain against kickback and offset
 cross pair        1/2        20 nm  regeneration
 precharge         1          20 nm  four devices, at the outputs and at the pair
 pair short        1          20 nm  always on, keeps the losing output at ground
-latch             1/2        20 nm  NAND pair, series NMOS twice the PMOS
+latch set, reset  2 (P)      20 nm  overpowers the keeper's NMOS by about four to one
+latch keeper      1/1        20/40  holds the decision, the 40 nm NMOS is the weak side
 ================  =========  =====  ============================================================
 
 All sampler devices are LVT. Both channels are built and sized alike, so the two sampling points match.
+The cell holds 54 transistors, 26 in each channel and the shared clock gate.
 
-The table gives the time of the I crossing at which the I sampler changes its decision, relative to the
-reference crossing, both measured at 50% at the source. It was found by bisection on the schematic without
-mismatch (hand runs outside CI). A negative value means the flop samples slightly before the reference
-crossing, and in lock the I edge sits there.
+The table gives the sampling point without mismatch: the I crossing at the samplers' input at which
+``bb_up`` flips, less the reference crossing at their clock input. A positive value means the samplers
+decide slightly after the reference crossing. The first two columns come from the model bench's own
+measurement (``sampler_offsets`` in weavelock/model/blocks_path.py, the reference through ref_buffer, I and
+Q through div_ms2, the BBPD and QFD as loads), run by hand on the schematic at each corner. The typical
+pair was also measured on the netlists of the working tree (runs/bbpd/sampler_offsets_typical), with the
+same result. The last column is the same measurement before the clock gate was added.
 
-==========  ===========  ============
-Corner      I rising     I falling
-==========  ===========  ============
-typical     -1.06 ps     -0.77 ps
-slow        -2.04 ps     -0.87 ps
-fast        -0.58 ps     -1.16 ps
-==========  ===========  ============
-
-The static phase error row, worst over the mismatch run at the slow corner, comes from the BBPD bench,
-which is not built yet.
+==========  ===========  ============  =====================
+Corner      I rising     I falling     before (rising, falling)
+==========  ===========  ============  =====================
+typical     +0.46 ps     -0.23 ps      -3.83, -2.47 ps
+slow        +0.52 ps     -0.11 ps      -5.75, -2.81 ps
+fast        +0.39 ps     -0.34 ps      -2.73, -1.97 ps
+==========  ===========  ============  =====================
 
 BBPD
 ----
 
-The XNOR of the two samples is built into the first stage of a TSPC flop clocked by the inverted
-reference, so the decision is taken on the falling reference edge, half a cycle after the samples. The
-XNOR uses the same series stack for ``i_s`` and ``q_s``, and each sample also drives one local inverter for
-its complement, so neither sample path is faster than the other. An output inverter (2 fins each, LVT)
-drives the DCO's proportional-unit driver and the logic with a static level. The thesis uses the Alexander
-detector the same way, as an early/late counter input (section 6.6). Every other device is one-fin
-RVT, because the flop has 2 ns to settle and RVT leaks little enough to hold the TSPC's dynamic nodes at
-125 C.
+The XNOR of the two samples is built into the first stage of a TSPC flop that captures on the falling
+reference edge, half a cycle after the samples. The flop is the dual of the usual rising-edge TSPC, with
+the clocked NMOS in the first stage and PMOS-evaluated second and third stages, so it runs from ``ref``
+itself and needs no clock inverter. While ``ref`` is high the first stage drives ``x`` high for XOR and low
+for XNOR. Its pull-down has the ``i_s``, ``q_s`` series pair in parallel with an NMOS on ``nor``, the NOR of
+the two samples, and its pull-up has the ``i_s``, ``q_s`` parallel pair in series with a PMOS on ``nor``.
+The NOR gate stands in for both sample complements, and ``i_s`` and ``q_s`` drive the same stacks, so
+neither sample path is faster than the other. When ``ref`` falls, the second stage (precharged low) takes
+``y = XNOR``, and the third stage holds ``late_n`` until the next falling edge. An output inverter drives
+the DCO's proportional-unit driver and the logic with a static level. The thesis uses the Alexander
+detector the same way, as an early/late counter input (section 6.6).
+
+==============  =======  ==========  ==============================================================
+Group           Devices  Fins, type  Reason
+==============  =======  ==========  ==============================================================
+NOR             4        1, RVT      one gate in place of two sample inverters
+first stage     7        1, RVT      XNOR in the flop's input stage, same stack for both samples
+second stage    3        1, RVT      precharged low while ``ref`` is high
+third stage     3        1, RVT      holds ``late_n`` while ``ref`` is high
+output          2        2, LVT      static drive for the proportional driver and the logic
+==============  =======  ==========  ==============================================================
+
+The flop has 2 ns to settle, so one fin is enough, and RVT leaks little enough to hold the dynamic nodes
+at 125 C. The cell holds 19 transistors, four fewer than the earlier rising-edge flop with its clock
+inverter and two sample inverters.
+
+Static phase error bench
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+``python3 -m weavelock.benches.bbpd`` (bench ``bbpd``) finds the I crossing at which ``bb_up`` flips, on
+both I edges, for the samplers and the BBPD without mismatch and with each of 20 mismatch seeds. Each seed
+is an integer from 1 to 20 given to numpy's ``default_rng``, which draws one ``delvtrand`` from a normal
+distribution of the corner's ``sigma_vt`` (``SIGNOFF_SIGMA_VT``, 20 mV) for every device of the two
+cells. On this kit a positive ``delvtrand`` lowers the threshold magnitude of both device types. A
+one-device check at 0.7 V gate drive found +50 mV to raise the current by 10.6% (NMOS) and 11.0% (PMOS).
+
+The reference comes through ref_buffer, and I and Q through copies of div_ms2's output inverters whose
+inputs are stepped through 100 ohm. The samples drive the gates of the QFD's input devices, I and the
+reference drive the QFD's and div_ms2's gates on them, and ``bb_up`` drives the DCO's 2/2 inverter. Every
+port net carries its wire load.
+
+Each reference cycle takes one decision, a rising I edge with Q low in the odd cycles and a falling one
+with Q high in the even cycles, and each cycle has its own I shift. A short run of the copy without
+mismatch centres each edge's bracket at 3.2 ps either side of the point where I meets the reference.
+Every pass then runs each unresolved copy for six cycles, trying three shifts per edge spread evenly over
+its bracket, which cuts the bracket to a quarter. A copy whose flip lies outside its bracket moves one
+bracket width at a time. A copy is done when both brackets are 0.1 ps or narrower, and its offset on each
+edge is the mean of the two bounding decisions, each measured as the I crossing at the samplers' input
+less the reference crossing at their clock input. Near the flip, two decisions 0.1 ps apart can come out
+in the wrong order, because each cycle starts from the state the previous decision left (seen once in the
+first slow run). An inversion of up to 0.25 ps therefore counts as the flip itself. The bench stops with a
+reason when a run fails, a decision is unresolved, the decisions invert by more than that, or a flip is
+not found in seven passes.
+
+The bench prints the pair of each seed (``seed_N_rise_ps``, ``seed_N_fall_ps``), the pair without
+mismatch (``offset_nominal_rise_ps``, ``offset_nominal_fall_ps``), the signed worst offset, and
+``offset_ps``, the largest magnitude over seeds and edges, which the static phase error row holds to 6 ps
+at the slow corner.
+
+All figures are from the schematic. The slow and fast columns are the runs ``signoff sim
+signoff/weavelock.toml bbpd --corner slow`` and ``--corner fast``, and the typical column is a hand run of
+the bench (runs/bbpd/typical). The static phase error row is met at slow with 2.7 ps to spare.
+
+==========================  =======  ======  ======  ==================
+Figure                      typical  slow    fast    Limit
+==========================  =======  ======  ======  ==================
+offset_nominal_rise_ps      +0.75    +0.61   +0.62
+offset_nominal_fall_ps      +0.45    +1.06   -0.04
+offset_worst_signed_ps      +2.16    +3.34   +1.63
+offset_ps                   2.16     3.34    1.63    at most 6 at slow
+cpu_minutes                 5.41     5.67    5.69
+==========================  =======  ======  ======  ==================
+
+The worst case at slow is seed 1 on the falling edge, and at typical and fast seed 16 and seed 7 on the
+rising edge. At slow the seeds move the flip by up to 3 ps either way from the copy without mismatch,
+and most of them land after the reference edge, as that copy does. Without mismatch the bench reads the flip up to 1.2 ps later than the model bench's
+measurement in the sampler table (falling I at slow). The bench's I edge comes from div_ms2's output
+inverter driven by a 20 ps ramp, not from the divider's latch, and its decisions follow each other in
+a different order. We have not separated the two causes.
 
 QFD
 ---

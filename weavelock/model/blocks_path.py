@@ -217,8 +217,7 @@ def sampler_deck(drive="divider", saves=()):
     second = f"{REF_EDGE:.6e}+(fall_at+shift_fall)*1e-12"
 
     # The initial samples are both low, so the BBPD starts from a late decision.
-    bbpd = [("xbbpd.refb", 1), ("xbbpd.i_n", 1), ("xbbpd.q_n", 1), ("xbbpd.x", 0),
-            ("xbbpd.y", 1), ("xbbpd.late_n", 0), ("bb_up", 1), ("bb_up_load", 0),
+    bbpd = [("xbbpd.x", 0), ("xbbpd.y", 1), ("xbbpd.late_n", 0), ("bb_up", 1), ("bb_up_load", 0),
             ("qfd_up", 0), ("qfd_dn", 0), ("qfd_up_load", 1), ("qfd_dn_load", 1), ("clk_logic", 0)]
     if drive == "divider":
         sources = [
