@@ -278,3 +278,22 @@ def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path, off
     assert (params.table_f_fine0_hz, params.table_f_fine1023_hz, params.beta) == ([4.8167e9], [5.2818e9], 590e-6)
     expected = offsets or (0.0, 0.0)
     assert (params.sampler_offset_rise_s, params.sampler_offset_fall_s) == expected
+
+
+# mean error over the hold
+
+def test_hold_error_mean_reads_the_hold_alone():
+    error = np.concatenate([np.full(24, 20e-12), np.tile([-1e-12, -3e-12], 16)])
+    assert loop.hold_error_mean(error) == pytest.approx(-2e-12)
+    assert loop.hold_error_mean(-error) == pytest.approx(2e-12)
+
+
+def test_hold_error_mean_of_a_ramp():
+    error = np.arange(56) * 1e-12
+    assert loop.hold_error_mean(error) == pytest.approx(39.5e-12)
+
+
+@pytest.mark.parametrize("error", [None, "late", np.zeros(55), np.zeros(57), np.append(np.zeros(55), np.nan), np.zeros((2, 28))])
+def test_hold_error_mean_rejects_a_missing_or_garbled_run(error):
+    with pytest.raises(ValueError):
+        loop.hold_error_mean(error)

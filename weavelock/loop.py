@@ -322,6 +322,17 @@ def first_i_edge(i_rise, earliest, latest):
     return found[0]
 
 
+def hold_error_mean(error, settle=SETTLE_CYCLES, hold=HOLD_CYCLES):
+    """Mean phase error over the hold, the cycles after the settling ones."""
+    try:
+        error = np.asarray(error, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("the phase errors are not numeric") from None
+    if error.ndim != 1 or error.size != settle + hold or not np.all(np.isfinite(error)):
+        raise ValueError(f"{settle + hold} finite phase errors needed, got {np.size(error)}")
+    return float(np.mean(error[settle:]))
+
+
 # step agreement with the model
 
 def step_agreement(schematic, model, t63_cycles, step=STEP_ERROR):
@@ -448,6 +459,7 @@ def main():
         "power_mw": power,
         "first_error_ps": first_error * 1e12,
         "settled_error_ps": error[SETTLE_CYCLES - 1] * 1e12,
+        "hold_error_mean_ps": hold_error_mean(error) * 1e12,
         "residual_error_ppm": residual * 1e6,
         "beta_ppm": beta * 1e6,
         "prop_swing_ps": beta / F_REF * 1e12,
