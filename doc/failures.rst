@@ -162,7 +162,19 @@ reltol 3e-3 stops the qfd bench at +125%
 To cut the qfd bench's run time, reltol was raised from 1e-3 to 3e-3. The +125% point (phase ``_a``)
 then stopped with "timestep too small" at 13.5 ns, the same failure that the small charge tolerance
 had cured. The bench uses trtol = 20 instead, which took 31% fewer Newton iterations on that point
-(16,299 against 23,535) and ran through.
+(16,299 against 23,535) and ran through. At the slow corner trtol = 20 stopped the same way on +30%
+(phase ``_b``) near the end of its run, so a point that stops with "timestep too small" now runs again
+at the default trtol.
+
+qfd bench start drained w2 at the slow corner
+---------------------------------------------
+
+The qfd bench gave -1 at +125% at the slow corner, where the typical run gave 7. Its first window
+opened four cycles late. The bench started the window counter in state 100, in which ``w1`` floats
+low under a low ``w0``, and ngspice started that floating node at about 0.2 V. At 125 C the half-open
+NMOS clocked by ``w1`` drained ``w2`` from 0.69 V to 0.32 V before the first clock edge, so the counter
+went to 111 instead of 011. The bench now starts in state 101, where ``w0`` is high and drives ``w1``,
+and it starts the second stages of flops under a low clock precharged.
 
 Samplers deciding before the reference edge
 -------------------------------------------

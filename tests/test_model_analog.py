@@ -18,8 +18,17 @@ BENCH_NETS = {
     "net_p2": -2, "net_p5": -2, "net_p10": -3, "net_p15": -4, "net_p20": -4, "net_p25": -4,
     "net_m60_a": 13, "net_m60_b": 15, "net_m50_a": 15, "net_m50_b": 15, "net_m40_a": 15, "net_m40_b": 15,
     "net_m30_a": 15, "net_m30_b": 15, "net_p30_a": 7, "net_p30_b": 11, "net_p40_a": 13, "net_p40_b": 15,
-    "net_p50_a": 15, "net_p50_b": 15, "net_p75_a": 15, "net_p75_b": 15, "net_p100_a": 7, "net_p100_b": 7,
-    "net_p125_a": 3, "net_p125_b": 3, "net_p150_a": 15, "net_p150_b": 15,
+    "net_p50_a": 15, "net_p50_b": 15, "net_p75_a": 15, "net_p75_b": 15, "net_p100_a": 10, "net_p100_b": 10,
+    "net_p125_a": 5, "net_p125_b": 5, "net_p150_a": 15, "net_p150_b": 15,
+}
+
+# Onset points of the same run. Near the onset a double step or a guard edge can come within a
+# few picoseconds of a retiming edge, where the model can be one cycle off, so these match to
+# within one cycle (net_p27_b and net_p29_a differ by 2).
+ONSET_NETS = {
+    "net_p27_a": 4, "net_p27_b": -2, "net_p27_c": 0, "net_p27_d": 0,
+    "net_p28_a": 6, "net_p28_b": 4, "net_p28_c": 6, "net_p28_d": 8,
+    "net_p29_a": 4, "net_p29_b": 6, "net_p29_c": 10, "net_p29_d": 14,
 }
 
 
@@ -116,7 +125,7 @@ def test_thirty_percent_fast_counts_up(phase):
 def hold_length(trigger_cycle):
     qfd = Qfd()
     ups = []
-    for k in range(20):
+    for k in range(40):
         samples = (0, 1) if k == trigger_cycle else (1, 0)
         slow, fast = qfd.rising(*samples, 0.0)
         ups.append(qfd.falling(slow, fast, 0.0)[0])
@@ -128,7 +137,27 @@ def hold_length(trigger_cycle):
 
 
 def test_hold_lasts_six_or_seven_cycles_by_the_phase_of_the_divider():
-    assert {hold_length(5), hold_length(6)} == {6, 7}
+    lengths = [hold_length(k) for k in range(3, 9)]
+    assert sorted(set(lengths)) == [6, 7]
+    assert all(first != second for first, second in zip(lengths, lengths[1:]))
+
+
+def test_hold_on_w2_lasts_18_to_25_cycles():
+    def length(trigger_cycle):
+        qfd = Qfd(hold_bit=2)
+        ups = []
+        for k in range(40):
+            samples = (0, 1) if k == trigger_cycle else (1, 0)
+            slow, fast = qfd.rising(*samples, 0.0)
+            ups.append(qfd.falling(slow, fast, 0.0)[0])
+            qfd.previous = (1, 0)
+        return int(np.count_nonzero(ups))
+
+    lengths = [length(k) for k in range(3, 11)]
+    assert sorted(lengths) == list(range(18, 26))
+    # a trigger in the cycle before w2 rises blocks that step, so the hold is longest
+    longest = lengths.index(25)
+    assert lengths[longest - 1] == 18
 
 
 def test_a_new_trigger_restarts_the_hold():
@@ -158,45 +187,72 @@ def guard_windows(x, phase, windows=12):
 PHASES = np.linspace(0, 1, 9, endpoint=False)
 
 
-@pytest.mark.parametrize("x", [0.55, 0.571, 0.6, 0.65, 0.69])
-def test_guard_never_fires_below_its_lower_limit(x):
+@pytest.mark.parametrize("x", [-0.25, 0.1, 0.2, 0.249, 0.25])
+def test_guard_never_fires_up_to_25_percent(x):
     assert all(np.all(guard_windows(x, phase) == 0) for phase in PHASES)
 
 
-@pytest.mark.parametrize("x", [0.85, 0.9, 1.0, 1.25, 1.5, 2.0, 2.9])
-def test_guard_fires_in_every_window_above_its_upper_limit(x):
+@pytest.mark.parametrize("x", [0.5, 0.52, 0.6, 0.72, 0.78, 1.0, 1.25, 1.5, 2.0, 2.9])
+def test_guard_fires_in_every_window_from_50_percent(x):
     assert all(np.all(guard_windows(x, phase) > 0) for phase in PHASES)
 
 
-# The plan and detectors.rst give +71.4% for a guard in every window. The circuit reads the count on
-# rising reference edges of a window that opens and closes on falling ones, so it sees 6.5 cycles
-# of I edges and needs +84.6%; one schematic run at +78% missed two windows of four.
-@pytest.mark.xfail(strict=True, reason="listed miss: the guard counts 6.5 cycles, not 7 (every window only above +84.6%)")
-@pytest.mark.parametrize("x", [0.72, 0.78])
-def test_guard_fires_in_every_window_above_71_percent(x):
-    assert all(np.all(guard_windows(x, phase) > 0) for phase in PHASES)
+def test_guard_fires_in_some_windows_between():
+    fired = np.concatenate([guard_windows(0.4, phase) for phase in PHASES])
+    assert 0 < np.count_nonzero(fired) < fired.size
 
 
-@pytest.mark.parametrize("edges, flag", [(11, 0), (12, 1), (15, 1), (16, 0), (27, 0), (28, 1)])
-def test_guard_flag_stands_from_the_12th_edge_to_the_15th(edges, flag):
+def guard_after(before, now):
+    """Guard flag at a falling edge with `before` edges counted at the last one and `now` at this one."""
     qfd = Qfd()
-    qfd.rising(1, 0, 0.2)
-    qfd.falling(0, 0, 0.7)
-    qfd.rising(1, 0, 0.7 + edges)
-    assert qfd.guard == flag
+    # the window opens on the second falling edge
+    for start in (-0.8, 0.2):
+        qfd.rising(1, 0, start)
+        qfd.falling(0, 0, start + 0.5)
+    for edges in (before, now):
+        qfd.rising(1, 0, 0.2 + edges)
+        qfd.falling(0, 0, 0.7 + edges)
+    return qfd.guard
 
 
-@pytest.mark.parametrize("name", sorted(BENCH_NETS))
-def test_open_loop_qfd_matches_the_schematic_bench(name):
+@pytest.mark.parametrize("before, now, flag", [(0, 5, 0), (0, 6, 1), (5, 7, 1), (5, 9, 1), (7, 7, 1), (8, 9, 0),
+                                               (9, 13, 0), (9, 14, 1)])
+def test_guard_stands_from_the_6th_edge_to_the_7th(before, now, flag):
+    assert guard_after(before, now) == flag
+
+
+def model_net(name):
     params = ideal(sampler_offset_rise_s=-1.06e-12, sampler_offset_fall_s=-0.77e-12)
     points = {qfd_bench.point_name(error): (error, qfd_bench.SIGN_PHASE, qfd_bench.sign_cycles(error))
               for error in qfd_bench.SIGN_ERRORS}
     points.update({qfd_bench.point_name(error, tag): (error, phase, qfd_bench.FAR_CYCLES)
                    for error in qfd_bench.FAR_ERRORS for tag, phase in qfd_bench.FAR_PHASES.items()})
+    points.update({qfd_bench.point_name(error, tag): (error, phase, qfd_bench.onset_cycles(error))
+                   for error in qfd_bench.ONSET_ERRORS for tag, phase in qfd_bench.ONSET_PHASES.items()})
     error, phase, cycles = points[name]
     # the bench reads the outputs retimed after samples 1 to cycles + 1
     up, dn = qfd_point(params, error / 100, phase, cycles + 2)
-    assert int(up[1:].sum() - dn[1:].sum()) == BENCH_NETS[name]
+    return int(up[1:].sum() - dn[1:].sum())
+
+
+@pytest.mark.parametrize("name", sorted(BENCH_NETS))
+def test_open_loop_qfd_matches_the_schematic_bench(name):
+    assert model_net(name) == BENCH_NETS[name]
+
+
+@pytest.mark.parametrize("name", sorted(ONSET_NETS))
+def test_open_loop_qfd_onset_points_match_within_one_cycle(name):
+    net = model_net(name)
+    assert abs(net - ONSET_NETS[name]) <= 2
+    assert (net > 0) == (ONSET_NETS[name] > 0)
+
+
+def test_model_onset_matches_the_schematic_bench():
+    nets = {error: [model_net(qfd_bench.point_name(error, tag)) for tag in qfd_bench.ONSET_PHASES]
+            for error in qfd_bench.ONSET_ERRORS}
+    nets[qfd_bench.ONSET_TOP] = [model_net(qfd_bench.point_name(qfd_bench.ONSET_TOP, tag))
+                                 for tag in qfd_bench.FAR_PHASES]
+    assert qfd_bench.up_onset(nets) == 28
 
 
 # noise

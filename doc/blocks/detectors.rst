@@ -195,8 +195,9 @@ samplers as its mixers and low-pass filters and a clocked one-cycle delay as its
 
 Classifier. Two TSPC flops on the rising reference edge keep the previous samples (``ip_n``, ``qp_n``,
 inverted, with their complements). Two 4:1 transmission-gate multiplexers, selected by the present
-samples, pick the previous-sample bit that marks a slow step into the present quadrant (``slow``) and the one
-that marks a fast step (``fast``):
+samples, pick the previous-sample bit that marks a slow step into the present quadrant and the one that
+marks a fast step. They pass it inverted (``slow_n``, ``fast_n``), because every gate that reads them is a
+NAND or NOR of complements:
 
 =======  ==================  ==================  ===============
 present  slow from           fast from           double from
@@ -207,50 +208,91 @@ present  slow from           fast from           double from
 00       10                  01                  11
 =======  ==================  ==================  ===============
 
-The multiplexer for ``slow`` passes the previous-sample bit that is high for both the slow and the double
-predecessor, and the one for ``fast`` likewise. A double step (say 01 to 10) therefore sets both, so
-``slow and fast`` is the double-step detector. This is where both of the thesis's outputs fire, and its
-delay element, which widens the up pulse, becomes a hold here.
+The multiplexer for ``slow_n`` passes the previous-sample bit that is low for both the slow and the double
+predecessor, and the one for ``fast_n`` likewise. A double step (say 01 to 10) therefore pulls both low, so
+``slow_n`` and ``fast_n`` both low is the double-step detector. This is where both of the thesis's outputs
+fire, and its delay element, which widens the up pulse, becomes a hold here.
 
-Hold. A double step or the guard sets a two-flop counter to 11 (``trig``). The counter is clocked by
-``w0``, the reference divided by two, and steps 11, 10, 00, 01 and stays at 01. While it is away from 01,
-``qfd_up`` is forced high and ``qfd_dn`` is held low. A double step therefore gives up for 6 or 7 cycles
-(the cycle of the step and 5 or 6 more, depending on the phase of ``w0``), and a new trigger restarts the
-count.
+Hold. A double step or the guard drives ``trig`` high, through one OAI22 of ``slow_n``, ``fast_n``, ``c2``
+and ``c1``, and ``trig`` sets a two-flop counter to 11. The counter is clocked by ``w0``, the reference
+divided by two, and steps 11, 10, 00, 01 and stays at 01. While it is away from 01, ``qfd_up`` is forced high
+and ``qfd_dn`` is held low. A double step therefore gives up for 6 or 7 cycles (the cycle of the step and 5
+or 6 more, depending on the phase of ``w0``), and a new trigger restarts the count. Why the hold is not
+longer is explained under Onset above +25% below.
 
-Harmonic guard. A 4-bit ripple counter counts I rising edges. A divide-by-8 counter on the falling reference
-edge sets the counter to 1111 for one reference cycle in eight (window state 000, which this down counter
-never passes through on the way), and the counter counts down for the other seven. After 12 edges
-``c3`` and ``c2`` are both low, and a TSPC flop on the rising reference edge reads that as ``guard``. The
-flag stays up from the 12th edge to the 15th, so a read on every reference edge catches it for any x below
-+300%, even though the counter rolls over on the 16th edge. The window opens and closes on falling
-reference edges but the flag is read on rising ones, so the last read of a window has seen 6.5 cycles of I
-edges, not 7. The guard therefore fires in every window for x above 12/6.5 - 1 = +84.6% and never for x
-below 11/6.5 - 1 = +69.2% (the plan's +71.4% and +57.1% assume a full seven cycles). One schematic run at
-+78% raised the guard in two windows of four, as the model predicts (model.rst, QFD). Between +25% and
-beyond +95% the rotation alone already gives up pulses, so the loop does not lean on the guard below
-+84.6%. The guard feeds ``trig``, so it brings the same hold.
+Harmonic guard. A 3-bit ripple counter counts I rising edges. The divide-by-8 window counter (``w0`` to
+``w2``, on the falling reference edge) holds it at 111 while ``w2`` is high, for four reference cycles in
+eight, and lets it count down for the other four. After six edges ``c2`` and ``c1`` are both low, which
+drives ``trig`` directly, with no flop in between. The guard stays up from the 6th edge until the counter
+rolls over on the 8th or the window closes. A window of four cycles holds 4(1 + x) edges, rounded either
+way, so the guard fires in every window from +50% and never at or below +25%. In between it fires in some
+windows, which only adds up pulses where up is right. At the top of the DCO range (I at about 2.7 times
+the reference) the count reaches 6 in a little over two cycles and the guard then stands for two I periods
+(1.5 ns), so it sets the hold in every window. The guard feeds ``trig``, so it brings the same hold.
 
-Retiming. Two TSPC flops on the falling reference edge take ``slow`` or the hold for up, and ``fast`` without
-the hold for down, in their first stages. A one-fin LVT inverter after each gives a static output.
+Retiming. Two TSPC flops on the falling reference edge take up (slow, or the hold) and down (fast and no
+hold) in their first stages, as a NAND3 of ``slow_n``, ``h1_n`` and ``h2`` and a NOR3 of ``fast_n``, ``h1``
+and ``h2_n``. Their third stages drive ``qfd_up`` and ``qfd_dn`` directly. The outputs are dynamic while
+the reference is high, which is after the logic has taken them on the rising edge, and they move by
+about 25 mV there (clock feedthrough).
 
-============================  ===========  ==================================================
-Group                         Devices      Notes
-============================  ===========  ==================================================
-clock and sample complements  6
-previous samples              22           two TSPC flops and two inverters
-slow and fast multiplexers    24           transmission gates
-hold trigger                  8            AOI21 and inverter
-window counter and clear      33           three TSPC flops, NOR3
-hold counter                  28           two TSPC flops with set, two inverters
-retiming                      30           two TSPC flops with logic, two output inverters
-I edge counter                44           four TSPC flops with set
-guard flop                    11
-============================  ===========  ==================================================
+============================  =======  ==========================================================
+Group                         Devices  Notes
+============================  =======  ==========================================================
+clock and sample complements  6        ``refb``, ``i_n``, ``q_n``
+previous samples              22       two TSPC flops and two inverters
+slow_n and fast_n             24       transmission gates
+hold trigger                  8        OAI22
+window counter                27       three TSPC toggle flops, ``w2`` is the guard's clear
+hold counter                  28       two TSPC flops with set, two inverters
+retiming                      26       two TSPC flops with logic in the first stage
+I edge counter                33       three TSPC flops with set
+============================  =======  ==========================================================
 
-All QFD devices are one-fin RVT at 20 nm except the two output inverters. The plan allowed about 150
-devices for the QFD. The guard alone takes 88 of the 206, and the counters cannot share flops, because the
-window must count the reference and the hold must restart at any cycle.
+Every QFD device is one fin, RVT, at 20 nm. One fin is enough because the logic has 2 ns to settle. The
+retiming outputs now drive the 2-fin load inverter without a buffer, and they cross half way at most 49 ps after the
+falling reference edge at typical and 69 ps at slow, with 10 to 90% edges of 28 ps and 43 ps
+(qfd bench, all points). RVT leaks little enough to hold the TSPC's dynamic nodes for the 2 ns half cycle
+at 125 C.
+
+The cell held 206 devices before this version. The guard flop, the 4th counter bit, the NOR3 that cleared
+the window in one cycle of eight, the inverter after ``trig`` and the two output inverters are gone. The
+plan allowed about 150. Getting there needs the hold counter and the window counter to share flops, which
+the hold's restart at any cycle prevents, or a classifier with fewer complements.
+
+Onset above +25%
+^^^^^^^^^^^^^^^^
+
+Just above +25% the feedback steps one quadrant clockwise every cycle, which counts down. At x = 0.25 + d
+a double step comes every 1/(4d) cycles and brings a hold of H cycles of up, so the long-run net is up only
+when 8dH > 1. For the hold of 6.5 cycles on average that means d above 1.9%. A short window that starts
+just after a double step reads down even where the long-run net is up, so the bench runs each onset point
+over two double-step periods from four start phases (below) and prints ``up_onset_pct``, the lowest error
+from which every tested point up to +30% reads up from every phase.
+
+=================  ================  ================  ================
+Error, cycles      typical           slow              fast
+=================  ================  ================  ================
++27%, 25           4, -2, 0, 0       4, -2, 0, 0       4, -2, 0, 0
++28%, 17           6, 4, 6, 8        0, 4, 6, 8        6, 4, 6, 8
++29%, 13           4, 6, 10, 14      4, 6, 10, 14      6, 6, 10, 14
++30%, 14           7, 11             7, 11             7, 11
+onset              28%               29%               28%
+=================  ================  ================  ================
+
+The first column gives the error and the cycles counted, and each entry lists the nets of the start
+phases (``_a`` to ``_d``, or ``_a`` and ``_b`` of the far grid at +30%).
+
+The I/Q skew bounds the hold from the other side. With a skew of e degrees, double steps begin at
+25(1 - e/90)%, and a hold longer than about 45/e cycles turns the +25% point up. The chain bench's worst
+skew of 7.3 ps (0.66 degrees at 250 MHz) allows about 68 cycles. Clocking the hold counter from ``w2``
+instead of ``w0`` holds for 18 to 25 cycles with no extra device. An early typical run of the qfd bench
+with that hold, and with the window starting one cycle sooner than now, was stopped after its +26% points,
+which read up from all four phases (nets 1, 19, 21 and 45).
+The logic does not take that hold yet. TRACK ignores the QFD only for its first 8 cycles
+(``TRACK_QFD_BLANK``), so after a preset start the rest of a long hold counts into the net and the loop
+drops out of lock (logic bench, ``startup_hold_typical``). The hold stays on ``w0`` until that blank
+covers about 27 cycles, and the onset stands on the pending list (``qfd_onset``).
 
 Testbench
 ---------
@@ -258,13 +300,15 @@ Testbench
 ``python3 -m weavelock.benches.qfd`` (bench ``qfd``) runs the three cells together. The 250 MHz reference and
 I and Q at 250 MHz (1 + x), in exact quadrature, each come from a pulse source with 20 ps edges through
 100 ohm. The samplers feed the BBPD and the QFD, and each output drives a 2-fin inverter standing for the
-proportional driver and the logic inputs.
+proportional driver and the logic inputs. Every net of the bench, like every net inside the cells, carries a
+wire load of ``{cnet}``.
 
 Each point starts as after a quiet stretch: the samples and the previous samples hold what the first
-reference edge will find, the hold is idle, the window is in its clear state and the retiming flops are
-low. ngspice finds no operating point for the dynamic nodes, so the run starts from these levels with
-``uic``. The outputs are sampled on every rising reference edge from the third on, and the net count is
-the number of cycles with ``qfd_up`` high less the number with ``qfd_dn`` high.
+reference edge will find, the hold is idle, the window counter is two falling edges before its window
+opens (state 101), the edge counter is set and the retiming flops are low. ngspice finds no operating point
+for the dynamic nodes, so the run starts from these levels with ``uic``. Flops whose clock starts low start
+with their second stage precharged. The outputs are sampled on every rising reference edge from the third
+on, and the net count is the number of cycles with ``qfd_up`` high less the number with ``qfd_dn`` high.
 
 ====================  =====================================================================
 Row                   Figure
@@ -278,13 +322,23 @@ qfd_far               ``far_net_up_min``, the least net count over x = -60, -50,
                       at 135 degrees (``_b``) at the first sample. Up is right on both sides of
                       the range: below -25% the feedback is slow, and above +30% the search must
                       climb and wrap.
+(pending)             ``up_onset_pct``, the lowest error from which every point from there to
+                      +30% reads up from every phase, over +27, +28 and +29% with I at 10, 32.5,
+                      55 and 77.5 degrees (``_a`` to ``_d``) and the two +30% points of
+                      ``qfd_far``. The specification asks for 25%.
 ====================  =====================================================================
 
-The small errors run long enough for two quadrant steps and one more cycle (26 cycles at 2%, 3 at 25%), and
-the far points run 14 cycles. The bench also prints each point's net (``net_p2``, ``net_m30_a``, ...; up
-less down, not corrected for sign), the mean supply power of the three cells and their load inverters, and
-the CPU minutes of its ngspice runs. It uses trap integration with a 50 ps maximum step and a charge tolerance of 1e-17 C. With
-the default tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep too small".
+The small errors run long enough for two quadrant steps and one more cycle (26 cycles at 2%, 3 at 25%), the
+far points run 14 cycles, and the onset points two double-step periods (25, 17 and 13 cycles). The onset
+phases are spread over one quadrant, because the phase modulo 90 degrees decides how soon the first double
+step comes. The bench also prints each point's net (``net_p2``, ``net_m30_a``, ``net_p27_c``, ...; up less
+down, not corrected for sign), the mean supply power of the three cells and their load inverters, and the
+CPU minutes of its ngspice runs.
+
+It uses trap integration with a 50 ps maximum step, a charge tolerance of 1e-17 C and trtol = 20. With the
+default charge tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep too small".
+trtol = 20 (the default is 7) takes about 30% fewer Newton iterations, and a point that still stops that way
+runs again at the default. In the runs below 2 (typical), none (slow) and 10 (fast) of the 46 points ran again that way.
 
 Phase ``_a`` starts just after the rising edge of I rather than on it. With I at 0 degrees, the exact ratios
 of +-50% and +150% put every sample right on an edge of I for the whole run, and each reading of I is then
@@ -297,9 +351,9 @@ within a picosecond, so the band search does not dwell there.
 Measured figures
 ----------------
 
-All figures are from the schematic. The typical column is the run ``signoff sim signoff/weavelock.toml qfd
---corner typical``. The slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C) columns are hand runs of the
-same bench command outside CI, on the same netlists, one grid point at a time. Nets are up less down.
+All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml qfd --corner NAME`` for
+typical, slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C), two points at a time. Nets are up less
+down.
 
 ==========  =======  =====  =====     ==========  =======  =====  =====
 Point       typical  slow   fast      Point       typical  slow   fast
@@ -316,36 +370,39 @@ net_p10     -3       -3     -3        net_p30_a   7        7      7
 net_p15     -4       -4     -4        net_p30_b   11       11     11
 net_p20     -4       -4     -4        net_p40_a   13       13     13
 net_p25     -4       -4     -4        net_p40_b   15       15     15
-                                      net_p50_a   15       15     15
-                                      net_p50_b   15       15     15
-                                      net_p75_a   15       15     15
-                                      net_p75_b   15       15     15
-                                      net_p100_a  7        7      7
-                                      net_p100_b  7        7      7
-                                      net_p125_a  3        3      3
-                                      net_p125_b  3        3      3
-                                      net_p150_a  15       15     15
-                                      net_p150_b  15       15     15
+net_p27_a   4        4      4         net_p50_a   15       15     15
+net_p27_b   -2       -2     -2        net_p50_b   15       15     15
+net_p27_c   0        0      0         net_p75_a   15       15     15
+net_p27_d   0        0      0         net_p75_b   15       15     15
+net_p28_a   6        0      6         net_p100_a  10       10     8
+net_p28_b   4        4      4         net_p100_b  10       10     10
+net_p28_c   6        6      6         net_p125_a  5        5      5
+net_p28_d   8        8      8         net_p125_b  5        5      5
+net_p29_a   4        4      6         net_p150_a  15       15     15
+net_p29_b   6        6      6         net_p150_b  15       15     15
+net_p29_c   10       10     10
+net_p29_d   14       14     14
 ==========  =======  =====  =====     ==========  =======  =====  =====
 
-==================  =======  ======  ======  ============
-Figure              typical  slow    fast    Limit
-==================  =======  ======  ======  ============
-sign_net_min        2        2       2       at least 1
-far_net_up_min      3        3       3       at least 1
-power_mw            0.0026   0.0026  0.0030
-cpu_minutes         21.1     17.8    19.5
-==================  =======  ======  ======  ============
+==================  =======  =======  =======  ============
+Figure              typical  slow     fast     Limit
+==================  =======  =======  =======  ============
+sign_net_min        2        2        2        at least 1
+far_net_up_min      5        5        5        at least 1
+up_onset_pct        28       29       28       25 (pending)
+power_mw            0.0024   0.0025   0.0026
+cpu_minutes         25.53    24.00    30.53
+wall minutes        12.9     12.2     15.5
+==================  =======  =======  =======  ============
 
-The weakest far point is +125%, where the rotation reads a fast step every cycle. The guard fires about five
-cycles into each window, and its hold covers six of every eight cycles, so the net grows by about one for
-every two cycles once the first window has passed.
+The weakest far point is +125%, where the rotation reads a fast step every cycle, so the up pulses come
+only from the guard's holds, one for each window of eight cycles.
 
-The grid takes 17 to 21 CPU minutes on one thread per run, against the 8 minutes planned, because the
-small charge tolerance keeps the step between about 5 and 15 ps through each of the 15 to 25 switching
-events of a cycle (about 350 steps a cycle). The bench therefore runs two points at a time. The typical run
-above took 10.7 minutes of wall time that way, while other benches shared the machine. The slow and fast
-runs went one point at a time.
+The grid has 46 points and about 730 reference cycles, against 34 points and about 490 before the onset
+points. One cycle costs about 2.0 to 2.5 CPU seconds against 3.6 before, because the bench holds 253
+devices instead of 291 and trtol = 20 takes fewer iterations. Three quarters of the steps fall in the
+switching events, at 1 to 10 ps each. The bench runs two points at a time, longest first, and took the
+wall minutes above while other benches shared the machine.
 
 Model parameters
 ----------------
@@ -431,8 +488,9 @@ without mismatch, and the BBPD bench's mismatch run will add to them.
 Open items
 ----------
 
-- The QFD holds 206 transistors against the 150 planned, and the samplers and BBPD 79 against 70, so the
-  closed-loop deck grows by about 65 devices over its 420.
+- The QFD holds 174 transistors against the 150 planned, and the samplers and BBPD 79 against 70, so the
+  closed-loop deck grows by about 33 devices over its 420.
+- The QFD's up onset is +28% to +29%, not 25% (Onset above +25%).
 - The static phase error row (BBPD bench with the mismatch run) is not built yet. The sampling points above
   are without mismatch.
 - ngspice finds no DC operating point for the dynamic nodes of the TSPC flops, so every run of these cells

@@ -2,6 +2,7 @@
 
 import math
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -18,8 +19,11 @@ MAX_STEP = 50e-12
 
 # The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
 # default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
-# "timestep too small" a few picoseconds after a clock edge.
-OPTIONS = "method=trap chgtol=1e-17"
+# "timestep too small" a few picoseconds after a clock edge. trtol 20 takes about a third
+# fewer Newton iterations than the default of 7, but it too can stop that way now and then,
+# so such a point runs again at the default.
+OPTIONS = "method=trap chgtol=1e-17 trtol=20"
+RETRY_OPTIONS = "method=trap chgtol=1e-17"
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # x is f_feedback / f_target - 1, in percent
@@ -34,22 +38,34 @@ FAR_PHASES = {"a": 10, "b": 135}
 FAR_CYCLES = 14
 SIGN_STEPS = 2
 
-# The grid takes about 18 CPU minutes, so two single-threaded runs go at a time.
-# signoff gives each bench one core
-WORKERS = 1
+# Just above +25% a double step comes every 1/(4d) cycles for x = 0.25 + d. Each onset point
+# runs two of those periods, from start phases spread over one quadrant, because the phase
+# modulo 90 degrees sets how soon the first double step comes.
+ONSET_ERRORS = (27, 28, 29)
+ONSET_PHASES = {"a": 10, "b": 32.5, "c": 55, "d": 77.5}
+ONSET_TOP = 30
+ONSET_PERIODS = 2
+
+WORKERS = 2
 
 # Each point starts as after a quiet stretch: the samplers and the previous-sample flops
-# hold the first sample, the hold is idle, the guard window is in its clear state and both
-# retiming flops are low. ngspice finds no operating point for the dynamic nodes, so the
+# hold the first sample, the hold is idle, the guard window opens at the second falling edge
+# and both retiming flops are low. ngspice finds no operating point for the dynamic nodes, so the
 # run starts from these levels (uic), and every TSPC flop is given its output, first-stage
 # and second-stage levels to keep start-up glitches off the hold trigger.
 FLOPS = {"w0": ("w0x", "w0y"), "w1": ("w1x", "w1y"), "w2": ("w2x", "w2y"),
-         "h1": ("h1x", "h1y"), "h2": ("h2x", "h2y"), "guard": ("gx", "gy"),
-         "c0": ("c0x", "c0y"), "c1": ("c1x", "c1y"), "c2": ("c2x", "c2y"), "c3": ("c3x", "c3y"),
-         "up_n": ("upx", "upy"), "dn_n": ("dnx", "dny"), "ip_n": ("ipx", "ipy"), "qp_n": ("qpx", "qpy")}
-START = {"w0": 0, "w1": 0, "w2": 0, "h1": 0, "h2": 1, "guard": 0,
-         "c0": 1, "c1": 1, "c2": 1, "c3": 1, "up_n": 1, "dn_n": 1,
-         "trig_n": 1, "trig": 0, "slow": 0, "fast": 0, "refb": 1}
+         "h1": ("h1x", "h1y"), "h2": ("h2x", "h2y"),
+         "c0": ("c0x", "c0y"), "c1": ("c1x", "c1y"), "c2": ("c2x", "c2y"),
+         "qfd_up": ("upx", "upy"), "qfd_dn": ("dnx", "dny"), "ip_n": ("ipx", "ipy"), "qp_n": ("qpx", "qpy")}
+START = {"w0": 1, "w1": 0, "w2": 1, "h1": 0, "h2": 1, "h1_n": 1, "h2_n": 0,
+         "c0": 1, "c1": 1, "c2": 1, "qfd_up": 0, "qfd_dn": 0,
+         "trig": 0, "slow_n": 1, "fast_n": 1, "refb": 1}
+# Flops whose clock starts low (ref, w1) start with their second stages precharged. The window
+# starts in state 101, not 100, because ngspice starts the floating w1 of state 100 at about
+# 0.2 V, and at the slow corner that drains w2 before the first clock edge.
+CLOCK_LOW = {"ipy": 1, "qpy": 1, "w2x": 0, "w2y": 1}
+PORTS = ("qfd_up", "qfd_dn")
+PORT_NETS = ("ref", "i", "q", "i_s", "q_s", "bb_up", "qfd_up", "qfd_dn")
 PRECHARGED = ("set_i", "rst_i", "int_i", "inr_i", "set_q", "rst_q", "int_q", "inr_q")
 
 
@@ -63,9 +79,10 @@ def start_state(phase):
     for output, (first, second) in FLOPS.items():
         level = qfd[output]
         qfd.update({first: level, second: 1 - level})
+    qfd.update(CLOCK_LOW)
     samplers = {"i_sb": 1 - i_level, "q_sb": 1 - q_level, **{node: 1 for node in PRECHARGED}}
     levels = [*[(node, level) for node, level in samples.items()],
-              *[(f"xqfd.{node}", level) for node, level in qfd.items()],
+              *[(node if node in PORTS else f"xqfd.{node}", level) for node, level in qfd.items()],
               *[(f"xsamplers.{node}", level) for node, level in samplers.items()]]
     return " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
 
@@ -86,14 +103,14 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles, name):
+def deck(error, phase, cycles, name, options=OPTIONS):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
     i_rise = FIRST_EDGE - phase / 360 * feedback_period
     stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.1) * PERIOD
     return "\n".join([
-        f"* weavelock qfd bench, x = {error:+d} %, I at {phase} degrees",
+        f"* weavelock qfd bench, x = {error:+d} %, I at {phase:g} degrees",
         spice.header_text(),
         spice.netlist_include(),
         "vdd vdd 0 {vdd}",
@@ -103,11 +120,12 @@ def deck(error, phase, cycles, name):
         "xsamplers ref i q i_s q_s vdd 0 samplers",
         "xbbpd i_s q_s ref bb_up vdd 0 bbpd",
         "xqfd i_s q_s i ref qfd_up qfd_dn vdd 0 qfd",
+        *[f"cwire_{net} {net} 0 {{cnet}}" for net in PORT_NETS],
         "* next stages: the proportional driver and two logic inputs",
         *[f"nload{net}p {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTIONS}\n"
           f"nload{net}n {net}_load {net} 0 0 nmos_lvt l=20n nfin=2 {JUNCTIONS}" for net in ("bb_up", "qfd_up", "qfd_dn")],
         f".ic {start_state(phase)}",
-        f".options {OPTIONS}",
+        f".options {options}",
         f".tran 1p {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "run",
@@ -121,6 +139,28 @@ def deck(error, phase, cycles, name):
 def sign_cycles(error):
     """Enough cycles for SIGN_STEPS quadrant steps at 4 |x| steps a cycle, and one more."""
     return math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+
+
+def onset_cycles(error):
+    """ONSET_PERIODS double-step periods of 1 / (4 (x - 0.25)) cycles."""
+    return math.ceil(ONSET_PERIODS / (4 * (error - 25) / 100))
+
+
+def up_onset(nets_by_error):
+    """Lowest error from which every point up to the top has every phase up.
+
+    nets_by_error maps each tested error (percent) to its nets over the start phases. None
+    when the top point itself has a phase that is not up.
+    """
+    for error, nets in nets_by_error.items():
+        if not list(nets):
+            raise ValueError(f"no nets at {error} %")
+    onset = None
+    for error in sorted(nets_by_error, reverse=True):
+        if min(nets_by_error[error]) <= 0:
+            break
+        onset = error
+    return onset
 
 
 def net_count(folder, name):
@@ -139,7 +179,13 @@ def run_point(folder, error, phase, cycles, name):
     # one folder a point, so that parallel runs never share a .spiceinit being written
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    spice.run(deck(error, phase, cycles, name), folder, name)
+    try:
+        spice.run(deck(error, phase, cycles, name), folder, name)
+    except spice.SimulationFailed:
+        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+            raise
+        print(f"{name}: timestep too small at {OPTIONS}, rerun at {RETRY_OPTIONS}", file=sys.stderr)
+        spice.run(deck(error, phase, cycles, name, RETRY_OPTIONS), folder, name)
     return net_count(folder, name)
 
 
@@ -148,25 +194,34 @@ def main():
     points = [(error, SIGN_PHASE, sign_cycles(error), point_name(error)) for error in SIGN_ERRORS]
     points += [(error, phase, FAR_CYCLES, point_name(error, tag))
                for error in FAR_ERRORS for tag, phase in FAR_PHASES.items()]
+    points += [(error, phase, onset_cycles(error), point_name(error, tag))
+               for error in ONSET_ERRORS for tag, phase in ONSET_PHASES.items()]
 
+    # longest first, so that the two workers finish together
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run_point, folder, *point) for point in points]
+        futures = {point[3]: pool.submit(run_point, folder, *point)
+                   for point in sorted(points, key=lambda point: -point[2])}
         try:
-            results = [future.result() for future in futures]
+            results = {name: futures[name].result() for name in (point[3] for point in points)}
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    nets = {point[3]: net for point, (net, _) in zip(points, results)}
-    powers = [power for _, power in results]
+    nets = {name: net for name, (net, _) in results.items()}
+    powers = [power for _, power in results.values()]
 
     # up is right for slow feedback (x < 0), down for fast
     sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
     far = [nets[point_name(error, tag)] for error in FAR_ERRORS for tag in FAR_PHASES]
+    onset_nets = {error: [nets[point_name(error, tag)] for tag in ONSET_PHASES] for error in ONSET_ERRORS}
+    onset_nets[ONSET_TOP] = [nets[point_name(ONSET_TOP, tag)] for tag in FAR_PHASES]
+    onset = up_onset(onset_nets)
 
     for name, net in nets.items():
         print(f"{name} = {net}")
     print(f"sign_net_min = {int(min(sign_right))}")
     print(f"far_net_up_min = {int(min(far))}")
+    # no onset in the tested range prints the range's top, which the pending row still catches
+    print(f"up_onset_pct = {onset if onset is not None else ONSET_TOP + 1}")
     print(f"power_mw = {np.mean(powers):.4f}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
 

@@ -15,8 +15,11 @@ from .params import BANDS, FINE_CODES
 QUADRANT = {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}
 HOLD_IDLE = (0, 1)
 HOLD_SET = (1, 1)
-GUARD_COUNT = 12
-WINDOW_CLEAR = 0
+GUARD_COUNT = 6
+GUARD_DELAY = 0.025  # reference cycles (100 ps)
+WINDOW_CLEAR = 4
+WINDOW_START = 5
+HOLD_BIT = 0
 
 
 # DCO
@@ -93,57 +96,79 @@ def classify(previous, present):
 
 
 class Qfd:
-    """The QFD as built: classifier, two-flop hold on the reference divided by two, harmonic guard
-    counting I rising edges in windows of eight falling reference edges, and falling-edge retiming.
+    """The QFD as built: classifier, two-flop hold stepped by one bit of the window counter (w0,
+    the reference divided by two), harmonic guard counting I rising edges in the open half of each
+    window of eight cycles, and falling-edge retiming.
 
     The start state is the qfd bench's: previous samples equal to the first samples, hold idle,
-    window in its clear state, edge counter set and both outputs low.
+    window two cycles before it opens, edge counter set and both outputs low.
     """
 
-    def __init__(self):
+    def __init__(self, hold_bit=HOLD_BIT):
+        self.hold_bit = hold_bit
         self.previous = None
         self.hold = HOLD_IDLE
-        self.window = WINDOW_CLEAR
+        self.window = WINDOW_START
         self.count_start = None
+        self.counted = 0
+        self.theta_rise = None
         self.trig = 0
         self.guard = 0
         self.events = {"double": 0, "guard": 0}
 
-    def counted_edges(self, theta):
-        return None if self.count_start is None else math.floor(theta) - self.count_start
-
     def rising(self, i_s, q_s, theta):
-        """Reference rising edge: samples, guard read and hold trigger."""
+        """Reference rising edge: samples and the double-step trigger."""
         present = (i_s, q_s)
         previous = present if self.previous is None else self.previous
         slow, fast = classify(previous, present)
         self.previous = present
+        self.theta_rise = theta
 
-        # c3 and c2 are both low from the 12th edge to the 15th; the 16th rolls the counter over
-        edges = self.counted_edges(theta)
-        self.guard = int(edges is not None and edges % 16 >= GUARD_COUNT)
-        self.trig = int((slow and fast) or self.guard)
+        self.trig = int(slow and fast)
         if self.trig:
             self.hold = HOLD_SET
-            self.events["double"] += slow and fast
-            self.events["guard"] += self.guard
+            self.events["double"] += 1
         return slow, fast
 
     def falling(self, slow, fast, theta):
-        """Reference falling edge: retiming, then the window counter and the hold counter step."""
+        """Reference falling edge: guard since the last falling edge, retiming, then the counters."""
+        # c2 and c1 are both low from the 6th edge to the 7th, and the guard sets the hold at once.
+        # The window opens and closes GUARD_DELAY after its falling edges, and an edge must come
+        # GUARD_DELAY before a falling edge to set the hold in time for its retiming.
+        delay = GUARD_DELAY * 2 * (theta - self.theta_rise) if self.theta_rise is not None else 0.0
+        self.guard = 0
+        guard_now = guard_late = False
+        if self.count_start is not None:
+            counted = max(math.floor(theta - delay) - self.count_start, self.counted)
+            self.guard = int(any(edges % 8 >= GUARD_COUNT for edges in range(self.counted, counted + 1)))
+            guard_now = counted % 8 >= GUARD_COUNT
+            self.counted = counted
+            if self.window == 0:
+                final = math.floor(theta + delay) - self.count_start
+                guard_late = any(edges % 8 >= GUARD_COUNT for edges in range(counted + 1, final + 1))
+        if self.guard:
+            self.hold = HOLD_SET
+            self.events["guard"] += 1
+
         held = self.hold != HOLD_IDLE
         up = int(slow or held)
         dn = int(fast and not held)
 
-        w0_rises = self.window % 2 == 0
-        self.window = (self.window - 1) % 8
-        if w0_rises and not self.trig:
+        # ripple down counter; a trigger still high at the clock edge keeps the hold set
+        window = (self.window - 1) % 8
+        clock_rises = not (self.window >> self.hold_bit) & 1 and (window >> self.hold_bit) & 1
+        if clock_rises and not (self.trig or guard_now):
             h1, h2 = self.hold
             self.hold = (h1 & h2, 1 - h1)
-        if self.window == WINDOW_CLEAR:
+        if guard_late:
+            self.hold = HOLD_SET
+            self.events["guard"] += 1
+        self.window = window
+        if window >= WINDOW_CLEAR:
             self.count_start = None
         elif self.count_start is None:
-            self.count_start = math.floor(theta)
+            self.count_start = math.floor(theta + delay)
+            self.counted = 0
         return up, dn
 
 
