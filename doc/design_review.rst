@@ -156,7 +156,9 @@ them, with cases run on the first loop outside the project. Each finding was fix
      - major
      - The preset search is trimmed so the bench takes no longer than before; the device cut comes with the
        corners work.
-     - loop bench prints devices and minutes. The cut to 25 minutes is pending (loop_runtime).
+     - loop bench prints devices and minutes. The samplers, BBPD and QFD lost 38 transistors (478 to
+       440), and no ngspice option cut more than 4% of the Newton iterations, so 25 minutes is not
+       reached and stays pending (loop_runtime).
    * - A3
      - The model bench would read the BBPD bench's results, which exist only at the slow corner and in
        another folder, so a fault copy that reruns the model bench alone would find no offset.
@@ -167,14 +169,20 @@ them, with cases run on the first loop outside the project. Each finding was fix
    * - A4
      - Just above +25% the QFD reads down over a short window although its long-run net is up.
      - major
-     - The onset is printed as its own figure and stays on the pending list until it reaches 25%.
-     - pending with the corners work (qfd bench points between +25% and +30%).
+     - The onset is printed as its own figure (qfd.up_onset_pct) and stays on the pending list until it
+       reaches 25%. It is 28, 29 and 28% with the hold of 6 or 7 cycles. A hold on w2 (18 to 25 cycles)
+       read up at +26% but made a preset start lose lock, because TRACK blanks the QFD for only 8 cycles.
+     - qfd bench points at +27, +28 and +29% from four start phases over two double-step periods;
+       pending as qfd_onset.
    * - A5
      - The loop settles 3.4 ps early with no mismatch, which with the worst seed at slow nears the 6 ps
        limit.
      - major
-     - Find and remove the systematic part before the mismatch run.
-     - pending with the corners work (loop bench mean hold error, bbpd bench).
+     - The cause was the samplers' split, two gate delays between I and the input pair while the tails
+       took the reference directly. The tails now take their clock through a gate of about the same
+       delay, and the systematic offset is within 0.6 ps at every corner.
+     - bbpd bench (20 seeds, and its no-mismatch pair); model bench (sampler_offset_rise_ps and
+       sampler_offset_fall_ps); loop bench (hold_error_mean_ps).
    * - A6
      - The ring moves about 1.2% in frequency for 1% of supply, so a supply step of well under 1 mV
        exceeds the proportional step.
@@ -202,3 +210,11 @@ them, with cases run on the first loop outside the project. Each finding was fix
      - major
      - The preset deck carries the whole loop load.
      - loop bench residual_error_ppm, and step_agreement, which starts the model from that e.
+   * - A10
+     - The harmonic guard read its count after 6.5 cycles of I edges, so it fired in every window only
+       above +84.6%, not the +71.4% planned, and the alias zone near +100% relied on that margin.
+     - minor
+     - A 3-bit counter runs over 4 of every 8 cycles and six edges fire the guard, so it fires in every
+       window from +50% and never at or below +25%, with one counter bit and the guard flop fewer.
+     - tests/test_model_analog.py guard tests; qfd bench far points from +30% to +150%; model lock_time
+       from bands 32 and 63 at every corner.

@@ -405,14 +405,16 @@ def main():
     preset_minutes = (time.time() - started) / 60
 
     # Free-running probe: where the I edges fall before the first reference edge. The window
-    # starts once the ring and dividers run and spans one reference period, so the probe edge
-    # after it never disturbs the edge we pick.
-    earliest, probe_edge = 3e-9, 8e-9
+    # starts once the ring and dividers run and spans a quarter more than a reference period,
+    # because with doubled wire loads at the fast corner the first regular edge came 4.96 ns after
+    # the window's start. The probe edge comes a nanosecond after the window, so it never disturbs
+    # the edge we pick.
+    earliest, latest, probe_edge = 3e-9, 8e-9, 9e-9
     t, v = run_loop(folder, "probe", loop_deck(band, fine, probe_edge, probe_edge + 0.5e-9, probe=True))
     i_rise = measure.crossings(t, v[:, 0], half, "rise")
     ref_rise = measure.crossings(t, v[:, 1], half, "rise")
     buffer_delay = ref_rise[ref_rise > probe_edge][0] - (probe_edge + 10e-12)
-    first_edge = first_i_edge(i_rise, earliest, earliest + 1 / F_REF) - STEP_ERROR
+    first_edge = first_i_edge(i_rise, earliest, latest) - STEP_ERROR
     ref_delay = first_edge - buffer_delay - 10e-12
 
     cycles = SETTLE_CYCLES + HOLD_CYCLES

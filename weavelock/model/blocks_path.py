@@ -42,7 +42,10 @@ START_PHASE = 350
 
 # divider chain at 4 M x 250 MHz, dividers from a state on every M's cycle
 RATIOS = (4, 5, 6)
-CHAIN_PERIODS = 2.6
+
+# Long enough that two rising I edges follow the settling time whatever the chain's start phase
+# (with doubled wire loads the chain started a nanosecond later and 2.6 periods held one).
+CHAIN_PERIODS = 3.1
 SETTLE_PERIODS = 1.0
 STEPS_PER_CYCLE = 50
 DIVIDER_START = {"xdivm.q1": 1, "xdivm.q2": 1, "xdivm.q3": 0, "xdivm.q1b": 0, "xdivm.q2b": 0}

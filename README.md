@@ -116,7 +116,9 @@ make check
 ```
 
 `make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand,
-printing its figures. `make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set). `make check` builds, runs the unit tests and the behavioural loop, then runs
+printing its figures. `make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set).
+`make margins` runs every spec row at the three corners with the wire loads doubled (`-D wires=2`) and
+writes the margin report, doc/margins.rst; it is not part of CI. `make check` builds, runs the unit tests and the behavioural loop, then runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs `.ci/run`, which
 installs the Python packages (cocotb among them, which runs the RTL on Verilator inside the model) and
 calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 PDK under
