@@ -187,3 +187,13 @@ transmission gate, which delays it by about as much and tracks the split over th
 split inverters have 2-fin NMOS to bring the two I edges together. The model bench's measurement now
 gives -0.34 to +0.52 ps at all three corners. A clock through two inverters overshot to 8 to 10 ps late,
 and a 1-fin gate to 1.4 and 3.6 ps late.
+
+Doubled wire loads stopped two benches on their own windows
+------------------------------------------------------------
+
+The first margin run (every local net at two wire loads) lost the model rows at every corner and the loop
+rows at fast, with no row failing. With the heavier loads the divider chain started about a nanosecond
+later, so the model bench's 2.6-period chain run held one rising I edge after its settling time where the
+I/Q skew needs two, and the loop bench's probe at fast found its first regular I edge at 7.96 ns, outside
+its 3 to 7 ns window. The chain run now lasts 3.1 periods, and the probe's window spans 3 to 8 ns with the
+probe's reference edge moved from 8 to 9 ns, so the edge it picks at one wire load is the same as before.

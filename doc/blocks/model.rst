@@ -196,11 +196,10 @@ the two plots below from a bench run's saved traces.
 Measured parameters
 -------------------
 
-The table gives the parameters the model bench measured on the schematic at each corner. The sampler
-offsets are from the bench ``model`` of one ``signoff run signoff/weavelock.toml`` on a clean clone (the
-sign-off run of the README). The other rows are from hand runs of ``python3 -m weavelock.benches.model``
-with ``SIGNOFF_CORNER`` set, on the same cells, and the sign-off run printed the same beta, alpha, preset,
-supply sensitivity and L(1 MHz). The DCO block run took 4.5, 4.5 and 5.3 CPU minutes in the hand runs, and
+The table gives the parameters the model bench measured on the schematic at each corner, in the bench
+``model`` of the sign-off run of commit 4e2062c on a clean clone (its figures and ``params.json``). The
+band ends and measured band counts are from earlier hand runs of ``python3 -m weavelock.benches.model``
+on the same DCO. The DCO block run took 4.5, 4.5 and 5.3 CPU minutes in the hand runs, and
 the path block run 3.0, 3.2 and 3.4 (typical, slow, fast).
 
 ==============================================  ==========  ==========  ==========
@@ -209,23 +208,23 @@ Parameter                                       typical     slow        fast
 band 0 at fine 0 (GHz)                          2.840       2.079       3.638
 band 63 at fine 1023 (GHz)                      10.423      7.313       14.765
 measured bands                                  19          20          20
-preset code for 5.0 GHz (band, fine)            37, 429     52, 457     21, 533
-preset midpoint error (ppm)                     +1.1        -5.8        -7.2
-beta, proportional step (ppm)                   589         727         523
+preset code for 5.0 GHz (band, fine)            37, 429     52, 459     21, 532
+preset midpoint error (ppm)                     +1.1        -21.7       +13.6
+beta, proportional step (ppm)                   589         726         521
 alpha, fine LSB at the preset (ppm)             89.5        103.8       79.1
 supply sensitivity (df/f over dV/V)             1.17        1.36        0.88
-divider delay, M = 4, 5, 6 (ps)                 89, 92, 89  119, 124,   69, 71, 68
-                                                            119
-I/Q skew (ps)                                   3.63        5.21        1.84
-sampler offset, rising and falling I (ps)       -3.83,      -5.75,      -2.73,
-                                                -2.47       -2.81       -1.97
+divider delay, M = 4, 5, 6 (ps)                 90, 93, 89  127, 131,   67, 68, 66
+                                                            126
+I/Q skew (ps)                                   3.67        5.52        2.01
+sampler offset, rising and falling I (ps)       +0.38,      +0.50,      +0.38,
+                                                -0.25       -0.10       -0.38
 a_th (Hz)                                       186         384         96
 a_fl (Hz^2)                                     1.32e8      1.49e8      1.09e8
 L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.7       -96.9
-jitter, dividers (ps rms per edge)              0.92        1.37        0.64
-jitter, samplers (ps rms)                       0.33        0.31        0.12
-jitter, ref_buffer (ps rms)                     0.17        0.22        0.12
-jitter, out_buffer and spine_stage (ps rms)     0.21        0.31        0.14
+jitter, dividers (ps rms per edge)              0.92        1.41        0.63
+jitter, samplers (ps rms)                       0.15        0.25        0.09
+jitter, ref_buffer (ps rms)                     0.16        0.22        0.12
+jitter, out_buffer and spine_stage (ps rms)     0.21        0.32        0.14
 ==============================================  ==========  ==========  ==========
 
 The sampler offsets are measured between the I crossing at the samplers' input and the reference crossing
@@ -238,35 +237,35 @@ carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figu
 Results
 -------
 
-All figures are from the model, in the bench ``model`` of the sign-off run on a clean clone. Every run
-exited 0.
+All figures are from the model, in the bench ``model`` of the sign-off run of commit 4e2062c on a clean
+clone. Every run exited 0.
 
 ==========================  ==========  ==========  ==========  ==========================================
 Figure                      typical     slow        fast        Note
 ==========================  ==========  ==========  ==========  ==========================================
-lock_time_us                1.99        2.52        2.60        worst of 11 starts: M = 4 from band 32,
-                                                                M = 6 from band 0, M = 5 from band 63
-lock_time_p100_us           1.62        2.20        2.45        M = 5, start at twice the target
-lock_time_p110_us           1.62        2.01        2.41
+lock_time_us                1.99        2.39        2.68        worst of 11 starts
+lock_time_p100_us           1.61        1.93        2.41        M = 5, start at twice the target
+lock_time_p110_us           1.61        1.74        2.37
 lock_failures               0           0           0           of 11 starts, bound 10 us
-bandwidth_mhz               3.32        3.98        2.84
-t63_cycles                  12          10          14
-slew_ps                     1.08        1.28        0.94        beta x 2 ns is 1.18, 1.45 and 1.05 ps
-rj_rms_ps                   1.05        1.43        0.87        seed 1, 65536 cycles in lock
-rj_dco_thermal_ps           0.72        0.94        0.69
-rj_dco_flicker_ps           0.74        0.92        0.69
-rj_path_ps                  1.00        1.36        0.86
-rj_buffers_ps               0.68        0.99        0.75
-limit_cycle_rms_ps          0.65        0.98        0.77        noiseless run, 10 kHz to 125 MHz
-supply_step_max_pct         0.029       0.030       0.034       about 0.2 mV; a rise of the supply is worse
-cpu_minutes                 9.7         9.5         9.8         ngspice, Verilator and the model
-model_seconds               149         143         145         CPU of the model part alone
+bandwidth_mhz               3.32        3.62        3.06
+t63_cycles                  12          11          13
+slew_ps                     1.08        1.23        1.01        beta x 2 ns is 1.18, 1.45 and 1.04 ps
+rj_rms_ps                   1.05        1.49        0.91        seed 1, 65536 cycles in lock
+rj_floor_ps                 0.65        1.00        0.80        every source at 1% of its power
+rj_dco_thermal_ps           0.31        0           0           alone 0.72, 0.98 and 0.69
+rj_dco_flicker_ps           0.35        0.04        0           alone 0.74, 1.00 and 0.71
+rj_path_ps                  0.76        1.05        0.35        alone 1.00, 1.45 and 0.87
+rj_buffers_ps               0.18        0.15        0           alone 0.67, 1.01 and 0.75
+rj_shares_rss_ps            1.12        1.46        0.87        shares and floor in quadrature
+limit_cycle_rms_ps          0.65        1.05        0.85        noiseless run, 10 kHz to 125 MHz
+supply_step_max_pct         0.029       0.030       0.033       about 0.2 mV; a rise of the supply is worse
+cpu_minutes                 9.0         9.9         10.2        ngspice, Verilator and the model
 ==========================  ==========  ==========  ==========  ==========================================
 
 The lock times stay well under the 5 us limit at every start. Every start more than 25% above the target
 wraps to band 0 and climbs back, as in the plot below. The highest is the fast corner's start from band 63
 at M = 4, at +244%, which the guard still reads correctly. The step's t63 follows the plan's estimate
-1.5 + 12.6/s closely (13.2, 11.4 and 14.9 cycles for the slews above). The largest supply step lies a
+1.5 + 12.6/s closely (13.2, 11.7 and 14.0 cycles for the slews above). The largest supply step lies a
 little above the proportional unit's reach, beta/2 over the supply sensitivity (0.025%, 0.027% and
 0.030%). Beyond that reach the integral at k = 5, one fine LSB per 32 decisions, must take up the rest
 before the phase drifts a quarter of an I period, and for a step of a few times the reach it cannot.

@@ -26,50 +26,52 @@ SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice thr
 ## Results
 
 Every figure below comes from the `signoff run signoff/weavelock.toml` inside `.ci/run` on a clean clone of
-this tree, with an empty HOME, on the eight-core machine of the project. Every row of the table was met at
-every corner it carries. That run ended SIGNOFF FAIL only because six of these rows still stood on the
-pending list, where signoff counts a row with nothing failing under it as a fault. With them removed, a
-second whole run ended SIGNOFF OPEN, for the rows of later work on the pending list, and printed the same
-figures. The schematic rows are transistor runs of the pre-layout cells, with junction areas and 0.15 fF on
-every local net. The model rows are the phase-domain model (doc/blocks/model.rst), fed at each corner by
-block runs of the same schematic, and the logic rows run the RTL. Rows not yet met or not yet built are
-listed in `signoff/pending`.
+commit 4e2062c, with an empty HOME, on the eight-core machine of the project. Every row of the table was met
+at every corner it carries, and the run ended SIGNOFF OPEN, for the logic's layout rows, which are on the
+pending list. The schematic rows are transistor runs of the pre-layout cells, with junction areas and an
+estimated wire load on every local net (0.15 fF spread with the other capacitors). The model rows are the
+phase-domain model (doc/blocks/model.rst), fed at each corner by block runs of the same schematic, and the
+logic rows run the RTL. Rows not yet met or not yet built are listed in `signoff/pending`, and
+doc/margins.rst gives every row again with the wire loads doubled.
 
 | Row | Limit | typical | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| bands_4g0 | at least 3% | 6.57% | 7.61% | 5.63% | schematic, dco |
-| bands_5g0 | at least 3% | 7.46% | 8.37% | 6.72% | schematic, dco |
+| bands_4g0 | at least 3% | 6.57% | 7.60% | 5.64% | schematic, dco |
+| bands_5g0 | at least 3% | 7.46% | 8.37% | 6.73% | schematic, dco |
 | bands_6g0 | at least 3% | 8.20% | 8.94% | 7.86% | schematic, dco |
 | divider_chain | 0 cases | 0 | 0 | 0 | schematic, chain |
 | qfd_sign | at least 1 pulse | 2 | 2 | 2 | schematic, qfd |
-| qfd_far | at least 1 pulse | 3 | 3 | 3 | schematic, qfd |
+| qfd_far | at least 1 pulse | 5 | 5 | 5 | schematic, qfd |
+| static_phase_error (slow only) | at most 6 ps | | 3.34 ps | | schematic, bbpd (worst of 20 mismatch seeds) |
 | lock_typical, lock_corners | at least 32 cycles | 32 | 32 | 32 | schematic, loop |
-| deterministic_jitter | at most 10 ps | 4.26 ps | 4.05 ps | 4.25 ps | schematic, loop |
-| reference_spur | at most -35 dBc | -79.5 dBc | -75.4 dBc | -88.7 dBc | schematic, loop |
+| deterministic_jitter | at most 10 ps | 3.54 ps | 4.71 ps | 3.44 ps | schematic, loop |
+| reference_spur | at most -35 dBc | -83.2 dBc | -77.9 dBc | -88.9 dBc | schematic, loop |
 | power (typical only) | at most 30 mW | 3.53 mW | 2.20 mW | 5.82 mW | schematic, loop (logic not included) |
-| step_agreement | at most 20% | 10% | 5.8% | 10% | schematic and model, loop |
-| random_jitter (an estimate) | at most 5 ps | 1.05 ps | 1.43 ps | 0.87 ps | model, model |
-| lock_time | at most 5 us | 1.99 us | 2.52 us | 2.60 us | model, model |
-| loop_bandwidth | 2.0 to 4.5 MHz | 3.32 MHz | 3.98 MHz | 2.84 MHz | model, model |
+| step_agreement | at most 20% | 2.5% | 11.1% | 1.5% | schematic and model, loop |
+| random_jitter (an estimate) | at most 5 ps | 1.05 ps | 1.49 ps | 0.91 ps | model, model |
+| lock_time | at most 5 us | 1.99 us | 2.39 us | 2.68 us | model, model |
+| loop_bandwidth | 2.0 to 4.5 MHz | 3.32 MHz | 3.62 MHz | 3.06 MHz | model, model |
 | logic_bench | 0 failed checks | 0 | | | RTL around the model, logic |
 | logic_bench_cases | at least 5 cases | 180 | | | RTL around the model, logic |
 | logic_reset | 0 outputs | 0 | | | RTL in Icarus, logic |
 
 The stretch rows were met too: deterministic jitter under 6 ps and random jitter under 4 ps at every corner.
 
-The loop bench starts each corner in TRACK from preset codes with a 20 ps reference phase error (19.97,
-20.01 and 19.94 ps at the first decision), slews it out and holds a limit cycle of about 4 ps
+The loop bench starts each corner in TRACK from preset codes with a 20 ps reference phase error (20.01,
+20.04 and 19.95 ps at the first decision), slews it out and holds a limit cycle of 3.4 to 4.7 ps
 peak-to-peak. Its preset deck carries the DCO's whole loop load (div_tspc2, div_m at M = 5, div_ms2 with
 the samplers, out_buffer and spine_stage) at the loop's 2 ps step, and a search of 8 or 9 DCO runs picks
-the code. The residual frequency error read from the bb_up duty over the hold was 0, -45 and -99 ppm,
-against proportional steps of 596, 726 and 528 ppm. After the transistor run the bench measures the
-samplers' decision point in its own deck and runs the model's 20 ps step from the same codes, residual
-error and power-up decision of the BBPD. step_agreement is the larger of the rms difference over the 24
-settling cycles (5.2%, 5.8% and 4.0% of the step) and the relative difference in t63 (10 against 11
-cycles, 9 against 9, and 10 against 11, transistors against model). The bench simulates 478 transistors
-for 56 reference cycles and took 43.0, 41.4 and 46.8 minutes on one thread each in the first run (39.3,
-38.0 and 43.2 in the second), of which about 2 for the preset search, while the other benches shared the
-machine.
+the code. The residual frequency error read from the bb_up duty over the hold was -37, +45 and -33 ppm,
+against proportional steps of 596, 725 and 524 ppm. The mean phase error over the hold is +0.64, +0.92
+and +0.49 ps, where the first loop settled 3 to 6 ps early; the samplers' clock now passes a gate that
+matches the delay of their input split (doc/blocks/detectors.rst). After the transistor run the bench
+measures the samplers' decision point in its own deck and runs the model's 20 ps step from the same codes,
+residual error and power-up decision of the BBPD. step_agreement is the larger of the rms difference over
+the 24 settling cycles (2.5%, 4.0% and 1.5% of the step) and the relative difference in t63 (11 against 11
+cycles, 9 against 10, and 13 against 13, transistors against model). The bench simulates 440 transistors
+for 56 reference cycles and took 44.0, 42.4 and 47.3 minutes on one thread each, of which 3.3 to 3.7 for
+the preset search, while the other benches shared the machine (and, in that run, four margin runs of
+ours beside them). That is over the 25 minutes asked of it, and the pending list says why.
 
 The model bench measures its blocks at each corner (a DCO tuning table of 19 or 20 bands, the
 proportional step, the supply sensitivity, the DCO's phase noise from an impulse sensitivity function and
@@ -78,8 +80,12 @@ model around the RTL. Lock time is the worst of eleven starts (M = 4, 5 and 6 fr
 and starts at +100% and +110%), and every start above +25% wraps to band 0 and climbs back, as in the
 plot below. The DCO alone gives -95.0, -92.7 and -96.9 dBc/Hz at 1 MHz from 5.0 GHz. The ring has no
 supply regulation: the frequency moves 1.17, 1.36 and 0.88% for 1% of supply (dco bench), and the
-largest supply step that the locked loop rides without a cycle slip is 0.029, 0.030 and 0.034% of vdd
-(about 0.2 mV, model). The model bench took 9.7, 9.5 and 9.8 CPU minutes.
+largest supply step that the locked loop rides without a cycle slip is 0.029, 0.030 and 0.033% of vdd
+(about 0.2 mV, model). The model bench took 9.0, 9.9 and 10.2 CPU minutes. Much of the random jitter is
+the limit cycle itself, spread into a continuum once any noise breaks its lines: a run with every source
+at 1% of its power gives 0.65, 1.00 and 0.80 ps. With that floor removed, the path (dividers and
+samplers) is the largest share at every corner (0.76, 1.05 and 0.35 ps), and the shares and the floor add
+in quadrature to within 7% of the total.
 
 ![Cold start from band 63 at M = 5, typical corner, model](doc/model_cold_start.png)
 
