@@ -71,7 +71,7 @@ the 24 settling cycles (2.5%, 4.0% and 1.5% of the step) and the relative differ
 cycles, 9 against 10, and 13 against 13, transistors against model). The bench simulates 440 transistors
 for 56 reference cycles and took 44.0, 42.4 and 47.3 minutes on one thread each, of which 3.3 to 3.7 for
 the preset search, while the other benches shared the machine (and, in that run, four margin runs of
-ours beside them). That is over the 25 minutes asked of it, and the pending list says why.
+ours beside them). That is over the plan's 20 minutes (architecture, Budgets), and the pending list says why.
 
 The model bench measures its blocks at each corner (a DCO tuning table of 19 or 20 bands, the
 proportional step, the supply sensitivity, the DCO's phase noise from an impulse sensitivity function and
