@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from .. import spice
+from .. import measure, spice
 from .qfd import JUNCTIONS
 
 F_REF = 250e6
@@ -236,14 +236,8 @@ def edge_type(cycle):
 
 def single_crossing(t, v, level, start, stop):
     """Time and direction of the one crossing of level inside [start, stop]."""
-    found = []
-    for direction in EDGES:
-        index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level)) if direction == "rise" else \
-            np.flatnonzero((v[:-1] >= level) & (v[1:] < level))
-        for k in index:
-            time = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
-            if start <= time <= stop:
-                found.append((time, direction))
+    found = [(time, direction) for direction in EDGES
+             for time in measure.crossings(t, v, level, direction) if start <= time <= stop]
     if len(found) != 1:
         raise ValueError(f"{len(found)} crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, one expected")
     return found[0]
