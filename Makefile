@@ -94,6 +94,17 @@ flow:
 layout-plot:
 	$$PYTHON_EXE flow/plot_layout.py
 
+# .ci/run on a clean clone of REV with an empty HOME, its CPU time by bench, corner and fault in
+# doc/margins/cpu-NAME.csv (process accounting, so run as root); CORES (such as 0,1) pins it with taskset
+REV ?= HEAD
+.PHONY: ci-cpu cpu-table
+ci-cpu:
+	$(PYTHON) -m weavelock.cputime measure $(REV) $(NAME) $(if $(CORES),--cores $(CORES))
+
+# the table of two such runs in doc/margins.rst
+cpu-table:
+	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv
+
 check: build test behavioural signoff
 
 clean:

@@ -1,0 +1,417 @@
+"""CPU time of .ci/run by bench, corner and fault, and the table of two runs in doc/margins.rst."""
+
+import argparse
+import csv
+import os
+import re
+import shlex
+import struct
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HOOK = ROOT / "weavelock/cpu_hook.sh"
+RUNS = ROOT / "build/ci-cpu"
+TABLES = ROOT / "doc/margins"
+DOC = ROOT / "doc/margins.rst"
+BEGIN = ".. begin generated cpu"
+END = ".. end generated cpu"
+COLUMNS = ["stage", "name", "bench", "corner", "cpu_min", "wall_min"]
+CORNERS = ("typical", "slow", "fast", "")
+
+# acct(5), version 3: 64 bytes a process, times in ticks of AHZ
+ACCT = struct.Struct("<BBHIIIIIIf8H16s")
+AHZ = 100
+# a record lies within this of the start and of the end that signoff's files give its run
+SLACK_S = 2.5
+
+# the plan's parts of .ci/run, and each one's budget as a share of the reference run
+PARTS = [
+    ("build, unit tests, behavioural loop", ("rest",), 0.03),
+    ("dco, chain, bbpd", ("dco", "chain", "bbpd"), 0.10),
+    ("qfd", ("qfd",), 0.08),
+    ("loop", ("loop",), 0.22),
+    ("model", ("model",), 0.05),
+    ("logic, flow", ("logic", "flow"), 0.05),
+    ("faults", ("fault",), 0.07),
+]
+
+
+class CpuError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    stage: str
+    name: str
+    bench: str
+    corner: str
+    cpu_min: float
+    wall_min: float
+
+    @property
+    def part(self):
+        return "fault" if self.stage == "fault" else self.bench
+
+
+# reading a run
+
+def clock(text):
+    """Seconds of bash's `times` format, 1m2.500s."""
+    match = re.fullmatch(r"(\d+)m([\d.]+)s", text)
+    if not match:
+        raise CpuError(f"not a time of bash's times: {text!r}")
+    return int(match[1]) * 60 + float(match[2])
+
+
+def read_command(path):
+    """One hook record: its fields, and the user and system seconds of the shell and its children."""
+    lines = Path(path).read_text().splitlines()
+    fields = {}
+    for line in lines[:-2]:
+        key, separator, value = line.partition("\t")
+        if not separator:
+            raise CpuError(f"{path}: unparsed line {line!r}")
+        fields[key] = value
+    if len(lines) < 8 or any(key not in fields for key in ("dir", "corner", "start", "end")):
+        raise CpuError(f"{path}: not a whole record")
+    seconds = sum(clock(word) for line in lines[-2:] for word in line.split())
+    if len(" ".join(lines[-2:]).split()) != 4:
+        raise CpuError(f"{path}: the last two lines must be the output of times")
+    return fields, seconds
+
+
+def place(command, signoff):
+    """(stage, name, bench, corner) of one of signoff's command files, from its folder under the sign-off
+    folder: spec/BENCH/CORNER, or faults/NAME/.../spec/BENCH/CORNER for a fault's reruns and faults/NAME
+    for its build."""
+    parts = Path(command).resolve().relative_to(Path(signoff).resolve()).parts[:-1]
+    if parts[:1] == ("spec",) and len(parts) == 3:
+        return "spec", parts[1], parts[1], parts[2]
+    if parts[:1] == ("faults",) and len(parts) > 1:
+        if "spec" in parts[2:]:
+            spec = parts.index("spec", 2)
+            if len(parts) == spec + 3:
+                return "fault", parts[1], parts[spec + 1], parts[spec + 2]
+        elif len(parts) == 2:
+            return "fault", parts[1], "build", ""
+    return None
+
+
+def launched(command):
+    """The tool and what it runs, from a command file: ("bash", TEXT) or ("ngspice", DECK)."""
+    words = shlex.split(Path(command).read_text())
+    if "&&" in words:
+        words = words[words.index("&&") + 1:]
+    if words[:1] == ["bash"] and "-c" in words[1:-1]:
+        return "bash", words[words.index("-c") + 1]
+    if "ngspice" in words and words[words.index("ngspice") + 1:][:1] == ["-b"]:
+        return "ngspice", words[-1]
+    return words[0] if words else "", ""
+
+
+def closest(candidates, start, end):
+    """Index of the (begin, stop) pair nearest to start and end, or None if none lies within the slack."""
+    best = None
+    for index, (begin, stop) in candidates:
+        distance = abs(begin - start) + abs(stop - end)
+        if distance <= 2 * SLACK_S and (best is None or distance < best[0]):
+            best = (distance, index)
+    return None if best is None else best[1]
+
+
+def comp(value):
+    """acct's comp_t: 13-bit mantissa, 3-bit base-8 exponent."""
+    return (value & 0x1FFF) << (3 * (value >> 13))
+
+
+def read_acct(path):
+    """(command, begin s, elapsed s, cpu s) of every process in an acct(5) version 3 file."""
+    data = Path(path).read_bytes()
+    if len(data) % ACCT.size:
+        raise CpuError(f"{path}: {len(data)} bytes is no whole number of records")
+    records = []
+    for offset in range(0, len(data), ACCT.size):
+        fields = ACCT.unpack_from(data, offset)
+        if fields[1] != 3:
+            raise CpuError(f"{path}: record at {offset} is version {fields[1]}, not 3")
+        user, system = comp(fields[10]), comp(fields[11])
+        records.append((fields[18].rstrip(b"\0").decode(errors="replace"), fields[8], fields[9] / AHZ,
+                        (user + system) / AHZ))
+    return records
+
+
+def entries_of(signoff, times, acct):
+    """One entry for every bench command, post script, fault build and deck run that signoff started.
+
+    Each is one of signoff's command files, written as the tool starts, beside its log, closed as it ends.
+    A bash command is matched to the hook record with the same text and times; records of the bash
+    commands that it runs in turn (the flow's) match no command file and are left out, because their time
+    is already in the outer one. An ngspice deck run is matched to its process accounting record."""
+    commands = [read_command(path) for path in sorted(Path(times).iterdir())]
+    processes = [record for record in read_acct(acct) if record[0] == "ngspice"] if acct and Path(acct).exists() else []
+    used_commands, used_processes = set(), set()
+    entries = []
+    for command in sorted(Path(signoff).rglob("*.cmd")):
+        where = place(command, signoff)
+        if where is None:
+            continue
+        tool, text = launched(command)
+        log = command.with_suffix("")
+        start, end = command.stat().st_mtime, log.stat().st_mtime
+        if tool == "bash":
+            candidates = [(index, (float(fields["start"]), float(fields["end"])))
+                          for index, (fields, _) in enumerate(commands)
+                          if index not in used_commands and fields.get("command", fields.get("cmd")) == text]
+            index = closest(candidates, start, end)
+            if index is None:
+                raise CpuError(f"no hook record for {command}")
+            used_commands.add(index)
+            cpu = commands[index][1]
+        elif tool == "ngspice":
+            candidates = [(index, (begin, begin + elapsed)) for index, (_, begin, elapsed, _) in enumerate(processes)
+                          if index not in used_processes]
+            index = closest(candidates, start, end)
+            if index is None:
+                raise CpuError(f"no process record of ngspice for {command}")
+            used_processes.add(index)
+            cpu = processes[index][3]
+        else:
+            continue
+        entries.append(Entry(*where, cpu / 60, (end - start) / 60))
+    return entries
+
+
+def read_total(path):
+    """User plus system seconds and wall seconds from /usr/bin/time -v."""
+    text = Path(path).read_text()
+    found = {key: re.search(rf"^\s*{re.escape(key)}: (\S+)$", text, re.M)
+             for key in ("User time (seconds)", "System time (seconds)", "Elapsed (wall clock) time (h:mm:ss or m:ss)")}
+    if any(match is None for match in found.values()):
+        raise CpuError(f"{path}: not the output of /usr/bin/time -v")
+    wall = 0.0
+    for part in found["Elapsed (wall clock) time (h:mm:ss or m:ss)"][1].split(":"):
+        wall = wall * 60 + float(part)
+    return float(found["User time (seconds)"][1]) + float(found["System time (seconds)"][1]), wall
+
+
+def record(run, destination, description):
+    """The CSV file of one run folder (times/, pacct, total.txt, ci.log, clone/)."""
+    run = Path(run)
+    signoff = run / "clone/build/signoff/weavelock"
+    entries = entries_of(signoff, run / "times", run / "pacct")
+    if not entries:
+        raise CpuError(f"{run}: no bench run was recorded")
+    total, wall = read_total(run / "total.txt")
+    rest = total / 60 - sum(entry.cpu_min for entry in entries)
+    if rest < 0:
+        raise CpuError(f"{run}: the parts add to more than the whole")
+    verdicts = re.findall(r"^SIGNOFF \w+", (run / "ci.log").read_text(), re.M)
+    verdict = verdicts[-1] if verdicts else "no verdict"
+    entries.sort(key=lambda entry: (entry.stage != "spec", entry.name, CORNERS.index(entry.corner)))
+    entries += [Entry("rest", "build, tests, behavioural loop, signoff", "rest", "", rest, 0.0),
+                Entry("total", ".ci/run", "total", "", total / 60, wall / 60)]
+    destination = Path(destination)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    with open(destination, "w", newline="") as handle:
+        handle.write(f"# generated by python3 -m weavelock.cputime record: {description}; {verdict}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for entry in entries:
+            writer.writerow([entry.stage, entry.name, entry.bench, entry.corner, f"{entry.cpu_min:.3f}",
+                             f"{entry.wall_min:.3f}"])
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise CpuError(f"{path}: the first line must name the run")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or list(rows[0]) != COLUMNS:
+        raise CpuError(f"{path}: columns must be {', '.join(COLUMNS)}")
+    try:
+        entries = [Entry(row["stage"], row["name"], row["bench"], row["corner"], float(row["cpu_min"]),
+                         float(row["wall_min"])) for row in rows]
+    except (TypeError, ValueError) as error:
+        raise CpuError(f"{path}: {error}") from None
+    if [entry.stage for entry in entries].count("total") != 1:
+        raise CpuError(f"{path}: one total row is needed")
+    return lines[0][2:], entries
+
+
+# the table
+
+def by_key(entries):
+    sums = {}
+    for entry in entries:
+        if entry.stage in ("spec", "fault"):
+            key = (entry.stage, entry.name, entry.corner)
+            sums[key] = sums.get(key, 0.0) + entry.cpu_min
+    return sums
+
+
+def total_of(entries):
+    return next(entry.cpu_min for entry in entries if entry.stage == "total")
+
+
+def part_sums(entries):
+    sums = {}
+    for entry in entries:
+        for name, members, _ in PARTS:
+            if entry.part in members:
+                sums[name] = sums.get(name, 0.0) + entry.cpu_min
+    return sums
+
+
+def number(value):
+    return "" if value is None else f"{value:.1f}"
+
+
+def grid(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *[line(row) for row in rows], rule]
+
+
+def generated(before, after, names):
+    (before_name, old), (after_name, new) = before, after
+    old_runs, new_runs = by_key(old), by_key(new)
+    rows = []
+    for stage in ("spec", "fault"):
+        names_here = sorted({key[1] for key in (*old_runs, *new_runs) if key[0] == stage})
+        for name in names_here:
+            cells = [name if stage == "spec" else f"fault {name}"]
+            totals = [0.0, 0.0]
+            for corner in ("typical", "slow", "fast", ""):
+                pair = [runs.get((stage, name, corner)) for runs in (old_runs, new_runs)]
+                if corner:
+                    cells.append(" / ".join(number(value) if value is not None else "-" for value in pair))
+                totals = [total + (value or 0.0) for total, value in zip(totals, pair)]
+            cells += [number(totals[0]), number(totals[1]),
+                      f"{totals[1] / totals[0]:.2f}" if totals[0] else ""]
+            rows.append(cells)
+    old_total, new_total = total_of(old), total_of(new)
+    old_parts, new_parts = part_sums(old), part_sums(new)
+    part_rows = [[name, number(old_parts.get(name, 0.0)), number(new_parts.get(name, 0.0)),
+                  f"{new_parts.get(name, 0.0) / old_total:.3f}", f"{budget:.2f}"] for name, _, budget in PARTS]
+    part_rows.append(["whole of .ci/run", number(old_total), number(new_total), f"{new_total / old_total:.3f}", "0.60"])
+
+    out = [BEGIN, "",
+           "The tables are generated by ``weavelock/cputime.py`` (``make cpu-table``) from these files, so edit "
+           "nothing between the markers by hand.", ""]
+    out += [f"- ``{names[0]}``: {before_name}", f"- ``{names[1]}``: {after_name}", ""]
+    out += ["CPU minutes (user and system) of each bench at each corner, before / after, and of each fault's "
+            "reruns. A dash is a run that was not made.", ""]
+    out += grid(["Bench or fault", "typical", "slow", "fast", "before", "after", "ratio"], rows)
+    out += ["", "The plan's parts, each after the change as a share of the whole run before it, against its budget.", ""]
+    out += grid(["Part", "before", "after", "share", "budget"], part_rows)
+    out += ["", END]
+    return out
+
+
+def splice(document, block):
+    text = document.splitlines()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise CpuError(f"the document must hold one '{BEGIN}' line before one '{END}' line")
+    start, stop = text.index(BEGIN), text.index(END)
+    return "\n".join(text[:start] + block + text[stop + 1:]) + "\n"
+
+
+def table(before_path, after_path, doc=DOC):
+    before, after = read_table(before_path), read_table(after_path)
+    names = [str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
+             for path in (before_path, after_path)]
+    doc = Path(doc)
+    doc.write_text(splice(doc.read_text(), generated(before, after, names)))
+
+
+# a measured run of .ci/run
+
+def git(*arguments, cwd=ROOT):
+    return subprocess.run(["git", *arguments], cwd=cwd, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def accounting(path, on):
+    """Process accounting into path for the length of a run. Runs side by side share the file, and the
+    last one to finish turns it off."""
+    active = Path(path).parent / "active"
+    active.mkdir(parents=True, exist_ok=True)
+    mark = active / str(os.getpid())
+    if on:
+        mark.touch()
+        Path(path).touch()
+        subprocess.run(["accton", str(path)], check=True, capture_output=True)
+    else:
+        mark.unlink(missing_ok=True)
+        if not any(active.iterdir()):
+            subprocess.run(["accton", "off"], check=True, capture_output=True)
+
+
+def measure(revision, name, cores=None):
+    """.ci/run on a clean clone of revision, with an empty HOME, into build/ci-cpu/name."""
+    commit = git("rev-parse", "--short", revision)
+    run = RUNS / name
+    if run.exists():
+        raise CpuError(f"{run} exists: remove it first")
+    (run / "times").mkdir(parents=True)
+    (run / "home").mkdir()
+    git("clone", "--quiet", str(ROOT), str(run / "clone"))
+    git("checkout", "--quiet", commit, cwd=run / "clone")
+    environment = os.environ | {"HOME": str(run / "home"), "CI": "true", "BASH_ENV": str(HOOK),
+                                "CPU_TIMES_DIR": str(run / "times")}
+    argv = ["/usr/bin/time", "-v", "-o", str(run / "total.txt"), "bash", ".ci/run"]
+    if cores:
+        argv = ["taskset", "-c", cores, *argv]
+    acct = RUNS / "pacct"
+    accounting(acct, True)
+    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    try:
+        with open(run / "ci.log", "w") as log:
+            code = subprocess.run(argv, cwd=run / "clone", env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT).returncode
+    finally:
+        accounting(acct, False)
+    (run / "pacct").write_bytes(acct.read_bytes())
+    where = f"taskset -c {cores}" if cores else f"{len(os.sched_getaffinity(0))} cores"
+    description = f".ci/run on a clean clone of {commit}, empty HOME, started {started}, {where}, exit {code}"
+    record(run, TABLES / f"cpu-{name}.csv", description)
+    return code
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m weavelock.cputime")
+    actions = parser.add_subparsers(dest="action", required=True)
+    measured = actions.add_parser("measure", help=".ci/run on a clean clone, then record it")
+    measured.add_argument("revision")
+    measured.add_argument("name")
+    measured.add_argument("--cores", help="taskset's list of cores, such as 0,1")
+    recorded = actions.add_parser("record", help="the CSV file of a run folder")
+    recorded.add_argument("run")
+    recorded.add_argument("destination")
+    recorded.add_argument("--description", required=True)
+    tabled = actions.add_parser("table", help="the table of two CSV files in doc/margins.rst")
+    tabled.add_argument("before")
+    tabled.add_argument("after")
+    tabled.add_argument("--doc", default=DOC)
+    options = parser.parse_args(argv)
+
+    try:
+        if options.action == "measure":
+            return 1 if measure(options.revision, options.name, options.cores) else 0
+        if options.action == "record":
+            record(options.run, options.destination, options.description)
+        else:
+            table(options.before, options.after, options.doc)
+    except (OSError, CpuError, subprocess.CalledProcessError) as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
