@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from weavelock import spice
+from weavelock import measure, spice
 from weavelock.benches import dco
 
 NETLIST = """.subckt other a vss
@@ -92,3 +92,76 @@ def test_sweep_needs_band_0_or_a_seed():
     lines = dco.sweep_control("0.35", [4, 8], seed=(3e-10, 2.8e-10))
     assert lines[:2] == ["let period_low = 3.000000e-10", "let period_high = 2.800000e-10"]
     assert not any(line.startswith(f"tran {dco.FIRST_STEP}") for line in lines)
+
+
+def tuning(band):
+    """A DCO whose period falls linearly with band and whose fine range is 8%, with a bow so
+    that interpolation from the ends is off by a band or two in the middle."""
+    period = 350e-12 - 240e-12 * band / 63 + 12e-12 * np.sin(np.pi * band / 63)
+    return 1 / period, 1.08 / period
+
+
+def bounded(target, start=(0, 62, 63)):
+    """The bench's rule run on tuning(): runs added until target_runs asks for none."""
+    measured = {}
+    for band in start:
+        measured[(band, 0)], measured[(band, dco.FINE_TOP)] = tuning(band)
+    for _ in range(dco.TARGET_DECKS):
+        wanted = dco.target_runs(measured, target)
+        if not wanted:
+            return measured
+        for band, fine in wanted:
+            measured[(band, fine)] = tuning(band)[0 if fine == 0 else 1]
+    raise AssertionError("not bounded")
+
+
+@pytest.mark.parametrize("target", [4.0e9, 5.0e9, 6.0e9])
+def test_target_overlap_equals_the_sweep_of_every_band(target):
+    every = [tuning(band) for band in range(64)]
+    f_low, f_high = np.array(every).T
+    measured = bounded(target)
+    assert dco.target_overlap(measured, target) == pytest.approx(measure.band_overlap_pct(f_low, f_high, target))
+    holding = [band for band in range(64) if f_low[band] <= target <= f_high[band]]
+    assert len(holding) >= 2
+    assert {band for band, _ in measured} >= set(range(holding[0] - 1, holding[-1] + 2))
+    assert len(measured) < 128 / 4
+
+
+def test_target_runs_bound_the_block_with_one_code_each_side():
+    measured = bounded(5.0e9)
+    first, last = dco.target_block(measured, 5.0e9)
+    assert (first - 1, dco.FINE_TOP) in measured and (last + 1, 0) in measured
+    assert tuning(first - 1)[1] < 5.0e9 < tuning(last + 1)[0]
+
+
+def test_target_between_bands_reads_as_a_negative_margin():
+    measured = {}
+    for band in range(5):
+        low = 4.0e9 * 1.1 ** band
+        measured[(band, 0)], measured[(band, dco.FINE_TOP)] = low, low * 1.04
+    target = 4.0e9 * 1.1 * 1.07
+    assert dco.target_runs(measured, target) == []
+    assert dco.target_overlap(measured, target) < 0
+
+
+def test_expected_frequencies_keep_measured_bands_and_need_two():
+    measured = {(0, 0): 3.0e9, (63, 0): 9.0e9, (10, dco.FINE_TOP): 4.0e9}
+    expected = dco.expected_frequencies(measured, 0)
+    assert expected[0] == pytest.approx(3.0e9) and expected[63] == pytest.approx(9.0e9)
+    assert 1 / expected[21] == pytest.approx((2 / 3.0e9 + 1 / 9.0e9) / 3)
+    with pytest.raises(ValueError):
+        dco.expected_frequencies(measured, dco.FINE_TOP)
+
+
+def test_band_arrays_leave_unmeasured_codes_empty():
+    f_low, f_high = dco.band_arrays({(3, 0): 4.0e9, (4, dco.FINE_TOP): 4.5e9})
+    assert f_low[3] == 4.0e9 and f_high[4] == 4.5e9
+    assert np.isnan(f_high[3]) and np.isnan(f_low[4]) and np.isnan(f_low[0])
+
+
+def test_band_runs_take_their_step_and_length_from_the_period():
+    lines = dco.band_control("0.35", [dco.paced(5, 0, 280e-12)])
+    step = 280e-12 / dco.STEPS_PER_CYCLE
+    stop = 280e-12 * (dco.SETTLE_CYCLES + dco.BAND_CYCLES + 1)
+    assert f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic" in lines
+    assert "alterparam band=5" in lines and f"wrdata {dco.run_name(5, 0)} v(out) i(vdco)" in lines

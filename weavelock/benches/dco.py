@@ -17,13 +17,25 @@ REFERENCE_PERIOD = 4e-9
 # stiffly. Through 1 kohm the single-node bits 0 and 1 lose up to a fifth of their weight.
 CODE_OHMS = 100
 
-# sweep: two runs per band, each paced by the previous band's period
+# sweep of every band (tuning plot, model table): two runs per band, each paced by the previous
+# band's period
 SETTLE_CYCLES = 3
 SWEEP_CYCLES = 4
 # 56 keeps at least 50 steps a cycle when a run is up to 12% faster than the one that paced it.
 STEPS_PER_CYCLE = 56
 FIRST_STEP = 4e-12
 FIRST_PERIOD_LIMIT = 600e-12
+
+# band edges for the overlap rows: runs at fine 0 and 1023 at the ends of the range and around
+# each target. Two cycles after the three settling ones read within 0.05% of the sweep's four (an
+# even count, because the divider's load alternates), which moves an overlap by at most 0.1 point.
+BAND_CYCLES = 2
+TOP_BAND = 62
+TOP_STEP = 1.4e-12
+TOP_PERIOD_LIMIT = 200e-12
+# fine 1023 runs 6 to 14% faster than fine 0, from band 0 to band 63
+FINE_SPAN_GUESS = 0.10
+TARGET_DECKS = 4
 
 # proportional step, supply sensitivity and power at the 5.0 GHz code
 PROP_CYCLES = 24
@@ -134,6 +146,75 @@ def sweep_control(half, bands=range(BANDS), steps_per_cycle=STEPS_PER_CYCLE, see
     return lines
 
 
+def band_control(half, runs):
+    """One run per (band, fine, step, period): the step, and a length of BAND_CYCLES after the settling
+    cycles and one period to spare, at the period we expect."""
+    lines = []
+    for band, fine, step, period in runs:
+        stop = period * (SETTLE_CYCLES + BAND_CYCLES + 1)
+        lines += set_codes(band, fine, 0)
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {run_name(band, fine)} v(out) i(vdco)"]
+    return lines
+
+
+def paced(band, fine, period):
+    return band, fine, period / STEPS_PER_CYCLE, period
+
+
+def expected_frequencies(measured, fine):
+    """Every band's frequency at one fine code: measured where it was, elsewhere with the period
+    interpolated linearly in band, because the band loads add capacitance in equal steps."""
+    bands = sorted(band for band, code in measured if code == fine)
+    if len(bands) < 2:
+        raise ValueError(f"two measured bands at fine {fine} are needed, found {len(bands)}")
+    periods = np.interp(np.arange(BANDS), bands, [1 / measured[(band, fine)] for band in bands])
+    return 1 / periods
+
+
+def target_block(measured, target):
+    """First and last band of the block that decides target's overlap: the bands that hold it, or,
+    when fewer than two hold it, the bands either side as well."""
+    low = expected_frequencies(measured, 0)
+    high = expected_frequencies(measured, FINE_TOP)
+    holding = [band for band in range(BANDS) if low[band] <= target <= high[band]]
+    if len(holding) >= 2:
+        return holding[0], holding[-1]
+    if holding:
+        nearest = holding[0]
+    else:
+        nearest = int(np.argmin([min(abs(np.log(target / low[band])), abs(np.log(target / high[band])))
+                                 for band in range(BANDS)]))
+    return max(nearest - 1, 0), min(nearest + 1, BANDS - 1)
+
+
+def target_runs(measured, target):
+    """Runs still needed for target: both fine codes across its block, fine 1023 of the band below
+    and fine 0 of the band above, which show that no further band holds it."""
+    first, last = target_block(measured, target)
+    runs = [(band, fine) for band in range(first, last + 1) for fine in (0, FINE_TOP)]
+    if first > 0:
+        runs.append((first - 1, FINE_TOP))
+    if last < BANDS - 1:
+        runs.append((last + 1, 0))
+    return [run for run in runs if run not in measured]
+
+
+def target_overlap(measured, target):
+    first, last = target_block(measured, target)
+    bands = range(first, last + 1)
+    return measure.band_overlap_pct([measured[(band, 0)] for band in bands],
+                                    [measured[(band, FINE_TOP)] for band in bands], target)
+
+
+def band_arrays(measured):
+    """Fine 0 and fine 1023 frequencies of every band, NaN where not measured."""
+    f_low = np.full(BANDS, np.nan)
+    f_high = np.full(BANDS, np.nan)
+    for (band, fine), frequency in measured.items():
+        (f_low if fine == 0 else f_high)[band] = frequency
+    return f_low, f_high
+
+
 def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES):
     """Runs at one code, each given as (name, bb, supply)."""
     stop = (SETTLE_CYCLES + cycles + 1.5) / target
@@ -225,19 +306,43 @@ def code_for(f_low, f_high, target):
     return best[0], int(round(best[1]))
 
 
+def measure_bands(folder, vdd):
+    """Band edges at fine 0 and 1023: bands 0, 62 and 63, and the block around each target."""
+    half = f"{vdd / 2:.4f}"
+    measured = {}
+
+    def run(name, runs):
+        spice.run(deck(band_control(half, runs)), folder, name)
+        for band, fine, *_ in runs:
+            measured[(band, fine)], _ = read_run(folder, run_name(band, fine), vdd, BAND_CYCLES)
+
+    # The first runs at each end of the range take fixed steps, fine for the fastest corner, and
+    # lengths for the slowest. Every later run is paced from a period already measured or expected.
+    run("ends_first", [(0, 0, FIRST_STEP, FIRST_PERIOD_LIMIT), (TOP_BAND, 0, TOP_STEP, TOP_PERIOD_LIMIT)])
+    bottom, top = 1 / measured[(0, 0)], 1 / measured[(TOP_BAND, 0)]
+    run("ends", [paced(0, FINE_TOP, bottom / (1 + FINE_SPAN_GUESS)), paced(TOP_BAND, FINE_TOP, top / (1 + FINE_SPAN_GUESS)),
+                 paced(BANDS - 1, 0, top), paced(BANDS - 1, FINE_TOP, top / (1 + FINE_SPAN_GUESS))])
+
+    # Each target's block is first taken from the expected frequencies, and a later deck adds any
+    # band that the measured edges show to be missing.
+    for number in range(1, TARGET_DECKS + 1):
+        wanted = sorted({run for target in TARGETS.values() for run in target_runs(measured, target)})
+        if not wanted:
+            return measured
+        expected = {0: expected_frequencies(measured, 0), FINE_TOP: expected_frequencies(measured, FINE_TOP)}
+        run(f"targets{number}", [paced(band, fine, 1 / expected[fine][band]) for band, fine in wanted])
+    if any(target_runs(measured, target) for target in TARGETS.values()):
+        raise spice.SimulationFailed(f"the bands around the targets are not bounded after {TARGET_DECKS} decks")
+    return measured
+
+
 def main():
     folder = spice.run_folder("dco")
     vdd = spice.vdd()
-    half = f"{vdd / 2:.4f}"
 
-    spice.run(deck(sweep_control(half)), folder, "sweep")
-    f_low = np.empty(BANDS)
-    f_high = np.empty(BANDS)
-    for band in range(BANDS):
-        f_low[band], _ = read_run(folder, run_name(band, 0), vdd, SWEEP_CYCLES)
-        f_high[band], _ = read_run(folder, run_name(band, FINE_TOP), vdd, SWEEP_CYCLES)
-
-    overlaps = {key: measure.band_overlap_pct(f_low, f_high, target) for key, target in TARGETS.items()}
+    measured = measure_bands(folder, vdd)
+    overlaps = {key: target_overlap(measured, target) for key, target in TARGETS.items()}
+    f_low, f_high = band_arrays(measured)
     step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
 
     # fine span and band step where the bank is most loaded, at the band used for 4.0 GHz
@@ -249,6 +354,7 @@ def main():
     band_5g0, fine_5g0 = code_for(f_low, f_high, TARGETS["5g0"])
     lsb_ppm = (f_high[band_5g0] - f_low[band_5g0]) / FINE_TOP / TARGETS["5g0"] * 1e6
 
+    # proportional step, supply sensitivity and power at the 5.0 GHz code
     spice.run(deck(prop_control(band_5g0, fine_5g0)), folder, "prop")
     f_loaded, power = read_run(folder, "prop_bb0", vdd, PROP_CYCLES)
     f_released, _ = read_run(folder, "prop_bb1", vdd, PROP_CYCLES)
@@ -275,10 +381,12 @@ def main():
         "supply_sensitivity": supply_sensitivity(f_supply_low, f_loaded, f_supply_high),
         "power_mw": power,
         "devices": dco_devices(netlist_text()),
+        "band_runs": len(measured),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    table = "\n".join(f"{band},{f_low[band]:.6e},{f_high[band]:.6e}" for band in range(BANDS))
+    bands = sorted({band for band, _ in measured})
+    table = "\n".join(f"{band},{f_low[band]:.6e},{f_high[band]:.6e}" for band in bands)
     (folder / "tuning.csv").write_text("band,f_fine0_hz,f_fine1023_hz\n" + table + "\n")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
 
