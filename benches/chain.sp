@@ -78,7 +78,9 @@ cw_guard guard 0 {cnet}
 
 .control
 * Each band gets a short run first, whose step and length suit the slow and the fast corner alike.
-* Its DCO period sets the step (50 a cycle) and the length (4.5 I periods) of the band's three M runs.
+* Its DCO period sets the step (50 a cycle) and the length of the band's three M runs. A run lasts
+* 2.8 I periods: one to settle from the all-zero start, up to half a period to the next I edge, and one
+* whole period to count, with room for a chain that divides up to 20% slow (24 in place of 20).
 foreach band 0 63
   alterparam band=$band
   alterparam mcode=0
@@ -97,7 +99,7 @@ foreach band 0 63
   set step = "$&step"
   foreach m 4 5 6
     let code = $m - 4
-    let stop = $period * 4 * $m * 4.5
+    let stop = $period * 4 * $m * 2.8
     set code = "$&code"
     set stop = "$&stop"
     alterparam mcode=$code

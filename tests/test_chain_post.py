@@ -42,8 +42,35 @@ def test_divided_window_reads_a_wrong_ratio():
     t = time_axis(60e-9, 0.5e-12)
     dco = square(t, 0.2e-9)
     divided = square(t, 0.2e-9 * 4 * 6, delay=0.05e-9)
-    edges, f_i, f_dco = chain_post.divided_window(t, dco, divided, 5, LEVEL)
+    window, f_i, f_dco = chain_post.divided_window(t, dco, divided, 5, LEVEL)
     assert f_dco / (4 * 5) / f_i == pytest.approx(6 / 5, rel=1e-3)
+    window, f_i, f_dco = chain_post.divided_window(t, dco, divided, 6, LEVEL)
+    assert f_dco / (4 * 6) / f_i == pytest.approx(1.0, rel=1e-3)
+
+
+def test_window_is_one_period_from_the_first_edge_after_settling():
+    t = time_axis(20e-9, 0.5e-12)
+    dco = square(t, 0.2e-9)
+    for delay, first in ((0.05e-9, "rise"), (2.45e-9, "fall")):
+        divided = square(t, 0.2e-9 * 16, delay=delay)
+        window, f_i, _ = chain_post.divided_window(t, dco, divided, 4, LEVEL)
+        settle = 0.2e-9 * 16
+        rises = chain_post.measure.crossings(t, divided, LEVEL, "rise")
+        falls = chain_post.measure.crossings(t, divided, LEVEL, "fall")
+        edges = rises if first == "rise" else falls
+        start = edges[edges >= settle][0]
+        assert window[0] == pytest.approx(start)
+        assert window[1] - window[0] == pytest.approx(0.2e-9 * 16, rel=1e-3)
+        assert window[0] - settle < 0.2e-9 * 8
+
+
+def test_stopped_chain_reads_as_zero():
+    t = time_axis(20e-9, 0.5e-12)
+    dco = square(t, 0.2e-9)
+    divided = np.where(t < 5e-9, square(t, 0.2e-9 * 16), 0.0)
+    window, f_i, f_dco = chain_post.divided_window(t, dco, divided, 4, LEVEL)
+    assert window is None and f_i == 0.0
+    assert f_dco == pytest.approx(5e9, rel=1e-3)
 
 
 def test_missing_case_file_fails(tmp_path):

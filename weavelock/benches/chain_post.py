@@ -23,18 +23,24 @@ def read_case(folder, band, m):
 
 
 def divided_window(t, dco, i, m, level):
-    """Rising I edges once the chain has settled, and the DCO frequency between the first and last.
+    """One whole I period from the first I edge after the settling time, and the DCO frequency over it.
 
-    A chain that has stopped or divides far too slowly leaves fewer than two edges; it then
-    reads as an I frequency of zero rather than as a failed run.
+    The chain is a small state machine, so once it is on its cycle every I period holds the same
+    number of DCO cycles and one period shows the division. The period runs from an edge of either
+    direction to the next one of the same direction. A chain that has stopped or divides far too
+    slowly leaves no whole period; it then reads as an I frequency of zero rather than as a failed run.
     """
     settle = t[0] + SETTLE_PERIODS * 4 * m / measure.frequency(t, dco, level)
-    edges = measure.crossings(t, i, level, "rise")
-    edges = edges[edges >= settle]
-    if edges.size < 2:
-        return edges, 0.0, measure.frequency(t, dco, level, start=settle)
-    f_i = (edges.size - 1) / (edges[-1] - edges[0])
-    return edges, f_i, measure.frequency(t, dco, level, start=edges[0], stop=edges[-1])
+    periods = []
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(t, i, level, edge)
+        edges = edges[edges >= settle]
+        if edges.size >= 2:
+            periods.append((float(edges[0]), float(edges[1])))
+    if not periods:
+        return None, 0.0, measure.frequency(t, dco, level, start=settle)
+    start, stop = min(periods)
+    return (start, stop), 1 / (stop - start), measure.frequency(t, dco, level, start=start, stop=stop)
 
 
 def duty_pct(t, v, level, start, stop):
@@ -81,7 +87,7 @@ def main():
     for band in BANDS:
         for m in RATIOS:
             t, wave = read_case(folder, band, m)
-            edges, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
+            window, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
             ratio_error = f_i * 4 * m / f_dco - 1
             if abs(ratio_error) > TOLERANCE:
                 errors += 1
@@ -89,12 +95,12 @@ def main():
             figures[f"dco_ghz_{case}"] = f_dco / 1e9
             figures[f"i_mhz_{case}"] = f_i / 1e6
             figures[f"ratio_error_pct_{case}"] = 100 * ratio_error
-            if edges.size >= 3:
-                start, stop = edges[0], edges[-1]
-                window = (t >= start) & (t <= stop)
+            if window is not None:
+                start, stop = window
+                inside = (t >= start) & (t <= stop)
                 figures[f"div_m_duty_pct_{case}"] = duty_pct(t, wave["divm"], level, start, stop)
                 figures[f"iq_skew_ps_{case}"] = iq_skew_ps(t, wave["i"], wave["q"], level, start, stop, f_i)
-                figures[f"divider_power_mw_{case}"] = measure.mean_power_mw(t[window], wave["current"][window], vdd)
+                figures[f"divider_power_mw_{case}"] = measure.mean_power_mw(t[inside], wave["current"][inside], vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"divide_errors = {errors}")
