@@ -75,14 +75,14 @@ def test_decisions_reject_a_swapped_edge_and_a_bad_read():
         bbpd.read_decisions(t, columns, 3, HALF)
 
 
-def search(threshold, initial, passes=8, skew=10.0):
+def search(threshold, initial, passes=8, skew=10.0, resolution=bbpd.RESOLUTION_PS):
     """Run the bench's pass rule on decide(shift) = shift > threshold, the offset at the
     samplers being the shift plus skew."""
     tested = []
     for _ in range(passes):
         for shift in bbpd.next_points(bbpd.bracket(tested, initial)):
             tested.append((shift, shift + skew, shift > threshold))
-        offset = bbpd.resolved(tested)
+        offset = bbpd.resolved(tested, resolution)
         if offset is not None:
             return offset, tested
     raise AssertionError("not resolved")
@@ -95,10 +95,17 @@ def test_search_finds_the_flip_to_the_resolution(threshold):
     assert len(tested) <= 3 * bbpd.POINTS
 
 
+@pytest.mark.parametrize("threshold", [1.234, -1.5, 0.0, -2.5, 2.7])
+def test_coarse_search_takes_two_passes_inside_the_first_points_reach(threshold):
+    offset, tested = search(threshold, (-3.2, 3.2), resolution=bbpd.COARSE_PS)
+    assert offset == pytest.approx(threshold + 10.0, abs=bbpd.COARSE_PS / 2 + 1e-9)
+    assert len(tested) == 2 * bbpd.POINTS
+
+
 def test_search_walks_out_of_a_bracket_that_misses_the_flip():
     offset, tested = search(-2.9, (-3.2, 3.2))
     assert offset == pytest.approx(7.1, abs=bbpd.RESOLUTION_PS / 2 + 1e-9)
-    assert len(tested) <= 4 * bbpd.POINTS
+    assert len(tested) <= 5 * bbpd.POINTS
     offset, _ = search(9.0, (-3.2, 3.2))
     assert offset == pytest.approx(19.0, abs=bbpd.RESOLUTION_PS / 2 + 1e-9)
     offset, _ = search(-15.0, (-3.2, 3.2))
@@ -117,6 +124,26 @@ def test_a_small_inversion_at_the_flip_counts_as_resolved():
     tested = [(0.0, 10.0, True), (0.1, 10.2, False)]
     assert bbpd.bracket(tested, (-1.0, 1.0)) == (0.0, 0.1)
     assert bbpd.resolved(tested) == pytest.approx(10.1)
+
+
+def test_refine_keeps_every_flip_that_can_be_the_worst():
+    brackets = {(1, "rise"): (2.9, 3.3), (1, "fall"): (-0.2, 0.2), (2, "rise"): (-3.0, -3.4),
+                (2, "fall"): (2.2, 2.6), (3, "rise"): (3.35, 3.75)}
+    assert bbpd.to_refine(brackets, set()) == [(2, "rise"), (3, "rise")]
+    assert bbpd.to_refine(dict(reversed(list(brackets.items()))), set()) == [(2, "rise"), (3, "rise")]
+    assert bbpd.to_refine(brackets, {(2, "rise"), (3, "rise")}) == []
+
+
+def test_refine_after_a_fine_flip_drops_below_the_coarse_ones():
+    brackets = {(1, "rise"): (3.25, 3.35), (2, "fall"): (-3.1, -3.5), (3, "fall"): (1.0, 1.4)}
+    assert bbpd.to_refine(brackets, {(1, "rise")}) == [(2, "fall")]
+
+
+def test_coarse_bracket_allows_its_own_width_of_kickback():
+    assert bbpd.resolved([(0.0, 0.0, False), (0.4, 0.55, True)], bbpd.COARSE_PS) == pytest.approx(0.275)
+    assert bbpd.resolved([(0.0, 0.0, False), (0.4, 0.55, True)]) is None
+    with pytest.raises(ValueError, match="spans"):
+        bbpd.resolved([(0.0, 0.0, False), (0.4, 0.7, True)], bbpd.COARSE_PS)
 
 
 def test_unresolved_and_wide_kickback_brackets():

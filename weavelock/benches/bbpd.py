@@ -29,13 +29,17 @@ Q_DELAY = PERIOD / 4
 DECISION_DELAY = 0.3e-9
 WINDOW = 0.25e-9
 
-# search: POINTS shifts per edge and copy in each pass, each pass a quarter of the last bracket
+# search: POINTS shifts per edge and copy in each pass, each pass a quarter of the last bracket.
+# Every flip is first found to COARSE_PS, two passes from the starting bracket. Only the flips that
+# can still be the worst, and the pair without mismatch, go on to RESOLUTION_PS, so the printed
+# offset_ps keeps the fine resolution while most seeds take one pass less.
 HALF_WIDTH_PS = 3.2
 POINTS = 3
 RESOLUTION_PS = 0.1
-KICKBACK_SPAN_PS = 0.3
+COARSE_PS = 0.4
+KICKBACK_PS = 0.2
 HYSTERESIS_PS = 0.25
-MAX_PASSES = 7
+MAX_PASSES = 9
 MAX_SHIFT_PS = 150.0
 
 EDGES = ("rise", "fall")
@@ -271,7 +275,9 @@ def read_decisions(t, columns, cycles, half):
 def bracket(tested, initial):
     """Shift bracket (ps) that holds the flip from early to late, from the tested points
     (shift, offset, late); initial when nothing is tested yet. A side not yet seen is
-    searched one bracket width beyond the points."""
+    searched beyond the points, first over the space between two points of the first pass
+    (where most seeds that miss the starting bracket land) and then over twice as much at
+    each further pass."""
     if not tested:
         return initial
     early = [shift for shift, _, late in tested if not late]
@@ -281,7 +287,8 @@ def bracket(tested, initial):
             raise ValueError(f"decisions are not monotonic in the I shift: early at {max(early):.3f} ps, "
                              f"late at {min(late):.3f} ps")
         return tuple(sorted((max(early), min(late))))
-    width = initial[1] - initial[0]
+    passes = max(len(tested) // POINTS, 1)
+    width = (initial[1] - initial[0]) / (POINTS + 1) * 2 ** (passes - 1)
     if late:
         return min(late) - width, min(late)
     return max(early), max(early) + width
@@ -294,9 +301,9 @@ def next_points(span, count=POINTS):
     return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
 
 
-def resolved(tested):
-    """Flip offset (ps) at the samplers, the mean of the two points that bound it, once the
-    bracket is within RESOLUTION_PS; None before."""
+def bounds(tested):
+    """Offsets (ps) at the samplers of the two decisions that bound the flip, the early one
+    first; None while one side is missing."""
     early = [(shift, offset) for shift, offset, late in tested if not late]
     late = [(shift, offset) for shift, offset, late in tested if late]
     if not early or not late:
@@ -305,11 +312,33 @@ def resolved(tested):
     if low[0] - high[0] > HYSTERESIS_PS:
         raise ValueError(f"decisions are not monotonic in the I shift: early at {low[0]:.3f} ps, "
                          f"late at {high[0]:.3f} ps")
-    if high[0] - low[0] > RESOLUTION_PS * (1 + 1e-9):
+    return low, high
+
+
+def resolved(tested, resolution=RESOLUTION_PS):
+    """Flip offset (ps) at the samplers, the mean of the two points that bound it, once the
+    bracket is within resolution; None before."""
+    found = bounds(tested)
+    if found is None:
         return None
-    if abs(high[1] - low[1]) > KICKBACK_SPAN_PS:
+    low, high = found
+    if high[0] - low[0] > resolution * (1 + 1e-9):
+        return None
+    if abs(high[1] - low[1]) > resolution + KICKBACK_PS:
         raise ValueError(f"final bracket spans {abs(high[1] - low[1]):.3f} ps of I edge at the samplers")
     return (low[1] + high[1]) / 2
+
+
+def to_refine(brackets, done):
+    """Keys of the coarse flips that may still be the worst. brackets holds the offsets (ps) of
+    each flip's bounding decisions; done is the set of keys already at the fine resolution.
+    A flip is kept while its far bound reaches the largest near bound of any flip."""
+    def near(pair):
+        return 0.0 if pair[0] * pair[1] <= 0 else min(abs(pair[0]), abs(pair[1]))
+
+    floor = max(near(pair) for pair in brackets.values())
+    return sorted(key for key, pair in brackets.items()
+                  if key not in done and max(abs(pair[0]), abs(pair[1])) >= floor)
 
 
 def worst(values):
@@ -341,6 +370,7 @@ def search(cells, sigma, folder):
 
     tested = [{edge: [] for edge in EDGES} for _ in copies]
     offsets = [{edge: None for edge in EDGES} for _ in copies]
+    fine = {(0, edge) for edge in EDGES}
     for number in range(1, MAX_PASSES + 1):
         for copy, seed in enumerate(copies):
             if None not in offsets[copy].values():
@@ -354,11 +384,22 @@ def search(cells, sigma, folder):
             for (edge, offset, late), shift in zip(rows, shifts):
                 if offsets[copy][edge] is None:
                     tested[copy][edge].append((shift, offset, late))
-            offsets[copy] = {edge: resolved(tested[copy][edge]) for edge in EDGES}
-        if all(None not in per_copy.values() for per_copy in offsets):
+            offsets[copy] = {edge: resolved(tested[copy][edge], RESOLUTION_PS if (copy, edge) in fine else COARSE_PS)
+                             for edge in EDGES}
+        if any(None in per_copy.values() for per_copy in offsets):
+            continue
+
+        # the flips that may still set offset_ps go on to the fine resolution
+        brackets = {(copy, edge): tuple(offset for _, offset in bounds(tested[copy][edge]))
+                    for copy in range(1, len(copies)) for edge in EDGES}
+        refine = to_refine(brackets, fine)
+        if not refine:
             return offsets
+        for copy, edge in refine:
+            fine.add((copy, edge))
+            offsets[copy][edge] = None
     missing = [copy_name(seed) for seed, per_copy in zip(copies, offsets) if None in per_copy.values()]
-    raise ValueError(f"no flip resolved to {RESOLUTION_PS} ps after {MAX_PASSES} passes for {', '.join(missing)}")
+    raise ValueError(f"no flip resolved to {RESOLUTION_PS} ps after {MAX_PASSES} passes for {', '.join(missing) or 'the worst seeds'}")
 
 
 def early_shift(tested):
