@@ -66,8 +66,18 @@ def test_supply_sensitivity_refuses_a_missing_frequency(low, nominal, high):
         dco.supply_sensitivity(low, nominal, high)
 
 
+def test_power_is_interpolated_in_period():
+    f_low, f_high = 4.8e9, 5.2e9
+    middle = 1 / (0.5 / f_low + 0.5 / f_high)
+    assert dco.power_at(middle, f_low, f_high, 3.0, 3.4) == pytest.approx(3.2)
+    assert dco.power_at(middle, f_low, f_high, 3.4, 3.0) == pytest.approx(3.2)
+    assert dco.power_at(f_low * 1.0001, f_low, f_high, 3.0, 3.4) == pytest.approx(3.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        dco.power_at(5.3e9, f_low, f_high, 3.0, 3.4)
+
+
 def test_supply_runs_move_the_supply_both_ways():
-    lines = dco.prop_control(37, 436)
+    lines = dco.code_control(37, 436, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
     assert "alterparam supply=0.99" in lines and "alterparam supply=1.01" in lines
     assert sum(line.startswith("wrdata supply_") for line in lines) == 2
 

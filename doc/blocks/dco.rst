@@ -105,22 +105,47 @@ its own supply, and every code comes from a DC source through 100 ohm. ``out`` d
 ``outb`` drives ``out_buffer``. Their outputs carry 1.5 fF and 4 fF (scaled by ``cscale``) for the inputs of
 ``div_m`` and the spine stage, and ``out`` and ``outb`` carry ``cwire``.
 
-One ngspice process sweeps bands 0 to 63 at fine codes 0 and 1023 with ``alterparam`` and ``reset``. Each
-run starts with ``uic`` from ``ring1`` low, ``ring2`` high and the code inputs at their levels, because an
-operating point forced by ``.ic`` does not converge at slow process and -40 C. The step is 1/56 of the
-period measured in the previous band at the same fine code, so every cycle gets at least 50 steps, and the
-run lasts eight of those periods. The frequency comes from interpolated rising crossings of ``out`` over
-four cycles, after three are skipped. The count is even because the divider's input load changes with its
-state, and consecutive periods differ by about 0.2% (0.4 ps at 5 GHz).
+The overlap rows need, for each target, the fine 0 and fine 1023 frequencies of every band that holds it,
+and proof that the bands either side do not. The bench runs only those codes. Each run starts with
+``uic`` from ``ring1`` low, ``ring2`` high and the code inputs at their levels, because an operating point
+forced by ``.ic`` does not converge at slow process and -40 C. Its step is 1/56 of the period we expect, so
+a run up to 12% faster than expected still gets 50 steps a cycle, and it lasts six expected periods. The
+frequency comes from interpolated rising crossings of ``out`` over two cycles, after three are skipped.
+The count is even because the divider's input load changes with its state, and consecutive periods differ
+by about 0.2% (0.4 ps at 5 GHz). In the typical run at 36af14f, two cycles read within 0.05% of the four
+that the earlier sweep used, which moves an overlap by at most 0.1 point against the 3% limit.
 
-A second process runs the band whose fine range holds 5.0 GHz nearest its middle, at the fine code
-interpolated in period, for 24 cycles at a 2 ps step, with ``bb_up`` at 0 and then at 1. That gives the
-proportional swing, the frequency at the 5.0 GHz code and the DCO's supply power. The same process then
-runs that code for 8 cycles with the DCO's supply, and the supply of ``div_tspc2`` and ``out_buffer``, at
-0.99 and 1.01 times ``vdd``. The code inputs stay at ``vdd``, because in the IP they come from the logic.
-The two short runs add 2500 time steps to the bench. Over 8 cycles the proportional step would still read
-3% high, but the supply sensitivity is within 0.05% of its 24-cycle value. The tuning table of each run is
-left in the run folder as ``tuning.csv``.
+The runs come in three groups, each one ngspice process with ``alterparam`` and ``reset``:
+
+===========  ==============================================  ==============================================
+Runs         Codes                                           Purpose
+===========  ==============================================  ==============================================
+ends_first   band 0 and band 62 at fine 0                    range and pace; fixed steps of 4 ps and 1.4 ps,
+                                                             lengths for periods up to 600 ps and 200 ps
+ends         band 0 and 62 at fine 1023, band 63 at both     range, band step at 63, and the ends from
+                                                             which the target bands are predicted
+targetsN     both codes of every band that holds a target,   the three overlap rows
+             fine 1023 of the band below, fine 0 of the
+             band above
+===========  ==============================================  ==============================================
+
+Adding a band load adds a fixed capacitance, so the period falls almost linearly with the band code. The
+first target deck takes its bands and paces from periods interpolated linearly between the measured bands.
+At typical that guess is within 1% at fine 0 and 2.5% at fine 1023 (about one band), so the measured edges
+can show a holding band outside the guess. A further deck then adds it with its bounding code, until every
+target is bounded, and the bench fails after four decks. The typical run takes 42 runs, against 128 for
+the sweep of every band, which ``make tuning-plot`` still runs (``sweep_control``).
+
+The power figure comes from the same runs. A ring draws about the same supply power whatever its load, so
+the bench interpolates the power of the 5.0 GHz band's fine 0 and fine 1023 runs in period to the 5.0 GHz
+code. The proportional swing and the supply sensitivity are measured by the model bench, at every corner,
+with the runs that ``code_control`` builds here: the band whose fine range holds 5.0 GHz nearest its middle,
+at the fine code interpolated in period, for 24 cycles at a 2 ps step with ``bb_up`` at 0 and then at 1,
+and for 8 cycles with the DCO's supply, and the supply of ``div_tspc2`` and ``out_buffer``, at 0.99 and
+1.01 times ``vdd``. Up to commit 680ea17 the dco bench ran those four runs as well, and they were about a
+third of its time. The model bench prints ``beta_ppm`` and ``supply_sensitivity``, and the loop bench
+``prop_swing_ps``. The codes that were run are left in the run folder as ``tuning.csv``, with ``nan`` for a
+code not run.
 
 =====================  ==================================================================================
 Figure                 Definition
@@ -134,11 +159,9 @@ fine_span_pct          fine 0 to 1023 at that band, where the bank is most loade
 band_step_4g0_pct      step from that band to the next, at fine 0
 band_5g0, fine_5g0     codes nearest 5.0 GHz
 fine_lsb_ppm           mean fine step at ``band_5g0``, in ppm of 5.0 GHz
-beta_ppm               proportional step at the 5.0 GHz codes, (f1 - f0)/f0
-prop_swing_ps          phase the proportional unit moves in one 4 ns reference cycle
-supply_sensitivity     frequency change in % for a 1% change of the DCO's supply, at the 5.0 GHz codes
-power_mw               DCO supply power at the 5.0 GHz codes, ``bb_up`` at 0
+power_mw               DCO supply power at the 5.0 GHz code, ``bb_up`` at 0, interpolated in period
 devices                transistors in the ``dco`` subcircuit
+band_runs              runs of band edges (fine 0 or 1023) the bench needed
 =====================  ==================================================================================
 
 Measured figures

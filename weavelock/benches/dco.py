@@ -1,4 +1,4 @@
-"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, fine and proportional steps, supply sensitivity, power."""
+"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, range, band and fine steps, power; runs shared with the model."""
 
 import os
 import resource
@@ -11,7 +11,6 @@ from .. import measure, spice
 BANDS = 64
 FINE_TOP = 1023
 TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9, "6g0": 6.0e9}
-REFERENCE_PERIOD = 4e-9
 
 # The band inputs carry about 0.2 pF of pass gates that couple to the ring, so they are driven
 # stiffly. Through 1 kohm the single-node bits 0 and 1 lose up to a fifth of their weight.
@@ -37,7 +36,9 @@ TOP_PERIOD_LIMIT = 200e-12
 FINE_SPAN_GUESS = 0.10
 TARGET_DECKS = 4
 
-# proportional step, supply sensitivity and power at the 5.0 GHz code
+# proportional step and supply sensitivity at a code, run by the model bench. The supply runs are
+# short: over 8 cycles beta still reads 3% high at typical, while the supply sensitivity is within
+# 0.05% of its 24-cycle value.
 PROP_CYCLES = 24
 PROP_STEP = 2e-12
 SUPPLY_STEP = 0.01
@@ -206,6 +207,15 @@ def target_overlap(measured, target):
                                     [measured[(band, FINE_TOP)] for band in bands], target)
 
 
+def power_at(target, f_low, f_high, power_low, power_high):
+    """Supply power at the fine code that gives target, interpolated in period between the band's
+    fine 0 and fine 1023 runs."""
+    if not f_low < target < f_high:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz")
+    share = (1 / target - 1 / f_low) / (1 / f_high - 1 / f_low)
+    return power_low + share * (power_high - power_low)
+
+
 def band_arrays(measured):
     """Fine 0 and fine 1023 frequencies of every band, NaN where not measured."""
     f_low = np.full(BANDS, np.nan)
@@ -227,12 +237,6 @@ def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES):
 
 PROP_RUNS = [("prop_bb0", 0, 1), ("prop_bb1", 1, 1)]
 SUPPLY_RUNS = [("supply_low", 0, 1 - SUPPLY_STEP), ("supply_high", 0, 1 + SUPPLY_STEP)]
-
-
-def prop_control(band, fine):
-    # The supply runs are short. Over 8 cycles beta still reads 3% high at typical, while the
-    # supply sensitivity is within 0.05% of its 24-cycle value.
-    return code_control(band, fine, PROP_RUNS) + code_control(band, fine, SUPPLY_RUNS, cycles=SUPPLY_CYCLES)
 
 
 def supply_sensitivity(f_low, f_nominal, f_high, step=SUPPLY_STEP):
@@ -309,12 +313,12 @@ def code_for(f_low, f_high, target):
 def measure_bands(folder, vdd):
     """Band edges at fine 0 and 1023: bands 0, 62 and 63, and the block around each target."""
     half = f"{vdd / 2:.4f}"
-    measured = {}
+    measured, powers = {}, {}
 
     def run(name, runs):
         spice.run(deck(band_control(half, runs)), folder, name)
         for band, fine, *_ in runs:
-            measured[(band, fine)], _ = read_run(folder, run_name(band, fine), vdd, BAND_CYCLES)
+            measured[(band, fine)], powers[(band, fine)] = read_run(folder, run_name(band, fine), vdd, BAND_CYCLES)
 
     # The first runs at each end of the range take fixed steps, fine for the fastest corner, and
     # lengths for the slowest. Every later run is paced from a period already measured or expected.
@@ -328,19 +332,19 @@ def measure_bands(folder, vdd):
     for number in range(1, TARGET_DECKS + 1):
         wanted = sorted({run for target in TARGETS.values() for run in target_runs(measured, target)})
         if not wanted:
-            return measured
+            return measured, powers
         expected = {0: expected_frequencies(measured, 0), FINE_TOP: expected_frequencies(measured, FINE_TOP)}
         run(f"targets{number}", [paced(band, fine, 1 / expected[fine][band]) for band, fine in wanted])
     if any(target_runs(measured, target) for target in TARGETS.values()):
         raise spice.SimulationFailed(f"the bands around the targets are not bounded after {TARGET_DECKS} decks")
-    return measured
+    return measured, powers
 
 
 def main():
     folder = spice.run_folder("dco")
     vdd = spice.vdd()
 
-    measured = measure_bands(folder, vdd)
+    measured, powers = measure_bands(folder, vdd)
     overlaps = {key: target_overlap(measured, target) for key, target in TARGETS.items()}
     f_low, f_high = band_arrays(measured)
     step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
@@ -353,14 +357,8 @@ def main():
 
     band_5g0, fine_5g0 = code_for(f_low, f_high, TARGETS["5g0"])
     lsb_ppm = (f_high[band_5g0] - f_low[band_5g0]) / FINE_TOP / TARGETS["5g0"] * 1e6
-
-    # proportional step, supply sensitivity and power at the 5.0 GHz code
-    spice.run(deck(prop_control(band_5g0, fine_5g0)), folder, "prop")
-    f_loaded, power = read_run(folder, "prop_bb0", vdd, PROP_CYCLES)
-    f_released, _ = read_run(folder, "prop_bb1", vdd, PROP_CYCLES)
-    beta = (f_released - f_loaded) / f_loaded
-    f_supply_low, _ = read_run(folder, "supply_low", vdd * (1 - SUPPLY_STEP), SUPPLY_CYCLES)
-    f_supply_high, _ = read_run(folder, "supply_high", vdd * (1 + SUPPLY_STEP), SUPPLY_CYCLES)
+    power = power_at(TARGETS["5g0"], f_low[band_5g0], f_high[band_5g0],
+                     powers[(band_5g0, 0)], powers[(band_5g0, FINE_TOP)])
 
     figures = {
         "overlap_4g0_pct": overlaps["4g0"],
@@ -374,11 +372,7 @@ def main():
         "fine_span_pct": span_4g0,
         "band_5g0": band_5g0,
         "fine_5g0": fine_5g0,
-        "f_5g0_ghz": f_loaded / 1e9,
         "fine_lsb_ppm": lsb_ppm,
-        "beta_ppm": beta * 1e6,
-        "prop_swing_ps": beta * REFERENCE_PERIOD * 1e12,
-        "supply_sensitivity": supply_sensitivity(f_supply_low, f_loaded, f_supply_high),
         "power_mw": power,
         "devices": dco_devices(netlist_text()),
         "band_runs": len(measured),
