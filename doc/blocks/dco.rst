@@ -167,8 +167,34 @@ band_runs              runs of band edges (fine 0 or 1023) the bench needed
 Measured figures
 ----------------
 
-Typical is the run ``signoff sim signoff/weavelock.toml dco --corner typical``. Slow and fast are hand runs
-of the same bench at the corners of the specification (slow: SS, 0.665 V, 125 C, passives +20%; fast: FF,
+The bench as it stands (commit 2eb7455) gave these figures in the runs ``signoff sim
+signoff/weavelock.toml dco --corner NAME``, on the schematic, one thread each. The CPU time is user plus
+system time of the whole command on a machine shared with other runs. The same command at 36af14f, which
+swept every band, took 225 CPU seconds at typical.
+
+=======================  ========  ========  ========
+Figure                   typical   slow      fast
+=======================  ========  ========  ========
+overlap_4g0_pct (min 3)  6.49      7.60      5.60
+overlap_5g0_pct (min 3)  7.46      8.38      6.74
+overlap_6g0_pct (min 3)  8.18      8.94      7.88
+f_band0_ghz              2.840     2.079     3.640
+f_band63_ghz             10.421    7.310     14.764
+band_step_63_pct         3.54      3.42      3.90
+band_4g0                 24        42        5
+fine_span_pct            8.17      9.64      6.97
+band_5g0, fine_5g0       37, 434   52, 465   21, 537
+power_mw                 3.40      2.06      5.69
+band_runs                42        40        42
+CPU time, s              52        58        58
+=======================  ========  ========  ========
+
+The overlaps lie within 0.08 point of the sweep's below, and the power within 0.2% of the figure from the
+24-cycle run at the 5.0 GHz code.
+
+The table below is the design record from the sweep of every band. Typical is the run ``signoff sim
+signoff/weavelock.toml dco --corner typical``. Slow and fast are hand runs of the same bench at the corners
+of the specification (slow: SS, 0.665 V, 125 C, passives +20%; fast: FF,
 0.735 V, -40 C, passives -20%). The two crossings of the specification's ranges are hand runs too (slow
 cold: SS, 0.665 V, -40 C, passives +20%; fast hot: FF, 0.665 V, 125 C, passives -20%). All figures are from
 the schematic, and each run took 2.2 to 3.5 CPU minutes on one thread. The supply sensitivity was added

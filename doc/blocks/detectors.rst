@@ -148,36 +148,52 @@ reference drive the QFD's and div_ms2's gates on them, and ``bb_up`` drives the 
 port net carries its wire load.
 
 Each reference cycle takes one decision, a rising I edge with Q low in the odd cycles and a falling one
-with Q high in the even cycles, and each cycle has its own I shift. A short run of the copy without
-mismatch centres each edge's bracket at 3.2 ps either side of the point where I meets the reference.
-Every pass then runs each unresolved copy for six cycles, trying three shifts per edge spread evenly over
-its bracket, which cuts the bracket to a quarter. A copy whose flip lies outside its bracket moves one
-bracket width at a time. A copy is done when both brackets are 0.1 ps or narrower, and its offset on each
-edge is the mean of the two bounding decisions, each measured as the I crossing at the samplers' input
-less the reference crossing at their clock input. Near the flip, two decisions 0.1 ps apart can come out
-in the wrong order, because each cycle starts from the state the previous decision left (seen once in the
-first slow run). An inversion of up to 0.25 ps therefore counts as the flip itself. The bench stops with a
-reason when a run fails, a decision is unresolved, the decisions invert by more than that, or a flip is
-not found in seven passes.
+with Q high in the even cycles, and each cycle has its own I shift. A cycle costs about 0.75 CPU seconds
+at slow, most of it at the reference edges and the Q edge, so the bench's time is its number of decisions.
+A short run of the copy without mismatch centres each edge's bracket at 3.2 ps either side of the point
+where I meets the reference. Every pass then runs each unresolved copy for six cycles, trying three shifts
+per edge spread evenly over its bracket, which cuts the bracket to a quarter. When all three decisions of
+a pass fall on one side, the next pass searches the 1.6 ps beyond them, and twice as far at each further
+one-sided pass. The offset on each edge is the mean of the two bounding decisions, each measured as the I
+crossing at the samplers' input less the reference crossing at their clock input.
+
+Only the worst flip sets the row, so the seeds are not all searched to the same resolution. Every flip is
+first bracketed to 0.4 ps, which takes two passes for a flip within 2.8 ps of the copy without mismatch.
+A flip then goes on to 0.1 ps when the bound of its bracket farther from zero reaches the largest nearer
+bound of any flip, because only those can be the worst. This repeats until every such flip is fine, so
+``offset_ps`` keeps the resolution of 0.1 ps. The copy without mismatch is always searched to 0.1 ps. At
+slow the bench ran 52 six-cycle runs, against 77 when every flip was searched to 0.1 ps.
+
+Near the flip, two decisions 0.1 ps apart can come out in the wrong order, because each cycle starts from
+the state the previous decision left (seen once in the first slow run). An inversion of up to 0.25 ps
+therefore counts as the flip itself, and the I crossings of the bounding decisions may differ by the
+bracket plus 0.2 ps. The bench stops with a reason when a run fails, a decision is unresolved, the
+decisions invert by more than that, or the flips are not found in nine passes.
 
 The bench prints the pair of each seed (``seed_N_rise_ps``, ``seed_N_fall_ps``), the pair without
 mismatch (``offset_nominal_rise_ps``, ``offset_nominal_fall_ps``), the signed worst offset, and
 ``offset_ps``, the largest magnitude over seeds and edges, which the static phase error row holds to 6 ps
-at the slow corner.
+at the slow corner. A seed's pair is good to 0.05 ps where it was searched to 0.1 ps, and to 0.2 ps
+elsewhere.
 
-All figures are from the schematic. The slow and fast columns are the runs ``signoff sim
-signoff/weavelock.toml bbpd --corner slow`` and ``--corner fast``, and the typical column is a hand run of
-the bench (runs/bbpd/typical). The static phase error row is met at slow with 2.7 ps to spare.
+All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml bbpd --corner NAME``
+at commit 680ea17. The CPU time is user plus system time of the whole command, on a machine shared with
+other runs. The static phase error row is met at slow with 2.6 ps to spare.
 
 ==========================  =======  ======  ======  ==================
 Figure                      typical  slow    fast    Limit
 ==========================  =======  ======  ======  ==================
 offset_nominal_rise_ps      +0.75    +0.61   +0.62
 offset_nominal_fall_ps      +0.45    +1.06   -0.04
-offset_worst_signed_ps      +2.16    +3.34   +1.63
-offset_ps                   2.16     3.34    1.63    at most 6 at slow
-cpu_minutes                 5.41     5.67    5.69
+offset_worst_signed_ps      +2.16    +3.37   +1.63
+offset_ps                   2.16     3.37    1.63    at most 6 at slow
+six-cycle runs              47       52      48
+CPU time, s                 174      201     244
 ==========================  =======  ======  ======  ==================
+
+The same command at 36af14f, which searched every flip to 0.1 ps, ran 77 six-cycle runs at slow, took
+333 CPU seconds and read 3.34 ps for the same flip. The figures without mismatch are the same to 0.01 ps,
+and the worst flips move by at most 0.03 ps, because the bounding decisions are not the same ones.
 
 The worst case at slow is seed 1 on the falling edge, and at typical and fast seed 16 and seed 7 on the
 rising edge. At slow the seeds move the flip by up to 3 ps either way from the copy without mismatch,

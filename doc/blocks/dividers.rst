@@ -122,41 +122,56 @@ Chain bench
 ``spine_stage``. I and Q drive the samplers, which are clocked by a 250 MHz pulse with 20 ps edges through
 100 ohm and ``ref_buffer``. The QFD guard counter's clock on I is represented by a 2-fin inverter input, and
 every net between blocks carries ``cwire``. Each band first gets a short run whose DCO period sets the step
-(50 a cycle) and the length (4.5 I periods) of its three runs, which start from ``uic`` with the ring's
-``.ic``.
+(50 a cycle) and the length of its three runs, which start from ``uic`` with the ring's ``.ic``.
 
-The post script ``weavelock.benches.chain_post`` skips the first I period and takes the rising I
-edges after that as the window. Over that same window it compares the I frequency with the DCO frequency
-divided by 4M. A case whose ratio is off by more than 0.1%, or which shows fewer than two I edges, counts
-as a divide error. It also prints, for each case, the ``div_m`` duty, the worst I/Q skew (the Q edge after
-each I edge of the same direction, less a quarter of the I period) and the divider supply power.
+The row only needs each case to run long enough to count its division. The dividers are a small state
+machine, so once they are on their cycle every I period holds the same number of DCO cycles, and one whole
+I period shows whether the chain divides by 4M. A run therefore lasts 2.8 I periods: one to settle from
+the all-zero start, up to half a period until the next I edge, one period to count, and the rest for a
+chain that divides slow. With the ``div_m_mode_bit`` fault, M = 5 divides by 24, and that period still
+fits, so the fault's ratio error is read rather than only a missing edge. Before commit 054f4d7 the runs
+lasted 4.5 I periods.
+
+The post script ``weavelock.benches.chain_post`` skips the first I period. Its window runs from the first I
+edge after that, of either direction, to the next edge of the same direction. Over that window it compares
+the I frequency with the DCO frequency divided by 4M. A case whose ratio is off by more than 0.1%, or which
+shows no whole I period, counts as a divide error. A wrong count is at least one DCO cycle in 4M, at least
+4%, so the 0.1% tolerance only has to cover the interpolation of the edges (0.015% at most in the typical
+run). It also prints, over the same window, the ``div_m`` duty, the worst I/Q skew (the Q edge after each
+I edge of the same direction, less a quarter of the I period) and the divider supply power.
 
 Measured figures
 ----------------
 
-Chain bench by ``signoff sim signoff/weavelock.toml chain --corner NAME``, schematic netlists, one thread.
-The duty and skew cover all six cases. The 5.0 GHz point lies between the two bands at every corner, and the
-duty error in picoseconds hardly changes between them.
+Chain bench by ``signoff sim signoff/weavelock.toml chain --corner NAME`` at commit 054f4d7, schematic
+netlists, one thread. The duty and skew cover all six cases, each over its one-period window. The 5.0 GHz
+point lies between the two bands at every corner, and the duty error in picoseconds hardly changes between
+them.
 
 =================================  ========  ========  ========
 Figure                             typical   slow      fast
 =================================  ========  ========  ========
-DCO at band 0, GHz                 2.900     2.128     3.713
-DCO at band 63, GHz                9.709     6.840     13.689
+DCO at band 0, GHz                 2.915     2.139     3.732
+DCO at band 63, GHz                9.739     6.862     13.729
 divide_errors (max 0)              0         0         0
-largest ratio error, %             0.007     0.008     0.007
-div_m duty, M = 5, %               50.08     50.11     50.06
-                                   50.13     50.18     50.10
-div_m duty, all cases, %           49.99     49.98     49.97
-                                   to 50.13  to 50.18  to 50.10
-worst I/Q skew, ps (max 30)        6.3       7.3       5.3
-divider power, band 63, M = 5, mW  0.022     0.014     0.037
-CPU time of the bench, s           202
+largest ratio error, %             0.014     0.008     0.019
+div_m duty, M = 5, %               50.05     50.13     50.03
+                                   50.13     50.19     50.08
+div_m duty, all cases, %           49.94     49.98     49.97
+                                   to 50.13  to 50.19  to 50.08
+worst I/Q skew, ps (max 30)        5.8       8.6       5.0
+divider power, band 63, M = 5, mW  0.022     0.015     0.035
+CPU time of the bench, s           165       170       153
 =================================  ========  ========  ========
 
 The duty rows for M = 5 give band 0 above band 63. The divider power scales with frequency, and at 5.0 GHz
-it comes to 0.011 mW at typical. The CPU time was taken with four to five other simulations sharing the
-machine, and an identical run before it took 171 s.
+it comes to 0.011 mW at typical. The worst skew is band 0 with M = 5 at every corner. The same command at
+36af14f, whose runs of 4.5 I periods gave three I periods to the window, read 6.0 ps there at typical and
+took 237 CPU seconds, with other runs sharing the machine in both cases.
+
+With the ``div_m_mode_bit`` fault applied to a scratch copy of 054f4d7, the same command at typical gave
+four divide errors: ratio errors of -16.65 and -16.67% at bands 0 and 63 for M = 5 (a division by 24),
++19.98 and +19.99% for M = 6 (a division by 20), and none for M = 4.
 
 Highest input frequency at which each cell still divides correctly, from hand runs outside CI. A pulse
 with edges of 20 ps (a quarter period above 12.5 GHz) drives each cell through 100 ohm and an inverter, and
