@@ -302,8 +302,8 @@ def next_points(span, count=POINTS):
 
 
 def bounds(tested):
-    """Offsets (ps) at the samplers of the two decisions that bound the flip, the early one
-    first; None while one side is missing."""
+    """(shift, offset) in ps of the two decisions that bound the flip, the early one first;
+    None while one side is missing."""
     early = [(shift, offset) for shift, offset, late in tested if not late]
     late = [(shift, offset) for shift, offset, late in tested if late]
     if not early or not late:
@@ -399,7 +399,8 @@ def search(cells, sigma, folder):
             fine.add((copy, edge))
             offsets[copy][edge] = None
     missing = [copy_name(seed) for seed, per_copy in zip(copies, offsets) if None in per_copy.values()]
-    raise ValueError(f"no flip resolved to {RESOLUTION_PS} ps after {MAX_PASSES} passes for {', '.join(missing) or 'the worst seeds'}")
+    raise ValueError(f"no flip resolved to {RESOLUTION_PS} ps after {MAX_PASSES} passes "
+                     f"for {', '.join(missing) or 'the flips that may be the worst'}")
 
 
 def early_shift(tested):

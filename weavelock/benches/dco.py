@@ -324,8 +324,9 @@ def measure_bands(folder, vdd):
     # lengths for the slowest. Every later run is paced from a period already measured or expected.
     run("ends_first", [(0, 0, FIRST_STEP, FIRST_PERIOD_LIMIT), (TOP_BAND, 0, TOP_STEP, TOP_PERIOD_LIMIT)])
     bottom, top = 1 / measured[(0, 0)], 1 / measured[(TOP_BAND, 0)]
-    run("ends", [paced(0, FINE_TOP, bottom / (1 + FINE_SPAN_GUESS)), paced(TOP_BAND, FINE_TOP, top / (1 + FINE_SPAN_GUESS)),
-                 paced(BANDS - 1, 0, top), paced(BANDS - 1, FINE_TOP, top / (1 + FINE_SPAN_GUESS))])
+    faster = 1 + FINE_SPAN_GUESS
+    run("ends", [paced(0, FINE_TOP, bottom / faster), paced(TOP_BAND, FINE_TOP, top / faster),
+                 paced(BANDS - 1, 0, top), paced(BANDS - 1, FINE_TOP, top / faster)])
 
     # Each target's block is first taken from the expected frequencies, and a later deck adds any
     # band that the measured edges show to be missing.
