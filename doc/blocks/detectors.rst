@@ -150,6 +150,8 @@ port net carries its wire load.
 Each reference cycle takes one decision, a rising I edge with Q low in the odd cycles and a falling one
 with Q high in the even cycles, and each cycle has its own I shift. A cycle costs about 0.75 CPU seconds
 at slow, most of it at the reference edges and the Q edge, so the bench's time is its number of decisions.
+Each cycle stays a whole reference period, because near the flip the samplers' precharge and regeneration
+time set the decision, and a run ends 0.35 ns after its last decision is retimed.
 A short run of the copy without mismatch centres each edge's bracket at 3.2 ps either side of the point
 where I meets the reference. Every pass then runs each unresolved copy for six cycles, trying three shifts
 per edge spread evenly over its bracket, which cuts the bracket to a quarter. When all three decisions of

@@ -23,7 +23,9 @@ SIGMA_VT = 0.020
 MISMATCHED = ("samplers", "bbpd")
 
 # every reference cycle takes one decision, a rising I edge in the odd cycles (Q low) and a
-# falling one in the even cycles (Q high)
+# falling one in the even cycles (Q high). A cycle stays a whole 4 ns period, because near the flip
+# the samplers' precharge and regeneration time set the decision; a run ends when its last
+# decision has been retimed.
 FIRST_EDGE = 0.6e-9
 Q_DELAY = PERIOD / 4
 DECISION_DELAY = 0.3e-9
