@@ -115,7 +115,7 @@ The count is even because the divider's input load changes with its state, and c
 by about 0.2% (0.4 ps at 5 GHz). In the typical run at 36af14f, two cycles read within 0.05% of the four
 that the earlier sweep used, which moves an overlap by at most 0.1 point against the 3% limit.
 
-The runs come in three groups, each one ngspice process with ``alterparam`` and ``reset``:
+The runs come in three groups of decks, each deck one ngspice process with ``alterparam`` and ``reset``:
 
 ===========  ==============================================  ==============================================
 Runs         Codes                                           Purpose
