@@ -25,8 +25,20 @@ export DIE_AREA      = 0 0 30 30
 export CORE_AREA     = 2.16 2.16 27.81 27.81
 export PLACE_DENSITY = 0.60
 
-export NUM_CORES      = 4
+# Two sites of padding in global placement and one in detailed placement keep most cells from abutting,
+# which halved the pin access analysis in global routing, and detailed routing took no longer.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 export SKIP_LAST_GASP = 1
+
+# Detailed routing takes the pin access that global routing has already stored in the database,
+# rather than working it out a second time. The other arguments are the flow's defaults.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# No figure reads the final report's IR drop analysis
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Timing-driven placement stopped this block in its rebuffering pass (RSZ-2008, "wire step options
 # empty"). At 250 MHz it has little to gain, so placement is wirelength-driven, and repair_design and

@@ -1,7 +1,9 @@
 """Draws doc/logic_layout.png from the routed 6_final.gds of a flow bench run (build/flow unless --results names one)."""
 
 import argparse
+import os
 import struct
+import subprocess
 import sys
 import zlib
 from pathlib import Path
@@ -9,6 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
 RESULTS = ROOT / "build" / "flow" / "results" / "asap7" / "weavelock_logic" / "base"
 OUTPUT = ROOT / "doc" / "logic_layout.png"
 SIZE = 720
@@ -40,15 +43,27 @@ def png_with_text(data, keyword, text):
     return data[:end] + chunk + data[end:]
 
 
+def merge_gds(gds):
+    """The flow bench stops at the final report, so the merged GDS is made here by the flow's own target."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (gds.parent / "6_final.odb").is_file():
+        sys.exit(f"no routed GDS at {gds}: run the flow bench first (and set FLOW_HOME)")
+    work = gds.parents[3]
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={home}", f"WORK_HOME={work}", str(gds)]
+    if subprocess.run(command, env=environment | {"TMPDIR": "/tmp"}).returncode != 0 or not gds.is_file():
+        sys.exit(f"the flow could not write {gds}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", type=Path, default=RESULTS)
     parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args()
 
-    gds = arguments.results / "6_final.gds"
+    gds = arguments.results.resolve() / "6_final.gds"
     if not gds.is_file():
-        sys.exit(f"no routed GDS at {gds}: run the flow bench first")
+        merge_gds(gds)
 
     view = lay.LayoutView()
     view.load_layout(str(gds), True)

@@ -85,3 +85,50 @@ def test_cell_metrics_known_answer():
 def test_cell_metrics_garbled_fails(text):
     with pytest.raises(ValueError):
         flow.cell_metrics(text)
+
+
+def test_threads_follow_signoff(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    assert flow.threads() == 3
+    monkeypatch.delenv("OMP_NUM_THREADS")
+    assert flow.threads() == 1
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", "1.5"])
+def test_threads_refuse_a_bad_count(monkeypatch, text):
+    monkeypatch.setenv("OMP_NUM_THREADS", text)
+    with pytest.raises(flow.SimulationFailed):
+        flow.threads()
+
+
+def _printed_lists(tmp_path, names):
+    files = {}
+    for corner, name in flow.LIBRARIES.items():
+        files[corner] = [tmp_path / f"{corner}_{index}.lib" for index in range(2)]
+        for path in files[corner]:
+            path.write_text("library")
+    lines = [f"{flow.LIBRARIES[corner]}: {' '.join(map(str, files[corner]))}" for corner in names]
+    return files, "\n".join(["make: entering", *lines, ""])
+
+
+def test_libraries_from_one_make_call(tmp_path, monkeypatch):
+    files, text = _printed_lists(tmp_path, flow.LIBRARIES)
+    calls = []
+    monkeypatch.setattr(flow, "_make", lambda *arguments, **options: calls.append(arguments) or text)
+    found = flow.libraries(tmp_path, tmp_path)
+    assert len(calls) == 1
+    assert found == {corner: [str(path) for path in paths] for corner, paths in files.items()}
+    assert found["slow"] != found["fast"]
+
+
+def test_libraries_refuse_a_missing_list_or_file(tmp_path, monkeypatch):
+    _, text = _printed_lists(tmp_path, ("slow", "typical"))
+    monkeypatch.setattr(flow, "_make", lambda *arguments, **options: text)
+    with pytest.raises(flow.SimulationFailed):
+        flow.libraries(tmp_path, tmp_path)
+
+    _, text = _printed_lists(tmp_path, flow.LIBRARIES)
+    (tmp_path / "fast_1.lib").unlink()
+    monkeypatch.setattr(flow, "_make", lambda *arguments, **options: text)
+    with pytest.raises(flow.SimulationFailed):
+        flow.libraries(tmp_path, tmp_path)

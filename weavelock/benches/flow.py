@@ -19,7 +19,6 @@ OUTPUTS = ("logs", "objects", "reports", "results")
 
 # The platform's own Liberty lists, not the design's, so the report cannot inherit a wrong corner
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
-THREADS = 4
 
 REPORT_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 ROUTE_DONE = "Complete detail routing."
@@ -107,10 +106,18 @@ def cell_metrics(text):
 
 # flow runs
 
+def threads():
+    """Threads for the flow: the cores signoff hands the bench (OMP_NUM_THREADS), one by hand."""
+    text = os.environ.get("OMP_NUM_THREADS", "").strip() or "1"
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationFailed(f"OMP_NUM_THREADS is not a thread count: {text!r}")
+    return int(text)
+
+
 def _environment():
     # Yosys's abc hangs with a long TMPDIR or no TERM. A parent make's flags must not reach the flow.
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return environment | {"TMPDIR": "/tmp", "TERM": os.environ.get("TERM") or "dumb", "NUM_CORES": str(THREADS)}
+    return environment | {"TMPDIR": "/tmp", "TERM": os.environ.get("TERM") or "dumb"}
 
 
 def _flow_home():
@@ -121,7 +128,8 @@ def _flow_home():
 
 
 def _make(home, folder, *targets, log=None):
-    command = ["make", "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={home}", f"WORK_HOME={folder}", *targets]
+    command = ["make", "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={home}", f"WORK_HOME={folder}",
+               f"NUM_CORES={threads()}", *targets]
     done = subprocess.run(command, env=_environment(), capture_output=True, text=True)
     text = done.stdout + done.stderr
     if log is not None:
@@ -132,25 +140,27 @@ def _make(home, folder, *targets, log=None):
     return done.stdout
 
 
-def libraries(home, folder, corner):
-    name = LIBRARIES[corner]
-    text = _make(home, folder, "--no-print-directory", f"print-{name}")
-    lines = [line for line in text.splitlines() if line.startswith(f"{name}:")]
-    if len(lines) != 1:
-        raise SimulationFailed(f"the platform does not give {name}")
-    files = lines[0].split(":", 1)[1].split()
-    if not files or not all(Path(path).is_file() for path in files):
-        raise SimulationFailed(f"{name} names missing files: {files}")
+def libraries(home, folder):
+    """Each corner's Liberty files, from one make call."""
+    text = _make(home, folder, "--no-print-directory", *(f"print-{name}" for name in LIBRARIES.values()))
+    files = {}
+    for corner, name in LIBRARIES.items():
+        lines = [line for line in text.splitlines() if line.startswith(f"{name}:")]
+        if len(lines) != 1:
+            raise SimulationFailed(f"the platform does not give {name}")
+        files[corner] = lines[0].split(":", 1)[1].split()
+        if not files[corner] or not all(Path(path).is_file() for path in files[corner]):
+            raise SimulationFailed(f"{name} names missing files: {files[corner]}")
     return files
 
 
-def report(home, folder, corner, power=False):
+def report(folder, corner, libraries, power=False):
     results = folder / "results" / STAGE
     out = folder / f"report_{corner}.txt"
     out.unlink(missing_ok=True)
     environment = _environment() | {
         "REPORT_CORNER": corner,
-        "REPORT_LIBS": " ".join(libraries(home, folder, corner)),
+        "REPORT_LIBS": " ".join(libraries),
         "REPORT_RESULTS": str(results),
         "REPORT_SDC": str(SDC),
         "REPORT_OUT": str(out),
@@ -174,19 +184,25 @@ def main():
     # Always a fresh run: make would otherwise keep stages older than a changed config or SDC
     for name in OUTPUTS:
         shutil.rmtree(folder / name, ignore_errors=True)
-    _make(home, folder, "finish", log=folder / "flow.log")
 
+    # The final report step gives the routed database and its parasitics. The merged GDS of make
+    # finish feeds no figure, so it is left to make layout-plot.
     logs = folder / "logs" / STAGE
-    for name in ("5_2_route.log", "6_report.json"):
-        if not (logs / name).is_file():
-            raise SimulationFailed(f"the flow wrote no {name}")
+    _make(home, folder, str(logs / "6_report.log"), log=folder / "flow.log")
+
+    results = folder / "results" / STAGE
+    for path in (logs / "5_2_route.log", logs / "6_report.json", results / "6_final.odb", results / "6_final.spef"):
+        if not path.is_file():
+            raise SimulationFailed(f"the flow wrote no {path.name}")
     violations = route_violations((logs / "5_2_route.log").read_text())
     cells, area = cell_metrics((logs / "6_report.json").read_text())
 
-    slow = report(home, folder, "slow")
-    fast = report(home, folder, "fast")
-    typical = report(home, folder, "typical", power=True)
+    corners = libraries(home, folder)
+    slow = report(folder, "slow", corners["slow"])
+    fast = report(folder, "fast", corners["fast"])
+    typical = report(folder, "typical", corners["typical"], power=True)
 
+    print(f"threads = {threads()}")
     print(f"slack_slow_ns = {worst_slack(slow):.4f}")
     print(f"slack_fast_ns = {worst_slack(fast):.4f}")
     print(f"route_violations = {violations}")
