@@ -48,9 +48,9 @@ def merge_gds(gds):
     home = os.environ.get("FLOW_HOME")
     if not home or not (gds.parent / "6_final.odb").is_file():
         sys.exit(f"no routed GDS at {gds}: run the flow bench first (and set FLOW_HOME)")
-    work = gds.parents[3]
+    work = gds.parents[4]
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={home}", f"WORK_HOME={work}", str(gds)]
+    command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={home}", f"WORK_HOME={work}", "gds"]
     if subprocess.run(command, env=environment | {"TMPDIR": "/tmp"}).returncode != 0 or not gds.is_file():
         sys.exit(f"the flow could not write {gds}")
 

@@ -8,31 +8,59 @@ by ``flow/constraint.sdc`` and its pin sides by ``flow/io.tcl``. The co-simulati
 ``rtl/weavelock_cosim.sv`` is not laid out.
 
 The flow bench (``weavelock/benches/flow.py``, or ``make flow`` by hand into ``build/flow``) runs ORFS
-up to ``make finish`` and then ``flow/report.tcl`` three times on the routed ``6_final.odb`` with its
-extracted ``6_final.spef``. Each run loads one library corner only, taken from the platform's own lists
-(slow, fast, and typical for power), and applies the 5% derate again on top of the SDC. The flow's
-``make lvs`` fails as installed and is never called.
+up to its final report step (``6_report``), which writes the routed ``6_final.odb`` and its extracted
+``6_final.spef``, and then ``flow/report.tcl`` three times on them. Each run loads one library corner
+only, taken from the platform's own lists (slow, fast, and typical for power), and applies the 5% derate
+again on top of the SDC. The flow's ``make lvs`` fails as installed and is never called.
+
+The bench runs the flow with as many threads as signoff gives it, which is one (signoff sets
+``OMP_NUM_THREADS`` to the bench's cores, and the bench passes it to ORFS as ``NUM_CORES``). A hand run
+without ``OMP_NUM_THREADS`` uses one thread too. The merged GDS of ``make finish`` feeds no figure, so
+the bench does not make it. ``make layout-plot`` has ``flow/plot_layout.py`` run the flow's own GDS
+target on the bench's results before it draws the plot.
 
 Settings
 --------
 
-==========================  =================  ==============================================================
-Setting                     Value              Why
-==========================  =================  ==============================================================
-SYNTH_HDL_FRONTEND          slang              SystemVerilog through yosys's built-in ``read_slang``
-CORNER                      WC                 synthesis maps to the slow library, the platform's default
-                                               being the fast one
-CORNERS                     slow fast          the repair steps see both, with the WC and BC NLDM lists
-HOLD_SLACK_MARGIN           20 ps              hold is the binding check (below)
-DIE_AREA, CORE_AREA         30 um, 25.65 um    220 um2 of cells fill a third of the core
-IO_CONSTRAINTS              ``flow/io.tcl``    pins that face the analog core on the bottom edge, SoC pins
-                                               on the top
-GPL_TIMING_DRIVEN           0                  the timing-driven pass stopped with RSZ-2008 on this block
-NUM_CORES, SKIP_LAST_GASP   4, 1               a short run for CI
-==========================  =================  ==============================================================
+====================================  ==================  ============================================================
+Setting                               Value               Why
+====================================  ==================  ============================================================
+SYNTH_HDL_FRONTEND                    slang               SystemVerilog through yosys's built-in ``read_slang``
+CORNER                                WC                  synthesis maps to the slow library, the platform's default
+                                                          being the fast one
+CORNERS                               slow fast           the repair steps see both, with the WC and BC NLDM lists
+HOLD_SLACK_MARGIN                     20 ps               hold is the binding check (below)
+DIE_AREA, CORE_AREA                   30 um, 25.65 um     220 um2 of cells fill a third of the core
+IO_CONSTRAINTS                        ``flow/io.tcl``     pins that face the analog core on the bottom edge, SoC pins
+                                                          on the top
+GPL_TIMING_DRIVEN                     0                   the timing-driven pass stopped with RSZ-2008 on this block
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT    2                   cells rarely abut, so pin access has fewer patterns (below)
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT    1                   as above
+DETAILED_ROUTE_ARGS                   the defaults and    the router takes the access points that global routing
+                                      ``-no_pin_access``  stored in the database (below)
+PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES  empty               no IR drop analysis in the final report, which no figure
+                                                          reads
+SKIP_LAST_GASP                        1                   a short run for CI
+NUM_CORES                             from the bench      one thread under signoff
+====================================  ==================  ============================================================
 
 A core of 21.6 um square (47% full) also routed clean, but detailed routing took 9.8 minutes there
 against 7.3 in the larger core (both without the pin sides), so we kept the larger one.
+
+ORFS works out the pin access of every cell twice, once in global routing (``pin_access``) and again at
+the start of detailed routing, at about a CPU minute each on this block. With ``-no_pin_access`` the
+detailed router reads the access points that global routing left in ``5_1_grt.odb``. On the same
+global route, the run with it reached 295, 26, 3 and 0 violations after its four iterations, exactly as
+the run without it did. Note that ORFS passes the same arguments to the reruns of detailed routing after
+an antenna repair, whose new diodes would then have no access points. This block needed no antenna
+repair; if it ever does, the route will fail loudly rather than pass.
+
+Cell padding of two sites in global placement and one in detailed placement cut the pin access in
+global routing from 53 to 66 CPU seconds (three runs without padding) to 26. Detailed routing took
+4.9 CPU minutes with the padding against 6.1 without it, in single-thread runs on a busy machine. A
+placement density of 0.40, padding with a density of 0.40, a die of 36 um and routing only up to M5
+were also tried. None of them brought the first routing iteration below 2 CPU minutes or its
+violations below 270, and the larger die gave 454, so we kept the 0.60 density, the 30 um die and M7.
 
 Constraints
 -----------
@@ -64,46 +92,58 @@ is where the worst setup path lies.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/weavelock.toml flow -j 1 --out build/flow-signoff``,
-run on 2026-12-21. They are the flow's own estimates: OpenSTA on OpenRCX parasitics for slack and power,
-TritonRoute for violations. The slow corner is the platform's SS library (0.63 V, 100 C in its
-``config.mk``) and the fast corner its FF library (0.77 V, 25 C).
+The figures below come from ``signoff sim signoff/weavelock.toml flow --corner typical --out
+build/signoff/after-flow-typical``, run on commit eb5b51a with one thread. They are the flow's own
+estimates: OpenSTA on OpenRCX parasitics for slack and power, TritonRoute for violations. The slow corner
+is the platform's SS library (0.63 V, 100 C in its ``config.mk``) and the fast corner its FF library
+(0.77 V, 25 C). Runs of the same command with ``--corner slow`` and ``--corner fast`` (the bench has no
+corners of its own) printed the same figures.
 
 ==================  ========  ========  ========
 Worst slack (ns)    slow      fast      typical
 ==================  ========  ========  ========
-setup and recovery  0.259     1.041     0.765
-hold and removal    0.027     0.024     0.025
+setup and recovery  0.223     1.025     0.742
+hold and removal    0.024     0.020     0.025
 ==================  ========  ========  ========
 
 =====================  ============  ==========================================
 Figure                 Value         Row or note
 =====================  ============  ==========================================
-slack_slow_ns          0.027         logic_slack_slow, at least 0
-slack_fast_ns          0.024         logic_slack_fast, at least 0
+slack_slow_ns          0.0244        logic_slack_slow, at least 0
+slack_fast_ns          0.0199        logic_slack_fast, at least 0
 route_violations       0             logic_route, at most 0
-cells                  2053          taps and tie cells included, fill left out
-area_um2               220.4
-power_mw               0.134         typical library, locked-loop activity
-minutes                12.3          two threads, 6.6 of them in detailed routing
+cells                  2060          taps and tie cells included, fill left out
+area_um2               222.13
+power_mw               0.141         typical library, locked-loop activity
+threads                1             from signoff
+minutes                10.7          wall time on a busy machine
 =====================  ============  ==========================================
 
-A hand run of the bench with four threads (``SIGNOFF_DIR=/tmp/flow4 python3 -m weavelock.benches.flow``,
-same tree) printed the same six figures in 8.1 minutes, 3.5 of them in detailed routing, so the bench now
-runs with four. Eight threads gave the same figures again but took 8.6 minutes, with no gain in routing.
+The run took 9.4 CPU minutes (529 s user and 37 s system), 6.2 of them in detailed routing. Its three
+optimization iterations left 335, 51 and 11 violations, and a fourth cleared them. The same command on
+commit 36af14f, with four threads and pin access done twice, took 13.4 CPU minutes on the same machine
+an hour earlier, and printed the figures of the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053
+cells). A hand run of that flow at one thread placed the same layout, so the thread count does not change
+the figures. At four threads the two global placement passes alone took 48 CPU seconds each, against 7
+and 10 at one thread, because the threads wait on each other when the machine is loaded.
+
+Detailed routing is now two thirds of the bench. Its first two iterations each take about 2 CPU minutes
+whatever the placement (see Settings), so the bench cannot come down to 0.55 of its former time without
+routing less than the row needs.
 
 The worst setup path runs from ``qfd_up`` through the FREQ stride adder and the fine code's saturation
 and boost into ``fine_code[9]``. It takes about 1.6 ns at the slow corner, against the 1.85 ns it has.
 The worst hold paths run from the SoC inputs (``cal_fine``, ``reg_wdata``), whose minimum delay of 50 ps
 is shorter than the clock tree's insertion delay (75 ps at the fast corner, derated), and from ``rst_n``
-into the reset synchroniser. The flow found 70 endpoints with hold violations after clock tree synthesis
-and added 104 hold buffers, so both printed slacks sit close to the 20 ps margin. Recovery and removal
+into the reset synchroniser. The flow found 67 endpoints with hold violations after clock tree synthesis
+and added 110 hold buffers (and one more after global routing), so both printed slacks sit close to the
+20 ps margin. Recovery and removal
 checks are included in the worst slacks.
 
 Power is taken at the typical library (0.70 V) with the activity of a locked loop. ``bb_up`` changes
 about every other cycle (0.5 transitions a cycle), every other input and the drivers of ``band``,
 ``fine`` and ``m`` toggle at 0.01 a cycle, and the clock runs at 250 MHz. OpenSTA carries these rates
-through the logic. About 40% of the 0.134 mW is the clock tree.
+through the logic. About 40% of the 0.141 mW is the clock tree.
 
 The code outputs are driven by the output buffers that the flow sizes for slew: BUFx24 on ``band[5]``,
 BUFx6f on ``band[4]``, BUFx3 on ``band[3]`` and BUFx2 on every other code bit. From the slope of their
@@ -118,8 +158,9 @@ fifth of their weight, so the DCO needs its own stiff drivers or decoupling on t
    M6 stripes are the platform's power grid.
 
 The planted fault of the flow is ``tests/faults/report_derate_typo.patch``, which types the late derate
-of ``flow/report.tcl`` as 1.5 for 1.05. On the routed block of the four-thread run above, the report
-script with that change gave -0.425 ns of setup slack and -0.030 ns of hold slack at the slow corner, so
+of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of commit eb5b51a with the patch
+applied placed and routed the same block as the run above and gave -0.476 ns of setup slack and -0.032 ns
+of hold slack at the slow corner (``slack_slow_ns = -0.476``, ``slack_fast_ns = -0.0048``), so
 ``logic_slack_slow`` fails. A slip in the SDC was tried first: counting the detectors' half cycle twice
 gave ``slack_slow_ns = -1.5813`` and ``slack_fast_ns = -0.8838`` in a scratch copy, but the bench took
 22.8 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A
