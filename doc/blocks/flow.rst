@@ -52,15 +52,16 @@ the start of detailed routing, at about a CPU minute each on this block. With ``
 detailed router reads the access points that global routing left in ``5_1_grt.odb``. On the same
 global route, the run with it reached 295, 26, 3 and 0 violations after its four iterations, exactly as
 the run without it did. Note that ORFS passes the same arguments to the reruns of detailed routing after
-an antenna repair, whose new diodes would then have no access points. This block needed no antenna
-repair; if it ever does, the route will fail loudly rather than pass.
+an antenna repair, whose new diodes would then have no access points of their own. This block needed no
+antenna repair, and that case has not been run with the option.
 
 Cell padding of two sites in global placement and one in detailed placement cut the pin access in
-global routing from 53 to 66 CPU seconds (three runs without padding) to 26. Detailed routing took
-4.9 CPU minutes with the padding against 6.1 without it, in single-thread runs on a busy machine. A
+global routing from 53 to 66 CPU seconds (three runs without padding) to 18 to 26 (four with it).
+Detailed routing itself took about as long either way (4.9 and 6.0 CPU minutes in two runs with the
+padding, 5.1 and 6.0 in two without it, the spread being the load of the machine). A
 placement density of 0.40, padding with a density of 0.40, a die of 36 um and routing only up to M5
-were also tried. None of them brought the first routing iteration below 2 CPU minutes or its
-violations below 270, and the larger die gave 454, so we kept the 0.60 density, the 30 um die and M7.
+were also tried. The first routing iteration still took 1.97 to 2.8 CPU minutes and left 272 to 454
+violations (454 in the larger die), so we kept the 0.60 density, the 30 um die and M7.
 
 Constraints
 -----------
