@@ -61,7 +61,9 @@ Detailed routing itself took about as long either way (4.9 and 6.0 CPU minutes i
 padding, 5.1 and 6.0 in two without it, the spread being the load of the machine). A
 placement density of 0.40, padding with a density of 0.40, a die of 36 um and routing only up to M5
 were also tried. The first routing iteration still took 1.97 to 2.8 CPU minutes and left 272 to 454
-violations (454 in the larger die), so we kept the 0.60 density, the 30 um die and M7.
+violations (454 in the larger die), so we kept the 0.60 density, the 30 um die and M7. Detailed
+routing with ``-disable_via_gen`` on the same global route left the same 335, 51, 11 and 0 violations in
+5.1 CPU minutes, so it gains nothing beyond the spread between runs and is not used.
 
 Constraints
 -----------
