@@ -123,10 +123,12 @@ minutes                10.7          wall time on a busy machine
 =====================  ============  ==========================================
 
 The run took 9.4 CPU minutes (529 s user and 37 s system), 6.2 of them in detailed routing. Its three
-optimization iterations left 335, 51 and 11 violations, and a fourth cleared them. The same command on
-commit 36af14f, with four threads and pin access done twice, took 13.4 CPU minutes on the same machine
-an hour earlier, and printed the figures of the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053
-cells). A hand run of that flow at one thread placed the same layout, so the thread count does not change
+optimization iterations left 335, 51 and 11 violations, and a fourth cleared them. The slow and fast runs
+took 8.3 and 7.9 CPU minutes, as the load of the machine fell. The same command on commit 36af14f, with
+four threads and pin access done twice, took 13.4 CPU minutes an hour earlier, and printed the figures of
+the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053 cells). Run side by side from clean copies of
+both commits, started together, the bench took 12.4 CPU minutes at 36af14f and 8.7 at eb5b51a, so it now
+costs 0.70 of what it did. A hand run of that flow at one thread placed the same layout, so the thread count does not change
 the figures. At four threads the two global placement passes alone took 48 CPU seconds each, against 7
 and 10 at one thread, because the threads wait on each other when the machine is loaded.
 
