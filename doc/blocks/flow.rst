@@ -127,10 +127,12 @@ optimization iterations left 335, 51 and 11 violations, and a fourth cleared the
 took 8.3 and 7.9 CPU minutes, as the load of the machine fell. The same command on commit 36af14f, with
 four threads and pin access done twice, took 13.4 CPU minutes an hour earlier, and printed the figures of
 the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053 cells). Run side by side from clean copies of
-both commits, started together, the bench took 12.4 CPU minutes at 36af14f and 8.7 at eb5b51a, so it now
-costs 0.70 of what it did. A hand run of that flow at one thread placed the same layout, so the thread count does not change
-the figures. At four threads the two global placement passes alone took 48 CPU seconds each, against 7
-and 10 at one thread, because the threads wait on each other when the machine is loaded.
+both commits, started together, the bench took 12.4 CPU minutes at 36af14f and 8.7 at 560938d (whose
+bench is that of eb5b51a), so it now costs 0.70 of what it did.
+
+A hand run of the old flow at one thread placed the same layout as at four, so the thread count does not
+change the figures. At four threads the two global placement passes alone took 48 CPU seconds each,
+against 7 and 10 at one thread, because the threads wait on each other when the machine is loaded.
 
 Detailed routing is now two thirds of the bench. Its first two iterations each take about 2 CPU minutes
 whatever the placement (see Settings), so the bench cannot come down to 0.55 of its former time without
