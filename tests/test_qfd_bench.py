@@ -98,8 +98,8 @@ def test_a_point_that_stops_on_a_small_step_runs_again_at_the_default(tmp_path, 
     run, decks = fake_run(1, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
-    assert qfd.run_point(tmp_path, 30, 135, 14, "net_p30_b") == (3, 0.0)
-    assert [f".options {options}" in deck for deck, options in zip(decks, (qfd.OPTIONS, qfd.RETRY_OPTIONS))] == [True, True]
+    assert qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.COARSE) == (3, 0.0)
+    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.COARSE, qfd.RETRY))] == [True, True]
 
 
 @pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (2, "Timestep too small")])
@@ -108,4 +108,56 @@ def test_other_failures_and_a_second_stop_still_fail(tmp_path, monkeypatch, fail
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
     with pytest.raises(qfd.spice.SimulationFailed):
-        qfd.run_point(tmp_path, 30, 135, 14, "net_p30_b")
+        qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.COARSE)
+
+
+@pytest.mark.parametrize("step", [qfd.COARSE, qfd.FINE])
+def test_deck_takes_the_step_asked_for(step):
+    text = qfd.deck(40, 10, 8, "net_p40_a", step)
+    assert f"\n.options {step.options}\n" in text
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 (\S+) uic$", text)[1] == f"{step.max_step:g}"
+
+
+def test_the_coarse_step_is_coarser_on_both_counts():
+    tolerance = {step: float(re.search(r"reltol=(\S+)", step.options)[1]) if "reltol" in step.options else 1e-3
+                 for step in (qfd.COARSE, qfd.FINE)}
+    assert tolerance[qfd.COARSE] > tolerance[qfd.FINE]
+    assert qfd.COARSE.max_step > qfd.FINE.max_step
+
+
+@pytest.mark.parametrize("error, step", [(-60, 160), (-30, 280), (30, 120), (75, 300), (100, 0), (125, 100), (150, 200)])
+def test_quadrant_step_in_hundredths(error, step):
+    assert qfd.quadrant_step(error) == step
+
+
+@pytest.mark.parametrize("error, cycles", [(-60, 8), (-50, 8), (-40, 8), (-30, 8), (30, 14), (40, 8), (50, 8),
+                                           (75, 8), (100, 14), (125, 14), (150, 8)])
+def test_far_points_keep_the_long_window_where_the_first_up_can_come_late(error, cycles):
+    assert qfd.far_cycles(error) == cycles
+
+
+@pytest.mark.parametrize("error, tags", [(-60, "ab"), (-50, "a"), (-40, "a"), (-30, "a"), (30, "ab"), (40, "ab"),
+                                         (50, "a"), (75, "a"), (100, "ab"), (125, "ab"), (150, "a")])
+def test_far_points_drop_phase_b_only_where_every_step_reads_up(error, tags):
+    assert "".join(qfd.far_phases(error)) == tags
+
+
+def test_grid_holds_every_error_of_both_rows_and_no_onset_point():
+    errors = {point.error for point in qfd.grid_points()}
+    assert errors == set(qfd.SIGN_ERRORS) | set(qfd.FAR_ERRORS)
+    assert not errors & set(qfd.ONSET_ERRORS)
+    names = [point.name for point in qfd.grid_points()]
+    assert len(names) == len(set(names)) == 28
+
+
+def test_onset_grid_reads_every_phase_up_to_the_top():
+    points = qfd.onset_points()
+    assert sorted({point.error for point in points}) == [27, 28, 29, 30]
+    assert [point.cycles for point in points if point.error == 30] == [qfd.FAR_CYCLES] * 2
+    assert len(points) == 4 * 3 + 2
+
+
+def test_sweep_covers_only_the_one_phase_points_and_not_phase_a():
+    points = qfd.sweep_points()
+    assert {point.error for point in points} == {-50, -40, -30, 50, 75, 150}
+    assert qfd.FAR_PHASES["a"] not in {point.phase for point in points}

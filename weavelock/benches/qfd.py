@@ -1,8 +1,10 @@
 """Quadricorrelator bench: net up and down count of the detectors against frequency error."""
 
+import argparse
 import math
 import resource
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -15,15 +17,20 @@ EDGE = 20e-12
 SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
-MAX_STEP = 50e-12
 
+# Time steps
 # The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
 # default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
 # "timestep too small" a few picoseconds after a clock edge. trtol 20 takes about a third
 # fewer Newton iterations than the default of 7, but it too can stop that way now and then,
-# so such a point runs again at the default.
-OPTIONS = "method=trap chgtol=1e-17 trtol=20"
-RETRY_OPTIONS = "method=trap chgtol=1e-17"
+# so such a point runs again at RETRY. The bench runs at COARSE, which gave the same count
+# as FINE at every point of the grid at the slow corner. reltol 5e-3 or a 200 ps ceiling
+# stop on the reference node within the first 20 ns.
+Step = namedtuple("Step", "options max_step")
+COARSE = Step("method=trap chgtol=1e-17 trtol=20 reltol=3e-3", 100e-12)
+FINE = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
+RETRY = Step("method=trap chgtol=1e-17", 50e-12)
+STEPS = {"coarse": COARSE, "fine": FINE}
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # x is f_feedback / f_target - 1, in percent
@@ -36,6 +43,7 @@ FAR_ERRORS = (-60, -50, -40, -30, 30, 40, 50, 75, 100, 125, 150)
 # sampler offset or step error decides, and that is not the QFD under test.
 FAR_PHASES = {"a": 10, "b": 135}
 FAR_CYCLES = 14
+SHORT_CYCLES = 8
 SIGN_STEPS = 2
 
 # Just above +25% a double step comes every 1/(4d) cycles for x = 0.25 + d. Each onset point
@@ -46,7 +54,11 @@ ONSET_PHASES = {"a": 10, "b": 32.5, "c": 55, "d": 77.5}
 ONSET_TOP = 30
 ONSET_PERIODS = 2
 
-WORKERS = 3
+# phases of the check that one phase is enough where far_phases() keeps one
+SWEEP_PHASES = {"b": 135, "c": 32.5, "d": 55, "e": 77.5}
+
+# signoff gives the bench one core; the hand runs take more with --workers
+WORKERS = 1
 
 # Each point starts as after a quiet stretch: the samplers and the previous-sample flops
 # hold the first sample, the hold is idle, the guard window opens at the second falling edge
@@ -103,7 +115,7 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles, name, options=OPTIONS):
+def deck(error, phase, cycles, name, step=COARSE):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
@@ -125,8 +137,8 @@ def deck(error, phase, cycles, name, options=OPTIONS):
         *[f"nload{net}p {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTIONS}\n"
           f"nload{net}n {net}_load {net} 0 0 nmos_lvt l=20n nfin=2 {JUNCTIONS}" for net in ("bb_up", "qfd_up", "qfd_dn")],
         f".ic {start_state(phase)}",
-        f".options {options}",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP} uic",
+        f".options {step.options}",
+        f".tran 1p {stop:.6e} 0 {step.max_step:g} uic",
         ".control",
         "run",
         f"wrdata {name}.txt v(ref) v(qfd_up) v(qfd_dn) v(bb_up) i(vdd)",
@@ -139,6 +151,29 @@ def deck(error, phase, cycles, name, options=OPTIONS):
 def sign_cycles(error):
     """Enough cycles for SIGN_STEPS quadrant steps at 4 |x| steps a cycle, and one more."""
     return math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+
+
+def quadrant_step(error):
+    """Mean forward quadrant step a reference cycle, 0 to 4, in hundredths."""
+    return 4 * error % 400
+
+
+def far_cycles(error):
+    """Short window where a slow or double step comes at least every other cycle.
+
+    Between steps of 1 and 2 that holds when half or more are double, and steps of 2 and 3
+    are all slow or double. Elsewhere (+30%, where a double step comes every fifth cycle, and
+    +100% and +125%, where only the guard's hold gives up) the first up can come 5 cycles
+    late, so those points keep the long window.
+    """
+    return SHORT_CYCLES if 150 <= quadrant_step(error) <= 300 else FAR_CYCLES
+
+
+def far_phases(error):
+    """Phase a alone where every step is slow or double, so every cycle reads up from any phase."""
+    if 200 <= quadrant_step(error) <= 300:
+        return {"a": FAR_PHASES["a"]}
+    return FAR_PHASES
 
 
 def onset_cycles(error):
@@ -163,6 +198,28 @@ def up_onset(nets_by_error):
     return onset
 
 
+Point = namedtuple("Point", "error phase cycles name")
+
+
+def grid_points():
+    points = [Point(error, SIGN_PHASE, sign_cycles(error), point_name(error)) for error in SIGN_ERRORS]
+    points += [Point(error, phase, far_cycles(error), point_name(error, tag))
+               for error in FAR_ERRORS for tag, phase in far_phases(error).items()]
+    return points
+
+
+def onset_points():
+    points = [Point(error, phase, onset_cycles(error), point_name(error, tag))
+              for error in ONSET_ERRORS for tag, phase in ONSET_PHASES.items()]
+    points += [Point(ONSET_TOP, phase, FAR_CYCLES, point_name(ONSET_TOP, tag)) for tag, phase in FAR_PHASES.items()]
+    return points
+
+
+def sweep_points():
+    return [Point(error, phase, far_cycles(error), point_name(error, tag))
+            for error in FAR_ERRORS if len(far_phases(error)) == 1 for tag, phase in SWEEP_PHASES.items()]
+
+
 def net_count(folder, name):
     t, columns = spice.read_wrdata(folder / f"{name}.txt")
     level = spice.vdd() / 2
@@ -175,55 +232,68 @@ def net_count(folder, name):
     return measure.qfd_net_count(up, dn), power
 
 
-def run_point(folder, error, phase, cycles, name):
+def run_point(folder, point, step):
     # one folder a point, so that parallel runs never share a .spiceinit being written
+    error, phase, cycles, name = point
     folder = folder / name
     folder.mkdir(exist_ok=True)
     try:
-        spice.run(deck(error, phase, cycles, name), folder, name)
+        spice.run(deck(error, phase, cycles, name, step), folder, name)
     except spice.SimulationFailed:
         if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
             raise
-        print(f"{name}: timestep too small at {OPTIONS}, rerun at {RETRY_OPTIONS}", file=sys.stderr)
-        spice.run(deck(error, phase, cycles, name, RETRY_OPTIONS), folder, name)
+        print(f"{name}: timestep too small at {step.options}, rerun at {RETRY.options}", file=sys.stderr)
+        spice.run(deck(error, phase, cycles, name, RETRY), folder, name)
     return net_count(folder, name)
 
 
-def main():
-    folder = spice.run_folder("qfd")
-    points = [(error, SIGN_PHASE, sign_cycles(error), point_name(error)) for error in SIGN_ERRORS]
-    points += [(error, phase, FAR_CYCLES, point_name(error, tag))
-               for error in FAR_ERRORS for tag, phase in FAR_PHASES.items()]
-    points += [(error, phase, onset_cycles(error), point_name(error, tag))
-               for error in ONSET_ERRORS for tag, phase in ONSET_PHASES.items()]
-
-    # longest first, so that the workers finish together
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {point[3]: pool.submit(run_point, folder, *point)
-                   for point in sorted(points, key=lambda point: -point[2])}
+def run_points(folder, points, step, workers):
+    """Net and power of each point by name, longest first so that the workers finish together."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {point.name: pool.submit(run_point, folder, point, step)
+                   for point in sorted(points, key=lambda point: -point.cycles)}
         try:
-            results = {name: futures[name].result() for name in (point[3] for point in points)}
+            return {point.name: futures[point.name].result() for point in points}
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--grid", choices=("rows", "onset", "sweep"), default="rows",
+                        help="the rows' grid, the onset points from +27%% to +30%%, or the one-phase far points "
+                             "from more phases")
+    parser.add_argument("--step", choices=sorted(STEPS), default="coarse")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args()
+
+    step = STEPS[arguments.step]
+    points = {"rows": grid_points, "onset": onset_points, "sweep": sweep_points}[arguments.grid]()
+    bench = "qfd" if arguments.grid == "rows" and arguments.step == "coarse" else f"qfd-{arguments.grid}-{arguments.step}"
+    results = run_points(spice.run_folder(bench), points, step, arguments.workers)
     nets = {name: net for name, (net, _) in results.items()}
-    powers = [power for _, power in results.values()]
-
-    # up is right for slow feedback (x < 0), down for fast
-    sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
-    far = [nets[point_name(error, tag)] for error in FAR_ERRORS for tag in FAR_PHASES]
-    onset_nets = {error: [nets[point_name(error, tag)] for tag in ONSET_PHASES] for error in ONSET_ERRORS}
-    onset_nets[ONSET_TOP] = [nets[point_name(ONSET_TOP, tag)] for tag in FAR_PHASES]
-    onset = up_onset(onset_nets)
-
     for name, net in nets.items():
         print(f"{name} = {net}")
-    print(f"sign_net_min = {int(min(sign_right))}")
-    print(f"far_net_up_min = {int(min(far))}")
-    # no onset in the tested range prints the range's top, which the pending row still catches
-    print(f"up_onset_pct = {onset if onset is not None else ONSET_TOP + 1}")
-    print(f"power_mw = {np.mean(powers):.4f}")
-    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+
+    if arguments.grid == "rows":
+        # up is right for slow feedback (x < 0), down for fast
+        sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
+        far = [nets[point.name] for point in points if point.error in FAR_ERRORS]
+        print(f"sign_net_min = {int(min(sign_right))}")
+        print(f"far_net_up_min = {int(min(far))}")
+        print(f"power_mw = {np.mean([power for _, power in results.values()]):.4f}")
+    elif arguments.grid == "onset":
+        onset_nets = {error: [nets[point.name] for point in points if point.error == error] for error in (*ONSET_ERRORS, ONSET_TOP)}
+        onset = up_onset(onset_nets)
+        # no onset in the tested range prints the range's top, which the pending row still catches
+        print(f"up_onset_pct = {onset if onset is not None else ONSET_TOP + 1}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
