@@ -94,16 +94,27 @@ def fake_run(failures, log_text):
     return run, decks
 
 
-def test_a_point_that_stops_on_a_small_step_runs_again_at_the_default(tmp_path, monkeypatch):
-    run, decks = fake_run(1, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
+@pytest.mark.parametrize("stops, steps", [(1, ("COARSE", "FINE")), (2, ("COARSE", "FINE", "RETRY"))])
+def test_a_point_that_stops_on_a_small_step_runs_again_finer(tmp_path, monkeypatch, stops, steps):
+    run, decks = fake_run(stops, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
     assert qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.COARSE) == (3, 0.0)
-    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.COARSE, qfd.RETRY))] == [True, True]
+    assert len(decks) == len(steps)
+    for deck, step in zip(decks, steps):
+        assert f"\n.options {getattr(qfd, step).options}\n" in deck
 
 
-@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (2, "Timestep too small")])
-def test_other_failures_and_a_second_stop_still_fail(tmp_path, monkeypatch, failures, log_text):
+def test_a_point_asked_at_the_fine_step_goes_straight_to_the_default(tmp_path, monkeypatch):
+    run, decks = fake_run(1, "Timestep too small")
+    monkeypatch.setattr(qfd.spice, "run", run)
+    monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
+    qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.FINE)
+    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.FINE, qfd.RETRY))] == [True, True]
+
+
+@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (3, "Timestep too small")])
+def test_other_failures_and_a_stop_at_the_default_still_fail(tmp_path, monkeypatch, failures, log_text):
     run, _ = fake_run(failures, log_text)
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
@@ -119,10 +130,19 @@ def test_deck_takes_the_step_asked_for(step):
 
 
 def test_the_coarse_step_is_coarser_on_both_counts():
-    tolerance = {step: float(re.search(r"reltol=(\S+)", step.options)[1]) if "reltol" in step.options else 1e-3
-                 for step in (qfd.COARSE, qfd.FINE)}
-    assert tolerance[qfd.COARSE] > tolerance[qfd.FINE]
+    trtol = {step: float(re.search(r"trtol=(\S+)", step.options)[1]) for step in (qfd.COARSE, qfd.FINE)}
+    assert trtol[qfd.COARSE] > trtol[qfd.FINE]
     assert qfd.COARSE.max_step > qfd.FINE.max_step
+    assert "trtol" not in qfd.RETRY.options
+
+
+def test_points_that_stop_at_the_coarse_step_start_fine(tmp_path, monkeypatch):
+    steps = {}
+    monkeypatch.setattr(qfd, "run_point", lambda folder, point, step: steps.setdefault(point.name, step) and (1, 0.0))
+    points = [qfd.Point(30, 10, 14, "net_p30_a"), qfd.Point(30, 135, 14, "net_p30_b")]
+    assert set(qfd.run_points(tmp_path, points, qfd.COARSE, 2)) == {"net_p30_a", "net_p30_b"}
+    assert steps == {"net_p30_a": qfd.FINE, "net_p30_b": qfd.COARSE}
+    assert set(qfd.FINE_POINTS) <= {point.name for point in qfd.grid_points()}
 
 
 @pytest.mark.parametrize("error, step", [(-60, 160), (-30, 280), (30, 120), (75, 300), (100, 0), (125, 100), (150, 200)])

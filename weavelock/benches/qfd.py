@@ -21,16 +21,18 @@ SKIP_CYCLES = 2
 # Time steps
 # The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
 # default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
-# "timestep too small" a few picoseconds after a clock edge. trtol 20 takes about a third
-# fewer Newton iterations than the default of 7, but it too can stop that way now and then,
-# so such a point runs again at RETRY. The bench runs at COARSE, which gave the same count
-# as FINE at every point of the grid at the slow corner. reltol 5e-3 or a 200 ps ceiling
-# stop on the reference node within the first 20 ns.
+# "timestep too small" a few picoseconds after a clock edge. A larger trtol or reltol, or a
+# longer ceiling, stops the same way on the reference node at some points, so a point that
+# stops runs again one step finer. At the slow corner COARSE took about 18% fewer time points
+# than FINE and gave the same count at every point it ran through. It stopped on
+# FINE_POINTS, which therefore run at FINE from the start.
 Step = namedtuple("Step", "options max_step")
-COARSE = Step("method=trap chgtol=1e-17 trtol=20 reltol=3e-3", 100e-12)
+COARSE = Step("method=trap chgtol=1e-17 trtol=40", 100e-12)
 FINE = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
 RETRY = Step("method=trap chgtol=1e-17", 50e-12)
 STEPS = {"coarse": COARSE, "fine": FINE}
+FINER = {COARSE: FINE, FINE: RETRY}
+FINE_POINTS = ("net_p30_a", "net_p100_b")
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # x is f_feedback / f_target - 1, in percent
@@ -170,7 +172,11 @@ def far_cycles(error):
 
 
 def far_phases(error):
-    """Phase a alone where every step is slow or double, so every cycle reads up from any phase."""
+    """Phase a alone where every step is slow or double, so every cycle reads up from any phase.
+
+    The sweep grid ran these six points from four more phases at the slow corner, and every
+    run read up in every cycle, as phase a does.
+    """
     if 200 <= quadrant_step(error) <= 300:
         return {"a": FAR_PHASES["a"]}
     return FAR_PHASES
@@ -237,20 +243,22 @@ def run_point(folder, point, step):
     error, phase, cycles, name = point
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    try:
-        spice.run(deck(error, phase, cycles, name, step), folder, name)
-    except spice.SimulationFailed:
-        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
-            raise
-        print(f"{name}: timestep too small at {step.options}, rerun at {RETRY.options}", file=sys.stderr)
-        spice.run(deck(error, phase, cycles, name, RETRY), folder, name)
-    return net_count(folder, name)
+    while True:
+        try:
+            spice.run(deck(error, phase, cycles, name, step), folder, name)
+            return net_count(folder, name)
+        except spice.SimulationFailed:
+            finer = FINER.get(step)
+            if finer is None or "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+                raise
+            print(f"{name}: timestep too small at {step.options}, rerun at {finer.options}", file=sys.stderr)
+            step = finer
 
 
 def run_points(folder, points, step, workers):
     """Net and power of each point by name, longest first so that the workers finish together."""
     with ThreadPoolExecutor(workers) as pool:
-        futures = {point.name: pool.submit(run_point, folder, point, step)
+        futures = {point.name: pool.submit(run_point, folder, point, FINE if point.name in FINE_POINTS else step)
                    for point in sorted(points, key=lambda point: -point.cycles)}
         try:
             return {point.name: futures[point.name].result() for point in points}
