@@ -44,12 +44,11 @@ logic-cases: netlists
 	    --params-only tests/cases/model_params_fast.json
 
 # QFD up onset from +27% to +30% on the schematic at the three corners, by hand outside CI, in
-# runs/qfd-onset-fine/<corner>; prints each point's net and up_onset_pct
+# runs/qfd-onset/<corner>; prints each point's net and up_onset_pct
 .PHONY: qfd-onset
 qfd-onset: netlists
 	@for corner in typical slow fast; do echo "== qfd onset, $$corner"; \
-	    $(MODEL_CASE_ENV) SIGNOFF_CORNER=$$corner $(PYTHON) -m weavelock.benches.qfd --grid onset --step fine \
-	    --workers 3 || exit 1; done
+	    $(MODEL_CASE_ENV) SIGNOFF_CORNER=$$corner $(PYTHON) -m weavelock.benches.qfd --grid onset --workers 3 || exit 1; done
 
 # DCO tuning curves of the schematic at the three corners, in runs/tuning, and doc/dco_tuning.png.
 # A corner is swept again only when the cells or the DCO bench are newer than its table.

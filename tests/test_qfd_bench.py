@@ -94,55 +94,37 @@ def fake_run(failures, log_text):
     return run, decks
 
 
-@pytest.mark.parametrize("stops, steps", [(1, ("COARSE", "FINE")), (2, ("COARSE", "FINE", "RETRY"))])
-def test_a_point_that_stops_on_a_small_step_runs_again_finer(tmp_path, monkeypatch, stops, steps):
-    run, decks = fake_run(stops, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
+def test_a_point_that_stops_on_a_small_step_runs_again_at_the_default(tmp_path, monkeypatch):
+    run, decks = fake_run(1, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
-    assert qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.COARSE) == (3, 0.0)
-    assert len(decks) == len(steps)
-    for deck, step in zip(decks, steps):
-        assert f"\n.options {getattr(qfd, step).options}\n" in deck
+    assert qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b")) == (3, 0.0)
+    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.STEP, qfd.RETRY))] == [True, True]
 
 
-def test_a_point_asked_at_the_fine_step_goes_straight_to_the_default(tmp_path, monkeypatch):
-    run, decks = fake_run(1, "Timestep too small")
-    monkeypatch.setattr(qfd.spice, "run", run)
-    monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
-    qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.FINE)
-    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.FINE, qfd.RETRY))] == [True, True]
-
-
-@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (3, "Timestep too small")])
-def test_other_failures_and_a_stop_at_the_default_still_fail(tmp_path, monkeypatch, failures, log_text):
+@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (2, "Timestep too small")])
+def test_other_failures_and_a_second_stop_still_fail(tmp_path, monkeypatch, failures, log_text):
     run, _ = fake_run(failures, log_text)
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
     with pytest.raises(qfd.spice.SimulationFailed):
-        qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"), qfd.COARSE)
+        qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"))
 
 
-@pytest.mark.parametrize("step", [qfd.COARSE, qfd.FINE])
+@pytest.mark.parametrize("step", ["STEP", "RETRY"])
 def test_deck_takes_the_step_asked_for(step):
+    step = getattr(qfd, step)
     text = qfd.deck(40, 10, 8, "net_p40_a", step)
     assert f"\n.options {step.options}\n" in text
     assert re.search(r"(?m)^\.tran 1p \S+ 0 (\S+) uic$", text)[1] == f"{step.max_step:g}"
 
 
-def test_the_coarse_step_is_coarser_on_both_counts():
-    trtol = {step: float(re.search(r"trtol=(\S+)", step.options)[1]) for step in (qfd.COARSE, qfd.FINE)}
-    assert trtol[qfd.COARSE] > trtol[qfd.FINE]
-    assert qfd.COARSE.max_step > qfd.FINE.max_step
-    assert "trtol" not in qfd.RETRY.options
-
-
-def test_points_that_stop_at_the_coarse_step_start_fine(tmp_path, monkeypatch):
-    steps = {}
-    monkeypatch.setattr(qfd, "run_point", lambda folder, point, step: steps.setdefault(point.name, step) and (1, 0.0))
-    points = [qfd.Point(30, 10, 14, "net_p30_a"), qfd.Point(30, 135, 14, "net_p30_b")]
-    assert set(qfd.run_points(tmp_path, points, qfd.COARSE, 2)) == {"net_p30_a", "net_p30_b"}
-    assert steps == {"net_p30_a": qfd.FINE, "net_p30_b": qfd.COARSE}
-    assert set(qfd.FINE_POINTS) <= {point.name for point in qfd.grid_points()}
+def test_every_point_runs_once_and_comes_back_under_its_name(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(qfd, "run_point", lambda folder, point: runs.append(point.name) or (point.error, 0.0))
+    points = [qfd.Point(30, 10, 14, "net_p30_a"), qfd.Point(-60, 135, 8, "net_m60_b")]
+    assert qfd.run_points(tmp_path, points, 2) == {"net_p30_a": (30, 0.0), "net_m60_b": (-60, 0.0)}
+    assert sorted(runs) == ["net_m60_b", "net_p30_a"]
 
 
 @pytest.mark.parametrize("error, step", [(-60, 160), (-30, 280), (30, 120), (75, 300), (100, 0), (125, 100), (150, 200)])

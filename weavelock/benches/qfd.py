@@ -18,21 +18,15 @@ SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
 
-# Time steps
 # The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
 # default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
-# "timestep too small" a few picoseconds after a clock edge. A larger trtol or reltol, or a
-# longer ceiling, stops the same way on the reference node at some points, so a point that
-# stops runs again one step finer. At the slow corner COARSE took about 18% fewer time points
-# than FINE and gave the same count at every point it ran through. It stopped on
-# FINE_POINTS, which therefore run at FINE from the start.
+# "timestep too small" a few picoseconds after a clock edge. trtol 20 takes about a third
+# fewer Newton iterations than the default of 7, but it too can stop that way now and then,
+# so such a point runs again at RETRY. A coarser step (trtol 40 and a 100 ps ceiling) gave the
+# same counts at the slow corner but stopped at most points at the fast corner.
 Step = namedtuple("Step", "options max_step")
-COARSE = Step("method=trap chgtol=1e-17 trtol=40", 100e-12)
-FINE = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
+STEP = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
 RETRY = Step("method=trap chgtol=1e-17", 50e-12)
-STEPS = {"coarse": COARSE, "fine": FINE}
-FINER = {COARSE: FINE, FINE: RETRY}
-FINE_POINTS = ("net_p30_a", "net_p100_b")
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # x is f_feedback / f_target - 1, in percent
@@ -117,7 +111,7 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles, name, step=COARSE):
+def deck(error, phase, cycles, name, step=STEP):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
@@ -238,27 +232,25 @@ def net_count(folder, name):
     return measure.qfd_net_count(up, dn), power
 
 
-def run_point(folder, point, step):
+def run_point(folder, point):
     # one folder a point, so that parallel runs never share a .spiceinit being written
     error, phase, cycles, name = point
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    while True:
-        try:
-            spice.run(deck(error, phase, cycles, name, step), folder, name)
-            return net_count(folder, name)
-        except spice.SimulationFailed:
-            finer = FINER.get(step)
-            if finer is None or "timestep too small" not in (folder / f"{name}.log").read_text().lower():
-                raise
-            print(f"{name}: timestep too small at {step.options}, rerun at {finer.options}", file=sys.stderr)
-            step = finer
+    try:
+        spice.run(deck(error, phase, cycles, name), folder, name)
+    except spice.SimulationFailed:
+        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+            raise
+        print(f"{name}: timestep too small at {STEP.options}, rerun at {RETRY.options}", file=sys.stderr)
+        spice.run(deck(error, phase, cycles, name, RETRY), folder, name)
+    return net_count(folder, name)
 
 
-def run_points(folder, points, step, workers):
+def run_points(folder, points, workers):
     """Net and power of each point by name, longest first so that the workers finish together."""
     with ThreadPoolExecutor(workers) as pool:
-        futures = {point.name: pool.submit(run_point, folder, point, FINE if point.name in FINE_POINTS else step)
+        futures = {point.name: pool.submit(run_point, folder, point)
                    for point in sorted(points, key=lambda point: -point.cycles)}
         try:
             return {point.name: futures[point.name].result() for point in points}
@@ -277,14 +269,12 @@ def main():
     parser.add_argument("--grid", choices=("rows", "onset", "sweep"), default="rows",
                         help="the rows' grid, the onset points from +27%% to +30%%, or the one-phase far points "
                              "from more phases")
-    parser.add_argument("--step", choices=sorted(STEPS), default="coarse")
     parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args()
 
-    step = STEPS[arguments.step]
     points = {"rows": grid_points, "onset": onset_points, "sweep": sweep_points}[arguments.grid]()
-    bench = "qfd" if arguments.grid == "rows" and arguments.step == "coarse" else f"qfd-{arguments.grid}-{arguments.step}"
-    results = run_points(spice.run_folder(bench), points, step, arguments.workers)
+    bench = "qfd" if arguments.grid == "rows" else f"qfd-{arguments.grid}"
+    results = run_points(spice.run_folder(bench), points, arguments.workers)
     nets = {name: net for name, (net, _) in results.items()}
     for name, net in nets.items():
         print(f"{name} = {net}")
