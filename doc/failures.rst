@@ -166,6 +166,17 @@ had cured. The bench uses trtol = 20 instead, which took 31% fewer Newton iterat
 (phase ``_b``) near the end of its run, so a point that stops with "timestep too small" now runs again
 at the default trtol.
 
+A coarser qfd step stops on the reference node
+----------------------------------------------
+
+To cut the qfd bench's CPU time we tried coarser steps than trtol = 20 with a 50 ps ceiling. At the slow
+corner, reltol = 3e-3 with a 100 ps ceiling stopped with "timestep too small" on node ``ref`` at 6 of the
+28 grid points, each of which then ran again at the default trtol. trtol = 40 with a 100 ps ceiling gave
+the same counts at slow with 27% fewer time points, but it stopped at 12 of 26 points at typical and at 19
+of the first 21 at fast, and its typical run took 11.34 CPU minutes against 7.66 at the old step.
+reltol = 5e-3, trtol = 70 and a 200 ps ceiling stopped sooner and more often. The bench stays on the old
+step (doc/blocks/detectors.rst, Time step).
+
 qfd bench start drained w2 at the slow corner
 ---------------------------------------------
 

@@ -266,9 +266,10 @@ Onset above +25%
 Just above +25% the feedback steps one quadrant clockwise every cycle, which counts down. At x = 0.25 + d
 a double step comes every 1/(4d) cycles and brings a hold of H cycles of up, so the long-run net is up only
 when 8dH > 1. For the hold of 6.5 cycles on average that means d above 1.9%. A short window that starts
-just after a double step reads down even where the long-run net is up, so the bench runs each onset point
-over two double-step periods from four start phases (below) and prints ``up_onset_pct``, the lowest error
-from which every tested point up to +30% reads up from every phase.
+just after a double step reads down even where the long-run net is up, so each onset point runs over two
+double-step periods from four start phases. ``make qfd-onset`` runs these points by hand, outside CI, at
+the three corners and prints ``up_onset_pct``, the lowest error from which every tested point up to +30%
+reads up from every phase.
 
 =================  ================  ================  ================
 Error, cycles      typical           slow              fast
@@ -281,7 +282,9 @@ onset              28%               29%               28%
 =================  ================  ================  ================
 
 The first column gives the error and the cycles counted, and each entry lists the nets of the start
-phases (``_a`` to ``_d``, or ``_a`` and ``_b`` of the far grid at +30%).
+phases (``_a`` to ``_d``, or ``_a`` and ``_b`` at +30%). The nets are from the schematic, in the run of
+``make qfd-onset`` at commit f191af7, at the bench's step. They are the same as in the bench's runs before
+the onset points left it, and the run took 6.98, 7.54 and 9.80 CPU minutes at typical, slow and fast.
 
 The I/Q skew bounds the hold from the other side. With a skew of e degrees, double steps begin at
 25(1 - e/90)%, and a hold longer than about 45/e cycles turns the +25% point up. The chain bench's worst
@@ -318,27 +321,44 @@ qfd_sign              ``sign_net_min``, the least net count in the right directi
                       The right direction is up for x < 0 and down for x > 0, so the figure
                       is the least of -sign(x) net.
 qfd_far               ``far_net_up_min``, the least net count over x = -60, -50, -40, -30, +30,
-                      +40, +50, +75, +100, +125 and +150%, each with I at 10 degrees (``_a``) and
-                      at 135 degrees (``_b``) at the first sample. Up is right on both sides of
-                      the range: below -25% the feedback is slow, and above +30% the search must
-                      climb and wrap.
-(pending)             ``up_onset_pct``, the lowest error from which every point from there to
-                      +30% reads up from every phase, over +27, +28 and +29% with I at 10, 32.5,
-                      55 and 77.5 degrees (``_a`` to ``_d``) and the two +30% points of
-                      ``qfd_far``. The specification asks for 25%.
+                      +40, +50, +75, +100, +125 and +150%, with I at 10 degrees (``_a``) at the
+                      first sample, and at 135 degrees (``_b``) as well where the start phase
+                      can change the count. Up is right on both sides of the range: below
+                      -25% the feedback is slow, and above +30% the search must climb and wrap.
 ====================  =====================================================================
 
-The small errors run long enough for two quadrant steps and one more cycle (26 cycles at 2%, 3 at 25%), the
-far points run 14 cycles, and the onset points two double-step periods (25, 17 and 13 cycles). The onset
-phases are spread over one quadrant, because the phase modulo 90 degrees decides how soon the first double
-step comes. The bench also prints each point's net (``net_p2``, ``net_m30_a``, ``net_p27_c``, ...; up less
-down, not corrected for sign), the mean supply power of the three cells and their load inverters, and the
-CPU minutes of its ngspice runs.
+The bench also prints each point's net (``net_p2``, ``net_m30_a``, ...; up less down, not corrected for
+sign), the mean supply power of the three cells and their load inverters, and the CPU minutes of its
+ngspice runs. Under signoff it runs one point at a time.
 
-It uses trap integration with a 50 ps maximum step, a charge tolerance of 1e-17 C and trtol = 20. With the
-default charge tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep too small".
-trtol = 20 (the default is 7) takes about 30% fewer Newton iterations, and a point that still stops that way
-runs again at the default. In the runs below 2 (typical), none (slow) and 10 (fast) of the 46 points ran again that way.
+Windows and start phases
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The small errors run long enough for two quadrant steps from any phase and one more cycle (26 cycles at
+2%, 3 at 25%). The sampled phase of I moves by 4x quadrants a cycle, so each far point steps by the two
+whole numbers of quadrants around 4x modulo 4. A step of one quadrant forward is fast (down), two is a
+double step (hold, up), three is one back (slow, up), and none gives nothing. That sets the far windows
+and phases:
+
+==============================  ===========  ===============  ======  ======
+x                               Steps        Up from          Cycles  Phases
+==============================  ===========  ===============  ======  ======
+-50, -40, -30, +50, +75, +150%  2 and 3      every cycle      8       _a
+-60, +40%                       1 and 2,     at least every   8       _a, _b
+                                double 60%   other cycle
++30%                            1 and 2,     every fifth      14      _a, _b
+                                double 20%   cycle
++100, +125%                     0 or 1       the guard's      14      _a, _b
+                                             hold only
+==============================  ===========  ===============  ======  ======
+
+Where every step is slow or double, every cycle reads up whatever the start phase, so those points run
+from ``_a`` alone. We checked that at the slow corner with ``SIGNOFF_CORNER=slow python3 -m
+weavelock.benches.qfd --grid sweep --workers 2`` at commit 981a78d, which runs the six points from 135,
+32.5, 55 and 77.5 degrees as well (at reltol = 3e-3, six of them again at the default trtol). All 24 runs
+read 9, as ``_a`` does over its 8 cycles. Everywhere else the phase sets where the double steps or the
+guard's windows fall, and the two phases have given different nets (+30%: 7 and 11, -60% and +40%: 13 and
+15 over 14 cycles at commit 36af14f, +100% at fast: 8 and 10 in an earlier run), so both stay.
 
 Phase ``_a`` starts just after the rising edge of I rather than on it. With I at 0 degrees, the exact ratios
 of +-50% and +150% put every sample right on an edge of I for the whole run, and each reading of I is then
@@ -348,61 +368,109 @@ of 1 to 7 at +-50% (typical and slow), and -1 with an earlier sampler whose risi
 points were 1.8 ps apart. In the loop this case needs a frequency error exact to about 1e-5 and a phase held
 within a picosecond, so the band search does not dwell there.
 
+8 cycles are one guard window and hold at least four slow or double steps. +30%, +100% and +125% keep 14,
+because their first up can come 5 cycles after the start (the +30% ``_a`` run reads down for its first
+four cycles).
+
+The onset points between +25% and +30% are not part of the bench under signoff. ``make qfd-onset`` runs
+them by hand at the three corners (``--grid onset``), in runs/qfd-onset/<corner>, and prints each
+point's net and ``up_onset_pct`` (Onset above +25%).
+
+Time step
+^^^^^^^^^
+
+Every run uses trap integration with a 50 ps maximum step, a charge tolerance of 1e-17 C and trtol = 20.
+With the default charge tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep
+too small". trtol = 20 (the default is 7) takes about 30% fewer Newton iterations, and a point that still
+stops that way runs again at the default.
+
+A coarser step was tried and is not used. With trtol = 40 and a 100 ps ceiling the slow corner gave the
+same count at every point that ran through, in 27% fewer time points. The table compares both steps
+there. The fine column is ``SIGNOFF_CORNER=slow python3 -m weavelock.benches.qfd --grid rows --step fine
+--workers 2`` at commit 981a78d, and the coarse column is ``signoff sim signoff/weavelock.toml qfd
+--corner slow`` at commit f191af7, both on the schematic. ``net_p30_a`` and ``net_p100_b`` stopped with
+"timestep too small" at the coarse step in trial runs of single points, so the f191af7 bench started
+them at the fine step.
+
+============  ======  =======     ============  ======  =======
+Point         fine    coarse      Point         fine    coarse
+============  ======  =======     ============  ======  =======
+net_m25       4       4           net_m60_a     7       7
+net_m20       4       4           net_m60_b     9       9
+net_m15       4       4           net_m50_a     9       9
+net_m10       3       3           net_m40_a     9       9
+net_m5        2       2           net_m30_a     9       9
+net_m2        2       2           net_p30_a     7       stops
+net_p2        -2      -2          net_p30_b     11      11
+net_p5        -2      -2          net_p40_a     7       7
+net_p10       -3      -3          net_p40_b     9       9
+net_p15       -4      -4          net_p50_a     9       9
+net_p20       -4      -4          net_p75_a     9       9
+net_p25       -4      -4          net_p100_a    10      10
+                                  net_p100_b    10      stops
+                                  net_p125_a    5       5
+                                  net_p125_b    5       5
+                                  net_p150_a    9       9
+============  ======  =======     ============  ======  =======
+
+At the other corners the coarse step stopped far more often, on node ``ref``, and every stopped point
+ran again at a finer step. At typical 12 of the 26 points stopped, and the run took 11.34 CPU minutes
+against 7.66 at the fine step (Measured figures). At fast 19 of the first 21 points stopped, and the run
+was ended there. Even at slow the coarse run took 7.77 CPU minutes against 7.14 at the fine step, in runs
+that shared the machine with other benches.
+
+Looser settings stop sooner. At slow the bench at commit 981a78d, with reltol = 3e-3 in place of trtol =
+40, stopped at 6 of the 28 points, and in the single-point trials reltol = 5e-3, trtol = 70 and a 200 ps
+ceiling stopped at most points tried.
+
 Measured figures
 ----------------
 
-All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml qfd --corner NAME`` for
-typical, slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C), two points at a time. Nets are up less
-down.
+All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml qfd --corner NAME`` at
+commit 1478ea9 for typical, slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C), the three run side by
+side. Nets are up less down.
 
-==========  =======  =====  =====     ==========  =======  =====  =====
-Point       typical  slow   fast      Point       typical  slow   fast
-==========  =======  =====  =====     ==========  =======  =====  =====
-net_m25     4        4      4         net_m60_a   13       13     13
-net_m20     4        4      4         net_m60_b   15       15     15
-net_m15     4        4      4         net_m50_a   15       15     15
-net_m10     3        3      3         net_m50_b   15       15     15
-net_m5      2        2      2         net_m40_a   15       15     15
-net_m2      2        2      2         net_m40_b   15       15     15
-net_p2      -2       -2     -2        net_m30_a   15       15     15
-net_p5      -2       -2     -2        net_m30_b   15       15     15
-net_p10     -3       -3     -3        net_p30_a   7        7      7
-net_p15     -4       -4     -4        net_p30_b   11       11     11
-net_p20     -4       -4     -4        net_p40_a   13       13     13
-net_p25     -4       -4     -4        net_p40_b   15       15     15
-net_p27_a   4        4      4         net_p50_a   15       15     15
-net_p27_b   -2       -2     -2        net_p50_b   15       15     15
-net_p27_c   0        0      0         net_p75_a   15       15     15
-net_p27_d   0        0      0         net_p75_b   15       15     15
-net_p28_a   6        0      6         net_p100_a  10       10     8
-net_p28_b   4        4      4         net_p100_b  10       10     10
-net_p28_c   6        6      6         net_p125_a  5        5      5
-net_p28_d   8        8      8         net_p125_b  5        5      5
-net_p29_a   4        4      6         net_p150_a  15       15     15
-net_p29_b   6        6      6         net_p150_b  15       15     15
-net_p29_c   10       10     10
-net_p29_d   14       14     14
-==========  =======  =====  =====     ==========  =======  =====  =====
+============  =======  =====  =====     ============  =======  =====  =====
+Point         typical  slow   fast      Point         typical  slow   fast
+============  =======  =====  =====     ============  =======  =====  =====
+net_m25       4        4      4         net_m60_a     7        7      7
+net_m20       4        4      4         net_m60_b     9        9      9
+net_m15       4        4      4         net_m50_a     9        9      9
+net_m10       3        3      3         net_m40_a     9        9      9
+net_m5        2        2      2         net_m30_a     9        9      9
+net_m2        2        2      2         net_p30_a     7        7      7
+net_p2        -2       -2     -2        net_p30_b     11       11     11
+net_p5        -2       -2     -2        net_p40_a     7        7      7
+net_p10       -3       -3     -3        net_p40_b     9        9      9
+net_p15       -4       -4     -4        net_p50_a     9        9      9
+net_p20       -4       -4     -4        net_p75_a     9        9      9
+net_p25       -4       -4     -4        net_p100_a    10       10     8
+                                        net_p100_b    10       10     10
+                                        net_p125_a    5        5      5
+                                        net_p125_b    5        5      5
+                                        net_p150_a    9        9      9
+============  =======  =====  =====     ============  =======  =====  =====
 
-==================  =======  =======  =======  ============
-Figure              typical  slow     fast     Limit
-==================  =======  =======  =======  ============
-sign_net_min        2        2        2        at least 1
-far_net_up_min      5        5        5        at least 1
-up_onset_pct        28       29       28       25 (pending)
-power_mw            0.0024   0.0025   0.0026
-cpu_minutes         25.53    24.00    30.53
-wall minutes        12.9     12.2     15.5
-==================  =======  =======  =======  ============
+==============================  =======  =======  =======  ============
+Figure                          typical  slow     fast     Limit
+==============================  =======  =======  =======  ============
+sign_net_min                    2        2        2        at least 1
+far_net_up_min                  5        5        5        at least 1
+power_mw                        0.0024   0.0024   0.0026
+CPU minutes (user and system)   7.66     7.14     8.72
+wall minutes                    9.7      9.1      10.8
+points run again at default     1        0        4
+==============================  =======  =======  =======  ============
 
 The weakest far point is +125%, where the rotation reads a fast step every cycle, so the up pulses come
 only from the guard's holds, one for each window of eight cycles.
 
-The grid has 46 points and about 730 reference cycles, against 34 points and about 490 before the onset
-points. One cycle costs about 2.0 to 2.5 CPU seconds against 3.6 before, because the bench holds 253
-devices instead of 291 and trtol = 20 takes fewer iterations. Three quarters of the steps fall in the
-switching events, at 1 to 10 ps each. The bench runs two points at a time, longest first, and took the
-wall minutes above while other benches shared the machine.
+The CPU minutes are user and system time of the whole ``signoff sim`` run, as ``/usr/bin/time`` gives
+them, with other benches sharing the machine. Before this grid, the bench ran 46 points (the onset
+points, both phases everywhere, 14 cycles at every far point) at the same step on three workers, and the
+same command at typical took 23.41 CPU minutes at commit 36af14f. The grid above takes 0.33 of that at
+typical. Of the 15.75 CPU minutes saved, the onset points account for about 7 (their own run takes 6.98
+at typical, Onset above +25%), and the far points that run from one phase or over 8 cycles for the rest.
 
 Model parameters
 ----------------
