@@ -283,8 +283,8 @@ onset              28%               29%               28%
 
 The first column gives the error and the cycles counted, and each entry lists the nets of the start
 phases (``_a`` to ``_d``, or ``_a`` and ``_b`` at +30%). The nets are from the schematic, in the run of
-``make qfd-onset`` at commit f191af7, at the bench's step. They are the same as in the bench's runs before
-the onset points left it, and the run took 6.98, 7.54 and 9.80 CPU minutes at typical, slow and fast.
+``make qfd-onset`` at commit ac007d8, at the bench's step. They are the same as in the bench's runs before
+the onset points left it, and the run took 8.13, 8.01 and 9.83 CPU minutes at typical, slow and fast.
 
 The I/Q skew bounds the hold from the other side. With a skew of e degrees, double steps begin at
 25(1 - e/90)%, and a hold longer than about 45/e cycles turns the +25% point up. The chain bench's worst
@@ -469,8 +469,9 @@ The CPU minutes are user and system time of the whole ``signoff sim`` run, as ``
 them, with other benches sharing the machine. Before this grid, the bench ran 46 points (the onset
 points, both phases everywhere, 14 cycles at every far point) at the same step on three workers, and the
 same command at typical took 23.41 CPU minutes at commit 36af14f. The grid above takes 0.33 of that at
-typical. Of the 15.75 CPU minutes saved, the onset points account for about 7 (their own run takes 6.98
-at typical, Onset above +25%), and the far points that run from one phase or over 8 cycles for the rest.
+typical. Of the 15.75 CPU minutes saved, the onset points account for about 7 to 8 (their own run takes
+8.13 at typical, Onset above +25%), and the far points that run from one phase or over 8 cycles for the
+rest.
 
 Model parameters
 ----------------
