@@ -311,6 +311,42 @@ def test_cycle_counts_of_a_right_and_a_wrong_division():
     assert list(counts[:3]) == [0, 0, -1] and not np.any(counts[3:])
 
 
+def square(t, period, rise_at):
+    """0 to 0.7 V clock with edges of about 30 ps whose rising crossings sit at rise_at + k period."""
+    return 0.35 + 0.35 * np.tanh(20 * np.sin(2 * np.pi * (t - rise_at) / period))
+
+
+def locked_run(stop, lag=3e-12):
+    """Eleven reference edges from 2 ns, I lagging each by lag, flags high, and the run's end at stop."""
+    t = np.arange(0, stop, 1e-12)
+    high = np.full(t.size, 0.7)
+    waves = {"ref": square(t, 4e-9, 2e-9) * (t >= 1.5e-9), "i": square(t, 4e-9, 2e-9 + lag),
+             "bb_up": square(t, 8e-9, 0.5e-9), "qfd_up": 0 * t, "qfd_dn": 0 * t, "lock": high, "lol": 0 * t}
+    return t, waves
+
+
+def test_cycle_records_without_flags_end_just_after_the_last_edge():
+    t, waves = locked_run(2e-9 + 40e-9 + loop.RUN_TAIL)
+    records = loop.cycle_records(t, waves, 1.5e-9, 11, flags=False)
+    assert records["ref_rise"].size == 11 and "locked" not in records and "lost" not in records
+    assert records["error"] == pytest.approx(np.full(11, 3e-12), abs=0.01e-12)
+    assert list(records["decisions"][:4]) == [True, False, True, False]
+
+    # the flags 2 ns after the last edge lie outside such a run, and inside a longer one
+    with pytest.raises(ValueError):
+        loop.cycle_records(t, waves, 1.5e-9, 11)
+    t, waves = locked_run(2e-9 + 40e-9 + loop.LOCK_SAMPLE_DELAY + loop.RUN_TAIL, lag=-2e-12)
+    records = loop.cycle_records(t, waves, 1.5e-9, 11)
+    assert records["error"] == pytest.approx(np.full(11, -2e-12), abs=0.01e-12)
+    assert np.all(records["locked"]) and not np.any(records["lost"])
+
+
+def test_reference_held_low_for_a_probe_without_an_edge():
+    assert loop.reference_source(None, probe=True) == "vref ref_src 0 0"
+    assert "pwl(0 0 9e-09 0" in loop.reference_source(9e-9, probe=True)
+    assert "pulse(" in loop.reference_source(5e-9, probe=False)
+
+
 def test_cycle_counts_needs_two_i_edges():
     with pytest.raises(ValueError):
         loop.cycle_counts([1e-9], np.arange(10) * 200e-12)

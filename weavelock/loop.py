@@ -2,6 +2,7 @@
 dividers, ten reference cycles on transistors alone started in lock, and the model's step from the same start."""
 
 import argparse
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,11 @@ SETTLE_CYCLES = 24
 HOLD_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 QFD_BLANK_CYCLES = 8
+LOCK_SAMPLE_DELAY = 2e-9
+
+# A closed-loop run goes this far past the last time it is read, which covers an I edge up to an
+# eighth of a reference period late.
+RUN_TAIL = 0.5e-9
 DRIVE_OHMS = 100
 COSIM = ROOT / "build" / "logic" / "weavelock_cosim.so"
 
@@ -36,9 +42,14 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+# KLU gave the same waveforms as Sparse 1.3 in the probe and settling decks (edges within 1e-17 s)
+# and took about 15% less CPU, so every deck here uses it.
+SOLVER = ".options klu"
+
+
 def common(title):
     return "\n".join([title, spice.header_text(), spice.netlist_include(),
-                      f'.include "{ROOT}/spice/weavelock_analog.sp"', "vdd vdd 0 {vdd}", ""])
+                      f'.include "{ROOT}/spice/weavelock_analog.sp"', "vdd vdd 0 {vdd}", SOLVER, ""])
 
 
 # DCO in its whole loop load, static codes through the logic's drive resistance
@@ -293,6 +304,8 @@ def logic_lines(band, fine, bridged):
 
 
 def reference_source(ref_delay, probe):
+    if ref_delay is None:
+        return "vref ref_src 0 0"
     if probe:
         return f"vref ref_src 0 pwl(0 0 {ref_delay} 0 {ref_delay + 20e-12} {{vdd}})"
     return f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay} 20p 20p {2e-9 - 20e-12} 4n)"
@@ -495,6 +508,12 @@ def model_step(folder, band, span, beta, fine, residual, start_bb_up):
     return np.asarray(errors, dtype=float), measured, figures.t63_cycles
 
 
+def cpu_minutes():
+    """User and system time of this process and of the ngspice runs it has waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
@@ -502,8 +521,9 @@ def print_figures(figures):
 
 # per-cycle records and figures
 
-def cycle_records(t, waves, ref_delay, cycles):
-    """Reference edges, phase errors and the sampled flags of the first cycles after ref_delay."""
+def cycle_records(t, waves, ref_delay, cycles, flags=True):
+    """Reference edges, phase errors and the sampled detector outputs of the first cycles after ref_delay,
+    with the lock and loss-of-lock flags LOCK_SAMPLE_DELAY after each edge unless flags is false."""
     half = spice.vdd() / 2
     ref_rise = measure.crossings(t, waves["ref"], half, "rise")
     ref_rise = ref_rise[ref_rise > ref_delay][:cycles]
@@ -512,15 +532,17 @@ def cycle_records(t, waves, ref_delay, cycles):
     i_wave = waves["i"]
     i_edges = np.sort(np.concatenate([measure.crossings(t, i_wave, half, "rise"), measure.crossings(t, i_wave, half, "fall")]))
     before = ref_rise - 0.1e-9
-    return {
+    records = {
         "ref_rise": ref_rise,
         "error": measure.phase_errors(ref_rise, i_edges),
         "decisions": measure.sample_levels(t, waves["bb_up"], before, half),
         "ups": measure.sample_levels(t, waves["qfd_up"], before, half),
         "downs": measure.sample_levels(t, waves["qfd_dn"], before, half),
-        "locked": measure.sample_levels(t, waves["lock"], ref_rise + 2e-9, half),
-        "lost": measure.sample_levels(t, waves["lol"], ref_rise + 2e-9, half),
     }
+    if flags:
+        records["locked"] = measure.sample_levels(t, waves["lock"], ref_rise + LOCK_SAMPLE_DELAY, half)
+        records["lost"] = measure.sample_levels(t, waves["lol"], ref_rise + LOCK_SAMPLE_DELAY, half)
+    return records
 
 
 def check_first_error(error, expected):
@@ -620,17 +642,34 @@ def waves_of(v, names):
     return dict(zip(names, v.T))
 
 
+# alignment probes
+#
+# The first regular I edge is looked for between 3 and 8 ns, once the ring and dividers run. The window
+# spans a quarter more than a reference period, because with doubled wire loads at the fast corner the
+# first regular edge came 4.96 ns after its start. A probe's reference edge comes a nanosecond after the
+# window, so it never disturbs the edge we pick.
+
+PROBE_EARLIEST = 3e-9
+PROBE_LATEST = 8e-9
+PROBE_EDGE = 9e-9
+PROBE_TAIL = 0.05e-9
+
+
 def probe_alignment(folder, name, deck, half):
     """Reference buffer delay and the first regular I rising edge, from a run with the reference held low
-    until 9 ns. The window starts once the ring and dividers run and spans a quarter more than a reference
-    period, because with doubled wire loads at the fast corner the first regular edge came 4.96 ns after the
-    window's start. The probe edge comes a nanosecond after the window, so it never disturbs the edge we pick."""
-    earliest, latest, probe_edge = 3e-9, 8e-9, 9e-9
-    t, v = run_loop(folder, name, deck(probe_edge, probe_edge + 0.5e-9))
+    until PROBE_EDGE."""
+    t, v = run_loop(folder, name, deck(PROBE_EDGE, PROBE_EDGE + PROBE_TAIL + 0.1e-9))
     i_rise = measure.crossings(t, v[:, 0], half, "rise")
     ref_rise = measure.crossings(t, v[:, 1], half, "rise")
-    buffer_delay = ref_rise[ref_rise > probe_edge][0] - (probe_edge + 10e-12)
-    return buffer_delay, first_i_edge(i_rise, earliest, latest)
+    buffer_delay = ref_rise[ref_rise > PROBE_EDGE][0] - (PROBE_EDGE + 10e-12)
+    return buffer_delay, first_i_edge(i_rise, PROBE_EARLIEST, PROBE_LATEST)
+
+
+def probe_i_edge(folder, name, deck, half):
+    """The first regular I rising edge alone, from a run with the reference held low that stops just after
+    the window."""
+    t, v = run_loop(folder, name, deck(None, PROBE_LATEST + PROBE_TAIL))
+    return first_i_edge(measure.crossings(t, v[:, 0], half, "rise"), PROBE_EARLIEST, PROBE_LATEST)
 
 
 TRANSISTOR_WAVES = ["i", "ref", "out", "bb_up", "qfd_up", "qfd_dn", "lock", "lol", "supply"]
@@ -665,11 +704,13 @@ def main():
         "preset_minutes": preset_minutes,
     }
 
-    # where the transistor ring's I edges fall before the first reference edge
-    buffer_delay, i_edge = probe_alignment(folder, "probe", lambda edge, stop: loop_deck(band, fine, edge, stop, probe=True), half)
     cycles = SETTLE_CYCLES + HOLD_CYCLES
 
+    def transistor_probe(edge, stop):
+        return loop_deck(band, fine, edge, stop, probe=True)
+
     if arguments.whole:
+        buffer_delay, i_edge = probe_alignment(folder, "probe", transistor_probe, half)
         first_edge = i_edge - STEP_ERROR
         ref_delay = first_edge - buffer_delay - 10e-12
         t, v = run_loop(folder, "loop", loop_deck(band, fine, ref_delay, first_edge + (cycles + 0.5) / F_REF))
@@ -681,19 +722,29 @@ def main():
                                       records["ref_rise"][-1] + 1 / F_REF))
         figures["devices"] = spice.device_count()
     else:
-        # The settling run takes its own alignment, on its own oscillator. The run on transistors
-        # alone starts in lock, with the preset codes and no phase error, and both run side by side.
+        # Each run takes its own alignment from a probe of its own deck. The settling deck has the same
+        # reference buffer and clock load as the whole one (their probes gave buffer delays 0.04 ps apart
+        # at typical), so its probe alone gives the buffer delay, and the transistor probe stops once its
+        # window has passed. The run on transistors alone starts in lock, with the preset codes and no
+        # phase error, and the two runs go side by side.
         settling = folder / "settling"
         transistor = folder / "transistor"
         settling.mkdir(exist_ok=True)
         transistor.mkdir(exist_ok=True)
-        settling_buffer, settling_edge = probe_alignment(
-            settling, "probe", lambda edge, stop: settling_deck(fit, band, fine, beta, edge, stop, probe=True), half)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling_probe = pool.submit(probe_alignment, settling, "probe",
+                                         lambda edge, stop: settling_deck(fit, band, fine, beta, edge, stop, probe=True), half)
+            i_edge_probe = pool.submit(probe_i_edge, transistor, "probe", transistor_probe, half)
+            buffer_delay, settling_edge = settling_probe.result()
+            i_edge = i_edge_probe.result()
         settling_first = settling_edge - STEP_ERROR
-        settling_delay = settling_first - settling_buffer - 10e-12
+        settling_delay = settling_first - buffer_delay - 10e-12
         transistor_delay = i_edge - buffer_delay - 10e-12
-        settling_stop = settling_first + (cycles + 0.5) / F_REF
-        transistor_stop = i_edge + (TRANSISTOR_CYCLES + 0.75) / F_REF
+
+        # Each run stops once the last record it reads is in: the settling run with the lock flags 2 ns
+        # after its last reference edge, the transistor run with the I edge nearest its eleventh.
+        settling_stop = settling_first + (cycles - 1) / F_REF + LOCK_SAMPLE_DELAY + RUN_TAIL
+        transistor_stop = i_edge + TRANSISTOR_CYCLES / F_REF + RUN_TAIL
 
         def timed(run_folder, deck):
             begun = time.time()
@@ -716,7 +767,7 @@ def main():
         figures.update(settling_figures(records, beta))
 
         transistor_waves = waves_of(v, TRANSISTOR_WAVES)
-        transistor_records = cycle_records(t, transistor_waves, transistor_delay, TRANSISTOR_CYCLES + 1)
+        transistor_records = cycle_records(t, transistor_waves, transistor_delay, TRANSISTOR_CYCLES + 1, flags=False)
         check_first_error(transistor_records["error"][0], 0.0)
         figures.update(transistor_figures(t, transistor_waves, transistor_records))
         figures.update({
@@ -745,7 +796,7 @@ def main():
                header="# generated by weavelock.loop: phase error after the 20 ps step\ncycle,schematic_ps,model_ps",
                comments="")
     print_figures({**agreement, "model_offset_measured": offset_measured, "start_bb_up": start_bb_up,
-                   "minutes": (time.time() - started) / 60})
+                   "minutes": (time.time() - started) / 60, "cpu_minutes": cpu_minutes()})
 
 
 if __name__ == "__main__":
