@@ -216,3 +216,16 @@ The settling run, with the ring as a phase integrator and the detectors on trans
 first version with a d_osc ring and XSPICE dividers stopped the same way at 75 to 205 ns. No device was
 named. At 5 ps it runs through, and its typical errors stay within 0.52 ps of the whole run on
 transistors over the 24 settling cycles.
+
+A longer settling step moved the settling figures
+-------------------------------------------------
+
+To shorten the settling run we ran its typical deck again by hand with only the maximum step changed, and
+with KLU (the deck written by ``signoff sim signoff/weavelock.toml loop --corner typical`` at commit
+36af14f for 7 ps, at 383635f for 10 and 20 ps). At 7 ps it ran through the 56 cycles, but its phase errors
+moved by up to 1.36 ps over the 24 settling cycles and 2.7 ps in the hold, and the residual error read -74
+ppm instead of 0. At 10 ps the first error over a 40 ns run was 20.9 ps instead of 20.0 ps, with trtol at
+1 and at 3 alike, because nearly every step sat at the maximum (27 of 4176 were rejected) and the
+truncation error check did not shorten them around the edges. At 20 ps with trtol = 1 the run stopped with
+"timestep too small" at 2.06 ns, on the first I edge. The settling run stays at 5 ps, where it follows the
+whole run on transistors.
