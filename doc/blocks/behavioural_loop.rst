@@ -398,3 +398,122 @@ The models have no noise, no corner and no supply, and their delays are fixed gu
 transistor benches. The DCO table is a smooth geometric law, so it cannot show a band overlap problem. The
 loop runs only at M = 5, because the co-simulation top ties the register port off and the logic resets to
 M = 5. Nothing here is a sign-off figure.
+
+Loop bench on transistors
+-------------------------
+
+The loop bench (``python3 -m weavelock.loop``, or ``make loop`` by hand) closes the loop on the schematic
+at one corner, from preset codes for 5.0 GHz. Two shorter runs stand in for one long one, as the
+specification allows. The settling run takes a 20 ps reference step through the slew and then holds 32
+cycles, with the reference buffer, div_ms2, samplers, BBPD and QFD on transistors and the ring, div_tspc2
+and div_m as a phase integrator fitted to the corner's DCO runs. Ten reference cycles on all 440
+transistors, started in lock, show the right output count and a correction of the right sign, and give
+the TIE, the spur and the power. ``make loop-whole`` makes the single 56-cycle run on transistors instead,
+outside CI.
+
+Each run below is one ngspice process on one thread, except the model step, and each gives a row or
+something a later run needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Run
+     - Deck and length
+     - Gives
+   * - preset search, 8 or 9 runs
+     - the DCO at static codes in its whole loop load, 2 ps steps. A probe at band 32 and fine codes 0 and
+       1023 of the two bands around the target are counted from 0.6 ns. The proportional pair and the fine
+       search are counted from 3 ns, when the switched-off band loads have settled. Eight cycles each.
+     - preset band and fine code, beta, the band's span, and the oscillator of the settling run
+   * - settling probe
+     - settling deck to 9.15 ns, reference low until 9 ns
+     - the settling run's first regular I edge, and the reference buffer delay for both closed-loop runs
+   * - transistor probe
+     - whole deck to 8.05 ns with the reference held low, beside the settling probe
+     - the first regular I edge of the run on transistors alone
+   * - settling run
+     - 56 reference cycles from 20 ps late, 5 ps maximum step, ending 0.5 ns after the lock flags of its
+       last cycle are sampled
+     - lock_typical, lock_corners, the residual frequency error, and the step response for step_agreement
+   * - run on transistors alone
+     - ten reference cycles from the first regular I edge, 2 ps steps, ending 0.5 ns after the eleventh
+       reference edge, beside the settling run
+     - deterministic_jitter, reference_spur and power, the output count in each I cycle, and the sign of
+       the correction
+   * - samplers' decision points
+     - the model's sampler deck (``weavelock/model/blocks_path.py``), a bisection for each I edge
+     - the sampling offsets that the model's step uses
+   * - model step
+     - 24 cycles in cocotb around the RTL on Verilator
+     - step_agreement
+
+The settling deck has the same reference buffer and clock load as the whole deck, so the settling probe
+alone measures the buffer delay. In the typical run of 36af14f the two probes gave 16.18 and 16.14 ps, and
+the transistor probe has since stopped just after its window, without a reference edge of its own. A probe
+looks for the first I edge between 3 and 8 ns that follows the one before by a reference period, so the
+divider chain already divides by 4M. With the buffer delay of the settling probe, the run on transistors
+alone started 0.05, 0.13 and -0.15 ps from its I edge at typical, slow and fast
+(``transistor_first_error_ps`` of 383635f).
+
+Every deck uses KLU, which gave the same waveforms as Sparse 1.3 on the typical probe and settling decks
+(edges within 1e-17 s). It saves little, because the BSIM-CMG evaluations take about 92% of a run. In a
+3 ns hand run of the typical probe deck the factor and solve steps took 0.90 s with KLU and 1.36 s with
+Sparse, of 24 and 29 s.
+
+Run time
+~~~~~~~~
+
+The bench prints its transistor counts (``devices`` and ``settling_devices``), its wall time
+(``minutes``, ``preset_minutes``, ``settling_minutes`` and ``transistor_minutes``) and its CPU time with
+that of its ngspice runs (``cpu_minutes``, split into ``preset_cpu_minutes``, ``probe_cpu_minutes``,
+``runs_cpu_minutes`` for the two closed-loop runs together, and ``model_cpu_minutes`` for the samplers'
+deck and the model step).
+
+The table gives user and system time of ``signoff sim signoff/weavelock.toml loop --corner C`` under
+``/usr/bin/time``, on this machine beside the other work on it. The same commit at the same corner took
+from 10.2 to 14.6 CPU minutes as that work came and went, so the figures only compare runs made close
+together, and the step count below is the steadier measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Corner
+     - CPU minutes, in the order run
+     - Wall minutes
+   * - 36af14f
+     - typical
+     - 15.4, 15.4, 12.7
+     - 13.9, 10.7, 8.6
+   * - 383635f and e7b9852 (the same decks)
+     - typical
+     - 14.6, 12.2, 10.2, 12.8
+     - 10.6, 9.3, 7.0, 8.7
+   * - 383635f
+     - slow
+     - 13.3
+     - 10.0
+   * - 383635f
+     - fast
+     - 15.5
+     - 12.5
+
+The runs of both commits alternated between 07:26 and 09:17 UTC, and the last three typical runs (10.2,
+12.7 and 12.8 minutes) show that the spread is larger than the change. In the last one the preset search
+took 1.57 CPU minutes, the two probes 1.27, the two closed-loop runs 8.66 and the samplers' deck with the
+model step 1.25.
+
+Time steps times transistors give a measure that does not move with the machine. At typical the bench
+made 30.1 million device steps at 36af14f and 29.1 million since: the preset search 3.8 million in both,
+the probes 2.6 and 2.3 million, the settling run 13.0 and 12.8 million, and the run on transistors alone
+10.8 and 10.2 million. The settling run and the run on transistors alone thus make 76% of the count
+before, and each is as long as its rows need (24 settling cycles and a 32-cycle hold at 5 ps, ten cycles
+at 2 ps). The BSIM-CMG evaluations take about 92% of a run and the solver most of the rest, so no cut of
+the work that no row needs takes the bench to 0.7 of its CPU time before. Two changes were tried and
+dropped. A maximum step of 7 ps or more in the settling run moved its figures (``doc/failures.rst``). The
+proportional pair in one DCO run, with bb_up switched after the first count, gave the same bb_up = 0
+frequency at typical but a beta of 589.0 ppm against 595.8 ppm, probably because the ring still drifts
+between counts 2.5 ns apart. We also left out a first reference edge on the I edge before the first
+regular one, which would save 4 ns of the run on transistors alone (about 3% of the bench) but start the
+loop while the switched-off band loads still settle.
