@@ -35,6 +35,17 @@ behavioural: cosim
 model: netlists
 	$(PYTHON) -m weavelock.benches.model
 
+# The model runs that feed no row, at the three corners in runs/model-noise-supply/<corner>: each noise
+# source alone with the weakened floor run, and the supply-step search. Their figures go to
+# doc/model/noise_supply.csv, and the model plots are drawn from the typical run.
+.PHONY: model-noise-supply
+model-noise-supply: netlists
+	for corner in typical slow fast; do \
+	    $(MODEL_CASE_ENV) SIGNOFF_CORNER=$$corner $(PYTHON) -m weavelock.benches.model --noise-supply || exit 1; \
+	done
+	$(PYTHON) -m weavelock.benches.model --record runs/model-noise-supply doc/model/noise_supply.csv
+	$(PYTHON) -m weavelock.plots runs/model-noise-supply/typical
+
 # the logic bench's parameter cases, measured on the schematic at the typical and fast corners
 MODEL_CASE_ENV := env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_VDD -u SIGNOFF_DIR
 logic-cases: netlists

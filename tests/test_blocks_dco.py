@@ -11,10 +11,10 @@ PERIOD = 200e-12
 
 # band table
 
-def test_band_frequencies_interpolate_log_f():
-    table = blocks.band_frequencies([0, 32, 63], [1e9, 4e9, 8e9])
+def test_band_frequencies_of_two_bands_interpolate_log_f_on_a_line():
+    table = blocks.band_frequencies([0, 63], [1e9, 8e9])
     assert table[0] == pytest.approx(1e9)
-    assert table[16] == pytest.approx(2e9, rel=1e-12)
+    assert table[21] == pytest.approx(2e9, rel=1e-12)
     assert table[63] == pytest.approx(8e9)
 
 
@@ -22,6 +22,29 @@ def test_band_frequencies_exact_for_a_constant_step():
     bands = blocks.table_grid()
     exact = 3e9 * 1.02 ** np.arange(64)
     assert np.allclose(blocks.band_frequencies(bands, exact[bands]), exact, rtol=1e-12)
+
+
+def test_band_frequencies_exact_for_log_f_cubic_in_band():
+    band = np.arange(64)
+    exact = np.exp(np.log(3e9) + 0.011 * band + 1.5e-4 * band ** 2 + 1e-6 * band ** 3)
+    grid = blocks.table_grid()
+    assert np.allclose(blocks.band_frequencies(grid, exact[grid]), exact, rtol=1e-9)
+
+
+def test_band_frequencies_follow_the_bend_of_a_load_bank():
+    # f = 1 / (C0 - b dC), 2.8 to 9.2 GHz like the typical table; a line through the grid misses by 2%
+    band = np.arange(64)
+    exact = 1 / (1 / 2.8e9 - band * (1 / 2.8e9 - 1 / 9.2e9) / 63)
+    grid = blocks.table_grid()
+    error = np.abs(blocks.band_frequencies(grid, exact[grid]) / exact - 1)
+    line = np.exp(np.interp(band, grid, np.log(exact[grid])))
+    assert error.max() < 0.003
+    assert np.abs(line / exact - 1).max() > 0.01
+
+
+def test_band_frequencies_refuse_a_table_that_does_not_ascend():
+    with pytest.raises(ValueError):
+        blocks.band_frequencies([0, 18, 36, 54, 63], [3e9, 4e9, 3.9e9, 7e9, 9e9])
 
 
 @pytest.mark.parametrize("bands, frequencies", [
@@ -38,12 +61,12 @@ def test_band_frequencies_refuse_a_bad_table(bands, frequencies):
         blocks.band_frequencies(bands, frequencies)
 
 
-def test_target_bands_take_their_neighbours_and_stop_at_63():
+def test_target_bands_are_the_bands_code_for_picks():
     f_low = 3e9 * 1.02 ** np.arange(64)
     f_high = f_low * 1.08
-    assert blocks.target_bands(f_low, f_high, [f_high[63] * 0.995]) == [62, 63]
+    assert blocks.target_bands(f_low, f_high, [f_high[63] * 0.995]) == [63]
     middle = math.sqrt(f_low[30] * f_high[30])
-    assert blocks.target_bands(f_low, f_high, [middle]) == [29, 30, 31]
+    assert blocks.target_bands(f_low, f_high, [middle, middle * 1.02 ** 10]) == [30, 40]
 
 
 def test_measured_code_looks_at_measured_bands_only():
@@ -55,12 +78,38 @@ def test_measured_code_looks_at_measured_bands_only():
     assert band in (29, 31)
 
 
-def test_refine_groups_start_from_the_band_below():
-    low = {0: 3e9, 32: 5e9, 36: 5.4e9, 63: 9e9}
-    high = {band: 1.08 * value for band, value in low.items()}
-    lines = blocks.refine_control("0.35", [34, 35, 37, 50], low, high)
-    seeds = [line for line in lines if line.startswith("let period_low = ") and "edge" not in line]
-    assert seeds == [f"let period_low = {1 / 5e9:.6e}", f"let period_low = {1 / 5.4e9:.6e}"]
+def test_refine_paces_each_band_from_its_own_estimate():
+    low = 3e9 * 1.02 ** np.arange(64)
+    high = 1.08 * low
+    lines = blocks.refine_control("0.35", [34, 50], low, high)
+    seeds = [line for line in lines if line.startswith("let period_") and "edge" not in line]
+    assert seeds == [f"let period_low = {1 / low[34]:.6e}", f"let period_high = {1 / high[34]:.6e}",
+                     f"let period_low = {1 / low[50]:.6e}", f"let period_high = {1 / high[50]:.6e}"]
+    assert f"let step = period_low/{blocks.TARGET_STEPS_PER_CYCLE}" in lines
+
+
+def grid_table(step):
+    grid = blocks.table_grid()
+    low = {band: 3e9 * (1 + step) ** band for band in grid}
+    return grid, low, {band: 1.08 * value for band, value in low.items()}
+
+
+def test_fewest_steps_of_a_grid_run_paced_by_a_slower_band():
+    grid, low, high = grid_table(0.02)
+    # 18 bands of 2% between grid bands, so each grid run sees 84 / 1.02**18 steps a cycle
+    assert blocks.fewest_steps(grid, low, high) == pytest.approx(blocks.GRID_STEPS_PER_CYCLE / 1.02 ** 18)
+    grid, low, high = grid_table(0.04)
+    assert blocks.fewest_steps(grid, low, high) < blocks.MIN_STEPS_PER_CYCLE
+
+
+def test_fewest_steps_of_a_target_run_faster_or_slower_than_its_estimate():
+    grid, low, high = grid_table(0.01)
+    for ratio in (1.1, 1 / 1.1):
+        low[40], high[40] = 5e9, 5.4e9
+        estimate_low, estimate_high = {40: 5e9 / ratio}, {40: 5.4e9}
+        fewest = blocks.fewest_steps(grid, low, high, [40], estimate_low, estimate_high)
+        assert fewest == pytest.approx(min(blocks.TARGET_STEPS_PER_CYCLE / ratio,
+                                           blocks.TARGET_STEPS_PER_CYCLE, blocks.GRID_STEPS_PER_CYCLE / 1.01 ** 18))
 
 
 # kicks

@@ -312,3 +312,17 @@ def test_start_ratio_holds_until_the_codes_move():
     model = Analog(params, Scenario("s", cal_band=30, cal_fine=512, start_ratio=2.1))
     assert model.cycle(0, 30, 512, 5).f_dco_hz == pytest.approx(10.5e9, rel=1e-3)
     assert model.cycle(1, 30, 511, 5).f_dco_hz == pytest.approx(Dco(params).frequency(30, 511), rel=1e-3)
+
+
+def test_a_supply_step_moves_the_dco_by_its_sensitivity_and_needs_one():
+    params = ideal(supply_sensitivity=1.25)
+    model = Analog(params, Scenario("supply", cal_band=30, cal_fine=0, cycles=4))
+    before = model.frequency(30, 0, 0)
+    model.step_supply(0.01)
+    assert model.frequency(30, 0, 0) / before - 1 == pytest.approx(0.0125, rel=1e-9)
+    model.step_supply(-0.02)
+    assert model.frequency(30, 0, 0) / before - 1 == pytest.approx(-0.0125, rel=1e-9)
+    unmeasured = Analog(ideal(supply_sensitivity=None), Scenario("supply", cal_band=30, cal_fine=0, cycles=4))
+    assert unmeasured.frequency(30, 0, 0) == pytest.approx(before)
+    with pytest.raises(ValueError):
+        unmeasured.step_supply(0.01)

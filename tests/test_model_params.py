@@ -34,6 +34,8 @@ def test_save_and_load_round_trip_with_the_generated_line(tmp_path):
     {"table_bands": [0, 32, 64]},
     {"divider_delay_s": {"4": 60e-12, "5": 70e-12}},
     {"dco_thermal_hz": -1.0},
+    {"supply_sensitivity": -0.5},
+    {"supply_sensitivity": "1.2"},
     {"jitter_output_s": None},
     {"corner": ""},
 ])
@@ -82,6 +84,26 @@ def test_from_blocks_takes_both_block_runs():
     del path["iq_skew_s"]
     with pytest.raises(ValueError, match="iq_skew_s"):
         Params.from_blocks("typical", 0.7, dco, path)
+
+
+def test_supply_sensitivity_may_be_left_unmeasured(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(hand_params().to_dict() | {"supply_sensitivity": None}))
+    assert Params.load(path).supply_sensitivity is None
+    values = hand_params().to_dict()
+    del values["supply_sensitivity"]
+    path.write_text(json.dumps(values))
+    with pytest.raises(ValueError, match="supply_sensitivity"):
+        Params.load(path)
+
+
+def test_from_blocks_without_the_supply_runs():
+    dco = {"table_bands": [0, 63], "table_f_fine0_hz": [3e9, 9e9], "table_f_fine1023_hz": [3.3e9, 9.9e9],
+           "beta": 6e-4, "supply_sensitivity": None, "dco_thermal_hz": 500.0, "dco_flicker_hz2": 1e7}
+    path = {"sampler_offset_rise_s": -1e-12, "sampler_offset_fall_s": -0.7e-12, "iq_skew_s": 1e-12,
+            "divider_delay_s": {4: 50e-12, 5: 60e-12, 6: 55e-12}, "jitter_divider_s": 0.1e-12,
+            "jitter_sampler_s": 0.1e-12, "jitter_ref_buffer_s": 0.1e-12, "jitter_output_s": 0.1e-12}
+    assert Params.from_blocks("typical", 0.7, dco, path).supply_sensitivity is None
 
 
 def test_single_band_is_ideal_unless_told():

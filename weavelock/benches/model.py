@@ -1,12 +1,15 @@
 """Model bench: block parameters from the transistors at this corner, then the phase-domain model
-around the RTL logic: lock time, step bandwidth, random jitter and supply steps."""
+around the RTL logic: lock time, step bandwidth and random jitter. With --noise-supply it also runs
+each noise source alone and the supply-step search, which no row needs (make model-noise-supply)."""
 
 import argparse
+import csv
 import dataclasses
 import json
 import math
 import multiprocessing
 import resource
+import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -42,6 +45,14 @@ NOISE_SOURCES = {
     "buffers": ("jitter_ref_buffer_s", "jitter_output_s"),
 }
 
+# figures of the runs outside the bench, as make model-noise-supply records them
+NOISE_SUPPLY_FOLDER = "model-noise-supply"
+NOISE_SUPPLY_FIGURES = ("rj_rms_ps", "rj_floor_ps", *(f"rj_{source}{kind}_ps" for source in NOISE_SOURCES
+                                                      for kind in ("", "_alone")),
+                        "rj_shares_rss_ps", "limit_cycle_rms_ps", "rj_noise_runs_unlocked", "supply_step_max_pct",
+                        "supply_step_rise_max_pct", "supply_step_fall_max_pct", "supply_sensitivity", "beta_6g0_ppm")
+CORNERS = ("typical", "slow", "fast")
+
 # supply steps, bisection in log of the step between these limits
 SUPPLY_SETTLE_CYCLES = 256
 SUPPLY_WATCH_CYCLES = 1024
@@ -56,11 +67,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure_params(folder):
+def measure_params(folder, extra=False):
     # The DCO's runs go in a process of their own beside the path's, so that each part's CPU time
     # counts only its own ngspice runs.
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
-        dco_job = pool.submit(blocks_dco.measure, folder)
+        dco_job = pool.submit(blocks_dco.measure, folder, extra)
         path = blocks_path.measure(folder)
         dco = dco_job.result()
     if dco.get("dco_pn_1mhz_dbc") is None:
@@ -86,16 +97,18 @@ def only(params, names):
 
 # scenarios
 
-def lock_scenarios(params):
+def lock_scenarios(params, stop_on_lock=True):
+    """The cold starts, each stopping at lock detect unless told to run on to the bound."""
     dco = Dco(params)
-    scenarios = [Scenario(f"m{m}_b{band}", m=m, f_ref_hz=F_REF, cal_band=band, cal_fine=512, cycles=LOCK_BOUND_CYCLES)
+    scenarios = [Scenario(f"m{m}_b{band}", m=m, f_ref_hz=F_REF, cal_band=band, cal_fine=512, cycles=LOCK_BOUND_CYCLES,
+                          stop_on_lock=stop_on_lock)
                  for m, band in LOCK_STARTS]
     target = 4 * TARGET_M * F_REF
     for name, ratio in RATIO_STARTS.items():
         measured = [band for band in range(64) if dco.period_fine0[band] == dco.period_fine0[band]]
         band = min(measured, key=lambda b: abs(math.log(dco.frequency(b, 512) / (ratio * target))))
         scenarios.append(Scenario(name, m=TARGET_M, f_ref_hz=F_REF, cal_band=band, cal_fine=512, start_ratio=ratio,
-                                  cycles=LOCK_BOUND_CYCLES))
+                                  cycles=LOCK_BOUND_CYCLES, stop_on_lock=stop_on_lock))
     return scenarios
 
 
@@ -105,15 +118,30 @@ def preset_scenario(name, band, fine, cycles, start_error_s=0.0, noise=False, ev
                     stop_on_fail=False)
 
 
-def noise_runs(params, band, fine):
-    """(params, scenario) for the noiseless run, every source together and each source alone."""
+def noise_runs(params, band, fine, shares=False):
+    """(params, scenario) for the noiseless run and every source together, and with shares the run
+    with every source weakened and each source alone."""
     cycles = NOISE_SETTLE_CYCLES + NOISE_CYCLES
     runs = {"clean": (params.quiet(), preset_scenario("noise_clean", band, fine, cycles)),
-            "all": (params, preset_scenario("noise_all", band, fine, cycles, noise=True)),
-            "floor": (weakened(params), preset_scenario("noise_floor", band, fine, cycles, noise=True))}
-    for source, names in NOISE_SOURCES.items():
-        runs[source] = (only(params, names), preset_scenario(f"noise_{source}", band, fine, cycles, noise=True))
+            "all": (params, preset_scenario("noise_all", band, fine, cycles, noise=True))}
+    if shares:
+        runs["floor"] = (weakened(params), preset_scenario("noise_floor", band, fine, cycles, noise=True))
+        for source, names in NOISE_SOURCES.items():
+            runs[source] = (only(params, names), preset_scenario(f"noise_{source}", band, fine, cycles, noise=True))
     return runs
+
+
+def preset_code(params):
+    """The code for 5.0 GHz in the measured band whose fine span is centred nearest to it, so that
+    the preset never sits on an interpolated band."""
+    table = Dco(params)
+    target = 4 * TARGET_M * F_REF
+    spans = [(abs(math.log(target / math.sqrt(table.frequency(band, 0) * table.frequency(band, 1023)))), band)
+             for band in params.table_bands
+             if table.frequency(band, 0) <= target <= table.frequency(band, 1023)]
+    if not spans:
+        raise SimulationFailed(f"no measured band reaches {target / 1e9:.1f} GHz")
+    return table.nearest_code(target, min(spans)[1])
 
 
 # supply steps
@@ -201,23 +229,30 @@ def block_figures(params, dco, band, fine):
         "sampler_offset_fall_ps": params.sampler_offset_fall_s * 1e12,
         "iq_skew_ps": params.iq_skew_s * 1e12,
         **{f"divider_delay_m{ratio}_ps": delay * 1e12 for ratio, delay in params.divider_delay_s.items()},
-        "supply_sensitivity": params.supply_sensitivity,
         "dco_thermal_hz": params.dco_thermal_hz,
         "dco_flicker_hz2": params.dco_flicker_hz2,
         "dco_pn_1mhz_dbc": dco["dco_pn_1mhz_dbc"],
+        "table_measured_bands": len(params.table_bands),
+        "table_steps_per_cycle": dco["table_steps_per_cycle"],
     }
+    if params.supply_sensitivity is not None:
+        values["supply_sensitivity"] = params.supply_sensitivity
+    if "beta_6g0" in dco:
+        values["beta_6g0_ppm"] = dco["beta_6g0"] * 1e6
     return values
 
 
-def run_model(params, folder):
-    """Every model figure at these parameters, as an ordered dict of name and value."""
-    band, fine = Dco(params).nearest_code(4 * TARGET_M * F_REF)
+def run_model(params, folder, extra=False):
+    """Every model figure at these parameters, as an ordered dict of name and value. extra adds the
+    noise shares and the supply-step search."""
+    band, fine = preset_code(params)
     results = {}
 
     # one simulator process for the lock starts, the step and the noise runs
-    locks = lock_scenarios(params.quiet())
+    # the runs outside the bench go on past lock, for the cold-start plot
+    locks = lock_scenarios(params.quiet(), stop_on_lock=not extra)
     step = preset_scenario("step", band, fine, STEP_CYCLES, start_error_s=STEP_S)
-    noise = noise_runs(params, band, fine)
+    noise = noise_runs(params, band, fine, shares=extra)
     runs = [(params.quiet(), scenario) for scenario in locks] + [(params.quiet(), step)] + list(noise.values())
     traces = simulate([values for values, _ in runs], [scenario for _, scenario in runs], folder)
     lock_traces = traces[:len(locks)]
@@ -248,11 +283,14 @@ def run_model(params, folder):
         unlocked += int(not np.all(held) or np.any(trace.lol[-NOISE_CYCLES:]))
         rj[source] = figures.rj_rms_ps(trace.out_phase_s[-NOISE_CYCLES:], clean, F_REF)
     results["rj_rms_ps"] = rj["all"]
-    results.update(noise_shares(rj))
+    if extra:
+        results.update(noise_shares(rj))
     results["limit_cycle_rms_ps"] = figures.band_rms_ps(clean, F_REF)
     results["rj_noise_runs_unlocked"] = unlocked
     results["noise_seed"] = NOISE_SEED
     results["noise_cycles"] = NOISE_CYCLES
+    if not extra:
+        return results, traces, (band, fine)
 
     # supply steps
     rise, fall = supply_search(params, band, fine, Path(folder) / "supply")
@@ -269,15 +307,59 @@ def print_figures(values):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def record(folder, out, command):
+    """Write the figures of the runs outside the bench at every corner, from folder/<corner>/figures.json,
+    to out as figure,corner,value under a line naming the command and the commit."""
+    rows = []
+    for corner in CORNERS:
+        path = Path(folder) / corner / "figures.json"
+        if not path.is_file():
+            raise SimulationFailed(f"{path} is missing: make model-noise-supply runs every corner")
+        values = json.loads(path.read_text())
+        missing = [name for name in NOISE_SUPPLY_FIGURES if name not in values]
+        if missing:
+            raise SimulationFailed(f"{path} lacks {', '.join(missing)}")
+        rows += [(name, corner, f"{values[name]:.6g}") for name in NOISE_SUPPLY_FIGURES]
+        rows.append(("commit", corner, values.get("commit", "unknown")))
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as stream:
+        stream.write(f"# generated by {command}; model runs on schematic block parameters\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(("figure", "corner", "value"))
+        writer.writerows(rows)
+
+
+def commit_name():
+    name = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        name += " with uncommitted changes"
+    return name
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params-only", metavar="OUT", type=Path,
                         help="measure the blocks and write the Params to OUT, without running the loop")
+    parser.add_argument("--noise-supply", action="store_true",
+                        help="add the noise shares and the supply-step search, in runs/model-noise-supply/<corner>")
+    parser.add_argument("--record", nargs=2, metavar=("FOLDER", "OUT"), type=Path,
+                        help="write the figures of --noise-supply runs in FOLDER/<corner> to the CSV file OUT")
     arguments = parser.parse_args()
+    if arguments.record:
+        record(*arguments.record, command="make model-noise-supply")
+        print(f"recorded = {arguments.record[1]}")
+        return
 
     started = time.time()
-    folder = spice.run_folder("model")
-    params, dco, path = measure_params(folder)
+    folder = spice.run_folder(NOISE_SUPPLY_FOLDER if arguments.noise_supply else "model")
+    params, dco, path = measure_params(folder, extra=arguments.noise_supply or bool(arguments.params_only))
     corner = spice.corner_name()
     if arguments.params_only:
         params.save(arguments.params_only, generated=f"generated by python3 -m weavelock.benches.model "
@@ -288,7 +370,7 @@ def main():
     params.save(folder / "params.json", generated=f"generated by python3 -m weavelock.benches.model at the {corner} corner")
 
     model_started = cpu_seconds()
-    results, traces, (band, fine) = run_model(params, folder / "model")
+    results, traces, (band, fine) = run_model(params, folder / "model", extra=arguments.noise_supply)
     model_seconds = cpu_seconds() - model_started
     for trace in traces:
         trace.save(folder / "model" / f"{trace.name}.npz")
@@ -298,6 +380,8 @@ def main():
     values["cpu_minutes"] = cpu_seconds() / 60
     values["model_seconds"] = model_seconds
     values["wall_minutes"] = (time.time() - started) / 60
+    if arguments.noise_supply:
+        values["commit"] = commit_name()
     (folder / "figures.json").write_text(json.dumps(values, indent=1, default=float) + "\n")
     print_figures(values)
 

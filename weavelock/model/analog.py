@@ -8,6 +8,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .params import BANDS, FINE_CODES
 
@@ -24,18 +25,33 @@ HOLD_BIT = 0
 
 # DCO
 
+def log_spline(bands, frequencies):
+    """Frequency of every band from the first listed to the last, log f interpolated in band by a
+    cubic spline through the listed bands (not-a-knot ends; a line for two bands, a parabola for three).
+
+    The band table is measured at a few bands only. log f bends upwards with band, because each band
+    step removes a fixed capacitance from a shrinking total, and a spline follows that bend where a line
+    between bands 18 apart would miss it by up to 2%.
+    """
+    bands = np.asarray(bands, dtype=float)
+    logs = np.log(np.asarray(frequencies, dtype=float))
+    every = np.arange(int(bands[0]), int(bands[-1]) + 1)
+    if bands.size == 1:
+        return every, np.exp(logs)
+    return every, np.exp(CubicSpline(bands, logs)(every))
+
+
 class Dco:
-    """Band table with log f linear in band between measured bands and period linear in fine code."""
+    """Band table with log f a cubic spline in band between measured bands and period linear in fine code."""
 
     def __init__(self, params):
         self.beta = params.beta
         self.period_fine0 = np.full(BANDS, np.nan)
         self.period_fine1023 = np.full(BANDS, np.nan)
-        bands = np.arange(params.table_bands[0], params.table_bands[-1] + 1)
-        log_low = np.interp(bands, params.table_bands, np.log(params.table_f_fine0_hz))
-        log_high = np.interp(bands, params.table_bands, np.log(params.table_f_fine1023_hz))
-        self.period_fine0[bands] = np.exp(-log_low)
-        self.period_fine1023[bands] = np.exp(-log_high)
+        bands, low = log_spline(params.table_bands, params.table_f_fine0_hz)
+        _, high = log_spline(params.table_bands, params.table_f_fine1023_hz)
+        self.period_fine0[bands] = 1 / low
+        self.period_fine1023[bands] = 1 / high
         # plain floats, because numpy scalars slow the per-cycle arithmetic down several times
         self._low = self.period_fine0.tolist()
         self._high = self.period_fine1023.tolist()
@@ -280,12 +296,16 @@ class Analog:
         self.scale *= factor
 
     def step_supply(self, relative):
+        if self.params.supply_sensitivity is None:
+            raise ValueError("a supply step needs the supply sensitivity, which these parameters lack")
         self.supply += relative
 
     # blocks
 
     def frequency(self, band, fine, bb_up):
-        f = self.dco.frequency(band, fine, bb_up) * self.scale * (1.0 + self.params.supply_sensitivity * self.supply)
+        f = self.dco.frequency(band, fine, bb_up) * self.scale
+        if self.supply:
+            f *= 1.0 + self.params.supply_sensitivity * self.supply
         if self.override is not None:
             if (band, fine) != self.straps:
                 self.override = None

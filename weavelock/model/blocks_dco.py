@@ -2,7 +2,6 @@
 
 import math
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,25 +10,32 @@ from scipy.optimize import nnls
 from .. import measure as waves
 from .. import spice
 from ..benches import dco
+from .analog import log_spline
 
-# tuning table: every sixth band, band 63, and the bands either side of each target's band
-TABLE_SPACING = 6
-TARGET_REACH = 1
-# 64 keeps 50 steps a cycle when a run is up to 28% faster than the one that paced it (six band
-# steps of 4%)
-TABLE_STEPS_PER_CYCLE = 64
+# Tuning table: every 18th band, band 63, and the band of each target, with the bands between
+# interpolated (analog.log_spline). A grid band runs paced by the grid band below it, which can be
+# up to 60% slower, so the grid takes 84 steps a paced cycle to keep 50 steps a cycle. A target band
+# is paced from its own interpolated period.
+TABLE_SPACING = 18
+GRID_STEPS_PER_CYCLE = 84
+TARGET_STEPS_PER_CYCLE = 52
+MIN_STEPS_PER_CYCLE = 50
 
-# beta is measured here as well as at the 5.0 GHz code
+# With extra, beta is measured here as well as at the 5.0 GHz code, and the supply sensitivity too.
+# No row needs them, so the sign-off bench leaves them out.
 FAR_TARGETS = ("6g0",)
 
-# kick run: one kick every KICK_CYCLES, taking the three ring nodes in turn
+# kick run: one kick every KICK_CYCLES, taking the three ring nodes in turn, 24 single kicks in all
 RING = ("ring1", "ring2", "ring3")
-KICKS_PER_NODE = 24
+KICKS_PER_NODE = 8
 KICK_CYCLES = 2
 KICK_SETTLE_CYCLES = 1
 KICK_STEPS_PER_CYCLE = 200
-START_CYCLES = 8
-FREE_CYCLES = 8
+# The ring settles to within 1 fs of its period in 3 cycles from uic at typical, and a free period
+# that moves by more than SETTLED fails the run.
+START_CYCLES = 4
+FREE_CYCLES = 4
+SETTLED = 1e-4
 # 3 fC is 1 to 1.5% of a ring node's charge swing (190 to 260 fC at typical).
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 2e-12
@@ -67,7 +73,7 @@ def table_grid():
 
 
 def band_frequencies(bands, frequencies, count=dco.BANDS):
-    """Every band's frequency, log(f) interpolated linearly in band between the measured bands."""
+    """Every band's frequency, log(f) interpolated in band between the measured bands as the model does."""
     bands = _array("bands", bands, 2)
     frequencies = _array("frequencies", frequencies, 2)
     if bands.size != frequencies.size:
@@ -78,32 +84,36 @@ def band_frequencies(bands, frequencies, count=dco.BANDS):
         raise ValueError("table bands must be whole numbers in ascending order")
     if bands[0] != 0 or bands[-1] != count - 1:
         raise ValueError(f"the table must run from band 0 to band {count - 1}")
-    return np.exp(np.interp(np.arange(count), bands, np.log(frequencies)))
+    _, table = log_spline(bands, frequencies)
+    if np.any(np.diff(table) <= 0):
+        raise ValueError("the interpolated band table does not ascend")
+    return table
 
 
 def target_bands(f_low, f_high, targets):
-    """The band code_for picks for each target, and TARGET_REACH bands either side."""
-    wanted = set()
-    for target in targets:
-        band, _ = dco.code_for(f_low, f_high, target)
-        wanted |= set(range(max(band - TARGET_REACH, 0), min(band + TARGET_REACH, dco.BANDS - 1) + 1))
-    return sorted(wanted)
+    """The band code_for picks for each target."""
+    return sorted({dco.code_for(f_low, f_high, target)[0] for target in targets})
 
 
-def refine_control(half, bands, known_low, known_high):
-    """Sweep of the listed bands in groups, each paced from the measured band below it."""
-    groups = []
-    for band in bands:
-        if groups and band - groups[-1][-1] <= TABLE_SPACING:
-            groups[-1].append(band)
-        else:
-            groups.append([band])
+def refine_control(half, bands, estimate_low, estimate_high):
+    """Sweep of the listed bands, each paced from its own interpolated periods."""
     lines = []
-    for group in groups:
-        below = max(b for b in known_low if b < group[0])
-        seed = (1 / known_low[below], 1 / known_high[below])
-        lines += dco.sweep_control(half, group, TABLE_STEPS_PER_CYCLE, seed)
+    for band in bands:
+        seed = (1 / estimate_low[band], 1 / estimate_high[band])
+        lines += dco.sweep_control(half, [band], TARGET_STEPS_PER_CYCLE, seed)
     return lines
+
+
+def fewest_steps(grid, low, high, targets=(), estimate_low=None, estimate_high=None):
+    """Fewest time steps a cycle among the table runs, from the pace each run took and the frequency
+    it measured. low and high map band to frequency at fine 0 and 1023."""
+    steps = [1 / low[grid[0]] / dco.FIRST_STEP, GRID_STEPS_PER_CYCLE * low[grid[0]] / high[grid[0]]]
+    for below, band in zip(grid, grid[1:]):
+        steps += [GRID_STEPS_PER_CYCLE * low[below] / low[band], GRID_STEPS_PER_CYCLE * high[below] / high[band]]
+    for band in targets:
+        steps += [TARGET_STEPS_PER_CYCLE * estimate_low[band] / low[band],
+                  TARGET_STEPS_PER_CYCLE * estimate_high[band] / high[band]]
+    return min(steps)
 
 
 def measured_code(bands, f_low, f_high, target):
@@ -125,31 +135,36 @@ def measure_table(folder, vdd):
             high[band], _ = dco.read_run(folder, dco.run_name(band, dco.FINE_TOP), vdd, dco.SWEEP_CYCLES)
 
     grid = table_grid()
-    spice.run(dco.deck(dco.sweep_control(half, grid, TABLE_STEPS_PER_CYCLE)), folder, "table_grid")
+    spice.run(dco.deck(dco.sweep_control(half, grid, GRID_STEPS_PER_CYCLE)), folder, "table_grid")
     read(grid)
 
     estimate_low = band_frequencies(grid, [low[b] for b in grid])
     estimate_high = band_frequencies(grid, [high[b] for b in grid])
     extra = [b for b in target_bands(estimate_low, estimate_high, dco.TARGETS.values()) if b not in low]
     if extra:
-        spice.run(dco.deck(refine_control(half, extra, low, high)), folder, "table_targets")
+        spice.run(dco.deck(refine_control(half, extra, estimate_low, estimate_high)), folder, "table_targets")
         read(extra)
 
+    fewest = fewest_steps(grid, low, high, extra, estimate_low, estimate_high)
+    if fewest < MIN_STEPS_PER_CYCLE:
+        raise spice.SimulationFailed(f"a band table run took {fewest:.1f} steps a cycle, "
+                                     f"{MIN_STEPS_PER_CYCLE} at least are needed")
     bands = sorted(low)
-    return bands, [low[b] for b in bands], [high[b] for b in bands]
+    return bands, [low[b] for b in bands], [high[b] for b in bands], fewest
 
 
 # proportional step and supply
 
-def measure_codes(folder, vdd, codes):
-    """Frequency and beta at each code of codes (key: (band, fine)), and the supply sensitivity
-    at the 5.0 GHz code, with the runs of the dco bench."""
+def measure_codes(folder, vdd, codes, supply=True):
+    """Frequency and beta at each code of codes (key: (band, fine)), and with supply the supply
+    sensitivity at the 5.0 GHz code, with the runs of the dco bench."""
     control = []
     for key, (band, fine) in codes.items():
-        runs = [(f"{key}_{name}", bb, supply) for name, bb, supply in dco.PROP_RUNS]
+        runs = [(f"{key}_{name}", bb, level) for name, bb, level in dco.PROP_RUNS]
         control += dco.code_control(band, fine, runs, dco.TARGETS[key])
     band, fine = codes["5g0"]
-    control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
+    if supply:
+        control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
     spice.run(dco.deck(control), folder, "codes")
 
     results = {}
@@ -157,6 +172,8 @@ def measure_codes(folder, vdd, codes):
         loaded, _ = dco.read_run(folder, f"{key}_prop_bb0", vdd, dco.PROP_CYCLES)
         released, _ = dco.read_run(folder, f"{key}_prop_bb1", vdd, dco.PROP_CYCLES)
         results[key] = {"f": loaded, "beta": (released - loaded) / loaded}
+    if not supply:
+        return results
     step = dco.SUPPLY_STEP
     f_low, _ = dco.read_run(folder, "supply_low", vdd * (1 - step), dco.SUPPLY_CYCLES)
     f_high, _ = dco.read_run(folder, "supply_high", vdd * (1 + step), dco.SUPPLY_CYCLES)
@@ -492,31 +509,25 @@ def combine(analysis, densities):
     return a_th, a_fl, per_node
 
 
-def measure_noise(folder, vdd, band, fine):
-    guess = 1 / dco.TARGETS["5g0"]
-    step = guess / KICK_STEPS_PER_CYCLE
+def measure_noise(folder, vdd, band, fine, period):
+    """ISF and phase-noise coefficients at a code whose period (from the codes run) places the kicks."""
+    step = 1 / dco.TARGETS["5g0"] / KICK_STEPS_PER_CYCLE
     codes = dco.set_codes(band, fine, 0)
-    save = "wrdata {} v(ring1) v(ring2) v(ring3)"
 
-    # free run: the phase and period that place the kicks
-    stop = (START_CYCLES + FREE_CYCLES + 1) * guess
-    spice.run(dco.deck(codes + [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", save.format("free")], probe=True),
-              folder, "free")
-    t, voltages = spice.read_wrdata(folder / "free")
-    rises = waves.crossings(t, voltages[:, 0], vdd / 2, "rise")
-    rises = rises[rises > START_CYCLES * guess]
-    if rises.size < FREE_CYCLES - 1:
-        raise spice.SimulationFailed(f"free run: {rises.size} rising edges of ring1 after start-up")
-    period = (rises[-1] - rises[0]) / (rises.size - 1)
-    plan = kick_plan(rises[-1] + KICK_CYCLES * period, period)
-
-    # kicks
+    # kicks, after a free run that gives the run's own period and phase
+    plan = kick_plan((START_CYCLES + FREE_CYCLES + KICK_CYCLES) * period, period)
     stop = plan[-1][0] + KICK_CYCLES * period
-    spice.run(dco.deck(codes + [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", save.format("kicks")],
+    spice.run(dco.deck(codes + [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+                                "wrdata kicks v(ring1) v(ring2) v(ring3)"],
                        probe=True, extra=kick_sources(plan)), folder, "kicks")
     t, voltages = spice.read_wrdata(folder / "kicks")
     if voltages.shape[1] != len(RING):
         raise spice.SimulationFailed("kicks: expected the three ring nodes")
+    rises = waves.crossings(t, voltages[:, 0], vdd / 2, "rise")
+    periods = np.diff(rises[(rises > START_CYCLES * period) & (rises < plan[0][0] - period / 2)])
+    if periods.size < FREE_CYCLES - 2 or np.ptp(periods) > SETTLED * np.mean(periods):
+        raise spice.SimulationFailed(f"kicks: the ring has not settled before the first kick ({periods.size} "
+                                     "periods)")
     analysis = kick_analysis(t, voltages, plan, vdd, period)
 
     # device noise at each kick's bias point
@@ -528,31 +539,31 @@ def measure_noise(folder, vdd, band, fine):
     return analysis, combine(analysis, densities)
 
 
-def measure(folder):
-    """Tuning table, proportional step, supply sensitivity and phase-noise estimate of the DCO,
-    with the runs in folder/dco."""
+def measure(folder, extra=False):
+    """Tuning table, proportional step and phase-noise estimate of the DCO, with the runs in
+    folder/dco. extra adds beta at the 6.0 GHz code and the supply sensitivity."""
     folder = Path(folder) / "dco"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.vdd()
     start = _cpu_seconds()
 
-    bands, f_low, f_high = measure_table(folder, vdd)
-    codes = {key: measured_code(bands, f_low, f_high, dco.TARGETS[key]) for key in ("5g0",) + FAR_TARGETS}
+    bands, f_low, f_high, fewest = measure_table(folder, vdd)
+    keys = ("5g0",) + (FAR_TARGETS if extra else ())
+    codes = {key: measured_code(bands, f_low, f_high, dco.TARGETS[key]) for key in keys}
     band_5g0, fine_5g0 = codes["5g0"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        noise = pool.submit(measure_noise, folder, vdd, band_5g0, fine_5g0)
-        steps = measure_codes(folder, vdd, codes)
-        analysis, (a_th, a_fl, per_node) = noise.result()
+    steps = measure_codes(folder, vdd, codes, supply=extra)
+    analysis, (a_th, a_fl, per_node) = measure_noise(folder, vdd, band_5g0, fine_5g0, 1 / steps["5g0"]["f"])
 
     result = {
         "table_bands": [int(b) for b in bands],
         "table_f_fine0_hz": [float(f) for f in f_low],
         "table_f_fine1023_hz": [float(f) for f in f_high],
+        "table_steps_per_cycle": float(fewest),
         "band_5g0": int(band_5g0),
         "fine_5g0": int(fine_5g0),
         "f_5g0_hz": float(steps["5g0"]["f"]),
         "beta": float(steps["5g0"]["beta"]),
-        "supply_sensitivity": float(steps["5g0"]["supply"]),
+        "supply_sensitivity": float(steps["5g0"]["supply"]) if extra else None,
         "dco_thermal_hz": float(a_th),
         "dco_flicker_hz2": float(a_fl),
         "dco_pn_1mhz_dbc": 10 * math.log10(a_th / READING_OFFSET ** 2 + a_fl / READING_OFFSET ** 3),
@@ -561,30 +572,26 @@ def measure(folder):
         "isf_spread_fs": 1e15 * analysis["spread"],
         "kick_period_s": float(analysis["period"]),
     }
-    for key in FAR_TARGETS:
+    for key in keys[1:]:
         result[f"beta_{key}"] = float(steps[key]["beta"])
         result[f"band_{key}"], result[f"fine_{key}"] = (int(x) for x in codes[key])
         result[f"f_{key}_hz"] = float(steps[key]["f"])
-    far = FAR_TARGETS[0]
-    result["notes"] = notes(steps["5g0"]["beta"], steps[far]["beta"], steps["5g0"]["f"], steps[far]["f"])
+    far = steps[FAR_TARGETS[0]] if extra else None
+    result["notes"] = notes(steps["5g0"], far)
     result["cpu_minutes"] = (_cpu_seconds() - start) / 60
     return result
 
 
-def notes(beta, beta_far, f, f_far):
-    scaling = math.log(beta_far / beta) / math.log(f_far / f)
+def notes(near, far=None):
+    """The notes of a DCO block run; near and far hold f and beta at the 5.0 and 6.0 GHz codes."""
     grid = table_grid()
-    return {
-        "table": f"Bands {grid[0]}, {grid[1]}, ..., {grid[-2]} and {grid[-1]}, and the bands next to the band "
-                 "of each target (4.0, 5.0 and 6.0 GHz), at fine 0 and 1023 with bb_up at 0, in runs of the dco "
-                 f"bench's sweep paced at {TABLE_STEPS_PER_CYCLE} steps a cycle. Interpolate log(f) linearly in "
-                 "band, and the period linearly in fine code.",
+    values = {
+        "table": f"Bands {', '.join(str(band) for band in grid)} and the band of each target (4.0, 5.0 and "
+                 "6.0 GHz), at fine 0 and 1023 with bb_up at 0, in runs of the dco bench's sweep with at least "
+                 f"{MIN_STEPS_PER_CYCLE} steps a cycle. The other bands are not measured: log(f) is interpolated "
+                 "in band by a cubic spline through the measured bands, and the period linearly in fine code.",
         "beta": "(f(bb_up=1) - f(bb_up=0)) / f(bb_up=0) at the 5.0 GHz code, 24 cycles at a 2 ps step as in the "
-                f"dco bench. beta depends on band: at the 6.0 GHz code it is {beta_far / beta:.3f} times the 5.0 GHz "
-                f"value, which is f to the power {scaling:.2f}.",
-        "supply_sensitivity": "Relative frequency change per relative change of the DCO's own supply, from 8-cycle "
-                              "runs at 0.99 and 1.01 times vdd with div_tspc2 and out_buffer on the same supply. "
-                              "The code inputs stay at vdd because they come from the logic.",
+                "dco bench.",
         "dco_thermal_hz": "Sum over the ring nodes of the cycle mean of (dphi/dq)^2 * S_white / (8 pi^2). dphi/dq "
                           "is the phase step per charge of the kicks on the node, and S_white the white drain-noise "
                           "density of the NMOS plus the PMOS driving it, from .noise at the bias one period before "
@@ -598,10 +605,20 @@ def notes(beta, beta_far, f, f_far):
         "isf": "gamma = dphi/dq * q_max per node, q_max = C * swing, with C from the voltage jump each kick leaves "
                "against the same point one period earlier (median over the node's kicks). q_max only scales "
                "gamma, and a_th and a_fl use dphi/dq. Phase 0 is the rising crossing of vdd/2 by ring1. Kicks of "
-               "3 fC, 2 cycles apart, 24 a node, at 200 steps a cycle; each step is read from the edges 1 cycle "
-               "after the kick against the free-running period before the first kick.",
+               f"3 fC, 2 cycles apart, {KICKS_PER_NODE} a node ({KICKS_PER_NODE * len(RING)} in all) and one of "
+               "6 fC for linearity, at 200 steps a cycle; each step is read from the edges 1 cycle after the kick "
+               "against the free-running period before the first kick. Against 24 kicks a node, 8 moved a_th and "
+               "a_fl by less than 4% at typical.",
         "isf_linearity_pct": "Phase step per charge of one 6 fC kick on ring1 against the 3 fC kicks of ring1 "
                              "interpolated to its phase, less 1, in percent.",
         "isf_spread_fs": "rms scatter of the settled edges about their segment's offset.",
         "cpu_minutes": "User and system time of the ngspice runs started by this call.",
     }
+    if far is not None:
+        scaling = math.log(far["beta"] / near["beta"]) / math.log(far["f"] / near["f"])
+        values["beta"] += (f" beta depends on band: at the 6.0 GHz code it is {far['beta'] / near['beta']:.3f} times "
+                           f"the 5.0 GHz value, which is f to the power {scaling:.2f}.")
+        values["supply_sensitivity"] = ("Relative frequency change per relative change of the DCO's own supply, from "
+                                        "8-cycle runs at 0.99 and 1.01 times vdd with div_tspc2 and out_buffer on the "
+                                        "same supply. The code inputs stay at vdd because they come from the logic.")
+    return values

@@ -12,13 +12,14 @@ BANDS = 64
 FINE_CODES = 1024
 
 # fields every block run must give, with the key each comes under
-DCO_FIELDS = ("table_bands", "table_f_fine0_hz", "table_f_fine1023_hz", "beta", "supply_sensitivity",
-              "dco_thermal_hz", "dco_flicker_hz2")
+DCO_FIELDS = ("table_bands", "table_f_fine0_hz", "table_f_fine1023_hz", "beta", "dco_thermal_hz", "dco_flicker_hz2")
 PATH_FIELDS = ("divider_delay_s", "iq_skew_s", "sampler_offset_rise_s", "sampler_offset_fall_s",
                "jitter_divider_s", "jitter_sampler_s", "jitter_ref_buffer_s", "jitter_output_s")
 SCALARS = ("f_ref_hz", "vdd", "beta", "supply_sensitivity", "iq_skew_s", "sampler_offset_rise_s",
            "sampler_offset_fall_s", "dco_thermal_hz", "dco_flicker_hz2", "jitter_divider_s", "jitter_sampler_s",
            "jitter_ref_buffer_s", "jitter_output_s", "noise_carrier_hz")
+# measured only outside the sign-off bench (make model-noise-supply); None where not measured
+OPTIONAL = ("supply_sensitivity",)
 NOT_NEGATIVE = ("supply_sensitivity", "dco_thermal_hz", "dco_flicker_hz2", "jitter_divider_s", "jitter_sampler_s",
                 "jitter_ref_buffer_s", "jitter_output_s")
 
@@ -68,12 +69,14 @@ class Params:
         if not isinstance(self.corner, str) or not self.corner:
             raise ValueError("corner must be a name")
         for name in SCALARS:
+            if name in OPTIONAL and getattr(self, name) is None:
+                continue
             setattr(self, name, _number(name, getattr(self, name)))
         for name in ("f_ref_hz", "vdd", "beta", "noise_carrier_hz"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         for name in NOT_NEGATIVE:
-            if getattr(self, name) < 0:
+            if getattr(self, name) is not None and getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative")
 
         tables = [self.table_bands, self.table_f_fine0_hz, self.table_f_fine1023_hz]
@@ -137,7 +140,7 @@ class Params:
         return cls(corner=corner, f_ref_hz=250e6, vdd=vdd,
                    table_bands=list(dco["table_bands"]), table_f_fine0_hz=list(dco["table_f_fine0_hz"]),
                    table_f_fine1023_hz=list(dco["table_f_fine1023_hz"]), beta=dco["beta"],
-                   supply_sensitivity=dco["supply_sensitivity"], divider_delay_s=delays,
+                   supply_sensitivity=dco.get("supply_sensitivity"), divider_delay_s=delays,
                    iq_skew_s=path["iq_skew_s"], sampler_offset_rise_s=path["sampler_offset_rise_s"],
                    sampler_offset_fall_s=path["sampler_offset_fall_s"], dco_thermal_hz=dco["dco_thermal_hz"],
                    dco_flicker_hz2=dco["dco_flicker_hz2"], jitter_divider_s=path["jitter_divider_s"],
