@@ -20,8 +20,11 @@ DCO
 ~~~
 
 The band table holds the frequencies at fine codes 0 and 1023 of the measured bands, with the proportional
-load on. Between measured bands :math:`\log f` is interpolated linearly in the band code, and within a band
-the period is linear in the fine code :math:`c`:
+load on. Only a few bands are measured: bands 0, 18, 36, 54 and 63, and the band that holds each of 4.0,
+5.0 and 6.0 GHz nearest the middle of its fine range (8 bands at typical). Between measured bands
+:math:`\log f` is interpolated in the band code by a cubic spline through the measured bands
+(``analog.log_spline``, not-a-knot ends), and within a band the period is linear in the fine code
+:math:`c`:
 
 .. math::
 
@@ -32,6 +35,15 @@ where :math:`p` is ``bb_up``, :math:`\beta` the proportional step, :math:`S` the
 :math:`\sigma` a frequency scale that scenarios use for jumps beyond pull-in. A start at a given multiple of
 the target (``start_ratio``) scales the strap codes' frequency to that value until the logic first moves a
 code.
+
+We use a spline because :math:`\log f` bends upwards with the band code. Each band bit removes a fixed load
+from a total that shrinks as the code rises, so the step per band grows from about 1.2% at band 0 to 3.2%
+at band 63 (typical). A line in :math:`\log f` through bands 18 apart misses the bend by up to 2%. We checked
+the spline against the earlier tables of 19 and 20 measured bands (``tests/cases/model_params_*.json`` as of
+commit 36af14f, schematic). Through bands 0, 18, 36, 54 and 63 alone it misses every other measured band by
+at most 0.10% at typical and 0.38% at fast. The worst is at fast, at bands 30 and 31 just below the band MSB,
+where the step falls from 2.1% to 1.8%. That is a sixth of a band step, and the target bands, where the loop
+settles, are measured. The bench's preset for 5.0 GHz always sits on a measured band.
 
 Phase and latency
 ~~~~~~~~~~~~~~~~~
@@ -146,9 +158,11 @@ Figure                 Definition
 =====================  ================================================================================
 lock_time_us           Time from reset release to lock, worst over M = 4, 5, 6 from bands 0, 32 and 63
                        (fine 512), and over starts at +100% and +110% (M = 5) from the band nearest
-                       that frequency. A start that does not lock within 2500 cycles reads 10 us.
+                       that frequency. A start that does not lock within 2500 cycles reads 10 us. The
+                       bench stops each start at lock detect.
 bandwidth_mhz          :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes (the
-                       code whose two proportional states straddle 5.0 GHz most evenly).
+                       code whose two proportional states straddle 5.0 GHz most evenly, in the measured
+                       band whose fine range is centred nearest to it).
 t63_cycles             First cycle at which the error has fallen to 37% of the step, cycle 0 being the
                        first decision.
 slew_ps                Mean fall of the error per cycle from the first decision to t63.
@@ -169,6 +183,10 @@ supply_step_max_pct    Largest supply step, in percent of vdd, applied in lock, 
                        rise and a fall of the supply; the smaller is printed.
 =====================  ================================================================================
 
+The sign-off bench prints lock_time_us, bandwidth_mhz, t63_cycles, slew_ps, rj_rms_ps and
+limit_cycle_rms_ps. The shares, the floor and supply_step_max_pct come from ``--noise-supply`` runs (see
+Running the model).
+
 In a bang-bang loop any noise breaks the limit cycle's pattern, so its power leaves the discrete lines of
 the noiseless run and spreads into the continuum, where the line removal cannot find it. A run with one
 source alone therefore carries most of the limit cycle as well, and the raw figures of the sources alone
@@ -185,42 +203,52 @@ Running the model
 -----------------
 
 ``python3 -m weavelock.benches.model`` (bench ``model``) measures the blocks at the corner under test in
-its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, runs every scenario and
-prints the figures as ``name = value``, with the block figures it used. The lock starts, the step and the
-noise runs share one simulator process, and the supply search starts one per bisection step. The traces are
-saved in the folder's ``model`` subfolder. ``--params-only OUT`` writes the measured parameters to OUT and
+its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, runs the scenarios its rows
+need and prints the figures as ``name = value``, with the block figures it used. These are the eleven cold
+starts, the 20 ps step, and the noiseless and all-source noise runs of :math:`2^{16}` cycles in lock, all in
+one simulator process. The traces are saved in the folder's ``model`` subfolder.
+
+The runs that feed no row are made by ``--noise-supply``, in ``runs/model-noise-supply/<corner>``. It
+measures the blocks as the bench does and adds beta at the 6.0 GHz code and the supply sensitivity to the
+DCO block run. It then runs the bench's scenarios, with the cold starts carried on to 2500 cycles for the
+plot, the floor run and one run for each source alone, and the supply-step search, which starts one
+simulator process per bisection step. ``make model-noise-supply`` runs it at the three corners one after
+the other, writes the figures to ``doc/model/noise_supply.csv`` (one row a figure and corner, under a line
+that names the commit) and draws the two plots below from the typical run with
+``python3 -m weavelock.plots runs/model-noise-supply/typical``.
+
+``--params-only OUT`` measures the blocks as ``--noise-supply`` does, writes the parameters to OUT and
 stops, which ``make logic-cases`` uses to write ``tests/cases/model_params_typical.json`` and
-``tests/cases/model_params_fast.json`` for the logic bench. ``python3 -m weavelock.plots RUN_FOLDER`` draws
-the two plots below from a bench run's saved traces.
+``tests/cases/model_params_fast.json`` for the logic bench.
 
 Measured parameters
 -------------------
 
-The table gives the parameters the model bench measured on the schematic at each corner, in the bench
-``model`` of the sign-off run of commit 4e2062c on a clean clone (its figures and ``params.json``). The
-band ends and measured band counts are from earlier hand runs of ``python3 -m weavelock.benches.model``
-on the same DCO. The DCO block run took 4.5, 4.5 and 5.3 CPU minutes in the hand runs, and
-the path block run 3.0, 3.2 and 3.4 (typical, slow, fast).
+The table gives the parameters the model bench measured on the schematic at each corner, in
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit ebd1897 (its figures and
+``params.json``), with the supply sensitivity from ``make model-noise-supply``
+(``doc/model/noise_supply.csv``). The DCO block run took 1.30, 1.56 and 1.50 CPU minutes and the path
+block run 1.78, 1.92 and 1.96 (typical, slow, fast).
 
 ==============================================  ==========  ==========  ==========
 Parameter                                       typical     slow        fast
 ==============================================  ==========  ==========  ==========
-band 0 at fine 0 (GHz)                          2.840       2.079       3.638
-band 63 at fine 1023 (GHz)                      10.423      7.313       14.765
-measured bands                                  19          20          20
-preset code for 5.0 GHz (band, fine)            37, 429     52, 459     21, 532
-preset midpoint error (ppm)                     +1.1        -21.7       +13.6
-beta, proportional step (ppm)                   589         726         521
-alpha, fine LSB at the preset (ppm)             89.5        103.8       79.1
-supply sensitivity (df/f over dV/V)             1.17        1.36        0.88
+band 0 at fine 0 (GHz)                          2.840       2.079       3.639
+band 63 at fine 1023 (GHz)                      10.424      7.313       14.768
+measured bands                                  8           8           8
+preset code for 5.0 GHz (band, fine)            37, 433     52, 463     21, 537
+preset midpoint error (ppm)                     +16.7       -24.6       -29.0
+beta, proportional step (ppm)                   594         727         528
+alpha, fine LSB at the preset (ppm)             89.5        103.9       79.1
+supply sensitivity (df/f over dV/V)             SUPPLY_T    SUPPLY_S    SUPPLY_F
 divider delay, M = 4, 5, 6 (ps)                 90, 93, 89  127, 131,   67, 68, 66
                                                             126
 I/Q skew (ps)                                   3.67        5.52        2.01
 sampler offset, rising and falling I (ps)       +0.38,      +0.50,      +0.38,
                                                 -0.25       -0.10       -0.38
-a_th (Hz)                                       186         384         96
-a_fl (Hz^2)                                     1.32e8      1.49e8      1.09e8
-L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.7       -96.9
+a_th (Hz)                                       183         400         96
+a_fl (Hz^2)                                     1.32e8      1.50e8      1.08e8
+L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.6       -96.9
 jitter, dividers (ps rms per edge)              0.92        1.41        0.63
 jitter, samplers (ps rms)                       0.15        0.25        0.09
 jitter, ref_buffer (ps rms)                     0.16        0.22        0.12
@@ -231,7 +259,9 @@ The sampler offsets are measured between the I crossing at the samplers' input a
 at their clock input, which are the nodes the loop bench uses for its phase error. The offsets in
 detectors.rst are taken at the sources, so they differ. The stage jitters are estimates from device noise
 (``.noise`` at each stage's switching point over the slope of its edge), and the DCO noise comes from the
-impulse sensitivity of 24 kicks per ring node with ``.noise`` at each kick's bias point. The ASAP7 cards
+impulse sensitivity of 8 kicks per ring node with ``.noise`` at each kick's bias point. The ISF is smooth,
+and on one typical run with 24 kicks a node, keeping every third kick moved a_th and a_fl by less than 4%
+whichever third was kept. The ASAP7 cards
 carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figure.
 
 Results
