@@ -320,3 +320,18 @@ def test_effective_dc_weights_by_the_device():
     weight = (1 + np.sin(phases)) ** 2
     assert blocks.effective_dc(phases, gamma, 3e-15 * weight / 4) == pytest.approx(0.5 / 2)
     assert blocks.effective_dc(phases, gamma, np.zeros(24)) == 0
+
+
+def test_the_model_fills_the_band_table_as_the_bench_estimates_it():
+    from weavelock.model.analog import Dco
+    from weavelock.model.params import Params
+    grid = blocks.table_grid()
+    band = np.arange(64)
+    low = 1 / (1 / 2.8e9 - band * (1 / 2.8e9 - 1 / 9.2e9) / 63)
+    params = Params.single_band(0, 1e9, 1.1e9, 6e-4)
+    params.table_bands = grid
+    params.table_f_fine0_hz = list(low[grid])
+    params.table_f_fine1023_hz = list(1.09 * low[grid])
+    table = Dco(params)
+    model = [table.frequency(b, 0) for b in range(64)]
+    assert np.allclose(model, blocks.band_frequencies(grid, low[grid]), rtol=1e-12)

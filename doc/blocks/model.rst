@@ -196,8 +196,9 @@ sources do not act independently on a bang-bang detector. The floor run measures
 alone costs. It reads 0.65 ps at typical and 0.75 ps at fast, close to ``limit_cycle_rms_ps``, and with it
 removed from each source the shares and the floor add to 1.13 ps against 1.05 ps at typical and 0.86 ps
 against 0.88 ps at fast (hand runs of the model on ``tests/cases/model_params_typical.json`` and
-``model_params_fast.json``, seed 1). At fast the DCO's two sources alone read below the floor, so their
-shares print as 0 and the random jitter there is mostly the dithered limit cycle.
+``model_params_fast.json`` as of commit 36af14f, seed 1). Where a source alone reads below the floor its
+share prints as 0, and the random jitter there is mostly the dithered limit cycle. In the runs of the
+Results below that holds for both DCO sources at typical and at fast.
 
 Running the model
 -----------------
@@ -240,7 +241,7 @@ preset code for 5.0 GHz (band, fine)            37, 433     52, 463     21, 537
 preset midpoint error (ppm)                     +16.7       -24.6       -29.0
 beta, proportional step (ppm)                   594         727         528
 alpha, fine LSB at the preset (ppm)             89.5        103.9       79.1
-supply sensitivity (df/f over dV/V)             SUPPLY_T    SUPPLY_S    SUPPLY_F
+supply sensitivity (df/f over dV/V)             1.17        1.36        0.88      
 divider delay, M = 4, 5, 6 (ps)                 90, 93, 89  127, 131,   67, 68, 66
                                                             126
 I/Q skew (ps)                                   3.67        5.52        2.01
@@ -267,38 +268,47 @@ carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figu
 Results
 -------
 
-All figures are from the model, in the bench ``model`` of the sign-off run of commit 4e2062c on a clean
-clone. Every run exited 0.
+All figures are from the model. The rows and the other bench figures are from
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit ebd1897, and the shares, the floor
+and the supply steps from ``make model-noise-supply`` (``doc/model/noise_supply.csv``, commit 9998860).
+Every run exited 0.
 
 ==========================  ==========  ==========  ==========  ==========================================
 Figure                      typical     slow        fast        Note
 ==========================  ==========  ==========  ==========  ==========================================
-lock_time_us                1.99        2.39        2.68        worst of 11 starts
-lock_time_p100_us           1.61        1.93        2.41        M = 5, start at twice the target
-lock_time_p110_us           1.61        1.74        2.37
+lock_time_us                1.91        2.39        2.83        worst of 11 starts
+lock_time_p100_us           1.73        1.99        2.83        M = 5, start at twice the target
+lock_time_p110_us           1.71        2.00        2.57
 lock_failures               0           0           0           of 11 starts, bound 10 us
-bandwidth_mhz               3.32        3.62        3.06
-t63_cycles                  12          11          13
-slew_ps                     1.08        1.23        1.01        beta x 2 ns is 1.18, 1.45 and 1.04 ps
-rj_rms_ps                   1.05        1.49        0.91        seed 1, 65536 cycles in lock
-rj_floor_ps                 0.65        1.00        0.80        every source at 1% of its power
-rj_dco_thermal_ps           0.31        0           0           alone 0.72, 0.98 and 0.69
-rj_dco_flicker_ps           0.35        0.04        0           alone 0.74, 1.00 and 0.71
-rj_path_ps                  0.76        1.05        0.35        alone 1.00, 1.45 and 0.87
-rj_buffers_ps               0.18        0.15        0           alone 0.67, 1.01 and 0.75
-rj_shares_rss_ps            1.12        1.46        0.87        shares and floor in quadrature
-limit_cycle_rms_ps          0.65        1.05        0.85        noiseless run, 10 kHz to 125 MHz
-supply_step_max_pct         0.029       0.030       0.033       about 0.2 mV; a rise of the supply is worse
-cpu_minutes                 9.0         9.9         10.2        ngspice, Verilator and the model
+bandwidth_mhz               3.32        3.62        2.65
+t63_cycles                  12          11          15
+slew_ps                     1.15        1.21        0.87        beta x 2 ns is 1.19, 1.45 and 1.06 ps
+rj_rms_ps                   1.13        1.51        0.95        seed 1, 65536 cycles in lock
+limit_cycle_rms_ps          0.94        0.87        0.77        noiseless run, 10 kHz to 125 MHz
+rj_floor_ps                 0.88        0.85        0.75        every source at 1% of its power
+rj_dco_thermal_ps           0           0.52        0           alone 0.79, 0.99 and 0.74
+rj_dco_flicker_ps           0           0.49        0           alone 0.81, 0.98 and 0.73
+rj_path_ps                  0.65        1.19        0.54        alone 1.09, 1.46 and 0.92
+rj_buffers_ps               0           0.22        0.16        alone 0.87, 0.88 and 0.77
+rj_shares_rss_ps            1.09        1.64        0.94        shares and floor in quadrature
+supply_step_max_pct         0.028       0.030       0.035       about 0.2 mV; the worse of rise and fall
+cpu_minutes                 3.66        4.19        4.19        ngspice, Verilator and the model
 ==========================  ==========  ==========  ==========  ==========================================
 
 The lock times stay well under the 5 us limit at every start. Every start more than 25% above the target
-wraps to band 0 and climbs back, as in the plot below. The highest is the fast corner's start from band 63
-at M = 4, at +244%, which the guard still reads correctly. The step's t63 follows the plan's estimate
-1.5 + 12.6/s closely (13.2, 11.7 and 14.0 cycles for the slews above). The largest supply step lies a
-little above the proportional unit's reach, beta/2 over the supply sensitivity (0.025%, 0.027% and
-0.030%). Beyond that reach the integral at k = 5, one fine LSB per 32 decisions, must take up the rest
-before the phase drifts a quarter of an I period, and for a step of a few times the reach it cannot.
+wraps to band 0 and climbs back, as in the plot below. The step's t63 depends on where the preset code
+leaves the loop's frequency within a fine LSB of the target. The preset's two proportional states straddle
+5.0 GHz unevenly by the midpoint error in the parameter table, and the slew is faster toward the side with
+the larger margin. At fast the preset sits 29 ppm low and t63 is 15 cycles. The same fast parameters with
+the fine code one above (50 ppm high) give 11 cycles and 3.62 MHz, and one below (108 ppm low) give 21
+cycles and 1.89 MHz (hand runs of the model's step at fine 536 to 538 on the fast ``params.json`` of the
+bench run above).
+
+The largest supply step lies a little above the proportional unit's reach, beta/2 over the supply
+sensitivity (0.025%, 0.027% and 0.030%). Beyond that reach the integral at k = 5, one fine LSB per 32
+decisions, must take up the rest before the phase drifts a quarter of an I period, and for a step of a few
+times the reach it cannot. The ``--noise-supply`` runs measure the blocks again, outside signoff, and their
+rj_rms_ps reads 1.13, 1.52 and 0.95 ps against the bench's 1.13, 1.51 and 0.95 ps.
 
 .. image:: ../model_cold_start.png
    :alt: band, fine code and DCO frequency of the typical cold start from band 63 at M = 5
@@ -306,12 +316,10 @@ before the phase drifts a quarter of an I period, and for a step of a few times 
 .. image:: ../model_phase_noise.png
    :alt: phase noise of the model output by source at the typical corner
 
-The plots are drawn by ``python3 -m weavelock.plots`` from the saved traces of the model bench at typical in
-the sign-off run. The noiseless
-curve shows the limit cycle's lines, at 250/14 MHz and its harmonics at the typical preset. Every noisy
-curve sits on the same floor of about -110 dBc/Hz from 100 kHz to 30 MHz, which is the limit cycle with its
-pattern broken by the noise, as the Figures section explains. Only the flicker curve rises clearly above it,
-below 50 kHz.
+The plots are drawn by ``python3 -m weavelock.plots runs/model-noise-supply/typical`` inside
+``make model-noise-supply`` at commit 9998860. The noiseless curve shows the limit cycle's lines. Every
+noisy curve sits within a few dB of the others, near -110 dBc/Hz from 30 kHz to 30 MHz, which is the limit
+cycle with its pattern broken by the noise, as the Figures section explains.
 
 QFD against the schematic
 -------------------------
@@ -331,8 +339,9 @@ Limits
 
 - The model steps once per reference cycle. Within a cycle the frequency is constant in each half, so edges
   that move within a cycle, and the QFD's glitches at sample changes, are not modelled.
-- The beta of the 5.0 GHz preset is used at every band. The DCO block run shows beta growing with
-  frequency, which changes the pull-in of PHASE and TRACK at 4.0 and 6.0 GHz but not the band search.
+- The beta of the 5.0 GHz preset is used at every band. The DCO block run of ``--noise-supply`` shows beta
+  growing with frequency, which changes the pull-in of PHASE and TRACK at 4.0 and 6.0 GHz but not the band
+  search.
 - Supply steps move the DCO only. The dividers' delay and the samplers' offsets keep their values.
 - Random jitter is an estimate from simulated sensitivities and device noise. No transient here carries
   device noise, and the limit cycle is part of every noisy figure, as explained above.
