@@ -762,9 +762,10 @@ Supply
 ------
 
 The ring DCO has no supply regulation, so its frequency follows ``vdd``. The supply sensitivity is the DCO's
-fractional change of frequency over the fractional change of its supply. The model bench measures it in a
-transistor run of the DCO at the 5.0 GHz code, with the DCO's supply moved by 1% either way and the codes
-held. The largest supply step is the model's. A step of ``vdd`` is applied in lock and searched by bisection
+fractional change of frequency over the fractional change of its supply. ``make model-noise-supply``
+measures it outside CI in a transistor run of the DCO at the 5.0 GHz code, with the DCO's supply moved by
+1% either way and the codes held, and records it in doc/model/noise_supply.csv. The largest supply step is
+the model's, from the same target. A step of ``vdd`` is applied in lock and searched by bisection
 between 0.001% and 10% (ten steps, for a rise and for a fall, and the smaller is given). A slip is the phase
 error moving by a quarter of an I period, the QFD net count leaving -1 to +1, or ``lol``. The model moves
 only the DCO with the supply.
@@ -982,15 +983,15 @@ Plots
    :alt: band, fine code and DCO frequency of a cold start from band 63 at M = 5
 
    Lock transient from a cold start at band 63, M = 5, typical corner, model. The band wraps to 0 and
-   climbs back to the target. Drawn by ``python3 -m weavelock.plots`` from the model bench's saved traces at
-   typical in the sign-off run (``.ci/run`` on a clean clone) of commit 1192641.
+   climbs back to the target. Drawn by ``python3 -m weavelock.plots runs/model-noise-supply/typical`` from
+   the traces of ``make model-noise-supply`` at commit 9998860.
 
 .. figure:: model_phase_noise.png
    :alt: phase noise of the model output by source at the typical corner
 
    Phase noise of the output at 5.0 GHz by source, typical corner, model. Drawn by
-   ``python3 -m weavelock.plots`` from the model bench's saved traces at typical in the sign-off run
-   (``.ci/run`` on a clean clone) of commit 1192641.
+   ``python3 -m weavelock.plots runs/model-noise-supply/typical`` from the traces of
+   ``make model-noise-supply`` at commit 9998860, which runs each source alone outside CI.
 
 .. figure:: logic_layout.png
    :alt: routed layout of the logic

@@ -38,8 +38,8 @@ Findings of the first review
        and 8.75 ps of the step remains at cycle 24.
      - blocker
      - Unit sized for a swing of 2.0 to 3.0 ps a cycle, retimed on the reference falling edge.
-     - dco bench prints prop_swing_ps; the loop bench prints it again from its own deck; the model bench
-       (row loop_bandwidth) and the loop bench (row step_agreement).
+     - the loop bench prints prop_swing_ps from its own preset runs and the model bench prints beta_ppm;
+       the model bench (row loop_bandwidth) and the loop bench (row step_agreement).
    * - R4
      - Gear exits wait for QFD events whose rate goes to zero near the target, so lock time passes 5 us and a
        reference outside the range hangs the search.
@@ -173,11 +173,11 @@ them, with cases run on the first loop outside the project. Each finding was fix
    * - A4
      - Just above +25% the QFD reads down over a short window although its long-run net is up.
      - major
-     - The onset is printed as its own figure (qfd.up_onset_pct) and stays on the pending list until it
-       reaches 25%. It is 28, 29 and 28% with the hold of 6 or 7 cycles. A hold on w2 (18 to 25 cycles)
+     - The onset is printed as its own figure (up_onset_pct, by ``make qfd-onset``) and stays on the
+       pending list until it reaches 25%. It is 28, 29 and 28% with the hold of 6 or 7 cycles. A hold on w2 (18 to 25 cycles)
        read up at +26% but made a preset start lose lock, because TRACK blanks the QFD for only 8 cycles.
-     - qfd bench points at +27, +28 and +29% from four start phases over two double-step periods;
-       pending as qfd_onset.
+     - ``make qfd-onset``: points at +27, +28 and +29% from four start phases over two double-step
+       periods, outside CI; pending as qfd_onset.
    * - A5
      - The loop settles 3.4 ps early with no mismatch, which with the worst seed at slow nears the 6 ps
        limit.
@@ -191,9 +191,10 @@ them, with cases run on the first loop outside the project. Each finding was fix
      - The ring moves about 1.2% in frequency for 1% of supply, so a supply step of well under 1 mV
        exceeds the proportional step.
      - major
-     - No regulator in scope. The dco bench prints the supply sensitivity and the model the largest supply
-       step ridden through without a cycle slip, and the datasheet will state both.
-     - dco bench (supply_sensitivity); model bench (supply_step_max_pct).
+     - No regulator in scope. The model's DCO block run gives the supply sensitivity and the model the
+       largest supply step ridden through without a cycle slip, and the datasheet states both.
+     - ``make model-noise-supply`` (supply_sensitivity and supply_step_max_pct, recorded in
+       doc/model/noise_supply.csv).
    * - A7
      - A target in band 0's fine span below its centre gives steady downs at band 0, so BAND neither
        reverses nor falls quiet and search_fail rises at the cap although the fine bank could reach it. The

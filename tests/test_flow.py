@@ -132,3 +132,43 @@ def test_libraries_refuse_a_missing_list_or_file(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "_make", lambda *arguments, **options: text)
     with pytest.raises(flow.SimulationFailed):
         flow.libraries(tmp_path, tmp_path)
+
+
+def flow_tree(tmp_path):
+    config = tmp_path / "flow" / "config.mk"
+    config.parent.mkdir()
+    config.write_text("export VERILOG_FILES = $(FLOW_DIR)/../rtl/logic.sv\nexport SDC_FILE = $(FLOW_DIR)/constraint.sdc\n")
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "logic.sv").write_text("module logic; endmodule\n")
+    (tmp_path / "flow" / "constraint.sdc").write_text("create_clock -period 4000 clk\n")
+    home = tmp_path / "orfs"
+    (home / "platforms" / "asap7").mkdir(parents=True)
+    (home / "Makefile").write_text("all:\n")
+    (home / "platforms" / "asap7" / "config.mk").write_text("export PLATFORM = asap7\n")
+    return config, home
+
+
+def test_flow_inputs_are_the_files_config_names(tmp_path):
+    config, _ = flow_tree(tmp_path)
+    assert [path.name for path in flow.flow_inputs(config)] == ["config.mk", "logic.sv", "constraint.sdc"]
+    config.write_text("export PLATFORM = asap7\n")
+    with pytest.raises(flow.SimulationFailed):
+        flow.flow_inputs(config)
+
+
+@pytest.mark.parametrize("changed", ["rtl/logic.sv", "flow/constraint.sdc", "flow/config.mk", "orfs/Makefile",
+                                     "orfs/platforms/asap7/config.mk"])
+def test_inputs_key_follows_every_input(tmp_path, changed):
+    config, home = flow_tree(tmp_path)
+    key = flow.inputs_key(home, config)
+    assert flow.inputs_key(home, config) == key
+    path = tmp_path / changed
+    path.write_text(path.read_text() + "# one more line\n")
+    assert flow.inputs_key(home, config) != key
+
+
+def test_inputs_key_of_a_missing_input_fails(tmp_path):
+    config, home = flow_tree(tmp_path)
+    (tmp_path / "flow" / "constraint.sdc").unlink()
+    with pytest.raises(flow.SimulationFailed):
+        flow.inputs_key(home, config)

@@ -172,3 +172,17 @@ of hold slack at the slow corner (``slack_slow_ns = -0.476``, ``slack_fast_ns = 
 gave ``slack_slow_ns = -1.5813`` and ``slack_fast_ns = -0.8838`` in a scratch copy, but the bench took
 22.8 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A
 fault reruns its bench, so CI keeps the one that leaves the flow's own run unchanged.
+
+Reruns of the flow bench keep the routed block
+----------------------------------------------
+
+The bench routes the block in ``build/flow`` and writes a SHA-256 digest of its inputs beside it: config.mk,
+every file that config.mk names with ``$(FLOW_DIR)`` (the RTL, the SDC and the pin sides), and the installed
+flow's Makefile and asap7 platform configuration. A later run whose digest matches takes the routed block
+as it is and runs only the three timing and power reports, and any other digest clears every stage and
+routes again from synthesis. The bench prints ``routed_here`` (1 when it routed the block itself). A clean
+clone has no ``build/flow``, so CI's own run always routes, and the planted fault's rerun in signoff's copy
+of the project finds that block, so a slip in ``flow/report.tcl`` costs one set of reports and not a second
+route. Two runs of ``signoff sim signoff/weavelock.toml flow --corner typical`` one after the other at the
+commit that added this gave ``routed_here = 1`` in 8.5 CPU minutes and then ``routed_here = 0`` in 0.26,
+with the same slack, violations, cells, area and power.

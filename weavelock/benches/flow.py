@@ -1,5 +1,6 @@
 """Flow bench: weavelock_logic through the stock ORFS flow on asap7, then routed slack, area and power."""
 
+import hashlib
 import json
 import math
 import os
@@ -16,6 +17,7 @@ REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 SDC = ROOT / "flow" / "constraint.sdc"
 STAGE = Path("asap7") / "weavelock_logic" / "base"
 OUTPUTS = ("logs", "objects", "reports", "results")
+KEY_FILE = "inputs.sha256"
 
 # The platform's own Liberty lists, not the design's, so the report cannot inherit a wrong corner
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
@@ -154,8 +156,54 @@ def libraries(home, folder):
     return files
 
 
-def report(folder, corner, libraries, power=False):
-    results = folder / "results" / STAGE
+def flow_inputs(config=CONFIG):
+    """The files that config.mk hands the flow (RTL, SDC, pin sides), and config.mk itself."""
+    text = Path(config).read_text()
+    names = re.findall(r"\$\(FLOW_DIR\)/(\S+)", text)
+    if not names:
+        raise SimulationFailed(f"{config} names no file of the design")
+    return [Path(config), *((Path(config).parent / name).resolve() for name in names)]
+
+
+def inputs_key(home, config=CONFIG):
+    """Digest of all that the routed block depends on: the design's files, and the installed flow's
+    Makefile and asap7 platform configuration."""
+    digest = hashlib.sha256(str(home).encode())
+    for path in (*flow_inputs(config), Path(home) / "Makefile", Path(home) / "platforms" / "asap7" / "config.mk"):
+        if not path.is_file():
+            raise SimulationFailed(f"the flow's input {path} is missing")
+        digest.update(b"\0" + str(path.name).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def routed_block(home, work):
+    """The flow through its final report in work, unless work already holds the routed block of these
+    very inputs. A layout slip in the report script (or a planted one) then reruns only the reports,
+    while a change to the RTL, config.mk, the SDC or the pin sides routes the block again from scratch."""
+    key = inputs_key(home)
+    stamp = work / KEY_FILE
+    results = work / "results" / STAGE
+    logs = work / "logs" / STAGE
+    wanted = (logs / "5_2_route.log", logs / "6_report.json", results / "6_final.odb", results / "6_final.spef")
+    if stamp.is_file() and stamp.read_text().strip() == key and all(path.is_file() for path in wanted):
+        return False
+
+    # make would keep stages older than a changed config or SDC, so every stage runs again
+    stamp.unlink(missing_ok=True)
+    for name in OUTPUTS:
+        shutil.rmtree(work / name, ignore_errors=True)
+
+    # The final report step gives the routed database and its parasitics. The merged GDS of make
+    # finish feeds no figure, so it is left to make layout-plot.
+    _make(home, work, str(logs / "6_report.log"), log=work / "flow.log")
+    for path in wanted:
+        if not path.is_file():
+            raise SimulationFailed(f"the flow wrote no {path.name}")
+    stamp.write_text(key + "\n")
+    return True
+
+
+def report(folder, results, corner, libraries, power=False):
     out = folder / f"report_{corner}.txt"
     out.unlink(missing_ok=True)
     environment = _environment() | {
@@ -178,30 +226,23 @@ def report(folder, corner, libraries, power=False):
 def main():
     start = time.monotonic()
     home = _flow_home()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work = ROOT / "build" / "flow"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
 
-    # Always a fresh run: make would otherwise keep stages older than a changed config or SDC
-    for name in OUTPUTS:
-        shutil.rmtree(folder / name, ignore_errors=True)
-
-    # The final report step gives the routed database and its parasitics. The merged GDS of make
-    # finish feeds no figure, so it is left to make layout-plot.
-    logs = folder / "logs" / STAGE
-    _make(home, folder, str(logs / "6_report.log"), log=folder / "flow.log")
-
-    results = folder / "results" / STAGE
-    for path in (logs / "5_2_route.log", logs / "6_report.json", results / "6_final.odb", results / "6_final.spef"):
-        if not path.is_file():
-            raise SimulationFailed(f"the flow wrote no {path.name}")
+    routed = routed_block(home, work)
+    logs = work / "logs" / STAGE
+    results = work / "results" / STAGE
     violations = route_violations((logs / "5_2_route.log").read_text())
     cells, area = cell_metrics((logs / "6_report.json").read_text())
 
-    corners = libraries(home, folder)
-    slow = report(folder, "slow", corners["slow"])
-    fast = report(folder, "fast", corners["fast"])
-    typical = report(folder, "typical", corners["typical"], power=True)
+    corners = libraries(home, work)
+    slow = report(folder, results, "slow", corners["slow"])
+    fast = report(folder, results, "fast", corners["fast"])
+    typical = report(folder, results, "typical", corners["typical"], power=True)
 
+    print(f"routed_here = {int(routed)}")
     print(f"threads = {threads()}")
     print(f"slack_slow_ns = {worst_slack(slow):.4f}")
     print(f"slack_fast_ns = {worst_slack(fast):.4f}")
