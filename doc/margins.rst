@@ -802,5 +802,29 @@ Every block met every row at every crossing. The closest to a limit was the bbpd
 passives, 3.39 ps against 6 ps (57% of the limit, a margin of 2.61 ps), where the offset without mismatch
 is also largest (1.12 and 1.17 ps). We have not separated which passive moves it. The band step into band 63
 reached 4.08% at fast, hot and low supply, against the plan's 4%, with the band overlaps at 7.5% or more
-there, so no row moves. The qfd bench's onset read 28% at FF with slow passives, as at the fast corner.
+there, so no row moves. The qfd bench's onset read 28% at FF with slow passives, as at the fast corner
+(then part of the qfd bench, now ``make qfd-onset``).
 Its figure at the other three crossings was not kept, because each run's folder was emptied by the next.
+
+CPU time of CI
+--------------
+
+A machine of the project may have only two cores, where ``.ci/run`` must still finish within 120 minutes,
+and the project's machines differ in speed by a factor of about 1.8. We therefore hold CI to its CPU time,
+user and system summed over every process, and compare two commits only by runs on the same machine.
+``make ci-cpu REV=... NAME=...`` runs ``.ci/run`` on a clean clone of REV with an empty HOME, as CI does, and
+``weavelock/cputime.py`` takes the figures apart:
+
+- each bench command, post script and fault build that signoff starts, from bash's own ``times`` at the
+  command's exit (``weavelock/cpu_hook.sh``, loaded through ``BASH_ENV``), matched to signoff's command file
+  by its text and its start and end;
+- each ngspice run that signoff starts itself for a deck bench (the chain), from process accounting
+  (``accton``, so the target runs as root), matched by the same times;
+- the whole run, from ``/usr/bin/time``. What is left over is the build, the unit tests, the behavioural
+  loop and signoff's own work, copies of the project for the faults among it.
+
+``make cpu-table BEFORE=... AFTER=...`` writes the tables below from two such runs.
+
+.. begin generated cpu
+.. end generated cpu
+

@@ -12,6 +12,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .margins import MarginError, git, splice
+
 ROOT = Path(__file__).resolve().parent.parent
 HOOK = ROOT / "weavelock/cpu_hook.sh"
 RUNS = ROOT / "build/ci-cpu"
@@ -314,27 +316,19 @@ def generated(before, after, names):
     return out
 
 
-def splice(document, block):
-    text = document.splitlines()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise CpuError(f"the document must hold one '{BEGIN}' line before one '{END}' line")
-    start, stop = text.index(BEGIN), text.index(END)
-    return "\n".join(text[:start] + block + text[stop + 1:]) + "\n"
-
-
 def table(before_path, after_path, doc=DOC):
     before, after = read_table(before_path), read_table(after_path)
     names = [str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
              for path in (before_path, after_path)]
     doc = Path(doc)
-    doc.write_text(splice(doc.read_text(), generated(before, after, names)))
+    try:
+        text = splice(doc.read_text(), generated(before, after, names), BEGIN, END)
+    except MarginError as error:
+        raise CpuError(str(error)) from None
+    doc.write_text(text)
 
 
 # a measured run of .ci/run
-
-def git(*arguments, cwd=ROOT):
-    return subprocess.run(["git", *arguments], cwd=cwd, capture_output=True, text=True, check=True).stdout.strip()
-
 
 def accounting(path, on):
     """Process accounting into path for the length of a run. Runs side by side share the file, and the
@@ -361,7 +355,7 @@ def measure(revision, name, cores=None):
     (run / "times").mkdir(parents=True)
     (run / "home").mkdir()
     git("clone", "--quiet", str(ROOT), str(run / "clone"))
-    git("checkout", "--quiet", commit, cwd=run / "clone")
+    git("-C", str(run / "clone"), "checkout", "--quiet", commit)
     environment = os.environ | {"HOME": str(run / "home"), "CI": "true", "BASH_ENV": str(HOOK),
                                 "CPU_TIMES_DIR": str(run / "times")}
     argv = ["/usr/bin/time", "-v", "-o", str(run / "total.txt"), "bash", ".ci/run"]

@@ -254,11 +254,11 @@ def generated(limits, one, two, names):
     return out
 
 
-def splice(document, block):
+def splice(document, block, begin=BEGIN, end=END):
     text = document.splitlines()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise MarginError(f"the document must hold one '{BEGIN}' line before one '{END}' line")
-    start, stop = text.index(BEGIN), text.index(END)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MarginError(f"the document must hold one '{begin}' line before one '{end}' line")
+    start, stop = text.index(begin), text.index(end)
     return "\n".join(text[:start] + block + text[stop + 1:]) + "\n"
 
 
