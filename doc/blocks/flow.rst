@@ -183,6 +183,6 @@ as it is and runs only the three timing and power reports, and any other digest 
 routes again from synthesis. The bench prints ``routed_here`` (1 when it routed the block itself). A clean
 clone has no ``build/flow``, so CI's own run always routes, and the planted fault's rerun in signoff's copy
 of the project finds that block, so a slip in ``flow/report.tcl`` costs one set of reports and not a second
-route. Two runs of ``signoff sim signoff/weavelock.toml flow --corner typical`` one after the other at the
-commit that added this gave ``routed_here = 1`` in 8.5 CPU minutes and then ``routed_here = 0`` in 0.26,
+route. Two runs of ``signoff sim signoff/weavelock.toml flow --corner typical`` one after the other on the
+tree of commit eacb259 gave ``routed_here = 1`` in 8.5 CPU minutes and then ``routed_here = 0`` in 0.26,
 with the same slack, violations, cells, area and power.
