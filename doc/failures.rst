@@ -240,3 +240,15 @@ ppm instead of 0. At 10 ps the first error over a 40 ns run was 20.9 ps instead 
 truncation error check did not shorten them around the edges. At 20 ps with trtol = 1 the run stopped with
 "timestep too small" at 2.06 ns, on the first I edge. The settling run stays at 5 ps, where it follows the
 whole run on transistors.
+
+Bench time-outs tripped on a shared machine
+-------------------------------------------
+
+The first side-by-side run of ``.ci/run`` at commit 36af14f, made while hand runs of five other benches
+shared the same eight cores (load 18 to 23), had its spec check end in error (10 of 22 items passed): the qfd bench passed
+its time-out of 40 minutes, the loop its 45, the bbpd bench its 25 and the logic bench its 5, and every row
+whose runs finished was met. That run was stopped there and made again on a quieter machine. The time-outs
+then allowed for an eight-core machine with little else running. Each is now the bench's largest CPU time at one corner,
+times 1.8 for the slower of the project's machines, times 2 for two cores shared with the widest other
+bench, times 1.3, and never under 10 minutes (``signoff/weavelock.toml``). The two-core run of cc26411 then
+passed with every bench inside its time-out.

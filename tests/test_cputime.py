@@ -14,8 +14,11 @@ def hook_record(folder, name, corner, command="python3 -m weavelock.benches.dco"
     return path
 
 
-def acct_record(command, begin, elapsed_s, user_ticks, system_ticks=0, version=3):
-    fields = [0, version, 0, 0, 0, 0, 4242, 1, begin, elapsed_s * cputime.AHZ,
+SIGNOFF_PID = 700
+
+
+def acct_record(command, begin, elapsed_s, user_ticks, system_ticks=0, version=3, parent=SIGNOFF_PID):
+    fields = [0, version, 0, 0, 0, 0, 4242, parent, begin, elapsed_s * cputime.AHZ,
               user_ticks, system_ticks, 0, 0, 0, 0, 0, 0, command.encode()]
     return cputime.ACCT.pack(*fields)
 
@@ -100,7 +103,7 @@ def test_acct_records_and_bad_files(tmp_path):
     path = tmp_path / "pacct"
     path.write_bytes(acct_record("ngspice", 1000, 30.0, 2500, 100) + acct_record("bash", 1001, 1.0, 3))
     records = cputime.read_acct(path)
-    assert records[0] == ("ngspice", 1000, pytest.approx(30.0), pytest.approx(26.0))
+    assert records[0] == ("ngspice", 1000, pytest.approx(30.0), pytest.approx(26.0), SIGNOFF_PID)
     assert records[1][0] == "bash"
     path.write_bytes(acct_record("ngspice", 1000, 30.0, 2500)[:-1])
     with pytest.raises(CpuError):
@@ -110,27 +113,56 @@ def test_acct_records_and_bad_files(tmp_path):
         cputime.read_acct(path)
 
 
+def with_bench_command(tmp_path):
+    """A run's times folder and process records with one bench command, which names signoff's pid."""
+    signoff = tmp_path / "signoff"
+    bench_run(signoff, "spec/dco", "typical", "python3 -m weavelock.benches.dco", 900, 960)
+    times = tmp_path / "times"
+    times.mkdir()
+    hook_record(times, "times.1", "typical", start=900.2, end=959.9)
+    return signoff, times, acct_record("bash", 900, 59.9, 100)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_deck_run_takes_the_record_that_fits_its_times(tmp_path, order):
-    signoff = tmp_path / "signoff"
+    signoff, times, bash = with_bench_command(tmp_path)
     deck_run(signoff, "spec/chain", "typical", 1000, 1060)
     wrong = acct_record("ngspice", 1000, 20.0, 1000)
     right = acct_record("ngspice", 1000, 60.0, 5400)
     other = acct_record("python3", 1000, 60.0, 9000)
+    script = acct_record("ngspice", 1001, 59.0, 300, parent=4321)
     acct = tmp_path / "pacct"
-    acct.write_bytes(b"".join([wrong, right, other][::order]))
-    (tmp_path / "times").mkdir()
-    (entry,) = cputime.entries_of(signoff, tmp_path / "times", acct)
-    assert entry == Entry("spec", "chain", "chain", "typical", pytest.approx(0.9), pytest.approx(1.0))
+    acct.write_bytes(b"".join([wrong, right, other, script, bash][::order]))
+    entries = cputime.entries_of(signoff, times, acct)
+    assert Entry("spec", "chain", "chain", "typical", pytest.approx(0.9), pytest.approx(1.0)) in entries
+
+
+def test_deck_run_queued_for_a_core_begins_after_its_command_file(tmp_path):
+    signoff, times, bash = with_bench_command(tmp_path)
+    deck_run(signoff, "spec/chain", "slow", 1000, 1200)
+    acct = tmp_path / "pacct"
+    acct.write_bytes(acct_record("ngspice", 1140, 60.0, 5400) + acct_record("ngspice", 990, 210.0, 900) + bash)
+    chain = [entry for entry in cputime.entries_of(signoff, times, acct) if entry.bench == "chain"]
+    assert chain == [Entry("spec", "chain", "chain", "slow", pytest.approx(0.9), pytest.approx(1.0))]
 
 
 def test_deck_run_without_a_record_fails(tmp_path):
-    signoff = tmp_path / "signoff"
+    signoff, times, bash = with_bench_command(tmp_path)
     deck_run(signoff, "spec/chain", "slow", 1000, 1060)
     acct = tmp_path / "pacct"
-    acct.write_bytes(acct_record("ngspice", 5000, 60.0, 5400))
-    (tmp_path / "times").mkdir()
+    acct.write_bytes(acct_record("ngspice", 5000, 60.0, 5400) + acct_record("ngspice", 1000, 60.0, 5400, parent=4321)
+                     + bash)
     with pytest.raises(CpuError, match="no process record"):
+        cputime.entries_of(signoff, times, acct)
+
+
+def test_deck_runs_without_a_bench_command_fail(tmp_path):
+    signoff = tmp_path / "signoff"
+    deck_run(signoff, "spec/chain", "slow", 1000, 1060)
+    (tmp_path / "times").mkdir()
+    acct = tmp_path / "pacct"
+    acct.write_bytes(acct_record("ngspice", 1000, 60.0, 5400))
+    with pytest.raises(CpuError, match="told apart"):
         cputime.entries_of(signoff, tmp_path / "times", acct)
 
 
@@ -147,7 +179,7 @@ def test_bench_command_takes_its_own_record_and_not_the_ones_inside_it(tmp_path,
     hook_record(times, names[2], "typical", "python3 -m weavelock.benches.flow", 5000, 5600, children=("1m0.000s", "0m0.000s"))
     (entry,) = cputime.entries_of(signoff, times, None)
     assert entry.cpu_min == pytest.approx(9.0 + 0.01 / 60)
-    assert entry.wall_min == pytest.approx(10.0)
+    assert entry.wall_min == pytest.approx((1599.9 - 1000.2) / 60)
 
 
 def test_bench_command_without_a_record_fails(tmp_path):
@@ -177,7 +209,7 @@ def make_run(tmp_path, total=TIME_V):
     hook_record(run / "times", "times.2", "slow", start=2000.1, end=2059.9)
     hook_record(run / "times", "times.3", "", command="make -s netlists", start=1500, end=1501)
     deck_run(signoff, "spec/chain", "fast", 1000, 1060)
-    (run / "pacct").write_bytes(acct_record("ngspice", 1000, 60.0, 6000))
+    (run / "pacct").write_bytes(acct_record("ngspice", 1000, 60.0, 6000) + acct_record("bash", 1000, 59.9, 100))
     (run / "total.txt").write_text(total)
     (run / "ci.log").write_text("FAIL  faults\nSIGNOFF PASS\n")
     return run

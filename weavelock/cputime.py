@@ -27,7 +27,7 @@ CORNERS = ("typical", "slow", "fast", "")
 # acct(5), version 3: 64 bytes a process, times in ticks of AHZ
 ACCT = struct.Struct("<BBHIIIIIIf8H16s")
 AHZ = 100
-# a record lies within this of the start and of the end that signoff's files give its run
+# a record ends within this of its run's log, and begins no earlier than this before its command file
 SLACK_S = 2.5
 
 # the plan's parts of .ci/run, and each one's budget as a share of the reference run
@@ -117,11 +117,13 @@ def launched(command):
 
 
 def closest(candidates, start, end):
-    """Index of the (begin, stop) pair nearest to start and end, or None if none lies within the slack."""
+    """Index of the (begin, stop) pair that ends nearest to end, among those that end within the slack of
+    it and begin no earlier than start. signoff writes a command file when it queues the tool, which
+    starts once a core is free, so a run may begin well after its file's time but ends as its log closes."""
     best = None
     for index, (begin, stop) in candidates:
-        distance = abs(begin - start) + abs(stop - end)
-        if distance <= 2 * SLACK_S and (best is None or distance < best[0]):
+        distance = abs(stop - end)
+        if distance <= SLACK_S and begin >= start - SLACK_S and (best is None or distance < best[0]):
             best = (distance, index)
     return None if best is None else best[1]
 
@@ -132,7 +134,7 @@ def comp(value):
 
 
 def read_acct(path):
-    """(command, begin s, elapsed s, cpu s) of every process in an acct(5) version 3 file."""
+    """(command, begin s, elapsed s, cpu s, parent pid) of every process in an acct(5) version 3 file."""
     data = Path(path).read_bytes()
     if len(data) % ACCT.size:
         raise CpuError(f"{path}: {len(data)} bytes is no whole number of records")
@@ -143,48 +145,73 @@ def read_acct(path):
             raise CpuError(f"{path}: record at {offset} is version {fields[1]}, not 3")
         user, system = comp(fields[10]), comp(fields[11])
         records.append((fields[18].rstrip(b"\0").decode(errors="replace"), fields[8], fields[9] / AHZ,
-                        (user + system) / AHZ))
+                        (user + system) / AHZ, fields[7]))
     return records
+
+
+def signoff_pids(processes, commands):
+    """Parent pids of the bash processes that ran the matched bench commands, which is signoff itself.
+    Its deck runs are its own children too, unlike the ngspice runs of the bench scripts."""
+    pids = set()
+    for fields, _ in commands:
+        start, end = float(fields["start"]), float(fields["end"])
+        found = [ppid for command, begin, elapsed, _, ppid in processes
+                 if command == "bash" and start - SLACK_S <= begin <= start + 1 and abs(begin + elapsed - end) <= SLACK_S]
+        pids.update(found[:1])
+    return pids
 
 
 def entries_of(signoff, times, acct):
     """One entry for every bench command, post script, fault build and deck run that signoff started.
 
-    Each is one of signoff's command files, written as the tool starts, beside its log, closed as it ends.
-    A bash command is matched to the hook record with the same text and times; records of the bash
+    Each is one of signoff's command files, written as the tool is queued, beside its log, closed as it
+    ends. A bash command is matched to the hook record with the same text and times; records of the bash
     commands that it runs in turn (the flow's) match no command file and are left out, because their time
-    is already in the outer one. An ngspice deck run is matched to its process accounting record."""
+    is already in the outer one. An ngspice deck run is matched to the process accounting record of an
+    ngspice that signoff started itself, by the same times."""
     commands = [read_command(path) for path in sorted(Path(times).iterdir())]
-    processes = [record for record in read_acct(acct) if record[0] == "ngspice"] if acct and Path(acct).exists() else []
-    used_commands, used_processes = set(), set()
-    entries = []
+    processes = read_acct(acct) if acct and Path(acct).exists() else []
+    used_commands, used_processes, matched = set(), set(), []
+    runs = []
     for command in sorted(Path(signoff).rglob("*.cmd")):
         where = place(command, signoff)
         if where is None:
             continue
         tool, text = launched(command)
-        log = command.with_suffix("")
-        start, end = command.stat().st_mtime, log.stat().st_mtime
-        if tool == "bash":
-            candidates = [(index, (float(fields["start"]), float(fields["end"])))
-                          for index, (fields, _) in enumerate(commands)
-                          if index not in used_commands and fields.get("command", fields.get("cmd")) == text]
-            index = closest(candidates, start, end)
-            if index is None:
-                raise CpuError(f"no hook record for {command}")
-            used_commands.add(index)
-            cpu = commands[index][1]
-        elif tool == "ngspice":
-            candidates = [(index, (begin, begin + elapsed)) for index, (_, begin, elapsed, _) in enumerate(processes)
-                          if index not in used_processes]
+        if tool in ("bash", "ngspice"):
+            runs.append((command, where, tool, text))
+
+    entries = []
+    for command, where, tool, text in runs:
+        if tool != "bash":
+            continue
+        start, end = command.stat().st_mtime, command.with_suffix("").stat().st_mtime
+        candidates = [(index, (float(fields["start"]), float(fields["end"])))
+                      for index, (fields, _) in enumerate(commands)
+                      if index not in used_commands and fields.get("command", fields.get("cmd")) == text]
+        index = closest(candidates, start, end)
+        if index is None:
+            raise CpuError(f"no hook record for {command}")
+        used_commands.add(index)
+        matched.append(commands[index])
+        fields, cpu = commands[index]
+        entries.append(Entry(*where, cpu / 60, (float(fields["end"]) - float(fields["start"])) / 60))
+
+    decks = [run for run in runs if run[2] == "ngspice"]
+    if decks:
+        pids = signoff_pids(processes, matched)
+        if not pids:
+            raise CpuError("no process record of signoff's bench commands, so its deck runs cannot be told apart")
+        for command, where, _, _ in decks:
+            start, end = command.stat().st_mtime, command.with_suffix("").stat().st_mtime
+            candidates = [(index, (begin, begin + elapsed)) for index, (name, begin, elapsed, _, ppid) in enumerate(processes)
+                          if name == "ngspice" and ppid in pids and index not in used_processes]
             index = closest(candidates, start, end)
             if index is None:
                 raise CpuError(f"no process record of ngspice for {command}")
             used_processes.add(index)
-            cpu = processes[index][3]
-        else:
-            continue
-        entries.append(Entry(*where, cpu / 60, (end - start) / 60))
+            _, _, wall, cpu, _ = processes[index]
+            entries.append(Entry(*where, cpu / 60, wall / 60))
     return entries
 
 
