@@ -877,10 +877,10 @@ two-core run and ended SIGNOFF PASS after 26.3 minutes and 103.6 CPU minutes, 0.
 Between those two runs of the same code a bench moved by up to 14% (the qfd bench, 28.2 and 24.4 CPU
 minutes), which we take as the spread of this measure.
 
-Every part but one is within its share of the plan's budget. The qfd bench takes 0.136 of the reference
-run against 0.08. Its onset points left it for ``make qfd-onset``, its far points take a second start phase
-only where a phase changed the count and 8 cycles where a slow or double step comes at least every other
-cycle, and it runs one point at a time. A coarser time step would have been the rest, but it stopped on the
-reference node at many points (doc/blocks/detectors.rst), so ``ci_time`` stays pending with that figure.
-The faults take 0.070, exactly their share, because the flow fault reruns only the reports on the routed
-block that the flow bench keeps (doc/blocks/flow.rst).
+Every part but one is within its share of the plan's budget. The qfd bench takes 0.136 of the reference run
+against 0.08. Its onset points left it for ``make qfd-onset``, its far points take a second start phase only
+where a phase changed the count and 8 cycles where a slow or double step comes at least every other cycle,
+and it runs one point at a time. A coarser time step would have been the rest, but it stopped on the
+reference node at many points (doc/blocks/detectors.rst), so ``ci_time`` stays pending with that figure. The
+faults take 0.070, their share to the third place, because the flow fault reruns only the reports on the
+routed block that the flow bench keeps (doc/blocks/flow.rst).
