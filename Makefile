@@ -113,7 +113,8 @@ layout-plot:
 	$$PYTHON_EXE flow/plot_layout.py
 
 # .ci/run on a clean clone of REV with an empty HOME, its CPU time by bench, corner and fault in
-# doc/margins/cpu-NAME.csv (process accounting, so run as root); CORES (such as 0,1) pins it with taskset
+# doc/margins/cpu-NAME.csv. Process accounting needs root and accton (Debian's acct package).
+# CORES (such as 0,1) pins the run with taskset.
 REV ?= HEAD
 .PHONY: ci-cpu cpu-table
 ci-cpu:

@@ -173,7 +173,8 @@ make check
 printing its figures. `make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set).
 `make model-noise-supply` runs the model's per-source noise and supply-step runs at the three corners and
 `make qfd-onset` the QFD's onset points from +27% to +30%, both outside CI. `make ci-cpu REV=... NAME=...`
-runs `.ci/run` on a clean clone and records its CPU time by bench, and `make cpu-table` writes the
+runs `.ci/run` on a clean clone and records its CPU time by bench (as root, with Debian's acct package
+installed), and `make cpu-table` writes the
 comparison of two such runs into doc/margins.rst.
 `make loop-whole` repeats the closed loop as one 56-cycle run on transistors (about 45 minutes, outside CI). `make flow` runs the logic's layout flow into build/flow, `make layout-plot` draws it, and `make datasheet` fills the datasheet's tables from the last sign-off run.
 `make margins` runs every spec row at the three corners with the wire loads doubled (`-D wires=2`) and
