@@ -875,7 +875,10 @@ run ended SIGNOFF PASS after 59.5 minutes, every bench inside its time-out and a
 third run, of 4be9a37 (the same code as cc26411 with one note changed), went on cores 2 to 7 beside the
 two-core run and ended SIGNOFF PASS after 26.3 minutes and 103.6 CPU minutes, 0.50 of the reference run.
 Between those two runs of the same code a bench moved by up to 14% (the qfd bench, 28.2 and 24.4 CPU
-minutes), which we take as the spread of this measure.
+minutes), which we take as the spread of this measure. A last run, of 6c90fc7 on all eight cores with
+nothing beside it (``doc/margins/cpu-eight-core-6c90fc7.csv``), ended SIGNOFF PASS after 22.6 minutes and
+115.7 CPU minutes, 0.56 of the reference run. Commits after cc26411 change only notes, the pending list and
+the CPU tool.
 
 Every part but one is within its share of the plan's budget. The qfd bench takes 0.136 of the reference run
 against 0.08. Its onset points left it for ``make qfd-onset``, its far points take a second start phase only

@@ -152,7 +152,7 @@ fixes, are in `doc/failures.rst`, and the design review's findings with what cov
 A machine of the project may have only two cores, so CI is held to its CPU time, measured side by side on
 one machine with `make ci-cpu` (doc/margins.rst, CPU time of CI). On the machine of that table `.ci/run`
 took 108.7 CPU minutes at commit cc26411 against 207.7 at 36af14f (0.52 of it), and 59.5 minutes on two of
-its cores. The bench time-outs in `signoff/weavelock.toml` are set for two cores of a machine 1.8 times
+its cores. On all eight cores it took 22.6 minutes at 6c90fc7. The bench time-outs in `signoff/weavelock.toml` are set for two cores of a machine 1.8 times
 slower.
 
 ## Sign-off
