@@ -79,7 +79,7 @@ def read_command(path):
         if not separator:
             raise CpuError(f"{path}: unparsed line {line!r}")
         fields[key] = value
-    if len(lines) < 8 or any(key not in fields for key in ("dir", "corner", "start", "end")):
+    if len(lines) < 8 or any(key not in fields for key in ("dir", "corner", "start", "end", "command")):
         raise CpuError(f"{path}: not a whole record")
     seconds = sum(clock(word) for line in lines[-2:] for word in line.split())
     if len(" ".join(lines[-2:]).split()) != 4:
@@ -188,7 +188,7 @@ def entries_of(signoff, times, acct):
         start, end = command.stat().st_mtime, command.with_suffix("").stat().st_mtime
         candidates = [(index, (float(fields["start"]), float(fields["end"])))
                       for index, (fields, _) in enumerate(commands)
-                      if index not in used_commands and fields.get("command", fields.get("cmd")) == text]
+                      if index not in used_commands and fields["command"] == text]
         index = closest(candidates, start, end)
         if index is None:
             raise CpuError(f"no hook record for {command}")
