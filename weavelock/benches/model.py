@@ -9,7 +9,6 @@ import json
 import math
 import multiprocessing
 import resource
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -22,6 +21,7 @@ from ..model.analog import Dco
 from ..model.params import Params
 from ..model.runner import simulate
 from ..model.scenario import Event, Scenario
+from ..margins import git
 from ..spice import SimulationFailed
 
 F_REF = 250e6
@@ -305,11 +305,6 @@ def print_figures(values):
         if value is None or (isinstance(value, float) and not math.isfinite(value)):
             raise SimulationFailed(f"figure {name} is missing")
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def git(*arguments):
-    return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
 
 
 def record(folder, out, command):
