@@ -74,5 +74,61 @@ def test_stopped_chain_reads_as_zero():
 
 
 def test_missing_case_file_fails(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(FileNotFoundError, match="chain_band0_m4 not found"):
         chain_post.read_case(tmp_path, 0, 4)
+
+
+# Divide-error count
+
+DCO_PERIOD = 0.2e-9
+
+
+def write_case(folder, band, m, divide=None, stop_at=None):
+    """A case file as benches/chain.sp writes it, with I dividing by divide (4M unless given)."""
+    divide = divide or 4 * m
+    t = time_axis(12e-9)
+    i_period = DCO_PERIOD * divide
+    dco = square(t, DCO_PERIOD)
+    i = square(t, i_period, delay=0.05e-9)
+    if stop_at is not None:
+        i = np.where(t < stop_at, i, 0.0)
+    waves = [dco, square(t, 2 * DCO_PERIOD), square(t, i_period / 2), i,
+             square(t, i_period, delay=0.05e-9 + i_period / 4), np.full_like(t, -1e-4)]
+    columns = [column for wave in waves for column in (t, wave)]
+    np.savetxt(folder / f"chain_band{band}_m{m}", np.column_stack(columns), fmt="%.6e")
+
+
+def write_cases(folder, wrong=()):
+    for band in chain_post.BANDS:
+        for m in chain_post.RATIOS:
+            write_case(folder, band, m, **dict(wrong).get((band, m), {}))
+
+
+@pytest.mark.parametrize("wrong, count", [
+    ((), 0),
+    ((((0, 5), {"divide": 24}),), 1),
+    ((((0, 4), {"divide": 20}), ((63, 6), {"divide": 20})), 2),
+    ((((63, 5), {"stop_at": 6e-9}),), 1),
+    ((((63, 4), {"divide": 16.1}),), 1),
+])
+def test_divide_errors_count_the_cases_off_by_more_than_the_tolerance(tmp_path, wrong, count):
+    write_cases(tmp_path, wrong)
+    errors, figures = chain_post.chain_figures(tmp_path, 0.7)
+    assert errors == count
+    assert len([name for name in figures if name.startswith("ratio_error_pct_")]) == 6
+
+
+def test_a_case_within_the_tolerance_is_no_error(tmp_path):
+    write_cases(tmp_path)
+    errors, figures = chain_post.chain_figures(tmp_path, 0.7)
+    assert errors == 0
+    assert max(abs(figures[f"ratio_error_pct_band{band}_m{m}"]) for band in chain_post.BANDS
+               for m in chain_post.RATIOS) < 100 * chain_post.TOLERANCE
+    assert figures["iq_skew_ps_band0_m4"] == pytest.approx(0.0, abs=2.0)
+
+
+def test_a_stopped_case_has_no_duty_or_skew(tmp_path):
+    write_cases(tmp_path, (((63, 5), {"stop_at": 6e-9}),))
+    _, figures = chain_post.chain_figures(tmp_path, 0.7)
+    assert figures["i_mhz_band63_m5"] == 0.0
+    assert "div_m_duty_pct_band63_m5" not in figures and "iq_skew_ps_band63_m5" not in figures

@@ -78,29 +78,38 @@ def iq_skew_ps(t, i, q, level, start, stop, f_i):
     return worst * 1e12
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = spice.vdd()
+def case_figures(t, wave, m, level, vdd):
+    """Ratio error of one case (divided frequency times 4M over the DCO's, less one) and its figures."""
+    window, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
+    ratio_error = f_i * 4 * m / f_dco - 1
+    figures = {"dco_ghz": f_dco / 1e9, "i_mhz": f_i / 1e6, "ratio_error_pct": 100 * ratio_error}
+    if window is not None:
+        start, stop = window
+        inside = (t >= start) & (t <= stop)
+        figures["div_m_duty_pct"] = duty_pct(t, wave["divm"], level, start, stop)
+        figures["iq_skew_ps"] = iq_skew_ps(t, wave["i"], wave["q"], level, start, stop, f_i)
+        figures["divider_power_mw"] = measure.mean_power_mw(t[inside], wave["current"][inside], vdd)
+    return ratio_error, figures
+
+
+def chain_figures(folder, vdd):
+    """Cases that divide wrongly, counted over every band and M, and every case's figures by name."""
     level = vdd / 2
     errors = 0
     figures = {}
     for band in BANDS:
         for m in RATIOS:
             t, wave = read_case(folder, band, m)
-            window, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
-            ratio_error = f_i * 4 * m / f_dco - 1
+            ratio_error, found = case_figures(t, wave, m, level, vdd)
             if abs(ratio_error) > TOLERANCE:
                 errors += 1
-            case = f"band{band}_m{m}"
-            figures[f"dco_ghz_{case}"] = f_dco / 1e9
-            figures[f"i_mhz_{case}"] = f_i / 1e6
-            figures[f"ratio_error_pct_{case}"] = 100 * ratio_error
-            if window is not None:
-                start, stop = window
-                inside = (t >= start) & (t <= stop)
-                figures[f"div_m_duty_pct_{case}"] = duty_pct(t, wave["divm"], level, start, stop)
-                figures[f"iq_skew_ps_{case}"] = iq_skew_ps(t, wave["i"], wave["q"], level, start, stop, f_i)
-                figures[f"divider_power_mw_{case}"] = measure.mean_power_mw(t[inside], wave["current"][inside], vdd)
+            figures |= {f"{name}_band{band}_m{m}": value for name, value in found.items()}
+    return errors, figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    errors, figures = chain_figures(folder, spice.vdd())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"divide_errors = {errors}")
