@@ -163,3 +163,21 @@ def test_sweep_covers_only_the_one_phase_points_and_not_phase_a():
     points = qfd.sweep_points()
     assert {point.error for point in points} == {-50, -40, -30, 50, 75, 150}
     assert qfd.FAR_PHASES["a"] not in {point.phase for point in points}
+
+
+def test_onset_line_prints_the_onset():
+    assert qfd.onset_line({27: [4, -2, 0, 0], 28: [6, 4, 6, 8], 29: [4, 6, 10, 14], 30: [7, 11]}) == "up_onset_pct = 28"
+
+
+def test_no_onset_in_the_range_prints_no_figure_and_fails(tmp_path, monkeypatch, capsys):
+    nets = {"net_p27": 4, "net_p28": 3, "net_p29": 5, "net_p30_a": 7, "net_p30_b": 0}
+    monkeypatch.setattr(qfd.spice, "run_folder", lambda bench: tmp_path)
+    monkeypatch.setattr(qfd, "run_points", lambda folder, points, workers: {
+        point.name: (nets[point.name[:7]] if point.error < 30 else nets[point.name], 0.0) for point in points})
+    monkeypatch.setattr(qfd.sys, "argv", ["qfd", "--grid", "onset"])
+    with pytest.raises(SystemExit) as stop:
+        qfd.spice.bench_entry(qfd.main, "qfd bench")
+    assert stop.value.code == 1
+    out, err = capsys.readouterr()
+    assert "up_onset_pct" not in out
+    assert "no up onset up to +30%" in err

@@ -18,49 +18,41 @@ SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
 
-# The charge tolerance sits below one wire load's charge (0.15 fF at 0.7 V). With the
-# default of 1e-14 the step outruns the TSPC stack nodes, and ngspice stops with
-# "timestep too small" a few picoseconds after a clock edge. trtol 20 takes about a third
-# fewer Newton iterations than the default of 7, but it too can stop that way now and then,
-# so such a point runs again at RETRY. A coarser step (trtol 40 and a 100 ps ceiling) gave the
-# same counts at the slow corner but stopped at most points at the fast corner.
+# time step
+# chgtol sits below one wire load's charge, because at the default the step outruns the TSPC
+# stack nodes. trtol 20 can still stop on "timestep too small", so such a point runs again at RETRY.
 Step = namedtuple("Step", "options max_step")
 STEP = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
 RETRY = Step("method=trap chgtol=1e-17", 50e-12)
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
-# x is f_feedback / f_target - 1, in percent
+# sign points, x in percent
 SIGN_ERRORS = (-25, -20, -15, -10, -5, -2, 2, 5, 10, 15, 20, 25)
 SIGN_PHASE = 45
+SIGN_STEPS = 2
+
+# far points
 FAR_ERRORS = (-60, -50, -40, -30, 30, 40, 50, 75, 100, 125, 150)
 
-# Phase a starts just after the rising edge of I. It is not 0, because at the exact ratios
-# (+-50%, +150%) a sample right on an I edge reads whatever a fraction of a picosecond of
-# sampler offset or step error decides, and that is not the QFD under test.
+# Phase a starts 10 degrees after the rising edge of I, not on it. At +-50% and +150% every
+# sample would then sit right on an I edge, where sampler offset decides the reading.
 FAR_PHASES = {"a": 10, "b": 135}
 FAR_CYCLES = 14
 SHORT_CYCLES = 8
-SIGN_STEPS = 2
 
-# Just above +25% a double step comes every 1/(4d) cycles for x = 0.25 + d. Each onset point
-# runs two of those periods, from start phases spread over one quadrant, because the phase
-# modulo 90 degrees sets how soon the first double step comes.
+# onset points
 ONSET_ERRORS = (27, 28, 29)
 ONSET_PHASES = {"a": 10, "b": 32.5, "c": 55, "d": 77.5}
 ONSET_TOP = 30
 ONSET_PERIODS = 2
 
-# phases of the check that one phase is enough where far_phases() keeps one
+# extra phases of the sweep check
 SWEEP_PHASES = {"b": 135, "c": 32.5, "d": 55, "e": 77.5}
 
-# signoff gives the bench one core; the hand runs take more with --workers
+# one worker under signoff
 WORKERS = 1
 
-# Each point starts as after a quiet stretch: the samplers and the previous-sample flops
-# hold the first sample, the hold is idle, the guard window opens at the second falling edge
-# and both retiming flops are low. ngspice finds no operating point for the dynamic nodes, so the
-# run starts from these levels (uic), and every TSPC flop is given its output, first-stage
-# and second-stage levels to keep start-up glitches off the hold trigger.
+# start levels, every TSPC stage set
 FLOPS = {"w0": ("w0x", "w0y"), "w1": ("w1x", "w1y"), "w2": ("w2x", "w2y"),
          "h1": ("h1x", "h1y"), "h2": ("h2x", "h2y"),
          "c0": ("c0x", "c0y"), "c1": ("c1x", "c1y"), "c2": ("c2x", "c2y"),
@@ -68,13 +60,16 @@ FLOPS = {"w0": ("w0x", "w0y"), "w1": ("w1x", "w1y"), "w2": ("w2x", "w2y"),
 START = {"w0": 1, "w1": 0, "w2": 1, "h1": 0, "h2": 1, "h1_n": 1, "h2_n": 0,
          "c0": 1, "c1": 1, "c2": 1, "qfd_up": 0, "qfd_dn": 0,
          "trig": 0, "slow_n": 1, "fast_n": 1, "refb": 1}
-# Flops whose clock starts low (ref, w1) start with their second stages precharged. The window
-# starts in state 101, not 100, because ngspice starts the floating w1 of state 100 at about
-# 0.2 V, and at the slow corner that drains w2 before the first clock edge.
+# Second stages of flops clocked low start precharged. The window starts in state 101, because the
+# floating w1 of state 100 starts near 0.2 V and drains w2 before the first edge at slow.
 CLOCK_LOW = {"ipy": 1, "qpy": 1, "w2x": 0, "w2y": 1}
 PORTS = ("qfd_up", "qfd_dn")
 PORT_NETS = ("ref", "i", "q", "i_s", "q_s", "bb_up", "qfd_up", "qfd_dn")
 PRECHARGED = ("set_i", "rst_i", "int_i", "inr_i", "set_q", "rst_q", "int_q", "inr_q")
+
+
+class NoOnset(ValueError):
+    pass
 
 
 def start_state(phase):
@@ -198,6 +193,16 @@ def up_onset(nets_by_error):
     return onset
 
 
+def onset_line(nets_by_error):
+    """The printed onset figure; without an onset in the tested range there is no figure and the run fails."""
+    onset = up_onset(nets_by_error)
+    if onset is None:
+        raise NoOnset(f"no up onset up to +{max(nets_by_error)}%: a start phase there does not read up")
+    return f"up_onset_pct = {onset}"
+
+
+# grids
+
 Point = namedtuple("Point", "error phase cycles name")
 
 
@@ -219,6 +224,8 @@ def sweep_points():
     return [Point(error, phase, far_cycles(error), point_name(error, tag))
             for error in FAR_ERRORS if len(far_phases(error)) == 1 for tag, phase in SWEEP_PHASES.items()]
 
+
+# runs
 
 def net_count(folder, name):
     t, columns = spice.read_wrdata(folder / f"{name}.txt")
@@ -272,6 +279,7 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args()
 
+    # points and nets
     points = {"rows": grid_points, "onset": onset_points, "sweep": sweep_points}[arguments.grid]()
     bench = "qfd" if arguments.grid == "rows" else f"qfd-{arguments.grid}"
     results = run_points(spice.run_folder(bench), points, arguments.workers)
@@ -280,17 +288,16 @@ def main():
         print(f"{name} = {net}")
 
     if arguments.grid == "rows":
-        # up is right for slow feedback (x < 0), down for fast
+        # row figures
         sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
         far = [nets[point.name] for point in points if point.error in FAR_ERRORS]
         print(f"sign_net_min = {int(min(sign_right))}")
         print(f"far_net_up_min = {int(min(far))}")
         print(f"power_mw = {np.mean([power for _, power in results.values()]):.4f}")
     elif arguments.grid == "onset":
-        onset_nets = {error: [nets[point.name] for point in points if point.error == error] for error in (*ONSET_ERRORS, ONSET_TOP)}
-        onset = up_onset(onset_nets)
-        # no onset in the tested range prints the range's top, which the pending row still catches
-        print(f"up_onset_pct = {onset if onset is not None else ONSET_TOP + 1}")
+        # onset figure
+        print(onset_line({error: [nets[point.name] for point in points if point.error == error]
+                          for error in (*ONSET_ERRORS, ONSET_TOP)}))
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
