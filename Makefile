@@ -109,8 +109,10 @@ datasheet:
 flow:
 	$(PYTHON) -m weavelock.benches.flow
 
+# PYTHON_EXE is the flow's own Python, the one with the klayout module
 layout-plot:
-	$$PYTHON_EXE flow/plot_layout.py
+	@test -n "$$PYTHON_EXE" || { echo "layout-plot: PYTHON_EXE is not set; it must name the Python with the klayout module" >&2; exit 1; }
+	"$$PYTHON_EXE" flow/plot_layout.py
 
 # .ci/run on a clean clone of REV with an empty HOME, its CPU time by bench, corner and fault in
 # doc/margins/cpu-NAME.csv. Process accounting needs root and accton (Debian's acct package).
