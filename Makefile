@@ -104,6 +104,19 @@ margins-report:
 datasheet:
 	$(PYTHON) -m weavelock.datasheet build/signoff/weavelock/report.json
 
+# the README's results table from doc/results/signoff.csv, the hand runs' record and
+# doc/model/noise_supply.csv; readme-results-save first copies a sign-off run's figures into that record
+# (RUN, the run's folder; RUN_COMMAND, as the table names it; RUN_TEXT, where and how it ran)
+RUN ?= build/signoff/weavelock
+RUN_COMMAND ?= make signoff
+RUN_TEXT ?= a run of make signoff
+.PHONY: readme-results readme-results-save
+readme-results:
+	$(PYTHON) -m weavelock.results
+
+readme-results-save:
+	$(PYTHON) -m weavelock.results save $(RUN) --command "$(RUN_COMMAND)" --run "$(RUN_TEXT)"
+
 # the logic through the stock ORFS flow by hand, in build/flow, then its layout plot
 .PHONY: flow layout-plot
 flow:

@@ -1,0 +1,9 @@
+# Title
+
+Text before.
+
+<!-- begin generated results -->
+old table
+<!-- end generated results -->
+
+Text after.
