@@ -161,8 +161,8 @@ edge, and the runner fails otherwise.
 Results
 -------
 
-All runs below used the logic built from the RTL in this tree, with the command
-``python3 -m weavelock.benches.behavioural --folder /work/runs/behavioural --plot doc/behavioural_cold_start.png``.
+All runs below were made at commit 85d5c4c, with the logic built from that commit's RTL, by
+``python3 -m weavelock.benches.behavioural --folder runs/behavioural --plot doc/behavioural_cold_start.png``.
 Every run ended with exit code 0 and with no miss, and the whole command took 15 s of CPU.
 
 .. image:: ../behavioural_cold_start.png
@@ -461,6 +461,76 @@ Every deck uses KLU, which gave the same waveforms as Sparse 1.3 on the typical 
 3 ns hand run of the typical probe deck the factor and solve steps took 0.90 s with KLU and 1.36 s with
 Sparse, of 24 and 29 s.
 
+Figures of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives what the bench printed beside its rows in the sign-off run inside ``.ci/run`` on a clean
+clone of commit cc26411, on two cores (``make ci-cpu`` with ``CORES=0,1``). The last row comes from the
+single 56-cycle run on transistors that the loop bench made in the sign-off run of commit 4e2062c, which
+``make loop-whole`` repeats. All are schematic figures, and the settling run has the behavioural ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - phase error at the first decision
+     - 20.04 ps
+     - 19.99 ps
+     - 19.92 ps
+   * - t63, settling run and model
+     - 12, 12 cycles
+     - 10, 10 cycles
+     - 14, 13 cycles
+   * - rms difference over the 24 settling cycles, of the step
+     - 3.9%
+     - 4.7%
+     - 6.6%
+   * - mean phase error over the hold
+     - +0.78 ps
+     - +0.97 ps
+     - +0.66 ps
+   * - output cycles in every I cycle, transistors alone
+     - 20
+     - 20
+     - 20
+   * - QFD net count once the logic listens, transistors alone
+     - -1
+     - -1
+     - -1
+   * - error moved per cycle of bb_up, transistors alone
+     - -2.42 ps
+     - -3.12 ps
+     - -2.06 ps
+   * - proportional swing from the preset runs
+     - 2.38 ps
+     - 2.90 ps
+     - 2.10 ps
+   * - CPU minutes of the bench
+     - 12.9
+     - 9.8
+     - 11.1
+   * - mean phase error over the hold, whole run at 4e2062c
+     - +0.64 ps
+     - +0.92 ps
+     - +0.49 ps
+
+step_agreement is the larger of the rms difference and the relative difference in t63, which gives the
+7.1% at fast. At typical the settling run's errors stay within 0.52 ps of the whole run's over the 24
+settling cycles. The first loop settled 3 to 6 ps early, before the samplers' clock passed a gate that
+matches the delay of their input split (doc/blocks/detectors.rst). The preset search took 1.8 to 2.2 of
+the bench's CPU minutes.
+
+The ten-cycle record reads the spur 20 to 30 dB above the whole run's (README, Results), and the short
+record is the cause. Ten-cycle windows cut from the typical hold of the 4e2062c run read -55.0 to
+-58.5 dBc, against -83.2 dBc over its 32 cycles, because the limit cycle's own sidebands leak through the
+window of a 40 ns record. When the transistor run's probe began to stop once its window was read and to
+take the reference buffer's delay from the settling probe, the fast corner's TIE moved from 2.34 to
+2.95 ps and its spur from -56.6 to -60.7 dBc (sign-off runs of 1192641 and cc26411). The other corners
+stayed as they were.
+
 Run time
 ~~~~~~~~
 
@@ -471,7 +541,7 @@ that of its ngspice runs (``cpu_minutes``, split into ``preset_cpu_minutes``, ``
 deck and the model step).
 
 The table gives user and system time of ``signoff sim signoff/weavelock.toml loop --corner C`` under
-``/usr/bin/time``, on this machine beside the other work on it. The same commit at the same corner took
+GNU time, on the project's machine beside the other work on it. The same commit at the same corner took
 from 10.2 to 14.6 CPU minutes as that work came and went, so the figures only compare runs made close
 together, and the step count below is the steadier measure.
 
