@@ -91,9 +91,10 @@ The table gives the sampling point without mismatch: the I crossing at the sampl
 ``bb_up`` flips, less the reference crossing at their clock input. A positive value means the samplers
 decide slightly after the reference crossing. The first two columns come from the model bench's own
 measurement (``sampler_offsets`` in weavelock/model/blocks_path.py, the reference through ref_buffer, I and
-Q through div_ms2, the BBPD and QFD as loads), run by hand on the schematic at each corner. The typical
-pair was also measured on the netlists of the working tree (runs/bbpd/sampler_offsets_typical), with the
-same result. The last column is the same measurement before the clock gate was added.
+Q through div_ms2, the BBPD and QFD as loads), run by hand on the schematic at each corner and recorded
+at commit c6962ba. The typical pair was also measured on the netlists of that working tree
+(runs/bbpd/sampler_offsets_typical), with the same result. The last column is the same measurement before the clock gate was added (Model
+parameters).
 
 ==========  ===========  ============  =====================
 Corner      I rising     I falling     before (rising, falling)
@@ -301,8 +302,9 @@ onset              28%               29%               28%
 
 The first column gives the error and the cycles counted, and each entry lists the nets of the start
 phases (``_a`` to ``_d``, or ``_a`` and ``_b`` at +30%). The nets are from the schematic, in the run of
-``make qfd-onset`` at commit ac007d8, at the bench's step. They are the same as in the bench's runs before
-the onset points left it, and the run took 8.13, 8.01 and 9.83 CPU minutes at typical, slow and fast.
+``make qfd-onset`` at commit ac007d8, at the bench's step, three points at a time. They are the same as in
+the bench's runs before the onset points left it, and the run took 8.13, 8.01 and 9.83 CPU minutes at
+typical, slow and fast.
 
 The I/Q skew bounds the hold from the other side. With a skew of e degrees, double steps begin at
 25(1 - e/90)%, and a hold longer than about 45/e cycles turns the +25% point up. The chain bench's worst
@@ -483,8 +485,7 @@ points run again at default     1        0        4
 The weakest far point is +125%, where the rotation reads a fast step every cycle, so the up pulses come
 only from the guard's holds, one for each window of eight cycles.
 
-The CPU minutes are user and system time of the whole ``signoff sim`` run, as ``/usr/bin/time`` gives
-them, with other benches sharing the machine. Before this grid, the bench ran 46 points (the onset
+The CPU minutes are user and system time of the whole ``signoff sim`` run, as GNU time gives them, with other benches sharing the machine. Before this grid, the bench ran 46 points (the onset
 points, both phases everywhere, 14 cycles at every far point) at the same step on three workers, and the
 same command at typical took 23.41 CPU minutes at commit 36af14f. The grid above takes 0.33 of that at
 typical. Of the 15.75 CPU minutes saved, the onset points account for about 7 to 8 (their own run takes
@@ -521,8 +522,11 @@ input is also the I source. The samplers' kickback moves the I crossing a little
 two runs that bound the final bracket lie up to 0.124 ps apart at the samplers' input, and the offset is
 their mean.
 
+The table gives the offsets as first measured, before the samplers' clock gate. The sampler table above
+gives them with the gate.
+
 ===============================  =======  =======  =======
-Offset, ps                       typical  slow     fast
+Offset before the gate, ps       typical  slow     fast
 ===============================  =======  =======  =======
 I rising                         -3.83    -5.75    -2.73
 I falling                        -2.47    -2.81    -1.97
@@ -531,7 +535,8 @@ I falling, reference at source   13.19    16.33    11.11
 ===============================  =======  =======  =======
 
 These are from the schematic, in hand runs of ``SIGNOFF_CORNER=NAME python3 -m weavelock.model.blocks_path
---folder runs/h3/NAME`` on the netlists of ``make netlists``, two ngspice runs at a time. The last two rows
+--folder runs/h3/NAME`` at commit 5609eed on the netlists of ``make netlists``, two ngspice runs at a time
+(``WORKERS`` of blocks_path.py). The last two rows
 take the reference at its source, ahead of ``ref_buffer``, whose delay into the detectors is the difference
 (15.7 ps at typical). ``sampler_offsets()`` alone took 1.12 CPU minutes at typical, and the whole
 ``measure()`` took 2.36, 2.25 and 2.69 CPU minutes at typical, slow and fast.
@@ -568,17 +573,17 @@ sense amplifier                          44       73       29
 samplers, input-referred                 197      315      125
 =======================================  =======  =======  =======
 
-The rising and falling sampling points differ by 1.4 ps at typical and 2.9 ps at slow, and the table's set-up
-showed that the falling point moves by about 1 ps with what the samplers did one cycle before. Both are
-without mismatch, and the BBPD bench's mismatch run will add to them.
+Before the clock gate the rising and falling sampling points differed by 1.4 ps at typical and 2.9 ps at
+slow, and with it they differ by 0.6 to 0.7 ps (sampler table). The table's set-up showed that the
+falling point moves by about 1 ps with what the samplers did one cycle before. Both are without mismatch,
+which the BBPD bench adds (Static phase error bench).
 
 Open items
 ----------
 
-- The QFD holds 174 transistors against the 150 planned, and the samplers and BBPD 79 against 70, so the
-  closed-loop deck grows by about 33 devices over its 420.
+- The QFD holds 174 transistors against the 150 planned, and the samplers and BBPD 73 against 70, counted
+  in the netlists of ``make netlists`` at commit 0bdb606. The closed-loop deck holds 440 against its 420
+  (``devices`` of the loop bench in the two-core sign-off run of cc26411).
 - The QFD's up onset is +28% to +29%, not 25% (Onset above +25%).
-- The static phase error row (BBPD bench with the mismatch run) is not built yet. The sampling points above
-  are without mismatch.
 - ngspice finds no DC operating point for the dynamic nodes of the TSPC flops, so every run of these cells
   starts from set levels with ``uic``.
