@@ -8,8 +8,8 @@ compares them with the samples of the previous cycle to steer the band search th
 rising edge, always finds them settled.
 
 The samplers hold 54 transistors and the BBPD 19 (the QFD's count is in its own section), and none of the
-three cells has a capacitor. They draw 2.4 to 2.6 uW at 250 MHz (qfd bench, the three cells and their
-load inverters), far inside the 1 mW that the budget gives them together with the reference buffer
+three cells has a capacitor. They draw 2.4 to 2.6 uW at 250 MHz (qfd bench at commit 1478ea9, the three cells and
+their load inverters, Measured figures), far inside the 1 mW that the budget gives them together with the reference buffer
 (architecture, Budgets).
 
 Signs and quadrants
