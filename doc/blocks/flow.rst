@@ -44,26 +44,30 @@ SKIP_LAST_GASP                        1                   a short run for CI
 NUM_CORES                             from the bench      one thread under signoff
 ====================================  ==================  ============================================================
 
-A core of 21.6 um square (47% full) also routed clean, but detailed routing took 9.8 minutes there
-against 7.3 in the larger core (both without the pin sides), so we kept the larger one.
+The trials in this section were hand runs of ``make flow`` with ``flow/config.mk`` changed for each, and
+every figure is the flow's own. A core of 21.6 um square (47% full) also routed clean, but detailed
+routing took 9.8 minutes there against 7.3 in the larger core (both without the pin sides, recorded at
+commit dd631eb), so we kept the larger one.
 
 ORFS works out the pin access of every cell twice, once in global routing (``pin_access``) and again at
 the start of detailed routing, at about a CPU minute each on this block. With ``-no_pin_access`` the
 detailed router reads the access points that global routing left in ``5_1_grt.odb``. On the same
 global route, the run with it reached 295, 26, 3 and 0 violations after its four iterations, exactly as
-the run without it did. Note that ORFS passes the same arguments to the reruns of detailed routing after
+the run without it did (recorded at commit 206e989). Note that ORFS passes the same arguments to the reruns of detailed routing after
 an antenna repair, whose new diodes would then have no access points of their own. This block needed no
 antenna repair, and that case has not been run with the option.
 
 Cell padding of two sites in global placement and one in detailed placement cut the pin access in
-global routing from 53 to 66 CPU seconds (three runs without padding) to 18 to 26 (four with it).
+global routing from 53 to 66 CPU seconds (three runs without padding) to 18 to 26 (four with it, recorded
+at commit 560938d).
 Detailed routing itself took about as long either way (4.9 and 6.0 CPU minutes in two runs with the
 padding, 5.1 and 6.0 in two without it, the spread being the load of the machine). A
 placement density of 0.40, padding with a density of 0.40, a die of 36 um and routing only up to M5
 were also tried. The first routing iteration still took 1.97 to 2.8 CPU minutes and left 272 to 454
 violations (454 in the larger die), so we kept the 0.60 density, the 30 um die and M7. Detailed
 routing with ``-disable_via_gen`` on the same global route left the same 335, 51, 11 and 0 violations in
-5.1 CPU minutes, so it gains nothing beyond the spread between runs and is not used.
+5.1 CPU minutes (recorded at commit d2aa9db), so it gains nothing beyond the spread between runs and is
+not used.
 
 Constraints
 -----------
@@ -130,8 +134,8 @@ the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053 cells). Run side by sid
 both commits, started together, the bench took 12.4 CPU minutes at 36af14f and 8.7 at 560938d (whose
 bench is that of eb5b51a), so it now costs 0.70 of what it did.
 
-A hand run of the old flow at one thread placed the same layout as at four, so the thread count does not
-change the figures. At four threads the two global placement passes alone took 48 CPU seconds each,
+A hand run of ``make flow`` with the settings of 36af14f at one thread placed the same layout as at four,
+so the thread count does not change the figures (recorded at commit 206e989). At four threads the two global placement passes alone took 48 CPU seconds each,
 against 7 and 10 at one thread, because the threads wait on each other when the machine is loaded.
 
 Detailed routing is now two thirds of the bench. Its first two iterations each take about 2 CPU minutes
@@ -154,9 +158,10 @@ through the logic. About 40% of the 0.141 mW is the clock tree.
 
 The code outputs are driven by the output buffers that the flow sizes for slew: BUFx24 on ``band[5]``,
 BUFx6f on ``band[4]``, BUFx3 on ``band[3]`` and BUFx2 on every other code bit. From the slope of their
-typical Liberty delay tables, these present about 0.3, 0.9, 1.7 and 2.6 kohm. The DCO bench drives its
-codes through 100 ohm, and ``doc/blocks/dco.rst`` finds that 1 kohm already costs bits 0 and 1 up to a
-fifth of their weight, so the DCO needs its own stiff drivers or decoupling on those bits.
+typical Liberty delay tables, these present about 0.3, 0.9, 1.7 and 2.6 kohm. Through 1 kohm the DCO's
+band bits 0 and 1 lose up to a fifth of their weight (``doc/blocks/dco.rst``), so the DCO has its own
+drivers at its code inputs, and the benches drive the codes as the BUFx2 would
+(``weavelock/spice.py``).
 
 .. figure:: ../logic_layout.png
 
@@ -169,8 +174,8 @@ of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of commi
 applied placed and routed the same block as the run above and gave -0.476 ns of setup slack and -0.032 ns
 of hold slack at the slow corner (``slack_slow_ns = -0.476``, ``slack_fast_ns = -0.0048``), so
 ``logic_slack_slow`` fails. A slip in the SDC was tried first: counting the detectors' half cycle twice
-gave ``slack_slow_ns = -1.5813`` and ``slack_fast_ns = -0.8838`` in a scratch copy, but the bench took
-22.8 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A
+gave ``slack_slow_ns = -1.5813`` and ``slack_fast_ns = -0.8838`` in a scratch copy (recorded at commit
+dd631eb), but the bench took 22.8 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A
 fault reruns its bench, so CI keeps the one that leaves the flow's own run unchanged.
 
 Reruns of the flow bench keep the routed block
