@@ -192,14 +192,15 @@ CPU time, s              52        58        58
 The overlaps lie within 0.08 point of the sweep's below, and the power within 0.2% of the figure from the
 24-cycle run at the 5.0 GHz code.
 
-The table below is the design record from the sweep of every band. Typical is the run ``signoff sim
-signoff/weavelock.toml dco --corner typical``. Slow and fast are hand runs of the same bench at the corners
+The table below is the design record from the sweep of every band, recorded at commit 1fa73e3. Typical is
+the run ``signoff sim signoff/weavelock.toml dco --corner typical``. Slow and fast are hand runs of the same
+bench (``python3 -m weavelock.benches.dco``) at the corners
 of the specification (slow: SS, 0.665 V, 125 C, passives +20%; fast: FF,
 0.735 V, -40 C, passives -20%). The two crossings of the specification's ranges are hand runs too (slow
 cold: SS, 0.665 V, -40 C, passives +20%; fast hot: FF, 0.665 V, 125 C, passives -20%). All figures are from
 the schematic, and each run took 2.2 to 3.5 CPU minutes on one thread. The supply sensitivity was added
-to the bench after those runs, so only typical has it, from a later run of the same command that gave the
-same figures otherwise and took 5.87 CPU minutes.
+to the bench after those runs, so only typical has it, from the same command at commit 0cc9483, when the
+dco bench printed it. That run gave the same figures otherwise and took 5.87 CPU minutes.
 
 ================================  ========  ========  ========  =========  =========
 Figure                            typical   slow      fast      slow cold  fast hot
@@ -225,7 +226,7 @@ devices                           89        89        89        89         89
 ================================  ========  ========  ========  =========  =========
 
 In every run the largest band step is the one into band 63. With the wire loads doubled (``cwire`` 0.3 fF,
-typical, hand run) the overlaps move by at most 0.12 percentage points and the swing by 0.02 ps, because
+typical, hand run of the dco bench recorded at 1fa73e3) the overlaps move by at most 0.12 percentage points and the swing by 0.02 ps, because
 every ring node carries several hundred femtofarads.
 
 .. figure:: ../dco_tuning.png
@@ -294,7 +295,7 @@ For a constant noise density this is Hajimiri and Lee's
 up-conversion. Note that q_max only scales Γ and drops out of a_th and a_fl.
 
 The figures below are from the schematic, in a hand run of ``blocks_dco.measure`` at typical (band 37,
-fine 432, 4.995 GHz). The white densities of a stage ran from 2.4e-22 to 6.4e-22 A²/Hz over the cycle,
+fine 432, 4.995 GHz), recorded at commit 0cc9483. The white densities of a stage ran from 2.4e-22 to 6.4e-22 A²/Hz over the cycle,
 and K of one device reached 2.9e-15 A² (NMOS) and 1.95e-15 A² (PMOS).
 
 ==========================================  ========  ========  ========
@@ -322,15 +323,15 @@ The estimate counts only the ring inverters. The band, fine and proportional loa
 supply are noiseless here, and the layout will add capacitance. The same run gave the other parameters of
 the model: the tuning table (bands 0, 6, ..., 60 and 63, and the bands on either side of the 4.0, 5.0 and
 6.0 GHz codes), beta of 589 ppm and a supply sensitivity of 1.17. Against the full sweep of the testbench
-at typical (hand run), interpolating log(f) linearly in band between the table's bands was within 12.9%
+at typical (hand run of the dco bench, recorded at 0cc9483), interpolating log(f) linearly in band between the table's bands was within 12.9%
 of a band step (0.38% of f). beta grows with frequency, so a beta measured at one code does not hold at
-the others. An earlier hand run that also took the 4.0 GHz code gave 465, 589 and 712 ppm at the 4.0, 5.0
+the others. An earlier hand run (recorded at 0cc9483) that also took the 4.0 GHz code gave 465, 589 and 712 ppm at the 4.0, 5.0
 and 6.0 GHz codes (band 24 fine 441, band 37 fine 432, band 45 fine 599). Over 24 cycles beta carries
 about 1% of scatter. Its value over each pair of cycles swings by about 8% in a slow beat, and the final
 run read 721 ppm at band 45 fine 600, one LSB up. The run took 4.7 CPU minutes, about half of it in the
 kick transient.
 
-A hand run at the fast corner (band 21, fine 536) gave a_th = 95.6 Hz and a_fl = 1.09e8 Hz², which is
+A hand run of ``blocks_dco.measure`` at the fast corner (band 21, fine 536, recorded at 0cc9483) gave a_th = 95.6 Hz and a_fl = 1.09e8 Hz², which is
 -96.9 dBc/Hz at 1 MHz, with gamma_rms of 0.81 to 0.90 and node capacitances of 480 to 590 fF. It gave beta
 of 523 ppm and a supply sensitivity of 0.88, and took 4.9 CPU minutes. The slow corner has not been run.
 
