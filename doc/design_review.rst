@@ -191,7 +191,7 @@ them, with cases run on the first loop outside the project. Each finding was fix
      - The ring moves about 1.2% in frequency for 1% of supply, so a supply step of well under 1 mV
        exceeds the proportional step.
      - major
-     - No regulator in scope. The model's DCO block run gives the supply sensitivity and the model the
+     - No regulator in scope. The model bench's DCO block run gives the supply sensitivity and the model the
        largest supply step ridden through without a cycle slip, and the datasheet states both.
      - ``make model-noise-supply`` (supply_sensitivity and supply_step_max_pct, recorded in
        doc/model/noise_supply.csv).
