@@ -88,7 +88,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-These cases came from a second reading of the plan. Each is kept here in our own words with what covers it.
+These cases came from a second reading of the plan, each with what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,11 @@ These cases came from a second reading of the plan. Each is kept here in our own
 Findings of the review after the first loop
 -------------------------------------------
 
-The measured first loop and the plan's changes after it were read again by a reviewer who had no part in
-them, with cases run on the first loop outside the project. Each finding was fixed in the plan.
+These are the findings of the design review of the architecture (section Review after the first loop),
+which read the measured first loop and the plan's changes after it against the specification. Their
+failing cases were worked from the first loop's records and from runs that are not part of this project,
+so a figure in the second column is repeated by a bench here only where the last column names one. Each
+finding was fixed in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +232,109 @@ them, with cases run on the first loop outside the project. Each finding was fix
        about 100 ohm, because their pass gates couple to one ring node and through 1 kohm the ripple costs
        them up to a fifth of their weight.
      - major
-     - Not fixed yet. Local drivers in the DCO at each code input would give the stiff drive whatever the
-       logic's buffers are. A max-transition constraint in the SDC alone can't reach 100 ohm.
-     - pending (code_drive). The loop benches drive the codes through 100 ohm.
+     - Local drivers in the DCO at each code input give the stiff drive whatever the logic's buffers are
+       (B3). A max-transition constraint in the SDC alone can't reach 100 ohm.
+     - dco bench rows with the codes driven as the laid-out logic drives them (B3).
+
+Findings of the review after the flow and the datasheet
+-------------------------------------------------------
+
+These are the findings of the design review of the architecture (section Review after the flow and the
+datasheet). It read the built design, with every row met at every corner, for use inside an SoC, and it
+read the plan's new parts (architecture, section Holding lock in the SoC). Its failing cases were worked
+from the project's records named in them and from the plan, and the rows and tests in the last column
+repeat them here. B5 held four findings, which are listed apart. C1 and C2 came from the reading of the
+plan's new parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At fixed codes the ring slows by about 0.17% a degree at the slow corner (band 0 runs at 2.67 GHz at
+       -40 C and 2.08 GHz at 125 C), while the fine span is 7 to 10%. A loop locked at mid-scale reaches a
+       fine rail after about 25 degrees, sets loss of lock and searches again, with clk_out up to 4% off
+       for about 2 us.
+     - blocker for use
+     - Band hops in TRACK with a learnt band step in fine LSBs, no hop within 256 cycles of another, and
+       the rail rule of loss of lock only at bands 0 and 63.
+     - model rows drift_lock and drift_phase, a ramp over -40 to 125 C in 100 us in each direction from
+       lock at M = 4, 5 and 6, at every corner; logic-bench hop cases in both directions at every corner's
+       parameters.
+   * - B2
+     - The ring moves 1.17% for 1% of supply at typical, so a supply step of about 0.2 mV already passes
+       the proportional path's reach (about 300 ppm). The rest is left to the integral at one LSB every 32
+       decisions, and a run of 48 equal decisions sets loss of lock.
+     - blocker for use
+     - A run-length gear in TRACK (C1). A regulated ring for larger steps and ripple is later work.
+     - model row supply_step (at least 5 mV at every corner); the dco bench's spur for a 1 mV ripple at
+       250 MHz on the DCO's supply.
+   * - B3
+     - The flow's BUFx2 code outputs present about 2.6 kohm, while band bits 0 and 1 need about 100 ohm,
+       and every loop bench drove the codes through 100 ohm with ideal edges.
+     - major
+     - Code drivers inside the DCO, and every bench drives the codes with the drive resistance and edge of
+       the flow's output cell from its Liberty (weavelock/spice.py).
+     - dco bench rows (bands_4g0, bands_5g0, bands_6g0) at the flow's drive; code_drive leaves the pending
+       list when they hold.
+   * - B4
+     - One beta, from the 5.0 GHz code, serves every band in the model. At typical beta is 465, 589 and
+       712 ppm at the 4.0, 5.0 and 6.0 GHz codes, and scaled to 6.0 GHz at slow it gives about 4.6 MHz,
+       outside 2.0 to 4.5 MHz, which the model would not show.
+     - major
+     - Beta by band in the model from the DCO runs, and the proportional unit chosen by M where a ratio
+       would miss the bandwidth.
+     - rows loop_bandwidth_m4 and loop_bandwidth_m6, the model's 20 ps step at M = 4 and 6.
+   * - B5a
+     - The logic bench ran on parameter files written at 9837276, before the samplers' clock gate, the
+       QFD's cut and the wire loads. Its typical file gives sampler offsets of -3.83 and -2.47 ps, where
+       the samplers now decide within 0.5 ps of the reference (doc/blocks/detectors.rst).
+     - major
+     - The case files are written again, and ``make logic-cases`` records a digest of the cell files it
+       measured.
+     - a unit test that fails when the committed case files no longer match the cells.
+   * - B5b
+     - The loop bench set the samplers' offsets to zero when their run failed and still judged
+       step_agreement, and a unit test treated that as intended.
+     - major
+     - The fallback and its test are removed.
+     - loop bench, which fails when the samplers' run fails.
+   * - B5c
+     - The run on transistors alone started at zero phase error, checked only the sign of the correction
+       and read deterministic jitter over ten cycles (2.34 ps at fast, against 3.44 ps over the whole
+       56-cycle run of 4e2062c).
+     - major
+     - The run starts a few ps off, checks the correction per cycle of bb_up against the proportional
+       swing within 25%, and reads TIE and the spur over at least two periods of the limit cycle.
+     - loop bench rows deterministic_jitter and reference_spur over two limit-cycle periods;
+       ``make loop-whole`` at the three corners (doc/margins.rst).
+   * - B5d
+     - The DCO's white-noise figure of merit from the model's parameters, about -166 dBc/Hz at typical,
+       lies beyond what an inverter ring reaches (about -165 dBc/Hz at 300 K).
+     - major
+     - The band pass devices, the code drivers and the taps join the ``.noise`` set.
+     - the model bench's DCO figure of merit; random_jitter at 10 and 100 times the flicker coefficient
+       (doc/blocks/model.rst).
+   * - C1
+     - A plain run-length gear overshoots at a reversal. At slow a 5 mV step is a 1.02% frequency step
+       (39.5 ps a cycle). Decisions reverse only at zero phase, so the frequency passes the target by 1.6
+       times the step, the next run slips, and a run of 66 decisions trips the 48-run rule.
+     - blocker
+     - At each reversal in gear the logic removes half of the integral gained since the previous reversal
+       and halves the step, and runs in gear do not count toward the 48-run rule.
+     - model row supply_step; logic-bench gear cases (the 20 ps step and the limit cycle with and without
+       the gear).
+   * - C2
+     - At slow the ramp moves the accumulator 0.107 LSB a cycle, so a band step learnt over 256 cycles is
+       27 LSB short and every later hop steps the frequency by 0.29%. A preset start runs no search and has
+       no first step. The plan's band step of 400 to 550 LSB was twice too large (it is 170 to 230 LSB).
+     - major
+     - The step is learnt less the accumulator's slope before the hop, a window that held a geared run is
+       discarded, and a preset start takes its first step from the BAND_STEP register, whose reset value
+       is a strap.
+     - logic-bench ramp and preset-start hop cases.
