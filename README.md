@@ -126,8 +126,8 @@ fixes, are in `doc/failures.rst`, and the design review's findings with what cov
 A machine of the project may have only two cores, so CI is held to its CPU time, measured side by side on
 one machine with `make ci-cpu` (doc/margins.rst, CPU time of CI). On the machine of that table `.ci/run`
 took 108.7 CPU minutes at commit cc26411 against 207.7 at 36af14f (0.52 of it), and 59.5 minutes on two of
-its cores. On all eight cores it took 22.6 minutes at 6c90fc7. The bench time-outs in `signoff/weavelock.toml` are set for two cores of a machine 1.8 times
-slower.
+its cores. On all eight cores it took 22.6 minutes at 6c90fc7. The bench time-outs in
+`signoff/weavelock.toml` are set for two cores of a machine 1.8 times slower.
 
 ## Sign-off
 
@@ -168,5 +168,5 @@ calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD 
 | rtl/, tb/ | the logic and its testbenches |
 | weavelock/ | the netlist step, the bench scripts, the measurement code and the phase-domain model |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, block notes and plots |
+| doc/ | design review, design failures, block notes, plots and the records behind the README's results |
 | tests/ | unit tests, the logic bench's parameter cases and the planted faults |
