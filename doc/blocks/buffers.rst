@@ -27,15 +27,15 @@ from the netlist step.
 
 The reference buffer's second stage is sized for the load it will see in the loop. The sampler clock is
 taken as 2 fF, and we allow another 4 fF for the BBPD and QFD retiming flops and the logic clock, so the
-buffer drives 6 fF in total. These loads are capacitors in the testbench because the samplers, BBPD and QFD
-cells do not exist yet. Once they do, the edge has to be measured again with the real inputs, and the second
-stage can grow without noticeable power cost (its switching power is about 1 uW).
+buffer drives 6 fF in total. These loads are capacitors in the testbench, because the samplers, BBPD and
+QFD cells did not exist when it was run. The edge into the real inputs is given under Measured figures. The
+second stage can grow without noticeable power cost (its switching power is about 1 uW).
 
 Testbenches
 -----------
 
 Both decks are hand runs, outside CI, on the schematic netlists from ``make netlists``, with trap
-integration and a 0.5 ps maximum step. Every interconnecting net in the testbench carries ``cwire``.
+integration and a 0.5 ps maximum step. Their figures were recorded at commit aad4baa. Every interconnecting net in the testbench carries ``cwire``.
 
 - ``ref_buffer``: an ideal 250 MHz pulse with 20 ps edges, through 100 ohm, into ``in``. The output drives
   6 fF (scaled by ``cscale``). Edges are measured over two reference cycles after the first.
@@ -113,8 +113,8 @@ are from the schematic, in the hand runs of ``measure()`` listed in detectors.rs
 Open points
 -----------
 
-- The reference edge was measured into capacitors standing for the sampler, BBPD, QFD and logic clock
-  inputs, not into those cells.
+- The buffer testbench measures the reference edge into capacitors standing for the sampler, BBPD, QFD and
+  logic clock inputs. Only the hand runs of ``measure()`` drive the real cells.
 - The jitter per edge above is an estimate that holds each stage half way, so it overstates what one edge
   collects. The model adds it to the random jitter as white noise (doc/blocks/model.rst).
 - The cells are exercised in the loop bench only. They have no bench or row of their own.

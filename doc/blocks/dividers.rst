@@ -109,7 +109,7 @@ Start-up
 --------
 
 Every state of the three ``div_m`` flops was set with ``.ic`` for each M, with the other nodes starting
-at 0 V, in a hand run at typical with the pulse drive described below. All 24 runs divide correctly after
+at 0 V, in a hand run at typical with the pulse drive described below (recorded at commit 0afe9f6). All 24 runs divide correctly after
 at most three output cycles of ``div_m``. The slowest is the all-zero start with M = 4, and most runs are
 right from the first or second cycle. With every divider node set at random (8 fixed seeds for each M), the
 chain divided by 4M from the first or second I period on. The chain bench starts every divider node at 0 V.
@@ -173,7 +173,8 @@ With the ``div_m_mode_bit`` fault applied to a scratch copy of 054f4d7, the same
 four divide errors: ratio errors of -16.65 and -16.67% at bands 0 and 63 for M = 5 (a division by 24),
 +19.98 and +19.99% for M = 6 (a division by 20), and none for M = 4.
 
-Highest input frequency at which each cell still divides correctly, from hand runs outside CI. A pulse
+Highest input frequency at which each cell still divides correctly, from hand runs outside CI recorded at
+commit 0afe9f6. A pulse
 with edges of 20 ps (a quarter period above 12.5 GHz) drives each cell through 100 ohm and an inverter, and
 each cell is loaded by the cells after it. The grid steps are 1 to 4 GHz, so the true limits lie up to one
 step higher.
@@ -189,7 +190,8 @@ div_ms2, GHz               16        12        20           1.9
 
 ``div_tspc2`` also divides correctly at 1 GHz at the slow corner, below band 0 there.
 
-With the wire loads doubled (``cwire`` 0.3 fF, hand runs of the chain deck and its post script), there is
+With the wire loads doubled (``cwire`` 0.3 fF, hand runs of the chain deck and its post script recorded at
+commit 0afe9f6), there is
 no divide error at the slow and fast corners, the ``div_m`` duty stays within 49.93 to 50.22% and the worst
 I/Q skew is 9.0 ps (slow).
 
