@@ -81,6 +81,13 @@ def test_record_must_name_its_run(tmp_path):
         results.read_record(record)
 
 
+def test_record_with_a_figure_of_no_row_fails(tmp_path):
+    record = tmp_path / "record.csv"
+    record.write_text(RECORD.read_text() + "overlapp,slow,8.38,%\n")
+    with pytest.raises(results.ResultsError, match="overlapp"):
+        write_readme(tmp_path, record=record)
+
+
 def test_record_with_a_value_that_is_not_a_number_fails(tmp_path):
     record = tmp_path / "record.csv"
     record.write_text(RECORD.read_text().replace("overlap,slow,8.38", "overlap,slow,nan"))

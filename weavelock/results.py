@@ -209,6 +209,10 @@ def row_source(limit):
 
 
 def signoff_lines(rows, record, corners):
+    known = {limit.name for limit in rows} | {figure for figure, *_ in EXTRAS}
+    stray = sorted({figure for figure, _ in record.values} - known)
+    if stray:
+        raise ResultsError(f"the record holds figures that are neither rows nor kept bench figures: {stray}")
     lines = []
     for limit in rows:
         cells = {}
