@@ -267,8 +267,9 @@ plan's new parts.
        lock at M = 4, 5 and 6, at every corner; logic-bench hop cases in both directions at every corner's
        parameters.
    * - B2
-     - The ring moves 1.17% for 1% of supply at typical, so a supply step of about 0.2 mV already passes
-       the proportional path's reach (about 300 ppm). The rest is left to the integral at one LSB every 32
+     - The ring moves 1.17% for 1% of supply at typical (the model bench's DCO block run, ``make
+       model-noise-supply`` at 9998860), so a supply step of about 0.2 mV already passes the proportional
+       path's reach (about 300 ppm). The rest is left to the integral at one LSB every 32
        decisions, and a run of 48 equal decisions sets loss of lock.
      - blocker for use
      - A run-length gear in TRACK (C1). A regulated ring for larger steps and ripple is later work.
