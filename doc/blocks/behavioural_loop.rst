@@ -523,8 +523,8 @@ settling cycles. The first loop settled 3 to 6 ps early, before the samplers' cl
 matches the delay of their input split (doc/blocks/detectors.rst). The preset search took 1.8 to 2.2 of
 the bench's CPU minutes.
 
-The ten-cycle record reads the spur 20 to 30 dB above the whole run's (README, Results), and the short
-record is the cause. Ten-cycle windows cut from the typical hold of the 4e2062c run read -55.0 to
+The ten-cycle record reads the spur 20 to 30 dB above the whole run's (-77.9 to -88.9 dBc at 4e2062c),
+and the short record is the cause. Ten-cycle windows cut from the typical hold of the 4e2062c run read -55.0 to
 -58.5 dBc, against -83.2 dBc over its 32 cycles, because the limit cycle's own sidebands leak through the
 window of a 40 ns record. When the transistor run's probe began to stop once its window was read and to
 take the reference buffer's delay from the settling probe, the fast corner's TIE moved from 2.34 to

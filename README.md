@@ -83,7 +83,7 @@ are named in the last column.
 The loop bench makes two runs side by side from preset codes. The settling run takes the 20 ps step
 through the detectors on transistors and a behavioural ring fitted to the corner's DCO runs, and the run on
 transistors alone gives TIE, spur and power over ten reference cycles. That record is short, so its spur
-reads 20 to 30 dB above the whole 56-cycle run's, and the table gives the whole run's figures as well.
+reads well above the whole 56-cycle run's, and the table gives the whole run's figures as well.
 doc/blocks/behavioural_loop.rst (Loop bench on transistors) describes the runs and gives the rest of their
 figures.
 
