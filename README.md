@@ -89,7 +89,7 @@ figures.
 
 The model bench measures its blocks at each corner and then runs the model around the RTL. Lock time is
 the worst of eleven cold starts, and every start above +25% wraps to band 0 and climbs back, as in the
-plot below. The fast corner's bandwidth was 3.06 MHz in the sign-off run of 4e2062c, before the model's
+plot below. The fast corner's bandwidth was 3.06 MHz in the sign-off run of 1192641, before the model's
 tuning table of eight measured bands, and it moved because its 5.0 GHz preset now lands on the other side
 of the target. The ring has no supply regulation, so its supply must be quiet (doc/datasheet.rst, Supply).
 doc/blocks/model.rst gives the DCO's phase noise, the shares of the random jitter and the supply runs.
