@@ -133,3 +133,8 @@ def test_save_refuses_a_run_with_rows_the_limits_do_not_hold(tmp_path):
     values.write_text(values.read_text() + "unknown_row,typical,1,ps,schematic\n")
     with pytest.raises(results.margins.MarginError, match="unknown_row"):
         results.save(run, tmp_path / "record.csv", "a test run", "make signoff", LIMITS, CONFIG)
+
+
+def test_rows_of_an_included_limits_file_not_locked_yet_are_listed(tmp_path):
+    rows = table(write_readme(tmp_path))
+    assert rows["bandwidth_m4"][:3] == ["2 to 4.5 MHz", "not in this run", "not in this run"]

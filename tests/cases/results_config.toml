@@ -1,5 +1,5 @@
 # a configuration that adds one row before a review locks it, for tests/test_results.py
-include = "tests/cases/results_limits.toml"
+include = ["tests/cases/results_limits.toml", "tests/cases/results_new.limits.toml"]
 
 [[spec]]
 name = "drift"
