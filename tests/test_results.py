@@ -58,6 +58,11 @@ def test_a_row_that_the_configuration_adds_shows_it_is_missing_from_the_run(tmp_
     assert rows["drift"][:3] == ["at most 100 ps", "not in this run", "not in this run"]
 
 
+def test_rows_of_an_included_limits_file_not_locked_yet_are_listed(tmp_path):
+    rows = table(write_readme(tmp_path))
+    assert rows["bandwidth_m4"][:3] == ["2 to 4.5 MHz", "not in this run", "not in this run"]
+
+
 def test_bench_figures_and_the_supply_step_in_millivolts(tmp_path):
     rows = table(write_readme(tmp_path))
     assert rows["analog power in lock"][1:3] == ["3.54 mW", ""]
@@ -133,8 +138,3 @@ def test_save_refuses_a_run_with_rows_the_limits_do_not_hold(tmp_path):
     values.write_text(values.read_text() + "unknown_row,typical,1,ps,schematic\n")
     with pytest.raises(results.margins.MarginError, match="unknown_row"):
         results.save(run, tmp_path / "record.csv", "a test run", "make signoff", LIMITS, CONFIG)
-
-
-def test_rows_of_an_included_limits_file_not_locked_yet_are_listed(tmp_path):
-    rows = table(write_readme(tmp_path))
-    assert rows["bandwidth_m4"][:3] == ["2 to 4.5 MHz", "not in this run", "not in this run"]
