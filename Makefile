@@ -104,13 +104,28 @@ margins-report:
 datasheet:
 	$(PYTHON) -m weavelock.datasheet build/signoff/weavelock/report.json
 
+# the README's results table from doc/results/signoff.csv, the hand runs' record and
+# doc/model/noise_supply.csv; readme-results-save first copies a sign-off run's figures into that record
+# (RUN, the run's folder; RUN_COMMAND, as the table names it; RUN_TEXT, where and how it ran)
+RUN ?= build/signoff/weavelock
+RUN_COMMAND ?= make signoff
+RUN_TEXT ?= a run of make signoff
+.PHONY: readme-results readme-results-save
+readme-results:
+	$(PYTHON) -m weavelock.results
+
+readme-results-save:
+	$(PYTHON) -m weavelock.results save $(RUN) --command "$(RUN_COMMAND)" --run "$(RUN_TEXT)"
+
 # the logic through the stock ORFS flow by hand, in build/flow, then its layout plot
 .PHONY: flow layout-plot
 flow:
 	$(PYTHON) -m weavelock.benches.flow
 
+# PYTHON_EXE is the flow's own Python, the one with the klayout module
 layout-plot:
-	$$PYTHON_EXE flow/plot_layout.py
+	@test -n "$$PYTHON_EXE" || { echo "layout-plot: PYTHON_EXE is not set; it must name the Python with the klayout module" >&2; exit 1; }
+	"$$PYTHON_EXE" flow/plot_layout.py
 
 # .ci/run on a clean clone of REV with an empty HOME, its CPU time by bench, corner and fault in
 # doc/margins/cpu-NAME.csv. Process accounting needs root and accton (Debian's acct package).
