@@ -129,10 +129,9 @@ Findings of the review after the first loop
 -------------------------------------------
 
 These are the findings of the design review of the architecture (section Review after the first loop),
-which read the measured first loop and the plan's changes after it against the specification. Their
-failing cases were worked from the first loop's records and from runs that are not part of this project,
-so a figure in the second column is repeated by a bench here only where the last column names one. Each
-finding was fixed in the plan.
+which read the measured first loop and the plan's changes after it against the specification. The
+figures in the second column are the review's. A bench here repeats one only where the last column names
+it, and no other run of them is recorded in this repository. Each finding was fixed in the plan.
 
 .. list-table::
    :header-rows: 1
