@@ -7,41 +7,42 @@ vdco vdd_dco 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* band code and fine mid-scale (512) through the logic's drive resistance
+* band code and fine mid-scale (512) through the logic's output cell, BUFx2 at the typical
+* Liberty (CODE_DRIVE in weavelock/spice.py). The codes are static here, so one value serves every corner.
 vband5 band5_source 0 {vdd*(floor(band/32)-2*floor(band/64))}
 vband4 band4_source 0 {vdd*(floor(band/16)-2*floor(band/32))}
 vband3 band3_source 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vband2 band2_source 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vband1 band1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband0 band0_source 0 {vdd*(band-2*floor(band/2))}
-rband5 band5_source band5 1k
-rband4 band4_source band4 1k
-rband3 band3_source band3 1k
-rband2 band2_source band2 1k
-rband1 band1_source band1 1k
-rband0 band0_source band0 1k
+rband5 band5_source band5 2859
+rband4 band4_source band4 2859
+rband3 band3_source band3 2859
+rband2 band2_source band2 2859
+rband1 band1_source band1 2859
+rband0 band0_source band0 2859
 vfine_high fine_high 0 {vdd}
-rfine9 fine_high fine9 1k
-rfine8 0 fine8 1k
-rfine7 0 fine7 1k
-rfine6 0 fine6 1k
-rfine5 0 fine5 1k
-rfine4 0 fine4 1k
-rfine3 0 fine3 1k
-rfine2 0 fine2 1k
-rfine1 0 fine1 1k
-rfine0 0 fine0 1k
+rfine9 fine_high fine9 2859
+rfine8 0 fine8 2859
+rfine7 0 fine7 2859
+rfine6 0 fine6 2859
+rfine5 0 fine5 2859
+rfine4 0 fine4 2859
+rfine3 0 fine3 2859
+rfine2 0 fine2 2859
+rfine1 0 fine1 2859
+rfine0 0 fine0 2859
 rbb 0 bb_up 1k
 
 * divider code m = M - 4
 vm1 m1_source 0 {vdd*floor(mcode/2)}
 vm0 m0_source 0 {vdd*(mcode-2*floor(mcode/2))}
-rm1 m1_source m1 1k
-rm0 m0_source m0 1k
+rm1 m1_source m1 2859
+rm0 m0_source m0 2859
 
 * oscillator, output path and divider chain
 xdco band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ bb_up dco_out dco_outb vdd_dco 0 dco
++ bb_up m1 m0 dco_out dco_outb vdd_dco 0 dco
 xbuffer dco_outb spine_in vdd_load 0 out_buffer
 xspine spine_in clk_out vdd_load 0 spine_stage
 xtspc dco_out div2 vdd_div 0 div_tspc2

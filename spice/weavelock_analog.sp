@@ -9,7 +9,7 @@ xref ref_in clk_logic vdd vss ref_buffer
 
 * oscillator and output path
 xdco band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ bb_up dco_out dco_outb vdd vss dco
++ bb_up m1 m0 dco_out dco_outb vdd vss dco
 xout dco_outb spine_in vdd vss out_buffer
 xspine spine_in clk_out vdd vss spine_stage
 

@@ -175,3 +175,84 @@ def test_band_runs_take_their_step_and_length_from_the_period():
     stop = 280e-12 * (dco.SETTLE_CYCLES + dco.BAND_CYCLES + 1)
     assert f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic" in lines
     assert "alterparam band=5" in lines and f"wrdata {dco.run_name(5, 0)} v(out) i(vdco)" in lines
+
+
+@pytest.mark.parametrize("target, code", [(4.0e9, 0), (5.0e9, 1), (6.0e9, 2)])
+def test_m_code_follows_the_target(target, code):
+    assert dco.m_code(target) == code
+
+
+@pytest.mark.parametrize("target", [4.5e9, 3.0e9, 7.0e9])
+def test_m_code_refuses_other_targets(target):
+    with pytest.raises(ValueError):
+        dco.m_code(target)
+
+
+def test_code_runs_carry_the_targets_m():
+    assert "alterparam mcode=0" in dco.code_control(24, 441, dco.PROP_RUNS, dco.TARGETS["4g0"])
+    assert "alterparam mcode=2" in dco.code_control(45, 599, dco.PROP_RUNS, dco.TARGETS["6g0"])
+    assert "alterparam mcode=1" in dco.code_control(37, 436, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
+
+
+def test_deck_drives_m_and_starts_the_code_drivers_at_their_levels():
+    levels = dco.code_levels()
+    assert "v(xdco.band0_buffered)={vdd*(floor(band/1)-2*floor(band/2))}" in levels
+    assert "v(xdco.fine9_inverted)={vdd-vdd*(floor(fine/512)-2*floor(fine/1024))}" in levels
+    assert "v(m1)=" in levels and "v(m0)=" in levels
+    sources = "\n".join(dco.code_sources())
+    assert "vm1 m1_source 0 {vdd*(floor(mcode/2)-2*floor(mcode/4))}" in sources
+
+
+def test_swing_is_beta_times_the_reference_period():
+    assert dco.swing_ps(5.0e9, 5.0e9 * (1 + 589e-6)) == pytest.approx(2.356)
+    with pytest.raises(ValueError):
+        dco.swing_ps(0.0, 5.0e9)
+
+
+def test_temperature_coefficient_is_signed_percent_per_degree():
+    f = 5.0e9
+    assert dco.tempco_pct_per_c(f * 1.0225, f, f * 0.9775) == pytest.approx(-0.15)
+    with pytest.raises(ValueError):
+        dco.tempco_pct_per_c(f, f, f, offset=0)
+
+
+def test_corner_temperature_comes_from_the_header():
+    assert dco.corner_temperature("* slow\n.include x\n.temp 125\n.param vdd=0.665\n") == 125
+    assert dco.corner_temperature(".TEMP -40\n") == -40
+    with pytest.raises(spice.SimulationFailed):
+        dco.corner_temperature(".param vdd=0.7\n")
+
+
+def phase_modulated(f0, offset, index, start=0.0, stop=10e-9, step=1e-12, am=0.0):
+    t = np.arange(start, stop, step)
+    envelope = 1 + am * np.cos(2 * np.pi * offset * t)
+    return t, 0.35 * (1 + envelope * np.sin(2 * np.pi * f0 * t + index * np.sin(2 * np.pi * offset * t)))
+
+
+@pytest.mark.parametrize("f0", [4.9937e9, 5.0e9, 5.0611e9])
+def test_sideband_of_phase_modulation_reads_j1_over_j0(f0):
+    from scipy.special import jv
+    index = 0.034
+    t, v = phase_modulated(f0, 250e6, index)
+    expected = 20 * np.log10(jv(1, index) / jv(0, index))
+    assert dco.sideband_dbc(t, v, f0, 250e6, start=0.6e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_sideband_takes_the_larger_of_the_two():
+    # Equal amplitude and phase modulation add in the upper sideband (0.02) and cancel in the lower one.
+    t, v = phase_modulated(5.0e9, 250e6, 0.02, am=0.02)
+    assert dco.sideband_dbc(t, v, 5.0e9, 250e6, start=0.6e-9) == pytest.approx(20 * np.log10(0.02), abs=0.2)
+
+
+def test_sideband_window_must_fit_the_record():
+    t, v = phase_modulated(5.0e9, 250e6, 0.03, stop=8e-9)
+    with pytest.raises(ValueError):
+        dco.sideband_dbc(t, v, 5.0e9, 250e6, start=0.6e-9)
+    with pytest.raises(ValueError):
+        dco.sideband_dbc(t, v, 5.0e9, 250e6, start=0.0, periods=1)
+
+
+def test_ripple_for_the_limit_scales_twenty_db_a_decade():
+    assert dco.ripple_for_limit_mv(-35.0) == pytest.approx(1.0)
+    assert dco.ripple_for_limit_mv(-55.0) == pytest.approx(10.0)
+    assert dco.ripple_for_limit_mv(-29.0, ripple_mv=2.0) == pytest.approx(2.0 * 10 ** (-0.3))

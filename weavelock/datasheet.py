@@ -34,6 +34,7 @@ FIGURE_TAGS = {
 NOISE_SUPPLY = ROOT / "doc/model/noise_supply.csv"
 SUPPLY_SENSITIVITY = "supply_sensitivity"
 SUPPLY_STEP = "supply_step_max_pct"
+RIPPLE = "dco.ripple_for_35dbc_mv"
 LOOP_POWER = "loop.power_mw"
 LOGIC_FIGURES = (("area", "flow.area_um2", "um²"), ("power", "flow.power_mw", "mW"),
                  ("cells", "flow.cells", ""))
@@ -275,8 +276,9 @@ def read_noise_supply(path=NOISE_SUPPLY):
     return {(figure, corner): value for figure, corner, value in rows[1:]}
 
 
-def supply(corners, name, path=NOISE_SUPPLY):
+def supply(signoff_run, corners, name, path=NOISE_SUPPLY):
     table = read_noise_supply(path)
+    ripple = [bench_value(signoff_run, RIPPLE, corner) for corner in corners]
     sensitivity, step, millivolts, commits = [], [], [], set()
     for corner, vdd in corners.items():
         commits.add(table.get(("commit", corner), "unknown"))
@@ -295,6 +297,9 @@ def supply(corners, name, path=NOISE_SUPPLY):
             + [f"schematic (``{SUPPLY_SENSITIVITY}``, the DCO block run of {run})"],
             ["Largest supply step without a slip, % of vdd"] + step + [f"model (``{SUPPLY_STEP}``, {run})"],
             ["The same step, mV"] + millivolts + ["model, at the corner's vdd"]]
+    rows.append(["Ripple at 250 MHz on the DCO's supply for a -35 dBc reference spur, mV"]
+                + ["not built" if value is None else number(value) for value in ripple]
+                + [f"schematic (``{RIPPLE}``, 1 mV in the dco bench, scaled 20 dB a decade)"])
     return opening(name) + list_table("Supply", ["Figure", *corners, "From"], rows)
 
 
@@ -370,7 +375,7 @@ def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY):
     limits = margins.read_limits(limits_path)
     check_run(limits, run)
     return {"performance": performance(limits, run, name),
-            "supply": supply(read_corners(limits_path), name, noise_supply),
+            "supply": supply(run, read_corners(limits_path), name, noise_supply),
             "logic": logic(limits, run, name),
             "power": power(limits, run, name)}
 

@@ -63,10 +63,11 @@ def driven(net, level):
 
 
 def dco_deck(band, fine, bb_up, stop):
-    levels = dict(zip(CODE_NETS, bits(band, 6) + bits(fine, 10)), bb_up=bb_up, m1=0, m0=1)
+    levels = dict(zip(CODE_NETS, bits(band, 6) + bits(fine, 10)), m1=0, m0=1)
     lines = [common("* weavelock loop bench: DCO at one code in its loop load")]
-    lines += [driven(net, level) for net, level in levels.items()]
-    lines.append("xdco " + " ".join(CODE_NETS) + " bb_up dco_out dco_outb vdd 0 dco")
+    lines += [spice.code_source(net, f"{{{level}*vdd}}") + f"\ncw_{net} {net} 0 {{cnet}}" for net, level in levels.items()]
+    lines.append(driven("bb_up", bb_up))
+    lines.append("xdco " + " ".join(CODE_NETS) + " bb_up m1 m0 dco_out dco_outb vdd 0 dco")
     lines.append("xout dco_outb spine_in vdd 0 out_buffer")
     lines.append("xspine spine_in clk_out vdd 0 spine_stage")
     lines.append("xdiv2 dco_out div2 vdd 0 div_tspc2")
@@ -297,8 +298,13 @@ def logic_lines(band, fine, bridged):
     lines.append(".model strap_high d_pullup\n.model strap_low d_pulldown")
     lines.append(f"acosim [{' '.join(COSIM_INPUTS)}] [{' '.join(COSIM_OUTPUTS)}] logic")
     lines.append(f'.model logic d_cosim(simulation="{COSIM}" delay=50p)')
-    analog = [name[2:] + "_drive" if name[2:] in CODE_NETS + ["m1", "m0"] else name[2:] for name in bridged]
-    lines.append(f"abridge_out [{' '.join(bridged)}] [{' '.join(analog)}] dac_out")
+    codes = [name for name in bridged if name[2:] in CODE_NETS + ["m1", "m0"]]
+    others = [name for name in bridged if name not in codes]
+    if codes:
+        ramp = spice.CODE_DRIVE[spice.corner_name()]["ramp"]
+        lines.append(f"abridge_code [{' '.join(codes)}] [{' '.join(name[2:] + '_drive' for name in codes)}] dac_code")
+        lines.append(f".model dac_code dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise={ramp:.4g} t_fall={ramp:.4g})")
+    lines.append(f"abridge_out [{' '.join(others)}] [{' '.join(name[2:] for name in others)}] dac_out")
     lines.append(".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)")
     return lines
 
@@ -321,7 +327,7 @@ def loop_deck(band, fine, ref_delay, stop, probe=False):
 
     lines += logic_lines(band, fine, COSIM_OUTPUTS)
     for net in CODE_NETS + ["m1", "m0"]:
-        lines.append(f"r{net} {net}_drive {net} {DRIVE_OHMS}")
+        lines.append(spice.code_source(net, driven_from=f"{net}_drive"))
 
     saved = "v(i) v(clk_logic)" if probe else "v(i) v(clk_logic) v(clk_out) v(bb_up) v(qfd_up) v(qfd_dn) v(lock) v(lol) i(vdd)"
     lines.append(f".save {saved.replace('i(vdd)', 'vdd#branch')}")

@@ -29,6 +29,48 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+# Code inputs as the laid-out logic drives them: BUFx2_ASAP7_75t_R, the flow's output cell on every
+# code bit that reaches the DCO (doc/blocks/flow.rst), from
+# $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_{TT,SS,FF}_nldm_220122.lib.gz at an input
+# transition of 20 ps. The resistance is the slope of cell_rise between 11.52 and 46.08 fF over ln 2
+# (cell_rise is the slower edge): TT 43.0399 and 111.526 ps, SS 63.53 and 174.337 ps, FF 31.2509 and
+# 76.8973 ps. The source's own ramp is rise_transition extrapolated to no load from 1.44 and 2.88 fF
+# (TT 10.8758 and 16.8132 ps, SS 16.8018 and 26.4968 ps, FF 7.99061 and 11.9594 ps), taken from 10-90%
+# to the whole ramp. The resistor into the DCO's input (about 2.6 fF with its wire) then gives the
+# table's transition there, 15.7 ps at TT. The SS and FF libraries are at 0.63 V and 0.77 V, beyond our
+# slow and fast supplies, so the slow drive is pessimistic and the fast one optimistic.
+CODE_DRIVE = {
+    "typical": dict(ohms=2859, ramp=4.94e-12 / 0.8),
+    "slow": dict(ohms=4626, ramp=7.11e-12 / 0.8),
+    "fast": dict(ohms=1906, ramp=4.02e-12 / 0.8),
+}
+
+
+def code_source(net, level=None, driven_from=None, before=None, at=None):
+    """SPICE for one code input driven as the laid-out logic drives it, at the corner's Liberty.
+
+    level is the input's level in volts (a number or a SPICE expression). With before and at, the
+    level steps from before to level at time at, on the cell's ramp. With driven_from, an existing
+    node (a dac_bridge output on the cell's ramp) drives the net through the cell's resistance."""
+    drive = CODE_DRIVE.get(corner_name())
+    if drive is None:
+        raise SimulationFailed(f"no code drive from the Liberty for corner {corner_name()!r}")
+    if driven_from is not None:
+        if level is not None or at is not None:
+            raise ValueError("a code input driven from a node takes no level or step")
+        return f"r{net} {driven_from} {net} {drive['ohms']}"
+    if level is None:
+        raise ValueError(f"code input {net} needs a level")
+    node = f"{net}_source"
+    if at is None:
+        source = f"v{net} {node} 0 {level}"
+    else:
+        if before is None:
+            raise ValueError("a step needs the level before it")
+        source = f"v{net} {node} 0 pwl(0 {before} {at:.6g} {before} {at + drive['ramp']:.6g} {level})"
+    return f"{source}\nr{net} {node} {net} {drive['ohms']}"
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "typical")
 

@@ -1,6 +1,8 @@
-"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, range, band and fine steps, power; runs shared with the model."""
+"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, range, band and fine steps, power, proportional swing by M,
+temperature coefficient and supply ripple spur; runs shared with the model."""
 
 import os
+import re
 import resource
 from pathlib import Path
 
@@ -12,9 +14,8 @@ BANDS = 64
 FINE_TOP = 1023
 TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9, "6g0": 6.0e9}
 
-# The band inputs carry about 0.2 pF of pass gates that couple to the ring, so they are driven
-# stiffly. Through 1 kohm the single-node bits 0 and 1 lose up to a fifth of their weight.
-CODE_OHMS = 100
+# bb_up comes from the BBPD's flop, not from the logic's output cells
+BB_OHMS = 100
 
 # sweep of every band (tuning plot, model table): two runs per band, each paced by the previous
 # band's period
@@ -44,6 +45,24 @@ PROP_STEP = 2e-12
 SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 8
 
+# proportional swing at each target with its own m, from runs as the model bench's but shorter. At
+# the 2 ps step, 16 cycles read within 2% of 24 at every corner, where 56 steps a cycle scattered by up
+# to 10% as the step grid beats against the period.
+SWING_CYCLES = 16
+F_REF = 250e6
+
+# temperature coefficient from runs either side of the corner's temperature
+TEMP_OFFSET = 15
+TEMP_CYCLES = 4
+
+# supply ripple on the DCO alone. The Hann window spans two ripple periods, so the carrier falls in
+# its nulls at +-250 MHz and the sidebands can be read from a record of 8 ns.
+RIPPLE_HZ = 250e6
+RIPPLE_VOLTS = 1e-3
+RIPPLE_PERIODS = 2
+RIPPLE_SETTLE = 0.6e-9
+SPUR_LIMIT_DBC = -35
+
 # inputs of the stages after div_tspc2 and out_buffer (div_m, spine_stage)
 DIV_M_INPUT = "1.5f"
 SPINE_INPUT = "4f"
@@ -53,22 +72,32 @@ def bit_value(code, bit):
     return f"{{vdd*(floor({code}/{2 ** bit})-2*floor({code}/{2 ** (bit + 1)}))}}"
 
 
+def m_code(target):
+    """The logic's m code for a target: M - 4, with f_out = 4 M f_ref."""
+    code = int(round(target / (4 * F_REF))) - 4
+    if not 0 <= code <= 2 or abs(target - 4 * (code + 4) * F_REF) > 1:
+        raise ValueError(f"{target / 1e9:.3f} GHz is not 4.0, 5.0 or 6.0 GHz")
+    return code
+
+
 def code_sources():
-    lines = []
-    for bit in range(6):
-        lines.append(f"vband{bit} band{bit}_source 0 {bit_value('band', bit)}")
-        lines.append(f"rband{bit} band{bit}_source band{bit} {CODE_OHMS}")
-    for bit in range(10):
-        lines.append(f"vfine{bit} fine{bit}_source 0 {bit_value('fine', bit)}")
-        lines.append(f"rfine{bit} fine{bit}_source fine{bit} {CODE_OHMS}")
+    lines = [spice.code_source(f"band{bit}", bit_value("band", bit)) for bit in range(6)]
+    lines += [spice.code_source(f"fine{bit}", bit_value("fine", bit)) for bit in range(10)]
+    lines += [spice.code_source(f"m{bit}", bit_value("mcode", bit)) for bit in (1, 0)]
     lines.append("vbb bb_up_source 0 {vdd*bb}")
-    lines.append(f"rbb bb_up_source bb_up {CODE_OHMS}")
+    lines.append(f"rbb bb_up_source bb_up {BB_OHMS}")
     return lines
 
 
 def code_levels():
+    """Initial levels of the code inputs and of the DCO's own code drivers."""
     levels = [f"v(band{bit})={bit_value('band', bit)}" for bit in range(6)]
     levels += [f"v(fine{bit})={bit_value('fine', bit)}" for bit in range(10)]
+    for net in [f"band{bit}" for bit in range(6)] + ["fine9", "fine8"]:
+        name, bit = net.rstrip("0123456789"), int(net[-1])
+        value = bit_value(name, bit)[1:-1]
+        levels += [f"v(xdco.{net}_inverted)={{vdd-{value}}}", f"v(xdco.{net}_buffered)={{{value}}}"]
+    levels += [f"v(m{bit})={bit_value('mcode', bit)}" for bit in (1, 0)]
     return " ".join(levels + ["v(bb_up)={vdd*bb}", "v(vdd_dco)={vdd*supply}", "v(vdd_load)={vdd*supply}"])
 
 
@@ -78,11 +107,11 @@ def deck(control, probe=False, extra=()):
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
     if probe:
         cell = [probe_cell(netlist_text())]
-        instance = f"xdco {ports} bb_up out outb vdd_dco 0 ring1 ring2 ring3 dco_probe"
+        instance = f"xdco {ports} bb_up m1 m0 out outb vdd_dco 0 ring1 ring2 ring3 dco_probe"
         rings = ("ring1", "ring2")
     else:
         cell = []
-        instance = f"xdco {ports} bb_up out outb vdd_dco 0 dco"
+        instance = f"xdco {ports} bb_up m1 m0 out outb vdd_dco 0 dco"
         rings = ("xdco.ring1", "xdco.ring2")
     # The codes come from the logic, so they stay at vdd while supply moves the DCO and its loads.
     return "\n".join([
@@ -90,8 +119,8 @@ def deck(control, probe=False, extra=()):
         spice.header_text(),
         spice.netlist_include(),
         *cell,
-        ".param band=0 fine=0 bb=0 supply=1",
-        "vdco vdd_dco 0 {vdd*supply}",
+        ".param band=0 fine=0 bb=0 supply=1 mcode=1 ripple=0",
+        f"vdco vdd_dco 0 dc {{vdd*supply}} sin({{vdd*supply}} {{ripple}} {RIPPLE_HZ:.6g})",
         "vload vdd_load 0 {vdd*supply}",
         *code_sources(),
         instance,
@@ -113,9 +142,9 @@ def deck(control, probe=False, extra=()):
     ]) + "\n"
 
 
-def set_codes(band, fine, bb, supply=1):
+def set_codes(band, fine, bb, supply=1, mcode=1, ripple=0):
     return [f"alterparam band={band}", f"alterparam fine={fine}", f"alterparam bb={bb}",
-            f"alterparam supply={supply}", "reset"]
+            f"alterparam supply={supply}", f"alterparam mcode={mcode}", f"alterparam ripple={ripple:.6g}", "reset"]
 
 
 def sweep_control(half, bands=range(BANDS), steps_per_cycle=STEPS_PER_CYCLE, seed=None):
@@ -226,11 +255,11 @@ def band_arrays(measured):
 
 
 def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES):
-    """Runs at one code, each given as (name, bb, supply)."""
+    """Runs at one code, each given as (name, bb, supply), with the m of the target's M."""
     stop = (SETTLE_CYCLES + cycles + 1.5) / target
     lines = []
     for name, bb, supply in runs:
-        lines += set_codes(band, fine, bb, supply)
+        lines += set_codes(band, fine, bb, supply, m_code(target))
         lines += [f"tran {PROP_STEP} {stop:.4e} 0 {PROP_STEP} uic", f"wrdata {name} v(out) i(vdco)"]
     return lines
 
@@ -244,6 +273,111 @@ def supply_sensitivity(f_low, f_nominal, f_high, step=SUPPLY_STEP):
     if min(f_low, f_nominal, f_high) <= 0 or not 0 < step < 0.5:
         raise ValueError("supply sensitivity needs positive frequencies and a step between 0 and 0.5")
     return (f_high - f_low) / f_nominal / (2 * step)
+
+
+def swing_ps(f_loaded, f_released):
+    """Proportional swing beta x T_ref, in ps, from the frequencies with bb_up at 0 and at 1."""
+    if min(f_loaded, f_released) <= 0:
+        raise ValueError("a swing needs two positive frequencies")
+    return (f_released / f_loaded - 1) / F_REF * 1e12
+
+
+def corner_temperature(header):
+    match = re.search(r"(?im)^\.temp\s+([-+0-9.eE]+)", header)
+    if not match:
+        raise spice.SimulationFailed("the corner header sets no .temp")
+    return float(match[1])
+
+
+def temperature_control(band, fine, temperature):
+    """Runs at TEMP_OFFSET either side of the corner's temperature. Each reset restores the header's
+    .temp, so option temp follows it."""
+    stop = (SETTLE_CYCLES + TEMP_CYCLES + 1.5) / TARGETS["5g0"] * 1.05
+    step = 1 / TARGETS["5g0"] / STEPS_PER_CYCLE
+    lines = []
+    for name, offset in (("temp_cold", -TEMP_OFFSET), ("temp_hot", TEMP_OFFSET)):
+        lines += set_codes(band, fine, 0)
+        lines += [f"option temp={temperature + offset:g}",
+                  f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {name} v(out) i(vdco)"]
+    return lines
+
+
+def tempco_pct_per_c(f_cold, f_nominal, f_hot, offset=TEMP_OFFSET):
+    if min(f_cold, f_nominal, f_hot) <= 0 or offset <= 0:
+        raise ValueError("a temperature coefficient needs positive frequencies and offset")
+    return (f_hot - f_cold) / f_nominal / (2 * offset) * 100
+
+
+def ripple_control(band, fine):
+    stop = RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 0.1e-9
+    step = 1 / TARGETS["5g0"] / STEPS_PER_CYCLE
+    lines = set_codes(band, fine, 0, ripple=RIPPLE_VOLTS)
+    return lines + [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", "wrdata ripple v(out) i(vdco)"]
+
+
+def sideband_dbc(t, v, f0, offset, start, periods=RIPPLE_PERIODS):
+    """The larger sideband at f0 +- offset relative to the carrier, in dBc, from a Hann window of
+    whole periods of the offset. The carrier then sits in the window's nulls at +-offset, so a record
+    of two periods is enough, where a plain spectrum needs many."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    length = periods / offset
+    if periods < 2 or start < t[0] or start + length > t[-1]:
+        raise ValueError("the window needs two or more whole periods of the offset inside the record")
+    count = int(np.ceil(length * f0 * 64))
+    times = start + np.arange(count) * (length / count)
+    samples = np.interp(times, t, v)
+    samples = (samples - samples.mean()) * np.hanning(count + 1)[:count]
+
+    def amplitude(frequency):
+        return abs(np.sum(samples * np.exp(-2j * np.pi * frequency * (times - start))))
+
+    carrier = amplitude(f0)
+    if carrier <= 0:
+        raise ValueError("no carrier in the window")
+    return 20 * np.log10(max(amplitude(f0 - offset), amplitude(f0 + offset)) / carrier)
+
+
+def ripple_for_limit_mv(spur_dbc, ripple_mv=RIPPLE_VOLTS * 1e3, limit_dbc=SPUR_LIMIT_DBC):
+    """Ripple that puts the spur at the limit, with the spur growing 20 dB a decade of ripple."""
+    return ripple_mv * 10 ** ((limit_dbc - spur_dbc) / 20)
+
+
+def measure_codes(folder, vdd, f_low, f_high):
+    """Swing at each target with its own m, and at the 5.0 GHz code the temperature coefficient and
+    the ripple spur, in one deck."""
+    codes = {key: code_for(f_low, f_high, target) for key, target in TARGETS.items()}
+    control = []
+    for key, target in TARGETS.items():
+        runs = [(f"{key}_{name}", bb, supply) for name, bb, supply in PROP_RUNS]
+        control += code_control(*codes[key], runs, target, SWING_CYCLES)
+    control += temperature_control(*codes["5g0"], corner_temperature(spice.header_text()))
+    control += ripple_control(*codes["5g0"])
+    spice.run(deck(control), folder, "codes")
+
+    figures = {}
+    half = vdd / 2
+    loaded = {}
+    for key in TARGETS:
+        loaded[key], _ = read_run(folder, f"{key}_prop_bb0", vdd, SWING_CYCLES)
+        released, _ = read_run(folder, f"{key}_prop_bb1", vdd, SWING_CYCLES)
+        figures[f"prop_swing_{key}_ps"] = swing_ps(loaded[key], released)
+        figures[f"m_{key}"] = m_code(TARGETS[key])
+    f_cold, f_hot = (read_run(folder, name, vdd, TEMP_CYCLES)[0] for name in ("temp_cold", "temp_hot"))
+    f_nominal = loaded["5g0"]
+    figures.update({
+        "tempco_5g0_pct_per_c": tempco_pct_per_c(f_cold, f_nominal, f_hot),
+        "f_5g0_cold_ghz": f_cold / 1e9,
+        "f_5g0_nominal_ghz": f_nominal / 1e9,
+        "f_5g0_hot_ghz": f_hot / 1e9,
+    })
+
+    t, columns = spice.read_wrdata(folder / "ripple")
+    out = columns[:, 0]
+    length = RIPPLE_PERIODS / RIPPLE_HZ
+    carrier = measure.frequency(t, out, half, start=RIPPLE_SETTLE, stop=RIPPLE_SETTLE + length)
+    spur = sideband_dbc(t, out, carrier, RIPPLE_HZ, RIPPLE_SETTLE)
+    figures.update({"ripple_spur_dbc": spur, "ripple_for_35dbc_mv": ripple_for_limit_mv(spur)})
+    return figures
 
 
 def run_name(band, fine):
@@ -378,6 +512,7 @@ def main():
         "devices": dco_devices(netlist_text()),
         "band_runs": len(measured),
     }
+    figures.update(measure_codes(folder, vdd, f_low, f_high))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     bands = sorted({band for band, _ in measured})
