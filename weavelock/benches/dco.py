@@ -47,7 +47,7 @@ SUPPLY_CYCLES = 8
 
 # proportional swing at each target with its own m, from runs as the model bench's but shorter. At
 # the 2 ps step, 16 cycles read within 2% of 24 at every corner, where 56 steps a cycle scattered by up
-# to 10% as the step grid beats against the period.
+# to 8% as the step grid beats against the period.
 SWING_CYCLES = 16
 F_REF = 250e6
 
