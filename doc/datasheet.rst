@@ -769,7 +769,10 @@ measures it outside CI in a transistor run of the DCO at the 5.0 GHz code, with 
 the model's, from the same target. A step of ``vdd`` is applied in lock and searched by bisection
 between 0.001% and 10% (ten steps, for a rise and for a fall, and the smaller is given). A slip is the phase
 error moving by a quarter of an I period, the QFD net count leaving -1 to +1, or ``lol``. The model moves
-only the DCO with the supply.
+only the DCO with the supply. The last row comes from the dco bench, which puts 1 mV at 250 MHz on the
+DCO's supply in a transient of the ring at the 5.0 GHz code and reads the larger sideband at +-250 MHz.
+The row gives the ripple that would put that sideband at the -35 dBc of ``reference_spur``, with the
+sideband growing 20 dB a decade of ripple.
 
 .. begin generated supply
 

@@ -252,3 +252,14 @@ then allowed for an eight-core machine with little else running. Each is now the
 times 1.8 for the slower of the project's machines, times 2 for two cores shared with the widest other
 bench, times 1.3, and never under 10 minutes (``signoff/weavelock.toml``). The two-core run of cc26411 then
 passed with every bench inside its time-out.
+
+An idle proportional unit cut the M = 5 swing
+---------------------------------------------
+
+The first unit for M = 4 was a 4-fin NMOS varactor turned round, with its gate on its drive node and its
+source and drain on ``ring3``, driven by a NOR of ``drive_bb``, ``m1`` and ``m0``. That saved the
+inverter of an OR. In hand runs of ``code_control``'s 24-cycle runs at the fast corner, the M = 5 swing
+was 2.06 ps with the unit in the cell and switched off, against 2.13 ps with it removed and 2.10 ps for the
+cell before the change, which leaves too little room above 2.0 ps. The unit now has the orientation of the
+13-fin unit, with its gate on ``ring3``, behind an OR (a NOR and an inverter). Switched off, its drive node
+sits at ``vdd``, and the M = 5 swing at fast reads 2.12 ps again.

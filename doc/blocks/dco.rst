@@ -3,9 +3,10 @@ DCO
 
 The DCO is a three-stage inverter ring. Switched loads on its three nodes (``ring1``, ``ring2``,
 ``ring3``) set its frequency. A 6-bit band bank gives the range, a 10-bit fine bank is set by the integral
-path, and one small proportional unit is driven by ``bb_up`` through its own driver. Two inverter taps feed
+path, and a proportional unit chosen by ``m`` is driven by ``bb_up`` through its own driver. The cell drives
+its own code inputs, so the logic's output cells see only small inverters. Two inverter taps feed
 ``div_tspc2`` (``out``, from ``ring1``) and ``out_buffer`` (``outb``, from ``ring2``). A dummy tap on
-``ring3`` loads that node like the other two. The cell is ``cells/dco.sch`` and holds 89 transistors.
+``ring3`` loads that node like the other two. The cell is ``cells/dco.sch`` and holds 135 transistors.
 
 Ports
 -----
@@ -16,15 +17,43 @@ Port          Dir   Function
 band[5:0]     in    band code, CMOS levels, 0 is the slowest (every band load on), 63 the fastest
 fine[9:0]     in    fine code, CMOS levels, a higher code is faster
 bb_up         in    BBPD decision, 1 takes the proportional load off (faster)
+m1, m0        in    the logic's m code (0 for M = 4, 1 for M = 5, 2 for M = 6), selects the proportional unit
 out           out   buffered tap of ``ring1`` for ``div_tspc2``
 outb          out   buffered tap of ``ring2`` for ``out_buffer``
 vdd, vss      io    supply
 ============  ====  ==========================================================================
 
-The code inputs must be driven stiffly, at about 100 ohm. ``band5`` carries about 0.2 pF of pass gates
-(3840 fins at roughly 0.06 fF each) and ``fine9`` a 512-fin inverter. The pass gates of bits 0 and 1 also
-couple to one ring node only. Through 1 kohm their ripple costs those two bits up to a fifth of their
-weight, and the frequency moves by about 0.3%.
+Every code input is the gate of an inverter in the cell (10 fins on a band bit, 6 on ``fine9`` and
+``fine8``, and 2 to 256 on ``fine7`` to ``fine0``), so the laid-out logic can drive it through its BUFx2
+output cells. The section Code drivers below gives the reason and the sizes.
+
+Code drivers
+------------
+
+The band bank's pass gates need a stiff drive. ``band5`` carries about 0.2 pF of pass gates (3840 fins at
+roughly 0.06 fF each), and the pass gates of bits 0 and 1 couple to one ring node only, so the ring's
+swing ripples their gate line. Through 1 kohm that ripple costs those two bits up to a fifth of their
+weight, and the frequency moves by about 0.3%. The laid-out logic drives its code outputs through BUFx2
+cells of about 2.9 kohm (typical), so the cell now carries its own drivers. In a hand run at the fast
+corner, the cell without them, driven through the fast Liberty's 1.9 kohm, ran 2.8% faster at band 21 fine
+551 than with the 100 ohm the bank was tuned with.
+
+Each band bit has two inverters. The first (4 and 6 fins) keeps the load on the logic near 0.6 fF. The
+second (32 NMOS and 40 PMOS fins) drives the bit's pass gates and keepers. Its NMOS gives about 90 ohm at
+typical (2.85 kohm a fin, 4.1 kohm at slow), which holds an on pass gate as the 100 ohm of the old bench
+did. An off pass gate couples only through its overlap, so the PMOS can be weaker. We use two inverters
+because a pass gate needs the code's own polarity, and one inverter would turn band 0 into the fastest
+band.
+
+``fine9`` and ``fine8`` also get two inverters (2 and 4 fins, then 16 and 32 or 8 and 16 fins). Their own
+drivers have 1024 and 512 fins, about 65 and 32 fF of gate. Through the logic's 2.9 kohm, ``fine9`` would
+switch about 130 ps after ``fine0`` (0.69 RC), and on a carry from 511 to 512 the ring would spend that
+time near fine 0, 4.6% slow, which is a phase step of about 6 ps at 5.0 GHz. The buffers bring both bits
+within about 20 ps of the others. ``fine7`` (256 fins, about 15 fF) lags by about 30 ps, which is worth
+less than 0.5 ps of phase, so the other fine bits keep the logic's drive.
+
+Together the drivers add 32 transistors. The closed-loop deck's time grows with its device count, so no
+other bit has a buffer.
 
 Ring and taps
 -------------
@@ -97,17 +126,43 @@ corner, a 27-fin LVT PMOS varactor at 20 nm gave swings of 2.07 ps (fast) to 3.3
 SLVT PMOS varactor at 40 nm gave 2.24 to 3.30 ps. A 12-fin SLVT NMOS varactor at 40 nm gave 1.97 to 2.68 ps,
 a spread of 1.36 to 1, which fits inside the 2.0 to 3.0 ps window at 13 fins.
 
+beta grows with frequency, about 465, 589 and 712 ppm at the 4.0, 5.0 and 6.0 GHz codes at typical with
+the 13-fin unit alone, so its swing would be about 1.65 ps at M = 4 (fast) and 3.5 ps at M = 6 (slow). The
+logic's ``m`` therefore chooses the unit, with ``m1`` and ``m0`` on the cell's ports:
+
+======  =======================================================  ==================================
+M       Units switched by ``bb_up``                              Effect
+======  =======================================================  ==================================
+4       13-fin unit, and a 4-fin unit (SLVT, 40 nm)               adds about 0.55 ps at typical
+5       13-fin unit alone                                         as before
+6       13-fin unit, and a 2-fin unit (SLVT, 45 nm) in antiphase  takes back about 0.5 ps at typical
+======  =======================================================  ==================================
+
+The M = 4 unit has its own drive node, pulled low only while ``bb_up`` is 0 and ``m`` is 0 (an OR of
+``drive_bb``, ``m1`` and ``m0``, then an inverter). The M = 6 unit sits on a NAND of ``drive_bb`` and
+``m1``, so it loads ``ring3`` while ``bb_up`` is 1 and takes part of the step back. At M = 5 both drive
+nodes stay at ``vdd``, where a varactor never inverts, so the M = 5 swing and the band rows stay where they
+were. The 45 nm length sets the M = 6 unit between 2 and 3 fins at 40 nm, because one fin moves the swing
+by about 8%. The two units cost 14 transistors.
+
+A first M = 4 unit had its gate on its drive node and its source and drain on ``ring3``, which saved two
+transistors. Switched off at M = 5, it still cut the M = 5 swing at fast from 2.12 to 2.06 ps, so we use
+the same orientation as the 13-fin unit (see doc/failures.rst).
+
 Testbench
 ---------
 
 ``python3 -m weavelock.benches.dco`` runs at the corner that signoff sets in its environment. The DCO has
-its own supply, and every code comes from a DC source through 100 ohm. ``out`` drives ``div_tspc2`` and
+its own supply. Every code bit and ``m`` come from a DC source through the resistance of the logic's
+output cell at the corner's Liberty, which ``spice.code_source`` writes (2859, 4626 and 1906 ohm at
+typical, slow and fast), and ``bb_up`` comes through 100 ohm. ``out`` drives ``div_tspc2`` and
 ``outb`` drives ``out_buffer``. Their outputs carry 1.5 fF and 4 fF (scaled by ``cscale``) for the inputs of
 ``div_m`` and the spine stage, and ``out`` and ``outb`` carry ``cwire``.
 
 The overlap rows need, for each target, the fine 0 and fine 1023 frequencies of every band that holds it,
 and proof that the bands either side do not. The bench runs only those codes. Each run starts with
-``uic`` from ``ring1`` low, ``ring2`` high and the code inputs at their levels, because an operating point
+``uic`` from ``ring1`` low, ``ring2`` high and the code inputs and the cell's code drivers at their
+levels, because an operating point
 forced by ``.ic`` does not converge at slow process and -40 C. Its step is 1/56 of the period we expect, so
 a run up to 12% faster than expected still gets 50 steps a cycle, and it lasts six expected periods. The
 frequency comes from interpolated rising crossings of ``out`` over two cycles, after three are skipped.
@@ -127,6 +182,8 @@ ends         band 0 and 62 at fine 1023, band 63 at both     range, band step at
 targetsN     both codes of every band that holds a target,   the three overlap rows
              fine 1023 of the band below, fine 0 of the
              band above
+codes        the 4.0, 5.0 and 6.0 GHz codes, each with its   proportional swing by M, temperature
+             own ``m``                                       coefficient, ripple spur
 ===========  ==============================================  ==============================================
 
 Adding a band load adds a fixed capacitance, so the period falls almost linearly with the band code. The
@@ -138,14 +195,28 @@ the sweep of every band, which ``make tuning-plot`` still runs (``sweep_control`
 
 The power figure comes from the same runs. A ring draws about the same supply power whatever its load, so
 the bench interpolates the power of the 5.0 GHz band's fine 0 and fine 1023 runs in period to the 5.0 GHz
-code. The proportional swing and the supply sensitivity are measured by the model bench, at every corner,
-with the runs that ``code_control`` builds here: the band whose fine range holds 5.0 GHz nearest its middle,
-at the fine code interpolated in period, for 24 cycles at a 2 ps step with ``bb_up`` at 0 and then at 1,
-and for 8 cycles with the DCO's supply, and the supply of ``div_tspc2`` and ``out_buffer``, at 0.99 and
-1.01 times ``vdd``. Up to commit 680ea17 the dco bench ran those four runs as well, and they were about a
-third of its time. The model bench prints ``beta_ppm`` and ``supply_sensitivity``, and the loop bench
-``prop_swing_ps``. The codes that were run are left in the run folder as ``tuning.csv``, with ``nan`` for a
-code not run.
+code. The codes that were run are left in the run folder as ``tuning.csv``, with ``nan`` for a code not
+run.
+
+The last deck works at the code of each target: the band whose fine range holds it nearest its middle, at
+the fine code interpolated in period. Each target runs with its own ``m``, at a 2 ps step, once with
+``bb_up`` at 0 and once at 1, and the swing is beta times 4 ns. We read 16 cycles after the three settling
+ones. In hand runs of ``code_control``'s runs at every corner (the cell of commit 2d78949), 16 cycles
+read within 2% of 24, and 8 cycles within 4%. A step of 1/56 of the period scattered by up to 8% at
+typical, because the step grid beats slowly against the period. The model bench runs the same kind of runs (``code_control``) for 24 cycles, with the DCO's supply
+at 0.99 and 1.01 times ``vdd`` as well, and prints ``beta_ppm`` and ``supply_sensitivity``.
+
+At the 5.0 GHz code two more runs of 4 cycles (1/56 of the period a step) go 15 degrees below and above
+the corner's temperature (``option temp`` after each ``reset``). The coefficient is their difference over
+30 degrees, relative to the frequency of the ``bb_up`` = 0 run at the corner's temperature.
+
+For the spur, the DCO's own supply carries a 1 mV sine at 250 MHz, while ``div_tspc2`` and
+``out_buffer`` stay on a clean supply. After 0.6 ns the bench takes two ripple periods (8 ns) of ``out``
+and correlates them with a Hann window at the carrier and at 250 MHz either side. The carrier comes from the
+rising crossings in the same window. A Hann window of two periods has nulls at +-250 MHz, so the carrier
+does not leak into the sidebands and 8 ns are enough, where a plain spectrum would need several times
+that. The figure is the larger sideband relative to the carrier. The sidebands grow 20 dB a decade of
+ripple, so the ripple that keeps ``reference_spur`` at -35 dBc is 1 mV times 10^((-35 - spur)/20).
 
 =====================  ==================================================================================
 Figure                 Definition
@@ -162,13 +233,60 @@ fine_lsb_ppm           mean fine step at ``band_5g0``, in ppm of 5.0 GHz
 power_mw               DCO supply power at the 5.0 GHz code, ``bb_up`` at 0, interpolated in period
 devices                transistors in the ``dco`` subcircuit
 band_runs              runs of band edges (fine 0 or 1023) the bench needed
+prop_swing_XgY_ps      proportional swing, beta times 4 ns, at the code of X.Y GHz with its own ``m``
+m_XgY                  the ``m`` code of that run
+tempco_5g0_pct_per_c   fractional frequency change per degree at the 5.0 GHz code, in %, signed
+f_5g0_cold_ghz         frequency 15 degrees below the corner, and likewise ``nominal`` and ``hot``
+ripple_spur_dbc        larger sideband at +-250 MHz for 1 mV at 250 MHz on the DCO's supply
+ripple_for_35dbc_mv    ripple at 250 MHz that puts that sideband at -35 dBc
 =====================  ==================================================================================
 
 Measured figures
 ----------------
 
-The bench as it stands (commit 2eb7455) gave these figures in the runs ``signoff sim
-signoff/weavelock.toml dco --corner NAME``, on the schematic, one thread each. The CPU time is user plus
+With the code drivers and the units chosen by ``m``, the runs ``signoff sim signoff/weavelock.toml dco
+--corner NAME`` gave the figures below, on the schematic, one thread each (typical and slow at commit
+2d78949, fast at fcef5ee, which changes only a comment). The codes are driven as the laid-out logic drives
+them, and every overlap row holds with at least 2.6 points of margin. Side by side on the same shared
+machine, the bench at 0bdb606 (89 transistors, no code runs) took 1.19 CPU minutes at typical, and a deck
+of four band runs took 1.2 times as long with the new cell. In the typical run above, the band decks took
+about 2.0 minutes and the code deck about 1.8, most of it the six swing runs at the 2 ps step.
+
+===========================  ========  ========  ========
+Figure                       typical   slow      fast
+===========================  ========  ========  ========
+overlap_4g0_pct (min 3)      6.46      7.57      5.67
+overlap_5g0_pct (min 3)      7.59      8.40      6.74
+overlap_6g0_pct (min 3)      8.17      8.92      7.86
+band_step_63_pct             3.52      3.40      3.90
+f_band0_ghz                  2.840     2.081     3.636
+f_band63_ghz                 10.418    7.309     14.760
+band_5g0, fine_5g0           37, 441   52, 459   21, 549
+fine_lsb_ppm                 90.8      105.1     78.7
+power_mw                     3.40      2.06      5.69
+prop_swing_4g0_ps (M = 4)    2.42      2.82      2.16
+prop_swing_5g0_ps (M = 5)    2.37      2.91      2.09
+prop_swing_6g0_ps (M = 6)    2.34      2.81      2.17
+tempco_5g0_pct_per_c         -0.143    -0.066    -0.178
+f_5g0_cold, nominal, hot     5.106,    5.043,    5.132,
+(GHz, corner -+15 C)         4.997,    4.994,    4.998,
+                             4.891     4.945     4.865
+ripple_spur_dbc (1 mV)       -35.0     -33.7     -37.7
+ripple_for_35dbc_mv          1.00      0.86      1.36
+devices                      135       135       135
+CPU time, minutes            3.70      3.53      3.73
+===========================  ========  ========  ========
+
+The swing at M = 5 is where it was (2.37, 2.90 and 2.09 ps before), and every M lies within 2.0 to 3.0 ps
+at every corner. The 16-cycle figures carry up to 2% of scatter, so the closest one, 2.09 ps at fast, read
+2.12 ps in a 24-cycle hand run. The temperature coefficient at the 5.0 GHz code is far smaller at slow
+(125 C) than at fast (-40 C), and it is negative everywhere, so the ring slows as it warms at each corner.
+The ripple for -35 dBc is 0.86 mV at slow, so the DCO's supply must carry less than about 0.9 mV at the
+reference frequency.
+
+The table below is the record of the cell before the code drivers. The bench as it stood then (commit
+2eb7455) gave these figures in the runs ``signoff sim signoff/weavelock.toml dco --corner NAME``, on the
+schematic, one thread each. The CPU time is user plus
 system time of the whole command on a machine shared with other runs. The same command at 36af14f, which
 swept every band, took 225 CPU seconds at typical.
 
@@ -341,8 +459,16 @@ Open points
   the 1.1 margin of the architecture.
 - At the fast, hot, low-supply crossing the step at band 63 is 4.08%, above the 4% of the architecture.
 - Band 0 at fine 1023 is 3.88 GHz at the fast corner. The bottom of the range (fine 0) is 3.64 GHz.
-- At the fast corner the proportional swing is 2.09 ps, close to the 2.0 ps floor.
+- At the fast corner the proportional swing is 2.09 ps at M = 5 and 2.16 ps at M = 4, close to the
+  2.0 ps floor.
 - The ring has no regulator. At 1.17% per 1% of supply (typical), 1 mV on the DCO's supply moves the
-  frequency by about 1670 ppm, nearly three proportional steps, so the supply must be quiet or regulated.
+  frequency by about 1670 ppm, nearly three proportional steps, and 0.86 mV at 250 MHz already gives a
+  -35 dBc spur at slow, so the supply must be quiet or regulated.
+- A band hop across a carry of the band code (31 to 32, for example) switches up to six band bits at
+  once. The cell's band drivers switch within about 25 ps of each other, but any skew between the
+  logic's code outputs reaches the ring as a brief wrong band. The transistor runs have not measured it.
+- The flow's constraints (flow/constraint.sdc) still load the code outputs with the old pass gates and
+  fine drivers. With the drivers in the cell a band input is about 0.6 fF of gate, ``fine9`` and
+  ``fine8`` about 0.4 fF, and ``fine7`` the largest at about 15 fF.
 - The flicker part of the phase-noise estimate rests on BSIM-CMG's default flicker parameters, because the
   ASAP7 cards carry none.
