@@ -256,3 +256,20 @@ def test_ripple_for_the_limit_scales_twenty_db_a_decade():
     assert dco.ripple_for_limit_mv(-35.0) == pytest.approx(1.0)
     assert dco.ripple_for_limit_mv(-55.0) == pytest.approx(10.0)
     assert dco.ripple_for_limit_mv(-29.0, ripple_mv=2.0) == pytest.approx(2.0 * 10 ** (-0.3))
+
+
+def test_band_step_is_the_fine_shift_to_the_next_holding_band():
+    # periods fall in equal steps with the fine code and with the band, so the step is exact
+    fine_period = 0.1e-12
+    band_period = 20e-12
+    bands = np.arange(64)
+    period_low = 400e-12 - band_period * bands
+    f_low = 1 / period_low
+    f_high = 1 / (period_low - fine_period * 1023)
+    target = 1 / (period_low[10] - fine_period * 500)
+    assert dco.band_step_lsb(f_low, f_high, 10, target) == pytest.approx(band_period / fine_period)
+    # at the top band the step is read against the band below, with the same sign
+    f_low[11:] = f_high[11:] = np.inf
+    assert dco.band_step_lsb(f_low, f_high, 10, target) == pytest.approx(band_period / fine_period)
+    with pytest.raises(spice.SimulationFailed):
+        dco.band_step_lsb(f_low, f_high, 30, 1 / period_low[30])

@@ -230,6 +230,8 @@ fine_span_pct          fine 0 to 1023 at that band, where the bank is most loade
 band_step_4g0_pct      step from that band to the next, at fine 0
 band_5g0, fine_5g0     codes nearest 5.0 GHz
 fine_lsb_ppm           mean fine step at ``band_5g0``, in ppm of 5.0 GHz
+band_step_5g0_lsb      fine codes between 5.0 GHz in ``band_5g0`` and in the next band that holds it,
+                       the accumulator shift of a band hop
 power_mw               DCO supply power at the 5.0 GHz code, ``bb_up`` at 0, interpolated in period
 devices                transistors in the ``dco`` subcircuit
 band_runs              runs of band edges (fine 0 or 1023) the bench needed
@@ -245,9 +247,9 @@ Measured figures
 ----------------
 
 With the code drivers and the units chosen by ``m``, the runs ``signoff sim signoff/weavelock.toml dco
---corner NAME`` gave the figures below, on the schematic, one thread each (typical and slow at commit
-2d78949, fast at fcef5ee, which changes only a comment). The codes are driven as the laid-out logic drives
-them, and every overlap row holds with at least 2.6 points of margin. Side by side on the same shared
+--corner NAME`` at commit 2d78949 gave the figures below, on the schematic, one thread each. The codes
+are driven as the laid-out logic drives them, and every overlap row holds with at least 2.6 points of
+margin. Side by side on the same shared
 machine, the bench at 0bdb606 (89 transistors, no code runs) took 1.19 CPU minutes at typical, and a deck
 of four band runs took 1.2 times as long with the new cell. In the typical run above, the band decks took
 about 2.0 minutes and the code deck about 1.8, most of it the six swing runs at the 2 ps step.

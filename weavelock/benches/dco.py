@@ -444,6 +444,18 @@ def code_for(f_low, f_high, target):
     return best[0], int(round(best[1]))
 
 
+def band_step_lsb(f_low, f_high, band, target):
+    """Fine codes between target in band and in the next band that holds it (above where it can), the
+    accumulator shift of a band hop."""
+    def fine(code):
+        return (1 / target - 1 / f_low[code]) / (1 / f_high[code] - 1 / f_low[code]) * FINE_TOP
+
+    for other, sign in ((band + 1, 1), (band - 1, -1)):
+        if 0 <= other < BANDS and f_low[other] <= target <= f_high[other]:
+            return sign * (fine(band) - fine(other))
+    raise spice.SimulationFailed(f"no band next to {band} holds {target / 1e9:.1f} GHz")
+
+
 def measure_bands(folder, vdd):
     """Band edges at fine 0 and 1023: bands 0, 62 and 63, and the block around each target."""
     half = f"{vdd / 2:.4f}"
@@ -508,6 +520,7 @@ def main():
         "band_5g0": band_5g0,
         "fine_5g0": fine_5g0,
         "fine_lsb_ppm": lsb_ppm,
+        "band_step_5g0_lsb": band_step_lsb(f_low, f_high, band_5g0, TARGETS["5g0"]),
         "power_mw": power,
         "devices": dco_devices(netlist_text()),
         "band_runs": len(measured),
