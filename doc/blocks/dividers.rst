@@ -117,8 +117,9 @@ chain divided by 4M from the first or second I period on. The chain bench starts
 Chain bench
 -----------
 
-``benches/chain.sp`` runs the DCO at bands 0 and 63 (fine code 512, ``bb_up`` low, every code through
-1 kohm) into the three dividers, for M = 4, 5 and 6. The DCO's second tap drives ``out_buffer`` and
+``benches/chain.sp`` runs the DCO at bands 0 and 63 (fine code 512, ``bb_up`` low, every code and ``m``
+through the 2.9 kohm of the logic's output cell at the typical Liberty) into the three dividers, for M =
+4, 5 and 6. The DCO's second tap drives ``out_buffer`` and
 ``spine_stage``. I and Q drive the samplers, which are clocked by a 250 MHz pulse with 20 ps edges through
 100 ohm and ``ref_buffer``. The QFD guard counter's clock on I is represented by a 2-fin inverter input, and
 every net between blocks carries ``cwire``. Each band first gets a short run whose DCO period sets the step
