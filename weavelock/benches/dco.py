@@ -290,8 +290,8 @@ def corner_temperature(header):
 
 
 def temperature_control(band, fine, temperature):
-    """Runs at TEMP_OFFSET either side of the corner's temperature. Each reset restores the header's
-    .temp, so option temp follows it."""
+    """Runs at TEMP_OFFSET either side of the corner's temperature. option temp comes after the reset,
+    because a reset restores the header's .temp."""
     stop = (SETTLE_CYCLES + TEMP_CYCLES + 1.5) / TARGETS["5g0"] * 1.05
     step = 1 / TARGETS["5g0"] / STEPS_PER_CYCLE
     lines = []
