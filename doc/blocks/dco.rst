@@ -265,6 +265,7 @@ f_band0_ghz                  2.840     2.081     3.636
 f_band63_ghz                 10.418    7.309     14.760
 band_5g0, fine_5g0           37, 441   52, 459   21, 549
 fine_lsb_ppm                 90.8      105.1     78.7
+band_step_5g0_lsb            217.3     239.5     195.0
 power_mw                     3.40      2.06      5.69
 prop_swing_4g0_ps (M = 4)    2.42      2.82      2.16
 prop_swing_5g0_ps (M = 5)    2.37      2.91      2.09
@@ -279,7 +280,9 @@ devices                      135       135       135
 CPU time, minutes            3.70      3.53      3.73
 ===========================  ========  ========  ========
 
-The swing at M = 5 is where it was (2.37, 2.90 and 2.09 ps before), and every M lies within 2.0 to 3.0 ps
+The typical ``band_step_5g0_lsb`` is from the same command at 79ed334, which printed every other figure
+unchanged in 3.26 CPU minutes. At slow and fast it was computed by ``band_step_lsb`` from the
+``tuning.csv`` of the runs above. The swing at M = 5 is where it was (2.37, 2.90 and 2.09 ps before), and every M lies within 2.0 to 3.0 ps
 at every corner. The 16-cycle figures carry up to 2% of scatter, so the closest one, 2.09 ps at fast, read
 2.12 ps in a 24-cycle hand run. The temperature coefficient at the 5.0 GHz code is far smaller at slow
 (125 C) than at fast (-40 C), and it is negative everywhere, so the ring slows as it warms at each corner.
