@@ -71,7 +71,8 @@ Code inputs need a stiff drive
 
 Fed through 1 kohm, band bits 0 and 1 (on one ring node only) lost up to a fifth of their weight and the
 band step reached 5.7% at the fast corner, because the code nets carry large pass gates (about 0.2 pF on
-band5). The benches now drive the codes through 100 ohm, which a standard-cell output of the logic can give.
+band5). The DCO now carries its own code drivers, and the benches drive the codes as the logic's BUFx2
+outputs would (doc/blocks/dco.rst).
 
 Sampler sampled late against a mid-rail reference
 -------------------------------------------------

@@ -24,17 +24,17 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $soc_inputs
 set_input_delay -clock ref -max [expr 0.4 * $period] $soc_inputs
 set_input_delay -clock ref -min 50 $soc_inputs
 
-# Codes into the DCO and divider. Each DCO bit sees 0.06 fF a fin of gate plus 2 fF of wire:
-# band bit k switches 120 * 2^k pass fins, fine bit k a driver of 2^k fins.
+# Codes into the DCO and divider. The DCO buffers every band bit and fine bits 8 and 9 itself, so those
+# inputs are a small first inverter (10 and 6 fins); fine bits 0 to 7 drive a varactor driver of 2^k
+# fins. Gates are 0.06 fF a fin, plus 2 fF of wire.
 set codes [get_ports {band[*] fine[*] m[*]}]
 set_output_delay -clock ref -max 1000 $codes
 set_output_delay -clock ref -min 0 $codes
-for {set bit 0} {$bit < 6} {incr bit} {
-    set_load [expr {2.0 + 0.06 * 120 * (1 << $bit)}] [get_ports "band\[$bit\]"]
-}
-for {set bit 0} {$bit < 10} {incr bit} {
+set_load [expr {2.0 + 0.06 * 10}] [get_ports {band[*]}]
+for {set bit 0} {$bit < 8} {incr bit} {
     set_load [expr {2.0 + 0.06 * (1 << $bit)}] [get_ports "fine\[$bit\]"]
 }
+set_load [expr {2.0 + 0.06 * 6}] [get_ports {fine[8] fine[9]}]
 set_load 4 [get_ports {m[*]}]
 
 # Status and read data to the SoC

@@ -83,14 +83,15 @@ detectors      bb_up, qfd_up, qfd_dn                20 to 200, falling edge   IN
 SoC inputs     rst_n, cal_band, cal_fine,           50 to 1600                BUFx2
                cal_preset, reg_addr, reg_wdata,
                reg_we
-band code      band[5:0]                            0 to 1000                 7.2 fF x 2^k + 2 fF
-fine code      fine[9:0]                            0 to 1000                 0.06 fF x 2^k + 2 fF
+band code      band[5:0]                            0 to 1000                 2.6 fF
+fine code      fine[7:0], fine[9:8]                 0 to 1000                 0.06 fF x 2^k + 2 fF, 2.4 fF
 divider        m[1:0]                               0 to 1000                 4 fF
 SoC outputs    lock, lol, search_fail, reg_rdata    0 to 1600                 4 fF
 =============  ===================================  ========================  ===========================
 
-The code loads are the DCO's gates at 0.06 fF a fin plus 2 fF of wire. Band bit k switches 120 x 2^k
-pass fins, and fine bit k drives a varactor driver of 2^k fins.
+The code loads are the DCO's gates at 0.06 fF a fin plus 2 fF of wire. The DCO buffers every band bit
+and fine bits 8 and 9 itself, so those inputs are a first inverter of 10 and 6 fins, and fine bit k below
+8 drives a varactor driver of 2^k fins.
 
 Because the detector outputs are retimed on the falling reference edge, they arrive 2.2 ns after the
 rising edge in the worst case, which leaves the logic half a cycle for the paths that start there. That
