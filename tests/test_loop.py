@@ -247,37 +247,46 @@ def test_step_agreement_with_the_model_definition_of_t63():
 
 # model side, with a stand-in for the cocotb run
 
-@pytest.mark.parametrize("offsets", [None, (1.5e-12, -0.5e-12)])
-def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path, offsets):
-    """A failed offset run leaves the model's offsets at zero and is flagged."""
-    from weavelock.model import blocks_path, figures
-
-    calls = {}
-
+def stand_in_step(calls):
     def stand_in(params, band, fine, residual, step_s, cycles, folder, start_bb_up):
         calls.update(params=params, band=band, fine=fine, residual=residual, step_s=step_s, cycles=cycles,
                      folder=folder, start_bb_up=start_bb_up)
         return slew(20.0, 1.25, cycles)
+    return stand_in
 
-    monkeypatch.setattr(figures, "step_response", stand_in)
-    if offsets is None:
-        def failing(folder):
-            raise ValueError("final fall bracket spans 0.108 ps of I edge, more than 0.1 ps")
-        monkeypatch.setattr(blocks_path, "sampler_offsets", failing)
-    else:
-        monkeypatch.setattr(blocks_path, "sampler_offsets", lambda folder: offsets, raising=False)
 
-    errors, measured, t63 = loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
+def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path):
+    from weavelock.model import blocks_path, figures
+
+    calls = {}
+    monkeypatch.setattr(figures, "step_response", stand_in_step(calls))
+    monkeypatch.setattr(blocks_path, "sampler_offsets", lambda folder: (1.5e-12, -0.5e-12), raising=False)
+
+    errors, t63 = loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
     assert errors == pytest.approx(slew(20.0, 1.25))
-    assert measured == (offsets is not None)
     assert t63 is figures.t63_cycles
     assert (calls["band"], calls["fine"], calls["residual"], calls["step_s"], calls["cycles"]) == (37, 440, -37e-6, 20e-12, 24)
     assert calls["start_bb_up"] == 1
     params = calls["params"]
     assert params.table_bands == [37]
     assert (params.table_f_fine0_hz, params.table_f_fine1023_hz, params.beta) == ([4.8167e9], [5.2818e9], 590e-6)
-    expected = offsets or (0.0, 0.0)
-    assert (params.sampler_offset_rise_s, params.sampler_offset_fall_s) == expected
+    assert (params.sampler_offset_rise_s, params.sampler_offset_fall_s) == (1.5e-12, -0.5e-12)
+
+
+@pytest.mark.parametrize("failure", [ValueError("final fall bracket spans 0.108 ps of I edge, more than 0.1 ps"),
+                                     SimulationFailed("ngspice failed on offsets.sp")])
+def test_model_step_fails_when_the_offset_run_fails(monkeypatch, tmp_path, failure):
+    from weavelock.model import blocks_path, figures
+
+    def failing(folder):
+        raise failure
+
+    calls = {}
+    monkeypatch.setattr(figures, "step_response", stand_in_step(calls))
+    monkeypatch.setattr(blocks_path, "sampler_offsets", failing)
+    with pytest.raises(type(failure)):
+        loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
+    assert not calls
 
 
 # mean error over the hold
@@ -384,6 +393,106 @@ def test_correction_pairs_each_cycle_with_its_own_levels():
 def test_correction_rejects_short_garbled_or_constant_runs(error, decisions):
     with pytest.raises(ValueError):
         loop.correction_ps(error, decisions)
+
+
+def test_limit_cycle_period_of_known_patterns():
+    triangle = np.tile([1.0, 2.0, 1.0, 0.0], 8) * 1e-12
+    assert loop.limit_cycle_period(triangle) == 4
+    long = np.tile([0.5, 1.6, 1.1, -0.2, -0.9, 0.3, 1.4, 1.8, 0.6, -0.4, -0.1, 1.0, 1.9, 0.9, -0.5], 3)[:32] * 1e-12
+    assert loop.limit_cycle_period(long) == 15
+
+
+@pytest.mark.parametrize("error", [np.zeros(7), np.append(np.zeros(9), np.nan), np.zeros((8, 2))])
+def test_limit_cycle_period_rejects_short_or_garbled_records(error):
+    with pytest.raises(ValueError):
+        loop.limit_cycle_period(error)
+
+
+def held_figures(**changes):
+    return {"transistor_correction_ps": -2.40, "transistor_count_errors": 0, "transistor_qfd_net_peak": 1, **changes}
+
+
+@pytest.mark.parametrize("correction", [-2.40, -1.80, -2.99, -3.0])
+def test_transistor_run_passes_a_correction_within_a_quarter_of_the_swing(correction):
+    loop.check_transistor_run(held_figures(transistor_correction_ps=correction), 2.40)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(transistor_correction_ps=-1.79), "-1.790 ps per cycle of bb_up against a swing of 2.400 ps"),
+    (dict(transistor_correction_ps=-3.01), "-3.010 ps"),
+    (dict(transistor_correction_ps=2.40), "2.400 ps"),
+    (dict(transistor_correction_ps=np.nan), "nan ps"),
+    (dict(transistor_count_errors=1), "1 I cycles without 20 output cycles"),
+    (dict(transistor_qfd_net_peak=2), "a QFD net of 2 counts"),
+])
+def test_transistor_run_fails_outside_its_bounds(changes, message):
+    with pytest.raises(SimulationFailed, match=re.escape(message)):
+        loop.check_transistor_run(held_figures(**changes), 2.40)
+
+
+def test_transistor_record_holds_two_of_the_longest_periods_seen():
+    record = loop.TRANSISTOR_CYCLES - loop.TRANSISTOR_SETTLE_CYCLES
+    assert record >= 2 * 15
+    assert loop.TRANSISTOR_SETTLE_CYCLES >= loop.QFD_BLANK_CYCLES
+    assert loop.TRANSISTOR_ERROR == pytest.approx(5e-12)
+
+
+def long_locked_run(cycles, lag, settle_lag=None, ups=()):
+    """Reference edges every 4 ns from 2 ns, I lagging by lag (settle_lag over the first cycles), a 5 GHz
+    output locked to I, and QFD up pulses in the given cycles."""
+    t = np.arange(0, 2e-9 + cycles * 4e-9 + 1e-9, 1e-12)
+    ref = square(t, 4e-9, 2e-9) * (t >= 1.5e-9)
+    shift = np.full(t.size, lag)
+    if settle_lag is not None:
+        shift[t < 2e-9 + loop.TRANSISTOR_SETTLE_CYCLES * 4e-9 - 2e-9] = settle_lag
+    i = 0.35 + 0.35 * np.tanh(20 * np.sin(2 * np.pi * (t - 2e-9 - shift) / 4e-9))
+    out = 0.35 + 0.35 * np.tanh(20 * np.sin(2 * np.pi * (t - 2e-9 - 50e-12) / 200e-12))
+    up = np.zeros(t.size)
+    for cycle in ups:
+        up[(t > 2e-9 + cycle * 4e-9 - 0.5e-9) & (t < 2e-9 + cycle * 4e-9)] = 0.7
+    bb_up = square(t, 16e-9, 0.5e-9)
+    return t, {"ref": ref, "i": i, "out": out, "bb_up": bb_up, "qfd_up": up, "qfd_dn": 0 * t,
+               "supply": np.full(t.size, -1e-3)}
+
+
+def test_transistor_figures_read_the_record_after_the_settling_cycles():
+    cycles = loop.TRANSISTOR_CYCLES
+    t, waves = long_locked_run(cycles, lag=1e-12, settle_lag=5e-12, ups=[2, 3, 20])
+    records = loop.cycle_records(t, waves, 1.5e-9, cycles + 1, flags=False)
+    figures = loop.transistor_figures(t, waves, records)
+    assert figures["transistor_first_error_ps"] == pytest.approx(5, abs=0.01)
+    assert figures["transistor_record_cycles"] == cycles - loop.TRANSISTOR_SETTLE_CYCLES
+    assert figures["transistor_error_pp_ps"] == pytest.approx(0, abs=0.01)
+    assert figures["transistor_qfd_blanked_ups"] == 2
+    assert figures["transistor_qfd_net"] == figures["transistor_qfd_net_peak"] == 1
+    assert figures["transistor_count_errors"] == 0
+    assert figures["transistor_correction_ps"] == pytest.approx(0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(0.7 * 1e-3 * 1e3, rel=1e-3)
+
+
+# hand run's closing summary
+
+def test_summary_judges_the_loop_rows_at_the_corner():
+    figures = {"lock_held_cycles": 32, "tie_pp_ps": 7.0, "spur_dbc": -60.5, "power_mw": 3.5, "step_agreement_pct": 4.0}
+    lines = loop.summary(figures, "typical")
+    rows = {line.split()[0]: line for line in lines[1:-1]}
+    assert set(rows) == {"lock_typical", "lock_corners", "deterministic_jitter", "deterministic_jitter_stretch",
+                         "reference_spur", "power", "step_agreement"}
+    assert rows["deterministic_jitter"].endswith(" met")
+    assert rows["deterministic_jitter_stretch"].endswith("missed (stretch)")
+    assert "at most 10" in rows["deterministic_jitter"] and "at least 32" in rows["lock_typical"]
+    assert lines[-1] == "verdict: every row met"
+
+
+def test_summary_names_missed_and_missing_rows():
+    figures = {"lock_held_cycles": 31, "tie_pp_ps": 3.0, "spur_dbc": -30.0, "step_agreement_pct": 4.0}
+    lines = loop.summary(figures, "fast")
+    rows = {line.split()[0]: line for line in lines[1:-1]}
+    assert "lock_typical" not in rows and "power" not in rows
+    assert rows["lock_corners"].endswith("missed") and rows["reference_spur"].endswith("missed")
+    assert lines[-1] == "verdict: lock_corners, reference_spur missed"
+    assert loop.summary({}, "typical")[-1].startswith("verdict: lock_typical, lock_corners")
+    assert "not measured" in loop.summary({}, "typical")[1]
 
 
 # settling run's oscillator

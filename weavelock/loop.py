@@ -1,9 +1,9 @@
-"""Closed loop at 5.0 GHz from preset codes: a settling run with a 20 ps step on a behavioural oscillator and
-dividers, ten reference cycles on transistors alone started in lock, and the model's step from the same start."""
+"""Closed loop at 5.0 GHz from preset codes, with the settling run, the run on transistors alone and the
+model's step."""
 
 import argparse
+import os
 import resource
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,12 +19,17 @@ STEP = 2e-12
 STEP_ERROR = 20e-12
 SETTLE_CYCLES = 24
 HOLD_CYCLES = 32
-TRANSISTOR_CYCLES = 10
 QFD_BLANK_CYCLES = 8
 LOCK_SAMPLE_DELAY = 2e-9
 
-# A closed-loop run goes this far past the last time it is read, which covers an I edge up to an
-# eighth of a reference period late.
+# The transistor record is as long as the hold, which covers two periods of the limit cycle (its
+# period was 15 cycles in the typical settling hold of 0bdb606). The 5 ps start is worked off before the
+# logic's QFD blank ends, so the record starts there.
+TRANSISTOR_ERROR = 5e-12
+TRANSISTOR_SETTLE_CYCLES = QFD_BLANK_CYCLES
+TRANSISTOR_CYCLES = TRANSISTOR_SETTLE_CYCLES + HOLD_CYCLES
+CORRECTION_TOLERANCE = 0.25
+
 RUN_TAIL = 0.5e-9
 DRIVE_OHMS = 100
 COSIM = ROOT / "build" / "logic" / "weavelock_cosim.so"
@@ -42,9 +47,11 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-# KLU gave the same waveforms as Sparse 1.3 in the probe and settling decks (edges within 1e-17 s)
-# and factors a third faster, though the devices take most of a run.
 SOLVER = ".options klu"
+
+# Ten digits as under signoff, whose .spiceinit sets numdgt. The preset and probe readings feed the
+# later decks, so a hand run with ngspice's default digits drifts from a sign-off run.
+WRITE_SETTINGS = "set wr_singlescale\nset numdgt=10"
 
 
 def common(title):
@@ -78,42 +85,35 @@ def dco_deck(band, fine, bb_up, stop):
     lines.append("xsamp 0 i q i_s q_s vdd 0 samplers")
     lines += [f"cw_{net} {net} 0 {{cnet}}" for net in ["dco_out", "dco_outb", "spine_in", "clk_out", "div2", "divm", "i", "q", "i_s", "q_s"]]
     lines.append(tran(stop))
-    lines.append(".control\nset wr_singlescale\nrun\nwrdata dco.txt v(dco_out)\n.endc\n.end\n")
+    lines.append(f".control\n{WRITE_SETTINGS}\nrun\nwrdata dco.txt v(dco_out)\n.endc\n.end\n")
     return "\n".join(lines)
 
 
 # preset search
 #
-# Each run counts COUNT_CYCLES periods from SETTLE_TIME on, an even number because div_tspc2's input
-# load alternates with its state. The uic start kicks the loads of the switched-off bands to about
-# 0.2 V, and at the slow corner their keepers take 3 ns to bring the frequency within 5 ppm of its
-# final value (160 ppm at first). Crossings are refined with a cubic, because linear ones at 100
-# points a cycle are off by up to 20 ppm.
+# We count an even number of cycles because div_tspc2's input load alternates with its state. The uic
+# start kicks the switched-off band loads to about 0.2 V, and at the slow corner their keepers take 3 ns
+# to bring the frequency within 5 ppm, so full counts start at SETTLE_TIME.
 
 SETTLE_TIME = 3e-9
 COUNT_CYCLES = 8
 
-# The halves of a window may differ by the interpolation's error alone, which reaches 30 ppm at the
-# fast corner's sharp edges, so only a larger step counts as a ring still settling.
 SETTLED_PPM = 60
 
-# Runs that only place the target among bands (the probe and the fine 0 and 1023 ends) start
-# counting early, since their error of up to 200 ppm is a hundredth of a band step.
+# band placement runs
 COARSE_TIME = 0.6e-9
 COARSE_PPM = 1000
 FINE_TOP = 1023
 FINE_MIDDLE = 512
 
-# The period falls linearly with the band code and would reach zero between bands 86 and 91 at the
-# corners of the dco bench, so one run at PROBE_BAND gives a first band within about one. Later
-# estimates use measured slopes only.
+# The period falls linearly with the band code and would reach zero near ZERO_BAND at every corner,
+# so one probe run gives a first band within about one.
 PROBE_BAND = 32
 ZERO_BAND = 89
 PROBE_FLOOR = 3.0e9
 SEARCH_FLOOR = 0.85 * F_OUT
 
-# A band or code is taken without its neighbour when the target lies within these fractions of a
-# step from it, which leaves room for steps 30% (band) and 20% (fine) below their mean.
+# search limits
 BAND_MARGIN = 0.35
 FINE_MARGIN = 0.4
 BAND_TRIES = 6
@@ -258,16 +258,14 @@ def preset(dco):
             periods[code] = 1 / dco.frequency(band, code)
         return periods[code]
 
-    # first code for 5.0 GHz itself, since beta is not known yet; it sets the target
+    # beta at a first code
     code = int(np.clip(round((1 / low - 1 / F_OUT) / (1 / low - 1 / high) * FINE_TOP), 0, FINE_TOP))
     beta = dco.frequency(band, code, 1) * measured(code) - 1
     if not beta > 0:
         raise SimulationFailed(f"bb_up = 1 does not speed the ring up (beta {beta * 1e6:.1f} ppm)")
     period = (1 + beta / 2) / F_OUT
 
-    # Interpolate inside the closest bracket until it closes or a code is near enough that neither
-    # neighbour can be nearer. The fine step grows by about 20% across the span, so the third point
-    # nearest the target bends the line into a parabola.
+    # fine code by bracketing
     for _ in range(FINE_TRIES):
         slow, fast = bracket(periods, period)
         if fast - slow <= 1:
@@ -326,25 +324,15 @@ def loop_deck(band, fine, ref_delay, stop, probe=False):
     saved = "v(i) v(clk_logic)" if probe else "v(i) v(clk_logic) v(clk_out) v(bb_up) v(qfd_up) v(qfd_dn) v(lock) v(lol) i(vdd)"
     lines.append(f".save {saved.replace('i(vdd)', 'vdd#branch')}")
     lines.append(tran(stop))
-    lines.append(f".control\nset wr_singlescale\nrun\nwrdata loop.txt {saved}\n.endc\n.end\n")
+    lines.append(f".control\n{WRITE_SETTINGS}\nrun\nwrdata loop.txt {saved}\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-# settling run: behavioural oscillator and dividers, detectors on transistors
+# settling run
 #
-# The ring's phase in cycles is the charge on a 1 nF capacitor fed with the frequency in GHz as a
-# current. The frequency comes from the preset runs of this corner: the period is the straight line
-# between the band's fine-0 and fine-1023 runs (the model's band table), scaled so that the preset
-# code gives its own run's frequency.
-# The band enters only through a log step per code, from the nearest other band the preset measured,
-# because the codes never leave the preset band in TRACK. div_tspc2 and div_m become the phase over
-# 2M, shaped into 20 ps edges. Their latency of a few tens of ps is a hundredth of a reference cycle,
-# and the alignment probe places the I edge, so only the ratio matters here. div_ms2 stays on
-# transistors, so the samplers and the QFD see its edges.
-#
-# Steps of 10 ps stopped the run with "timestep too small" near 80 ns, with this oscillator and with a
-# d_osc ring and XSPICE dividers alike, and with gear as well as trap. At 5 ps the typical run's errors
-# follow the whole run on transistors within 0.6 ps over the first 24 cycles.
+# We cap the step at 5 ps because 10 ps stopped the run with "timestep too small" near 80 ns, with this
+# oscillator and with XSPICE ones alike. The latency of the replaced dividers is left out, since the
+# alignment probe places the I edge.
 
 SETTLING_MAX_STEP = 5e-12
 EDGE_TIME = 20e-12
@@ -390,7 +378,7 @@ def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False):
     lines.append("rref ref_src ref_in 100")
     lines.append("xref ref_in clk_logic vdd 0 ref_buffer")
 
-    # oscillator
+    # ring phase in cycles on 1 nF
     codes = [f"d_{name}" for name in CODE_NETS]
     levels = [f"b{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(9, -1, -1)]
     lines.append(CODE_LEVELS)
@@ -420,7 +408,7 @@ def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False):
     saved = "v(i) v(clk_logic)" if probe else "v(i) v(clk_logic) v(bb_up) v(qfd_up) v(qfd_dn) v(lock) v(lol) v(m1) v(m0)"
     lines.append(f".save {saved}")
     lines.append(f".tran {STEP} {stop} 0 {SETTLING_MAX_STEP} uic")
-    lines.append(f".control\nset wr_singlescale\nrun\nwrdata loop.txt {saved}\n.endc\n.end\n")
+    lines.append(f".control\n{WRITE_SETTINGS}\nrun\nwrdata loop.txt {saved}\n.endc\n.end\n")
     return "\n".join(lines)
 
 
@@ -488,24 +476,16 @@ def step_agreement(schematic, model, t63_cycles, step=STEP_ERROR):
 
 
 def model_step(folder, band, span, beta, fine, residual, start_bb_up):
-    """The model's error sequence from the same codes, residual error and power-up decision, and whether
-    the sampling offset was measured (1) or left at zero (0)."""
+    """The model's error sequence from the same codes, residual error, sampling offsets and power-up
+    decision, with its t63 rule."""
     from .model import blocks_path, figures, params
 
-    # The offset run is the model's own, so when it fails the model keeps a zero offset and the
-    # bench says so, rather than losing every transistor figure.
-    rise, fall = 0.0, 0.0
-    measured = 0
-    try:
-        rise, fall = blocks_path.sampler_offsets(folder / "offsets")
-        measured = 1
-    except (SimulationFailed, ValueError) as failure:
-        print(f"sampler offsets not measured, the model's are zero: {failure}", file=sys.stderr)
+    rise, fall = blocks_path.sampler_offsets(folder / "offsets")
     model = params.Params.single_band(band, span[0], span[1], beta, sampler_offset_rise_s=rise,
                                       sampler_offset_fall_s=fall)
     errors = figures.step_response(model, band, fine, residual, step_s=STEP_ERROR, cycles=SETTLE_CYCLES,
                                    folder=folder / "model", start_bb_up=start_bb_up)
-    return np.asarray(errors, dtype=float), measured, figures.t63_cycles
+    return np.asarray(errors, dtype=float), figures.t63_cycles
 
 
 def cpu_minutes():
@@ -607,33 +587,58 @@ def correction_ps(error, decisions):
     return float(np.polyfit(drive, change, 1)[0] * 1e12)
 
 
-def transistor_figures(t, waves, records):
-    """Figures of the run on transistors alone: output, counts and the correction's sign."""
+def limit_cycle_period(error):
+    """Lag in cycles, from 2 to half the record, at which the phase error best repeats itself (least
+    mean absolute difference)."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 8 or not np.all(np.isfinite(error)):
+        raise ValueError("eight or more finite phase errors are needed for the limit cycle's period")
+    lags = np.arange(2, error.size // 2 + 1)
+    difference = [np.mean(np.abs(error[lag:] - error[:-lag])) for lag in lags]
+    return int(lags[np.argmin(difference)])
+
+
+def transistor_figures(t, waves, records, settle=TRANSISTOR_SETTLE_CYCLES):
+    """Figures of the run on transistors alone: output figures, QFD net and limit cycle over the record
+    after settle cycles, output counts and the correction over the whole run."""
     ref_rise = records["ref_rise"]
-    start, stop = ref_rise[0], ref_rise[-1]
+    start, stop = ref_rise[settle], ref_rise[-1]
     figures = output_figures(t, waves["out"], waves["supply"], start, stop)
     half = spice.vdd() / 2
     i_rise = measure.crossings(t, waves["i"], half, "rise")
-    i_rise = i_rise[(i_rise >= start - 1e-9) & (i_rise <= stop)]
+    i_rise = i_rise[(i_rise >= ref_rise[0] - 1e-9) & (i_rise <= stop)]
     counts = cycle_counts(i_rise, measure.crossings(t, waves["out"], half, "rise"))
 
-    # The QFD's own start-up fires a few up counts in the first cycles, as in every run from preset
-    # codes; the logic blanks it for QFD_BLANK_CYCLES after TRACK entry, so only later cycles count.
-    listened = slice(QFD_BLANK_CYCLES, None)
-    net = int(np.sum(records["ups"][listened].astype(int)) - np.sum(records["downs"][listened].astype(int)))
-    correction = correction_ps(records["error"], records["decisions"])
+    record = slice(settle, None)
+    net = np.cumsum(records["ups"][record].astype(int) - records["downs"][record].astype(int))
     figures.update({
         "transistor_first_error_ps": records["error"][0] * 1e12,
+        "transistor_record_cycles": ref_rise.size - 1 - settle,
+        "transistor_limit_cycle_cycles": limit_cycle_period(records["error"][record]),
         "transistor_count_errors": int(np.count_nonzero(counts)),
-        "transistor_qfd_net": net,
+        "transistor_qfd_net": int(net[-1]),
+        "transistor_qfd_net_peak": int(np.max(np.abs(net))),
         "transistor_qfd_blanked_ups": int(np.sum(records["ups"][:QFD_BLANK_CYCLES])),
-        "transistor_correction_ps": correction,
-        "transistor_error_pp_ps": float(np.ptp(records["error"]) * 1e12),
+        "transistor_correction_ps": correction_ps(records["error"], records["decisions"]),
+        "transistor_error_pp_ps": float(np.ptp(records["error"][record]) * 1e12),
     })
-    if np.any(counts) or abs(net) > 1 or not correction < 0:
-        raise SimulationFailed(f"the run on transistors alone did not hold: output cycles per I cycle off by {counts}, "
-                               f"QFD net {net}, correction {correction:.2f} ps per cycle")
     return figures
+
+
+def check_transistor_run(figures, swing_ps, tolerance=CORRECTION_TOLERANCE):
+    """Raises unless every I cycle held 4M output cycles, the QFD stayed within one count and the
+    correction per cycle of bb_up matched the proportional swing within tolerance."""
+    correction = figures["transistor_correction_ps"]
+    problems = []
+    if figures["transistor_count_errors"]:
+        problems.append(f"{figures['transistor_count_errors']} I cycles without {4 * M} output cycles")
+    if figures["transistor_qfd_net_peak"] > 1:
+        problems.append(f"a QFD net of {figures['transistor_qfd_net_peak']} counts")
+    if not abs(-correction / swing_ps - 1) <= tolerance:
+        problems.append(f"a correction of {correction:.3f} ps per cycle of bb_up against a swing of "
+                        f"{swing_ps:.3f} ps, outside {tolerance:.0%}")
+    if problems:
+        raise SimulationFailed("the run on transistors alone showed " + " and ".join(problems))
 
 
 def waves_of(v, names):
@@ -644,10 +649,8 @@ def waves_of(v, names):
 
 # alignment probes
 #
-# The first regular I edge is looked for between 3 and 8 ns, once the ring and dividers run. The window
-# spans a quarter more than a reference period, because with doubled wire loads at the fast corner the
-# first regular edge came 4.96 ns after its start. A probe's reference edge comes a nanosecond after the
-# window, so it never disturbs the edge we pick.
+# The window for the first regular I edge is wider than a reference period, because at the fast corner
+# with doubled wire loads that edge came 4.96 ns after the window opened.
 
 PROBE_EARLIEST = 3e-9
 PROBE_LATEST = 8e-9
@@ -677,6 +680,47 @@ SETTLING_WAVES = ["i", "ref", "bb_up", "qfd_up", "qfd_dn", "lock", "lol", "m1", 
 SETTLING_CELLS = ["ref_buffer", "div_ms2", "samplers", "bbpd", "qfd"]
 
 
+def stage(name, begun=None, detail=""):
+    """Prints a stage's start and returns the time, or prints its end when given the time it began."""
+    if begun is None:
+        print(f"-- {name}: started{detail}", flush=True)
+        return time.time()
+    print(f"-- {name}: done in {(time.time() - begun) / 60:.1f} minutes{detail}", flush=True)
+    return None
+
+
+LIMITS = ROOT / "signoff" / "weavelock.limits.toml"
+
+
+def summary(figures, corner, limits=LIMITS):
+    """Lines judging the figures against the loop rows of the limits file at one corner."""
+    import tomllib
+
+    lines = [f"loop rows at {corner} from {limits.relative_to(ROOT)}, a hand run and not a sign-off:"]
+    missed = []
+    for row in tomllib.loads(limits.read_text())["spec"]:
+        bench, _, name = row["figure"].partition(".")
+        if bench != "loop" or corner not in row.get("corners", [corner]):
+            continue
+        bounds = [f"at least {row['min']:g}" for _ in ["min"] if "min" in row]
+        bounds += [f"at most {row['max']:g}" for _ in ["max"] if "max" in row]
+        value = figures.get(name)
+        if value is None:
+            verdict = "not measured"
+        else:
+            met = row.get("min", -np.inf) <= value <= row.get("max", np.inf)
+            verdict = "met" if met else "missed"
+        if row.get("stretch"):
+            verdict += " (stretch)"
+        elif verdict != "met":
+            missed.append(row["name"])
+        shown = "-" if value is None else f"{value:.4g}"
+        lines.append(f"  {row['name']:<30} {name:<20} {shown:>9} {row.get('unit', ''):<7} "
+                     f"{' and '.join(bounds):<14} {verdict}")
+    lines.append("verdict: every row met" if not missed else f"verdict: {', '.join(missed)} missed")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="weavelock loop bench")
     parser.add_argument("--whole", action="store_true",
@@ -689,15 +733,13 @@ def main():
     if not COSIM.exists():
         raise SimulationFailed(f"{COSIM} is missing: run make cosim")
 
-    # The runs in order: the preset search (codes, beta and the settling run's oscillator), a probe of
-    # each closed-loop deck for its first regular I edge, the settling run (lock rows and the step
-    # response) beside the run on transistors alone (TIE, spur, power, count and correction), then the
-    # samplers' decision points and the model's step for step_agreement.
+    # preset runs
+    begun = stage("preset runs", detail=f" ({spice.corner_name()}, in {folder})")
     dco = Dco(folder)
     band, fine, beta, f_preset, span = preset(dco)
     fit = None if arguments.whole else oscillator_fit(dco, band, fine, span)
     (folder / "preset_runs.csv").write_text(dco.table())
-    preset_minutes = (time.time() - started) / 60
+    stage("preset runs", begun, f" ({dco.runs} runs, band {band}, fine {fine})")
     figures = {
         "beta_ppm": beta * 1e6,
         "prop_swing_ps": beta / F_REF * 1e12,
@@ -705,7 +747,7 @@ def main():
         "preset_fine": fine,
         "preset_error_ppm": (f_preset * (1 + beta / 2) / F_OUT - 1) * 1e6,
         "dco_runs": dco.runs,
-        "preset_minutes": preset_minutes,
+        "preset_minutes": (time.time() - started) / 60,
         "preset_cpu_minutes": cpu_minutes(),
     }
 
@@ -714,57 +756,62 @@ def main():
     def transistor_probe(edge, stop):
         return loop_deck(band, fine, edge, stop, probe=True)
 
+    # whole run on transistors
     if arguments.whole:
+        begun = stage("probe and whole run on transistors")
         buffer_delay, i_edge = probe_alignment(folder, "probe", transistor_probe, half)
         first_edge = i_edge - STEP_ERROR
         ref_delay = first_edge - buffer_delay - 10e-12
         t, v = run_loop(folder, "loop", loop_deck(band, fine, ref_delay, first_edge + (cycles + 0.5) / F_REF))
+        stage("probe and whole run on transistors", begun)
         waves = waves_of(v, TRANSISTOR_WAVES)
         records = cycle_records(t, waves, ref_delay, cycles)
         check_first_error(records["error"][0], STEP_ERROR)
         figures.update(settling_figures(records, beta))
+        figures["hold_limit_cycle_cycles"] = limit_cycle_period(records["error"][SETTLE_CYCLES:])
         figures.update(output_figures(t, waves["out"], waves["supply"], records["ref_rise"][SETTLE_CYCLES],
                                       records["ref_rise"][-1] + 1 / F_REF))
         figures["devices"] = spice.device_count()
     else:
-        # Each run takes its own alignment from a probe of its own deck. The settling deck has the same
-        # reference buffer and clock load as the whole one (their probes gave buffer delays 0.04 ps apart
-        # at typical), so its probe alone gives the buffer delay, and the transistor probe stops once its
-        # window has passed. The run on transistors alone starts in lock, with the preset codes and no
-        # phase error, and the two runs go side by side.
+        # probes side by side
         settling = folder / "settling"
         transistor = folder / "transistor"
         settling.mkdir(exist_ok=True)
         transistor.mkdir(exist_ok=True)
         used = cpu_minutes()
+        begun = stage("alignment probes")
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling_probe = pool.submit(probe_alignment, settling, "probe",
                                          lambda edge, stop: settling_deck(fit, band, fine, beta, edge, stop, probe=True), half)
             i_edge_probe = pool.submit(probe_i_edge, transistor, "probe", transistor_probe, half)
             buffer_delay, settling_edge = settling_probe.result()
             i_edge = i_edge_probe.result()
+        stage("alignment probes", begun)
         probe_cpu = cpu_minutes() - used
         settling_first = settling_edge - STEP_ERROR
         settling_delay = settling_first - buffer_delay - 10e-12
-        transistor_delay = i_edge - buffer_delay - 10e-12
+        transistor_delay = i_edge - TRANSISTOR_ERROR - buffer_delay - 10e-12
 
-        # Each run stops once the last record it reads is in: the settling run with the lock flags 2 ns
-        # after its last reference edge, the transistor run with the I edge nearest its eleventh.
+        # settling run beside the run on transistors alone
         settling_stop = settling_first + (cycles - 1) / F_REF + LOCK_SAMPLE_DELAY + RUN_TAIL
         transistor_stop = i_edge + TRANSISTOR_CYCLES / F_REF + RUN_TAIL
 
-        def timed(run_folder, deck):
-            begun = time.time()
+        def timed(run_folder, deck, name):
+            begun = stage(name)
             result = run_loop(run_folder, "loop", deck)
+            stage(name, begun)
             return result, (time.time() - begun) / 60
 
         with ThreadPoolExecutor(max_workers=2) as pool:
-            settling_job = pool.submit(timed, settling, settling_deck(fit, band, fine, beta, settling_delay, settling_stop))
-            transistor_job = pool.submit(timed, transistor, loop_deck(band, fine, transistor_delay, transistor_stop))
+            settling_job = pool.submit(timed, settling, settling_deck(fit, band, fine, beta, settling_delay, settling_stop),
+                                       "settling run")
+            transistor_job = pool.submit(timed, transistor, loop_deck(band, fine, transistor_delay, transistor_stop),
+                                         "run on transistors alone")
             (t_settling, v_settling), settling_minutes = settling_job.result()
             (t, v), transistor_minutes = transistor_job.result()
         runs_cpu = cpu_minutes() - used - probe_cpu
 
+        # settling figures
         waves = waves_of(v_settling, SETTLING_WAVES)
         records = cycle_records(t_settling, waves, settling_delay, cycles)
         check_first_error(records["error"][0], STEP_ERROR)
@@ -773,10 +820,12 @@ def main():
         if np.any(ratio[0]) or not np.all(ratio[1]):
             raise SimulationFailed("the logic left M = 5 during the settling run, whose dividers hold it")
         figures.update(settling_figures(records, beta))
+        figures["hold_limit_cycle_cycles"] = limit_cycle_period(records["error"][SETTLE_CYCLES:])
 
+        # figures on transistors alone
         transistor_waves = waves_of(v, TRANSISTOR_WAVES)
         transistor_records = cycle_records(t, transistor_waves, transistor_delay, TRANSISTOR_CYCLES + 1, flags=False)
-        check_first_error(transistor_records["error"][0], 0.0)
+        check_first_error(transistor_records["error"][0], TRANSISTOR_ERROR)
         figures.update(transistor_figures(t, transistor_waves, transistor_records))
         figures.update({
             "devices": spice.device_count(),
@@ -786,29 +835,34 @@ def main():
             "probe_cpu_minutes": probe_cpu,
             "runs_cpu_minutes": runs_cpu,
         })
-        fit_figures = {"fit_" + name: value for name, value in fit.items() if name != "band"}
-        figures.update(fit_figures)
+        figures.update({"fit_" + name: value for name, value in fit.items() if name != "band"})
 
     np.savetxt(folder / "step_response.csv",
                np.column_stack([np.arange(cycles), records["error"] * 1e12, records["decisions"], records["locked"], records["lost"]]),
                delimiter=",", header="cycle,error_ps,bb_up,lock,lol", comments="")
     print_figures(figures)
+    if not arguments.whole:
+        check_transistor_run(figures, figures["prop_swing_ps"])
 
-    # Model from the same codes and residual error. The BBPD's retiming flop powers up at a level of its
-    # own, which drives the proportional unit until the first decision, so the model starts from it too.
+    # The BBPD's retiming flop powers up at a level of its own and drives the proportional unit until
+    # the first decision, so the model starts from that level too.
+    begun = stage("model step", detail=" (samplers' decision points, then the model)")
     schematic = records["error"][:SETTLE_CYCLES]
     start_bb_up = int(records["decisions"][0])
     residual = figures["residual_error_ppm"] * 1e-6
     used = cpu_minutes()
-    model, offset_measured, t63_cycles = model_step(folder, band, span, beta, fine, residual, start_bb_up)
+    model, t63_cycles = model_step(folder, band, span, beta, fine, residual, start_bb_up)
     agreement = step_agreement(schematic, model, t63_cycles)
     np.savetxt(folder / "step_agreement.csv",
                np.column_stack([np.arange(SETTLE_CYCLES), schematic * 1e12, model * 1e12]), delimiter=",",
                header="# generated by weavelock.loop: phase error after the 20 ps step\ncycle,schematic_ps,model_ps",
                comments="")
-    print_figures({**agreement, "model_offset_measured": offset_measured, "start_bb_up": start_bb_up,
-                   "model_cpu_minutes": cpu_minutes() - used, "minutes": (time.time() - started) / 60,
-                   "cpu_minutes": cpu_minutes()})
+    stage("model step", begun)
+    closing = {**agreement, "start_bb_up": start_bb_up, "model_cpu_minutes": cpu_minutes() - used,
+               "minutes": (time.time() - started) / 60, "cpu_minutes": cpu_minutes()}
+    print_figures(closing)
+    if "SIGNOFF_DIR" not in os.environ:
+        print("\n".join(summary({**figures, **closing}, spice.corner_name())), flush=True)
 
 
 if __name__ == "__main__":
