@@ -1,4 +1,5 @@
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -537,3 +538,41 @@ def test_oscillator_fit_rejects_a_band_law_the_wrong_way():
 def test_qfd_blank_is_the_logic_own():
     rtl = (loop.ROOT / "rtl" / "weavelock_logic.sv").read_text()
     assert re.search(r"TRACK_QFD_BLANK\s*=\s*(\d+)", rtl)[1] == str(loop.QFD_BLANK_CYCLES)
+
+
+# decks as the sign-off run builds them
+
+@pytest.fixture
+def plain_decks(monkeypatch):
+    monkeypatch.setattr(loop.spice, "header_text", lambda: "* corner header\n")
+    monkeypatch.setattr(loop.spice, "netlist_include", lambda: '.include "cells.spice"\n')
+
+
+def test_every_deck_writes_ten_digits(plain_decks):
+    fit = dict(band=37, period_fine0_ns=0.2076, period_step_ns=-1.79e-5, scale=0.998, log_step=0.0187)
+    decks = [loop.dco_deck(37, 440, 0, 5e-9), loop.loop_deck(37, 440, 5e-9, 50e-9),
+             loop.loop_deck(37, 440, None, 8e-9, probe=True), loop.settling_deck(fit, 37, 440, 596e-6, 5e-9, 50e-9)]
+    for deck in decks:
+        control = deck[deck.index(".control"):]
+        assert control.index("set numdgt=10") < control.index("run\n") < control.index("wrdata")
+
+
+def test_whole_run_builds_its_deck(plain_decks, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
+    (tmp_path / "cosim.so").write_text("")
+    monkeypatch.setattr(loop, "preset", lambda dco: (37, 440, 596e-6, 4.9985e9, (4.8167e9, 5.2818e9)))
+    monkeypatch.setattr(loop, "probe_alignment", lambda folder, name, deck, half: (16e-12, 5.0e-9))
+    decks = {}
+
+    def stop_at_the_deck(folder, name, deck):
+        decks[name] = deck
+        raise SimulationFailed("deck written")
+
+    monkeypatch.setattr(loop, "run_loop", stop_at_the_deck)
+    monkeypatch.setattr(sys, "argv", ["loop", "--whole"])
+    with pytest.raises(SimulationFailed, match="deck written"):
+        loop.main()
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", decks["loop"])[1])
+    assert stop == pytest.approx(5.0e-9 - 20e-12 + (loop.SETTLE_CYCLES + loop.HOLD_CYCLES + 0.5) / loop.F_REF)
+    assert "acosim" in decks["loop"] and "xana ref_in" in decks["loop"]
