@@ -16,7 +16,8 @@ build/cells/%.spice: cells/%.sch weavelock/netlist.py $(wildcard cells/asap7/*.s
 
 -include rtl/logic.mk
 
-# typical closed loop by hand, in runs/loop/typical: the settling run and the run on transistors alone
+# closed loop by hand at SIGNOFF_CORNER (typical unless set), in runs/loop/<corner>, with its stages as
+# they run and the loop rows judged at the end
 loop: build
 	$(PYTHON) -m weavelock.loop
 
