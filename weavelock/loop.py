@@ -23,7 +23,7 @@ QFD_BLANK_CYCLES = 8
 LOCK_SAMPLE_DELAY = 2e-9
 
 # The transistor record is as long as the hold, which covers two periods of the limit cycle (its
-# period was 15 cycles in the typical settling hold of 0bdb606). The 5 ps start is worked off before the
+# period was 15 cycles in the typical settling hold of d35a0b9). The 5 ps start is worked off before the
 # logic's QFD blank ends, so the record starts there.
 TRANSISTOR_ERROR = 5e-12
 TRANSISTOR_SETTLE_CYCLES = QFD_BLANK_CYCLES
@@ -390,7 +390,7 @@ def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False):
     lines.append("gphase 0 phase frequency 0 1")
     lines.append("cphase phase 0 1n")
 
-    # dividers to div_m as the phase over 2M, then div_ms2 on transistors
+    # dividers as the phase over 2M
     ratio = 2 * M
     sharpness = 1.39 / (EDGE_TIME * 2 * np.pi * F_OUT / ratio)
     lines.append(f"bdivm divm_drive 0 v={{vdd/2}}*(1+tanh({sharpness:.6g}*sin({2 * np.pi / ratio:.12g}*v(phase))))")
@@ -702,8 +702,11 @@ def summary(figures, corner, limits=LIMITS):
         bench, _, name = row["figure"].partition(".")
         if bench != "loop" or corner not in row.get("corners", [corner]):
             continue
-        bounds = [f"at least {row['min']:g}" for _ in ["min"] if "min" in row]
-        bounds += [f"at most {row['max']:g}" for _ in ["max"] if "max" in row]
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
         value = figures.get(name)
         if value is None:
             verdict = "not measured"
