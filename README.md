@@ -169,8 +169,18 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand,
-printing its figures. `make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set).
+`make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand in
+runs/loop/typical, which took 22 minutes on two cores at commit 49e2900. It prints each stage as it starts
+and ends (preset runs, alignment probes, settling run, run on transistors alone, model step), then the
+bench's figures, and it closes with the loop rows of `signoff/weavelock.limits.toml` at that corner (lock
+held, TIE, spur, power and step agreement), each with its figure, its limit and a verdict. A hand run is
+not a sign-off, but it builds the same decks as `signoff sim signoff/weavelock.toml loop --corner typical`.
+Only the header (the same models, temperature and parameters, written another way, without signoff's seed
+option, which no deck uses) and the path of the cell netlist differ. Every loop deck writes ten digits
+(`set numdgt=10`), as signoff's own start-up file asks, because the preset and probe readings feed the
+later decks. The samplers' deck of the model step keeps ngspice's default digits by hand. The hand run of
+49e2900 and the sign-off run of d35a0b9 (the same decks) gave the same value for every figure.
+`make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set).
 `make model-noise-supply` runs the model's per-source noise and supply-step runs at the three corners and
 `make qfd-onset` the QFD's onset points from +27% to +30%, both outside CI. `make ci-cpu REV=... NAME=...`
 runs `.ci/run` on a clean clone and records its CPU time by bench (as root, with Debian's acct package
