@@ -1,26 +1,30 @@
 // weavelock loop logic, reference clock domain
 //
-// The sequencer takes the DCO from its strap codes to lock. BAND steps the coarse band on each QFD
-// event, FREQ walks the fine code with a stride that halves at every reversal, PHASE closes the
-// bang-bang integral at full gain with a proportional boost on the fine code, and TRACK holds lock at
-// the tracking gear while watching for loss of lock. The integral is a 16-bit accumulator read out as
-// acc[15:6] at every gear, so changing the gear never moves the code. BAND ignores downs while the
-// QFD holds an up, hands over to FREQ at the ends of the range, and the search gives up after its
-// fourth return from TRACK.
+// The sequencer takes the DCO from its strap codes to lock through a QFD-steered band search (BAND),
+// a fine search with a halving stride (FREQ), a phase pull-in at full integral gain (PHASE) and
+// tracking (TRACK). The integral is a 16-bit accumulator read out as acc[15:6], so a change of gain
+// never moves the code. In TRACK the band hops by one whenever the fine code leaves 128..895, with the
+// accumulator moved by a band step that the logic learns, and a run-length gear speeds the integral up
+// on long runs of equal decisions and winds it back at each reversal.
 
 `timescale 1ns / 1ps
 
-module weavelock_logic (
+module weavelock_logic #(
+    parameter int GEAR_RUN    = 16,
+    parameter int GEAR_GROWTH = 1,
+    parameter int GEAR_CAP    = 512
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [5:0]  cal_band,
     input  logic [9:0]  cal_fine,
     input  logic        cal_preset,
+    input  logic [9:0]  cal_band_step,
     input  logic        bb_up,
     input  logic        qfd_up,
     input  logic        qfd_dn,
     input  logic [2:0]  reg_addr,
-    // No register has a field above bit 9, but the port keeps the 16-bit width of the map
+    // No register has a field above bit 11, but the port keeps the 16-bit width of the map
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] reg_wdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -51,6 +55,15 @@ module weavelock_logic (
     localparam int PHASE_CAP          = 250;
     localparam int RETURN_LIMIT       = 4;
     localparam int RETURN_CLEAR       = 1024;
+    localparam int HOP_SPACING        = 256;
+    localparam int FRAME_CYCLES       = 256;
+
+    // Band hop thresholds on the fine code
+    localparam logic [9:0] HOP_LOW  = 10'd128;
+    localparam logic [9:0] HOP_HIGH = 10'd895;
+
+    // The gear's step is a power of two, held as its exponent
+    localparam int GEAR_CAP_SHIFT = $clog2(GEAR_CAP);
 
     // Two synchronizer edges plus the RESET exit pass between release and the first TRACK cycle, so
     // the preload is short by those three to make lock rise exactly PRESET_LOCK_CYCLES after release.
@@ -62,6 +75,8 @@ module weavelock_logic (
     localparam logic [2:0] ADDR_GAINS       = 3'd3;
     localparam logic [2:0] ADDR_STATUS      = 3'd4;
     localparam logic [2:0] ADDR_CODES       = 3'd5;
+    localparam logic [2:0] ADDR_HOP         = 3'd6;
+    localparam logic [2:0] ADDR_HOP_STATUS  = 3'd7;
 
     localparam logic [5:0] FINE_CENTRE = 6'h20;
     localparam logic [9:0] FINE_MID    = 10'd512;
@@ -94,10 +109,15 @@ module weavelock_logic (
     logic [9:0] fine_preset;
     logic [2:0] k_track;
     logic [5:0] boost;
+    logic [9:0] band_step;
+    logic       hop_enable, gear_enable;
 
     wire write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
     wire write_gains  = reg_we && reg_addr == ADDR_GAINS;
     wire write_status = reg_we && reg_addr == ADDR_STATUS;
+    wire write_hop    = reg_we && reg_addr == ADDR_HOP;
+
+    wire [9:0] written_step = reg_wdata[9:0];
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
@@ -106,6 +126,8 @@ module weavelock_logic (
             relock_enable <= 1'b1;
             k_track       <= 3'd5;
             boost         <= 6'd32;
+            hop_enable    <= 1'b1;
+            gear_enable   <= 1'b1;
         end else begin
             if (write_ctrl) begin
                 enable        <= reg_wdata[0];
@@ -117,6 +139,10 @@ module weavelock_logic (
                 k_track <= reg_wdata[2:0];
                 boost   <= reg_wdata[8:3];
             end
+            if (write_hop) begin
+                hop_enable  <= reg_wdata[10];
+                gear_enable <= reg_wdata[11];
+            end
         end
 
     // The straps load while the reset is held, so they act as reset values without async-load flops.
@@ -126,10 +152,12 @@ module weavelock_logic (
             band_preset <= cal_band;
             fine_preset <= cal_fine;
             preset      <= cal_preset;
+            band_step   <= cal_band_step;
         end else begin
             if (reg_we && reg_addr == ADDR_BAND_PRESET) band_preset <= reg_wdata[5:0];
             if (reg_we && reg_addr == ADDR_FINE_PRESET) fine_preset <= reg_wdata[9:0];
             if (write_ctrl)                             preset      <= reg_wdata[4];
+            if (write_hop)                              band_step   <= reg_wdata[9:0];
         end
 
     // Sequencer state
@@ -161,6 +189,28 @@ module weavelock_logic (
     logic [15:0] acc, acc_next;
     logic [9:0]  fine_code, fine_next;
 
+    // Band hops and the learnt step, in accumulator units
+    logic [15:0]        learnt, learnt_next;
+    logic [8:0]         hop_wait, hop_wait_next;
+    logic               hop_rising, hop_rising_next;
+    logic [15:0]        hop_origin, hop_origin_next;
+    logic               measuring, measuring_next;
+    logic               window_open, window_open_next;
+    logic               window_dirty, window_dirty_next;
+    logic [7:0]         frame_cycles, frame_cycles_next;
+    logic               frame_dirty, frame_dirty_next;
+    logic [15:0]        frame_start, frame_start_next;
+    logic signed [16:0] slope, slope_next;
+    logic [5:0]         hop_count, hop_count_next;
+
+    // Run-length gear
+    localparam int GEAR_COUNT_BITS = $clog2(GEAR_GROWTH + 1);
+
+    logic                       geared, geared_next;
+    logic [3:0]                 gear_shift, gear_shift_next;
+    logic [GEAR_COUNT_BITS-1:0] gear_count, gear_count_next;
+    logic [15:0]                mark, mark_next;
+
     // Per-cycle terms
     logic        qfd_event;
     logic        reversal;
@@ -169,15 +219,30 @@ module weavelock_logic (
     logic        range_end;
     logic [5:0]  run_now;
     logic [2:0]  gear;
+    logic [3:0]  base_shift;
+    logic [3:0]  step_shift;
+    logic [3:0]  grown_shift;
+    logic        decision_reversal;
+    logic        rewind;
+    logic        gear_active;
     logic [15:0] integral_step;
     logic [15:0] integral_acc;
+    logic [15:0] rewound_acc;
+    logic [15:0] track_acc;
+    logic [9:0]  track_fine;
+    logic        hop_up, hop_down;
+    logic [15:0] hopped_acc;
+    logic [9:0]  tracked_fine;
+    logic        measure_up;
+    logic        measure_room;
+    logic signed [18:0] measured_step;
+    logic signed [18:0] window_step;
     logic [15:0] stride_step;
     logic [2:0]  net_now;
     logic        fine_at_rail;
     logic        band_at_end;
     logic        long_run;
     logic        fault;
-    logic [9:0]  integral_fine;
     logic [9:0]  next_fine;
     logic [10:0] boosted;
     logic [9:0]  boosted_fine;
@@ -192,11 +257,74 @@ module weavelock_logic (
         return (value < step) ? 16'h0000 : value - step;
     endfunction
 
-    // Integral gear, k = 0 in PHASE
-    assign gear          = (state == PHASE) ? 3'd0 : ((k_track > 3'd6) ? 3'd6 : k_track);
-    assign integral_step = 16'd1 << (3'd6 - gear);
+    // Integral gain, k = 0 in PHASE
+    assign gear       = (state == PHASE) ? 3'd0 : ((k_track > 3'd6) ? 3'd6 : k_track);
+    assign base_shift = 4'(3'd6 - gear);
+    assign run_now    = (run != 6'd0 && bb_up == last_decision) ? ((run == 6'd63) ? run : run + 6'd1) : 6'd1;
+
+    // Run-length gear. Past GEAR_RUN equal decisions the step doubles every GEAR_GROWTH decisions up to
+    // GEAR_CAP. At a reversal in gear the accumulator goes back to the mean of itself and the mark, which
+    // removes half of what the run added, because the run only ends once the frequency has overshot by
+    // about as much as it was off. The step then halves, and a reversal at the base step leaves the gear.
+    always_comb begin
+        decision_reversal = run != 6'd0 && bb_up != last_decision;
+        geared_next       = 1'b0;
+        gear_shift_next   = gear_shift;
+        gear_count_next   = '0;
+        grown_shift       = geared ? gear_shift : base_shift;
+        step_shift        = base_shift;
+        rewind            = 1'b0;
+
+        if (state == TRACK && gear_enable) begin
+            if (geared && decision_reversal) begin
+                if (gear_shift > base_shift) begin
+                    geared_next     = 1'b1;
+                    gear_shift_next = gear_shift - 4'd1;
+                    rewind          = 1'b1;
+                end
+            end else if (run_now > 6'(GEAR_RUN)) begin
+                geared_next     = 1'b1;
+                gear_count_next = gear_count;
+                gear_shift_next = grown_shift;
+                if (gear_count == '0) begin
+                    if (grown_shift < 4'(GEAR_CAP_SHIFT)) gear_shift_next = grown_shift + 4'd1;
+                    gear_count_next = GEAR_COUNT_BITS'(GEAR_GROWTH - 1);
+                end else begin
+                    gear_count_next = gear_count - 1'b1;
+                end
+                step_shift = gear_shift_next;
+            end else if (geared) begin
+                geared_next     = 1'b1;
+                gear_count_next = gear_count;
+                step_shift      = gear_shift;
+            end
+        end
+
+        if (step_shift < base_shift) step_shift = base_shift;
+        gear_active = geared || geared_next;
+    end
+
+    assign integral_step = 16'd1 << step_shift;
     assign integral_acc  = add_sat(acc, integral_step, bb_up);
-    assign integral_fine = integral_acc[15:6];
+    assign rewound_acc   = 16'(({1'b0, acc} + {1'b0, mark}) >> 1);
+    assign track_acc     = rewind ? rewound_acc : integral_acc;
+    assign track_fine    = track_acc[15:6];
+
+    // Band hops leave the frequency where it was, so band + 1 takes the step off the accumulator
+    assign hop_up   = hop_enable && hop_wait == 9'd0 && track_fine > HOP_HIGH && band_code != 6'd63;
+    assign hop_down = hop_enable && hop_wait == 9'd0 && track_fine < HOP_LOW && band_code != 6'd0;
+
+    assign hopped_acc   = add_sat(track_acc, learnt, hop_down);
+    assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
+
+    // Step estimates in the sign of the hop, from the search's measurement and from a TRACK window
+    assign measured_step = hop_rising ? 19'(hop_origin) - 19'(integral_acc) : 19'(integral_acc) - 19'(hop_origin);
+    assign window_step   = hop_rising ? 19'(hop_origin) - 19'(track_acc) + 19'(slope)
+                                      : 19'(track_acc) - 19'(hop_origin) - 19'(slope);
+
+    // Band step measurement at the end of the first PHASE of a search
+    assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && integral_acc[15]);
+    assign measure_room = measure_up ? integral_acc >= learnt : {1'b0, integral_acc} + {1'b0, learnt} <= 17'hFFFF;
 
     wire        clear_lol = write_status && reg_wdata[1];
     wire [9:0]  acc_fine  = acc[15:6];
@@ -206,8 +334,6 @@ module weavelock_logic (
     always_comb begin
         qfd_event = qfd_up || qfd_dn;
         reversal  = have_direction && (qfd_up != last_up);
-        run_now   = (run != 6'd0 && bb_up == last_decision) ? ((run == 6'd63) ? run : run + 6'd1)
-                                                             : 6'd1;
 
         // Hold window. Near the target an up lasts one cycle, so ups in two cycles running come
         // from the QFD's hold (or from single steps more than 12.5% slow, where no down is due).
@@ -241,6 +367,20 @@ module weavelock_logic (
         long_run            = 1'b0;
         fault               = 1'b0;
 
+        learnt_next         = learnt;
+        hop_wait_next       = (hop_wait == 9'd0) ? hop_wait : hop_wait - 9'd1;
+        hop_rising_next     = hop_rising;
+        hop_origin_next     = hop_origin;
+        measuring_next      = measuring;
+        window_open_next    = window_open;
+        window_dirty_next   = window_dirty;
+        frame_cycles_next   = frame_cycles;
+        frame_dirty_next    = frame_dirty;
+        frame_start_next    = frame_start;
+        slope_next          = slope;
+        hop_count_next      = hop_count;
+        mark_next           = mark;
+
         fine_at_rail = acc_fine == 10'd0 || acc_fine == 10'h3FF;
         band_at_end  = band_code == 6'd0 || band_code == 6'd63;
         rail_next    = (fine_at_rail && band_at_end) ? ((rail == 7'h7F) ? rail : rail + 7'd1) : 7'd0;
@@ -251,6 +391,7 @@ module weavelock_logic (
                 acc_next     = {fine_preset, FINE_CENTRE};
                 rail_next    = 7'd0;
                 returns_next = 2'd0;
+                learnt_next  = {band_step, 6'd0};
                 if (enable && preset) state_next = TRACK;
                 else if (enable)      state_next = BAND;
             end
@@ -335,14 +476,69 @@ module weavelock_logic (
                 acc_next   = integral_acc;
                 quiet_next = (run_now >= 6'(PHASE_RUN)) ? 7'd0 : quiet + 7'd1;
 
-                if (rail_next == 7'(RAIL_CYCLES) || cycles == 11'(PHASE_CAP - 1))
-                    state_next = FAIL;
-                else if (quiet_next == 7'(PHASE_WINDOW))
+                // The first exit hops once and runs PHASE again on the new band, and the second exit
+                // takes the accumulator's change as the band step. Near the ends of the range a band
+                // step can be twice the learnt one, so a second PHASE that reaches a rail or its cap
+                // undoes the hop and enters TRACK with the old step.
+                if (measuring && (integral_acc[15:6] == 10'd0 || integral_acc[15:6] == 10'h3FF ||
+                                  cycles == 11'(PHASE_CAP - 1))) begin
+                    band_next  = hop_rising ? band_code - 6'd1 : band_code + 6'd1;
+                    acc_next   = hop_origin;
                     state_next = TRACK;
+                end else if (rail_next == 7'(RAIL_CYCLES) || cycles == 11'(PHASE_CAP - 1)) begin
+                    state_next = FAIL;
+                end else if (quiet_next == 7'(PHASE_WINDOW) && measuring) begin
+                    if (measured_step > 19'sd0) learnt_next = 16'(measured_step);
+                    state_next = TRACK;
+                end else if (quiet_next == 7'(PHASE_WINDOW) && hop_enable && measure_room) begin
+                    band_next       = measure_up ? band_code + 6'd1 : band_code - 6'd1;
+                    acc_next        = measure_up ? integral_acc - learnt : integral_acc + learnt;
+                    hop_origin_next = integral_acc;
+                    hop_rising_next = measure_up;
+                    hop_wait_next   = 9'(HOP_SPACING);
+                    measuring_next  = 1'b1;
+                    cycles_next     = 11'd0;
+                    quiet_next      = 7'd0;
+                    run_next        = 6'd0;
+                end else if (quiet_next == 7'(PHASE_WINDOW)) begin
+                    state_next = TRACK;
+                end
             end
 
             TRACK: begin
-                acc_next = integral_acc;
+                acc_next = track_acc;
+                if (decision_reversal) mark_next = rewind ? rewound_acc : acc;
+
+                if (hop_up || hop_down) begin
+                    band_next         = hop_up ? band_code + 6'd1 : band_code - 6'd1;
+                    acc_next          = hopped_acc;
+                    mark_next         = add_sat(mark_next, learnt, hop_down);
+                    hop_origin_next   = track_acc;
+                    hop_rising_next   = hop_up;
+                    hop_wait_next     = 9'(HOP_SPACING);
+                    hop_count_next    = hop_count + 6'd1;
+                    window_open_next  = 1'b1;
+                    window_dirty_next = gear_active;
+                end else begin
+                    window_dirty_next = window_dirty || gear_active;
+                end
+
+                // Learning window, closed on the last cycle before the next hop may come. The slope
+                // term takes out the drift of the accumulator that a frequency ramp gives.
+                if (window_open && hop_wait == 9'd1) begin
+                    window_open_next = 1'b0;
+                    if (!window_dirty_next && window_step > 19'sd0 && window_step < 19'sh10000)
+                        learnt_next = 16'(window_step);
+                end
+
+                // Slope frames of 256 cycles, kept only when they held no hop and no geared run
+                frame_cycles_next = frame_cycles + 8'd1;
+                frame_dirty_next  = frame_dirty || gear_active || hop_up || hop_down;
+                if (frame_cycles == 8'(FRAME_CYCLES - 1)) begin
+                    if (!frame_dirty_next) slope_next = 17'($signed({1'b0, acc_next}) - $signed({1'b0, frame_start}));
+                    frame_start_next = acc_next;
+                    frame_dirty_next = 1'b0;
+                end
 
                 // QFD net count, saturating at -4 and +3. The first cycles after entry are
                 // blanked because the QFD's six-cycle hold can still carry an up from the
@@ -351,12 +547,12 @@ module weavelock_logic (
                 if (qfd_live && qfd_dn && !qfd_up && net != 3'b100) net_now = net - 3'd1;
                 net_next = net_now;
 
-                // Before lock a long run means the integral is still pulling in, so it only
-                // restarts the count. A slip or a rail sends the search back at any time.
-                long_run = run_now >= 6'(LOL_RUN);
+                // Before lock a long run or a geared run means the integral is still pulling in, so
+                // it only restarts the count. A slip or a rail sends the search back at any time.
+                long_run = run_now >= 6'(LOL_RUN) && !gear_active;
                 fault    = (lock_q && long_run) ||
                            ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
-                           integral_fine == 10'd0 || integral_fine == 10'h3FF;
+                           tracked_fine == 10'd0 || tracked_fine == 10'h3FF;
 
                 // Relock budget, restored by a long enough lock
                 if (lock_q) locked_cycles_next = locked_cycles + 10'd1;
@@ -373,7 +569,7 @@ module weavelock_logic (
                         state_next   = BAND;
                         returns_next = returns_next + 2'd1;
                     end
-                end else if (long_run) begin
+                end else if (long_run || gear_active) begin
                     good_next = 7'd0;
                 end else begin
                     good_next = (good == 7'h7F) ? good : good + 7'd1;
@@ -418,8 +614,18 @@ module weavelock_logic (
             // The guard can take 15 cycles to fire, and the first QFD events are from old samples
             if (state_next == BAND) hold_blank_next = 4'(ENTRY_BLANK_CYCLES);
             if (state_next == TRACK && state == RESET) good_next = 7'(PRESET_GOOD);
+            if (state_next == BAND || state_next == RESET) hop_wait_next = 9'd0;
+            measuring_next    = 1'b0;
+            window_open_next  = 1'b0;
+            window_dirty_next = 1'b0;
+            frame_cycles_next = 8'd0;
+            frame_dirty_next  = 1'b0;
+            frame_start_next  = acc_next;
+            slope_next        = 17'sd0;
+            mark_next         = acc_next;
         end
 
+        if (write_hop) learnt_next = {written_step, 6'd0};
     end
 
     // Fine code out, with the PHASE boost
@@ -462,6 +668,21 @@ module weavelock_logic (
             lock_q         <= 1'b0;
             lol_q          <= 1'b0;
             search_fail    <= 1'b0;
+            hop_wait       <= 9'd0;
+            hop_rising     <= 1'b0;
+            hop_origin     <= 16'd0;
+            measuring      <= 1'b0;
+            window_open    <= 1'b0;
+            window_dirty   <= 1'b0;
+            frame_cycles   <= 8'd0;
+            frame_dirty    <= 1'b0;
+            frame_start    <= 16'd0;
+            slope          <= 17'sd0;
+            hop_count      <= 6'd0;
+            geared         <= 1'b0;
+            gear_shift     <= 4'd0;
+            gear_count     <= '0;
+            mark           <= 16'd0;
         end else begin
             state          <= state_next;
             cycles         <= cycles_next;
@@ -485,6 +706,21 @@ module weavelock_logic (
             lock_q         <= lock_next;
             lol_q          <= lol_next;
             search_fail    <= state_next == FAIL;
+            hop_wait       <= hop_wait_next;
+            hop_rising     <= hop_rising_next;
+            hop_origin     <= hop_origin_next;
+            measuring      <= measuring_next;
+            window_open    <= window_open_next;
+            window_dirty   <= window_dirty_next;
+            frame_cycles   <= frame_cycles_next;
+            frame_dirty    <= frame_dirty_next;
+            frame_start    <= frame_start_next;
+            slope          <= slope_next;
+            hop_count      <= hop_count_next;
+            geared         <= geared_next && state_next == TRACK;
+            gear_shift     <= gear_shift_next;
+            gear_count     <= gear_count_next;
+            mark           <= mark_next;
         end
 
     always_ff @(posedge clk)
@@ -492,10 +728,12 @@ module weavelock_logic (
             band_code <= cal_band;
             acc       <= {cal_fine, FINE_CENTRE};
             fine_code <= cal_fine;
+            learnt    <= {cal_band_step, 6'd0};
         end else begin
             band_code <= band_next;
             acc       <= acc_next;
             fine_code <= fine_next;
+            learnt    <= learnt_next;
         end
 
     // Register read, one cycle after the address
@@ -508,6 +746,8 @@ module weavelock_logic (
             ADDR_GAINS:       reg_rdata <= {7'd0, boost, k_track};
             ADDR_STATUS:      reg_rdata <= {10'd0, state, search_fail, lol_q, lock_q};
             ADDR_CODES:       reg_rdata <= {band_code, fine_code};
+            ADDR_HOP:         reg_rdata <= {4'd0, gear_enable, hop_enable, band_step};
+            ADDR_HOP_STATUS:  reg_rdata <= {hop_count, learnt[15:6]};
             default:          reg_rdata <= 16'd0;
         endcase
 

@@ -9,6 +9,7 @@ module reset_test;
     logic [5:0]  cal_band;
     logic [9:0]  cal_fine;
     logic        cal_preset;
+    logic [9:0]  cal_band_step;
     logic        bb_up, qfd_up, qfd_dn;
     logic [2:0]  reg_addr;
     logic [15:0] reg_wdata;
@@ -41,6 +42,7 @@ module reset_test;
         cal_band   = 6'd37;
         cal_fine   = 10'd600;
         cal_preset = 1'b1;
+        cal_band_step = 10'd205;
         bb_up      = 1'b0;
         qfd_up     = 1'b0;
         qfd_dn     = 1'b0;
@@ -58,12 +60,13 @@ module reset_test;
             #1 sample();
         end
 
-        // After release, with the decisions toggling
+        // After release, with the decisions toggling and the read address stepping through the map
         rst_n = 1'b1;
-        repeat (24) begin
+        for (int cycle = 0; cycle < 24; cycle++) begin
             @(posedge clk);
             #1 sample();
-            bb_up = !bb_up;
+            bb_up    = !bb_up;
+            reg_addr = 3'(cycle);
         end
 
         count = 0;

@@ -266,6 +266,7 @@ class Analog:
         self.qfd = Qfd()
 
         self.scale = 1.0
+        self.ramp = 0.0
         self.supply = 0.0
         self.reference_shift = 0.0
         self.bb = scenario.start_bb_up
@@ -295,6 +296,12 @@ class Analog:
     def scale_frequency(self, factor):
         self.scale *= factor
 
+    def ramp_frequency(self, relative):
+        """Relative frequency change applied at the start of every cycle from now on (0 stops it)."""
+        if not relative > -1:
+            raise ValueError("a frequency ramp must keep the frequency positive")
+        self.ramp = relative
+
     def step_supply(self, relative):
         if self.params.supply_sensitivity is None:
             raise ValueError("a supply step needs the supply sensitivity, which these parameters lack")
@@ -314,6 +321,8 @@ class Analog:
         return f
 
     def cycle(self, k, band, fine, m):
+        if self.ramp:
+            self.scale *= 1.0 + self.ramp
         params = self.params
         noise = self.noise
         half = self.period / 2

@@ -34,7 +34,7 @@ async def run(dut, params, scenario):
 class Ports:
     """Handles looked up once, because a lookup costs as much as a read."""
 
-    NAMES = ("rst_n", "cal_band", "cal_fine", "cal_preset", "bb_up", "qfd_up", "qfd_dn", "reg_addr", "reg_wdata",
+    NAMES = ("rst_n", "cal_band", "cal_fine", "cal_preset", "cal_band_step", "bb_up", "qfd_up", "qfd_dn", "reg_addr", "reg_wdata",
              "reg_we", "reg_rdata", "band", "fine", "m", "lock", "lol", "search_fail", "state")
 
     def __init__(self, dut):
@@ -51,6 +51,7 @@ async def _run(dut, params, scenario):
     ports.cal_band.value = scenario.cal_band
     ports.cal_fine.value = scenario.cal_fine
     ports.cal_preset.value = int(scenario.cal_preset)
+    ports.cal_band_step.value = scenario.cal_band_step
     for port in (ports.bb_up, ports.qfd_up, ports.qfd_dn, ports.reg_we, ports.reg_wdata):
         port.value = 0
     ports.reg_addr.value = ADDRESS_STATUS
@@ -80,6 +81,8 @@ async def _run(dut, params, scenario):
                 analog.scale_frequency(event.value)
             elif event.kind == "supply_step":
                 analog.step_supply(event.value)
+            elif event.kind == "freq_ramp":
+                analog.ramp_frequency(event.value)
             elif event.kind == "write":
                 writes.append((event.address, int(event.value)))
             elif event.kind == "read":

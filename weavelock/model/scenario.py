@@ -15,7 +15,10 @@ RESET, BAND, FREQ, PHASE, TRACK, FAIL = range(len(STATE_NAMES))
 def state_name(code):
     return STATE_NAMES[code] if 0 <= code < len(STATE_NAMES) else f"state {code}"
 
-EVENT_KINDS = ("ref_phase_step", "freq_scale", "supply_step", "write", "read", "reset")
+EVENT_KINDS = ("ref_phase_step", "freq_scale", "supply_step", "freq_ramp", "write", "read", "reset")
+
+# BAND_STEP strap of rtl/weavelock_cosim.sv, the typical 5.0 GHz band step in fine LSB
+BAND_STEP_TYPICAL = 205
 
 
 @dataclass
@@ -47,6 +50,7 @@ class Scenario:
     cal_band: int = 0
     cal_fine: int = 512
     cal_preset: bool = False
+    cal_band_step: int = BAND_STEP_TYPICAL
     relock_enable: bool = True
     start_error_s: float = None
     start_ratio: float = None
@@ -64,7 +68,7 @@ class Scenario:
     def __post_init__(self):
         if self.m not in (4, 5, 6):
             raise ValueError(f"M = {self.m} has no divider setting")
-        if not 0 <= self.cal_band < 64 or not 0 <= self.cal_fine < 1024:
+        if not 0 <= self.cal_band < 64 or not 0 <= self.cal_fine < 1024 or not 0 <= self.cal_band_step < 1024:
             raise ValueError("strap codes out of range")
         if self.cycles < 1:
             raise ValueError("a run needs at least one cycle")
