@@ -14,10 +14,11 @@ from weavelock.model.scenario import BAND, FAIL, FREQ, PHASE, RESET, TRACK, stat
 from weavelock.model.analog import Dco
 from weavelock.model.cosim import run
 from weavelock.model.params import Params
-from weavelock.model.scenario import Event, Scenario
+from weavelock.model.scenario import BAND_STEP_TYPICAL, Event, Scenario
 
 F_REF = 250e6
 CORNERS = ("typical", "fast")
+HOP_CORNERS = ("typical", "slow", "fast")
 
 # Limits
 LOCK_LIMIT = 1250
@@ -32,8 +33,17 @@ LOL_RUN = 48
 # plus the two synchronizer edges and the RESET exit.
 FAIL_BOUND = 1250 + 400 + 3
 
+# Band hops and gear
+HOP_HIGH, HOP_LOW = 895, 128
+HOP_SPACING = 256
+LEARNT_TOLERANCE = 3
+HOP_ERROR = 20e-12
+RAMP_LSB = 0.02
+T63_TOLERANCE = 1
+LIMIT_CYCLE_TOLERANCE = 0.5e-12
+
 # Register map
-CTRL, BAND_PRESET, FINE_PRESET, GAINS, STATUS, CODES = range(6)
+CTRL, BAND_PRESET, FINE_PRESET, GAINS, STATUS, CODES, HOP, HOP_STATUS = range(8)
 ENABLE, RELOCK = 0x1, 0x8
 RETURN_LIMIT = 4
 RETURN_CLEAR = 1024
@@ -70,6 +80,30 @@ def dco(corner):
 def centre_frequency(corner, band, fine):
     """DCO frequency with the proportional unit half on, which the loop settles around."""
     return dco(corner).frequency(band, fine) * (1 + parameters(corner).beta / 2)
+
+
+def periods(corner, band):
+    table = dco(corner)
+    return 1 / table.frequency(band, 0), 1 / table.frequency(band, 1023)
+
+
+def fine_on(corner, band, frequency):
+    """Fine code, not rounded, at which a band gives frequency (the period is linear in the code)."""
+    low, high = periods(corner, band)
+    return (1 / frequency - low) / (high - low) * 1023
+
+
+def true_step(corner, band, fine, direction):
+    """Band step in fine LSB from band at fine (not rounded) to its neighbour in direction, at the
+    same frequency."""
+    low, high = periods(corner, band)
+    frequency = 1 / (low + (high - low) * fine / 1023)
+    return direction * (fine - fine_on(corner, band + direction, frequency))
+
+
+def lsb_relative(corner, band):
+    """Mean fine LSB of a band as a relative frequency change."""
+    return (dco(corner).frequency(band, 1023) / dco(corner).frequency(band, 0) - 1) / 1023
 
 
 def straps_for(corner, frequency):
@@ -521,6 +555,8 @@ async def reset_values(dut, result, corner):
     port.access(32, GAINS, gains(5, 32))
     port.access(36, STATUS, status(1, 0, 0, TRACK))
     port.access(40, CODES, None)
+    port.access(44, HOP, bench.hop_word(scenario.cal_band_step))
+    port.access(48, HOP_STATUS, scenario.cal_band_step)
     scenario.events = list(port.events)
     trace = await run(dut, parameters(corner), scenario)
     port.check(result, trace)
@@ -554,6 +590,290 @@ async def startup_hold(dut, result, corner):
     result.check(f"lock on the {PRESET_LOCK_EDGE}th edge after release",
                  index >= 0 and release_cycles(index) == PRESET_LOCK_EDGE)
     result.check("lol never set", not trace.lol.any())
+
+
+# Band hops and the gear
+
+def learnt_at(trace, cycle):
+    return bench.hop_status(int(trace.reg_rdata[cycle]))[0]
+
+
+def check_held(result, trace, what="lock held from its rise to the end in TRACK, no lol"):
+    index = lock_index(trace)
+    result.check(what, index >= 0 and trace.lock[index:].all() and (trace.state[index:] == TRACK).all()
+                 and not trace.lol.any())
+
+
+def hop_scenario(name, corner, fine, cycles, events=(), band_step=None, band=None, m=5):
+    """Preset start with the target at a chosen fine code of the 5.0 GHz band, so that a small drift
+    takes the code over a hop threshold. The BAND_STEP strap is the true step toward that threshold
+    unless given. HOP_STATUS is read in every cycle."""
+    if band is None:
+        band = dco(corner).nearest_code(4 * m * F_REF)[0]
+    if band_step is None:
+        band_step = round(true_step(corner, band, fine, 1 if fine > 512 else -1))
+    target = centre_frequency(corner, band, fine)
+    return Scenario(name, m=m, f_ref_hz=target / (4 * m), cal_band=band, cal_fine=fine, cal_preset=True,
+                    cal_band_step=band_step, start_error_s=0.0, cycles=cycles,
+                    events=[Event(0, "read", 0, HOP_STATUS), *events])
+
+
+def ramp(corner, band, direction, lsb_per_cycle=RAMP_LSB, at=50):
+    """Frequency ramp that moves the fine code toward the hop threshold in direction."""
+    return Event(at, "freq_ramp", -direction * lsb_per_cycle * lsb_relative(corner, band))
+
+
+def ramp_cycles(start_fine, direction):
+    threshold = HOP_HIGH + 1 if direction > 0 else HOP_LOW - 1
+    return 50 + int(abs(threshold - start_fine) / RAMP_LSB)
+
+
+def hop_step(corner, trace, cycle, direction):
+    """True step of the hop that lands at cycle, at the mean fine code of the 16 cycles before it."""
+    return true_step(corner, int(trace.band[cycle - 1]), float(trace.fine[cycle - 16:cycle].mean()), direction)
+
+
+def check_learnt(result, corner, trace, cycle, direction, number=""):
+    """The step learnt in the window after the hop at cycle, against the hop's true step."""
+    read = cycle + HOP_SPACING + 4
+    truth = hop_step(corner, trace, cycle, direction)
+    learnt = learnt_at(trace, read) if read < len(trace) else None
+    result.figures[f"true_step{number}"] = round(truth, 1)
+    result.figures[f"learnt_step{number}"] = learnt
+    result.note(f"hop{number} at {cycle}, true step {truth:.1f}, learnt {learnt}")
+    result.check(f"learnt step after the window of hop{number} within {LEARNT_TOLERANCE} LSB of the true step",
+                 learnt is not None and abs(learnt - truth) <= LEARNT_TOLERANCE)
+
+
+def start_fine(direction):
+    return 880 if direction > 0 else 143
+
+
+async def hop_ramp(dut, result, corner, direction):
+    fine = start_fine(direction)
+    scenario = hop_scenario(result.name, corner, fine, ramp_cycles(fine, direction) + HOP_SPACING + 150)
+    scenario.events.append(ramp(corner, scenario.cal_band, direction))
+    trace = await run(dut, parameters(corner), scenario)
+    seen = bench.hops(trace.state, trace.band)
+
+    result.check(f"exactly one hop, band {direction:+d}", len(seen) == 1 and seen[0][1] == direction)
+    check_held(result, trace)
+    if not seen:
+        return
+    cycle = seen[0][0]
+    shift = int(trace.fine[cycle]) - int(trace.fine[cycle - 1])
+    peak = float(np.abs(trace.error_s[cycle - 1:cycle + HOP_SPACING]).max())
+    result.figures.update(fine_shift=shift, peak_error_ps=round(peak * 1e12, 2))
+    result.check("fine code moved by the BAND_STEP strap at the hop, within 1 LSB",
+                 abs(shift + direction * scenario.cal_band_step) <= 1)
+    result.check("error within 10 ps over the 256 cycles after the hop", peak <= SETTLED_ERROR)
+    check_learnt(result, corner, trace, cycle, direction)
+
+
+async def hop_band_step_written(dut, result, corner):
+    """A preset start takes its first step from BAND_STEP, here written over the strap."""
+    fine = start_fine(1)
+    band = dco(corner).nearest_code(5e9)[0]
+    written = round(true_step(corner, band, fine, 1)) + 4
+    port = Accesses()
+    port.access(20, HOP, bench.hop_word(written), bench.hop_word(written))
+    port.access(24, HOP_STATUS, written)
+    scenario = hop_scenario(result.name, corner, fine, ramp_cycles(fine, 1) + 150, band_step=BAND_STEP_TYPICAL)
+    scenario.events = [*port.events, ramp(corner, band, 1)]
+    trace = await run(dut, parameters(corner), scenario)
+    port.check(result, trace)
+    seen = bench.hops(trace.state, trace.band)
+
+    result.check("one hop, band + 1", len(seen) == 1 and seen[0][1] == 1)
+    check_held(result, trace)
+    if not seen:
+        return
+    cycle = seen[0][0]
+    shift = int(trace.fine[cycle]) - int(trace.fine[cycle - 1])
+    result.note(f"BAND_STEP {written}, fine shift {shift}")
+    result.check(f"fine code moved by the written BAND_STEP ({written}) at the hop, within 1 LSB",
+                 abs(shift + written) <= 1)
+    result.check("HOP_STATUS counts the hop", bench.hop_status(int(trace.reg_rdata[cycle + 3]))[1] == 1)
+
+
+async def hop_supply(dut, result, corner):
+    """A supply step that slows the DCO by 30 fine LSB, with the code 20 LSB below the threshold, so
+    that the gear carries the code over it."""
+    params = parameters(corner)
+    at = 300
+    scenario = hop_scenario(result.name, corner, HOP_HIGH - 20, at + 600)
+    if params.supply_sensitivity is None:
+        result.check("the parameters give the supply sensitivity", False)
+        return
+    step = -30 * lsb_relative(corner, scenario.cal_band) / params.supply_sensitivity
+    scenario.events.append(Event(at, "supply_step", step))
+    trace = await run(dut, parameters(corner), scenario)
+    seen = bench.hops(trace.state, trace.band)
+    peak = float(np.abs(trace.error_s[at:]).max())
+    result.figures.update(supply_step_mv=round(step * params.vdd * 1e3, 2), peak_error_ps=round(peak * 1e12, 1))
+    result.note(f"supply step {step * params.vdd * 1e3:.2f} mV, hops at {[cycle for cycle, _ in seen]}, "
+                f"peak error {peak * 1e12:.1f} ps")
+
+    result.check("one hop, band + 1, within 256 cycles of the step",
+                 len(seen) == 1 and seen[0][1] == 1 and at < seen[0][0] <= at + HOP_SPACING)
+    check_held(result, trace)
+    result.check("error within 10 ps over the last 100 cycles", settled(trace, -SETTLE_WINDOW, None))
+
+
+async def hop_end_band(dut, result, corner, band):
+    """At band 63 (0) a drift takes the fine code past the threshold to the rail, where no hop can
+    help, so the rail rule sets loss of lock."""
+    direction = 1 if band == 63 else -1
+    fine = start_fine(direction)
+    rate = 0.15
+    rail = 1023 if direction > 0 else 0
+    scenario = hop_scenario(result.name, corner, fine, 50 + int(abs(rail - fine) / rate) + 300, band=band,
+                            band_step=BAND_STEP_TYPICAL)
+    scenario.events.append(ramp(corner, band, direction, rate))
+    trace = await run(dut, parameters(corner), scenario)
+    track = trace.state == TRACK
+    lol_at = bench.first_cycle(trace.lol)
+    last = int(trace.fine[lol_at - 1]) if lol_at > 0 else None
+    result.note(f"lol in cycle {lol_at}, fine code {last} in the cycle before")
+
+    # The search restarts the fine code at mid-scale, so the rail itself never shows in the codes.
+    result.check(f"band held at {band} through TRACK", not bench.hops(trace.state, trace.band))
+    result.check("fine code passed the hop threshold in TRACK",
+                 bool(np.any(track & ((trace.fine > HOP_HIGH) if direction > 0 else (trace.fine < HOP_LOW)))))
+    result.check(f"lol rises with the fine code one capped gear step (8 LSB) or less from {rail}, and BAND follows",
+                 last is not None and abs(last - rail) <= 8 and trace.state[lol_at - 1] == TRACK
+                 and trace.state[lol_at] == BAND)
+
+
+async def first_hop(dut, result, corner):
+    """Cycle of the first hop up of hop_ramp's run, for cases that place events around it."""
+    fine = start_fine(1)
+    scenario = hop_scenario(result.name, corner, fine, ramp_cycles(fine, 1) + 100)
+    scenario.events.append(ramp(corner, scenario.cal_band, 1))
+    trace = await run(dut, parameters(corner), scenario)
+    seen = bench.hops(trace.state, trace.band)
+    return scenario, (seen[0][0] if seen else -1)
+
+
+async def hop_registers_written(dut, result, corner):
+    """GAINS and CTRL written (with their values unchanged) in the two cycles before a hop lands."""
+    scenario, cycle = await first_hop(dut, result, corner)
+    if cycle < 0:
+        result.check("the ramp gives a hop (to place the writes)", False)
+        return
+    port = Accesses()
+    port.access(cycle + 2, HOP, bench.hop_word(scenario.cal_band_step))
+    port.access(cycle + 6, HOP_STATUS, 1 << 10 | scenario.cal_band_step)
+    port.access(cycle + 10, GAINS, gains(5, 32))
+    port.access(cycle + 14, CTRL, ctrl(5) | 0x10)
+    writes = [Event(cycle - 2, "write", gains(5, 32), GAINS), Event(cycle - 1, "write", ctrl(5) | 0x10, CTRL)]
+    scenario.events = [event for event in scenario.events if event.kind == "freq_ramp"] + writes + port.events
+    scenario.cycles = cycle + 50
+    trace = await run(dut, parameters(corner), scenario)
+    port.check(result, trace)
+    seen = bench.hops(trace.state, trace.band)
+
+    result.check(f"the hop lands in cycle {cycle} as without the writes", [hop for hop, _ in seen] == [cycle])
+    check_held(result, trace)
+
+
+def phase_bands(trace, start=0):
+    """Bands of the last PHASE visit after start, in order."""
+    stretches = [visit for visit in bench.visits(trace.state, PHASE) if visit[0] >= start]
+    if not stretches:
+        return []
+    first, last = stretches[-1]
+    return list(dict.fromkeys(int(band) for band in trace.band[first:last + 1]))
+
+
+def check_measured(result, corner, trace, lock, start=0):
+    """The step the search measured in PHASE, against the true step between the two bands it used."""
+    bands = phase_bands(trace, start)
+    result.check("PHASE ran on two adjacent bands", len(bands) == 2 and abs(bands[1] - bands[0]) == 1)
+    if len(bands) != 2 or lock < 0 or lock + 18 > len(trace):
+        return
+    band = int(trace.band[lock])
+    truth = true_step(corner, band, float(trace.fine[lock:lock + 16].mean()), bands[0] - band)
+    learnt = learnt_at(trace, lock + 2)
+    result.figures.update(true_step=round(truth, 1), learnt_step=learnt)
+    result.note(f"PHASE on bands {bands[0]} and {bands[1]}, true step {truth:.1f}, learnt {learnt}")
+    result.check(f"the measured step within {LEARNT_TOLERANCE} LSB of the true step",
+                 band == bands[1] and abs(learnt - truth) <= LEARNT_TOLERANCE)
+
+
+async def measured_step(dut, result, corner):
+    scenario = Scenario(result.name, m=5, f_ref_hz=F_REF, cal_band=0, cycles=LOCK_LIMIT + 50, stop_on_lock=True,
+                        events=[Event(0, "read", 0, HOP_STATUS)])
+    trace = await run(dut, parameters(corner), scenario)
+    note_lock(result, trace)
+    index = check_lock_in_time(result, trace)
+    check_at_target(result, trace, index)
+    check_measured(result, corner, trace, index)
+
+
+async def hop_m_change(dut, result, corner):
+    """M changed to 4 inside the learning window of a hop: the window is dropped, and the search that
+    follows measures the step again. The ramp stops at the change, because the measurement in PHASE
+    has no slope term."""
+    scenario, cycle = await first_hop(dut, result, corner)
+    if cycle < 0:
+        result.check("the ramp gives a hop (to place the write)", False)
+        return
+    change = cycle + 100
+    scenario.events += [Event(change, "write", ctrl(4) | 0x10, CTRL), Event(change, "freq_ramp", 0.0)]
+    scenario.cycles = change + LOCK_LIMIT + 50
+    trace = await run(dut, parameters(corner), scenario)
+    relock = relock_index(trace, change)
+    result.note(f"hop at {cycle}, M = 4 written at {change}, relock "
+                f"{relock - change if relock >= 0 else 'never'} cycles later")
+
+    result.check("lol set by the M change", bench.first_cycle(trace.lol) > change)
+    result.check("relocks within 5 us of the M change", relock >= 0 and relock - change + 1 <= LOCK_LIMIT)
+    check_at_target(result, trace, relock, "DCO within 0.5% of 4 M f_ref at relock, M = 4")
+    result.check("search_fail never set", not trace.search_fail.any())
+    check_measured(result, corner, trace, relock, change)
+
+
+async def ramp_learning(dut, result, corner):
+    """Two hops on a ramp, from a BAND_STEP strap 2 LSB below the true step of the first."""
+    fine = start_fine(1)
+    band = dco(corner).nearest_code(5e9)[0]
+    strap = round(true_step(corner, band, fine, 1)) - 2
+    cycles = ramp_cycles(fine, 1) + int(1.15 * strap / RAMP_LSB) + HOP_SPACING + 50
+    scenario = hop_scenario(result.name, corner, fine, cycles, [ramp(corner, band, 1)], band_step=strap)
+    trace = await run(dut, parameters(corner), scenario)
+    seen = bench.hops(trace.state, trace.band)
+    peak = float(np.abs(trace.error_s[1:]).max())
+    result.figures["peak_error_ps"] = round(peak * 1e12, 2)
+
+    result.check("two hops, band + 1 each", [direction for _, direction in seen] == [1, 1])
+    check_held(result, trace)
+    result.check("error within 20 ps throughout", peak <= HOP_ERROR)
+    for number, (cycle, direction) in enumerate(seen[:2], 1):
+        check_learnt(result, corner, trace, cycle, direction, number)
+
+
+async def gear_step(dut, result, corner):
+    """The 20 ps step and the limit cycle before it, with the gear and without (HOP written)."""
+    at = 300
+    figures = {}
+    for gear in (True, False):
+        events = [Event(at, "ref_phase_step", 20e-12)]
+        if not gear:
+            events.append(Event(5, "write", bench.hop_word(BAND_STEP_TYPICAL, gear_enable=False), HOP))
+        trace = await run(dut, parameters(corner), preset_scenario(result.name, corner, cycles=at + 200, events=events))
+        name = "on" if gear else "off"
+        figures[f"t63_{name}"] = bench.step_t63(trace.error_s, at, 20e-12)
+        figures[f"tie_pp_{name}_ps"] = round(bench.peak_to_peak(trace.out_phase_s[100:at]) * 1e12, 3)
+        check_held(result, trace, f"lock held from its rise to the end, no lol, TRACK throughout (gear {name})")
+    result.figures.update(figures)
+    result.note(", ".join(f"{key} {value}" for key, value in figures.items()))
+
+    result.check(f"t63 of the 20 ps step with the gear within {T63_TOLERANCE} cycle of t63 without",
+                 figures["t63_on"] > 0 and figures["t63_off"] > 0
+                 and abs(figures["t63_on"] - figures["t63_off"]) <= T63_TOLERANCE)
+    result.check("limit cycle's peak-to-peak TIE with the gear within 0.5 ps of that without",
+                 abs(figures["tie_pp_on_ps"] - figures["tie_pp_off_ps"]) * 1e-12 <= LIMIT_CYCLE_TOLERANCE)
 
 
 # Case list
@@ -625,6 +945,19 @@ case("registers_typical", registers, "typical")
 case("registers_in_fail_typical", registers_in_fail, "typical")
 case("boost20_typical", boost_written, "typical", 20)
 case("startup_hold_typical", startup_hold, "typical")
+
+for corner in HOP_CORNERS:
+    for direction in (1, -1):
+        case(f"hop_{'up' if direction > 0 else 'down'}_{corner}", hop_ramp, corner, direction)
+    case(f"hop_supply_step_{corner}", hop_supply, corner)
+    case(f"ramp_learning_{corner}", ramp_learning, corner)
+    case(f"measured_step_{corner}", measured_step, corner)
+    case(f"gear_20ps_{corner}", gear_step, corner)
+for band in (63, 0):
+    case(f"hop_end_band{band}_typical", hop_end_band, "typical", band)
+case("hop_band_step_written_typical", hop_band_step_written, "typical")
+case("hop_registers_written_typical", hop_registers_written, "typical")
+case("hop_m_change_typical", hop_m_change, "typical")
 
 
 # Runner

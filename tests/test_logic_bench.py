@@ -4,6 +4,7 @@ import pytest
 
 from weavelock.benches import logic
 from weavelock.benches.logic import BAND, FAIL, FREQ, PHASE, RESET, TRACK
+from weavelock.model.scenario import Scenario
 from weavelock.spice import SimulationFailed
 
 
@@ -70,6 +71,79 @@ def test_frequency_error_sign_and_scale():
 def test_frequency_error_refuses_a_cycle_outside_the_trace(cycle):
     with pytest.raises(ValueError):
         logic.frequency_error([5e9, 5e9, 5e9], cycle, 5e9)
+
+
+# band hops and the gear
+
+def test_hops_are_band_changes_between_track_cycles():
+    state = [PHASE, PHASE, TRACK, TRACK, TRACK, TRACK, TRACK, BAND, BAND]
+    band = [36, 37, 37, 37, 38, 38, 37, 37, 12]
+    assert logic.hops(state, band) == [(4, 1), (6, -1)]
+
+
+def test_a_band_change_into_track_is_not_a_hop():
+    assert logic.hops([PHASE, TRACK, TRACK], [36, 37, 37]) == []
+
+
+def test_step_t63_counts_from_the_step_once_the_error_shows_it():
+    error = [0.0, 0.0, 0.0, 20.0, 15.0, 10.0, 7.0, 3.0]
+    assert logic.step_t63(error, 2, 20.0) == 4
+    assert logic.step_t63([-value for value in error], 2, 20.0) == 4
+
+
+def test_step_t63_is_minus_one_without_the_step_or_without_recovery():
+    assert logic.step_t63([0.0, 1.0, 2.0, 1.0], 1, 20.0) == -1
+    assert logic.step_t63([0.0, 20.0, 19.0, 18.0], 1, 20.0) == -1
+
+
+@pytest.mark.parametrize("at", [-1, 4])
+def test_step_t63_refuses_a_step_outside_the_record(at):
+    with pytest.raises(ValueError):
+        logic.step_t63([0.0, 20.0, 5.0, 1.0], at, 20.0)
+
+
+def test_peak_to_peak_and_its_refusals():
+    assert logic.peak_to_peak([1.0, -2.5, 0.5]) == pytest.approx(3.5)
+    for values in ([], [1.0, float("nan")]):
+        with pytest.raises(ValueError):
+            logic.peak_to_peak(values)
+
+
+def test_hop_register_fields():
+    assert logic.hop_word(205) == 0x0CCD
+    assert logic.hop_word(205, gear_enable=False) == 0x04CD
+    assert logic.hop_word(1023, hop_enable=False) == 0x0BFF
+    assert logic.hop_status(0x0CCD) == (205, 3)
+    assert logic.hop_status(63 << 10 | 1) == (1, 63)
+
+
+@pytest.mark.parametrize("step", [-1, 1024])
+def test_hop_word_refuses_a_step_that_does_not_fit(step):
+    with pytest.raises(ValueError):
+        logic.hop_word(step)
+
+
+def test_ramp_event_moves_the_frequency_every_cycle_until_stopped():
+    from weavelock.model.analog import Analog
+    from weavelock.model.params import Params
+    from weavelock.model.scenario import Event
+
+    params = Params.load(logic.PARAMETER_FILES["typical"])
+    analog = Analog(params, Scenario("ramp", cycles=4))
+    analog.ramp_frequency(1e-3)
+    for _ in range(3):
+        analog.cycle(0, 37, 433, 5)
+    assert analog.scale == pytest.approx(1.001 ** 3)
+    analog.ramp_frequency(0.0)
+    analog.cycle(0, 37, 433, 5)
+    assert analog.scale == pytest.approx(1.001 ** 3)
+    assert Event(3, "freq_ramp", -2e-6).kind == "freq_ramp"
+
+
+def test_scenario_carries_the_band_step_strap():
+    assert Scenario("strap").cal_band_step == 205
+    with pytest.raises(ValueError):
+        Scenario("strap", cal_band_step=1024)
 
 
 # FREQ stride schedule
@@ -228,3 +302,12 @@ def test_missing_parameter_files_fail_before_the_build(tmp_path, monkeypatch):
     monkeypatch.setenv("LOGIC_BENCH_PARAMETERS", str(tmp_path))
     with pytest.raises(SimulationFailed, match="model_params_typical"):
         logic.simulate(tmp_path)
+
+
+def test_a_missing_slow_parameter_file_fails_the_bench(tmp_path, monkeypatch):
+    for corner in ("typical", "fast"):
+        (tmp_path / f"model_params_{corner}.json").write_text("{}")
+    monkeypatch.setenv("LOGIC_BENCH_PARAMETERS", str(tmp_path))
+    with pytest.raises(SimulationFailed, match="model_params_slow") as failure:
+        logic.simulate(tmp_path)
+    assert "model_params_typical" not in str(failure.value)

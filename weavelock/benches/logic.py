@@ -16,13 +16,19 @@ from ..spice import ROOT, SimulationFailed
 
 TEST_MODULE = "logic_bench"
 RESULTS_NAME = "logic_bench.json"
-PARAMETER_FILES = {corner: ROOT / "tests" / "cases" / f"model_params_{corner}.json" for corner in ("typical", "fast")}
+PARAMETER_FILES = {corner: ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+                   for corner in ("typical", "slow", "fast")}
 
 # FREQ strides in fine LSB (the accumulator steps 4096, 2048 and 1024)
 STRIDES = (64, 32, 16)
 QUIET_CYCLES = 96
 BLANK_CYCLES = 2
 FINE_MAX = 1023
+
+# HOP and HOP_STATUS fields
+HOP_ENABLE = 1 << 10
+GEAR_ENABLE = 1 << 11
+STEP_MASK = 0x3FF
 
 
 # trace measurements
@@ -151,6 +157,49 @@ def schedule_faults(visit):
     if visit["exit"] not in ("reversal", "quiet"):
         faults.append(f"exit by {visit['exit']} at cycle {visit['last'] + 1}")
     return faults
+
+
+def hops(state, band):
+    """Band hops in TRACK as (cycle, +1 or -1), the cycle being the first one on the new band."""
+    state, band = _aligned(state=state, band=band)
+    moved = np.flatnonzero((state[1:] == TRACK) & (state[:-1] == TRACK) & (band[1:] != band[:-1])) + 1
+    return [(int(index), int(np.sign(band[index] - band[index - 1]))) for index in moved]
+
+
+def step_t63(error_s, at, step_s):
+    """Cycles from a phase step at cycle at until the error, once it has shown the step, is back
+    within 37% of it; -1 if it never shows the step or never comes back."""
+    error_s = np.abs(np.asarray(error_s, dtype=float))
+    level = 0.37 * abs(step_s)
+    if error_s.ndim != 1 or not 0 <= at < error_s.size or not level > 0:
+        raise ValueError(f"no error record from cycle {at} for a step of {step_s}")
+    outside = np.flatnonzero(error_s[at:] > level)
+    if not outside.size:
+        return -1
+    jumped = at + int(outside[0])
+    inside = np.flatnonzero(error_s[jumped:] <= level)
+    return jumped - at + int(inside[0]) if inside.size else -1
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("peak-to-peak needs a non-empty finite record")
+    return float(values.max() - values.min())
+
+
+def hop_word(step, hop_enable=True, gear_enable=True):
+    """HOP register: band step in fine LSB and the two enables."""
+    if not 0 <= step <= STEP_MASK:
+        raise ValueError(f"band step {step} does not fit the HOP register")
+    return step | (HOP_ENABLE if hop_enable else 0) | (GEAR_ENABLE if gear_enable else 0)
+
+
+def hop_status(word):
+    """(learnt band step in fine LSB, hop count) of a HOP_STATUS read."""
+    if not 0 <= word <= 0xFFFF:
+        raise ValueError(f"{word} is not a 16-bit register word")
+    return word & STEP_MASK, word >> 10
 
 
 def frequency_error(f_dco_hz, cycle, target_hz):
