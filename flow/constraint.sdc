@@ -19,7 +19,7 @@ set_input_delay -clock ref -clock_fall -max 200 $detectors
 set_input_delay -clock ref -clock_fall -min 20 $detectors
 
 # SoC side: reset, straps and the register port, launched on the reference
-set soc_inputs [get_ports {rst_n cal_band[*] cal_fine[*] cal_preset reg_addr[*] reg_wdata[*] reg_we}]
+set soc_inputs [get_ports {rst_n cal_band[*] cal_fine[*] cal_preset cal_band_step[*] reg_addr[*] reg_wdata[*] reg_we}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $soc_inputs
 set_input_delay -clock ref -max [expr 0.4 * $period] $soc_inputs
 set_input_delay -clock ref -min 50 $soc_inputs

@@ -6,8 +6,9 @@ A sequencer walks the loop from its start codes to lock: a coarse band search st
 frequency search, a phase pull-in at full integral gain and then tracking. The bang-bang integral sits in a
 16-bit accumulator ``acc`` whose top ten bits are the fine code. The BBPD decision also drives the DCO's
 proportional unit directly, outside the logic. The RTL is ``rtl/weavelock_logic.sv``. It is the one source
-for co-simulation in ngspice now, and is meant to serve synthesis and the phase-domain model too, which
-are not built yet.
+for co-simulation in ngspice, for synthesis in the flow bench and for the phase-domain model. Once locked,
+TRACK follows temperature drift by hopping bands and rides supply steps with a run-length gear (see Band
+hops and the gear).
 
 Ports
 -----
@@ -20,6 +21,7 @@ rst_n            in     reset, asserted low asynchronously, released through two
 cal_band[5:0]    in     strap, start band (reset value of BAND_PRESET)
 cal_fine[9:0]    in     strap, start fine code (reset value of FINE_PRESET)
 cal_preset       in     strap, release straight into TRACK (reset value of CTRL.preset)
+cal_band_step    in     strap, band step in fine LSB, 10 bits (reset value of HOP.band_step)
 bb_up            in     BBPD decision, retimed on the falling edge, 1 = feedback late
 qfd_up, qfd_dn   in     QFD events, retimed on the falling edge, up = feedback slow
 reg_addr[2:0]    in     register address
@@ -55,9 +57,9 @@ FREQ     each event steps the fine code by the stride,     reversal at stride 16
          then 2 blanking cycles; the stride halves at      PHASE
          each reversal, 64, 32, 16
 PHASE    integral at k = 0, fine code = integral           64 cycles without a run of 8 equal decisions:    250
-         +/- boost by the current decision                 TRACK
-TRACK    integral at k = k_track                           loss of lock with relock_enable: BAND, or FAIL
-                                                           at the fourth return
+         +/- boost by the current decision                 one band-step measurement, then TRACK
+TRACK    integral at k = k_track, band hops, run-length    loss of lock with relock_enable: BAND, or FAIL
+         gear                                              at the fourth return
 FAIL     codes held, search_fail high                      enable cleared
 =======  ================================================  ===============================================  ======
 
@@ -155,9 +157,10 @@ those edges are spent in the reset synchronizer and one in the RESET exit.
 
 Once locked, any of these is a loss of lock:
 
-- a run of 48 equal decisions,
+- a run of 48 equal decisions outside the gear,
 - a QFD slip, the net count (up minus down, per cycle) since lock leaving -1 to +1,
-- the fine code reaching 0 or 1023.
+- the fine code reaching 0 or 1023, which with hops enabled happens only at band 0 or 63 or within 256
+  cycles of a hop.
 
 A harmonic-guard event shows up as a held ``qfd_up`` and so as a slip. A loss of lock clears ``lock``, sets
 ``lol`` (which stays until a 1 is written to STATUS bit 1) and, with ``relock_enable``, returns to BAND.
@@ -168,8 +171,8 @@ slip or rail before lock. The fourth return goes to FAIL instead, and 1024 conse
 (4.1 us) clear the count. Without the bound a search that hands over at the wrong frequency and slips in
 TRACK would start again for ever, because every return clears the other counts.
 
-Before lock the slip and rail conditions also return to BAND, but a run of 48 only restarts the good-cycle
-count. PHASE can hand over an integral a few LSB off target, because the phase pull-in winds it up, and at
+Before lock the slip and rail conditions also return to BAND, but a run of 48, or any cycle in gear, only
+restarts the good-cycle count. PHASE can hand over an integral a few LSB off target, because the phase pull-in winds it up, and at
 k = 5 it then takes a run of 50 to 150 decisions to walk in. Treating that run as a failure sent the search
 back to BAND again and again in 5 of 24 cold starts of the behavioural loop below (12 start phases at
 each fine LSB).
@@ -179,12 +182,39 @@ flops hold their power-up state, so the first reference edge can look like a dou
 holds ``qfd_up`` for six cycles. Counted as a slip, that sent the first transistor closed loop back to BAND
 five cycles after release.
 
+Band hops and the gear
+----------------------
+
+When ``hop_enable`` is set and the fine code after a TRACK update leaves 128 to 895, the band steps by one
+toward the side the code left, and the accumulator moves by the learnt step the other way (band + 1 takes
+the step off). The frequency then stays where it was and the code lands about a band step inside the
+threshold. No hop follows another within 256 cycles, and at band 0 and 63 there is no hop in that
+direction, so the code runs on to the rail and sets loss of lock as before. The step is learnt in the 256
+cycles after each hop. We take the accumulator's change over that window (A1 - A0, before the shift to
+after the window) and remove its own drift, measured as the change over the last free-running 256-cycle
+frame in TRACK that held no hop and no gear. Up-hops use A0 - A1 + slope and down-hops A1 - A0 - slope. A
+window that holds a gear cycle, or that TRACK leaves, is dropped and the step stays. The first value comes
+from the search. At PHASE's first exit the logic hops once (up when the fine code is at 512 or more, down
+otherwise, the other way at band 0 and 63), runs PHASE again on the new band and takes the accumulator's
+change as the step. If that second PHASE reaches a fine rail or its cap, as it can near the ends of the
+range where a band step is larger, the hop is undone and TRACK starts with the old step. A preset start
+takes the step from HOP.band_step.
+
+The gear acts on long runs in TRACK when ``gear_enable`` is set. After ``GEAR_RUN`` equal decisions the
+integral's step doubles every ``GEAR_GROWTH`` decisions from the k_track step up to ``GEAR_CAP``
+(accumulator units). We keep a mark of the accumulator at every reversal. At a reversal in gear the
+accumulator is set to the mean of itself and the mark, which removes half of what the run added, and the
+step halves. A reversal at the k_track step leaves the gear. This matters because the decisions only
+reverse once the phase is back at zero, by which time a plain gear has carried the frequency about as far
+past the target as it started off, and the next run slips. Runs in gear do not count toward the 48-run
+rule, and a hop in gear moves the mark with the accumulator. The three constants are module parameters
+(defaults 16, 1 and 512), so the model can try others with Verilator ``-G`` overrides.
+
 Registers
 ---------
 
 The port is synchronous to ``clk``. A write takes effect on the edge where ``reg_we`` is high. Read data is
-registered and belongs to the address of the previous cycle. Unlisted bits read as 0. Addresses 6 and 7
-read as 0.
+registered and belongs to the address of the previous cycle. Unlisted bits read as 0.
 
 =======  ============  ======  ==============  =========================================================
 Address  Register      Bits    Field           Reset and use
@@ -203,6 +233,11 @@ Address  Register      Bits    Field           Reset and use
                        5:3     state           RESET 0, BAND 1, FREQ 2, PHASE 3, TRACK 4, FAIL 5
 5        CODES (r)     9:0     fine            the fine output
                        15:10   band            the band output
+6        HOP           9:0     band_step       cal_band_step, fine LSB; a write also sets the learnt step
+                       10      hop_enable      1
+                       11      gear_enable     1
+7        HOP_STATUS    9:0     learnt          learnt step in fine LSB, the one the next hop uses
+         (r)           15:10   hops            hops in TRACK, modulo 64
 =======  ============  ======  ==============  =========================================================
 
 With the straps at their defaults (band 0, fine 512, preset 0) CTRL reads 0x000B after reset and GAINS reads
@@ -214,7 +249,9 @@ Co-simulation
 
 ``rtl/weavelock_cosim.sv`` wraps the logic for ngspice's ``d_cosim`` with one input vector and one output
 vector, because the Verilator bridge reorders named ports. The register port is tied off, so the straps set
-every code. In a ``d_cosim`` bracket list the first node is the most significant bit, so the nodes are
+every code. ``cal_band_step`` is tied to 205 inside the wrapper, the step from band 37 to band 36 at fine
+433 in the typical parameters of ``tests/cases/model_params_typical.json`` (measured bands of ``make
+logic-cases`` on the schematic). In a ``d_cosim`` bracket list the first node is the most significant bit, so the nodes are
 listed in exactly this order:
 
 ======  ===================================================================================
@@ -257,8 +294,9 @@ The logic bench runs the RTL on Verilator and closes its loops around the phase-
 ``python3 -m weavelock.benches.logic`` first runs ``make -s reset-test``, then verilates
 ``rtl/weavelock_logic.sv`` once into the run folder and runs every case of ``tb/logic_bench.py`` in one
 cocotb process. Each case starts the logic from reset through ``weavelock.model.cosim.run``. The block
-parameters are those of the typical and fast corners, from ``tests/cases/model_params_typical.json`` and
-``tests/cases/model_params_fast.json`` (``make logic-cases`` writes them). We take the fast set as well
+parameters come from ``tests/cases/model_params_CORNER.json`` (``make logic-cases`` writes them). The
+search cases run at the typical and fast corners, the hop and gear cases at typical, slow and fast, and
+the bench fails when one of the three files is missing. We take the fast set for the search
 because its band 63 sits near 14.8 GHz, so a cold start there at M = 4 begins near +269%, deep in the
 QFD's alias zone.
 
@@ -327,6 +365,29 @@ boost written as 20 before PHASE                       1       lock within 1250 
                                                                into TRACK at most 21 LSB
 preset release with a QFD hold                         1       the hold is seen, preset band kept, lock on
                                                                the 16th edge, no lol
+hop up from fine 880 and down from 143 on a ramp of    6       one hop in that direction, fine code moved
+0.02 LSB a cycle, 5.0 GHz band, all three corners              by the BAND_STEP strap (true step) within
+                                                               1 LSB, error within 10 ps for 256 cycles,
+                                                               learnt step within 3 LSB of the true step,
+                                                               lock held, no lol
+supply step of 30 fine LSB, fine code 20 LSB below     3       one hop up within 256 cycles, lock held, no
+the threshold, all three corners                               lol, error within 10 ps at the end
+two hops on the ramp from a strap 2 LSB below the      3       each learnt step within 3 LSB of its hop's
+true step, all three corners                                   true step, error within 20 ps, lock held
+cold start at M = 5 from band 0, all three corners     3       lock within 1250 cycles at the target,
+                                                               PHASE on two adjacent bands, measured step
+                                                               within 3 LSB of the true step
+20 ps step with and without the gear, all three        3       t63 within 1 cycle, peak-to-peak TIE of the
+corners                                                        limit cycle within 0.5 ps, lock held
+band 63 (0) drifting up (down) at 0.15 LSB a cycle     2       no hop, lol with the fine code within 8 LSB
+                                                               of the rail and BAND next
+BAND_STEP written over the strap before the first hop  1       read-back, fine code moved by the written
+                                                               step within 1 LSB, hop counted
+GAINS and CTRL written in the two cycles before a hop  1       the hop in the same cycle as without the
+                                                               writes, HOP, HOP_STATUS, GAINS and CTRL read
+                                                               back, lock held
+M = 4 written 100 cycles after a hop, ramp stopped     1       lol, relock at 4.0 GHz within 1250 cycles,
+                                                               no search_fail, measured step within 3 LSB
 =====================================================  ======  ==========================================
 
 These carry over every case of the SystemVerilog-loop testbench: its cold starts and alias-zone starts by
@@ -340,6 +401,13 @@ previous samples equal to the first ones, so for the startup hold we make the do
 reference glitch of half an I period for one cycle right after a preset release. The register cases and
 the repeated jumps place each event from an earlier run. The model is deterministic, so a run with one
 more event repeats every cycle before it exactly.
+
+The hop cases start from a preset at a chosen fine code of the 5.0 GHz band, with f_ref set so that the
+target lies there, and drift the DCO with the scenario event ``freq_ramp``. That event applies a relative
+frequency change at every cycle from its own until another ramp event replaces it (0 stops it). The
+ramp of 0.02 LSB a cycle is about two thirds of what the integral can follow at k = 5 (1/32 LSB a
+cycle), so it runs without the gear. The true step of a hop is the fine code on the next band that gives
+the frequency of the mean code of the 16 cycles before the hop, from the model's band table.
 
 Verilator is two-state, so this bench cannot see an unknown output. Unknown outputs are left to the Icarus
 reset test, which the bench runs first and whose ``reset_unknown_outputs`` it prints.
