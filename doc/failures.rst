@@ -252,3 +252,19 @@ then allowed for an eight-core machine with little else running. Each is now the
 times 1.8 for the slower of the project's machines, times 2 for two cores shared with the widest other
 bench, times 1.3, and never under 10 minutes (``signoff/weavelock.toml``). The two-core run of cc26411 then
 passed with every bench inside its time-out.
+
+Band-step measurement ran off the fine span near band 63
+--------------------------------------------------------
+
+The first logic bench run with the band-step measurement (``python3 -m weavelock.benches.logic`` on the
+working tree just before commit 72cf3e0) failed the six cases with the target at fine 768 of band 63. PHASE hopped
+down to band 62 with the 205 LSB strap step, but a band step near band 63 is about twice that, so the
+second PHASE ran into the fine rail and the search ended in FAIL. A second PHASE that reaches a rail or its
+cap now undoes the hop and enters TRACK with the old step.
+
+Lock declared during a geared run
+---------------------------------
+
+After that fix the same cases locked 1.2% off target. The undone hop left a large phase error, the gear
+swung the fine code by about 100 LSB, and because runs in gear no longer count as long runs, the good-cycle
+count ran on through the swing. Before lock, a cycle in gear now restarts the count as a long run does.

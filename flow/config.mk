@@ -21,8 +21,8 @@ export HOLD_SLACK_MARGIN = 20
 
 # About 1,500 cells and 190 um2 after synthesis, 220 um2 once placed, so the 25.65 um core fills to a
 # third. A core of 21.6 um (47%) routed too, but detailed routing took 2.5 minutes longer.
-export DIE_AREA      = 0 0 30 30
-export CORE_AREA     = 2.16 2.16 27.81 27.81
+export DIE_AREA      = 0 0 44 44
+export CORE_AREA     = 2.16 2.16 41.85 41.85
 export PLACE_DENSITY = 0.60
 
 # Two sites of padding in global placement and one in detailed placement keep most cells from abutting,

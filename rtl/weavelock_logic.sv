@@ -195,6 +195,8 @@ module weavelock_logic #(
     logic               hop_rising, hop_rising_next;
     logic [15:0]        hop_origin, hop_origin_next;
     logic               measuring, measuring_next;
+    logic [15:0]        fine_sum, fine_sum_next;
+    logic [15:0]        fine_mean;
     logic               window_open, window_open_next;
     logic               window_dirty, window_dirty_next;
     logic [7:0]         frame_cycles, frame_cycles_next;
@@ -231,12 +233,14 @@ module weavelock_logic #(
     logic [15:0] track_acc;
     logic [9:0]  track_fine;
     logic        hop_up, hop_down;
+    logic        shift_down;
+    logic [16:0] shift_sum;
+    logic        shift_room;
     logic [15:0] hopped_acc;
     logic [9:0]  tracked_fine;
     logic        measure_up;
-    logic        measure_room;
-    logic signed [18:0] measured_step;
-    logic signed [18:0] window_step;
+    logic signed [18:0] step_change;
+    logic signed [18:0] step_estimate;
     logic [15:0] stride_step;
     logic [2:0]  net_now;
     logic        fine_at_rail;
@@ -314,17 +318,22 @@ module weavelock_logic #(
     assign hop_up   = hop_enable && hop_wait == 9'd0 && track_fine > HOP_HIGH && band_code != 6'd63;
     assign hop_down = hop_enable && hop_wait == 9'd0 && track_fine < HOP_LOW && band_code != 6'd0;
 
-    assign hopped_acc   = add_sat(track_acc, learnt, hop_down);
+    // One adder serves the hops of TRACK and the measurement hop of PHASE, where track_acc is the
+    // plain integral. Its carry tells whether the shifted code stays inside 0..1023.
+    assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && integral_acc[15]);
+    assign shift_down   = (state == TRACK) ? hop_down : !measure_up;
+    assign shift_sum    = shift_down ? {1'b0, track_acc} + {1'b0, learnt} : {1'b0, track_acc} - {1'b0, learnt};
+    assign shift_room   = !shift_sum[16];
+    assign hopped_acc   = shift_room ? shift_sum[15:0] : {16{shift_down}};
     assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
 
-    // Step estimates in the sign of the hop, from the search's measurement and from a TRACK window
-    assign measured_step = hop_rising ? 19'(hop_origin) - 19'(integral_acc) : 19'(integral_acc) - 19'(hop_origin);
-    assign window_step   = hop_rising ? 19'(hop_origin) - 19'(track_acc) + 19'(slope)
-                                      : 19'(track_acc) - 19'(hop_origin) - 19'(slope);
-
-    // Band step measurement at the end of the first PHASE of a search
-    assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && integral_acc[15]);
-    assign measure_room = measure_up ? integral_acc >= learnt : {1'b0, integral_acc} + {1'b0, learnt} <= 17'hFFFF;
+    // Step estimate in the sign of the hop, from a TRACK window's change less the slope, or in PHASE
+    // from the mean fine codes of the two windows. At an exit of PHASE fine_mean sums the 64 codes of
+    // its quiet window, which is their mean in accumulator units.
+    assign fine_mean     = fine_sum + {6'd0, fine_code};
+    assign step_change   = (state == TRACK) ? 19'(hop_origin) - 19'(track_acc) + 19'(slope)
+                                            : 19'(hop_origin) - 19'(fine_mean);
+    assign step_estimate = hop_rising ? step_change : -step_change;
 
     wire        clear_lol = write_status && reg_wdata[1];
     wire [9:0]  acc_fine  = acc[15:6];
@@ -480,7 +489,7 @@ module weavelock_logic #(
                 // takes the accumulator's change as the band step. Near the ends of the range a band
                 // step can be twice the learnt one, so a second PHASE that reaches a rail or its cap
                 // undoes the hop and enters TRACK with the old step.
-                if (measuring && (integral_acc[15:6] == 10'd0 || integral_acc[15:6] == 10'h3FF ||
+                if (measuring && (track_fine == 10'd0 || track_fine == 10'h3FF ||
                                   cycles == 11'(PHASE_CAP - 1))) begin
                     band_next  = hop_rising ? band_code - 6'd1 : band_code + 6'd1;
                     acc_next   = hop_origin;
@@ -488,12 +497,12 @@ module weavelock_logic #(
                 end else if (rail_next == 7'(RAIL_CYCLES) || cycles == 11'(PHASE_CAP - 1)) begin
                     state_next = FAIL;
                 end else if (quiet_next == 7'(PHASE_WINDOW) && measuring) begin
-                    if (measured_step > 19'sd0) learnt_next = 16'(measured_step);
+                    if (step_estimate > 19'sd0) learnt_next = 16'(step_estimate);
                     state_next = TRACK;
-                end else if (quiet_next == 7'(PHASE_WINDOW) && hop_enable && measure_room) begin
+                end else if (quiet_next == 7'(PHASE_WINDOW) && hop_enable && shift_room) begin
                     band_next       = measure_up ? band_code + 6'd1 : band_code - 6'd1;
-                    acc_next        = measure_up ? integral_acc - learnt : integral_acc + learnt;
-                    hop_origin_next = integral_acc;
+                    acc_next        = hopped_acc;
+                    hop_origin_next = fine_mean;
                     hop_rising_next = measure_up;
                     hop_wait_next   = 9'(HOP_SPACING);
                     measuring_next  = 1'b1;
@@ -527,8 +536,8 @@ module weavelock_logic #(
                 // term takes out the drift of the accumulator that a frequency ramp gives.
                 if (window_open && hop_wait == 9'd1) begin
                     window_open_next = 1'b0;
-                    if (!window_dirty_next && window_step > 19'sd0 && window_step < 19'sh10000)
-                        learnt_next = 16'(window_step);
+                    if (!window_dirty_next && step_estimate > 19'sd0 && step_estimate < 19'sh10000)
+                        learnt_next = 16'(step_estimate);
                 end
 
                 // Slope frames of 256 cycles, kept only when they held no hop and no geared run
@@ -626,6 +635,11 @@ module weavelock_logic #(
         end
 
         if (write_hop) learnt_next = {written_step, 6'd0};
+
+        // Fine codes out, summed over the quiet window. The boost holds a frequency error of several LSB
+        // in its duty cycle while the integral stands still, so the measurement takes the mean code and
+        // not the accumulator.
+        fine_sum_next = (quiet_next == 7'd0) ? 16'd0 : fine_sum + {6'd0, fine_code};
     end
 
     // Fine code out, with the PHASE boost
@@ -672,6 +686,7 @@ module weavelock_logic #(
             hop_rising     <= 1'b0;
             hop_origin     <= 16'd0;
             measuring      <= 1'b0;
+            fine_sum       <= 16'd0;
             window_open    <= 1'b0;
             window_dirty   <= 1'b0;
             frame_cycles   <= 8'd0;
@@ -710,6 +725,7 @@ module weavelock_logic #(
             hop_rising     <= hop_rising_next;
             hop_origin     <= hop_origin_next;
             measuring      <= measuring_next;
+            fine_sum       <= fine_sum_next;
             window_open    <= window_open_next;
             window_dirty   <= window_dirty_next;
             frame_cycles   <= frame_cycles_next;

@@ -200,7 +200,7 @@ def check_no_jump(result, trace, boost=32):
 
 async def cold_start(dut, result, corner, m, band, phase=0.125):
     scenario = Scenario(result.name, m=m, f_ref_hz=F_REF, cal_band=band, cycles=LOCK_LIMIT + 50, stop_on_lock=True,
-                        start_phase=phase)
+                        start_phase=phase, events=[Event(0, "read", 0, HOP_STATUS)])
     trace = await run(dut, parameters(corner), scenario)
     note_lock(result, trace)
 
@@ -208,6 +208,7 @@ async def cold_start(dut, result, corner, m, band, phase=0.125):
     result.check("search_fail never set", not trace.search_fail.any())
     check_at_target(result, trace, index)
     check_no_jump(result, trace)
+    check_measured(result, corner, trace, index)
 
 
 def band_at_mid_fine(corner, frequency):
@@ -787,28 +788,19 @@ def phase_bands(trace, start=0):
 
 
 def check_measured(result, corner, trace, lock, start=0):
-    """The step the search measured in PHASE, against the true step between the two bands it used."""
+    """The step the search measured in PHASE, against the true step between the two bands it used at
+    the mean code of the 16 cycles before lock. HOP_STATUS must be read from the run's start."""
     bands = phase_bands(trace, start)
     result.check("PHASE ran on two adjacent bands", len(bands) == 2 and abs(bands[1] - bands[0]) == 1)
-    if len(bands) != 2 or lock < 0 or lock + 18 > len(trace):
+    if len(bands) != 2 or lock < 16:
         return
     band = int(trace.band[lock])
-    truth = true_step(corner, band, float(trace.fine[lock:lock + 16].mean()), bands[0] - band)
-    learnt = learnt_at(trace, lock + 2)
+    truth = true_step(corner, band, float(trace.fine[lock - 16:lock].mean()), bands[0] - band)
+    learnt = learnt_at(trace, lock)
     result.figures.update(true_step=round(truth, 1), learnt_step=learnt)
     result.note(f"PHASE on bands {bands[0]} and {bands[1]}, true step {truth:.1f}, learnt {learnt}")
     result.check(f"the measured step within {LEARNT_TOLERANCE} LSB of the true step",
                  band == bands[1] and abs(learnt - truth) <= LEARNT_TOLERANCE)
-
-
-async def measured_step(dut, result, corner):
-    scenario = Scenario(result.name, m=5, f_ref_hz=F_REF, cal_band=0, cycles=LOCK_LIMIT + 50, stop_on_lock=True,
-                        events=[Event(0, "read", 0, HOP_STATUS)])
-    trace = await run(dut, parameters(corner), scenario)
-    note_lock(result, trace)
-    index = check_lock_in_time(result, trace)
-    check_at_target(result, trace, index)
-    check_measured(result, corner, trace, index)
 
 
 async def hop_m_change(dut, result, corner):
@@ -885,7 +877,7 @@ def case(name, function, *arguments):
     CASES.append((name, function, arguments))
 
 
-for corner in CORNERS:
+for corner in HOP_CORNERS:
     for m in (4, 5, 6):
         for band in (0, 32, 63):
             case(f"cold_m{m}_band{band}_{corner}", cold_start, corner, m, band)
@@ -951,7 +943,6 @@ for corner in HOP_CORNERS:
         case(f"hop_{'up' if direction > 0 else 'down'}_{corner}", hop_ramp, corner, direction)
     case(f"hop_supply_step_{corner}", hop_supply, corner)
     case(f"ramp_learning_{corner}", ramp_learning, corner)
-    case(f"measured_step_{corner}", measured_step, corner)
     case(f"gear_20ps_{corner}", gear_step, corner)
 for band in (63, 0):
     case(f"hop_end_band{band}_typical", hop_end_band, "typical", band)
