@@ -314,15 +314,17 @@ module weavelock_logic #(
     assign track_acc     = rewind ? rewound_acc : integral_acc;
     assign track_fine    = track_acc[15:6];
 
-    // Band hops leave the frequency where it was, so band + 1 takes the step off the accumulator
-    assign hop_up   = hop_enable && hop_wait == 9'd0 && track_fine > HOP_HIGH && band_code != 6'd63;
-    assign hop_down = hop_enable && hop_wait == 9'd0 && track_fine < HOP_LOW && band_code != 6'd0;
+    // Band hops leave the frequency where it was, so band + 1 takes the step off the accumulator. A hop
+    // works from the registered accumulator and drops that cycle's decision, which keeps the late
+    // bb_up out of the hop's adder and the learning. A hop waits for a cycle without a gear reversal.
+    assign hop_up   = hop_enable && hop_wait == 9'd0 && acc[15:6] > HOP_HIGH && band_code != 6'd63 && !rewind;
+    assign hop_down = hop_enable && hop_wait == 9'd0 && acc[15:6] < HOP_LOW && band_code != 6'd0 && !rewind;
 
-    // One adder serves the hops of TRACK and the measurement hop of PHASE, where track_acc is the
-    // plain integral. Its carry tells whether the shifted code stays inside 0..1023.
-    assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && integral_acc[15]);
+    // One adder serves the hops of TRACK and the measurement hop of PHASE. Its carry tells whether the
+    // shifted code stays inside 0..1023.
+    assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && acc[15]);
     assign shift_down   = (state == TRACK) ? hop_down : !measure_up;
-    assign shift_sum    = shift_down ? {1'b0, track_acc} + {1'b0, learnt} : {1'b0, track_acc} - {1'b0, learnt};
+    assign shift_sum    = shift_down ? {1'b0, acc} + {1'b0, learnt} : {1'b0, acc} - {1'b0, learnt};
     assign shift_room   = !shift_sum[16];
     assign hopped_acc   = shift_room ? shift_sum[15:0] : {16{shift_down}};
     assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
@@ -331,7 +333,7 @@ module weavelock_logic #(
     // from the mean fine codes of the two windows. At an exit of PHASE fine_mean sums the 64 codes of
     // its quiet window, which is their mean in accumulator units.
     assign fine_mean     = fine_sum + {6'd0, fine_code};
-    assign step_change   = (state == TRACK) ? 19'(hop_origin) - 19'(track_acc) + 19'(slope)
+    assign step_change   = (state == TRACK) ? 19'(hop_origin) - 19'(acc) + 19'(slope)
                                             : 19'(hop_origin) - 19'(fine_mean);
     assign step_estimate = hop_rising ? step_change : -step_change;
 
@@ -522,7 +524,7 @@ module weavelock_logic #(
                     band_next         = hop_up ? band_code + 6'd1 : band_code - 6'd1;
                     acc_next          = hopped_acc;
                     mark_next         = add_sat(mark_next, learnt, hop_down);
-                    hop_origin_next   = track_acc;
+                    hop_origin_next   = acc;
                     hop_rising_next   = hop_up;
                     hop_wait_next     = 9'(HOP_SPACING);
                     hop_count_next    = hop_count + 6'd1;
@@ -532,21 +534,22 @@ module weavelock_logic #(
                     window_dirty_next = window_dirty || gear_active;
                 end
 
-                // Learning window, closed on the last cycle before the next hop may come. The slope
-                // term takes out the drift of the accumulator that a frequency ramp gives.
-                if (window_open && hop_wait == 9'd1) begin
-                    window_open_next = 1'b0;
-                    if (!window_dirty_next && step_estimate > 19'sd0 && step_estimate < 19'sh10000)
+                // Learning window, closed 256 updates after the hop on the registered accumulator. The
+                // slope term takes out the drift of the accumulator that a frequency ramp gives.
+                if (window_open && hop_wait == 9'd0) begin
+                    window_open_next = hop_up || hop_down;
+                    if (!window_dirty && step_estimate > 19'sd0 && step_estimate < 19'sh10000)
                         learnt_next = 16'(step_estimate);
                 end
 
-                // Slope frames of 256 cycles, kept only when they held no hop and no geared run
+                // Slope frames of 256 updates on the registered accumulator, kept only when they held
+                // no hop and no geared run. This cycle's update falls in the next frame.
                 frame_cycles_next = frame_cycles + 8'd1;
                 frame_dirty_next  = frame_dirty || gear_active || hop_up || hop_down;
                 if (frame_cycles == 8'(FRAME_CYCLES - 1)) begin
-                    if (!frame_dirty_next) slope_next = 17'($signed({1'b0, acc_next}) - $signed({1'b0, frame_start}));
-                    frame_start_next = acc_next;
-                    frame_dirty_next = 1'b0;
+                    if (!frame_dirty) slope_next = 17'($signed({1'b0, acc}) - $signed({1'b0, frame_start}));
+                    frame_start_next = acc;
+                    frame_dirty_next = gear_active || hop_up || hop_down;
                 end
 
                 // QFD net count, saturating at -4 and +3. The first cycles after entry are
