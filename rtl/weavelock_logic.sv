@@ -222,12 +222,13 @@ module weavelock_logic #(
     logic [5:0]  run_now;
     logic [2:0]  gear;
     logic [3:0]  base_shift;
-    logic [3:0]  step_shift;
     logic [3:0]  grown_shift;
+    logic [5:0]  run_longer;
+    logic [3:0]  step_shift [2];
+    logic [15:0] step_sum [2];
     logic        decision_reversal;
     logic        rewind;
     logic        gear_active;
-    logic [15:0] integral_step;
     logic [15:0] integral_acc;
     logic [15:0] rewound_acc;
     logic [15:0] track_acc;
@@ -276,7 +277,6 @@ module weavelock_logic #(
         gear_shift_next   = gear_shift;
         gear_count_next   = '0;
         grown_shift       = geared ? gear_shift : base_shift;
-        step_shift        = base_shift;
         rewind            = 1'b0;
 
         if (state == TRACK && gear_enable) begin
@@ -296,20 +296,35 @@ module weavelock_logic #(
                 end else begin
                     gear_count_next = gear_count - 1'b1;
                 end
-                step_shift = gear_shift_next;
             end else if (geared) begin
                 geared_next     = 1'b1;
                 gear_count_next = gear_count;
-                step_shift      = gear_shift;
             end
         end
 
-        if (step_shift < base_shift) step_shift = base_shift;
         gear_active = geared || geared_next;
     end
 
-    assign integral_step = 16'd1 << step_shift;
-    assign integral_acc  = add_sat(acc, integral_step, bb_up);
+    // The integral's step and sum for either decision, from registers only. bb_up comes half a cycle
+    // late, so it only picks one of the two sums.
+    assign run_longer = (run == 6'd63) ? run : run + 6'd1;
+
+    always_comb begin
+        for (int decision = 0; decision < 2; decision++) begin
+            step_shift[decision] = base_shift;
+            if (state == TRACK && gear_enable && !(geared && run != 6'd0 && decision != int'(last_decision))) begin
+                if (run != 6'd0 && decision == int'(last_decision) && run_longer > 6'(GEAR_RUN))
+                    step_shift[decision] = (gear_count == '0 && grown_shift < 4'(GEAR_CAP_SHIFT)) ? grown_shift + 4'd1
+                                                                                              : grown_shift;
+                else if (geared)
+                    step_shift[decision] = gear_shift;
+            end
+            if (step_shift[decision] < base_shift) step_shift[decision] = base_shift;
+            step_sum[decision] = add_sat(acc, 16'd1 << step_shift[decision], decision == 1);
+        end
+    end
+
+    assign integral_acc  = bb_up ? step_sum[1] : step_sum[0];
     assign rewound_acc   = 16'(({1'b0, acc} + {1'b0, mark}) >> 1);
     assign track_acc     = rewind ? rewound_acc : integral_acc;
     assign track_fine    = track_acc[15:6];
