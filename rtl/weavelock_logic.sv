@@ -249,8 +249,13 @@ module weavelock_logic #(
     logic        long_run;
     logic        fault;
     logic [9:0]  next_fine;
-    logic [10:0] boosted;
-    logic [9:0]  boosted_fine;
+    logic [10:0] boosted [2];
+    logic [9:0]  phase_fine [2];
+    logic [10:0] hop_boosted [2];
+    logic [9:0]  hop_fine [2];
+    logic        step_rail [2];
+    logic        track_rail;
+    logic        measure_hop;
 
     function automatic logic [15:0] add_sat(input logic [15:0] value, input logic [15:0] step,
                                             input logic up);
@@ -324,6 +329,19 @@ module weavelock_logic #(
         end
     end
 
+    // Rail and PHASE code out with the boost, for either decision
+    for (genvar decision = 0; decision < 2; decision++) begin : per_decision
+        wire [9:0] sum_fine = step_sum[decision][15:6];
+
+        assign step_rail[decision]  = sum_fine == 10'd0 || sum_fine == 10'h3FF;
+        assign boosted[decision]    = (decision == 1) ? {1'b0, sum_fine} + {5'd0, boost} : {1'b0, sum_fine} - {5'd0, boost};
+        assign phase_fine[decision] = (boosted[decision] > 11'h3FF) ? {10{decision == 1}} : boosted[decision][9:0];
+
+        assign hop_boosted[decision] = (decision == 1) ? {1'b0, hopped_acc[15:6]} + {5'd0, boost}
+                                                       : {1'b0, hopped_acc[15:6]} - {5'd0, boost};
+        assign hop_fine[decision]    = (hop_boosted[decision] > 11'h3FF) ? {10{decision == 1}} : hop_boosted[decision][9:0];
+    end
+
     assign integral_acc  = bb_up ? step_sum[1] : step_sum[0];
     assign rewound_acc   = 16'(({1'b0, acc} + {1'b0, mark}) >> 1);
     assign track_acc     = rewind ? rewound_acc : integral_acc;
@@ -343,6 +361,9 @@ module weavelock_logic #(
     assign shift_room   = !shift_sum[16];
     assign hopped_acc   = shift_room ? shift_sum[15:0] : {16{shift_down}};
     assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
+    assign track_rail   = (hop_up || hop_down) ? (tracked_fine == 10'd0 || tracked_fine == 10'h3FF) :
+                          rewind               ? (rewound_acc[15:6] == 10'd0 || rewound_acc[15:6] == 10'h3FF) :
+                          bb_up                ? step_rail[1] : step_rail[0];
 
     // Step estimate in the sign of the hop, from a TRACK window's change less the slope, or in PHASE
     // from the mean fine codes of the two windows. At an exit of PHASE fine_mean sums the 64 codes of
@@ -394,6 +415,7 @@ module weavelock_logic #(
         fault               = 1'b0;
 
         learnt_next         = learnt;
+        measure_hop         = 1'b0;
         hop_wait_next       = (hop_wait == 9'd0) ? hop_wait : hop_wait - 9'd1;
         hop_rising_next     = hop_rising;
         hop_origin_next     = hop_origin;
@@ -520,6 +542,7 @@ module weavelock_logic #(
                     band_next       = measure_up ? band_code + 6'd1 : band_code - 6'd1;
                     acc_next        = hopped_acc;
                     hop_origin_next = fine_mean;
+                    measure_hop     = 1'b1;
                     hop_rising_next = measure_up;
                     hop_wait_next   = 9'(HOP_SPACING);
                     measuring_next  = 1'b1;
@@ -579,7 +602,7 @@ module weavelock_logic #(
                 long_run = run_now >= 6'(LOL_RUN) && !gear_active;
                 fault    = (lock_q && long_run) ||
                            ($signed(net_now) > 3'sd1) || ($signed(net_now) < -3'sd1) ||
-                           tracked_fine == 10'd0 || tracked_fine == 10'h3FF;
+                           track_rail;
 
                 // Relock budget, restored by a long enough lock
                 if (lock_q) locked_cycles_next = locked_cycles + 10'd1;
@@ -660,18 +683,16 @@ module weavelock_logic #(
         fine_sum_next = (quiet_next == 7'd0) ? 16'd0 : fine_sum + {6'd0, fine_code};
     end
 
-    // Fine code out, with the PHASE boost
-    assign next_fine    = acc_next[15:6];
-    assign boosted      = bb_up ? {1'b0, next_fine} + {5'd0, boost} : {1'b0, next_fine} - {5'd0, boost};
-    assign boosted_fine = boosted[9:0];
+    // Fine code out. The boosted PHASE codes come ready for either decision.
+    assign next_fine = acc_next[15:6];
 
     always_comb begin
         if (state_next == FAIL)
             fine_next = fine_code;
-        else if (state_next == PHASE && boosted > 11'h3FF)
-            fine_next = bb_up ? 10'h3FF : 10'h000;
+        else if (state_next == PHASE && measure_hop)
+            fine_next = bb_up ? hop_fine[1] : hop_fine[0];
         else if (state_next == PHASE)
-            fine_next = boosted_fine;
+            fine_next = bb_up ? phase_fine[1] : phase_fine[0];
         else
             fine_next = next_fine;
     end
