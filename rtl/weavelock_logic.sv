@@ -238,6 +238,7 @@ module weavelock_logic #(
     logic [16:0] shift_sum;
     logic        shift_room;
     logic [15:0] hopped_acc;
+    logic [15:0] hopped_mark;
     logic [9:0]  tracked_fine;
     logic        measure_up;
     logic signed [18:0] step_change;
@@ -356,10 +357,11 @@ module weavelock_logic #(
     // One adder serves the hops of TRACK and the measurement hop of PHASE. Its carry tells whether the
     // shifted code stays inside 0..1023.
     assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && acc[15]);
-    assign shift_down   = (state == TRACK) ? hop_down : !measure_up;
+    assign shift_down   = (state == TRACK) ? acc[15:6] < HOP_LOW : !measure_up;
     assign shift_sum    = shift_down ? {1'b0, acc} + {1'b0, learnt} : {1'b0, acc} - {1'b0, learnt};
     assign shift_room   = !shift_sum[16];
     assign hopped_acc   = shift_room ? shift_sum[15:0] : {16{shift_down}};
+    assign hopped_mark  = add_sat(mark, learnt, shift_down);
     assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
     assign track_rail   = (hop_up || hop_down) ? (tracked_fine == 10'd0 || tracked_fine == 10'h3FF) :
                           rewind               ? (rewound_acc[15:6] == 10'd0 || rewound_acc[15:6] == 10'h3FF) :
@@ -561,7 +563,7 @@ module weavelock_logic #(
                 if (hop_up || hop_down) begin
                     band_next         = hop_up ? band_code + 6'd1 : band_code - 6'd1;
                     acc_next          = hopped_acc;
-                    mark_next         = add_sat(mark_next, learnt, hop_down);
+                    mark_next         = decision_reversal ? hopped_acc : hopped_mark;
                     hop_origin_next   = acc;
                     hop_rising_next   = hop_up;
                     hop_wait_next     = 9'(HOP_SPACING);
