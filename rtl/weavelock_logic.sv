@@ -343,7 +343,8 @@ module weavelock_logic #(
         assign hop_fine[decision]    = (hop_boosted[decision] > 11'h3FF) ? {10{decision == 1}} : hop_boosted[decision][9:0];
     end
 
-    assign integral_acc  = bb_up ? step_sum[1] : step_sum[0];
+    // An and-or pick rather than a mux, so that synthesis does not share the two adders again.
+    assign integral_acc  = ({16{bb_up}} & step_sum[1]) | ({16{!bb_up}} & step_sum[0]);
     assign rewound_acc   = 16'(({1'b0, acc} + {1'b0, mark}) >> 1);
     assign track_acc     = rewind ? rewound_acc : integral_acc;
     assign track_fine    = track_acc[15:6];
@@ -692,9 +693,9 @@ module weavelock_logic #(
         if (state_next == FAIL)
             fine_next = fine_code;
         else if (state_next == PHASE && measure_hop)
-            fine_next = bb_up ? hop_fine[1] : hop_fine[0];
+            fine_next = ({10{bb_up}} & hop_fine[1]) | ({10{!bb_up}} & hop_fine[0]);
         else if (state_next == PHASE)
-            fine_next = bb_up ? phase_fine[1] : phase_fine[0];
+            fine_next = ({10{bb_up}} & phase_fine[1]) | ({10{!bb_up}} & phase_fine[0]);
         else
             fine_next = next_fine;
     end
