@@ -268,3 +268,13 @@ Lock declared during a geared run
 After that fix the same cases locked 1.2% off target. The undone hop left a large phase error, the gear
 swung the fine code by about 100 LSB, and because runs in gear no longer count as long runs, the good-cycle
 count ran on through the swing. Before lock, a cycle in gear now restarts the count as a long run does.
+
+Band-step measurement read the accumulator under the boost
+----------------------------------------------------------
+
+In model cold starts at M = 4, 5 and 6 from bands 0 and 63 at the three corners (RTL of b237ba6), the
+step measured in PHASE missed the true step by up to 6 LSB (slow, M = 5), and the logic bench's case
+measured_step_fast missed by 5.9 LSB. PHASE's boost of 32 LSB holds a frequency error of several LSB in the duty cycle of
+its decisions, and its quiet window ends while the integral still carries that error. A hop whose step is
+4 LSB or more off sets off the gear, and the learning then drops every window. The measurement now takes
+the mean fine code over each quiet window, which missed by 3 LSB at most in 27 cold starts at three corners.

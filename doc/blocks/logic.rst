@@ -145,6 +145,12 @@ Each decision adds 2^(6-k) to ``acc`` when ``bb_up`` = 1 and subtracts it otherw
 k = 0 one decision moves the fine code by one LSB. At k = 5 it moves ``acc`` by 2, so 32 equal decisions
 move the fine code by one LSB. A k_track above 6 is taken as 6.
 
+``bb_up`` is retimed on the falling edge and reaches the logic about 2.2 ns into the cycle, so it has
+less than half a cycle to settle. The logic therefore forms the integral's sum, its rail check and the
+boosted PHASE code for both decisions from registers, and the decision only picks one of each. The pick
+is written as an and-or, because synthesis folds a plain multiplexer of two sums back into one adder
+behind the decision.
+
 Whenever the accumulator is loaded from a fine code its low six bits are set to 32 (mid-LSB). A run of up
 decisions from a fresh preset therefore moves the fine code after 16 decisions and then once every 32.
 
@@ -185,20 +191,26 @@ five cycles after release.
 Band hops and the gear
 ----------------------
 
-When ``hop_enable`` is set and the fine code after a TRACK update leaves 128 to 895, the band steps by one
-toward the side the code left, and the accumulator moves by the learnt step the other way (band + 1 takes
-the step off). The frequency then stays where it was and the code lands about a band step inside the
-threshold. No hop follows another within 256 cycles, and at band 0 and 63 there is no hop in that
-direction, so the code runs on to the rail and sets loss of lock as before. The step is learnt in the 256
-cycles after each hop. We take the accumulator's change over that window (A1 - A0, before the shift to
-after the window) and remove its own drift, measured as the change over the last free-running 256-cycle
-frame in TRACK that held no hop and no gear. Up-hops use A0 - A1 + slope and down-hops A1 - A0 - slope. A
-window that holds a gear cycle, or that TRACK leaves, is dropped and the step stays. The first value comes
-from the search. At PHASE's first exit the logic hops once (up when the fine code is at 512 or more, down
-otherwise, the other way at band 0 and 63), runs PHASE again on the new band and takes the accumulator's
-change as the step. If that second PHASE reaches a fine rail or its cap, as it can near the ends of the
-range where a band step is larger, the hop is undone and TRACK starts with the old step. A preset start
-takes the step from HOP.band_step.
+When ``hop_enable`` is set and the fine code in TRACK leaves 128 to 895, the band steps by one toward the
+side the code left, and the accumulator moves by the learnt step the other way (band + 1 takes the step
+off). The frequency then stays where it was and the code lands about a band step inside the threshold.
+The shift takes the place of that cycle's integral step, so that ``bb_up``, which arrives half a cycle
+late, does not pass through the hop's adder. A hop waits for a cycle without a gear reversal, and no hop
+follows another within 256 cycles. At band 0 and 63 there is no hop in that direction, so the code runs
+on to the rail and sets loss of lock as before.
+
+The step is learnt in the 256 cycles after each hop. We take the accumulator's change over that window
+(A0 before the shift, A1 after 256 further updates) and remove its own drift, measured as the change
+over the last free-running 256-cycle frame in TRACK that held no hop and no gear. Up-hops use
+A0 - A1 + slope and down-hops A1 - A0 - slope. A window that holds a gear cycle, or that TRACK leaves, is
+dropped and the step stays. A preset start takes the step from HOP.band_step. A search measures it. At
+PHASE's first exit the logic hops once (up when the fine code is at 512 or more, down otherwise, the
+other way at band 0 and 63), runs PHASE again on the new band and takes the change of the mean fine code
+over the two quiet windows of 64 cycles as the step. We take the mean code rather than the accumulator
+because the boost holds an error of several LSB in its duty cycle while the integral stands still. In
+model cold starts the accumulator missed the true step by up to 6 LSB and the mean code by 3 at most. If
+the second PHASE reaches a fine rail or its cap, as it can near the ends of the range where a band step
+is larger, the hop is undone and TRACK starts with the old step.
 
 The gear acts on long runs in TRACK when ``gear_enable`` is set. After ``GEAR_RUN`` equal decisions the
 integral's step doubles every ``GEAR_GROWTH`` decisions from the k_track step up to ``GEAR_CAP``
@@ -270,7 +282,7 @@ appears in its log. Set the model's ``delay`` (we use 40 ps) because the default
 Verification
 ------------
 
-Three checks were run on this RTL, all at one point because no analog corner bears on them.
+The checks below run at one point, because no analog corner bears on them.
 ``verilator --lint-only -Wall rtl/weavelock_logic.sv`` is clean, with one waiver for the unused top bits of
 ``reg_wdata``.
 
@@ -279,11 +291,13 @@ Three checks were run on this RTL, all at one point because no analog corner bea
   with 20 ps edges, and reads the codes through ``dac_bridge`` outputs with 20 ps edges and a 0.7 V high
   level. With ``cal_preset`` = 1, band 37 and fine 600, the codes equal the straps in reset and after
   release, 32 equal decisions move the fine code by exactly one LSB, lock rises on the 16th edge after
-  release, and a run of 47 keeps lock while the 48th decision sets ``lol``. It prints
-  ``smoke_failures = 0``.
+  release, and a run of 47 keeps lock while the 48th decision sets ``lol``. It printed
+  ``smoke_failures = 0`` before the gear. Its runs of 32 and 48 equal decisions now engage the gear,
+  which the tied-off register port cannot turn off, so those checks no longer hold, and the deck was not
+  rerun after the gear went in.
 - ``make reset-test`` runs Icarus with the straps driven, samples every output before the first clock edge,
-  during four clocked reset cycles and for 24 cycles after release, and prints
-  ``reset_unknown_outputs = 0``.
+  during four clocked reset cycles and for 24 cycles after release while the read address steps through
+  all eight registers, and prints ``reset_unknown_outputs = 0``.
 - ``python3 -m weavelock.benches.logic`` closes the logic around the phase-domain model (below).
 
 Logic bench
@@ -316,9 +330,11 @@ synchronizer edges and the RESET exit.
 =====================================================  ======  ==========================================
 Cases                                                  Runs    Pass conditions
 =====================================================  ======  ==========================================
-cold start at M = 4, 5, 6 from bands 0, 32, 63         18      lock within 1250 cycles, no search_fail,
-                                                               at the target at lock, fine code change
-                                                               from PHASE into TRACK at most boost + 1
+cold start at M = 4, 5, 6 from bands 0, 32, 63,        27      lock within 1250 cycles, no search_fail,
+typical, slow and fast                                         at the target at lock, fine code change
+                                                               from PHASE into TRACK at most boost + 1,
+                                                               PHASE on two adjacent bands, measured step
+                                                               within 3 LSB of the true step
 cold start at M = 5 from band 0, 8 start phases        16      as above
 start at +100% and +110% (4 phases) at M = 5, and      11      every locked cycle at the target (never at
 the top of the range at M = 4 fast (+269%), fine               a harmonic), lock within 1250 cycles, no
@@ -374,9 +390,6 @@ supply step of 30 fine LSB, fine code 20 LSB below     3       one hop up within
 the threshold, all three corners                               lol, error within 10 ps at the end
 two hops on the ramp from a strap 2 LSB below the      3       each learnt step within 3 LSB of its hop's
 true step, all three corners                                   true step, error within 20 ps, lock held
-cold start at M = 5 from band 0, all three corners     3       lock within 1250 cycles at the target,
-                                                               PHASE on two adjacent bands, measured step
-                                                               within 3 LSB of the true step
 20 ps step with and without the gear, all three        3       t63 within 1 cycle, peak-to-peak TIE of the
 corners                                                        limit cycle within 0.5 ps, lock held
 band 63 (0) drifting up (down) at 0.15 LSB a cycle     2       no hop, lol with the fine code within 8 LSB
