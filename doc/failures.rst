@@ -264,3 +264,29 @@ was 2.06 ps with the unit in the cell and switched off, against 2.13 ps with it 
 cell before the change, which leaves too little room above 2.0 ps. The unit now has the orientation of the
 13-fin unit, with its gate on ``ring3``, behind an OR (a NOR and an inverter). Switched off, its drive node
 sits at ``vdd``, and the M = 5 swing at fast reads 2.12 ps again.
+
+Band-step measurement ran off the fine span near band 63
+--------------------------------------------------------
+
+The first logic bench run with the band-step measurement (``python3 -m weavelock.benches.logic`` on the
+working tree just before commit 72cf3e0) failed the six cases with the target at fine 768 of band 63. PHASE hopped
+down to band 62 with the 205 LSB strap step, but a band step near band 63 is about twice that, so the
+second PHASE ran into the fine rail and the search ended in FAIL. A second PHASE that reaches a rail or its
+cap now undoes the hop and enters TRACK with the old step.
+
+Lock declared during a geared run
+---------------------------------
+
+After that fix the same cases locked 1.2% off target. The undone hop left a large phase error, the gear
+swung the fine code by about 100 LSB, and because runs in gear no longer count as long runs, the good-cycle
+count ran on through the swing. Before lock, a cycle in gear now restarts the count as a long run does.
+
+Band-step measurement read the accumulator under the boost
+----------------------------------------------------------
+
+In model cold starts at M = 4, 5 and 6 from bands 0 and 63 at the three corners (RTL of b237ba6), the
+step measured in PHASE missed the true step by up to 6 LSB (slow, M = 5), and the logic bench's case
+measured_step_fast missed by 5.9 LSB. PHASE's boost of 32 LSB holds a frequency error of several LSB in the duty cycle of
+its decisions, and its quiet window ends while the integral still carries that error. A hop whose step is
+4 LSB or more off sets off the gear, and the learning then drops every window. The measurement now takes
+the mean fine code over each quiet window, which missed by 3 LSB at most in 27 cold starts at three corners.
