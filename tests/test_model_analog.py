@@ -49,6 +49,26 @@ def open_loop(params, cycles, phase=0.125, noise=False, seed=1):
 
 # DCO
 
+def test_beta_follows_frequency_and_each_m_passes_through_its_own_point():
+    params = Params.single_band(0, 3e9, 9e9, 6e-4, beta_points=[[4e9, 5, 4.8e-4], [5e9, 5, 6e-4], [6e9, 5, 7.2e-4],
+                                                              [4e9, 4, 6e-4], [6e9, 6, 6e-4]])
+    curves = analog.beta_curves(params)
+    assert curves[5](5e9) == pytest.approx(6e-4)
+    assert curves[5](4.5e9) == pytest.approx(4.8e-4 * 4.5 / 4)
+    assert curves[5](7e9) == pytest.approx(7.2e-4 * (7 / 6) ** (math.log(7.2 / 6) / math.log(6 / 5)))
+    assert curves[4](4e9) == pytest.approx(6e-4) and curves[6](6e9) == pytest.approx(6e-4)
+    assert curves[4](5e9) == pytest.approx(6e-4 * 6 / 4.8)
+    dco = Dco(params)
+    f = dco.frequency(0, 0)
+    assert dco.frequency(0, 0, 1, 4) == pytest.approx(f * (1 + curves[4](f)))
+
+
+def test_one_beta_without_points():
+    dco = Dco(ideal())
+    for m in (4, 5, 6):
+        assert dco.frequency(30, 100, 1, m) == pytest.approx(dco.frequency(30, 100) * (1 + 6e-4))
+
+
 def test_band_table_interpolates_log_f_and_period_in_fine():
     params = Params.single_band(0, 1e9, 2e9, 6e-4)
     params.table_bands = [0, 10]

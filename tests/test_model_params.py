@@ -1,9 +1,11 @@
+import dataclasses
 import json
 import math
 
 import pytest
 
-from weavelock.model.params import Params
+from weavelock.model.params import Params, cell_digest
+from weavelock.spice import ROOT
 from weavelock.model.scenario import Event, Scenario, Trace
 
 
@@ -133,3 +135,50 @@ def test_trace_round_trip_and_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         Trace.load(tmp_path / "none.npz")
     assert math.isclose(loaded.f_ref_hz, 250e6)
+
+
+# cell digest of the logic bench's case files
+
+CASES = sorted((ROOT / "tests" / "cases").glob("model_params_*.json"))
+
+
+def test_every_corner_has_a_case_file():
+    assert [path.name for path in CASES] == [f"model_params_{corner}.json" for corner in ("fast", "slow", "typical")]
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_case_files_were_measured_on_the_cells_of_this_tree(path):
+    recorded = json.loads(path.read_text()).get("cell_digest")
+    assert recorded, f"{path.name} records no cell digest: make logic-cases writes it"
+    present = cell_digest(ROOT, header=f'.include "{ROOT}/spice/wires1.spice"\n')
+    changed = sorted(name for name in set(recorded["files"]) | set(present["files"])
+                     if recorded["files"].get(name) != present["files"].get(name))
+    assert not changed, f"{path.name} was measured on other cells ({', '.join(changed)}): run make logic-cases"
+    assert recorded["sha256"] == present["sha256"]
+
+
+def test_cell_digest_follows_a_schematic_and_the_wire_loads(tmp_path):
+    for name in ("cells/dco.sch", "cells/asap7/nfet.sym", "spice/wires1.spice"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    header = f'.include /pdk/models.pm\n.include "{tmp_path}/spice/wires1.spice"\n'
+    first = cell_digest(tmp_path, header)
+    assert sorted(first["files"]) == ["cells/asap7/nfet.sym", "cells/dco.sch", "spice/wires1.spice"]
+    (tmp_path / "cells" / "dco.sch").write_text("changed")
+    second = cell_digest(tmp_path, header)
+    assert second["sha256"] != first["sha256"]
+    assert second["files"]["cells/dco.sch"] != first["files"]["cells/dco.sch"]
+    (tmp_path / "spice" / "wires1.spice").unlink()
+    with pytest.raises(ValueError, match="wires1"):
+        cell_digest(tmp_path, header)
+
+
+def test_beta_points_and_temperature_round_trip(tmp_path):
+    params = dataclasses.replace(hand_params(), beta_points=[[4e9, 4, 5e-4], [5e9, 5, 6e-4], [6e9, 6, 7e-4]],
+                                 temperature_c=25.0, temperature_coefficient=-1.5e-3)
+    params.save(tmp_path / "params.json")
+    assert Params.load(tmp_path / "params.json") == params
+    with pytest.raises(ValueError):
+        dataclasses.replace(hand_params(), beta_points=[[5e9, 7, 6e-4]])
+    with pytest.raises(ValueError):
+        dataclasses.replace(hand_params(), beta_points=[[5e9, 5, -6e-4]])

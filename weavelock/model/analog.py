@@ -41,11 +41,56 @@ def log_spline(bands, frequencies):
     return every, np.exp(CubicSpline(bands, logs)(every))
 
 
+class BetaCurve:
+    """beta against frequency for one M, log beta piecewise linear in log f and carried on past the
+    end points along the end segments."""
+
+    def __init__(self, frequencies, betas, scale=1.0):
+        order = np.argsort(frequencies)
+        self.logs = [math.log(frequencies[i]) for i in order]
+        self.values = [math.log(betas[i] * scale) for i in order]
+
+    def __call__(self, frequency):
+        logs, values = self.logs, self.values
+        if len(logs) == 1:
+            return math.exp(values[0])
+        x = math.log(frequency)
+        segment = 0
+        while segment < len(logs) - 2 and x > logs[segment + 1]:
+            segment += 1
+        slope = (values[segment + 1] - values[segment]) / (logs[segment + 1] - logs[segment])
+        return math.exp(values[segment] + slope * (x - logs[segment]))
+
+
+def beta_curves(params):
+    """beta(f) for M = 4, 5 and 6. The points measured with M = 5's unit give the shape against
+    frequency, and a point of another M scales that shape to pass through it, because that M
+    selects its own unit. Without points beta is params.beta everywhere."""
+    points = params.beta_points
+    if not points:
+        return {ratio: BetaCurve([1.0], [params.beta]) for ratio in (4, 5, 6)}
+    shape = [(f, beta) for f, ratio, beta in points if ratio == 5]
+    if not shape:
+        raise ValueError("beta points need at least one with M = 5")
+    frequencies, betas = zip(*shape)
+    reference = BetaCurve(frequencies, betas)
+    curves = {}
+    for ratio in (4, 5, 6):
+        own = [(f, beta) for f, r, beta in points if r == ratio]
+        if ratio == 5 or not own:
+            curves[ratio] = reference
+        else:
+            f, beta = own[0]
+            curves[ratio] = BetaCurve(frequencies, betas, beta / reference(f))
+    return curves
+
+
 class Dco:
     """Band table with log f a cubic spline in band between measured bands and period linear in fine code."""
 
     def __init__(self, params):
         self.beta = params.beta
+        self.curves = beta_curves(params)
         self.period_fine0 = np.full(BANDS, np.nan)
         self.period_fine1023 = np.full(BANDS, np.nan)
         bands, low = log_spline(params.table_bands, params.table_f_fine0_hz)
@@ -56,16 +101,21 @@ class Dco:
         self._low = self.period_fine0.tolist()
         self._high = self.period_fine1023.tolist()
 
-    def frequency(self, band, fine, bb_up=0):
+    def frequency(self, band, fine, bb_up=0, m=5):
         low = self._low[band]
         if low != low:
             raise ValueError(f"band {band} lies outside the measured band table")
         if not 0 <= fine < FINE_CODES:
             raise ValueError(f"fine code {fine} is out of range")
         period = low + (self._high[band] - low) * fine / (FINE_CODES - 1)
-        return (1.0 + self.beta * bb_up) / period
+        if not bb_up:
+            return 1.0 / period
+        return (1.0 + self.curves[m](1.0 / period)) / period
 
-    def nearest_code(self, target, band=None):
+    def beta_at(self, band, fine, m=5):
+        return self.curves[m](self.frequency(band, fine))
+
+    def nearest_code(self, target, band=None, m=5):
         """Band and fine code whose two proportional states straddle target most evenly.
 
         Without a band, the band whose fine span has its centre nearest to target (in log f) is used.
@@ -77,7 +127,8 @@ class Dco:
             if not spans:
                 raise ValueError(f"no measured band reaches {target / 1e9:.4f} GHz")
             band = min(spans)[1]
-        middle = [abs(math.log(self.frequency(band, fine) * (1 + self.beta / 2) / target)) for fine in range(FINE_CODES)]
+        beta = self.curves[m](target)
+        middle = [abs(math.log(self.frequency(band, fine) * (1 + beta / 2) / target)) for fine in range(FINE_CODES)]
         return band, int(np.argmin(middle))
 
 
@@ -274,7 +325,7 @@ class Analog:
         self.override = None
         if scenario.start_ratio is not None:
             self.override = scenario.start_ratio * scenario.f_target_hz / self.dco.frequency(*self.straps)
-        self.f_last = self.frequency(*self.straps, 0)
+        self.f_last = self.frequency(*self.straps, 0, m_start)
 
         f_i = self.f_last / (4 * m_start)
         delay = params.divider_delay_s[str(m_start)]
@@ -302,8 +353,8 @@ class Analog:
 
     # blocks
 
-    def frequency(self, band, fine, bb_up):
-        f = self.dco.frequency(band, fine, bb_up) * self.scale
+    def frequency(self, band, fine, bb_up, m=5):
+        f = self.dco.frequency(band, fine, bb_up, m) * self.scale
         if self.supply:
             f *= 1.0 + self.params.supply_sensitivity * self.supply
         if self.override is not None:
@@ -338,8 +389,8 @@ class Analog:
 
         # first half on decision k - 1, then the falling edge
         ratio = 4 * m
-        f_first = self.frequency(band, fine, self.bb)
-        f_second = self.frequency(band, fine, bb)
+        f_first = self.frequency(band, fine, self.bb, m)
+        f_second = self.frequency(band, fine, bb, m)
         theta_fall = self.theta + f_first * (half + self.reference_shift - self.delays[m]) / ratio
         up, dn = self.qfd.falling(slow, fast, theta_fall)
 

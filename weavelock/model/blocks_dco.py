@@ -21,9 +21,10 @@ GRID_STEPS_PER_CYCLE = 84
 TARGET_STEPS_PER_CYCLE = 52
 MIN_STEPS_PER_CYCLE = 50
 
-# With extra, beta is measured here as well as at the 5.0 GHz code, and the supply sensitivity too.
-# No row needs them, so the sign-off bench leaves them out.
-FAR_TARGETS = ("6g0",)
+# proportional step at each target's code, with the divider ratio that target uses
+TARGET_RATIOS = {"4g0": 4, "5g0": 5, "6g0": 6}
+# temperature points either side of the corner's, at the 5.0 GHz code
+TEMPERATURE_STEP = 15.0
 
 # kick run: one kick every KICK_CYCLES, taking the three ring nodes in turn, 24 single kicks in all
 RING = ("ring1", "ring2", "ring3")
@@ -153,32 +154,60 @@ def measure_table(folder, vdd):
     return bands, [low[b] for b in bands], [high[b] for b in bands], fewest
 
 
-# proportional step and supply
+# proportional step, supply and temperature
 
-def measure_codes(folder, vdd, codes, supply=True):
-    """Frequency and beta at each code of codes (key: (band, fine)), and with supply the supply
-    sensitivity at the 5.0 GHz code, with the runs of the dco bench."""
+def corner_temperature(header):
+    """The .temp of a deck header."""
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 2 and words[0].lower() in (".temp", ".options") and words[-2].lower() in (".temp", "temp"):
+            return float(words[-1])
+    raise spice.SimulationFailed("the deck header sets no .temp")
+
+
+def temperature_control(band, fine, temperature, name, cycles):
+    """One run at another temperature. The option goes after the reset of set_codes, which would
+    restore the header's .temp."""
+    stop = (dco.SETTLE_CYCLES + cycles + 1.5) / dco.TARGETS["5g0"]
+    return dco.set_codes(band, fine, 0) + [f"option temp={temperature:g}",
+                                           f"tran {dco.PROP_STEP} {stop:.4e} 0 {dco.PROP_STEP} uic",
+                                           f"wrdata {name} v(out) i(vdco)"]
+
+
+def measure_codes(folder, vdd, codes, temperature):
+    """Frequency, power and beta at each code of codes (key: (band, fine)), and at the 5.0 GHz code
+    the supply sensitivity and the temperature coefficient, in one deck."""
     control = []
     for key, (band, fine) in codes.items():
         runs = [(f"{key}_{name}", bb, level) for name, bb, level in dco.PROP_RUNS]
         control += dco.code_control(band, fine, runs, dco.TARGETS[key])
     band, fine = codes["5g0"]
-    if supply:
-        control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
+    control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
+    for name, sign in (("temperature_low", -1), ("temperature_high", 1)):
+        control += temperature_control(band, fine, temperature + sign * TEMPERATURE_STEP, name, dco.SUPPLY_CYCLES)
+    control.append(f"option temp={temperature:g}")
     spice.run(dco.deck(control), folder, "codes")
 
     results = {}
     for key in codes:
-        loaded, _ = dco.read_run(folder, f"{key}_prop_bb0", vdd, dco.PROP_CYCLES)
+        loaded, power = dco.read_run(folder, f"{key}_prop_bb0", vdd, dco.PROP_CYCLES)
         released, _ = dco.read_run(folder, f"{key}_prop_bb1", vdd, dco.PROP_CYCLES)
-        results[key] = {"f": loaded, "beta": (released - loaded) / loaded}
-    if not supply:
-        return results
+        results[key] = {"f": loaded, "beta": (released - loaded) / loaded, "power_mw": power}
     step = dco.SUPPLY_STEP
     f_low, _ = dco.read_run(folder, "supply_low", vdd * (1 - step), dco.SUPPLY_CYCLES)
     f_high, _ = dco.read_run(folder, "supply_high", vdd * (1 + step), dco.SUPPLY_CYCLES)
     results["5g0"]["supply"] = dco.supply_sensitivity(f_low, results["5g0"]["f"], f_high)
+    cold, _ = dco.read_run(folder, "temperature_low", vdd, dco.SUPPLY_CYCLES)
+    hot, _ = dco.read_run(folder, "temperature_high", vdd, dco.SUPPLY_CYCLES)
+    results["5g0"]["temperature"] = temperature_coefficient(cold, hot)
     return results
+
+
+def temperature_coefficient(cold, hot, step=TEMPERATURE_STEP):
+    """d ln f / dT per degree from runs step below and above the corner's temperature."""
+    if min(cold, hot) <= 0 or step <= 0:
+        raise ValueError("the temperature coefficient needs positive frequencies and step")
+    return math.log(hot / cold) / (2 * step)
 
 
 # impulse sensitivity
@@ -405,11 +434,57 @@ def noise_deck(stages, points):
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
 
 
-def read_noise(folder, index):
-    frequency, columns = spice.read_wrdata(Path(folder) / f"noise_{index:03d}")
+def cell_points(analysis):
+    """(node, ring voltages) at every kick, in the order of the kicks of each node."""
+    points = []
+    for node in RING:
+        points += [(node, tuple(float(v) for v in voltages)) for voltages in analysis["nodes"][node]["ring"]]
+    return points
+
+
+def cell_noise_deck(probe_text, band, fine, points):
+    """Noise current into each held ring node from the whole cell: ring stages, band switches and
+    their loads, fine loads with their drivers, the proportional unit and the output taps. The ring
+    nodes are held at each kick's bias, every other node finds its own operating point, and the
+    code inputs come from ideal sources so that only the cell's own devices are counted."""
+    head = probe_text.splitlines()[0].split()
+    ports = head[2:]
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(6)}
+    levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(10)})
+    levels.update({"bb_up": 0, "m1": 0, "m0": 1})
+    lines = ["* weavelock dco cell noise", spice.header_text(), probe_text, "vsupply supply 0 {vdd}"]
+    nodes = []
+    for port in ports:
+        if port in RING:
+            lines += [f"vhold_{port} hold_{port} 0 dc 0 ac 1", f"vsense_{port} hold_{port} {port} 0",
+                      f"h_{port} out_{port} 0 vsense_{port} 1"]
+            nodes.append(port)
+        elif port in levels:
+            lines.append(f"vcode_{port} {port} 0 {{vdd*{levels[port]}}}")
+            nodes.append(port)
+        elif port == "vdd":
+            nodes.append("supply")
+        elif port == "vss":
+            nodes.append("0")
+        elif port in ("out", "outb"):
+            lines.append(f"c{port} {port} 0 {{{dco.DIV_M_INPUT}*cscale}}")
+            nodes.append(port)
+        else:
+            raise spice.SimulationFailed(f"the dco cell's port {port} has no place in the noise deck")
+    lines.append(f"xdco {' '.join(nodes)} {head[1]}")
+    control = []
+    for index, (node, voltages) in enumerate(points):
+        control += [f"alter vhold_{ring} dc = {value:.5f}" for ring, value in zip(RING, voltages)]
+        control += [f"noise v(out_{node}) vhold_{node} dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+                    f"wrdata cell_{index:03d} noise{2 * index + 1}.onoise_spectrum"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
+
+
+def read_noise(folder, index, prefix="noise"):
+    frequency, columns = spice.read_wrdata(Path(folder) / f"{prefix}_{index:03d}")
     expected = round(math.log10(NOISE_STOP / NOISE_START) * NOISE_POINTS_PER_DECADE) + 1
     if columns.shape[1] != 1 or frequency.size != expected:
-        raise spice.SimulationFailed(f"noise_{index:03d}: {frequency.size} points, {expected} expected")
+        raise spice.SimulationFailed(f"{prefix}_{index:03d}: {frequency.size} points, {expected} expected")
     return white_and_flicker(frequency, columns[:, 0])
 
 
@@ -441,6 +516,8 @@ def kick_analysis(t, voltages, plan, vdd, planned_period):
             "swing": float(wave[running].max() - wave[running].min()),
             "gate": np.interp(centres[index] - period, t, voltages[:, position - 1]),
             "drain": np.interp(centres[index] - period, t, wave),
+            "ring": np.column_stack([np.interp(centres[index] - period, t, voltages[:, other])
+                                     for other in range(len(RING))]),
         }
 
     # the double kick against the single kicks of its node at its phase
@@ -466,11 +543,15 @@ def effective_dc(phases, gamma, flicker):
     return cycle_mean(phases, gamma * np.sqrt(flicker / largest)) if largest > 0 else 0.0
 
 
-def combine(analysis, densities):
+def combine(analysis, densities, cell=None):
     """a_th, a_fl and the per-node figures from the kick analysis and the (white, flicker) of each
-    noise point, in the order of noise_points."""
+    noise point, in the order of noise_points. cell holds the (white, flicker) of the whole cell
+    into the kicked node at each kick, in the order of cell_points. Its white density then replaces
+    the stage's, and the flicker it holds beyond the stage's two devices counts as one more device."""
     if len(densities) != len(noise_points(analysis)):
         raise ValueError("one noise result is needed for every bias point")
+    if cell is not None and len(cell) != len(cell_points(analysis)):
+        raise ValueError("one whole-cell noise result is needed for every kick")
     phases, sensitivity = analysis["phases"], analysis["sensitivity"]
     a_th = a_fl = 0.0
     per_node = {}
@@ -483,7 +564,14 @@ def combine(analysis, densities):
         cursor += 2 * index.size
         white = n_part[:, 0] + p_part[:, 0]
         flicker_n, flicker_p = n_part[:, 1], p_part[:, 1]
-        thermal, flicker = phase_noise(phases[index], sensitivity[index], white, (flicker_n, flicker_p))
+        devices = [flicker_n, flicker_p]
+        stage_white = white
+        if cell is not None:
+            whole = np.array([cell[k] for k in range(len(cell)) if cell_points(analysis)[k][0] == node])
+            white = np.maximum(whole[:, 0], stage_white)
+            devices.append(np.maximum(whole[:, 1] - flicker_n - flicker_p, 0.0))
+        thermal, flicker = phase_noise(phases[index], sensitivity[index], white, devices)
+        stage_thermal, _ = phase_noise(phases[index], sensitivity[index], stage_white, devices[:2])
         a_th += thermal
         a_fl += flicker
 
@@ -499,6 +587,7 @@ def combine(analysis, densities):
             "gamma_dc_eff_n": effective_dc(phases[index], gamma, flicker_n),
             "gamma_dc_eff_p": effective_dc(phases[index], gamma, flicker_p),
             "a_th_hz": thermal,
+            "a_th_stage_hz": stage_thermal,
             "a_fl_hz2": flicker,
             "phase_deg": [float(x) for x in np.degrees(phases[index][order])],
             "gamma": [float(x) for x in gamma[order]],
@@ -536,23 +625,36 @@ def measure_noise(folder, vdd, band, fine, period):
     points = noise_points(analysis)
     spice.run(noise_deck(stages, points), folder, "noise")
     densities = [read_noise(folder, index) for index in range(len(points))]
-    return analysis, combine(analysis, densities)
+    whole = cell_points(analysis)
+    spice.run(cell_noise_deck(dco.probe_cell(dco.netlist_text()), band, fine, whole), folder, "cell_noise")
+    cell = [read_noise(folder, index, "cell") for index in range(len(whole))]
+    return analysis, combine(analysis, densities, cell)
+
+
+def figure_of_merit(a_th, f0, power_mw, offset=READING_OFFSET):
+    """FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), L from the white part alone."""
+    if min(a_th, f0, power_mw, offset) <= 0:
+        raise ValueError("the figure of merit needs positive a_th, carrier, power and offset")
+    return 10 * math.log10(a_th / offset ** 2) - 20 * math.log10(f0 / offset) + 10 * math.log10(power_mw)
 
 
 def measure(folder, extra=False):
-    """Tuning table, proportional step and phase-noise estimate of the DCO, with the runs in
-    folder/dco. extra adds beta at the 6.0 GHz code and the supply sensitivity."""
+    """Tuning table, proportional step at the three targets' codes, supply and temperature
+    sensitivity and phase-noise estimate of the DCO, with the runs in folder/dco. extra is kept for
+    the callers and changes nothing."""
     folder = Path(folder) / "dco"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.vdd()
+    temperature = corner_temperature(spice.header_text())
     start = _cpu_seconds()
 
     bands, f_low, f_high, fewest = measure_table(folder, vdd)
-    keys = ("5g0",) + (FAR_TARGETS if extra else ())
-    codes = {key: measured_code(bands, f_low, f_high, dco.TARGETS[key]) for key in keys}
+    codes = {key: measured_code(bands, f_low, f_high, dco.TARGETS[key]) for key in TARGET_RATIOS}
     band_5g0, fine_5g0 = codes["5g0"]
-    steps = measure_codes(folder, vdd, codes, supply=extra)
-    analysis, (a_th, a_fl, per_node) = measure_noise(folder, vdd, band_5g0, fine_5g0, 1 / steps["5g0"]["f"])
+    steps = measure_codes(folder, vdd, codes, temperature)
+    near = steps["5g0"]
+    analysis, (a_th, a_fl, per_node) = measure_noise(folder, vdd, band_5g0, fine_5g0, 1 / near["f"])
+    stage_a_th = sum(node["a_th_stage_hz"] for node in per_node.values())
 
     result = {
         "table_bands": [int(b) for b in bands],
@@ -561,23 +663,30 @@ def measure(folder, extra=False):
         "table_steps_per_cycle": float(fewest),
         "band_5g0": int(band_5g0),
         "fine_5g0": int(fine_5g0),
-        "f_5g0_hz": float(steps["5g0"]["f"]),
-        "beta": float(steps["5g0"]["beta"]),
-        "supply_sensitivity": float(steps["5g0"]["supply"]) if extra else None,
+        "f_5g0_hz": float(near["f"]),
+        "beta": float(near["beta"]),
+        "beta_points": [[float(steps[key]["f"]), ratio, float(steps[key]["beta"])]
+                        for key, ratio in TARGET_RATIOS.items()],
+        "supply_sensitivity": float(near["supply"]),
+        "temperature_c": temperature,
+        "temperature_coefficient": float(near["temperature"]),
         "dco_thermal_hz": float(a_th),
         "dco_flicker_hz2": float(a_fl),
         "dco_pn_1mhz_dbc": 10 * math.log10(a_th / READING_OFFSET ** 2 + a_fl / READING_OFFSET ** 3),
+        "dco_power_mw": float(near["power_mw"]),
+        "dco_fom_dbc_hz": figure_of_merit(a_th, near["f"], near["power_mw"]),
+        "dco_fom_stage_dbc_hz": figure_of_merit(stage_a_th, near["f"], near["power_mw"]),
         "isf": per_node,
         "isf_linearity_pct": 100 * float(analysis["linearity"]),
         "isf_spread_fs": 1e15 * analysis["spread"],
         "kick_period_s": float(analysis["period"]),
     }
-    for key in keys[1:]:
-        result[f"beta_{key}"] = float(steps[key]["beta"])
-        result[f"band_{key}"], result[f"fine_{key}"] = (int(x) for x in codes[key])
-        result[f"f_{key}_hz"] = float(steps[key]["f"])
-    far = steps[FAR_TARGETS[0]] if extra else None
-    result["notes"] = notes(steps["5g0"], far)
+    for key in TARGET_RATIOS:
+        if key != "5g0":
+            result[f"beta_{key}"] = float(steps[key]["beta"])
+            result[f"band_{key}"], result[f"fine_{key}"] = (int(x) for x in codes[key])
+            result[f"f_{key}_hz"] = float(steps[key]["f"])
+    result["notes"] = notes(near, steps["6g0"])
     result["cpu_minutes"] = (_cpu_seconds() - start) / 60
     return result
 
@@ -591,11 +700,17 @@ def notes(near, far=None):
                  f"{MIN_STEPS_PER_CYCLE} steps a cycle. The other bands are not measured: log(f) is interpolated "
                  "in band by a cubic spline through the measured bands, and the period linearly in fine code.",
         "beta": "(f(bb_up=1) - f(bb_up=0)) / f(bb_up=0) at the 5.0 GHz code, 24 cycles at a 2 ps step as in the "
-                "dco bench.",
+                "dco bench. beta_points hold the same at the 4.0, 5.0 and 6.0 GHz codes, each with its own M.",
+        "temperature_coefficient": "d ln f / dT at the 5.0 GHz code from 8-cycle runs 15 degrees below and above the "
+                                   "corner's temperature (ngspice's temp option), in 1/degree.",
+        "dco_fom_dbc_hz": "L(1 MHz) of a_th alone, less 20 log10(f0 / 1 MHz), plus 10 log10 of the DCO's supply power "
+                          "in mW at the 5.0 GHz code. dco_fom_stage_dbc_hz counts the ring inverters alone.",
         "dco_thermal_hz": "Sum over the ring nodes of the cycle mean of (dphi/dq)^2 * S_white / (8 pi^2). dphi/dq "
                           "is the phase step per charge of the kicks on the node, and S_white the white drain-noise "
                           "density of the NMOS plus the PMOS driving it, from .noise at the bias one period before "
-                          "each kick (cyclostationary, Hajimiri and Lee). Only the ring inverters are counted.",
+                          "each kick (cyclostationary, Hajimiri and Lee). S_white is the whole cell's noise into the held "
+                          "node: ring stages, band switches and loads, fine loads and drivers, the proportional unit and "
+                          "the output taps.",
         "dco_flicker_hz2": "Sum over the ring nodes and their two devices of (cycle mean of dphi/dq * sqrt(K))^2 "
                            "/ (8 pi^2), K being the device's flicker density times f at each bias point. A device's "
                            "flicker is taken as one slow source modulated by its bias, and the devices as "
@@ -618,7 +733,7 @@ def notes(near, far=None):
         scaling = math.log(far["beta"] / near["beta"]) / math.log(far["f"] / near["f"])
         values["beta"] += (f" beta depends on band: at the 6.0 GHz code it is {far['beta'] / near['beta']:.3f} times "
                            f"the 5.0 GHz value, which is f to the power {scaling:.2f}.")
-        values["supply_sensitivity"] = ("Relative frequency change per relative change of the DCO's own supply, from "
-                                        "8-cycle runs at 0.99 and 1.01 times vdd with div_tspc2 and out_buffer on the "
-                                        "same supply. The code inputs stay at vdd because they come from the logic.")
+    values["supply_sensitivity"] = ("Relative frequency change per relative change of the DCO's own supply, from "
+                                    "8-cycle runs at 0.99 and 1.01 times vdd with div_tspc2 and out_buffer on the "
+                                    "same supply. The code inputs stay at vdd because they come from the logic.")
     return values

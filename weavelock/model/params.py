@@ -1,6 +1,7 @@
 """Block parameters of the phase-domain model, one set per corner."""
 
 import dataclasses
+import hashlib
 import json
 import math
 import numbers
@@ -17,9 +18,9 @@ PATH_FIELDS = ("divider_delay_s", "iq_skew_s", "sampler_offset_rise_s", "sampler
                "jitter_divider_s", "jitter_sampler_s", "jitter_ref_buffer_s", "jitter_output_s")
 SCALARS = ("f_ref_hz", "vdd", "beta", "supply_sensitivity", "iq_skew_s", "sampler_offset_rise_s",
            "sampler_offset_fall_s", "dco_thermal_hz", "dco_flicker_hz2", "jitter_divider_s", "jitter_sampler_s",
-           "jitter_ref_buffer_s", "jitter_output_s", "noise_carrier_hz")
-# measured only outside the sign-off bench (make model-noise-supply); None where not measured
-OPTIONAL = ("supply_sensitivity",)
+           "jitter_ref_buffer_s", "jitter_output_s", "noise_carrier_hz", "temperature_c", "temperature_coefficient")
+# None where a block run did not measure them (older case files, single-band fixtures)
+OPTIONAL = ("supply_sensitivity", "temperature_c", "temperature_coefficient")
 NOT_NEGATIVE = ("supply_sensitivity", "dco_thermal_hz", "dco_flicker_hz2", "jitter_divider_s", "jitter_sampler_s",
                 "jitter_ref_buffer_s", "jitter_output_s")
 
@@ -61,6 +62,13 @@ class Params:
     notes: dict = field(default_factory=dict)
     # carrier at which the DCO noise coefficients were measured
     noise_carrier_hz: float = 5.0e9
+    # proportional step at the 4.0, 5.0 and 6.0 GHz codes as [f_hz, M, beta]; empty means beta everywhere
+    beta_points: list = field(default_factory=list)
+    # relative frequency change per degree at the 5.0 GHz code, around temperature_c
+    temperature_c: float = None
+    temperature_coefficient: float = None
+    # SHA-256 of the cell files the blocks were measured on (cell_digest)
+    cell_digest: dict = None
 
     def __post_init__(self):
         self.check()
@@ -105,6 +113,19 @@ class Params:
                                 for ratio in DIVIDER_RATIOS}
         if not isinstance(self.notes, dict):
             raise ValueError("notes must be a dict")
+        if not isinstance(self.beta_points, (list, tuple)):
+            raise ValueError("beta_points must be a list")
+        points = []
+        for point in self.beta_points:
+            if not isinstance(point, (list, tuple)) or len(point) != 3 or point[1] not in (4, 5, 6):
+                raise ValueError(f"beta point {point!r} is not [f_hz, M, beta]")
+            f_hz, ratio, beta = _number("beta point frequency", point[0]), int(point[1]), _number("beta point", point[2])
+            if f_hz <= 0 or beta <= 0:
+                raise ValueError(f"beta point {point!r} must be positive")
+            points.append([f_hz, ratio, beta])
+        self.beta_points = points
+        if self.cell_digest is not None and not isinstance(self.cell_digest, dict):
+            raise ValueError("cell_digest must be a dict")
 
     # construction
 
@@ -133,7 +154,7 @@ class Params:
                 raise ValueError(f"{source} block run gave no {', '.join(missing)}")
         notes = {"dco": dco.get("notes", ""), "path": path.get("notes", ""),
                  "dco_cpu_minutes": dco.get("cpu_minutes"), "path_cpu_minutes": path.get("cpu_minutes")}
-        for name in ("band_5g0", "fine_5g0", "f_5g0_hz", "dco_pn_1mhz_dbc"):
+        for name in ("band_5g0", "fine_5g0", "f_5g0_hz", "dco_pn_1mhz_dbc", "dco_fom_dbc_hz"):
             if name in dco:
                 notes[name] = dco[name]
         delays = {str(ratio): delay for ratio, delay in dict(path["divider_delay_s"]).items()}
@@ -146,7 +167,9 @@ class Params:
                    dco_flicker_hz2=dco["dco_flicker_hz2"], jitter_divider_s=path["jitter_divider_s"],
                    jitter_sampler_s=path["jitter_sampler_s"], jitter_ref_buffer_s=path["jitter_ref_buffer_s"],
                    jitter_output_s=path["jitter_output_s"], notes=notes,
-                   noise_carrier_hz=dco.get("f_5g0_hz") or 5.0e9)
+                   noise_carrier_hz=dco.get("f_5g0_hz") or 5.0e9, beta_points=list(dco.get("beta_points", [])),
+                   temperature_c=dco.get("temperature_c"), temperature_coefficient=dco.get("temperature_coefficient"),
+                   cell_digest=cell_digest())
 
     @classmethod
     def single_band(cls, band, f_fine0, f_fine1023, beta, **others):
@@ -182,3 +205,37 @@ class Params:
         """The same blocks without noise."""
         return dataclasses.replace(self, dco_thermal_hz=0.0, dco_flicker_hz2=0.0, jitter_divider_s=0.0,
                                    jitter_sampler_s=0.0, jitter_ref_buffer_s=0.0, jitter_output_s=0.0)
+
+
+# digest of the measured cells
+
+def digest_files(root, header):
+    """The files the block runs measure: every cell schematic, the device symbols they place, and
+    the SPICE files under root/spice that the header includes."""
+    root = Path(root)
+    files = sorted(root.glob("cells/*.sch")) + sorted(root.glob("cells/asap7/*.sym"))
+    for line in header.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip('"'))
+            if path.parent == root / "spice":
+                files.append(path)
+    return files
+
+
+def cell_digest(root=None, header=None):
+    """SHA-256 of each file of digest_files and of them all, keyed by path relative to root. The
+    header is the hand runs' one unless given."""
+    from .. import spice
+    root = Path(root or spice.ROOT)
+    if header is None:
+        header = spice.header_text()
+    files = {}
+    for path in digest_files(root, header):
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        files[str(path.relative_to(root))] = hashlib.sha256(path.read_bytes()).hexdigest()
+    if not files:
+        raise ValueError(f"no cell files under {root}")
+    whole = hashlib.sha256("".join(f"{name} {value}\n" for name, value in files.items()).encode()).hexdigest()
+    return {"sha256": whole, "files": files}
