@@ -36,7 +36,7 @@ model: netlists
 	$(PYTHON) -m weavelock.benches.model
 
 # The model runs that feed no row, at the three corners in runs/model-noise-supply/<corner>: each noise
-# source alone with the weakened floor run, and the supply-step search. Their figures go to
+# source alone with the weakened floor run, beside the bench's own runs. Their figures go to
 # doc/model/noise_supply.csv, and the model plots are drawn from the typical run.
 .PHONY: model-noise-supply
 model-noise-supply: netlists
@@ -46,13 +46,14 @@ model-noise-supply: netlists
 	$(PYTHON) -m weavelock.benches.model --record runs/model-noise-supply doc/model/noise_supply.csv
 	$(PYTHON) -m weavelock.plots runs/model-noise-supply/typical
 
-# the logic bench's parameter cases, measured on the schematic at the typical and fast corners
+# the logic bench's parameter cases, measured on the schematic at the three corners; each records
+# the digest of the cell files it measured, which tests/test_model_params.py checks
 MODEL_CASE_ENV := env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_VDD -u SIGNOFF_DIR
 logic-cases: netlists
-	$(MODEL_CASE_ENV) SIGNOFF_CORNER=typical $(PYTHON) -m weavelock.benches.model \
-	    --params-only tests/cases/model_params_typical.json
-	$(MODEL_CASE_ENV) SIGNOFF_CORNER=fast $(PYTHON) -m weavelock.benches.model \
-	    --params-only tests/cases/model_params_fast.json
+	for corner in typical slow fast; do \
+	    $(MODEL_CASE_ENV) SIGNOFF_CORNER=$$corner $(PYTHON) -m weavelock.benches.model \
+	        --params-only tests/cases/model_params_$$corner.json || exit 1; \
+	done
 
 # QFD up onset from +27% to +30% on the schematic at the three corners, by hand outside CI, in
 # runs/qfd-onset/<corner>; prints each point's net and up_onset_pct

@@ -1,6 +1,5 @@
 """Model bench: block parameters from the transistors at this corner, then the phase-domain model
-around the RTL logic: lock time, step bandwidth and random jitter. With --noise-supply it also runs
-each noise source alone and the supply-step search, which no row needs (make model-noise-supply)."""
+around the RTL logic."""
 
 import argparse
 import csv
@@ -20,7 +19,8 @@ from ..model import blocks_dco, blocks_path, figures
 from ..model.analog import Dco
 from ..model.params import Params
 from ..model.runner import simulate
-from ..model.scenario import Event, Scenario
+from ..model.scenario import BAND, Event, Scenario
+from ..model.search import SupplySearch
 from ..margins import git
 from ..spice import SimulationFailed
 
@@ -34,6 +34,24 @@ RATIO_STARTS = {"p100": 2.0, "p110": 2.1}
 
 STEP_S = 20e-12
 STEP_CYCLES = 200
+
+# HOP register: band step in fine LSB, hop enable (bit 10) and gear enable (bit 11)
+ADDRESS_HOP = 6
+HOP_ENABLE = 1 << 10
+GEAR_ENABLE = 1 << 11
+
+# limit cycle with and without the gear, peak-to-peak of the output phase after the settling cycles
+LIMIT_SETTLE_CYCLES = 512
+LIMIT_CYCLES = 4096
+
+# temperature ramps over the whole range in DRIFT_CYCLES, both ways, from lock at each M
+DRIFT_LOW_C = -40.0
+DRIFT_HIGH_C = 125.0
+DRIFT_CYCLES = 25000
+DRIFT_SETTLE_CYCLES = 512
+DRIFT_TAIL_CYCLES = 256
+# A ramp stops where the target would come within this many fine LSB of band 0's or band 63's rail.
+DRIFT_RAIL_MARGIN = 32
 
 NOISE_SEED = 1
 NOISE_SETTLE_CYCLES = 512
@@ -52,13 +70,6 @@ NOISE_SUPPLY_FIGURES = ("rj_rms_ps", "rj_floor_ps", *(f"rj_{source}{kind}_ps" fo
                         "rj_shares_rss_ps", "limit_cycle_rms_ps", "rj_noise_runs_unlocked", "supply_step_max_pct",
                         "supply_step_rise_max_pct", "supply_step_fall_max_pct", "supply_sensitivity", "beta_6g0_ppm")
 CORNERS = ("typical", "slow", "fast")
-
-# supply steps, bisection in log of the step between these limits
-SUPPLY_SETTLE_CYCLES = 256
-SUPPLY_WATCH_CYCLES = 1024
-SUPPLY_LOW_PCT = 1e-3
-SUPPLY_HIGH_PCT = 10.0
-SUPPLY_SEARCH_STEPS = 10
 
 
 def cpu_seconds():
@@ -112,10 +123,15 @@ def lock_scenarios(params, stop_on_lock=True):
     return scenarios
 
 
-def preset_scenario(name, band, fine, cycles, start_error_s=0.0, noise=False, events=()):
-    return Scenario(name, m=TARGET_M, f_ref_hz=F_REF, cal_band=band, cal_fine=fine, cal_preset=True,
+def preset_scenario(name, band, fine, cycles, start_error_s=0.0, noise=False, events=(), m=TARGET_M, **others):
+    return Scenario(name, m=m, f_ref_hz=F_REF, cal_band=band, cal_fine=fine, cal_preset=True,
                     start_error_s=start_error_s, noise=noise, seed=NOISE_SEED, cycles=cycles, events=list(events),
-                    stop_on_fail=False)
+                    stop_on_fail=False, **others)
+
+
+def gear_off(band_step):
+    """The HOP write that turns the gear off and leaves hops and the band step as they were."""
+    return Event(0, "write", band_step | HOP_ENABLE, address=ADDRESS_HOP)
 
 
 def noise_runs(params, band, fine, shares=False):
@@ -131,70 +147,97 @@ def noise_runs(params, band, fine, shares=False):
     return runs
 
 
-def preset_code(params):
-    """The code for 5.0 GHz in the measured band whose fine span is centred nearest to it, so that
+def preset_code(params, m=TARGET_M):
+    """The code for 4 M f_ref in the measured band whose fine span is centred nearest to it, so that
     the preset never sits on an interpolated band."""
     table = Dco(params)
-    target = 4 * TARGET_M * F_REF
+    target = 4 * m * F_REF
     spans = [(abs(math.log(target / math.sqrt(table.frequency(band, 0) * table.frequency(band, 1023)))), band)
              for band in params.table_bands
              if table.frequency(band, 0) <= target <= table.frequency(band, 1023)]
     if not spans:
         raise SimulationFailed(f"no measured band reaches {target / 1e9:.1f} GHz")
-    return table.nearest_code(target, min(spans)[1])
+    return table.nearest_code(target, min(spans)[1], m)
 
 
-# supply steps
+# temperature ramps
 
-def slipped(trace, cycle):
-    """A cycle slip after the step: the unwrapped phase error moving by more than a quarter of an
-    I period (the nearest edge changes), the QFD net count leaving -1 to +1, or loss of lock."""
-    period = 1 / trace.f_ref_hz
-    before = np.mean(trace.phase_s[cycle - 32:cycle])
-    wander = np.max(np.abs(trace.phase_s[cycle:] - before))
-    net = np.cumsum(trace.qfd_up[cycle:].astype(int) - trace.qfd_dn[cycle:].astype(int))
-    return bool(wander > period / 4 or np.any(np.abs(net) > 1) or np.any(trace.lol[cycle:]))
+def fine_at(table, band, frequency):
+    """Fine code, not rounded, that gives frequency in band (period linear in fine code)."""
+    low, high = table.period_fine0[band], table.period_fine1023[band]
+    return (1 / frequency - low) / (high - low) * 1023
 
 
-def supply_trials(band, fine, steps_pct):
-    cycles = SUPPLY_SETTLE_CYCLES + SUPPLY_WATCH_CYCLES
-    return [preset_scenario(f"supply_{index}", band, fine, cycles,
-                            events=[Event(SUPPLY_SETTLE_CYCLES, "supply_step", step / 100)])
-            for index, step in enumerate(steps_pct)]
+def band_step_lsb(table, band, frequency, upwards):
+    """Fine LSB between frequency in band and in the next band up or down, as the logic learns it."""
+    other = band + 1 if upwards else band - 1
+    if not 0 <= other < 64:
+        other, band = band, band - 1 if upwards else band + 1
+    step = abs(fine_at(table, band, frequency) - fine_at(table, other, frequency))
+    return int(round(min(step, 1023)))
 
 
-def supply_search(params, band, fine, folder):
-    """Largest step ridden through, for a rise and for a fall of the supply, by bisection in log."""
-    quiet = params.quiet()
+def drift_cases(params, log=print):
+    """(scenario, note) for each ramp: M = 4, 5, 6, cold to hot and hot to cold. The DCO is scaled to
+    the ramp's starting temperature and preset at the code nearest the target there, with the band
+    step of that code in BAND_STEP, so the ramp starts from lock without a search."""
+    if params.temperature_coefficient is None or params.temperature_c is None:
+        raise SimulationFailed("the temperature ramps need the DCO's temperature coefficient")
+    table = Dco(params)
+    tc = params.temperature_coefficient
+    per_cycle = (DRIFT_HIGH_C - DRIFT_LOW_C) / DRIFT_CYCLES
+    lowest = table.frequency(0, DRIFT_RAIL_MARGIN)
+    highest = table.frequency(63, 1023 - DRIFT_RAIL_MARGIN)
+    cases = []
+    for m in (4, 5, 6):
+        target = 4 * m * F_REF
+        # The code frequency is target / scale, so these are the temperatures where it meets each end.
+        reach = {end: params.temperature_c + math.log(target / f) / tc for end, f in ((0, lowest), (63, highest))}
+        coldest, hottest = sorted(reach.values())
+        for name, start, stop in (("up", DRIFT_LOW_C, DRIFT_HIGH_C), ("down", DRIFT_HIGH_C, DRIFT_LOW_C)):
+            first = min(max(start, coldest), hottest)
+            last = min(max(stop, coldest), hottest)
+            label = f"drift_m{m}_{name}"
+            note = ""
+            if (first, last) != (start, stop):
+                cut = last if last != stop else first
+                end = min(reach, key=lambda key: abs(reach[key] - cut))
+                note = (f"{label}: the target leaves the range of band {end} at {cut:.1f} C, so the ramp runs "
+                        f"from {first:.1f} to {last:.1f} C")
+                log(note)
+            cycles = int(round(abs(last - first) / per_cycle))
+            if cycles == 0:
+                raise SimulationFailed(f"{label}: no part of the ramp lies inside the DCO's range")
+            scale = math.exp(tc * (first - params.temperature_c))
+            band, fine = table.nearest_code(target / scale, m=m)
+            ramp = math.exp(tc * per_cycle * (1 if last > first else -1)) - 1
+            events = [Event(0, "freq_scale", scale), Event(DRIFT_SETTLE_CYCLES, "freq_ramp", ramp),
+                      Event(DRIFT_SETTLE_CYCLES + cycles, "freq_ramp", 0.0)]
+            step = band_step_lsb(table, band, target / scale, ramp < 0)
+            cases.append((preset_scenario(label, band, fine, DRIFT_SETTLE_CYCLES + cycles + DRIFT_TAIL_CYCLES,
+                                          events=events, m=m, cal_band_step=step), note))
+    return cases
 
-    def ridden(steps):
-        traces = simulate(quiet, supply_trials(band, fine, steps), folder)
-        for trace in traces:
-            if trace.lock[SUPPLY_SETTLE_CYCLES - 1] != 1:
-                raise SimulationFailed(f"{trace.name}: the loop was not in lock before the supply step")
-        return [not slipped(trace, SUPPLY_SETTLE_CYCLES) for trace in traces]
 
-    signs = (1.0, -1.0)
-    ends = ridden([sign * step for sign in signs for step in (SUPPLY_LOW_PCT, SUPPLY_HIGH_PCT)])
-    brackets = []
-    for index, _ in enumerate(signs):
-        low_ok, high_ok = ends[2 * index], ends[2 * index + 1]
-        brackets.append(None if not low_ok or high_ok else [SUPPLY_LOW_PCT, SUPPLY_HIGH_PCT])
-    for _ in range(SUPPLY_SEARCH_STEPS):
-        live = [index for index, bracket in enumerate(brackets) if bracket]
-        if not live:
-            break
-        middles = [math.sqrt(brackets[index][0] * brackets[index][1]) for index in live]
-        steps = [signs[index] * middle for index, middle in zip(live, middles)]
-        for index, middle, ok in zip(live, middles, ridden(steps)):
-            brackets[index][0 if ok else 1] = middle
-    results = []
-    for index, bracket in enumerate(brackets):
-        if bracket:
-            results.append(bracket[0])
-        else:
-            results.append(0.0 if not ends[2 * index] else SUPPLY_HIGH_PCT)
-    return results
+def drift_figures(traces):
+    """Loss-of-lock events (lol rising, QFD slips and returns to BAND, added up), the largest phase
+    error at the detector and the band hops, all after the first lock of each ramp."""
+    events = hops = 0
+    largest = 0.0
+    for trace in traces:
+        start = trace.lock_cycle
+        if start is None:
+            raise SimulationFailed(f"{trace.name}: the preset start never locked")
+        lol = trace.lol[start:].astype(int)
+        net = np.cumsum(trace.qfd_up[start:].astype(int) - trace.qfd_dn[start:].astype(int))
+        slip = (np.abs(net) > 1).astype(int)
+        state = trace.state[start:]
+        events += int(lol[0]) + int(np.sum(np.diff(lol) == 1))
+        events += int(slip[0]) + int(np.sum(np.diff(slip) == 1))
+        events += int(np.sum((state[1:] == BAND) & (state[:-1] != BAND)))
+        hops += int(np.sum(trace.band[start + 1:] != trace.band[start:-1]))
+        largest = max(largest, float(np.max(np.abs(trace.error_s[start:]))))
+    return events, largest * 1e12, hops
 
 
 # figures
@@ -237,27 +280,52 @@ def block_figures(params, dco, band, fine):
     }
     if params.supply_sensitivity is not None:
         values["supply_sensitivity"] = params.supply_sensitivity
-    if "beta_6g0" in dco:
-        values["beta_6g0_ppm"] = dco["beta_6g0"] * 1e6
+    for key in ("4g0", "6g0"):
+        if f"beta_{key}" in dco:
+            values[f"beta_{key}_ppm"] = dco[f"beta_{key}"] * 1e6
+    if params.temperature_coefficient is not None:
+        values["tempco_5g0_pct_per_c"] = params.temperature_coefficient * 100
+    for name in ("dco_power_mw", "dco_fom_dbc_hz", "dco_fom_stage_dbc_hz"):
+        if name in dco:
+            values[name] = dco[name]
     return values
 
 
-def run_model(params, folder, extra=False):
+def run_model(params, folder, extra=False, logic=None, log=print):
     """Every model figure at these parameters, as an ordered dict of name and value. extra adds the
-    noise shares and the supply-step search."""
+    noise shares. logic overrides the logic's module parameters."""
     band, fine = preset_code(params)
+    table = Dco(params)
+    band_step = band_step_lsb(table, band, 4 * TARGET_M * F_REF, True)
     results = {}
+    quiet = params.quiet()
 
-    # one simulator process for the lock starts, the step and the noise runs
-    # the runs outside the bench go on past lock, for the cold-start plot
-    locks = lock_scenarios(params.quiet(), stop_on_lock=not extra)
-    step = preset_scenario("step", band, fine, STEP_CYCLES, start_error_s=STEP_S)
+    # every run in one simulator process, the runs outside the bench going on past lock for the plot
+    locks = lock_scenarios(quiet, stop_on_lock=not extra)
+    steps = {"step": preset_scenario("step", band, fine, STEP_CYCLES, start_error_s=STEP_S),
+             "step_nogear": preset_scenario("step_nogear", band, fine, STEP_CYCLES, start_error_s=STEP_S,
+                                            events=[gear_off(band_step)], cal_band_step=band_step)}
+    for m in (4, 6):
+        other_band, other_fine = preset_code(params, m)
+        steps[f"step_m{m}"] = preset_scenario(f"step_m{m}", other_band, other_fine, STEP_CYCLES, start_error_s=STEP_S,
+                                              m=m)
+    limits = {"limit": preset_scenario("limit", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES),
+              "limit_nogear": preset_scenario("limit_nogear", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES,
+                                              events=[gear_off(band_step)], cal_band_step=band_step)}
+    drifts = drift_cases(params, log)
+    supply = SupplySearch("supply", TARGET_M, band, fine)
     noise = noise_runs(params, band, fine, shares=extra)
-    runs = [(params.quiet(), scenario) for scenario in locks] + [(params.quiet(), step)] + list(noise.values())
-    traces = simulate([values for values, _ in runs], [scenario for _, scenario in runs], folder)
-    lock_traces = traces[:len(locks)]
-    step_trace = traces[len(locks)]
-    noise_traces = dict(zip(noise, traces[len(locks) + 1:]))
+    runs = [(quiet, scenario) for scenario in [*locks, *steps.values(), *limits.values()]]
+    runs += [(quiet, scenario) for scenario, _ in drifts] + [(quiet, supply)] + list(noise.values())
+    outcome = simulate([values for values, _ in runs], [scenario for _, scenario in runs], folder, logic)
+    traces = [item for item in outcome if not isinstance(item, dict)]
+    cursor = iter(outcome)
+    lock_traces = [next(cursor) for _ in locks]
+    step_traces = {name: next(cursor) for name in steps}
+    limit_traces = {name: next(cursor) for name in limits}
+    drift_traces = [next(cursor) for _ in drifts]
+    searched = next(cursor)
+    noise_traces = {name: next(cursor) for name in noise}
 
     # lock time
     times = {trace.name: figures.lock_time_us(trace) for trace in lock_traces}
@@ -267,12 +335,40 @@ def run_model(params, folder, extra=False):
     results["lock_failures"] = sum(trace.lock_cycle is None for trace in lock_traces)
     results["lock_bound_us"] = LOCK_BOUND_CYCLES / F_REF * 1e6
 
-    # step response
+    # step response at each M, and at M = 5 without the gear
+    step_trace = step_traces["step"]
     t63 = figures.t63_cycles(step_trace.error_s, STEP_S)
     results["bandwidth_mhz"] = figures.bandwidth_mhz(t63, F_REF)
     results["t63_cycles"] = t63
     results["slew_ps"] = figures.slew_ps(step_trace.error_s, STEP_S)
     results["step_first_error_ps"] = step_trace.error_s[0] * 1e12
+    results["t63_nogear_cycles"] = figures.t63_cycles(step_traces["step_nogear"].error_s, STEP_S)
+    for m in (4, 6):
+        other = figures.t63_cycles(step_traces[f"step_m{m}"].error_s, STEP_S)
+        results[f"bandwidth_m{m}_mhz"] = figures.bandwidth_mhz(other, F_REF)
+        results[f"t63_m{m}_cycles"] = other
+
+    # limit cycle with and without the gear
+    for name, trace in limit_traces.items():
+        if not np.all(trace.lock[LIMIT_SETTLE_CYCLES:]):
+            raise SimulationFailed(f"{name}: the preset start was not in lock over the record")
+        record = trace.out_phase_s[LIMIT_SETTLE_CYCLES:]
+        results[f"{name}_pp_ps"] = float(np.ptp(record)) * 1e12
+
+    # temperature ramps
+    events, largest, hops = drift_figures(drift_traces)
+    results["drift_lol_events"] = events
+    results["drift_phase_error_ps"] = largest
+    results["drift_hops"] = hops
+    results["drift_cases_cut"] = sum(bool(note) for _, note in drifts)
+
+    # supply steps
+    rise, fall = searched["rise_pct"], searched["fall_pct"]
+    results["supply_step_max_pct"] = min(rise, fall)
+    results["supply_step_rise_max_pct"] = rise
+    results["supply_step_fall_max_pct"] = fall
+    results["supply_step_max_mv"] = min(rise, fall) / 100 * params.vdd * 1e3
+    results["supply_trials"] = searched["trials"]
 
     # random jitter, the lines of the noiseless run removed
     clean = noise_traces.pop("clean").out_phase_s[-NOISE_CYCLES:]
@@ -289,14 +385,6 @@ def run_model(params, folder, extra=False):
     results["rj_noise_runs_unlocked"] = unlocked
     results["noise_seed"] = NOISE_SEED
     results["noise_cycles"] = NOISE_CYCLES
-    if not extra:
-        return results, traces, (band, fine)
-
-    # supply steps
-    rise, fall = supply_search(params, band, fine, Path(folder) / "supply")
-    results["supply_step_max_pct"] = min(rise, fall)
-    results["supply_step_rise_max_pct"] = rise
-    results["supply_step_fall_max_pct"] = fall
     return results, traces, (band, fine)
 
 
@@ -343,7 +431,11 @@ def main():
     parser.add_argument("--params-only", metavar="OUT", type=Path,
                         help="measure the blocks and write the Params to OUT, without running the loop")
     parser.add_argument("--noise-supply", action="store_true",
-                        help="add the noise shares and the supply-step search, in runs/model-noise-supply/<corner>")
+                        help="add the noise shares, in runs/model-noise-supply/<corner>")
+    parser.add_argument("--logic-parameter", metavar="NAME=VALUE", action="append", default=[],
+                        help="override a module parameter of the logic (Verilator -G), such as GEAR_RUN=13")
+    parser.add_argument("--params", metavar="FILE", type=Path,
+                        help="run the model on these parameters instead of measuring the blocks")
     parser.add_argument("--record", nargs=2, metavar=("FOLDER", "OUT"), type=Path,
                         help="write the figures of --noise-supply runs in FOLDER/<corner> to the CSV file OUT")
     arguments = parser.parse_args()
@@ -352,26 +444,41 @@ def main():
         print(f"recorded = {arguments.record[1]}")
         return
 
+    logic = {}
+    for item in arguments.logic_parameter:
+        name, _, value = item.partition("=")
+        logic[name] = int(value)
+
     started = time.time()
     folder = spice.run_folder(NOISE_SUPPLY_FOLDER if arguments.noise_supply else "model")
-    params, dco, path = measure_params(folder, extra=arguments.noise_supply or bool(arguments.params_only))
     corner = spice.corner_name()
+    if arguments.params:
+        # hand runs of the model alone, for attempts at the logic's parameters and noise sweeps
+        params, dco = Params.load(arguments.params), {}
+        folder = folder / "hand"
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        params, dco, path = measure_params(folder, extra=arguments.noise_supply or bool(arguments.params_only))
     if arguments.params_only:
         params.save(arguments.params_only, generated=f"generated by python3 -m weavelock.benches.model "
                     f"--params-only {arguments.params_only} at the {corner} corner, blocks measured on the schematic")
         print(f"params = {arguments.params_only}")
         print(f"cpu_minutes = {cpu_seconds() / 60:.3f}")
         return
-    params.save(folder / "params.json", generated=f"generated by python3 -m weavelock.benches.model at the {corner} corner")
+    if not arguments.params:
+        params.save(folder / "params.json",
+                    generated=f"generated by python3 -m weavelock.benches.model at the {corner} corner")
 
     model_started = cpu_seconds()
-    results, traces, (band, fine) = run_model(params, folder / "model", extra=arguments.noise_supply)
+    results, traces, (band, fine) = run_model(params, folder / "model", extra=arguments.noise_supply,
+                                              logic=logic or None)
     model_seconds = cpu_seconds() - model_started
     for trace in traces:
         trace.save(folder / "model" / f"{trace.name}.npz")
 
     values = dict(results)
-    values.update(block_figures(params, dco, band, fine))
+    if dco:
+        values.update(block_figures(params, dco, band, fine))
     values["cpu_minutes"] = cpu_seconds() / 60
     values["model_seconds"] = model_seconds
     values["wall_minutes"] = (time.time() - started) / 60

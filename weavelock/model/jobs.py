@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 
-from . import cosim
+from . import cosim, search
 from .params import Params
 from .scenario import Scenario
 
@@ -17,5 +17,10 @@ JOB_VARIABLE = "WEAVELOCK_MODEL_JOB"
 async def model_job(dut):
     job = json.loads(Path(os.environ[JOB_VARIABLE]).read_text())
     for run in job["runs"]:
-        trace = await cosim.run(dut, Params.from_dict(run["params"]), Scenario.from_dict(run["scenario"]))
+        params = Params.from_dict(run["params"])
+        if "search" in run:
+            result = await search.run(dut, params, search.SupplySearch.from_dict(run["search"]))
+            Path(run["result"]).write_text(json.dumps(result))
+            continue
+        trace = await cosim.run(dut, params, Scenario.from_dict(run["scenario"]))
         trace.save(run["trace"])

@@ -13,6 +13,7 @@ from ..spice import ROOT, SimulationFailed
 from .jobs import JOB_VARIABLE
 from .params import Params
 from .scenario import Scenario, Trace
+from .search import SupplySearch
 
 RTL = ROOT / "rtl" / "weavelock_logic.sv"
 TOP = "weavelock_logic"
@@ -31,14 +32,28 @@ def _clean_environment():
         os.environ.update(saved)
 
 
-def build(folder):
-    """Verilate the logic into folder/sim_build, unless the build there is newer than the RTL."""
+def parameter_args(parameters):
+    """Verilator overrides of weavelock_logic's module parameters, such as {"GEAR_RUN": 13}."""
+    arguments = []
+    for name, value in sorted((parameters or {}).items()):
+        if not name.isidentifier() or int(value) != value:
+            raise ValueError(f"logic parameter {name}={value!r} is not a name and a whole number")
+        arguments.append(f"-G{name}={int(value)}")
+    return arguments
+
+
+def build(folder, parameters=None):
+    """Verilate the logic into folder/sim_build, unless the build there is newer than the RTL and
+    was made with the same parameter overrides."""
     build_dir = Path(folder).resolve() / "sim_build"
     binary = build_dir / TOP
     log = build_dir / "build.log"
+    stamp = build_dir / "parameters.txt"
+    overrides = parameter_args(parameters)
     if not RTL.is_file():
         raise SimulationFailed(f"{RTL} is missing")
-    if binary.is_file() and log.is_file() and binary.stat().st_mtime > RTL.stat().st_mtime:
+    if binary.is_file() and log.is_file() and binary.stat().st_mtime > RTL.stat().st_mtime \
+            and stamp.is_file() and stamp.read_text() == " ".join(overrides):
         return build_dir
 
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -47,20 +62,21 @@ def build(folder):
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
     try:
         with _clean_environment():
-            runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build_dir, build_args=["--public-flat-rw"],
-                         always=True, log_file=log)
+            runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build_dir,
+                         build_args=["--public-flat-rw", *overrides], always=True, log_file=log)
     except (RuntimeError, SystemExit) as failure:
         raise SimulationFailed(f"Verilator build failed ({failure}); see {log}") from None
     text = log.read_text()
     if "march=native" in text or "%Error" in text or not binary.is_file():
         raise SimulationFailed(f"Verilator build of {RTL.name} is unusable; see {log}")
+    stamp.write_text(" ".join(overrides))
     return build_dir
 
 
-def run_module(folder, module, extra_env=None, name="results"):
+def run_module(folder, module, extra_env=None, name="results", parameters=None):
     """Run a cocotb test module against the build in folder/sim_build; raise on any failed test."""
     folder = Path(folder).resolve()
-    build_dir = build(folder)
+    build_dir = build(folder, parameters)
     results = folder / f"{name}.xml"
     log = folder / f"{name}.log"
     if str(ROOT) not in sys.path:
@@ -80,9 +96,10 @@ def run_module(folder, module, extra_env=None, name="results"):
     return results
 
 
-def simulate(params, scenarios, folder):
+def simulate(params, scenarios, folder, parameters=None):
     """Traces of the scenarios, all run in one simulator process. params is one Params for all
-    scenarios or a list with one for each."""
+    scenarios or a list with one for each. A SupplySearch in place of a scenario gives its result
+    dict. parameters overrides the logic's module parameters."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(params, Params):
@@ -94,13 +111,19 @@ def simulate(params, scenarios, folder):
     traces.mkdir(exist_ok=True)
     runs = []
     for index, (values, scenario) in enumerate(zip(params, scenarios)):
-        if not isinstance(scenario, Scenario) or not isinstance(values, Params):
-            raise ValueError("simulate takes Params and Scenario objects")
+        if not isinstance(scenario, (Scenario, SupplySearch)) or not isinstance(values, Params):
+            raise ValueError("simulate takes Params and Scenario or SupplySearch objects")
+        if isinstance(scenario, SupplySearch):
+            path = traces / f"{index:03d}.json"
+            path.unlink(missing_ok=True)
+            runs.append({"params": values.to_dict(), "search": scenario.to_dict(), "result": str(path)})
+            continue
         path = traces / f"{index:03d}.npz"
         path.unlink(missing_ok=True)
         runs.append({"params": values.to_dict(), "scenario": scenario.to_dict(), "trace": str(path)})
     job = folder / "job.json"
     job.write_text(json.dumps({"runs": runs}, default=lambda value: value.tolist()))
 
-    run_module(folder, JOB_MODULE, {JOB_VARIABLE: str(job)}, name="model")
-    return [Trace.load(run["trace"]) for run in runs]
+    run_module(folder, JOB_MODULE, {JOB_VARIABLE: str(job)}, name="model", parameters=parameters)
+    return [Trace.load(run["trace"]) if "trace" in run else json.loads(Path(run["result"]).read_text())
+            for run in runs]
