@@ -34,6 +34,11 @@ RATIO_STARTS = {"p100": 2.0, "p110": 2.1}
 
 STEP_S = 20e-12
 STEP_CYCLES = 200
+# The logic's m reads M = 5 until CTRL takes effect at cycle 2, so a preset start at M = 4 or 6 would
+# begin several hundred ps off. The DCO runs 5/M times as fast until then, and the reference moves by
+# the change in divider delay when M takes over, which holds the I phase where a divider already at M
+# would hold it.
+STEP_M_CYCLE = 2
 
 # HOP register: band step in fine LSB, hop enable (bit 10) and gear enable (bit 11)
 ADDRESS_HOP = 6
@@ -219,15 +224,15 @@ def drift_cases(params, log=print):
     return cases
 
 
-def drift_figures(traces):
+def drift_figures(traces, start=DRIFT_SETTLE_CYCLES):
     """Loss-of-lock events (lol rising, QFD slips and returns to BAND, added up), the largest phase
-    error at the detector and the band hops, all after the first lock of each ramp."""
+    error at the detector and the band hops, all from the start of each ramp, where the loop must
+    be in lock."""
     events = hops = 0
     largest = 0.0
     for trace in traces:
-        start = trace.lock_cycle
-        if start is None:
-            raise SimulationFailed(f"{trace.name}: the preset start never locked")
+        if len(trace) <= start or not trace.lock[start] or trace.lol[start]:
+            raise SimulationFailed(f"{trace.name}: the loop was not in lock when the ramp began")
         lol = trace.lol[start:].astype(int)
         net = np.cumsum(trace.qfd_up[start:].astype(int) - trace.qfd_dn[start:].astype(int))
         slip = (np.abs(net) > 1).astype(int)
@@ -307,8 +312,10 @@ def run_model(params, folder, extra=False, logic=None, log=print):
                                             events=[gear_off(band_step)], cal_band_step=band_step)}
     for m in (4, 6):
         other_band, other_fine = preset_code(params, m)
+        delay = params.divider_delay_s[str(m)] - params.divider_delay_s[str(TARGET_M)]
+        events = [Event(STEP_M_CYCLE, "freq_scale", m / TARGET_M), Event(STEP_M_CYCLE + 1, "ref_phase_step", delay)]
         steps[f"step_m{m}"] = preset_scenario(f"step_m{m}", other_band, other_fine, STEP_CYCLES, start_error_s=STEP_S,
-                                              m=m)
+                                              events=events, m=m, start_scale=TARGET_M / m)
     limits = {"limit": preset_scenario("limit", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES),
               "limit_nogear": preset_scenario("limit_nogear", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES,
                                               events=[gear_off(band_step)], cal_band_step=band_step)}
@@ -344,9 +351,13 @@ def run_model(params, folder, extra=False, logic=None, log=print):
     results["step_first_error_ps"] = step_trace.error_s[0] * 1e12
     results["t63_nogear_cycles"] = figures.t63_cycles(step_traces["step_nogear"].error_s, STEP_S)
     for m in (4, 6):
-        other = figures.t63_cycles(step_traces[f"step_m{m}"].error_s, STEP_S)
+        trace = step_traces[f"step_m{m}"]
+        if list(trace.m[STEP_M_CYCLE:STEP_M_CYCLE + 2]) != [m, m]:
+            raise SimulationFailed(f"{trace.name}: M = {m} was not in force at cycle {STEP_M_CYCLE}")
+        other = figures.t63_cycles(trace.error_s, STEP_S)
         results[f"bandwidth_m{m}_mhz"] = figures.bandwidth_mhz(other, F_REF)
         results[f"t63_m{m}_cycles"] = other
+        results[f"step_m{m}_error_ps"] = trace.error_s[1] * 1e12
 
     # limit cycle with and without the gear
     for name, trace in limit_traces.items():
@@ -436,6 +447,8 @@ def main():
                         help="override a module parameter of the logic (Verilator -G), such as GEAR_RUN=13")
     parser.add_argument("--params", metavar="FILE", type=Path,
                         help="run the model on these parameters instead of measuring the blocks")
+    parser.add_argument("--flicker-scale", metavar="FACTOR", type=float, default=1.0,
+                        help="with --params, multiply the DCO's flicker coefficient by FACTOR")
     parser.add_argument("--record", nargs=2, metavar=("FOLDER", "OUT"), type=Path,
                         help="write the figures of --noise-supply runs in FOLDER/<corner> to the CSV file OUT")
     arguments = parser.parse_args()
@@ -455,8 +468,11 @@ def main():
     if arguments.params:
         # hand runs of the model alone, for attempts at the logic's parameters and noise sweeps
         params, dco = Params.load(arguments.params), {}
+        params = dataclasses.replace(params, dco_flicker_hz2=params.dco_flicker_hz2 * arguments.flicker_scale)
         folder = folder / "hand"
         folder.mkdir(parents=True, exist_ok=True)
+    elif arguments.flicker_scale != 1.0:
+        parser.error("--flicker-scale needs --params")
     else:
         params, dco, path = measure_params(folder, extra=arguments.noise_supply or bool(arguments.params_only))
     if arguments.params_only:

@@ -316,7 +316,7 @@ class Analog:
         self.noise = noise_record(params, scenario.cycles, scenario.seed, scenario.f_ref_hz) if scenario.noise else None
         self.qfd = Qfd()
 
-        self.scale = 1.0
+        self.scale = scenario.start_scale
         self.supply = 0.0
         self.reference_shift = 0.0
         self.bb = scenario.start_bb_up

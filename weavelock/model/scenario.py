@@ -60,6 +60,8 @@ class Scenario:
     start_phase: float = 0.125
     # bb_up before the first decision, as the BBPD's retiming flop powers up
     start_bb_up: int = 0
+    # DCO frequency scale from before cycle 0, which a freq_scale event then changes
+    start_scale: float = 1.0
 
     def __post_init__(self):
         if self.m not in (4, 5, 6):
@@ -72,6 +74,8 @@ class Scenario:
             raise ValueError("start_ratio must be positive")
         if self.start_bb_up not in (0, 1):
             raise ValueError("start_bb_up must be 0 or 1")
+        if not self.start_scale > 0:
+            raise ValueError("start_scale must be positive")
         self.events = sorted((event if isinstance(event, Event) else Event(**event) for event in self.events),
                              key=lambda event: event.cycle)
 
