@@ -6,7 +6,8 @@ import pytest
 from weavelock.benches import model as bench
 from weavelock.benches.model import NOISE_SOURCES, noise_shares
 from weavelock.model import figures
-from weavelock.model.scenario import Trace
+from weavelock.model.scenario import BAND, TRACK, Trace
+from weavelock.model.search import SupplySearch, slipped
 
 F_REF = 250e6
 
@@ -84,17 +85,65 @@ def locked_trace(cycles=400):
 
 
 def test_supply_slip_criteria():
-    assert not bench.slipped(locked_trace(), 100)
+    assert not slipped(locked_trace(), 100)
     drifting = locked_trace()
     drifting.phase_s[100:] += np.linspace(0, 1.1e-9, 300)
-    assert bench.slipped(drifting, 100)
+    assert slipped(drifting, 100)
     counting = locked_trace()
     counting.qfd_dn[200:203] = 0
     counting.qfd_up[200:206] = 1
-    assert bench.slipped(counting, 100)
+    assert slipped(counting, 100)
     lost = locked_trace()
     lost.lol[300] = 1
-    assert bench.slipped(lost, 100)
+    assert slipped(lost, 100)
+
+
+def test_supply_trial_steps_after_the_settling_cycles():
+    search = SupplySearch("supply", 5, 37, 433, scenario={"cal_band_step": 190})
+    trial = search.trial(-0.5)
+    assert trial.cal_preset and trial.cal_band_step == 190 and trial.cycles == 256 + 1024
+    assert [(event.cycle, event.kind, event.value) for event in trial.events] == [(256, "supply_step", -0.005)]
+    assert SupplySearch.from_dict(search.to_dict()) == search
+
+
+def drift_trace(cycles=2000):
+    trace = Trace("drift", cycles, F_REF)
+    trace.lock[100:] = 1
+    trace.state[:] = TRACK
+    trace.band[:] = 30
+    trace.band[1500:] = 31
+    trace.error_s[:] = 2e-12
+    trace.error_s[50] = 900e-12
+    return trace
+
+
+def test_drift_figures_count_from_the_ramp_start():
+    events, largest, hops = bench.drift_figures([drift_trace()], start=512)
+    assert (events, hops) == (0, 1) and largest == pytest.approx(2.0)
+    lost = drift_trace()
+    lost.lol[800:] = 1
+    lost.state[900:950] = BAND
+    lost.qfd_up[1000:1003] = 1
+    assert bench.drift_figures([lost], start=512)[0] == 3
+    with pytest.raises(bench.SimulationFailed):
+        bench.drift_figures([drift_trace()], start=50)
+
+
+def test_drift_cases_stop_at_the_end_of_the_range():
+    params = typical_params()
+    params.temperature_c, params.temperature_coefficient = 25.0, -1.5e-3
+    notes = []
+    cases = bench.drift_cases(params, notes.append)
+    assert [scenario.name for scenario, _ in cases] == [f"drift_m{m}_{way}" for m in (4, 5, 6) for way in ("up", "down")]
+    for scenario, note in cases:
+        ramp = [event for event in scenario.events if event.kind == "freq_ramp"]
+        assert ramp[0].cycle == bench.DRIFT_SETTLE_CYCLES and ramp[1].value == 0.0
+        assert (ramp[0].value < 0) == scenario.name.endswith("up")
+        length = ramp[1].cycle - ramp[0].cycle
+        assert length == bench.DRIFT_CYCLES or note
+    params.temperature_coefficient = -1e-2
+    cut = [note for _, note in bench.drift_cases(params, notes.append) if note]
+    assert cut and cut == notes[-len(cut):]
 
 
 def test_band_rms_counts_everything_in_the_band():
