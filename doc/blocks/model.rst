@@ -6,8 +6,8 @@ samplers, BBPD, QFD and noise) is plain Python in ``weavelock/model/analog.py``,
 itself, ``rtl/weavelock_logic.sv``, compiled by Verilator and driven by cocotb. The same SystemVerilog
 therefore runs in ngspice, in the model and in synthesis. Every block parameter comes from transistor runs
 of the schematic at the corner under test (``blocks_dco`` and ``blocks_path``), so no block constant is
-chosen by hand. It gives the lock time, the step response and bandwidth, the random jitter and the
-largest supply step the loop rides through.
+chosen by hand. It gives the lock time, the step response and bandwidth at each M, the random jitter, and
+how the locked loop holds through temperature ramps and supply steps.
 
 Loop elements
 -------------
@@ -32,9 +32,19 @@ load on. Only a few bands are measured: bands 0, 18, 36, 54 and 63, and the band
    f(b, c, p) = \frac{1 + \beta p}{T_{osc}(b, c)}\; \sigma \left(1 + S\,\frac{\Delta V}{V}\right)
 
 where :math:`p` is ``bb_up``, :math:`\beta` the proportional step, :math:`S` the supply sensitivity and
-:math:`\sigma` a frequency scale that scenarios use for jumps beyond pull-in. A start at a given multiple of
-the target (``start_ratio``) scales the strap codes' frequency to that value until the logic first moves a
-code.
+:math:`\sigma` a frequency scale that scenarios use for jumps beyond pull-in and for temperature. A
+``freq_ramp`` event multiplies :math:`\sigma` by :math:`1 + r` every cycle until another one changes
+:math:`r`. A start at a given multiple of the target (``start_ratio``) scales the strap codes' frequency to
+that value until the logic first moves a code.
+
+The proportional step grows with frequency, because the unit's load is a fixed share of a total load that
+falls as the band rises. The DCO block run measures :math:`\beta` at the 4.0, 5.0 and 6.0 GHz codes, each
+with the m of its own M (``beta_points``), and the model takes :math:`\beta(f, M)` with
+:math:`\log\beta` piecewise linear in :math:`\log f` through the points of M = 5's unit, carried on past
+the ends along the end segments. When m selects a unit of its own for M = 4 or 6, that M's curve is the same
+shape scaled to pass through its own point. :math:`f` here is the code's frequency with the load on, before
+any scale, so a measured code gets back exactly its measured step. At typical the three points are 466,
+594 and 715 ppm, which is :math:`f^{1.06}` between 4.0 and 5.0 GHz.
 
 We use a spline because :math:`\log f` bends upwards with the band code. Each band bit removes a fixed load
 from a total that shrinks as the code rises, so the step per band grows from about 1.2% at band 0 to 3.2%
@@ -150,6 +160,31 @@ A Trace holds, per cycle: band, fine, M, state, lock, lol, search_fail, the deci
 its unwrapped form, the mean DCO frequency, the output's excess phase against an ideal :math:`4 M f_{ref}`
 grid in seconds, and the register read data.
 
+Temperature and supply
+----------------------
+
+The DCO block run measures the temperature coefficient :math:`\alpha_T = d\ln f/dT` at the 5.0 GHz code
+from two 8-cycle runs 15 degrees below and above the corner's temperature (ngspice's ``temp`` option,
+set after each ``reset`` because a reset restores the header's ``.temp``). It is -0.144% per degree at
+typical. A ramp from :math:`T_1` to :math:`T_2` in :math:`N` cycles is then a ``freq_ramp`` of
+:math:`r = e^{\alpha_T (T_2 - T_1)/N} - 1` per cycle, and :math:`\alpha_T` is taken as constant over the
+whole range and over every band.
+
+Each ramp starts from lock at its own starting temperature. The DCO is scaled by
+:math:`e^{\alpha_T (T_1 - T_c)}` from before cycle 0 and preset at the code nearest the target there, with
+BAND_STEP set by the strap to that code's band step from the table (the step that the search would have
+measured). The loop settles for 512 cycles, the ramp runs, and 256 quiet cycles follow. The figures are
+read from the start of the ramp, where the loop must already be in lock. When the target would come within
+32 fine LSB of band 0's or band 63's rail before the ramp ends, the ramp is cut at that temperature and
+the bench prints a line naming the case, the band and the temperature.
+
+A supply step scales the DCO by :math:`1 + S\,\Delta V/V` from the cycle it is applied. The search
+starts from the preset code at M = 5, steps the supply after 256 cycles in lock and watches 1024 cycles. A
+slip is the unwrapped phase error moving by more than a quarter of an I period (the nearest edge changes),
+the QFD net count since the step leaving -1 to +1, or lol. The step is found by bisection in its logarithm
+between 0.001% and 10% of vdd, 10 steps for a rise and 10 for a fall. Every trial runs in the bench's one
+simulator process (``weavelock/model/search.py``), so the search adds no process starts.
+
 Figures
 -------
 
@@ -165,7 +200,22 @@ bandwidth_mhz          :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step f
                        band whose fine range is centred nearest to it).
 t63_cycles             First cycle at which the error has fallen to 37% of the step, cycle 0 being the
                        first decision.
+t63_nogear_cycles      The same with the gear off (HOP written with bit 11 clear in cycle 0).
+bandwidth_m4_mhz,      The same step at M = 4 and 6 from the preset code for 4.0 and 6.0 GHz. The logic's
+bandwidth_m6_mhz       m reads M = 5 until CTRL takes effect at cycle 2, so the DCO runs 5/M times as fast
+                       until then and the reference moves by the change of divider delay at cycle 3. The
+                       I phase then stays where a divider already at M would hold it.
 slew_ps                Mean fall of the error per cycle from the first decision to t63.
+limit_pp_ps,           Peak-to-peak of the output phase over 4096 cycles after 512 cycles from the preset
+limit_nogear_pp_ps     start, noiseless, with the gear on and off.
+drift_lol_events       Over six temperature ramps (M = 4, 5, 6, -40 to 125 C and back, 165 degrees in
+                       25,000 cycles), the rising edges of lol, the entries of the QFD net count beyond
+                       -1 to +1 and the returns to BAND, added up from the start of each ramp.
+drift_phase_error_ps   Largest phase error at the detector over the same ramps.
+supply_step_max_mv     Largest supply step, in mV at the corner's vdd, applied in lock, that causes no
+                       slip, the worse of a rise and a fall (supply_step_max_pct in percent of vdd).
+dco_fom_dbc_hz         :math:`10\log(a_{th}/\Delta f^2) - 20\log(f_0/\Delta f) + 10\log(P/1\,\mathrm{mW})` at
+                       the 5.0 GHz code, P being the DCO's own supply power there.
 rj_rms_ps              Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window, linear
                        trend removed), with the bins where the noiseless run has a line (more than a tenth
                        of the noisy run's local median, widened by three bins) replaced by that median,
@@ -176,16 +226,10 @@ rj_<source>_ps         That source's share, rj_<source>_alone_ps with rj_floor_p
                        (0 where the run alone reads below the floor).
 rj_shares_rss_ps       The shares and the floor added in quadrature, to compare with rj_rms_ps.
 limit_cycle_rms_ps     The noiseless run's output phase over the same band, nothing removed.
-supply_step_max_pct    Largest supply step, in percent of vdd, applied in lock, that causes no slip. A
-                       slip is the unwrapped phase error moving by more than a quarter of an I period (the
-                       nearest edge changes), the QFD net count since the step leaving -1 to +1, or lol.
-                       Bisection in the logarithm of the step between 0.001% and 10%, 10 steps, for a
-                       rise and a fall of the supply; the smaller is printed.
 =====================  ================================================================================
 
-The sign-off bench prints lock_time_us, bandwidth_mhz, t63_cycles, slew_ps, rj_rms_ps and
-limit_cycle_rms_ps. The shares, the floor and supply_step_max_pct come from ``--noise-supply`` runs (see
-Running the model).
+The shares and the floor come from ``--noise-supply`` runs (see Running the model), and the bench prints
+every other figure.
 
 In a bang-bang loop any noise breaks the limit cycle's pattern, so its power leaves the discrete lines of
 the noiseless run and spreads into the continuum, where the line removal cannot find it. A run with one
