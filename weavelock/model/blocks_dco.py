@@ -198,6 +198,7 @@ def measure_codes(folder, vdd, codes, temperature, units=False):
         runs = [(f"{key}_{name}", bb, level) for name, bb, level in dco.PROP_RUNS]
         control += dco.code_control(band, fine, runs, dco.TARGETS[key])
         if units and key != "5g0":
+            control += unit_control(band, fine, f"{key}_unit5_bb0", 0, dco.TARGETS[key], 1)
             control += unit_control(band, fine, f"{key}_unit5_bb1", 1, dco.TARGETS[key], 1)
     band, fine = codes["5g0"]
     control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
@@ -212,9 +213,10 @@ def measure_codes(folder, vdd, codes, temperature, units=False):
         released, _ = dco.read_run(folder, f"{key}_prop_bb1", vdd, dco.PROP_CYCLES)
         results[key] = {"f": loaded, "beta": (released - loaded) / loaded, "power_mw": power}
         if units and key != "5g0":
-            # with bb_up at 0 every unit is loaded whatever m selects, so the loaded run serves both
-            shape, _ = dco.read_run(folder, f"{key}_unit5_bb1", vdd, dco.PROP_CYCLES)
-            results[key]["beta_unit5"] = (shape - loaded) / loaded
+            # m also sets which extra units are loaded with bb_up at 0, so M = 5's unit has its own pair
+            low, _ = dco.read_run(folder, f"{key}_unit5_bb0", vdd, dco.PROP_CYCLES)
+            high, _ = dco.read_run(folder, f"{key}_unit5_bb1", vdd, dco.PROP_CYCLES)
+            results[key]["beta_unit5"] = (high - low) / low
     step = dco.SUPPLY_STEP
     f_low, _ = dco.read_run(folder, "supply_low", vdd * (1 - step), dco.SUPPLY_CYCLES)
     f_high, _ = dco.read_run(folder, "supply_high", vdd * (1 + step), dco.SUPPLY_CYCLES)
