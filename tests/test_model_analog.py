@@ -346,3 +346,11 @@ def test_a_supply_step_moves_the_dco_by_its_sensitivity_and_needs_one():
     assert unmeasured.frequency(30, 0, 0) == pytest.approx(before)
     with pytest.raises(ValueError):
         unmeasured.step_supply(0.01)
+
+
+def test_one_point_for_each_m_gives_one_curve_through_them_all():
+    params = Params.single_band(0, 3e9, 9e9, 6e-4, beta_points=[[4e9, 4, 6.1e-4], [5e9, 5, 6e-4], [6e9, 6, 5.8e-4]])
+    curves = analog.beta_curves(params)
+    for ratio, f, beta in ((4, 4e9, 6.1e-4), (5, 5e9, 6e-4), (6, 6e9, 5.8e-4)):
+        assert curves[ratio](f) == pytest.approx(beta)
+        assert curves[5](f) == pytest.approx(beta)

@@ -38,13 +38,16 @@ where :math:`p` is ``bb_up``, :math:`\beta` the proportional step, :math:`S` the
 that value until the logic first moves a code.
 
 The proportional step grows with frequency, because the unit's load is a fixed share of a total load that
-falls as the band rises. The DCO block run measures :math:`\beta` at the 4.0, 5.0 and 6.0 GHz codes, each
-with the m of its own M (``beta_points``), and the model takes :math:`\beta(f, M)` with
-:math:`\log\beta` piecewise linear in :math:`\log f` through the points of M = 5's unit, carried on past
-the ends along the end segments. When m selects a unit of its own for M = 4 or 6, that M's curve is the same
-shape scaled to pass through its own point. :math:`f` here is the code's frequency with the load on, before
-any scale, so a measured code gets back exactly its measured step. At typical the three points are 466,
-594 and 715 ppm, which is :math:`f^{1.06}` between 4.0 and 5.0 GHz.
+falls as the band rises, and the DCO therefore chooses its proportional unit from m (doc/blocks/dco.rst).
+The DCO block run measures :math:`\beta` at the 4.0, 5.0 and 6.0 GHz codes, each with the m of its own M
+(``beta_points``), and the model takes :math:`\beta(f)` with :math:`\log\beta` piecewise linear in
+:math:`\log f` through the three points, carried on past the ends along the end segments. Every M thus
+gets its own unit's step at its own target, which is where it locks, ramps and rides supply steps. In the
+bands between the targets the curve mixes the units, which only the band search sees. :math:`f` here is
+the code's frequency with the load on, before any scale, so a measured code gets back exactly its measured
+step. A cell without the m ports gives three points of one unit, and the same curve is then its shape
+against frequency (466, 594 and 715 ppm at typical before the units were added, which is
+:math:`f^{1.06}` between 4.0 and 5.0 GHz).
 
 We use a spline because :math:`\log f` bends upwards with the band code. Each band bit removes a fixed load
 from a total that shrinks as the code rises, so the step per band grows from about 1.2% at band 0 to 3.2%
@@ -250,21 +253,28 @@ Running the model
 ``python3 -m weavelock.benches.model`` (bench ``model``) measures the blocks at the corner under test in
 its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, runs the scenarios its rows
 need and prints the figures as ``name = value``, with the block figures it used. These are the eleven cold
-starts, the 20 ps step, and the noiseless and all-source noise runs of :math:`2^{16}` cycles in lock, all in
-one simulator process. The traces are saved in the folder's ``model`` subfolder.
+starts, the 20 ps steps (M = 5 with and without the gear, M = 4 and 6), the two limit-cycle runs, the six
+temperature ramps, the supply-step search and the noiseless and all-source noise runs of :math:`2^{16}`
+cycles in lock, all in one simulator process. The traces are saved in the folder's ``model`` subfolder.
 
 The runs that feed no row are made by ``--noise-supply``, in ``runs/model-noise-supply/<corner>``. It
-measures the blocks as the bench does and adds beta at the 6.0 GHz code and the supply sensitivity to the
-DCO block run. It then runs the bench's scenarios, with the cold starts carried on to 2500 cycles for the
-plot, the floor run and one run for each source alone, and the supply-step search, which starts one
-simulator process per bisection step. ``make model-noise-supply`` runs it at the three corners one after
+runs the bench's scenarios with the cold starts carried on to 2500 cycles for the plot, and adds the floor
+run and one run for each source alone. ``make model-noise-supply`` runs it at the three corners one after
 the other, writes the figures to ``doc/model/noise_supply.csv`` (one row a figure and corner, under a line
 that names the commit) and draws the two plots below from the typical run with
 ``python3 -m weavelock.plots runs/model-noise-supply/typical``.
 
-``--params-only OUT`` measures the blocks as ``--noise-supply`` does, writes the parameters to OUT and
-stops, which ``make logic-cases`` uses to write ``tests/cases/model_params_typical.json`` and
-``tests/cases/model_params_fast.json`` for the logic bench.
+Hand runs of the model alone take ``--params FILE`` (a ``params.json`` of a bench run) in place of the
+block runs, and write to ``hand`` under the run folder. With them, ``--logic-parameter NAME=VALUE``
+overrides a module parameter of the logic through Verilator's ``-G`` (the gear's attempts below), and
+``--flicker-scale X`` multiplies the DCO's flicker coefficient.
+
+``--params-only OUT`` measures the blocks as the bench does, writes the parameters to OUT and stops. ``make
+logic-cases`` uses it to write ``tests/cases/model_params_<corner>.json`` at the three corners for the
+logic bench. Each file records the SHA-256 of the cell files that were measured (``cell_digest``: every
+``cells/*.sch``, the device symbols and the wire loads that the header includes), and
+``tests/test_model_params.py`` recomputes it and fails when a committed case file no longer matches the
+cells.
 
 Measured parameters
 -------------------

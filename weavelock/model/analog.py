@@ -63,15 +63,19 @@ class BetaCurve:
 
 
 def beta_curves(params):
-    """beta(f) for M = 4, 5 and 6. The points measured with M = 5's unit give the shape against
-    frequency, and a point of another M scales that shape to pass through it, because that M
-    selects its own unit. Without points beta is params.beta everywhere."""
+    """beta(f) for M = 4, 5 and 6. Points measured with M = 5's unit at two or more frequencies give
+    the shape against frequency, and a point of another M scales that shape to pass through it,
+    because that M selects its own unit. Where each M has one point of its own unit, one curve runs
+    through them all, so that every M gets its own step at its own target and an interpolated one
+    in the bands between. Without points beta is params.beta everywhere."""
     points = params.beta_points
     if not points:
         return {ratio: BetaCurve([1.0], [params.beta]) for ratio in (4, 5, 6)}
     shape = [(f, beta) for f, ratio, beta in points if ratio == 5]
-    if not shape:
-        raise ValueError("beta points need at least one with M = 5")
+    if len(shape) < 2:
+        frequencies, betas = zip(*[(f, beta) for f, _, beta in points])
+        curve = BetaCurve(frequencies, betas)
+        return {ratio: curve for ratio in (4, 5, 6)}
     frequencies, betas = zip(*shape)
     reference = BetaCurve(frequencies, betas)
     curves = {}

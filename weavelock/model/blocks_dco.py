@@ -181,25 +181,14 @@ def unit_select(netlist_text):
     return "m0" in ports and "m1" in ports
 
 
-def unit_control(band, fine, name, bb, target, mcode):
-    """One run at a code with the proportional unit of another M, as long as the code_control runs."""
-    stop = (dco.SETTLE_CYCLES + dco.PROP_CYCLES + 1.5) / target
-    return dco.set_codes(band, fine, bb, mcode=mcode) + [f"tran {dco.PROP_STEP} {stop:.4e} 0 {dco.PROP_STEP} uic",
-                                                         f"wrdata {name} v(out) i(vdco)"]
-
-
-def measure_codes(folder, vdd, codes, temperature, units=False):
+def measure_codes(folder, vdd, codes, temperature):
     """Frequency, power and beta at each code of codes (key: (band, fine)), with the m of its own
     target, and at the 5.0 GHz code the supply sensitivity and the temperature coefficient, in one
-    deck. With units the other codes also run M = 5's unit (beta_unit5), which gives beta's shape
-    against frequency."""
+    deck."""
     control = []
     for key, (band, fine) in codes.items():
         runs = [(f"{key}_{name}", bb, level) for name, bb, level in dco.PROP_RUNS]
         control += dco.code_control(band, fine, runs, dco.TARGETS[key])
-        if units and key != "5g0":
-            control += unit_control(band, fine, f"{key}_unit5_bb0", 0, dco.TARGETS[key], 1)
-            control += unit_control(band, fine, f"{key}_unit5_bb1", 1, dco.TARGETS[key], 1)
     band, fine = codes["5g0"]
     control += dco.code_control(band, fine, dco.SUPPLY_RUNS, cycles=dco.SUPPLY_CYCLES)
     for name, sign in (("temperature_low", -1), ("temperature_high", 1)):
@@ -212,11 +201,6 @@ def measure_codes(folder, vdd, codes, temperature, units=False):
         loaded, power = dco.read_run(folder, f"{key}_prop_bb0", vdd, dco.PROP_CYCLES)
         released, _ = dco.read_run(folder, f"{key}_prop_bb1", vdd, dco.PROP_CYCLES)
         results[key] = {"f": loaded, "beta": (released - loaded) / loaded, "power_mw": power}
-        if units and key != "5g0":
-            # m also sets which extra units are loaded with bb_up at 0, so M = 5's unit has its own pair
-            low, _ = dco.read_run(folder, f"{key}_unit5_bb0", vdd, dco.PROP_CYCLES)
-            high, _ = dco.read_run(folder, f"{key}_unit5_bb1", vdd, dco.PROP_CYCLES)
-            results[key]["beta_unit5"] = (high - low) / low
     step = dco.SUPPLY_STEP
     f_low, _ = dco.read_run(folder, "supply_low", vdd * (1 - step), dco.SUPPLY_CYCLES)
     f_high, _ = dco.read_run(folder, "supply_high", vdd * (1 + step), dco.SUPPLY_CYCLES)
@@ -676,13 +660,11 @@ def measure(folder, extra=False):
     codes = {key: measured_code(bands, f_low, f_high, dco.TARGETS[key]) for key in TARGET_RATIOS}
     band_5g0, fine_5g0 = codes["5g0"]
     units = unit_select(dco.netlist_text())
-    steps = measure_codes(folder, vdd, codes, temperature, units)
+    steps = measure_codes(folder, vdd, codes, temperature)
     near = steps["5g0"]
     # Without its own units every M uses M = 5's, so each target's point belongs to that unit.
     points = [[float(steps[key]["f"]), ratio if units else 5, float(steps[key]["beta"])]
               for key, ratio in TARGET_RATIOS.items()]
-    if units:
-        points += [[float(steps[key]["f"]), 5, float(steps[key]["beta_unit5"])] for key in ("4g0", "6g0")]
     analysis, (a_th, a_fl, per_node) = measure_noise(folder, vdd, band_5g0, fine_5g0, 1 / near["f"])
     stage_a_th = sum(node["a_th_stage_hz"] for node in per_node.values())
 
