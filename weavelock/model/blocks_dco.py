@@ -49,6 +49,9 @@ NOISE_START = 1e3
 NOISE_STOP = 1e10
 NOISE_POINTS_PER_DECADE = 5
 NOISE_MISFIT = 0.2
+# The whole cell's noise into a held ring node rises above a few GHz, where the band switches' loads
+# pass their noise straight through (up to 23% over the fit at 10 GHz, fast), so it is fitted below this.
+CELL_NOISE_FIT_STOP = 2.5e9
 
 READING_OFFSET = 1e6
 
@@ -488,12 +491,13 @@ def cell_noise_deck(probe_text, band, fine, points):
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
 
 
-def read_noise(folder, index, prefix="noise"):
+def read_noise(folder, index, prefix="noise", stop=NOISE_STOP):
     frequency, columns = spice.read_wrdata(Path(folder) / f"{prefix}_{index:03d}")
     expected = round(math.log10(NOISE_STOP / NOISE_START) * NOISE_POINTS_PER_DECADE) + 1
     if columns.shape[1] != 1 or frequency.size != expected:
         raise spice.SimulationFailed(f"{prefix}_{index:03d}: {frequency.size} points, {expected} expected")
-    return white_and_flicker(frequency, columns[:, 0])
+    fitted = frequency <= stop * (1 + 1e-9)
+    return white_and_flicker(frequency[fitted], columns[fitted, 0])
 
 
 # the kick run and the noise at its bias points
@@ -635,7 +639,7 @@ def measure_noise(folder, vdd, band, fine, period):
     densities = [read_noise(folder, index) for index in range(len(points))]
     whole = cell_points(analysis)
     spice.run(cell_noise_deck(dco.probe_cell(dco.netlist_text()), band, fine, whole), folder, "cell_noise")
-    cell = [read_noise(folder, index, "cell") for index in range(len(whole))]
+    cell = [read_noise(folder, index, "cell", CELL_NOISE_FIT_STOP) for index in range(len(whole))]
     return analysis, combine(analysis, densities, cell)
 
 
