@@ -101,7 +101,8 @@ def test_supply_slip_criteria():
 def test_supply_trial_steps_after_the_settling_cycles():
     search = SupplySearch("supply", 5, 37, 433, scenario={"cal_band_step": 190})
     trial = search.trial(-0.5)
-    assert trial.cal_preset and trial.cal_band_step == 190 and trial.cycles == 256 + 1024
+    assert trial.cal_preset and trial.start_error_s == 0 and trial.cal_band_step == 190
+    assert trial.cycles == 256 + 1024
     assert [(event.cycle, event.kind, event.value) for event in trial.events] == [(256, "supply_step", -0.005)]
     assert SupplySearch.from_dict(search.to_dict()) == search
 

@@ -43,8 +43,8 @@ class SupplySearch:
         others = {key: value for key, value in self.scenario.items() if key != "events"}
         events.append(Event(self.settle_cycles, "supply_step", step_pct / 100))
         return Scenario(f"{self.name}_{step_pct:+.5g}", m=self.m, cal_band=self.band, cal_fine=self.fine,
-                        cal_preset=True, cycles=self.settle_cycles + self.watch_cycles, events=events,
-                        stop_on_fail=False, **others)
+                        cal_preset=True, start_error_s=0.0, cycles=self.settle_cycles + self.watch_cycles,
+                        events=events, stop_on_fail=False, **others)
 
     def to_dict(self):
         return dataclasses.asdict(self)
