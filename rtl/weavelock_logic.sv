@@ -10,9 +10,9 @@
 `timescale 1ns / 1ps
 
 module weavelock_logic #(
-    parameter int GEAR_RUN    = 16,
+    parameter int GEAR_RUN    = 11,
     parameter int GEAR_GROWTH = 1,
-    parameter int GEAR_CAP    = 512
+    parameter int GEAR_CAP    = 1024
 ) (
     input  logic        clk,
     input  logic        rst_n,
