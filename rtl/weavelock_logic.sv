@@ -10,7 +10,7 @@
 `timescale 1ns / 1ps
 
 module weavelock_logic #(
-    parameter int GEAR_RUN    = 11,
+    parameter int GEAR_RUN    = 14,
     parameter int GEAR_GROWTH = 1,
     parameter int GEAR_CAP    = 1024
 ) (
