@@ -279,3 +279,14 @@ was 2.06 ps with the unit in the cell and switched off, against 2.13 ps with it 
 cell before the change, which leaves too little room above 2.0 ps. The unit now has the orientation of the
 13-fin unit, with its gate on ``ring3``, behind an OR (a NOR and an inverter). Switched off, its drive node
 sits at ``vdd``, and the M = 5 swing at fast reads 2.12 ps again.
+
+The first gear rode 4.5 mV at slow
+----------------------------------
+
+With the logic's first gear (``GEAR_RUN`` 16, ``GEAR_CAP`` 512) the model's largest supply step at slow was
+4.52 mV against the 5 mV of supply_step (hand run of the model at commit 9a2cde9, doc/blocks/model.rst,
+Run-length gear). Sixteen decisions let the phase drift about 650 ps before the integral moved, and at 8
+LSB a decision it took another 20 cycles to catch up. A run of 11 and a cap of 16 LSB rode 5.66 mV there,
+but with the logic's later rule that a geared cycle before lock restarts the good count, a run of 12 or
+less moved lock after the 20 ps preset step from cycle 15 to about 88. The defaults are now a run of 14
+and a cap of 16 LSB, which ride 5.12 mV at slow and keep lock at cycle 15.

@@ -188,6 +188,51 @@ the QFD net count since the step leaving -1 to +1, or lol. The step is found by 
 between 0.001% and 10% of vdd, 10 steps for a rise and 10 for a fall. Every trial runs in the bench's one
 simulator process (``weavelock/model/search.py``), so the search adds no process starts.
 
+Run-length gear
+---------------
+
+The gear is set by three module parameters of ``weavelock_logic``: ``GEAR_RUN`` (the run of equal
+decisions after which it starts), ``GEAR_GROWTH`` (decisions per doubling of the integral's step) and
+``GEAR_CAP`` (the largest step in accumulator units, 64 to a fine LSB). A supply step wants a short run
+and a steep, high step, because the phase drifts by the whole frequency step times 4 ns every cycle until
+the integral has caught up, and a slip comes at 1 ns. The 20 ps step and the limit cycle want the gear
+never to change them. A plain look at one trial shows why the cap must not be too high either. At typical
+with the first gear, a 0.75% step drove the phase to -986 ps in 36 cycles, and the fine code ran on at 8
+LSB a decision until the phase came back to zero, 305 LSB in all where 96 would have matched the step, with
+a band hop on the way. The reversal then halved it back.
+
+We tried the settings below by hand runs of the model alone
+(``python3 -m weavelock.benches.model --params P --logic-parameter GEAR_RUN=R --logic-parameter
+GEAR_GROWTH=G --logic-parameter GEAR_CAP=C``). Attempts 1 to 5 ran at commit 9a2cde9, with P the
+``params.json`` of ``signoff sim signoff/weavelock.toml model --corner <corner>`` at 92a11ed (typical and
+slow) and 9a2cde9 (fast), without the two extra points of M = 5's unit that 92a11ed measured. Attempts 6
+and 7 ran at 6e4cc21, after the logic's last change, with P from the bench runs of the Results at 6e4cc21.
+In every attempt t63 of the M = 5 step read the same with the gear on and off (11, 11 and 14 cycles at
+typical, slow and fast), and so did the limit cycle's peak-to-peak (2.90, 3.45 and 2.41 ps). t63 at
+M = 4 and 6 read the same in every attempt. The supply step is the model's, in mV at the corner's vdd.
+
+=======  ========  ======  ====  =======  =======  =======
+Attempt  GEAR_RUN  GROWTH  CAP   typical  slow     fast
+=======  ========  ======  ====  =======  =======  =======
+1        16        1       512   5.25     4.52     7.09
+2        12        1       512   5.85     5.08     7.90
+3        12        1       1024  6.34     5.46     8.64
+4        11        1       1024  6.57     5.66     8.96
+5        12        1       2048  5.30     4.13     9.04
+6        14        1       1024  5.95     5.12     8.11
+7        14        1       512   not run  4.81     not run
+=======  ========  ======  ====  =======  =======  =======
+
+Attempt 1 is the logic's first setting, and it misses 5 mV at slow. A shorter run helps at every corner,
+and a cap of 16 LSB beats 8, but 32 LSB overshoots so far that slow and typical get worse. Attempt 4 was
+the best, but the run is bounded from below by lock, not by t63. Before lock a cycle in gear restarts the
+logic's count of good cycles, and the preset start with the 20 ps step runs about 17 equal decisions. With
+a run of 12 or less the gear engages there, and lock comes at cycle 86 to 90 instead of 15 (typical and
+slow, hand runs at 6e4cc21), which the loop bench's 56-cycle run could not hold. A run of 13 is the
+shortest that keeps cycle 15 at slow, 14 at typical. Attempt 6 is therefore the RTL's default
+(``GEAR_RUN`` 14, ``GEAR_GROWTH`` 1, ``GEAR_CAP`` 1024), and it rides 5.12 mV at slow, close to the edge
+that the plan expected. Attempt 7 shows that at this run the cap of 8 LSB would miss 5 mV again.
+
 Figures
 -------
 
@@ -280,30 +325,32 @@ Measured parameters
 -------------------
 
 The table gives the parameters the model bench measured on the schematic at each corner, in
-``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit ebd1897 (its figures and
-``params.json``), with the supply sensitivity from ``make model-noise-supply``
-(``doc/model/noise_supply.csv``). The DCO block run took 1.30, 1.56 and 1.50 CPU minutes and the path
-block run 1.78, 1.92 and 1.96 (typical, slow, fast).
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 6e4cc21 (its figures and
+``params.json``). The DCO block run took 4.24, 4.06 and 4.24 CPU minutes and the path block run 2.14, 2.08
+and 2.17 (typical, slow, fast).
 
 ==============================================  ==========  ==========  ==========
 Parameter                                       typical     slow        fast
 ==============================================  ==========  ==========  ==========
-band 0 at fine 0 (GHz)                          2.840       2.079       3.639
-band 63 at fine 1023 (GHz)                      10.424      7.313       14.768
+band 0 at fine 0 (GHz)                          2.840       2.081       3.637
+band 63 at fine 1023 (GHz)                      10.422      7.312       14.765
 measured bands                                  8           8           8
-preset code for 5.0 GHz (band, fine)            37, 433     52, 463     21, 537
-preset midpoint error (ppm)                     +16.7       -24.6       -29.0
-beta, proportional step (ppm)                   594         727         528
-alpha, fine LSB at the preset (ppm)             89.5        103.9       79.1
-supply sensitivity (df/f over dV/V)             1.17        1.36        0.88      
-divider delay, M = 4, 5, 6 (ps)                 90, 93, 89  127, 131,   67, 68, 66
-                                                            126
+preset code for 5.0 GHz (band, fine)            37, 438     52, 457     21, 547
+preset midpoint error (ppm)                     +36.6       -37.7       -1.1
+beta at the 4.0, 5.0, 6.0 GHz codes (ppm)       601, 600,   701, 723,   538, 517,
+                                                583         703         544
+alpha, fine LSB at the preset (ppm)             89.3        103.8       79.3
+supply sensitivity (df/f over dV/V)             1.17        1.32        0.89
+temperature coefficient (% per degree)          -0.143      -0.066      -0.179
+divider delay, M = 4, 5, 6 (ps)                 90, 93,     127, 131,   67, 68,
+                                                89          126         66
 I/Q skew (ps)                                   3.67        5.52        2.01
 sampler offset, rising and falling I (ps)       +0.38,      +0.50,      +0.38,
                                                 -0.25       -0.10       -0.38
-a_th (Hz)                                       183         400         96
-a_fl (Hz^2)                                     1.32e8      1.50e8      1.08e8
+a_th (Hz)                                       186         401         96
+a_fl (Hz^2)                                     1.31e+08    1.50e+08    1.10e+08
 L(1 MHz) at 5.0 GHz (dBc/Hz)                    -95.0       -92.6       -96.9
+DCO power at the 5.0 GHz code (mW)              3.40        2.06        5.68
 jitter, dividers (ps rms per edge)              0.92        1.41        0.63
 jitter, samplers (ps rms)                       0.15        0.25        0.09
 jitter, ref_buffer (ps rms)                     0.16        0.22        0.12
@@ -319,50 +366,72 @@ and on one typical run with 24 kicks a node, keeping every third kick moved a_th
 whichever third was kept. The ASAP7 cards
 carry BSIM-CMG's default flicker parameters, so a_fl is not a characterised figure.
 
+DCO noise and figure of merit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.noise`` set takes in the whole cell. A second deck holds the three ring nodes at each kick's bias
+through 0 V sense sources and lets every other node of the cell find its own operating point: the band
+switches with their loads and keepers, the fine loads with their drivers, the DCO's own code drivers, the
+proportional units with their driver, and the output taps. The codes come from ideal sources, so only
+the cell's own devices count. The white density of the current into the kicked node replaces the ring
+stage's alone in :math:`a_{th}`, and the flicker it holds beyond the stage's two devices counts as one
+more independent device in :math:`a_{fl}`. The band switches add little, because a switch's noise
+current mostly flows round its own load and comes back (its load's corner lies far above the carrier).
+At typical the whole cell raises :math:`a_{th}` by 1.4% over the ring stages alone, and the figure of
+merit moves from -165.96 to -165.90 dBc/Hz. That is still 0.7 dB beyond the -165.2 dBc/Hz that an
+inverter ring with white noise reaches at 300 K (:math:`7.33\,kT/P`), so either the BSIM-CMG card's
+channel noise in ASAP7 is below the long-channel value that the bound assumes, or the kicks' ISF misses
+part of the noise. We have not found which. Note that the bound does not limit the loop here, because the
+loop's bandwidth takes the DCO's noise far below the limit cycle.
+
 Results
 -------
 
-All figures are from the model. The rows and the other bench figures are from
-``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit ebd1897, and the shares, the floor
-and the supply steps from ``make model-noise-supply`` (``doc/model/noise_supply.csv``, commit 9998860).
-Every run exited 0.
+All figures are from the model, on parameters measured on the schematic, in
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 6e4cc21. Every run exited 0 and
+every row of the bench was met at every corner.
 
-==========================  ==========  ==========  ==========  ==========================================
+==========================  ==========  ==========  ==========  ========================================
 Figure                      typical     slow        fast        Note
-==========================  ==========  ==========  ==========  ==========================================
-lock_time_us                1.91        2.39        2.83        worst of 11 starts
-lock_time_p100_us           1.73        1.99        2.83        M = 5, start at twice the target
-lock_time_p110_us           1.71        2.00        2.57
+==========================  ==========  ==========  ==========  ========================================
+lock_time_us                3.03        2.93        3.24        worst of 11 starts
 lock_failures               0           0           0           of 11 starts, bound 10 us
-bandwidth_mhz               3.32        3.62        2.65
-t63_cycles                  12          11          15
-slew_ps                     1.15        1.21        0.87        beta x 2 ns is 1.19, 1.45 and 1.06 ps
-rj_rms_ps                   1.13        1.51        0.95        seed 1, 65536 cycles in lock
-limit_cycle_rms_ps          0.94        0.87        0.77        noiseless run, 10 kHz to 125 MHz
-rj_floor_ps                 0.88        0.85        0.75        every source at 1% of its power
-rj_dco_thermal_ps           0           0.52        0           alone 0.79, 0.99 and 0.74
-rj_dco_flicker_ps           0           0.49        0           alone 0.81, 0.98 and 0.73
-rj_path_ps                  0.65        1.19        0.54        alone 1.09, 1.46 and 0.92
-rj_buffers_ps               0           0.22        0.16        alone 0.87, 0.88 and 0.77
-rj_shares_rss_ps            1.09        1.64        0.94        shares and floor in quadrature
-supply_step_max_pct         0.028       0.030       0.035       about 0.2 mV; the worse of rise and fall
-cpu_minutes                 3.66        4.19        4.19        ngspice, Verilator and the model
-==========================  ==========  ==========  ==========  ==========================================
+bandwidth_mhz               3.62        3.62        2.84        M = 5, the row loop_bandwidth
+t63_cycles                  11, 11      11, 11      14, 14      gear on, gear off
+bandwidth_m4_mhz            3.62        3.98        3.32        t63 11, 10, 12
+bandwidth_m6_mhz            3.32        3.98        2.49        t63 12, 10, 16
+limit_pp_ps                 2.90, 2.90  3.45, 3.45  2.41, 2.41  gear on, gear off
+drift_lol_events            0           0           0           six ramps
+drift_phase_error_ps        44.5        32.4        45.1
+drift_hops                  68          23          90          band hops over the six ramps
+supply_step_max_mv          6.57        5.66        8.96        the worse of rise and fall
+supply_step_rise_max_pct    1.018       0.922       1.219
+supply_step_fall_max_pct    0.939       0.851       1.252
+rj_rms_ps                   1.17        1.55        0.84        seed 1, 65536 cycles in lock
+limit_cycle_rms_ps          0.93        1.05        0.58        noiseless run, 10 kHz to 125 MHz
+slew_ps                     1.23        1.16        0.95
+dco_fom_dbc_hz              -166.0      -164.8      -166.6      ring stages alone -166.0, -164.8, -166.6
+cpu_minutes                 7.94        7.50        7.80        ngspice, Verilator and the model
+==========================  ==========  ==========  ==========  ========================================
 
-The lock times stay well under the 5 us limit at every start. Every start more than 25% above the target
-wraps to band 0 and climbs back, as in the plot below. The step's t63 depends on where the preset code
-leaves the loop's frequency within a fine LSB of the target. The preset's two proportional states straddle
-5.0 GHz unevenly by the midpoint error in the parameter table, and the slew is faster toward the side with
-the larger margin. At fast the preset sits 29 ppm low and t63 is 15 cycles. The same fast parameters with
-the fine code one above (50 ppm high) give 11 cycles and 3.62 MHz, and one below (108 ppm low) give 21
-cycles and 1.89 MHz (hand runs of the model's step at fine 536 to 538 on the fast ``params.json`` of the
-bench run above).
+The gear leaves the 20 ps step and the limit cycle exactly as they are without it at every corner, and
+the supply step it rides is 5.7 mV at slow, the worst corner, against about 0.2 mV without it (the noise
+and supply note of ``make model-noise-supply`` at 9998860, ``doc/model/noise_supply.csv``). No ramp lost
+lock or slipped. The largest phase error over the ramps, 45 ps at fast, comes in geared runs, at the start of
+a ramp or a few cycles after a hop, where the fine code moves by several LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The bandwidth at M
+= 6 is lowest at fast (2.49 MHz), where the M = 6 unit gives the smallest swing.
 
-The largest supply step lies a little above the proportional unit's reach, beta/2 over the supply
-sensitivity (0.025%, 0.027% and 0.030%). Beyond that reach the integral at k = 5, one fine LSB per 32
-decisions, must take up the rest before the phase drifts a quarter of an I period, and for a step of a few
-times the reach it cannot. The ``--noise-supply`` runs measure the blocks again, outside signoff, and their
-rj_rms_ps reads 1.13, 1.52 and 0.95 ps against the bench's 1.13, 1.51 and 0.95 ps.
+The step's t63 depends on where the preset code leaves the loop's frequency within a fine LSB of the
+target. The preset's two proportional states straddle 5.0 GHz unevenly by the midpoint error in the
+parameter table, and the slew is faster toward the side with the larger margin. At fast, in an earlier run
+on the same cells (ebd1897), the preset sat 29 ppm low and t63 was 15 cycles, and the same parameters with
+the fine code one above (50 ppm high) gave 11 cycles and one below (108 ppm low) gave 21 cycles (hand runs
+of the model's step at fine 536 to 538 on that run's ``params.json``).
+
+The noise shares, the floor and the cold-start and phase-noise plots below come from
+``make model-noise-supply`` at 9998860 (``doc/model/noise_supply.csv``), before the DCO's own units and
+drivers, the hops and the gear. They have not been run again. There, both DCO sources read below the floor
+at typical and fast, so the random jitter is mostly the dithered limit cycle.
 
 .. image:: ../model_cold_start.png
    :alt: band, fine code and DCO frequency of the typical cold start from band 63 at M = 5
@@ -374,6 +443,24 @@ The plots are drawn by ``python3 -m weavelock.plots runs/model-noise-supply/typi
 ``make model-noise-supply`` at commit 9998860. The noiseless curve shows the limit cycle's lines. Every
 noisy curve sits within a few dB of the others, near -110 dBc/Hz from 30 kHz to 30 MHz, which is the limit
 cycle with its pattern broken by the noise, as the Figures section explains.
+
+Flicker
+~~~~~~~
+
+The ASAP7 cards carry BSIM-CMG's default flicker, so we checked how far random_jitter moves if the real
+flicker is larger. These are hand runs of the model alone at commit 6e4cc21 on the typical ``params.json``
+of the bench run above, ``python3 -m weavelock.benches.model --params params.json --flicker-scale X``.
+
+================  =========  =========  =========
+a_fl              x1         x10        x100
+================  =========  =========  =========
+rj_rms_ps         1.17       1.15       1.17
+================  =========  =========  =========
+
+Random jitter does not move, even where the flicker alone would give about -79 dBc/Hz at 1 MHz. The
+proportional path answers any frequency error within beta/2 in the next cycle, so slow frequency noise
+never builds up phase, and the 3.6 MHz bandwidth of the 20 ps step, which slews, says little about how
+the loop treats small errors. The 0.02 ps between the runs is the scatter of the dithered limit cycle.
 
 QFD against the schematic
 -------------------------
@@ -393,9 +480,13 @@ Limits
 
 - The model steps once per reference cycle. Within a cycle the frequency is constant in each half, so edges
   that move within a cycle, and the QFD's glitches at sample changes, are not modelled.
-- The beta of the 5.0 GHz preset is used at every band. The DCO block run of ``--noise-supply`` shows beta
-  growing with frequency, which changes the pull-in of PHASE and TRACK at 4.0 and 6.0 GHz but not the band
-  search.
+- The temperature coefficient is taken at the corner's own temperature and held over the whole range and
+  every band, and only the DCO moves with temperature. At slow it reads -0.066% per degree at 125 C,
+  while band 0 at slow runs at 2.67 GHz at -40 C and 2.08 GHz at 125 C (architecture, section Holding
+  lock in the SoC), an average of -0.15% per degree. The slow ramps therefore move the DCO by about 11%
+  where the silicon would move by about 25%, and they hop 23 times against 68 at typical.
+- Between the three targets the beta curve joins the steps of different units, so a band far from every
+  target has an interpolated step. Only the band search runs there.
 - Supply steps move the DCO only. The dividers' delay and the samplers' offsets keep their values.
 - Random jitter is an estimate from simulated sensitivities and device noise. No transient here carries
   device noise, and the limit cycle is part of every noisy figure, as explained above.
