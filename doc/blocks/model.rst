@@ -206,7 +206,8 @@ We tried the settings below by hand runs of the model alone
 GEAR_GROWTH=G --logic-parameter GEAR_CAP=C``). Attempts 1 to 5 ran at commit 9a2cde9, with P the
 ``params.json`` of ``signoff sim signoff/weavelock.toml model --corner <corner>`` at 92a11ed (typical and
 slow) and 9a2cde9 (fast), without the two extra points of M = 5's unit that 92a11ed measured. Attempts 6
-and 7 ran at 6e4cc21, after the logic's last change, with P from the bench runs of the Results at 6e4cc21.
+and 7 ran at 6e4cc21, after the logic's last change, with P from the bench runs at 6e4cc21, on the same
+cells as the Results.
 In every attempt t63 of the M = 5 step read the same with the gear on and off (11, 11 and 14 cycles at
 typical, slow and fast), and so did the limit cycle's peak-to-peak (2.90, 3.45 and 2.41 ps). t63 at
 M = 4 and 6 read the same in every attempt. The supply step is the model's, in mV at the corner's vdd.
@@ -325,9 +326,9 @@ Measured parameters
 -------------------
 
 The table gives the parameters the model bench measured on the schematic at each corner, in
-``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 6e4cc21 (its figures and
-``params.json``). The DCO block run took 4.24, 4.06 and 4.24 CPU minutes and the path block run 2.14, 2.08
-and 2.17 (typical, slow, fast).
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 009d003 (its figures and
+``params.json``). The DCO block run took 4.72, 3.51 and 4.79 CPU minutes and the path block run 2.22, 1.73
+and 2.62 (typical, slow, fast).
 
 ==============================================  ==========  ==========  ==========
 Parameter                                       typical     slow        fast
@@ -377,24 +378,24 @@ the cell's own devices count. The white density of the current into the kicked n
 stage's alone in :math:`a_{th}`, and the flicker it holds beyond the stage's two devices counts as one
 more independent device in :math:`a_{fl}`. The band switches add little, because a switch's noise
 current mostly flows round its own load and comes back (its load's corner lies far above the carrier).
-At typical the whole cell raises :math:`a_{th}` by 1.4% over the ring stages alone, and the figure of
-merit moves from -165.96 to -165.90 dBc/Hz. That is still 0.7 dB beyond the -165.2 dBc/Hz that an
+Over the ring stages alone the whole cell raises :math:`a_{th}` by 0.1% at typical, and the figure of
+merit reads -166.0, -164.8 and -166.6 dBc/Hz at typical, slow and fast either way (Results). The typical
+figure is still 0.8 dB beyond the -165.2 dBc/Hz that an
 inverter ring with white noise reaches at 300 K (:math:`7.33\,kT/P`), so either the BSIM-CMG card's
 channel noise in ASAP7 is below the long-channel value that the bound assumes, or the kicks' ISF misses
-part of the noise. We have not found which. Note that the bound does not limit the loop here, because the
-loop's bandwidth takes the DCO's noise far below the limit cycle.
+part of the noise. We have not found which. The DCO's share of random_jitter is small either way (Flicker, below).
 
 Results
 -------
 
 All figures are from the model, on parameters measured on the schematic, in
-``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 6e4cc21. Every run exited 0 and
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 009d003. Every run exited 0 and
 every row of the bench was met at every corner.
 
 ==========================  ==========  ==========  ==========  ========================================
 Figure                      typical     slow        fast        Note
 ==========================  ==========  ==========  ==========  ========================================
-lock_time_us                3.03        2.93        3.24        worst of 11 starts
+lock_time_us                3.04        2.93        3.20        worst of 11 starts
 lock_failures               0           0           0           of 11 starts, bound 10 us
 bandwidth_mhz               3.62        3.62        2.84        M = 5, the row loop_bandwidth
 t63_cycles                  11, 11      11, 11      14, 14      gear on, gear off
@@ -402,29 +403,30 @@ bandwidth_m4_mhz            3.62        3.98        3.32        t63 11, 10, 12
 bandwidth_m6_mhz            3.32        3.98        2.49        t63 12, 10, 16
 limit_pp_ps                 2.90, 2.90  3.45, 3.45  2.41, 2.41  gear on, gear off
 drift_lol_events            0           0           0           six ramps
-drift_phase_error_ps        44.5        32.4        45.1
-drift_hops                  68          23          90          band hops over the six ramps
-supply_step_max_mv          6.57        5.66        8.96        the worse of rise and fall
-supply_step_rise_max_pct    1.018       0.922       1.219
-supply_step_fall_max_pct    0.939       0.851       1.252
+drift_phase_error_ps        43.5        62.1        52.9
+drift_hops                  67          23          91          band hops over the six ramps
+supply_step_max_mv          5.95        5.12        8.11        the worse of rise and fall
+supply_step_rise_max_pct    0.914       0.828       1.104
+supply_step_fall_max_pct    0.851       0.770       1.134
 rj_rms_ps                   1.17        1.55        0.84        seed 1, 65536 cycles in lock
 limit_cycle_rms_ps          0.93        1.05        0.58        noiseless run, 10 kHz to 125 MHz
 slew_ps                     1.23        1.16        0.95
 dco_fom_dbc_hz              -166.0      -164.8      -166.6      ring stages alone -166.0, -164.8, -166.6
-cpu_minutes                 7.94        7.50        7.80        ngspice, Verilator and the model
+cpu_minutes                 8.26        6.58        8.88        ngspice, Verilator and the model
 ==========================  ==========  ==========  ==========  ========================================
 
 The gear leaves the 20 ps step and the limit cycle exactly as they are without it at every corner, and
-the supply step it rides is 5.7 mV at slow, the worst corner, against about 0.2 mV without it (the noise
+the supply step it rides is 5.1 mV at slow, the worst corner, against about 0.2 mV without it (the noise
 and supply note of ``make model-noise-supply`` at 9998860, ``doc/model/noise_supply.csv``). No ramp lost
-lock or slipped. The largest phase error over the ramps, 45 ps at fast, comes in geared runs, at the start of
-a ramp or a few cycles after a hop, where the fine code moves by several LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The bandwidth at M
-= 6 is lowest at fast (2.49 MHz), where the M = 6 unit gives the smallest swing.
+lock or slipped. The largest phase error over the ramps is 62 ps at slow. In the traces of the fast run every
+ramp's largest error lies in a geared run, mostly a few cycles after a hop, where the fine code moves by 4
+to 8 LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The lowest bandwidth
+of the three M is 2.49 MHz, at M = 6 and fast.
 
 The step's t63 depends on where the preset code leaves the loop's frequency within a fine LSB of the
 target. The preset's two proportional states straddle 5.0 GHz unevenly by the midpoint error in the
 parameter table, and the slew is faster toward the side with the larger margin. At fast, in an earlier run
-on the same cells (ebd1897), the preset sat 29 ppm low and t63 was 15 cycles, and the same parameters with
+(ebd1897, before the DCO's own drivers and units), the preset sat 29 ppm low and t63 was 15 cycles, and the same parameters with
 the fine code one above (50 ppm high) gave 11 cycles and one below (108 ppm low) gave 21 cycles (hand runs
 of the model's step at fine 536 to 538 on that run's ``params.json``).
 
@@ -449,7 +451,7 @@ Flicker
 
 The ASAP7 cards carry BSIM-CMG's default flicker, so we checked how far random_jitter moves if the real
 flicker is larger. These are hand runs of the model alone at commit 6e4cc21 on the typical ``params.json``
-of the bench run above, ``python3 -m weavelock.benches.model --params params.json --flicker-scale X``.
+of the bench run at 6e4cc21, which matches the parameters above, ``python3 -m weavelock.benches.model --params params.json --flicker-scale X``.
 
 ================  =========  =========  =========
 a_fl              x1         x10        x100
