@@ -135,7 +135,9 @@ def _init_dir(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     # Runs in one folder may start side by side, so the file is replaced whole, never seen half written.
     staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    staged.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    # numdgt and norefvalue as in signoff's own start-up file, so a hand run reads the same digits
+    staged.write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset norefvalue\n"
+                      f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     staged.replace(folder / ".spiceinit")
     return str(folder)
 
