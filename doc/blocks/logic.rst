@@ -428,28 +428,48 @@ reset test, which the bench runs first and whose ``reset_unknown_outputs`` it pr
 Results
 ~~~~~~~
 
-One run of the bench (``python3 -m weavelock.benches.logic``, after the fine code was set to mid-scale
-at BAND entry), with the model and the committed typical and fast parameters, gave
-``reset_unknown_outputs = 0``, ``cases_run = 180`` and ``failed_checks = 0``. It took 0.8 CPU minutes,
-the Verilator build included. These are model figures, not schematic ones.
+One run of the bench (``python3 -m weavelock.benches.logic`` at db2b0cb), with the model, the committed
+typical and fast parameters and a slow file that ``make logic-cases`` wrote in the working tree from the
+schematic and that is not committed, gave ``reset_unknown_outputs = 0``, ``cases_run = 209`` and
+``failed_checks = 0``. It took 1.3 CPU minutes, the Verilator build included. The slow column will move
+once the committed slow file is made. These are model figures, not schematic ones.
 
-=====================================================  =================  ========  ========
-Cases                                                  Figure             typical   fast
-=====================================================  =================  ========  ========
-cold starts, all M, bands and phases                   worst lock cycle   507       654
-starts at +100% to +269% with the fine strap at 512    worst lock cycle   563       682
-starts at +110% and +269% with the fine strap at 1023  worst lock cycle   482       490
-targets in the fine spans of bands 0 and 63            worst lock cycle   804       759
-FREQ sweep                                             worst lock cycle   526       567
-out of range                                           search_fail cycle  101-116   106-122
-20 ps step in TRACK                                    peak error         23.7 ps   22.9 ps
-frequency jump of 3%                                   relock cycles      572-656   390-590
-=====================================================  =================  ========  ========
+=====================================================  =================  ========  ========  ========
+Cases                                                  Figure             typical   slow      fast
+=====================================================  =================  ========  ========  ========
+cold starts, all M, bands and phases                   worst lock cycle   553       776       630
+starts at +100% to +269% with the fine strap at 512    worst lock cycle   553                 697
+starts at +110% and +269% with the fine strap at 1023  worst lock cycle   537                 529
+targets in the fine spans of bands 0 and 63            worst lock cycle   918                 1008
+FREQ sweep                                             worst lock cycle   522                 615
+cold starts                                            measured step      -2.1 to   -3.0 to   -1.8 to
+                                                       less true step     +1.3 LSB  +2.4 LSB  +1.9 LSB
+20 ps step in TRACK                                    peak error         21.7 ps             21.5 ps
+frequency jump of 3%                                   relock cycles      471-578             428-522
+hop up and down on the ramp                            fine shift         -206,     -237,     -198,
+                                                                          +207      +242      +198
+                                                       true step          206.4,    236.2,    198.2,
+                                                                          207.3     242.5     197.9
+                                                       learnt step        206, 207  237, 242  198, 197
+                                                       peak error         2.5 ps    3.0 ps    2.7 ps
+two hops on the ramp, second hop                       true, learnt       210.7,    240.3,    199.8,
+                                                                          210       239       199
+supply step of 30 LSB with a hop                       step, peak error   1.69 mV,  1.62 mV,  2.05 mV,
+                                                                          247 ps    287 ps    217 ps
+20 ps step, gear on and off                            t63 (cycles)       9, 9      10, 10    10, 10
+limit cycle, gear on and off                           TIE peak-to-peak   2.64 ps   3.22 ps   2.53 ps
+=====================================================  =================  ========  ========  ========
 
-Every first lock of the run is within 0.043% of 4 M f_ref, and the largest fine code change from PHASE into
-TRACK is 33 LSB (boost + 1). At the fast corner every FREQ visit of the sweep left after 96 quiet cycles,
-so the exit by a reversal at stride 16 was seen at typical only. The fourth loss in a row raised
-search_fail at cycle 2394, and five losses each 1124 cycles into lock raised none.
+With its defaults (``GEAR_RUN`` = 16) the gear never acts in the limit cycle or within t63 of the 20 ps
+step, so both figures are the same with it on and off. The supply-step cases hold lock through the hop
+but their phase error runs to 220 to 290 ps, which is for the model's supply-step search to judge. The
+two end-band cases set ``lol`` with the fine code at 1020 and at 8, one capped gear step from the rail.
+
+Every first lock of the run is within 0.05% of 4 M f_ref, and the largest fine code change from PHASE into
+TRACK is 33 LSB (boost + 1). At the typical corner every FREQ visit of the sweep left after 96 quiet
+cycles, so the exit by a reversal at stride 16 was seen at fast only. The fourth loss in a row raised
+search_fail at cycle 2441, and five losses each 1124 cycles into lock raised none. Before the hop cases
+the same command took 1.26 CPU minutes at 0bdb606 on the same machine.
 
 The first run of the bench failed four checks in two of the starts with the fine strap at 1023
 (``harmonic_m5_x2.1_fine1023_phase0.28_typical`` and ``harmonic_m4_top_fine1023_fast``). BAND then ran at
@@ -458,4 +478,7 @@ lay just below the target, and FREQ and PHASE could not reach past the rail. BAN
 fine code at mid-scale, and FINE_PRESET serves only the preset start (doc/failures.rst).
 
 The planted fault ``tests/faults/integral_sign.patch`` flips the integral's sign. Applied to a copy of
-the project, it raised ``failed_checks`` to 400, with misses in 167 of the 180 cases.
+the project at 0c1a92e, it raised ``failed_checks`` to 435, with misses in 188 of the 203 cases then in
+the bench. ``tests/faults/hop_shift_sign.patch`` gives the hop's accumulator shift the wrong sign. Applied
+to a copy at db2b0cb, it raised ``failed_checks`` to 33, with misses in 15 of the 209 cases (every case
+that hops in TRACK).
