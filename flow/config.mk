@@ -19,8 +19,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # ps, as in the platform's Liberty
 export HOLD_SLACK_MARGIN = 20
 
-# About 1,500 cells and 190 um2 after synthesis, 220 um2 once placed, so the 25.65 um core fills to a
-# third. A core of 21.6 um (47%) routed too, but detailed routing took 2.5 minutes longer.
+# About 3,600 cells and 430 um2 after synthesis, 484 um2 once placed, so the 39.69 um core fills to 31%.
+# The hops and the gear took the block from 1,500 cells, and the core grew with it.
 export DIE_AREA      = 0 0 44 44
 export CORE_AREA     = 2.16 2.16 41.85 41.85
 export PLACE_DENSITY = 0.60
