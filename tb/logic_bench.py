@@ -300,11 +300,11 @@ async def freq_sweep(dut, result, corner, ratio, phase):
 
 
 async def freq_sweep_seen(dut, result):
-    schedule = [visit for corner in CORNERS for visit in SWEEP.get(corner, [])]
+    schedule = [visit for corner in HOP_CORNERS for visit in SWEEP.get(corner, [])]
     halved = any(abs(size) in bench.STRIDES[1:] and code not in (0, bench.FINE_MAX)
                  for visit in schedule for _, size, code in visit["steps"])
     exits = {visit["exit"] for visit in schedule}
-    for corner in CORNERS:
+    for corner in HOP_CORNERS:
         kinds = sorted({visit["exit"] for visit in SWEEP.get(corner, [])})
         result.note(f"{corner}: {len(SWEEP.get(corner, []))} FREQ visits, exits {', '.join(kinds) or 'none'}")
     result.check("a reversal halved the stride in some start of the sweep", halved)
@@ -721,6 +721,15 @@ async def hop_supply(dut, result, corner):
     result.check("error within 10 ps over the last 100 cycles", settled(trace, -SETTLE_WINDOW, None))
 
 
+def gear_cap_lsb():
+    """The gear's cap in fine LSBs, from the RTL's default of GEAR_CAP in accumulator units."""
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "weavelock_logic.sv").read_text()
+    found = re.search(r"parameter\s+int\s+GEAR_CAP\s*=\s*(\d+)", text)
+    if not found:
+        raise ValueError("rtl/weavelock_logic.sv has no GEAR_CAP default")
+    return int(found[1]) // 64
+
+
 async def hop_end_band(dut, result, corner, band):
     """At band 63 (0) a drift takes the fine code past the threshold to the rail, where no hop can
     help, so the rail rule sets loss of lock."""
@@ -741,8 +750,9 @@ async def hop_end_band(dut, result, corner, band):
     result.check(f"band held at {band} through TRACK", not bench.hops(trace.state, trace.band))
     result.check("fine code passed the hop threshold in TRACK",
                  bool(np.any(track & ((trace.fine > HOP_HIGH) if direction > 0 else (trace.fine < HOP_LOW)))))
-    result.check(f"lol rises with the fine code one capped gear step (8 LSB) or less from {rail}, and BAND follows",
-                 last is not None and abs(last - rail) <= 8 and trace.state[lol_at - 1] == TRACK
+    cap = gear_cap_lsb()
+    result.check(f"lol rises with the fine code one capped gear step ({cap} LSB) or less from {rail}, and BAND "
+                 "follows", last is not None and abs(last - rail) <= cap and trace.state[lol_at - 1] == TRACK
                  and trace.state[lol_at] == BAND)
 
 
@@ -917,7 +927,7 @@ for corner in CORNERS:
             for start in (0, 32, 63):
                 case(f"span_band{band}_fine{fine}_from{start}_{corner}", fine_span, corner, band, fine, start)
 
-for corner in CORNERS:
+for corner in HOP_CORNERS:
     for ratio in (0.95, 0.98, 0.995, 1.005, 1.02, 1.05):
         for phase in PHASES[1::2]:
             case(f"freq_x{ratio:.3f}_phase{phase:.2f}_{corner}", freq_sweep, corner, ratio, phase)

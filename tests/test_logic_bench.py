@@ -256,10 +256,27 @@ def test_summary_counts_every_failed_check(tmp_path):
     path = write_results(tmp_path / "r.json", ["a", "b", "c"],
                          [record("a", True, True), record("b", False, True, False), record("c", False)])
     lines = logic.summary(logic.read_results(path))
-    assert lines[-2:] == ["failed_checks = 3", "cases_run = 3"]
+    assert lines[-3:] == ["failed_checks = 3", "listed_misses = 0", "cases_run = 3"]
     assert lines[0].startswith("pass a")
     assert lines[1].startswith("miss b") and "check 0" in lines[1] and "check 2" in lines[1]
-    assert all("=" not in line for line in lines[:-2])
+    assert all("=" not in line for line in lines[:-3])
+
+
+def test_listed_case_misses_are_counted_apart(tmp_path):
+    path = write_results(tmp_path / "r.json", ["a", "b", "c"],
+                         [record("a", True), record("b", False, True, False), record("c", False)])
+    lines = logic.summary(logic.read_results(path), {"b", "a"})
+    assert lines[-3:] == ["failed_checks = 1", "listed_misses = 2", "cases_run = 3"]
+    assert lines[0].startswith("pass a") and "remove its row" in lines[0]
+    assert lines[1].startswith("listed miss b")
+    assert lines[2].startswith("miss c")
+
+
+def test_listed_cases_come_from_pending_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nci_time    over\nlogic_case_freq_schedule_seen  no reversal exit\n"
+                       "weavelock:spec:x  reason\n")
+    assert logic.listed_cases(pending) == {"freq_schedule_seen"}
 
 
 def test_results_keep_the_planned_order(tmp_path):

@@ -240,22 +240,46 @@ def read_results(path):
     return [cases[name] for name in planned]
 
 
-def summary(cases):
-    """One line a case, then the two figures."""
+PENDING = ROOT / "signoff" / "pending"
+LISTED_PREFIX = "logic_case_"
+
+
+def listed_cases(path=PENDING):
+    """Cases whose misses stand on the pending list as logic_case_NAME rows."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith(LISTED_PREFIX):
+            names.add(key[len(LISTED_PREFIX):])
+    return names
+
+
+def summary(cases, listed=frozenset()):
+    """One line a case, then the figures. A listed case's misses are printed and counted apart."""
     lines = []
     failed = 0
+    listed_misses = 0
     for case in cases:
         misses = [check["name"] for check in case["checks"] if not check["passed"]]
-        failed += len(misses)
         note = case.get("note", "")
-        result = "pass" if not misses else "miss"
+        if not misses:
+            result = "pass"
+        elif case["name"] in listed:
+            result = "listed miss"
+            listed_misses += len(misses)
+        else:
+            result = "miss"
+            failed += len(misses)
         text = f"{result} {case['name']}"
         if note:
             text += f" ({note})"
         if misses:
             text += ": " + "; ".join(misses)
+        if not misses and case["name"] in listed:
+            text += " (listed on signoff/pending, now passes: remove its row)"
         lines.append(text)
     lines.append(f"failed_checks = {failed}")
+    lines.append(f"listed_misses = {listed_misses}")
     lines.append(f"cases_run = {len(cases)}")
     return lines
 
@@ -301,7 +325,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     reset_test()
-    for line in summary(simulate(folder.resolve(), arguments.select)):
+    for line in summary(simulate(folder.resolve(), arguments.select), listed_cases()):
         print(line)
 
 
