@@ -220,7 +220,7 @@ module replay;
     wire lock, lol, search_fail;
 
     weavelock_logic core (.clk, .rst_n, .cal_band(6'd${band}), .cal_fine(10'd${fine}), .cal_preset(1'b${preset}),
-        .bb_up, .qfd_up, .qfd_dn, .reg_addr(3'd${address}), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
+        .cal_band_step(10'd${band_step}), .bb_up, .qfd_up, .qfd_dn, .reg_addr(3'd${address}), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
         .band, .fine, .m, .lock, .lol, .search_fail);
 
     initial begin
@@ -235,6 +235,15 @@ module replay;
     end
 endmodule
 """)
+
+
+def cosim_band_step():
+    """The band-step strap that the co-simulation top ties, so the replay starts from the same one."""
+    text = (LOGIC.parent / "weavelock_cosim.sv").read_text()
+    match = re.search(r"BAND_STEP_TYPICAL\s*=\s*10'd(\d+)", text)
+    if not match:
+        raise ValueError("weavelock_cosim.sv ties no BAND_STEP_TYPICAL")
+    return int(match[1])
 
 
 def state_names():
@@ -257,7 +266,7 @@ def replay_states(record, strap_band, strap_fine, strap_preset):
     stimulus = np.stack([record.rst_n, record.bb_up, record.qfd_up, record.qfd_dn], axis=1)
     (folder / "replay_stimulus.txt").write_text("".join("".join(map(str, row)) + "\n" for row in stimulus))
     bench = REPLAY_BENCH.substitute(cycles=len(stimulus), band=strap_band, fine=strap_fine, preset=strap_preset,
-                                    address=STATUS_ADDRESS)
+                                    band_step=cosim_band_step(), address=STATUS_ADDRESS)
     (folder / "replay.sv").write_text(bench)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", "replay.sv", str(LOGIC)],
                               cwd=folder, capture_output=True, text=True)
