@@ -303,7 +303,8 @@ plan's new parts.
        step_agreement, and a unit test treated that as intended.
      - major
      - The fallback and its test are removed.
-     - loop bench, which fails when the samplers' run fails.
+     - loop bench, which fails when the samplers' run fails
+       (``test_model_step_fails_when_the_offset_run_fails`` in tests/test_loop.py).
    * - B5c
      - The run on transistors alone started at zero phase error, checked only the sign of the correction
        and read deterministic jitter over ten cycles (2.34 ps at fast, against 3.44 ps over the whole
@@ -311,15 +312,17 @@ plan's new parts.
      - major
      - The run starts a few ps off, checks the correction per cycle of bb_up against the proportional
        swing within 25%, and reads TIE and the spur over at least two periods of the limit cycle.
-     - loop bench rows deterministic_jitter and reference_spur over two limit-cycle periods;
-       ``make loop-whole`` at the three corners (doc/margins.rst).
+     - loop bench rows deterministic_jitter and reference_spur over a 32-cycle record, with the figures
+       transistor_record_cycles and the correction against prop_swing_ps (``check_transistor_run`` and its
+       tests in tests/test_loop.py); ``make loop-whole`` at the three corners (doc/margins.rst).
    * - B5d
      - The DCO's white-noise figure of merit from the model's parameters, about -166 dBc/Hz at typical,
        lies beyond what an inverter ring reaches (about -165 dBc/Hz at 300 K).
      - major
      - The band pass devices, the code drivers and the taps join the ``.noise`` set.
      - the model bench's DCO figure of merit; random_jitter at 10 and 100 times the flicker coefficient
-       (doc/blocks/model.rst).
+       (doc/blocks/model.rst). The figure of merit moved by 0.02 dB at most and stays open as dco_fom
+       on the pending list.
    * - C1
      - A plain run-length gear overshoots at a reversal. At slow a 5 mV step is a 1.02% frequency step
        (39.5 ps a cycle). Decisions reverse only at zero phase, so the frequency passes the target by 1.6

@@ -63,11 +63,12 @@ def test_rows_of_an_included_limits_file_not_locked_yet_are_listed(tmp_path):
     assert rows["bandwidth_m4"][:3] == ["2 to 4.5 MHz", "not in this run", "not in this run"]
 
 
-def test_bench_figures_and_the_supply_step_in_millivolts(tmp_path):
+def test_bench_figures_and_the_supply_sensitivity(tmp_path):
     rows = table(write_readme(tmp_path))
     assert rows["analog power in lock"][1:3] == ["3.54 mW", ""]
     assert rows["logic cells"][1] == "2060"
-    assert rows["the same step"][1:3] == ["0.195 mV", "0.178 mV"]
+    assert "DCO supply sensitivity, df/f over dV/V" in rows
+    assert "the same step" not in rows
 
 
 def test_readme_without_markers_fails(tmp_path):

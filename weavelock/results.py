@@ -30,10 +30,23 @@ EXTRAS = (
     ("flow.cells", "logic cells", "", "flow, flow bench"),
     ("flow.area_um2", "logic area", "um²", "flow, flow bench"),
     ("flow.power_mw", "logic power, locked activity", "mW", "flow, flow bench"),
+    ("model.t63_cycles", "t63 of the 20 ps step, gear on", "cycles", "model, model bench"),
+    ("model.t63_nogear_cycles", "t63 of the 20 ps step, gear off", "cycles", "model, model bench"),
+    ("model.limit_pp_ps", "limit cycle peak-to-peak, gear on", "ps", "model, model bench"),
+    ("model.limit_nogear_pp_ps", "limit cycle peak-to-peak, gear off", "ps", "model, model bench"),
+    ("model.drift_hops", "band hops over the six drift ramps", "", "model, model bench"),
+    ("model.dco_fom_dbc_hz", "DCO white-noise figure of merit (pending as dco_fom)", "dBc/Hz",
+     "model, model bench's DCO block run"),
+    ("dco.tempco_5g0_pct_per_c", "DCO temperature coefficient at the 5.0 GHz codes", "%/C", "schematic, dco bench"),
+    ("dco.prop_swing_4g0_ps", "proportional swing at M = 4", "ps", "schematic, dco bench"),
+    ("dco.prop_swing_5g0_ps", "proportional swing at M = 5", "ps", "schematic, dco bench"),
+    ("dco.prop_swing_6g0_ps", "proportional swing at M = 6", "ps", "schematic, dco bench"),
+    ("dco.ripple_spur_dbc", "spur at +-250 MHz for 1 mV of 250 MHz ripple on the DCO's supply", "dBc",
+     "schematic, dco bench"),
+    ("dco.ripple_for_35dbc_mv", "ripple for a -35 dBc reference spur", "mV", "schematic, dco bench"),
 )
 SUPPLY = (
     ("supply_sensitivity", "DCO supply sensitivity, df/f over dV/V", "", "schematic, the model bench's DCO block run"),
-    ("supply_step_max_pct", "largest supply step without a slip", "% of vdd", "model, model bench"),
 )
 COUNTS = ("cases", "pulses", "cycles", "checks", "outputs", "violations")
 
@@ -246,7 +259,7 @@ def hand_lines(figures, corners):
 
 
 def supply_lines(path, vdd):
-    """The supply figures of make model-noise-supply, with the step in millivolts at each corner's vdd."""
+    """The supply figures of make model-noise-supply; the supply step is the model bench's row supply_step."""
     table = datasheet.read_noise_supply(path)
     commits = sorted({table.get(("commit", corner), "unknown") for corner in vdd})
     run = f"`make model-noise-supply` at {', '.join(commits)}"
@@ -255,10 +268,6 @@ def supply_lines(path, vdd):
         values = {corner: parse_number(table[(figure, corner)], f"{path}: {figure} at {corner}")
                   for corner in vdd if (figure, corner) in table}
         lines.append([name, "", *(shown(values.get(corner), unit) for corner in vdd), source, run])
-        if figure == "supply_step_max_pct":
-            millivolts = {corner: value / 100 * vdd[corner] * 1e3 for corner, value in values.items()}
-            lines.append(["the same step", "", *(shown(millivolts.get(corner), "mV") for corner in vdd),
-                          "model, model bench, at the corner's vdd", run])
     return lines
 
 

@@ -437,10 +437,10 @@ something a later run needs.
        last cycle are sampled
      - lock_typical, lock_corners, the residual frequency error, and the step response for step_agreement
    * - run on transistors alone
-     - ten reference cycles from the first regular I edge, 2 ps steps, ending 0.5 ns after the eleventh
-       reference edge, beside the settling run
-     - deterministic_jitter, reference_spur and power, the output count in each I cycle, and the sign of
-       the correction
+     - 40 reference cycles from 5 ps late, 2 ps steps, beside the settling run; the first 8 cycles are
+       the logic's QFD blank, and the figures are read over the 32 after them
+     - deterministic_jitter, reference_spur and power, the output count in each I cycle, the QFD net, and
+       the correction per cycle of bb_up against the proportional swing (within 25%)
    * - samplers' decision points
      - the model's sampler deck (``weavelock/model/blocks_path.py``), a bisection for each I edge
      - the sampling offsets that the model's step uses
@@ -578,8 +578,9 @@ Time steps times transistors give a measure that does not move with the machine.
 made 30.1 million device steps at 36af14f and 29.1 million since: the preset search 3.8 million in both,
 the probes 2.6 and 2.3 million, the settling run 13.0 and 12.8 million, and the run on transistors alone
 10.8 and 10.2 million. The settling run and the run on transistors alone thus make 76% of the count
-before, and each is as long as its rows need (24 settling cycles and a 32-cycle hold at 5 ps, ten cycles
-at 2 ps). The BSIM-CMG evaluations take about 92% of a run and the solver most of the rest, so no cut of
+before, and each is as long as its rows need (24 settling cycles and a 32-cycle hold at 5 ps; then ten
+cycles at 2 ps for the run on transistors alone, which now runs 40 cycles to read two limit-cycle periods
+and takes about 3.5 times as long). The BSIM-CMG evaluations take about 92% of a run and the solver most of the rest, so no cut of
 the work that no row needs takes the bench to 0.7 of its CPU time before. Two changes were tried and
 dropped. A maximum step of 7 ps or more in the settling run moved its figures (``doc/failures.rst``). The
 proportional pair in one DCO run, with bb_up switched after the first count, gave the same bb_up = 0

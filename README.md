@@ -81,11 +81,12 @@ are named in the last column.
 <!-- end generated results -->
 
 The loop bench makes two runs side by side from preset codes. The settling run takes the 20 ps step
-through the detectors on transistors and a behavioural ring fitted to the corner's DCO runs, and the run on
-transistors alone gives TIE, spur and power over ten reference cycles. That record is short, so its spur
-reads well above the whole 56-cycle run's, and the table gives the whole run's figures as well.
-doc/blocks/behavioural_loop.rst (Loop bench on transistors) describes the runs and gives the rest of their
-figures.
+through the detectors on transistors and a behavioural ring fitted to the corner's DCO runs. The run on
+transistors alone starts 5 ps late, checks that each decision corrects the phase by the proportional swing
+within 25%, and gives TIE, spur and power over 32 reference cycles, two periods of the longest limit cycle
+seen in the hold. doc/blocks/behavioural_loop.rst (Loop bench on transistors) describes the runs and gives
+the rest of their figures, and doc/margins.rst gives the whole 56-cycle run of `make loop-whole` beside
+them.
 
 The model bench measures its blocks at each corner and then runs the model around the RTL. Lock time is
 the worst of eleven cold starts, and every start above +25% wraps to band 0 and climbs back, as in the
@@ -94,12 +95,23 @@ tuning table of eight measured bands, and it moved because its 5.0 GHz preset no
 of the target. The ring has no supply regulation, so its supply must be quiet (doc/datasheet.rst, Supply).
 doc/blocks/model.rst gives the DCO's phase noise, the shares of the random jitter and the supply runs.
 
+Once locked, the loop follows the die's temperature and rides supply steps without a new search. When the
+fine code leaves 128 to 895, TRACK steps the band by one and moves the integral by the band step, which the
+logic measures during the search and learns again at every hop. A run-length gear speeds the integral up
+after 14 equal decisions and halves it back at each reversal, so a supply step of several millivolts is
+ridden without a slip. The model bench checks both over full-range temperature ramps in 100 us at M = 4, 5
+and 6 (rows drift_lock and drift_phase) and with the largest supply step (supply_step), and it takes the
+proportional gain band by band, with the unit that m selects, for the bandwidth at M = 4 and 6. These five
+rows are the project's own until the next review locks them (doc/blocks/logic.rst, doc/blocks/model.rst).
+
 ![Cold start from band 63 at M = 5, typical corner, model](doc/model_cold_start.png)
 
 ![Phase noise by source at 5.0 GHz, typical corner, model](doc/model_phase_noise.png)
 
-The logic bench closes the RTL on Verilator around the model, with block parameters of the typical and
-fast corners committed in tests/cases (`make logic-cases`), and doc/blocks/logic.rst lists its cases. The
+The logic bench closes the RTL on Verilator around the model, with block parameters of the typical, slow
+and fast corners committed in tests/cases (`make logic-cases`, which records a digest of the cells they
+were measured on, and a unit test fails when the cells move on), and doc/blocks/logic.rst lists its cases.
+A case that misses stands on `signoff/pending` as a logic_case row and is counted apart. The
 behavioural loop (`make behavioural`) shows the band search at work on XSPICE blocks around the real
 logic. Its block delays are chosen, not fitted, so its figures are not sign-off figures
 (doc/blocks/behavioural_loop.rst).
@@ -114,10 +126,10 @@ The datasheet for integrators is doc/datasheet.rst: pins, start-up, the register
 corner and what changed from the published quadricorrelator PLL. The DCO's tuning curves at the three
 corners are in doc/blocks/dco.rst (`make tuning-plot`).
 
-Four planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
-unit in the DCO (the model's loop_bandwidth), the integral's sign in the RTL (logic bench), div_m's mode
-inverter on the wrong select bit (divider_chain) and a mistyped derate in the flow's report script
-(logic_slack_slow). Each reruns the shortest bench that shows it.
+Five planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
+unit in the DCO (the model's loop_bandwidth), the integral's sign in the RTL (logic bench), the band hop's
+integral shift with the wrong sign (logic bench), div_m's mode inverter on the wrong select bit
+(divider_chain) and a mistyped derate in the flow's report script (logic_slack_slow). Each reruns the shortest bench that shows it.
 
 Each block has a short design note in `doc/blocks/`. Design failures met so far, with their causes and
 fixes, are in `doc/failures.rst`, and the design review's findings with what covers them are in
