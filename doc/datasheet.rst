@@ -75,6 +75,11 @@ to ``ref_in`` as seen through the reference buffer, which is the logic's clock.
      - in
      - static
      - Strap, 1 releases reset straight into TRACK. Reset value of CTRL.preset.
+   * - cal_band_step[9:0]
+     - in
+     - static
+     - Strap, the band step in fine LSB that a preset start uses for its first band hop. Reset value of
+       HOP.band_step. The dco bench prints it for the 5.0 GHz codes (``dco.band_step_5g0_lsb``).
    * - reg_addr[2:0]
      - in
      - reference
@@ -158,7 +163,7 @@ RESET    codes from BAND_PRESET and FINE_PRESET                                n
 BAND     steps the band by one for each QFD event, wrapping once from 63 to 0  1250
 FREQ     steps the fine code by a stride of 64, 32 and then 16 LSB             400
 PHASE    pulls in phase with the integral at full gain and a boost of 32 LSB   250
-TRACK    holds lock with the integral at ``k_track``                           none
+TRACK    holds lock with the integral at ``k_track``, hops bands and gears up   none
 FAIL     holds the codes and sets ``search_fail``                              none
 =======  ====================================================================  ====
 
@@ -185,7 +190,8 @@ Once locked, any of these is a loss of lock:
 - a run of 48 equal BBPD decisions,
 - a QFD slip, which is the net count of up and down events since lock leaving -1 to +1 (a harmonic-guard
   event counts as one),
-- the fine code reaching 0 or 1023.
+- the fine code reaching 0 or 1023, which with band hops enabled happens only on band 0 or band 63 or
+  within 256 cycles of the last hop.
 
 A loss of lock clears ``lock`` and sets ``lol``, which stays high until a 1 is written to STATUS bit 1. With
 ``relock_enable`` set the sequencer returns to BAND and locks again. Without it the loop stays in TRACK, and
@@ -199,10 +205,27 @@ or at the fourth return from TRACK to BAND without 1024 cycles of lock in betwee
 held. Clearing ``enable`` returns the sequencer to RESET and drops ``search_fail``, and setting it again
 restarts the search.
 
+Holding lock
+~~~~~~~~~~~~
+
+In TRACK the loop follows temperature and rides supply steps without a new search. When the fine code
+leaves 128 to 895, the logic steps the band by one toward the side the fine code left and moves the
+integral by the band step, so the output frequency stays where it was. No hop follows another within 256
+cycles. The step is measured during the search (a second PHASE on the neighbouring band), taken from
+HOP.band_step after a preset start, and learnt again 256 cycles after every hop from the integral's settled
+change less its own slope before the hop. A window that held a geared run is dropped. HOP_STATUS shows the
+learnt step and counts the hops.
+
+After 14 equal decisions the run-length gear doubles the integral's step every decision, up to 16 fine LSB.
+At each reversal in gear the integral goes back half way to where it stood at the previous reversal and the
+step halves, and the gear ends at the first reversal at ``k_track``'s step. Runs in gear do not count toward
+the 48-decision rule of loss of lock. Both features can be turned off in HOP. A preset start at M = 4 or 6
+begins off target until CTRL.m is written, because M has no strap.
+
 Register map
 ------------
 
-The register port is synchronous to the reference. Unlisted bits read as 0 and addresses 6 and 7 read as 0.
+The register port is synchronous to the reference. Unlisted bits read as 0.
 With the straps at band 0, fine 512 and preset 0, CTRL reads 0x000B after reset and GAINS reads 0x0105.
 
 .. list-table::
@@ -315,6 +338,41 @@ With the straps at band 0, fine 512 and preset 0, CTRL reads 0x000B after reset 
      - cal_band
      - R
      - Band code the logic drives.
+   * - 6
+     - HOP
+     - band_step
+     - 9:0
+     - cal_band_step
+     - RW
+     - Band step in fine LSB. A write also sets the learnt step that the next hop uses.
+   * -
+     -
+     - hop_enable
+     - 10
+     - 1
+     - RW
+     - Band hops in TRACK.
+   * -
+     -
+     - gear_enable
+     - 11
+     - 1
+     - RW
+     - Run-length gear in TRACK.
+   * - 7
+     - HOP_STATUS
+     - learnt
+     - 9:0
+     - cal_band_step
+     - R
+     - Learnt band step in fine LSB, the one the next hop uses.
+   * -
+     -
+     - hops
+     - 15:10
+     - 0
+     - R
+     - Hop count, modulo 64.
 
 Performance
 -----------
