@@ -272,3 +272,18 @@ def test_table_needs_markers_and_columns(tmp_path):
     doc.write_text(f"{cputime.BEGIN}\n{cputime.END}\n")
     with pytest.raises(CpuError):
         cputime.table(before, garbled, doc)
+
+
+def test_run_table_gives_each_bench_and_the_shares_of_one_run(tmp_path):
+    run = write_table(tmp_path / "run.csv", 4.0, 20.0, 6.0, 10.0, 40.0)
+    doc = tmp_path / "doc.rst"
+    doc.write_text(f"Title\n\n{cputime.BEGIN}\nkept\n{cputime.END}\n\n{cputime.RUN_BEGIN}\nold\n{cputime.RUN_END}\n")
+    cputime.run_table(run, doc)
+    text = doc.read_text()
+    assert "kept" in text and "old" not in text
+    loop = next(line for line in text.splitlines() if line.startswith("loop "))
+    assert loop.split()[1:] == ["-", "20.0", "-", "20.0"]
+    whole = next(line for line in text.splitlines() if line.startswith("whole of .ci/run"))
+    assert whole.split()[-2:] == ["40.0", "1.000"]
+    faults = next(line for line in text.splitlines() if line.startswith("faults "))
+    assert faults.split()[-2:] == ["6.0", "0.150"]
