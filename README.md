@@ -67,16 +67,20 @@ are named in the last column.
 | logic_slack_slow (typical only) | at least 0 ns | 0.0244 ns |  |  | flow, flow bench | `.ci/run` at cc26411 |
 | logic_slack_fast (typical only) | at least 0 ns | 0.0199 ns |  |  | flow, flow bench | `.ci/run` at cc26411 |
 | logic_route (typical only) | at most 0 violations | 0 |  |  | flow, flow bench | `.ci/run` at cc26411 |
+| drift_lock | at most 0 events | not in this run | not in this run | not in this run | model, model bench | `.ci/run` at cc26411 |
+| drift_phase | at most 100 ps | not in this run | not in this run | not in this run | model, model bench | `.ci/run` at cc26411 |
+| supply_step | at least 5 mV | not in this run | not in this run | not in this run | model, model bench | `.ci/run` at cc26411 |
+| loop_bandwidth_m4 | 2 to 4.5 MHz | not in this run | not in this run | not in this run | model, model bench | `.ci/run` at cc26411 |
+| loop_bandwidth_m6 | 2 to 4.5 MHz | not in this run | not in this run | not in this run | model, model bench | `.ci/run` at cc26411 |
 | analog power in lock |  | 3.54 mW | 2.2 mW | 5.82 mW | schematic, transistors alone, loop bench | `.ci/run` at cc26411 |
 | logic cells |  | 2060 |  |  | flow, flow bench | `.ci/run` at cc26411 |
 | logic area |  | 222 um² |  |  | flow, flow bench | `.ci/run` at cc26411 |
 | logic power, locked activity |  | 0.141 mW |  |  | flow, flow bench | `.ci/run` at cc26411 |
 | up_onset_pct (pending as qfd_onset) | 25% to close the item | 28% | 29% | 28% | schematic, qfd bench onset grid | `make qfd-onset` at ac007d8 |
-| TIE over the whole 56-cycle run | at most 10 ps | 3.54 ps | 4.71 ps | 3.44 ps | schematic, loop bench as one run on transistors | `.ci/run` at 4e2062c |
-| spur over the whole 56-cycle run | at most -35 dBc | -83.2 dBc | -77.9 dBc | -88.9 dBc | schematic, loop bench as one run on transistors | `.ci/run` at 4e2062c |
+| TIE over the whole 56-cycle run | at most 10 ps | 3.37 ps | 4.83 ps | 3.47 ps | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
+| spur over the whole 56-cycle run | at most -35 dBc | -87.9 dBc | -78.1 dBc | -88.6 dBc | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
+| step agreement of the whole 56-cycle run | at most 20% | 9.09% | 4.31% | 2.85% | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
 | DCO supply sensitivity, df/f over dV/V |  | 1.17 | 1.36 | 0.885 | schematic, the model bench's DCO block run | `make model-noise-supply` at 9998860 |
-| largest supply step without a slip |  | 0.0279% of vdd | 0.0297% of vdd | 0.0346% of vdd | model, model bench | `make model-noise-supply` at 9998860 |
-| the same step |  | 0.195 mV | 0.197 mV | 0.254 mV | model, model bench, at the corner's vdd | `make model-noise-supply` at 9998860 |
 
 <!-- end generated results -->
 
