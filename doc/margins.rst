@@ -43,10 +43,10 @@ are results too. The copy and the report go ahead whatever the run's verdict, an
 CSV file names the command, the commit and the verdict of the run it came from. Copy the default run
 straight after it finishes, because the line records the commit at the time of the copy.
 
-The loop rows in the tables below come from the single 56-cycle run on transistors that the loop bench
-made until commit 584e013. Since then it makes two runs, a settling run on a behavioural oscillator and
-dividers and ten cycles on transistors alone, and gives the same rows from those (README, Results). The
-margin run has not been repeated with the two-run bench. ``make loop-whole`` still makes the single run.
+The loop bench makes two runs, a settling run on a behavioural oscillator and dividers and 40 cycles on
+transistors alone, and gives the loop rows from those (README, Results). ``make loop-whole`` still makes
+the single 56-cycle run on transistors, and its figures stand beside the two-run figures in the section
+Whole runs on transistors below.
 
 Reading the tables
 ------------------
@@ -887,3 +887,28 @@ and it runs one point at a time. A coarser time step would have been the rest, b
 reference node at many points (doc/blocks/detectors.rst), so ``ci_time`` stays pending with that figure. The
 faults take 0.070, their share to the third place, because the flow fault reruns only the reports on the
 routed block that the flow bench keeps (doc/blocks/flow.rst).
+
+Whole runs on transistors
+-------------------------
+
+Once a release, ``make loop-whole`` runs the whole loop on transistors through the 20 ps step and the
+32-cycle hold at each corner (``SIGNOFF_CORNER=<corner> make loop-whole``, at 02d45ac, one thread each,
+three corners side by side). The two-run figures are from the sign-off run in ``.ci/run`` at cae265e,
+whose cells, logic and benches are those of 02d45ac. Every row is met in both.
+
+=====================  ==========  =========  ==========  =========  ==========  =========
+Figure                 typical                slow                   fast
+---------------------  ---------------------  ---------------------  ---------------------
+\                      whole       two runs   whole       two runs   whole       two runs
+=====================  ==========  =========  ==========  =========  ==========  =========
+TIE, ps                3.37        3.34       4.83        4.17       3.47        3.09
+spur, dBc              -87.9       -87.6      -78.1       -77.9      -88.6       -89.1
+power, mW              3.53        3.53       2.20        2.20       5.82        5.82
+step agreement, %      9.09        9.09       4.31        3.85       2.85        14.3
+held cycles            32          32         32          32         32          32
+CPU minutes            46.0        40.0       42.6        37.6       48.1        41.6
+=====================  ==========  =========  ==========  =========  ==========  =========
+
+The whole run reads TIE and the spur over its 32-cycle hold after the settling, and the run on transistors
+alone over its 32-cycle record from 5 ps late. The two agree within 0.7 ps and 0.6 dB.
+The CPU minutes are of the Intel Xeon machine of the CPU table below, with other runs beside them.

@@ -376,8 +376,8 @@ def git_name(folder):
     return f"the sign-off run in ``{shown}``, read with the tree at commit {commit}"
 
 
-def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY):
-    limits = margins.read_limits(limits_path)
+def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY, config=None):
+    limits = margins.read_rows(limits_path, config)
     check_run(limits, run)
     return {"performance": performance(limits, run, name),
             "supply": supply(run, read_corners(limits_path), name, noise_supply),
@@ -385,11 +385,11 @@ def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY):
             "power": power(limits, run, name)}
 
 
-def write(report, run_name=None, limits_path=LIMITS, doc=DOC):
+def write(report, run_name=None, limits_path=LIMITS, doc=DOC, config=None):
     run = read_report(report)
     name = run_name or git_name(run.folder)
     text = Path(doc).read_text()
-    for region, block in blocks(run, name, limits_path).items():
+    for region, block in blocks(run, name, limits_path, config=config).items():
         text = splice(text, region, block)
     Path(doc).write_text(text)
 
@@ -399,10 +399,12 @@ def main(argv=None):
     parser.add_argument("report", help="a sign-off run's report.json, with its spec folder beside it")
     parser.add_argument("--run", help="how the datasheet names the run (default: its folder and the commit)")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--config", default=ROOT / "signoff/weavelock.toml",
+                        help="the configuration whose own rows join the locked ones")
     parser.add_argument("--doc", default=DOC)
     options = parser.parse_args(argv)
     try:
-        write(options.report, options.run, options.limits, options.doc)
+        write(options.report, options.run, options.limits, options.doc, options.config)
     except (OSError, KeyError, MarginError, DatasheetError, tomllib.TOMLDecodeError,
             subprocess.CalledProcessError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

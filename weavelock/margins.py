@@ -69,6 +69,34 @@ def read_limits(path=LIMITS):
     return rows
 
 
+def read_rows(limits=LIMITS, config=None):
+    """The locked rows, then any row that the configuration or another file it includes adds before a review
+    locks it."""
+    rows = read_limits(limits)
+    if config is None:
+        return rows
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    specs = list(settings.get("spec", []))
+    included = settings.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        path = ROOT / name
+        if path.resolve() != Path(limits).resolve():
+            with open(path, "rb") as handle:
+                specs += tomllib.load(handle).get("spec", [])
+    everywhere = tuple(row_corner for row_corner in _corners(limits))
+    for spec in specs:
+        rows.append(Limit(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
+                          corners=tuple(spec.get("corners", everywhere)), low=spec.get("min"),
+                          high=spec.get("max"), stretch=bool(spec.get("stretch", False))))
+    return rows
+
+
+def _corners(path):
+    with open(path, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
 def read_figures(path):
     """Values by (row, corner) from a values.csv, with its leading '#' lines kept as the header.
 
@@ -262,8 +290,8 @@ def splice(document, block, begin=BEGIN, end=END):
     return "\n".join(text[:start] + block + text[stop + 1:]) + "\n"
 
 
-def report(one_path=ONE, two_path=TWO, limits_path=LIMITS, doc=DOC):
-    limits = read_limits(limits_path)
+def report(one_path=ONE, two_path=TWO, limits_path=LIMITS, doc=DOC, config=None):
+    limits = read_rows(limits_path, config)
     one = read_figures(one_path)
     two = read_figures(two_path)
     check_rows(limits, one, one_path)
@@ -314,6 +342,8 @@ def main(argv=None):
     parser.add_argument("--one", default=ONE)
     parser.add_argument("--two", default=TWO)
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--config", default=ROOT / "signoff/weavelock.toml",
+                        help="the configuration whose own rows join the locked ones")
     parser.add_argument("--doc", default=DOC)
     options = parser.parse_args(argv)
 
@@ -321,7 +351,7 @@ def main(argv=None):
         if options.action == "save":
             save(options.folder, options.destination, options.wires, options.command)
         else:
-            report(options.one, options.two, options.limits, options.doc)
+            report(options.one, options.two, options.limits, options.doc, options.config)
     except (OSError, KeyError, MarginError, json.JSONDecodeError, tomllib.TOMLDecodeError,
             subprocess.CalledProcessError) as error:
         print(f"margins: {error}", file=sys.stderr)

@@ -140,24 +140,7 @@ def read_hand_runs(path, corners):
 
 
 def read_rows(limits=margins.LIMITS, config=CONFIG):
-    """The locked rows, then any row that the configuration or another file it includes adds before a review
-    locks it."""
-    rows = margins.read_limits(limits)
-    with open(config, "rb") as handle:
-        settings = tomllib.load(handle)
-    specs = list(settings.get("spec", []))
-    included = settings.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        path = ROOT / name
-        if path.resolve() != Path(limits).resolve():
-            with open(path, "rb") as handle:
-                specs += tomllib.load(handle).get("spec", [])
-    everywhere = tuple(datasheet.read_corners(limits))
-    for spec in specs:
-        rows.append(margins.Limit(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
-                                  corners=tuple(spec.get("corners", everywhere)), low=spec.get("min"),
-                                  high=spec.get("max"), stretch=bool(spec.get("stretch", False))))
-    return rows
+    return margins.read_rows(limits, config)
 
 
 # Saving a run
