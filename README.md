@@ -155,9 +155,11 @@ fixes, are in `doc/failures.rst`, and the design review's findings with what cov
 
 A machine of the project may have only two cores, so CI is held to its CPU time, measured side by side on
 one machine with `make ci-cpu` (doc/margins.rst, CPU time of CI). On the machine of that table `.ci/run`
-took 108.7 CPU minutes at commit cc26411 against 207.7 at 36af14f (0.52 of it), and 59.5 minutes on two of
-its cores. On all eight cores it took 22.6 minutes at 6c90fc7. The bench time-outs in
-`signoff/weavelock.toml` are set for two cores of a machine 1.8 times slower.
+took 108.7 CPU minutes at commit cc26411 against 207.7 at 36af14f (0.52 of it). Band hops, the gear, the
+DCO's drivers, the new model rows and the longer record on transistors then took it to 293.3 CPU minutes at
+cae265e on a machine about 1.55 times slower, about 0.9 of the reference run and about 150 minutes on two
+cores, so `ci_time` stands on the pending list (doc/margins.rst, CPU time of this issue's run). The bench
+time-outs in `signoff/weavelock.toml` are set for two cores of a machine 1.8 times slower than the first.
 
 ## Sign-off
 
