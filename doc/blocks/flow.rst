@@ -30,7 +30,7 @@ CORNER                                WC                  synthesis maps to the 
                                                           being the fast one
 CORNERS                               slow fast           the repair steps see both, with the WC and BC NLDM lists
 HOLD_SLACK_MARGIN                     20 ps               hold is the binding check (below)
-DIE_AREA, CORE_AREA                   30 um, 25.65 um     220 um2 of cells fill a third of the core
+DIE_AREA, CORE_AREA                   44 um, 39.69 um     490 um2 of cells fill under a third of the core
 IO_CONSTRAINTS                        ``flow/io.tcl``     pins that face the analog core on the bottom edge, SoC pins
                                                           on the top
 GPL_TIMING_DRIVEN                     0                   the timing-driven pass stopped with RSZ-2008 on this block
@@ -100,6 +100,11 @@ is where the worst setup path lies.
 Results
 -------
 
+With band hops, the learnt band step and the run-length gear the logic has 4618 cells (489.55 um2) against
+2060, and the flow bench of the sign-off run in ``.ci/run`` at cae265e printed a slack of 0.0372 ns at the
+slow corner and 0.0262 ns at the fast corner, no route violations, and 0.2227 mW, in 28.9 CPU minutes
+(doc/margins.rst, CPU time of this issue's run). The tables below are of the logic before that change.
+
 The figures below come from ``signoff sim signoff/weavelock.toml flow --corner typical --out
 build/signoff/after-flow-typical``, run on commit eb5b51a with one thread. They are the flow's own
 estimates: OpenSTA on OpenRCX parasitics for slack and power, TritonRoute for violations. The slow corner
@@ -155,7 +160,7 @@ checks are included in the worst slacks.
 Power is taken at the typical library (0.70 V) with the activity of a locked loop. ``bb_up`` changes
 about every other cycle (0.5 transitions a cycle), every other input and the drivers of ``band``,
 ``fine`` and ``m`` toggle at 0.01 a cycle, and the clock runs at 250 MHz. OpenSTA carries these rates
-through the logic. About 40% of the 0.141 mW is the clock tree.
+through the logic. About 40% of the 0.141 mW (eb5b51a) is the clock tree.
 
 The code outputs are driven by the output buffers that the flow sizes for slew: BUFx24 on ``band[5]``,
 BUFx6f on ``band[4]``, BUFx3 on ``band[3]`` and BUFx2 on every other code bit. From the slope of their
@@ -166,7 +171,7 @@ drivers at its code inputs, and the benches drive the codes as the BUFx2 would
 
 .. figure:: ../logic_layout.png
 
-   The routed block, M2 to M6 with cell outlines, drawn from the run above by ``flow/plot_layout.py``.
+   The routed block, M2 to M6 with cell outlines, drawn from the flow bench of the sign-off run at cae265e by ``flow/plot_layout.py``.
    The analog side is at the bottom and the SoC side at the top. The wide vertical M5 and horizontal
    M6 stripes are the platform's power grid.
 

@@ -133,10 +133,10 @@ logic. Its block delays are chosen, not fitted, so its figures are not sign-off 
 (doc/blocks/behavioural_loop.rst).
 
 The logic goes through the PDK's stock OpenROAD flow (`flow/`, bench `flow`, doc/blocks/flow.rst). With
-the flow's estimate for the logic beside the loop bench's analog power, weavelock draws about 3.7 mW at
+the flow's estimate for the logic beside the loop bench's analog power, weavelock draws about 3.8 mW at
 5.0 GHz at typical.
 
-![Routed logic, flow bench at commit eb5b51a](doc/logic_layout.png)
+![Routed logic, flow bench of the sign-off run at commit cae265e](doc/logic_layout.png)
 
 The datasheet for integrators is doc/datasheet.rst: pins, start-up, the register map, every row at every
 corner and what changed from the published quadricorrelator PLL. The DCO's tuning curves at the three
