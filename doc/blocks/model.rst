@@ -416,8 +416,8 @@ cpu_minutes                 8.26        6.58        8.88        ngspice, Verilat
 ==========================  ==========  ==========  ==========  ========================================
 
 The gear leaves the 20 ps step and the limit cycle exactly as they are without it at every corner, and
-the supply step it rides is 5.1 mV at slow, the worst corner, against about 0.2 mV without it (the noise
-and supply note of ``make model-noise-supply`` at 9998860, ``doc/model/noise_supply.csv``). No ramp lost
+the supply step it rides is 5.1 mV at slow, the worst corner, against about 0.2 mV before the gear
+(``make model-noise-supply`` at 9998860). No ramp lost
 lock or slipped. The largest phase error over the ramps is 62 ps at slow. In the traces of the fast run every
 ramp's largest error lies in a geared run, mostly a few cycles after a hop, where the fine code moves by 4
 to 8 LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The lowest bandwidth
@@ -431,9 +431,10 @@ the fine code one above (50 ppm high) gave 11 cycles and one below (108 ppm low)
 of the model's step at fine 536 to 538 on that run's ``params.json``).
 
 The noise shares, the floor and the cold-start and phase-noise plots below come from
-``make model-noise-supply`` at 9998860 (``doc/model/noise_supply.csv``), before the DCO's own units and
-drivers, the hops and the gear. They have not been run again. There, both DCO sources read below the floor
-at typical and fast, so the random jitter is mostly the dithered limit cycle.
+``make model-noise-supply`` at 7e3e804 (``doc/model/noise_supply.csv``, the three corners run side by side),
+with the DCO's own units and drivers, the hops and the gear. Both DCO sources again read below the floor
+at typical (floor 0.92 ps, random jitter 1.17 ps) and fast, so the random jitter is mostly the dithered
+limit cycle. At slow the DCO's thermal share is 0.13 ps and its flicker share none.
 
 .. image:: ../model_cold_start.png
    :alt: band, fine code and DCO frequency of the typical cold start from band 63 at M = 5
@@ -442,7 +443,7 @@ at typical and fast, so the random jitter is mostly the dithered limit cycle.
    :alt: phase noise of the model output by source at the typical corner
 
 The plots are drawn by ``python3 -m weavelock.plots runs/model-noise-supply/typical`` inside
-``make model-noise-supply`` at commit 9998860. The noiseless curve shows the limit cycle's lines. Every
+``make model-noise-supply`` at commit 7e3e804. The noiseless curve shows the limit cycle's lines. Every
 noisy curve sits within a few dB of the others, near -110 dBc/Hz from 30 kHz to 30 MHz, which is the limit
 cycle with its pattern broken by the noise, as the Figures section explains.
 

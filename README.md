@@ -92,7 +92,7 @@ which ended SIGNOFF PASS. The other runs are named in the last column.
 | TIE over the whole 56-cycle run | at most 10 ps | 3.37 ps | 4.83 ps | 3.47 ps | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
 | spur over the whole 56-cycle run | at most -35 dBc | -87.9 dBc | -78.1 dBc | -88.6 dBc | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
 | step agreement of the whole 56-cycle run | at most 20% | 9.09% | 4.31% | 2.85% | schematic, make loop-whole, one run on transistors | `SIGNOFF_CORNER=<corner> make loop-whole` at 02d45ac |
-| DCO supply sensitivity, df/f over dV/V |  | 1.17 | 1.36 | 0.885 | schematic, the model bench's DCO block run | `make model-noise-supply` at 9998860 |
+| DCO supply sensitivity, df/f over dV/V |  | 1.17 | 1.32 | 0.889 | schematic, the model bench's DCO block run | `make model-noise-supply` at 7e3e804 |
 
 <!-- end generated results -->
 
