@@ -419,7 +419,7 @@ The gear leaves the 20 ps step and the limit cycle exactly as they are without i
 the supply step it rides is 5.1 mV at slow, the worst corner, against about 0.2 mV before the gear
 (``make model-noise-supply`` at 9998860). No ramp lost
 lock or slipped. The largest phase error over the ramps is 62 ps at slow in the model bench at 009d003, and 89.6 ps in
-the sign-off run of cae265e, whose logic has the timing restructure and the gear's final defaults. In the traces of the fast run every
+the sign-off run of cae265e. The difference was not traced. In the traces of the fast run every
 ramp's largest error lies in a geared run, mostly a few cycles after a hop, where the fine code moves by 4
 to 8 LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The lowest bandwidth
 of the three M is 2.49 MHz, at M = 6 and fast.
