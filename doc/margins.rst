@@ -808,8 +808,8 @@ The tables are of the sign-off run of cae265e in ``.ci/run`` (one wire load) and
 same commit (``signoff run signoff/weavelock.toml --only spec -D wires=2 -j 3``, on a clean worktree,
 107 minutes beside the sign-off run). No row fails with the wire loads doubled. Two rows lose more than
 half their margin, both from the model at one corner. drift_phase at typical goes from 47.8 to 80.5 ps
-against 100 ps, because the largest error of a ramp lies in a geared run a few cycles after a hop, and
-where in the ramp that run falls moves with the parameters. loop_bandwidth_m6 at slow goes from 3.98 to
+against 100 ps. In the model's earlier fast traces a ramp's largest error lay in a geared run a few cycles
+after a hop (doc/blocks/model.rst); the traces of these two runs were not read. loop_bandwidth_m6 at slow goes from 3.98 to
 4.42 MHz against 4.5 MHz, where t63 moves by one reference cycle (a quantised step). The next are
 static_phase_error at slow (3.37 to 4.15 ps against 6 ps) and the reference spur at typical (-87.6 to
 -82.2 dBc). The DCO's band overlaps move by 0.04 points or less, and the divider chain, the QFD and the
