@@ -54,47 +54,43 @@ class Figures:
     header: list
 
 
+def _limit(spec, everywhere, path):
+    if "min" not in spec and "max" not in spec:
+        raise MarginError(f"{path}: row {spec['name']} has neither min nor max")
+    return Limit(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
+                 corners=tuple(spec.get("corners", everywhere)), low=spec.get("min"), high=spec.get("max"),
+                 stretch=bool(spec.get("stretch", False)))
+
+
+def _corners(limits):
+    return tuple(corner["name"] for corner in limits["corner"])
+
+
 def read_limits(path=LIMITS):
     with open(path, "rb") as handle:
         limits = tomllib.load(handle)
-    everywhere = tuple(corner["name"] for corner in limits["corner"])
-    rows = []
-    for spec in limits["spec"]:
-        if "min" not in spec and "max" not in spec:
-            raise MarginError(f"{path}: row {spec['name']} has neither min nor max")
-        rows.append(Limit(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
-                          corners=tuple(spec.get("corners", everywhere)),
-                          low=spec.get("min"), high=spec.get("max"),
-                          stretch=bool(spec.get("stretch", False))))
-    return rows
+    return [_limit(spec, _corners(limits), path) for spec in limits["spec"]]
 
 
 def read_rows(limits=LIMITS, config=None):
     """The locked rows, then any row that the configuration or another file it includes adds before a review
     locks it."""
-    rows = read_limits(limits)
+    with open(limits, "rb") as handle:
+        locked = tomllib.load(handle)
+    everywhere = _corners(locked)
+    rows = [_limit(spec, everywhere, limits) for spec in locked["spec"]]
     if config is None:
         return rows
     with open(config, "rb") as handle:
         settings = tomllib.load(handle)
-    specs = list(settings.get("spec", []))
+    sources = [(config, settings.get("spec", []))]
     included = settings.get("include", [])
     for name in [included] if isinstance(included, str) else included:
         path = ROOT / name
         if path.resolve() != Path(limits).resolve():
             with open(path, "rb") as handle:
-                specs += tomllib.load(handle).get("spec", [])
-    everywhere = tuple(row_corner for row_corner in _corners(limits))
-    for spec in specs:
-        rows.append(Limit(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
-                          corners=tuple(spec.get("corners", everywhere)), low=spec.get("min"),
-                          high=spec.get("max"), stretch=bool(spec.get("stretch", False))))
-    return rows
-
-
-def _corners(path):
-    with open(path, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+                sources.append((path, tomllib.load(handle).get("spec", [])))
+    return rows + [_limit(spec, everywhere, path) for path, specs in sources for spec in specs]
 
 
 def read_figures(path):

@@ -139,10 +139,6 @@ def read_hand_runs(path, corners):
     return list(found.values())
 
 
-def read_rows(limits=margins.LIMITS, config=CONFIG):
-    return margins.read_rows(limits, config)
-
-
 # Saving a run
 
 def git(folder, *arguments):
@@ -155,7 +151,7 @@ def save(folder, destination, run, command, limits=margins.LIMITS, config=CONFIG
     folder = Path(folder)
     report = json.loads((folder / "report.json").read_text())
     figures = margins.read_figures(folder / "spec/values.csv")
-    rows = read_rows(limits, config)
+    rows = margins.read_rows(limits, config)
     margins.check_rows(rows, figures, folder / "spec/values.csv")
     commit = git(folder, "rev-parse", "--short", "HEAD")
     if git(folder, "status", "--porcelain", "--untracked-files=no"):
@@ -287,7 +283,7 @@ def splice(document, block):
 
 def write(record=RECORD, hand_runs=HAND_RUNS, noise_supply=NOISE_SUPPLY, limits=margins.LIMITS,
           config=CONFIG, readme=README):
-    rows = read_rows(limits, config)
+    rows = margins.read_rows(limits, config)
     vdd = datasheet.read_corners(limits)
     corners = tuple(vdd)
     names = [project_name(path) for path in (record, hand_runs, noise_supply)]
