@@ -11,6 +11,7 @@ from string import Template
 import numpy as np
 
 from .. import measure, spice
+from ..model.scenario import BAND_STEP_TYPICAL
 from ..spice import ROOT, SimulationFailed
 
 DECK = ROOT / "benches" / "loop_behavioural.sp"
@@ -237,15 +238,6 @@ endmodule
 """)
 
 
-def cosim_band_step():
-    """The band-step strap that the co-simulation top ties, so the replay starts from the same one."""
-    text = (LOGIC.parent / "weavelock_cosim.sv").read_text()
-    match = re.search(r"BAND_STEP_TYPICAL\s*=\s*10'd(\d+)", text)
-    if not match:
-        raise ValueError("weavelock_cosim.sv ties no BAND_STEP_TYPICAL")
-    return int(match[1])
-
-
 def state_names():
     match = re.search(r"typedef enum logic \[2:0\] \{(.*?)\}", LOGIC.read_text(), re.S)
     if not match:
@@ -266,7 +258,7 @@ def replay_states(record, strap_band, strap_fine, strap_preset):
     stimulus = np.stack([record.rst_n, record.bb_up, record.qfd_up, record.qfd_dn], axis=1)
     (folder / "replay_stimulus.txt").write_text("".join("".join(map(str, row)) + "\n" for row in stimulus))
     bench = REPLAY_BENCH.substitute(cycles=len(stimulus), band=strap_band, fine=strap_fine, preset=strap_preset,
-                                    band_step=cosim_band_step(), address=STATUS_ADDRESS)
+                                    band_step=BAND_STEP_TYPICAL, address=STATUS_ADDRESS)
     (folder / "replay.sv").write_text(bench)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", "replay.sv", str(LOGIC)],
                               cwd=folder, capture_output=True, text=True)

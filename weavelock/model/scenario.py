@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,8 +18,16 @@ def state_name(code):
 
 EVENT_KINDS = ("ref_phase_step", "freq_scale", "supply_step", "freq_ramp", "write", "read", "reset")
 
-# BAND_STEP strap of rtl/weavelock_cosim.sv, the typical 5.0 GHz band step in fine LSB
-BAND_STEP_TYPICAL = 205
+
+def cosim_band_step(path=Path(__file__).resolve().parents[2] / "rtl" / "weavelock_cosim.sv"):
+    """The band-step strap that the co-simulation top ties, the typical 5.0 GHz band step in fine LSB."""
+    match = re.search(r"BAND_STEP_TYPICAL\s*=\s*10'd(\d+)", Path(path).read_text())
+    if not match:
+        raise ValueError(f"{path} ties no BAND_STEP_TYPICAL")
+    return int(match[1])
+
+
+BAND_STEP_TYPICAL = cosim_band_step()
 
 
 @dataclass
