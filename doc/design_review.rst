@@ -170,8 +170,8 @@ it, and no other run of them is recorded in this repository. Each finding was fi
        another folder, so a fault copy that reruns the model bench alone would find no offset.
      - major
      - The model bench measures the samplers' offset in its own deck at its own corner.
-     - model bench (blocks_path.sampler_offsets); the planted proportional-unit fault reruns the model
-       bench alone.
+     - model bench (blocks_path.sampler_offsets); ``signoff sim signoff/weavelock.toml model --corner
+       typical`` at b572e70 ran the model bench alone, in a folder with no BBPD results, and met its rows.
    * - A4
      - Just above +25% the QFD reads down over a short window although its long-run net is up.
      - major
