@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all build netlists loop behavioural model logic-cases test signoff check clean
 all: build loop
 
-build: netlists cosim
+build: netlists cosim model-build
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,12 @@ build/cells/%.spice: cells/%.sch weavelock/netlist.py $(wildcard cells/asap7/*.s
 	$(PYTHON) -m weavelock.netlist $< $@
 
 -include rtl/logic.mk
+
+# the model's Verilator build, shared by the benches and tests of this checkout; the runner rebuilds
+# it whenever the RTL's digest changes, and a bench builds its own copy for other parameters
+.PHONY: model-build
+model-build:
+	$(PYTHON) -m weavelock.model.runner
 
 # closed loop by hand at SIGNOFF_CORNER (typical unless set), in runs/loop/<corner>, with its stages as
 # they run and the loop rows judged at the end

@@ -1,5 +1,6 @@
 """Build the logic with Verilator and run model scenarios through cocotb."""
 
+import hashlib
 import json
 import os
 import sys
@@ -17,6 +18,7 @@ from .search import SupplySearch
 
 RTL = ROOT / "rtl" / "weavelock_logic.sv"
 TOP = "weavelock_logic"
+SHARED = ROOT / "build" / "model"
 JOB_MODULE = "weavelock.model.jobs"
 COMPILER_VARIABLES = ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS", "OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL",
                       "MAKEFLAGS", "MFLAGS")
@@ -42,21 +44,33 @@ def parameter_args(parameters):
     return arguments
 
 
-def build(folder, parameters=None):
-    """Verilate the logic into folder/sim_build, unless the build there is newer than the RTL and
-    was made with the same parameter overrides."""
-    build_dir = Path(folder).resolve() / "sim_build"
-    binary = build_dir / TOP
-    log = build_dir / "build.log"
-    stamp = build_dir / "parameters.txt"
-    overrides = parameter_args(parameters)
+def rtl_digest(overrides):
+    """Digest of the RTL and the parameter overrides that a build was made from."""
     if not RTL.is_file():
         raise SimulationFailed(f"{RTL} is missing")
-    if binary.is_file() and log.is_file() and binary.stat().st_mtime > RTL.stat().st_mtime \
-            and stamp.is_file() and stamp.read_text() == " ".join(overrides):
+    return hashlib.sha256(RTL.read_bytes() + " ".join(overrides).encode()).hexdigest()
+
+
+def _current(build_dir, digest):
+    stamp = build_dir / "digest.txt"
+    return (build_dir / TOP).is_file() and (build_dir / "build.log").is_file() and stamp.is_file() \
+        and stamp.read_text() == digest
+
+
+def build(folder, parameters=None):
+    """Verilate the logic into folder/sim_build, unless the shared build of `make build` or the one
+    already there was made from this RTL with the same parameter overrides."""
+    overrides = parameter_args(parameters)
+    digest = rtl_digest(overrides)
+    shared = SHARED / "sim_build"
+    if _current(shared, digest):
+        return shared
+    build_dir = Path(folder).resolve() / "sim_build"
+    if _current(build_dir, digest):
         return build_dir
 
     build_dir.mkdir(parents=True, exist_ok=True)
+    log = build_dir / "build.log"
     runner = cocotb_runner.get_runner("verilator")
     # signoff gives a bench one core, so the C++ compiles one at a time
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
@@ -67,9 +81,9 @@ def build(folder, parameters=None):
     except (RuntimeError, SystemExit) as failure:
         raise SimulationFailed(f"Verilator build failed ({failure}); see {log}") from None
     text = log.read_text()
-    if "march=native" in text or "%Error" in text or not binary.is_file():
+    if "march=native" in text or "%Error" in text or not (build_dir / TOP).is_file():
         raise SimulationFailed(f"Verilator build of {RTL.name} is unusable; see {log}")
-    stamp.write_text(" ".join(overrides))
+    (build_dir / "digest.txt").write_text(digest)
     return build_dir
 
 
@@ -127,3 +141,8 @@ def simulate(params, scenarios, folder, parameters=None):
     run_module(folder, JOB_MODULE, {JOB_VARIABLE: str(job)}, name="model", parameters=parameters)
     return [Trace.load(run["trace"]) if "trace" in run else json.loads(Path(run["result"]).read_text())
             for run in runs]
+
+
+if __name__ == "__main__":
+    # the shared build that every bench and test of this checkout uses
+    print(build(SHARED))
