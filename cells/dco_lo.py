@@ -168,10 +168,37 @@ def proportional(sheet):
     sheet.inverter("lvt", "20n", 5, 5, "drive_bb", "bb_n", "5 fins: holds the drive node quiet", "5 fins")
     for node in (true_node(3), comp_node(3)):
         sheet.device("nfet", "nmos_slvt", "40n", PROP_FINS, "drive_bb", node, "drive_bb",
-                     f"{PROP_FINS} fins, 40n: swing near 2.5 ps at 3.0 GHz")
+                     f"{PROP_FINS} fins, 40n: {PROP_NOTE}")
+
+    sheet.group("Proportional units chosen by m",
+                "beta grows with frequency, so the unit above alone gives too small a swing at M = 2 and too "
+                "large a one at M = 4. At M = 2 a second pair switches with bb_up, and at M = 4 a pair on the "
+                f"opposite phase of bb_up takes some swing back. At M = 3 both stay off. {M_NOTE}")
+    sheet.device("pfet", "pmos_lvt", "20n", 2, "m2_stack1", "m1", "vdd", "2 fins each, three in series")
+    sheet.device("pfet", "pmos_lvt", "20n", 2, "m2_stack2", "m0", "m2_stack1", "series")
+    sheet.device("pfet", "pmos_lvt", "20n", 2, "m2_select", "drive_bb", "m2_stack2", "series")
+    sheet.device("nfet", "nmos_lvt", "20n", 1, "m2_select", "drive_bb", "vss", "1 fin: drives one inverter")
+    sheet.device("nfet", "nmos_lvt", "20n", 1, "m2_select", "m1", "vss", "1 fin")
+    sheet.device("nfet", "nmos_lvt", "20n", 1, "m2_select", "m0", "vss", "1 fin")
+    sheet.inverter("lvt", "20n", 2, 2, "drive_m2", "m2_select", "2 fins", "2 fins: as the 5-fin driver, scaled to the unit")
+    for node in (true_node(3), comp_node(3)):
+        sheet.device("nfet", "nmos_slvt", "40n", M2_FINS, "drive_m2", node, "drive_m2",
+                     f"{M2_FINS} fins: M = 2 swing near that of M = 3")
+    sheet.device("pfet", "pmos_lvt", "20n", 2, "drive_m4", "drive_bb", "vdd", "2 fins")
+    sheet.device("pfet", "pmos_lvt", "20n", 2, "drive_m4", "m1", "vdd", "2 fins")
+    sheet.device("nfet", "nmos_lvt", "20n", 3, "drive_m4", "drive_bb", "m4_stack", "3 fins each, two in series")
+    sheet.device("nfet", "nmos_lvt", "20n", 3, "m4_stack", "m1", "vss", "series")
+    for node in (true_node(3), comp_node(3)):
+        sheet.device("nfet", "nmos_slvt", M4_LENGTH, M4_FINS, "drive_m4", node, "drive_m4",
+                     f"{M4_FINS} fins, {M4_LENGTH}: M = 4 swing near that of M = 3")
 
 
-PROP_FINS = 13
+PROP_FINS = 12
+PROP_NOTE = "swing near 2.5 ps at 3.0 GHz"
+M2_FINS = 5
+M4_FINS = 3
+M4_LENGTH = "40n"
+M_NOTE = ""
 
 
 def drivers(sheet):

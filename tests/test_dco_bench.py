@@ -273,3 +273,123 @@ def test_band_step_is_the_fine_shift_to_the_next_holding_band():
     assert dco.band_step_lsb(f_low, f_high, 10, target) == pytest.approx(band_period / fine_period)
     with pytest.raises(spice.SimulationFailed):
         dco.band_step_lsb(f_low, f_high, 30, 1 / period_low[30])
+
+
+# weavelock_lo
+
+@pytest.mark.parametrize("target, code", [(2.0e9, 0), (3.0e9, 1), (4.0e9, 2)])
+def test_lo_m_code_is_m_less_two(target, code):
+    assert dco.m_code(target, dco.WEAVELOCK_LO) == code
+    with pytest.raises(ValueError):
+        dco.m_code(5.0e9, dco.WEAVELOCK_LO)
+
+
+def square(t, frequency, delay, vdd=0.7, edge=10e-12):
+    phase = ((t - delay) * frequency) % 1.0
+    rising = np.clip(phase * (1 / (frequency * edge)), 0, 1)
+    falling = np.clip((phase - 0.5) * (1 / (frequency * edge)), 0, 1)
+    return vdd * (rising - falling)
+
+
+@pytest.mark.parametrize("lag_deg", [90.0, 91.5, 87.0])
+def test_quadrature_error_is_the_lag_less_ninety_degrees(lag_deg):
+    frequency = 3.0e9
+    t = np.arange(0, 4e-9, 0.5e-12)
+    clock = square(t, frequency, 20e-12)
+    clock_q = square(t, frequency, 20e-12 + lag_deg / 360 / frequency)
+    assert dco.quadrature_error_deg(t, clock, clock_q, 0.35, 0.5e-9) == pytest.approx(lag_deg - 90, abs=0.05)
+
+
+def test_quadrature_error_of_a_leading_clock_q_is_near_180():
+    frequency = 2.0e9
+    t = np.arange(0, 5e-9, 0.5e-12)
+    clock = square(t, frequency, 100e-12)
+    clock_q = square(t, frequency, 100e-12 - 0.25 / frequency)
+    assert dco.quadrature_error_deg(t, clock, clock_q, 0.35, 1e-9) == pytest.approx(180, abs=0.1)
+    with pytest.raises(ValueError):
+        dco.quadrature_error_deg(t, clock, clock_q, 0.35, 4.9e-9)
+
+
+def growing_pair(t, frequency, onset, vdd=0.7):
+    """Both phases at mid-supply until onset, then a differential swing growing to the rails over
+    two cycles."""
+    growth = np.clip((t - onset) * frequency / 2, 0, 1)
+    swing = 0.5 * vdd * growth * np.sin(2 * np.pi * frequency * (t - onset))
+    return vdd / 2 + swing, vdd / 2 - swing
+
+
+def test_start_counts_cycles_to_the_differential_mode():
+    frequency = 3.0e9
+    t = np.arange(0, 8e-9, 1e-12)
+    true, comp = growing_pair(t, frequency, onset=1e-9)
+    start, period = dco.differential_start(t, true, comp, 0.7)
+    assert period == pytest.approx(1 / frequency, rel=1e-3)
+    # the swing first reaches vdd/2 a quarter cycle into the second cycle after onset, in the half
+    # cycle that begins one cycle after onset
+    assert start == pytest.approx(1e-9 + 1 / frequency, abs=2e-12)
+    assert dco.start_cycles(t, true, comp, 0.7, 24) == pytest.approx(start * frequency, rel=1e-3)
+
+
+def test_a_ring_held_in_common_mode_never_starts():
+    t = np.arange(0, 8e-9, 1e-12)
+    level = 0.6 + 1e-6 * np.sin(2 * np.pi * 3e9 * t)
+    assert dco.differential_start(t, level, level.copy(), 0.7) is None
+    assert dco.start_cycles(t, level, level.copy(), 0.7, 24) == 25
+
+
+def test_a_differential_mode_that_dies_is_not_a_start():
+    frequency = 3.0e9
+    t = np.arange(0, 8e-9, 1e-12)
+    true, comp = growing_pair(t, frequency, onset=1e-9)
+    fading = t > 6e-9
+    true[fading] = comp[fading] = 0.35
+    assert dco.differential_start(t, true, comp, 0.7) is None
+
+
+def test_start_states_cover_the_latch_the_rail_and_equal_phases():
+    latch = dco.START_STATES["latch"]
+    assert [latch[f"ring{stage}"] for stage in range(4)] == [1, 0, 1, 0]
+    assert all(latch[f"ring{stage}"] == latch[f"ring{stage}b"] for stage in range(4))
+    assert set(dco.START_STATES["rail"].values()) == {0}
+    assert set(dco.START_STATES["equal"].values()) == {0.5}
+    lines = dco.start_control(20, 500, 3.0e9, dco.WEAVELOCK_LO)
+    assert lines.count("reset") == 3 and "alterparam start_ring2b=1" in lines
+
+
+def stage_transfer(gain, vdd=0.7, points=351):
+    v_in = np.linspace(0, vdd, points)
+    return v_in, vdd / 2 - vdd / 2 * np.tanh(gain * (v_in - vdd / 2) / (vdd / 2))
+
+
+def test_a_stage_below_unity_gain_leaves_the_common_mode_one_solution():
+    v_in, v_out = stage_transfer(0.8)
+    assert dco.trip_gain(v_in, v_out) == pytest.approx(0.8, rel=1e-3)
+    assert dco.common_mode_solutions(v_in, v_out) == [pytest.approx(0.35, abs=1e-3)]
+
+
+def test_a_stage_above_unity_gain_latches_in_common_mode():
+    v_in, v_out = stage_transfer(1.5)
+    assert dco.trip_gain(v_in, v_out) == pytest.approx(1.5, rel=1e-3)
+    low, middle, high = dco.common_mode_solutions(v_in, v_out)
+    assert middle == pytest.approx(0.35, abs=1e-3)
+    assert low + high == pytest.approx(0.7, abs=2e-3) and high > 0.5
+
+
+def test_common_mode_stage_takes_the_two_inverters_into_ring0():
+    text = "\n".join([
+        ".subckt dco_lo band5 out vdd vss",
+        "N1 ring0 ring3b vdd vdd pmos_lvt l=40n nfin=180",
+        "N2 ring0 ring3b vss vss nmos_lvt l=40n nfin=144",
+        "N3 ring0b ring3 vdd vdd pmos_lvt l=40n nfin=180",
+        "N17 ring0 ring0b vdd vdd pmos_slvt l=20n nfin=110",
+        "N18 ring0 ring0b vss vss nmos_slvt l=20n nfin=88",
+        "N40 outb ring0 vss vss nmos_lvt l=20n nfin=8",
+        "N50 ring0 band5_buffered load5_ring0 vdd pmos_slvt l=20n nfin=512",
+        ".ends"])
+    assert dco.common_mode_stage(text) == [
+        "N1 ring0 sweep_in vdd vdd pmos_lvt l=40n nfin=180",
+        "N2 ring0 sweep_in 0 0 nmos_lvt l=40n nfin=144",
+        "N17 ring0 ring0 vdd vdd pmos_slvt l=20n nfin=110",
+        "N18 ring0 ring0 0 0 nmos_slvt l=20n nfin=88"]
+    with pytest.raises(spice.SimulationFailed):
+        dco.common_mode_stage(text.replace("N18 ring0 ring0b", "N18 ring0b ring0"))

@@ -1,9 +1,12 @@
 """DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, range, band and fine steps, power, proportional swing by M,
-temperature coefficient and supply ripple spur; runs shared with the model."""
+temperature coefficient and supply ripple spur; runs shared with the model. With --product weavelock_lo it judges
+the four-stage dco_lo at 2.0, 3.0 and 4.0 GHz, with its quadrature and start-up."""
 
+import argparse
 import os
 import re
 import resource
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -68,15 +71,40 @@ DIV_M_INPUT = "1.5f"
 SPINE_INPUT = "4f"
 
 
+@dataclass(frozen=True)
+class Product:
+    name: str
+    cell: str
+    targets: dict
+    m_base: int
+    first_step: float
+    first_period_limit: float
+    top_step: float
+    top_period_limit: float
+    largest_step: float = None
+
+
+WEAVELOCK = Product("weavelock", "dco", TARGETS, 4, FIRST_STEP, FIRST_PERIOD_LIMIT, TOP_STEP, TOP_PERIOD_LIMIT)
+# Band 0 runs near 1.06 GHz at slow and band 62 near 7.4 GHz at fast. At fast, runs near band 0 with
+# steps of 8 to 9 ps ended in "timestep too small" after warnings of a singular matrix inside a fine
+# varactor, and steps of 6 ps or less ran, so no band run takes a step above 5 ps.
+WEAVELOCK_LO = Product("weavelock_lo", "dco_lo", {"2g0": 2.0e9, "3g0": 3.0e9, "4g0": 4.0e9}, 2,
+                       4e-12, 1200e-12, 2e-12, 330e-12, largest_step=5e-12)
+PRODUCTS = {product.name: product for product in (WEAVELOCK, WEAVELOCK_LO)}
+
+
 def bit_value(code, bit):
     return f"{{vdd*(floor({code}/{2 ** bit})-2*floor({code}/{2 ** (bit + 1)}))}}"
 
 
-def m_code(target):
-    """The logic's m code for a target: M - 4, with f_out = 4 M f_ref."""
-    code = int(round(target / (4 * F_REF))) - 4
-    if not 0 <= code <= 2 or abs(target - 4 * (code + 4) * F_REF) > 1:
-        raise ValueError(f"{target / 1e9:.3f} GHz is not 4.0, 5.0 or 6.0 GHz")
+def m_code(target, product=WEAVELOCK):
+    """The logic's m code for a target: M less the product's base (4, or 2 in weavelock_lo), with
+    f_out = 4 M f_ref."""
+    base = product.m_base
+    code = int(round(target / (4 * F_REF))) - base
+    if not 0 <= code <= 2 or abs(target - 4 * (code + base) * F_REF) > 1:
+        names = ", ".join(f"{4 * M * F_REF / 1e9:.1f}" for M in range(base, base + 3))
+        raise ValueError(f"{target / 1e9:.3f} GHz is not one of {names} GHz")
     return code
 
 
@@ -90,7 +118,8 @@ def code_sources():
 
 
 def code_levels():
-    """Initial levels of the code inputs and of the DCO's own code drivers."""
+    """Initial levels of the code inputs and of the DCO's own code drivers (the same nets in dco and
+    dco_lo)."""
     levels = [f"v(band{bit})={bit_value('band', bit)}" for bit in range(6)]
     levels += [f"v(fine{bit})={bit_value('fine', bit)}" for bit in range(10)]
     for net in [f"band{bit}" for bit in range(6)] + ["fine9", "fine8"]:
@@ -101,9 +130,13 @@ def code_levels():
     return " ".join(levels + ["v(bb_up)={vdd*bb}", "v(vdd_dco)={vdd*supply}", "v(vdd_load)={vdd*supply}"])
 
 
-def deck(control, probe=False, extra=()):
+def deck(control, probe=False, extra=(), product=WEAVELOCK):
     """The DCO into its loads. With probe, the cell is a copy whose ring nodes are ports
     (ring1, ring2, ring3 at the top level), so that sources can reach them."""
+    if product.cell == "dco_lo":
+        if probe or extra:
+            raise ValueError("the dco_lo deck takes no probe and no extra lines")
+        return lo_deck(control)
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
     if probe:
         cell = [probe_cell(netlist_text())]
@@ -134,6 +167,48 @@ def deck(control, probe=False, extra=()):
         # Every run starts with uic from these levels, because an operating point forced by .ic
         # does not converge at slow process and -40 C.
         f".ic v({rings[0]})=0 v({rings[1]})={{vdd*supply}} " + code_levels(),
+        ".options method=trap klu",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# dco_lo: eight ring nodes, each phase of each stage, and their levels at the start of a run (in
+# units of vdd). The default is a moment of the differential mode, with the edge at stage 0.
+LO_NODES = [f"ring{stage}{phase}" for stage in range(4) for phase in ("", "b")]
+LO_RUNNING = dict(zip(LO_NODES, (0, 1, 1, 0, 0, 1, 1, 0)))
+
+
+def start_param(node):
+    return "start_" + node
+
+
+def lo_deck(control):
+    """dco_lo into div_tspc2, and stage 0's and stage 2's true taps through out_buffer and spine_stage
+    to clk and clk_q."""
+    ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
+    starts = " ".join(f"{start_param(node)}={level}" for node, level in LO_RUNNING.items())
+    ring_levels = " ".join(f"v(xdco.{node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
+    return "\n".join([
+        "* weavelock_lo dco bench",
+        spice.header_text(),
+        spice.netlist_include(),
+        ".param band=0 fine=0 bb=0 supply=1 mcode=1 ripple=0",
+        f".param {starts}",
+        "vdco vdd_dco 0 {vdd*supply}",
+        "vload vdd_load 0 {vdd*supply}",
+        *code_sources(),
+        f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 dco_lo",
+        "xdiv out div vdd_load 0 div_tspc2",
+        f"cdiv div 0 {{{DIV_M_INPUT}*cscale}}",
+        "xbuf outb spine vdd_load 0 out_buffer",
+        "xspine spine clk vdd_load 0 spine_stage",
+        "xbuf_q out_qb spine_q vdd_load 0 out_buffer",
+        "xspine_q spine_q clk_q vdd_load 0 spine_stage",
+        *[f"cw{net} {net} 0 {{cnet}}" for net in ("out", "outb", "out_q", "out_qb", "spine", "spine_q")],
+        f".ic {ring_levels} " + code_levels(),
         ".options method=trap klu",
         ".control",
         *control,
@@ -254,12 +329,12 @@ def band_arrays(measured):
     return f_low, f_high
 
 
-def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES):
+def code_control(band, fine, runs, target=TARGETS["5g0"], cycles=PROP_CYCLES, product=WEAVELOCK):
     """Runs at one code, each given as (name, bb, supply), with the m of the target's M."""
     stop = (SETTLE_CYCLES + cycles + 1.5) / target
     lines = []
     for name, bb, supply in runs:
-        lines += set_codes(band, fine, bb, supply, m_code(target))
+        lines += set_codes(band, fine, bb, supply, m_code(target, product))
         lines += [f"tran {PROP_STEP} {stop:.4e} 0 {PROP_STEP} uic", f"wrdata {name} v(out) i(vdco)"]
     return lines
 
@@ -380,6 +455,208 @@ def measure_codes(folder, vdd, f_low, f_high):
     return figures
 
 
+# dco_lo: quadrature at each target's code, and start-up from three states at the 3.0 GHz code
+QUADRATURE_CYCLES = 4
+QUADRATURE_STEPS_PER_CYCLE = 100
+START_CYCLES = 24
+START_STEPS_PER_CYCLE = 40
+START_LIMIT_CYCLES = 20
+# stages 0 and 2 high and 1 and 3 low in both phases; every node at vss; both phases of every stage
+# at mid-supply
+START_STATES = {
+    "latch": {node: 1 - int(node[4]) % 2 for node in LO_NODES},
+    "rail": {node: 0 for node in LO_NODES},
+    "equal": {node: 0.5 for node in LO_NODES},
+}
+
+
+def quadrature_error_deg(t, clock, clock_q, level, start):
+    """Lag of clock_q's rising edge behind clock's, in degrees of the period, less 90, as the mean
+    over the whole cycles of clock after start. A clock_q that leads reads near 180."""
+    rises = measure.crossings(t, clock, level, "rise")
+    rises = rises[rises >= start]
+    rises_q = measure.crossings(t, clock_q, level, "rise")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising edges of the clock after {start:.3e} s, at least 2 needed")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    lags = [(rises_q[rises_q >= edge][0] - edge) / period * 360 for edge in rises[:-1] if np.any(rises_q >= edge)]
+    if not lags:
+        raise ValueError("no rising edge of clock_q follows one of the clock")
+    return float(np.mean(lags)) - 90
+
+
+def differential_start(t, true, comp, vdd, held=4):
+    """Time at which stage 0 enters the differential mode, and its period there, or None.
+
+    Stage 0 is in the differential mode over a half cycle, between two zero crossings of
+    v(true) - v(comp), when the difference reaches vdd/2 either way, so the two phases stand at
+    opposite levels. The mode starts at the crossing after which every whole half cycle to the end
+    of the run is of that kind, at least held of them follow, and the last comes within a period of
+    the end."""
+    t, true, comp = (np.asarray(values, dtype=float) for values in (t, true, comp))
+    difference = true - comp
+    crossings = np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
+                                        measure.crossings(t, difference, 0.0, "fall")]))
+    if crossings.size < held + 1:
+        return None
+    peaks = np.array([np.max(np.abs(difference[(t >= first) & (t <= second)]), initial=0.0)
+                      for first, second in zip(crossings[:-1], crossings[1:])])
+    good = peaks >= vdd / 2
+    if not good[-1]:
+        return None
+    first = good.size - 1
+    while first > 0 and good[first - 1]:
+        first -= 1
+    if good.size - first < held:
+        return None
+    settled = crossings[first:]
+    period = 2 * (settled[-1] - settled[0]) / (settled.size - 1)
+    if t[-1] - settled[-1] > period:
+        return None
+    return settled[0], period
+
+
+def start_cycles(t, true, comp, vdd, run_cycles):
+    """Cycles from the start of the run to the differential mode. A run that never reaches it reads
+    one cycle longer than the run, so that it cannot pass a limit the run could show."""
+    found = differential_start(t, true, comp, vdd)
+    if found is None:
+        return run_cycles + 1
+    time, period = found
+    return time / period
+
+
+def common_mode_stage(netlist_text):
+    """A deck body for one stage of dco_lo in the common-mode state: the main inverter into ring0 with
+    its input swept (node sweep_in), and the cross inverter into ring0 with its input tied to ring0, as
+    it is when both phases are equal. Only these two inverters carry DC current into ring0."""
+    devices = []
+    for line in dco_subckt(netlist_text, "dco_lo").splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0].upper() != "N" or words[1] != "ring0":
+            continue
+        if words[2] == "ring3b":
+            words[2] = "sweep_in"
+        elif words[2] != "ring0b":
+            continue
+        else:
+            words[2] = "ring0"
+        devices.append(" ".join([words[0]] + [{"vss": "0"}.get(node, node) for node in words[1:5]] + words[5:]))
+    if len(devices) != 4:
+        raise spice.SimulationFailed(f"found {len(devices)} devices driving ring0 from ring3b and ring0b, 4 expected")
+    return devices
+
+
+def common_mode_solutions(v_in, v_out):
+    """Levels of stage 0 at which a four-stage ring of this stage transfer can rest, with stages 0 and 2
+    at one level and 1 and 3 at the transfer of it: the fixed points of the transfer applied twice. One
+    solution is the trip point, where the ring cannot latch; three mean a latch."""
+    v_in, v_out = np.asarray(v_in, dtype=float), np.asarray(v_out, dtype=float)
+    twice = np.interp(np.interp(v_in, v_in, v_out), v_in, v_out) - v_in
+    signs = np.sign(twice)
+    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    levels = []
+    for index in changes:
+        low, high = twice[index], twice[index + 1]
+        level = v_in[index] if high == low else v_in[index] - low * (v_in[index + 1] - v_in[index]) / (high - low)
+        if not levels or level - levels[-1] > 2 * (v_in[1] - v_in[0]):
+            levels.append(float(level))
+    return levels
+
+
+def trip_gain(v_in, v_out):
+    """Magnitude of the stage's slope where its output equals its input."""
+    v_in, v_out = np.asarray(v_in, dtype=float), np.asarray(v_out, dtype=float)
+    trip = measure.crossings(v_in, v_out - v_in, 0.0, "fall")
+    if trip.size != 1:
+        raise ValueError(f"the stage crosses its own input {trip.size} times, once expected")
+    return float(abs(np.interp(trip[0], v_in, np.gradient(v_out, v_in))))
+
+
+def measure_common_mode(folder, vdd, product):
+    step = vdd / 350
+    lines = ["* weavelock_lo common-mode stage", spice.header_text(), "vdd vdd 0 {vdd}", "vin sweep_in 0 0",
+             *common_mode_stage(netlist_text(product.cell)),
+             ".control", f"dc vin 0 {vdd:.6g} {step:.6g}", "wrdata common_mode v(ring0)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "common_mode")
+    v_in, columns = spice.read_wrdata(folder / "common_mode")
+    return {"common_mode_gain": trip_gain(v_in, columns[:, 0]),
+            "common_mode_solutions": len(common_mode_solutions(v_in, columns[:, 0]))}
+
+
+def lo_codes_control(codes, product):
+    """Swing at 3.0 GHz with bb_up at 0 and 1, and the clocks at the 2.0 and 4.0 GHz codes."""
+    lines = code_control(*codes["3g0"], [("3g0_prop_bb0", 0, 1), ("3g0_prop_bb1", 1, 1)],
+                         product.targets["3g0"], SWING_CYCLES, product)
+    lines = [line.replace(" i(vdco)", " i(vdco) v(clk) v(clk_q)") if line.startswith("wrdata") else line
+             for line in lines]
+    for key in ("2g0", "4g0"):
+        target = product.targets[key]
+        step = min(1 / target / QUADRATURE_STEPS_PER_CYCLE, product.largest_step or np.inf)
+        stop = (SETTLE_CYCLES + QUADRATURE_CYCLES + 1.5) / target
+        lines += set_codes(*codes[key], 0, mcode=m_code(target, product))
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {key}_clocks v(out) i(vdco) v(clk) v(clk_q)"]
+    return lines
+
+
+def start_control(band, fine, target, product):
+    """The three starts, each from an operating point with the ring nodes held by .ic. With uic the
+    ring nodes did not start at their .ic levels (the latch state began at 0.32 V in place of 0.7 V at
+    typical), so these runs take no uic."""
+    step = min(1 / target / START_STEPS_PER_CYCLE, product.largest_step or np.inf)
+    stop = START_CYCLES / target
+    lines = []
+    for name, levels in START_STATES.items():
+        lines += [f"alterparam {start_param(node)}={level}" for node, level in levels.items()]
+        lines += set_codes(band, fine, 0, mcode=m_code(target, product))
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata start_{name} v(xdco.ring0) v(xdco.ring0b)"]
+    return lines
+
+
+def measure_lo_codes(folder, vdd, f_low, f_high, product):
+    """Swing at 3.0 GHz, quadrature at the three targets' codes, and the three starts at 3.0 GHz."""
+    codes = {key: code_for(f_low, f_high, target) for key, target in product.targets.items()}
+    spice.run(deck(lo_codes_control(codes, product), product=product), folder, "codes")
+    spice.run(deck(start_control(*codes["3g0"], product.targets["3g0"], product), product=product), folder, "start")
+
+    figures = {}
+    loaded, _ = read_run_columns(folder, "3g0_prop_bb0", vdd, SWING_CYCLES)
+    released, _ = read_run_columns(folder, "3g0_prop_bb1", vdd, SWING_CYCLES)
+    figures["prop_swing_3g0_ps"] = swing_ps(loaded, released)
+    figures["m_3g0"] = m_code(product.targets["3g0"], product)
+    errors = {}
+    for key, name in (("2g0", "2g0_clocks"), ("3g0", "3g0_prop_bb0"), ("4g0", "4g0_clocks")):
+        t, columns = spice.read_wrdata(folder / name)
+        edges = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
+        if edges.size <= SETTLE_CYCLES:
+            raise spice.SimulationFailed(f"{name}: {edges.size} rising edges, more than {SETTLE_CYCLES} needed")
+        errors[key] = quadrature_error_deg(t, columns[:, 2], columns[:, 3], vdd / 2, edges[SETTLE_CYCLES])
+        figures[f"quadrature_{key}_deg"] = errors[key]
+    figures["quadrature_error_deg"] = max(abs(error) for error in errors.values())
+
+    starts = {}
+    for name in START_STATES:
+        t, columns = spice.read_wrdata(folder / f"start_{name}")
+        starts[name] = start_cycles(t, columns[:, 0], columns[:, 1], vdd, START_CYCLES)
+        figures[f"ring_start_{name}_cycles"] = starts[name]
+    figures["ring_start_cycles"] = max(starts.values())
+    figures.update({f"band_{key}": codes[key][0] for key in product.targets})
+    figures.update({f"fine_{key}": codes[key][1] for key in product.targets})
+    return figures
+
+
+def read_run_columns(folder, name, vdd, cycles):
+    """read_run for a file that carries the clocks after v(out) and i(vdco)."""
+    t, columns = spice.read_wrdata(folder / name)
+    out, current = columns[:, 0], columns[:, 1]
+    edges = measure.crossings(t, out, vdd / 2, "rise")
+    if edges.size < SETTLE_CYCLES + cycles + 1:
+        raise spice.SimulationFailed(f"{name}: {edges.size} rising edges, {SETTLE_CYCLES + cycles + 1} needed")
+    start, stop = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + cycles]
+    window = (t >= start) & (t <= stop)
+    return measure.frequency(t, out, vdd / 2, start=start, stop=stop), measure.mean_power_mw(t[window], current[window], vdd)
+
+
 def run_name(band, fine):
     return f"sweep_b{band:02d}_f{fine}"
 
@@ -400,13 +677,13 @@ def read_run(folder, name, vdd, cycles):
     return frequency, power
 
 
-def dco_subckt(netlist_text):
-    return spice.subckt_text(netlist_text, "dco")
+def dco_subckt(netlist_text, cell="dco"):
+    return spice.subckt_text(netlist_text, cell)
 
 
-def dco_devices(netlist_text):
-    """Transistors in the dco subcircuit of a netlist."""
-    return spice.subckt_devices(netlist_text, "dco")
+def dco_devices(netlist_text, cell="dco"):
+    """Transistors in the dco (or dco_lo) subcircuit of a netlist."""
+    return spice.subckt_devices(netlist_text, cell)
 
 
 def probe_cell(netlist_text):
@@ -422,10 +699,10 @@ def probe_cell(netlist_text):
     return "\n".join([" ".join(head + ["ring1", "ring2", "ring3"])] + lines[last + 1:])
 
 
-def netlist_text():
+def netlist_text(cell="dco"):
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return (spice.ROOT / "build" / "cells" / "dco.spice").read_text()
+    return (spice.ROOT / "build" / "cells" / f"{cell}.spice").read_text()
 
 
 def code_for(f_low, f_high, target):
@@ -456,19 +733,23 @@ def band_step_lsb(f_low, f_high, band, target):
     raise spice.SimulationFailed(f"no band next to {band} holds {target / 1e9:.1f} GHz")
 
 
-def measure_bands(folder, vdd):
+def measure_bands(folder, vdd, product=WEAVELOCK):
     """Band edges at fine 0 and 1023: bands 0, 62 and 63, and the block around each target."""
     half = f"{vdd / 2:.4f}"
     measured, powers = {}, {}
+    targets = product.targets
 
     def run(name, runs):
-        spice.run(deck(band_control(half, runs)), folder, name)
+        if product.largest_step is not None:
+            runs = [(band, fine, min(step, product.largest_step), period) for band, fine, step, period in runs]
+        spice.run(deck(band_control(half, runs), product=product), folder, name)
         for band, fine, *_ in runs:
             measured[(band, fine)], powers[(band, fine)] = read_run(folder, run_name(band, fine), vdd, BAND_CYCLES)
 
     # The first runs at each end of the range take fixed steps, fine for the fastest corner, and
     # lengths for the slowest. Every later run is paced from a period already measured or expected.
-    run("ends_first", [(0, 0, FIRST_STEP, FIRST_PERIOD_LIMIT), (TOP_BAND, 0, TOP_STEP, TOP_PERIOD_LIMIT)])
+    run("ends_first", [(0, 0, product.first_step, product.first_period_limit),
+                       (TOP_BAND, 0, product.top_step, product.top_period_limit)])
     bottom, top = 1 / measured[(0, 0)], 1 / measured[(TOP_BAND, 0)]
     faster = 1 + FINE_SPAN_GUESS
     run("ends", [paced(0, FINE_TOP, bottom / faster), paced(TOP_BAND, FINE_TOP, top / faster),
@@ -477,19 +758,64 @@ def measure_bands(folder, vdd):
     # Each target's block is first taken from the expected frequencies, and a later deck adds any
     # band that the measured edges show to be missing.
     for number in range(1, TARGET_DECKS + 1):
-        wanted = sorted({run for target in TARGETS.values() for run in target_runs(measured, target)})
+        wanted = sorted({run for target in targets.values() for run in target_runs(measured, target)})
         if not wanted:
             return measured, powers
         expected = {0: expected_frequencies(measured, 0), FINE_TOP: expected_frequencies(measured, FINE_TOP)}
         run(f"targets{number}", [paced(band, fine, 1 / expected[fine][band]) for band, fine in wanted])
-    if any(target_runs(measured, target) for target in TARGETS.values()):
+    if any(target_runs(measured, target) for target in targets.values()):
         raise spice.SimulationFailed(f"the bands around the targets are not bounded after {TARGET_DECKS} decks")
     return measured, powers
 
 
+def main_lo(folder, vdd, product):
+    measured, powers = measure_bands(folder, vdd, product)
+    targets = product.targets
+    overlaps = {key: target_overlap(measured, target) for key, target in targets.items()}
+    f_low, f_high = band_arrays(measured)
+    step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
+
+    # fine span and band step where the bank is most loaded, at the band used for 2.0 GHz
+    band_2g0, _ = code_for(f_low, f_high, targets["2g0"])
+    span_2g0 = (f_high[band_2g0] / f_low[band_2g0] - 1) * 100
+    upper = min(band_2g0 + 1, BANDS - 1)
+    step_2g0 = (f_low[upper] / f_low[upper - 1] - 1) * 100
+
+    band_3g0, _ = code_for(f_low, f_high, targets["3g0"])
+    lsb_ppm = (f_high[band_3g0] - f_low[band_3g0]) / FINE_TOP / targets["3g0"] * 1e6
+    band_4g0, _ = code_for(f_low, f_high, targets["4g0"])
+    power = power_at(targets["4g0"], f_low[band_4g0], f_high[band_4g0],
+                     powers[(band_4g0, 0)], powers[(band_4g0, FINE_TOP)])
+
+    figures = {f"overlap_{key}_pct": overlaps[key] for key in targets}
+    figures.update({
+        "band_step_63_pct": step_63,
+        "f_band0_ghz": f_low[0] / 1e9,
+        "f_band63_ghz": f_high[63] / 1e9,
+        "band_step_2g0_pct": step_2g0,
+        "fine_span_pct": span_2g0,
+        "fine_lsb_ppm": lsb_ppm,
+        "band_step_3g0_lsb": band_step_lsb(f_low, f_high, band_3g0, targets["3g0"]),
+        "power_mw": power,
+        "devices": dco_devices(netlist_text(product.cell), product.cell),
+        "band_runs": len(measured),
+    })
+    figures.update(measure_lo_codes(folder, vdd, f_low, f_high, product))
+    figures.update(measure_common_mode(folder, vdd, product))
+    return measured, f_low, f_high, figures
+
+
 def main():
-    folder = spice.run_folder("dco")
+    parser = argparse.ArgumentParser(description="DCO bench")
+    parser.add_argument("--product", choices=sorted(PRODUCTS), default=WEAVELOCK.name)
+    product = PRODUCTS[parser.parse_args().product]
+    folder = spice.run_folder("dco" if product is WEAVELOCK else f"dco_{product.name}")
     vdd = spice.vdd()
+
+    if product is not WEAVELOCK:
+        measured, f_low, f_high, figures = main_lo(folder, vdd, product)
+        report(folder, measured, f_low, f_high, figures)
+        return
 
     measured, powers = measure_bands(folder, vdd)
     overlaps = {key: target_overlap(measured, target) for key, target in TARGETS.items()}
@@ -526,6 +852,10 @@ def main():
         "band_runs": len(measured),
     }
     figures.update(measure_codes(folder, vdd, f_low, f_high))
+    report(folder, measured, f_low, f_high, figures)
+
+
+def report(folder, measured, f_low, f_high, figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     bands = sorted({band for band, _ in measured})
