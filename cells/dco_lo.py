@@ -9,7 +9,7 @@ import sys
 STAGES = 4
 FINE_UNIT = 8
 BAND_PASS = 16
-BAND_LOAD = 80
+BAND_LOAD = 88
 
 # main inverter, cross pair, tap
 MAIN_N, MAIN_P = 144, 180

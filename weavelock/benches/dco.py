@@ -132,11 +132,12 @@ def code_levels():
 
 def deck(control, probe=False, extra=(), product=WEAVELOCK):
     """The DCO into its loads. With probe, the cell is a copy whose ring nodes are ports
-    (ring1, ring2, ring3 at the top level), so that sources can reach them."""
+    (ring1, ring2, ring3 at the top level), so that sources can reach them. For dco_lo, probe holds the
+    ring nodes at their start levels until HOLD_TIME."""
     if product.cell == "dco_lo":
-        if probe or extra:
-            raise ValueError("the dco_lo deck takes no probe and no extra lines")
-        return lo_deck(control)
+        if extra:
+            raise ValueError("the dco_lo deck takes no extra lines")
+        return lo_deck(control, held=probe)
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
     if probe:
         cell = [probe_cell(netlist_text())]
@@ -185,22 +186,55 @@ def start_param(node):
     return "start_" + node
 
 
-def lo_deck(control):
+def lo_probe_cell(netlist_text):
+    """The dco_lo subcircuit renamed dco_lo_probe, with its eight ring nodes added to its ports."""
+    lines = dco_subckt(netlist_text, "dco_lo").splitlines()
+    last = 0
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    head = " ".join([lines[0]] + [line[1:] for line in lines[1:last + 1]]).split()
+    if len(head) < 3 or any(node in head[2:] for node in LO_NODES):
+        raise spice.SimulationFailed("the dco_lo subcircuit's ports already hold a ring node")
+    head[1] = "dco_lo_probe"
+    return "\n".join([" ".join(head + LO_NODES)] + lines[last + 1:])
+
+
+def hold_lines():
+    """Switches of 1 ohm that hold the eight ring nodes at their start levels until HOLD_TIME, far
+    stiffer than the 144-fin ring inverters (about 20 ohm)."""
+    lines = [f"vhold hold 0 pwl(0 1 {HOLD_TIME:.6g} 1 {HOLD_TIME + HOLD_EDGE:.6g} 0)",
+             ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
+    for node in LO_NODES:
+        lines += [f"vlevel_{node} level_{node} 0 {{vdd*{start_param(node)}}}",
+                  f"shold_{node} {node} level_{node} hold 0 hold_switch"]
+    return lines
+
+
+def lo_deck(control, held=False):
     """dco_lo into div_tspc2, and stage 0's and stage 2's true taps through out_buffer and spine_stage
-    to clk and clk_q."""
+    to clk and clk_q. With held, the cell is a copy with its ring nodes as ports, held at their start
+    levels until HOLD_TIME."""
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
     starts = " ".join(f"{start_param(node)}={level}" for node, level in LO_RUNNING.items())
-    ring_levels = " ".join(f"v(xdco.{node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
+    if held:
+        cell = [lo_probe_cell(netlist_text("dco_lo")), *hold_lines()]
+        instance = f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 {' '.join(LO_NODES)} dco_lo_probe"
+        ring_levels = " ".join(f"v({node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
+    else:
+        cell = []
+        instance = f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 dco_lo"
+        ring_levels = " ".join(f"v(xdco.{node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
     return "\n".join([
         "* weavelock_lo dco bench",
         spice.header_text(),
         spice.netlist_include(),
+        *cell,
         ".param band=0 fine=0 bb=0 supply=1 mcode=1 ripple=0",
         f".param {starts}",
         "vdco vdd_dco 0 {vdd*supply}",
         "vload vdd_load 0 {vdd*supply}",
         *code_sources(),
-        f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 dco_lo",
+        instance,
         "xdiv out div vdd_load 0 div_tspc2",
         f"cdiv div 0 {{{DIV_M_INPUT}*cscale}}",
         "xbuf outb spine vdd_load 0 out_buffer",
@@ -460,7 +494,12 @@ QUADRATURE_CYCLES = 4
 QUADRATURE_STEPS_PER_CYCLE = 100
 START_CYCLES = 24
 START_STEPS_PER_CYCLE = 40
-START_LIMIT_CYCLES = 20
+# The starts hold the ring nodes through switches, because an operating point forced by .ic at the
+# latch state gave hundreds of volts on the spine nets at fast and the run aborted, and uic alone let the
+# nodes start elsewhere (the latch state began at 0.32 V in place of 0.7 V at typical). The cycles count
+# from the release.
+HOLD_TIME = 200e-12
+HOLD_EDGE = 5e-12
 # stages 0 and 2 high and 1 and 3 low in both phases; every node at vss; both phases of every stage
 # at mid-supply
 START_STATES = {
@@ -600,16 +639,14 @@ def lo_codes_control(codes, product):
 
 
 def start_control(band, fine, target, product):
-    """The three starts, each from an operating point with the ring nodes held by .ic. With uic the
-    ring nodes did not start at their .ic levels (the latch state began at 0.32 V in place of 0.7 V at
-    typical), so these runs take no uic."""
+    """The three starts, each held until HOLD_TIME and then run for START_CYCLES."""
     step = min(1 / target / START_STEPS_PER_CYCLE, product.largest_step or np.inf)
-    stop = START_CYCLES / target
+    stop = HOLD_TIME + START_CYCLES / target
     lines = []
     for name, levels in START_STATES.items():
         lines += [f"alterparam {start_param(node)}={level}" for node, level in levels.items()]
         lines += set_codes(band, fine, 0, mcode=m_code(target, product))
-        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata start_{name} v(xdco.ring0) v(xdco.ring0b)"]
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata start_{name} v(ring0) v(ring0b)"]
     return lines
 
 
@@ -617,7 +654,8 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product):
     """Swing at 3.0 GHz, quadrature at the three targets' codes, and the three starts at 3.0 GHz."""
     codes = {key: code_for(f_low, f_high, target) for key, target in product.targets.items()}
     spice.run(deck(lo_codes_control(codes, product), product=product), folder, "codes")
-    spice.run(deck(start_control(*codes["3g0"], product.targets["3g0"], product), product=product), folder, "start")
+    spice.run(deck(start_control(*codes["3g0"], product.targets["3g0"], product), probe=True, product=product),
+              folder, "start")
 
     figures = {}
     loaded, _ = read_run_columns(folder, "3g0_prop_bb0", vdd, SWING_CYCLES)
@@ -637,7 +675,9 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product):
     starts = {}
     for name in START_STATES:
         t, columns = spice.read_wrdata(folder / f"start_{name}")
-        starts[name] = start_cycles(t, columns[:, 0], columns[:, 1], vdd, START_CYCLES)
+        released = t >= HOLD_TIME + HOLD_EDGE
+        starts[name] = start_cycles(t[released] - HOLD_TIME - HOLD_EDGE, columns[released, 0], columns[released, 1],
+                                    vdd, START_CYCLES)
         figures[f"ring_start_{name}_cycles"] = starts[name]
     figures["ring_start_cycles"] = max(starts.values())
     figures.update({f"band_{key}": codes[key][0] for key in product.targets})
