@@ -194,11 +194,12 @@ def proportional(sheet):
 
 
 PROP_FINS = 12
-PROP_NOTE = "swing near 2.5 ps at 3.0 GHz"
+PROP_NOTE = "swing 2.4 to 2.9 ps at 3.0 GHz over the corners"
 M2_FINS = 5
 M4_FINS = 3
 M4_LENGTH = "40n"
-M_NOTE = ""
+M_NOTE = ("With its own m the swing is 2.2 to 2.8 ps at 2.0 GHz and 2.4 to 2.7 ps at 4.0 GHz over the "
+          "three corners, against 1.7 and 3.4 ps at typical with this pair alone.")
 
 
 def drivers(sheet):

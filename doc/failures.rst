@@ -301,3 +301,30 @@ LSB a decision it took another 20 cycles to catch up. A run of 11 and a cap of 1
 but with the logic's later rule that a geared cycle before lock restarts the good count, a run of 12 or
 less moved lock after the 20 ps preset step from cycle 15 to about 88. The defaults are now a run of 14
 and a cap of 16 LSB, which ride 5.12 mV at slow and keep lock at cycle 15.
+
+dco_lo latched in common mode
+-----------------------------
+
+With both phases equal each phase of dco_lo is a four-inverter ring, which can rest with stages 0 and 2 high
+and 1 and 3 low. The first cross pairs were too weak to prevent that. With 48/60-fin LVT pairs at 40 nm a
+hand transient at typical, started in that state at band 32, settled in it (stage 0 at 0.61 V, stage 1 at
+0.08 V). With 64/80-fin LVT pairs at 20 nm the common-mode stage still had a gain of 1.27 at its trip
+point, and a DC sweep of it gave a latch at 0.52 and 0.16 V at typical. The cross pairs are now 88/110-fin
+SLVT at 20 nm against 144/180-fin main inverters, which leaves a gain of 0.84 at fast and a single
+common-mode solution at every corner (doc/blocks/dco_lo.rst).
+
+Start runs with uic missed the latch
+------------------------------------
+
+The first start runs of the dco bench for weavelock_lo used uic, and the ring nodes did not begin at their
+.ic levels. The latch start began at 0.32 V in place of 0.7 V, below the latch, so the figure (under one
+cycle) said nothing about the latch. An operating point forced by .ic at the latch state then gave hundreds
+of volts on the spine nets at fast, and the run aborted. The start runs now hold the eight ring nodes
+through 1-ohm switches for 200 ps and count the cycles from the release.
+
+dco_lo runs near band 0 aborted at fast
+---------------------------------------
+
+At the fast corner, runs near band 0 with time steps of 8 to 9 ps ended in "timestep too small" after
+singular-matrix warnings inside a fine varactor. Steps of 6 ps and less ran, so no run of dco_lo in the dco
+bench takes a step above 5 ps.
