@@ -393,3 +393,19 @@ def test_common_mode_stage_takes_the_two_inverters_into_ring0():
         "N18 ring0 ring0 0 0 nmos_slvt l=20n nfin=88"]
     with pytest.raises(spice.SimulationFailed):
         dco.common_mode_stage(text.replace("N18 ring0 ring0b", "N18 ring0b ring0"))
+
+
+def test_lo_probe_cell_brings_the_eight_ring_nodes_out():
+    text = ".subckt dco_lo band5 out\n+ vdd vss\nN1 ring0 ring3b vdd vdd pmos_lvt l=40n nfin=180\n.ends\n"
+    probe = dco.lo_probe_cell(text)
+    assert probe.splitlines()[0] == ".subckt dco_lo_probe band5 out vdd vss " + " ".join(dco.LO_NODES)
+    assert "N1 ring0 ring3b vdd vdd pmos_lvt l=40n nfin=180" in probe
+    with pytest.raises(spice.SimulationFailed):
+        dco.lo_probe_cell(text.replace("+ vdd vss", "+ ring2 vdd vss"))
+
+
+def test_hold_switches_every_ring_node_until_the_release():
+    lines = dco.hold_lines()
+    switches = [line for line in lines if line.startswith("shold_")]
+    assert [line.split()[1] for line in switches] == dco.LO_NODES
+    assert f"pwl(0 1 {dco.HOLD_TIME:.6g} 1 {dco.HOLD_TIME + dco.HOLD_EDGE:.6g} 0)" in lines[0]
