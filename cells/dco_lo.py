@@ -97,7 +97,7 @@ def ring(sheet):
             first = stage == 0 and node == true_node(0)
             sheet.inverter("lvt", "40n", MAIN_P, MAIN_N, node, source,
                            f"{MAIN_P} fins, 40n: P is weaker at 40n, so 1.25x the N" if first else "as stage 0",
-                           f"{MAIN_N} fins, 40n: half of dco's, for eight nodes in 6 mW" if first else "as stage 0")
+                           f"{MAIN_N} fins, 40n: band 63 at slow above 4.2 GHz, 6 mW at 4.0 GHz" if first else "as stage 0")
 
     sheet.group("Cross pairs",
                 "Each pair ties the two phases of a stage. It is large enough that the common-mode state, in which "
@@ -107,7 +107,7 @@ def ring(sheet):
             first = stage == 0 and node == true_node(0)
             sheet.inverter(CROSS_MODEL, CROSS_LENGTH, CROSS_P, CROSS_N, other, node,
                            f"{CROSS_P} fins" if first else "as stage 0",
-                           f"{CROSS_N} fins: no common-mode latch" if first else "as stage 0")
+                           f"{CROSS_N} fins, SLVT 20n: common-mode gain below 0.85, no latch" if first else "as stage 0")
 
 
 def taps(sheet):
@@ -124,7 +124,8 @@ def band(sheet):
     sheet.group("Band bank: pass, load, keeper per unit; 0 turns the load on",
                 f"The unit is {BAND_PASS} pass fins and {BAND_LOAD} load fins on one node. Bits 2 to 5 sit on "
                 "all eight nodes. Bits 0 and 1 sit on stages 1 and 3 at twice the weight, which keeps the lag "
-                "from stage 0 to stage 2 at a quarter period and saves 24 devices.")
+                "from stage 0 to stage 2 at a quarter period and saves 24 devices. An off pass device hides its load, "
+                "so the load has 5.5 times the pass fins, which lowers band 0 without slowing band 63.")
     for bit in range(5, -1, -1):
         nodes = ALL_NODES if bit >= 2 else SIDE_NODES
         units = 2 ** bit * (1 if bit >= 2 else 2)
@@ -141,9 +142,10 @@ def band(sheet):
 
 def fine(sheet):
     sheet.group("Fine bank: driver and PMOS varactors per bit; 1 takes the load off",
-                f"The LSB is {FINE_UNIT} varactor fins. Bits 6 to 9 are spread over all eight nodes; the smaller "
-                "bits sit on both phases of stage 1 (bit 5 on stage 3, against bits 0 to 4). A driver has one fin "
-                f"for every {FINE_UNIT} varactor fins, so the drive nodes ripple alike and the weights stay binary.")
+                f"The LSB is {FINE_UNIT} varactor fins. Bits 6 to 9 are spread over all eight nodes. Bits 0 to 4 "
+                "sit on both phases of stage 1 and bit 5 on both phases of stage 3, so the two stages carry 31 and 32 "
+                f"LSB. A driver has one fin for every {FINE_UNIT} varactor fins, so the drive nodes ripple alike and "
+                "the weights stay binary.")
     for bit in range(10):
         total = 2 ** bit * FINE_UNIT
         if bit >= 6:
@@ -158,7 +160,7 @@ def fine(sheet):
         sheet.inverter("lvt", "20n", fins, fins, drive, gate, f"{fins} fins", f"{fins} fins")
         for node in nodes:
             sheet.device("pfet", "pmos_lvt", "20n", total // len(nodes), drive, node, drive,
-                         f"{total // len(nodes)} fins" + (": LSB near 90 ppm at 3.0 GHz" if bit == 0 else ""))
+                         f"{total // len(nodes)} fins" + (": LSB about 100 ppm at 3.0 GHz" if bit == 0 else ""))
 
 
 def proportional(sheet):
