@@ -173,6 +173,13 @@ def test_cell_digest_follows_a_schematic_and_the_wire_loads(tmp_path):
         cell_digest(tmp_path, header)
 
 
+def test_cell_digest_leaves_out_the_variants_dco(tmp_path):
+    for name in ("cells/dco.sch", "cells/dco_lo.sch"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    assert sorted(cell_digest(tmp_path, "")["files"]) == ["cells/dco.sch"]
+
+
 def test_beta_points_and_temperature_round_trip(tmp_path):
     params = dataclasses.replace(hand_params(), beta_points=[[4e9, 4, 5e-4], [5e9, 5, 6e-4], [6e9, 6, 7e-4]],
                                  temperature_c=25.0, temperature_coefficient=-1.5e-3)

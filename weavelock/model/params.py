@@ -209,11 +209,16 @@ class Params:
 
 # digest of the measured cells
 
+# weavelock_lo's own cells, which weavelock's block runs never place
+VARIANT_CELLS = ("dco_lo",)
+
+
 def digest_files(root, header):
-    """The files the block runs measure: every cell schematic, the device symbols they place, and
-    the SPICE files under root/spice that the header includes."""
+    """The files the block runs measure: every cell schematic but the variant's, the device symbols
+    they place, and the SPICE files under root/spice that the header includes."""
     root = Path(root)
-    files = sorted(root.glob("cells/*.sch")) + sorted(root.glob("cells/asap7/*.sym"))
+    schematics = [path for path in sorted(root.glob("cells/*.sch")) if path.stem not in VARIANT_CELLS]
+    files = schematics + sorted(root.glob("cells/asap7/*.sym"))
     for line in header.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
