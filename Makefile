@@ -14,10 +14,6 @@ netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.sch weavelock/netlist.py $(wildcard cells/asap7/*.sym)
 	$(PYTHON) -m weavelock.netlist $< $@
 
-# dco_lo repeats one unit on each of its eight ring nodes, so its schematic is generated
-cells/dco_lo.sch: cells/dco_lo.py
-	$(PYTHON) cells/dco_lo.py > $@
-
 -include rtl/logic.mk
 
 # the model's Verilator build, shared by the benches and tests of this checkout; the runner rebuilds

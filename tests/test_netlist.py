@@ -42,13 +42,3 @@ def test_cell_without_vss_fails():
 def test_empty_netlist_fails():
     with pytest.raises(SystemExit):
         convert("** sch_path: nothing\n.end\n", "cells/empty.sch")
-
-
-def test_dco_lo_schematic_is_its_generators_output():
-    import importlib.util
-
-    cells = Path(__file__).parent.parent / "cells"
-    spec = importlib.util.spec_from_file_location("dco_lo_generator", cells / "dco_lo.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (cells / "dco_lo.sch").read_text() == generator.build()
