@@ -64,10 +64,64 @@ Detailed routing itself took about as long either way (4.9 and 6.0 CPU minutes i
 padding, 5.1 and 6.0 in two without it, the spread being the load of the machine). A
 placement density of 0.40, padding with a density of 0.40, a die of 36 um and routing only up to M5
 were also tried. The first routing iteration still took 1.97 to 2.8 CPU minutes and left 272 to 454
-violations (454 in the larger die), so we kept the 0.60 density, the 30 um die and M7. Detailed
+violations (454 in the larger die), so we kept the 0.60 density and M7, in what was then a 30 um die. Detailed
 routing with ``-disable_via_gen`` on the same global route left the same 335, 51, 11 and 0 violations in
 5.1 CPU minutes (recorded at commit d2aa9db), so it gains nothing beyond the spread between runs and is
 not used.
+
+Detailed routing of the larger logic
+------------------------------------
+
+With the band hops and the gear, detailed routing takes about 22 of the flow bench's 29 CPU minutes (the
+bench in the ``.ci/run`` at cae265e). Its first two iterations reroute every net at about 8 CPU minutes
+each, and the repair iterations after them take another 5. We looked for settings of the stock flow
+that shorten it, in hand runs of ORFS at commit b572e70 on one thread (``make -C $FLOW_HOME
+DESIGN_CONFIG=<trial>/config.mk WORK_HOME=<trial> NUM_CORES=1`` up to ``6_report``, with each trial's
+``config.mk`` including ``flow/config.mk`` and overriding the settings in the table). Three ran at a time
+on a machine whose load average stood at 15 to 21. The table gives the CPU time of ``pin_access`` in
+global routing and of the first detailed routing iteration, and the violations that iteration left.
+Trials marked "stopped" were ended partway, and for them the table gives the CPU time of the iteration's
+first half.
+
+=======  =========  ========  =======  ==========  =========  ==========  ===============  ==========
+Die      Padding    Density   Top      Adjustment  Synthesis  Pin access  First iteration  Violations
+(um)     (global,             layer                           (s)         (CPU min)
+         detailed)
+=======  =========  ========  =======  ==========  =========  ==========  ===============  ==========
+44       2, 1       0.60      M7       0.25        speed      49          7.97             868
+44       2, 1       0.60      M7       0.5         speed      52          7.35             718
+44       2, 1       0.60      M7       0.25        area       46          7.60             792
+44       2, 1       0.60      M5       0.25        speed      47          stopped, 2.8
+44       2, 1       0.60      M5       0.5         speed      42          7.20             724
+36       2, 1       0.65      M5       0.5         speed      37          6.83             929
+34       1, 0       0.65      M7       0.25        speed      212         stopped, 3.1
+34       1, 0       0.65      M5       0.5         speed      162         6.15             864
+32       0, 0       0.70      M5       0.5         speed      162         stopped, 2.5
+=======  =========  ========  =======  ==========  =========  ==========  ===============  ==========
+
+The first row is ``flow/config.mk`` as it stands. An adjustment of 0.5 needs ``FASTROUTE_TCL`` cleared,
+because the platform's own script sets 0.25 on every layer, and the flow then applies
+``ROUTING_LAYER_ADJUSTMENT`` itself. Synthesis with ``ABC_AREA = 1`` gave 3575 cells against 3651.
+
+No setting shortened the first iteration by more than a quarter, and the same settings vary by about a
+tenth from run to run. The 36 um trial and a run of ``signoff sim signoff/weavelock.toml flow`` with
+the same settings in ``flow/config.mk`` on top of b572e70 (started six minutes later) reached the same
+929 violations in 6.83 and 7.62 CPU minutes. That trial then needed
+8.65 minutes for the second iteration (99 violations), 4.05 for the third (47) and two guides
+iterations that left 3, and a stubborn-tiles iteration took 8.57 minutes to clear them. Its detailed
+routing took 28.87 CPU minutes in all, against 22.5 at cae265e, and the whole flow up to ``6_report``
+34.7 (4496 cells, no route or antenna violations). So ``flow/config.mk`` was left as it was, and the
+bench's run was stopped in its third iteration. The 34 um trial with routing up to M5
+saved 1.8 CPU minutes in the first iteration but spent 1.9 more in ``pin_access``, and its second
+iteration took 7.38 minutes (67 violations), so it gains nothing either. Without padding in detailed
+placement, ``pin_access`` took 162 to 212 CPU seconds, which confirms the padding above.
+
+A profile of the router (``perf record`` over 40 s of the first iteration of the area-synthesis trial)
+put two thirds of the time in setting up each worker: the costs of fixed shapes and of the other
+nets' wires near it, the DRC engine's view of the pins, and the grid graph. The maze search itself took
+an eighth. That setup follows the cells and their pins, and the die and the routing layers change it
+by a quarter at most, which is what the table shows. The stock flow's settings therefore cannot bring the bench to
+13 CPU minutes on one thread for a block of 4618 cells.
 
 Constraints
 -----------
