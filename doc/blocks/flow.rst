@@ -105,7 +105,7 @@ because the platform's own script sets 0.25 on every layer, and the flow then ap
 
 No setting shortened the first iteration by more than a quarter, and the same settings vary by about a
 tenth from run to run. The 36 um trial and a run of ``signoff sim signoff/weavelock.toml flow`` with
-the same settings in ``flow/config.mk`` on top of b572e70 (started six minutes later) reached the same
+the same settings in ``flow/config.mk`` on top of b572e70 (started 12 minutes later) reached the same
 929 violations in 6.83 and 7.62 CPU minutes. That trial then needed
 8.65 minutes for the second iteration (99 violations), 4.05 for the third (47) and two guides
 iterations that left 3, and a stubborn-tiles iteration took 8.57 minutes to clear them. Its detailed
