@@ -99,7 +99,9 @@ Die      Padding    Density   Top      Adjustment  Synthesis  Pin access  First 
 32       0, 0       0.70      M5       0.5         speed      162         stopped, 2.5
 =======  =========  ========  =======  ==========  =========  ==========  ===============  ==========
 
-The first row is ``flow/config.mk`` as it stands. An adjustment of 0.5 needs ``FASTROUTE_TCL`` cleared,
+The first row is ``flow/config.mk`` as it stands. Its trial went on through 868, 147, 99 and 0
+violations, as the run at cae265e did, in 22.73 CPU minutes of detailed routing and 29.4 up to
+``6_report``. An adjustment of 0.5 needs ``FASTROUTE_TCL`` cleared,
 because the platform's own script sets 0.25 on every layer, and the flow then applies
 ``ROUTING_LAYER_ADJUSTMENT`` itself. Synthesis with ``ABC_AREA = 1`` gave 3575 cells against 3651.
 
@@ -109,7 +111,7 @@ the same settings in ``flow/config.mk`` on top of b572e70 (started 12 minutes la
 929 violations in 6.83 and 7.62 CPU minutes. That trial then needed
 8.65 minutes for the second iteration (99 violations), 4.05 for the third (47) and two guides
 iterations that left 3, and a stubborn-tiles iteration took 8.57 minutes to clear them. Its detailed
-routing took 28.87 CPU minutes in all, against 22.5 at cae265e, and the whole flow up to ``6_report``
+routing took 28.87 CPU minutes in all, against 22.73 for the first row, and the whole flow up to ``6_report``
 34.7 (4496 cells, no route or antenna violations). So ``flow/config.mk`` was left as it was, and the
 bench's run was stopped in its third iteration. The 34 um trial with routing up to M5
 saved 1.8 CPU minutes in the first iteration but spent 1.9 more in ``pin_access``, and its second
