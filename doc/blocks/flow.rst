@@ -101,20 +101,18 @@ Die      Padding    Density   Top      Adjustment  Synthesis  Pin access  First 
 
 The first row is ``flow/config.mk`` as it stands. Its trial went on through 868, 147, 99 and 0
 violations, as the run at cae265e did, in 22.73 CPU minutes of detailed routing and 29.4 up to
-``6_report``. An adjustment of 0.5 needs ``FASTROUTE_TCL`` cleared,
-because the platform's own script sets 0.25 on every layer, and the flow then applies
-``ROUTING_LAYER_ADJUSTMENT`` itself. Synthesis with ``ABC_AREA = 1`` gave 3575 cells against 3651.
+``6_report``. An adjustment of 0.5 needs ``FASTROUTE_TCL`` cleared, because the platform's own script
+sets 0.25 on every layer, and the flow then applies ``ROUTING_LAYER_ADJUSTMENT`` itself. Synthesis with ``ABC_AREA = 1`` gave 3575 cells against 3651.
 
 No setting shortened the first iteration by more than a quarter, and the same settings vary by about a
 tenth from run to run. The 36 um trial and a run of ``signoff sim signoff/weavelock.toml flow`` with
 the same settings in ``flow/config.mk`` on top of b572e70 (started 12 minutes later) reached the same
-929 violations in 6.83 and 7.62 CPU minutes. That trial then needed
-8.65 minutes for the second iteration (99 violations), 4.05 for the third (47) and two guides
-iterations that left 3, and a stubborn-tiles iteration took 8.57 minutes to clear them. Its detailed
-routing took 28.87 CPU minutes in all, against 22.73 for the first row, and the whole flow up to ``6_report``
-34.7 (4496 cells, no route or antenna violations). So ``flow/config.mk`` was left as it was, and the
-bench's run was stopped in its third iteration. The 34 um trial with routing up to M5
-saved 1.8 CPU minutes in the first iteration but spent 1.9 more in ``pin_access``, and its second
+929 violations in 6.83 and 7.62 CPU minutes. That trial then needed 8.65 minutes for the second
+iteration (99 violations), 4.05 for the third (47) and two guides iterations that left 3, and a
+stubborn-tiles iteration took 8.57 minutes to clear them. Its detailed routing took 28.87 CPU minutes in
+all, against 22.73 for the first row, and the whole flow up to ``6_report`` 34.7 (4496 cells, no route or
+antenna violations). So ``flow/config.mk`` was left as it was, and the bench's run was stopped in its
+third iteration. The 34 um trial with routing up to M5 saved 1.8 CPU minutes in the first iteration but spent 1.9 more in ``pin_access``, and its second
 iteration took 7.38 minutes (67 violations), so it gains nothing either. Without padding in detailed
 placement, ``pin_access`` took 162 to 212 CPU seconds, which confirms the padding above.
 
@@ -122,8 +120,8 @@ A profile of the router (``perf record`` over 40 s of the first iteration of the
 put two thirds of the time in setting up each worker: the costs of fixed shapes and of the other
 nets' wires near it, the DRC engine's view of the pins, and the grid graph. The maze search itself took
 an eighth. That setup follows the cells and their pins, and the die and the routing layers change it
-by a quarter at most, which is what the table shows. The stock flow's settings therefore cannot bring the bench to
-13 CPU minutes on one thread for a block of 4618 cells.
+by a quarter at most, which is what the table shows. None of the settings tried brings the bench
+near 13 CPU minutes on one thread for a block of 4618 cells.
 
 Constraints
 -----------
