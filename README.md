@@ -20,6 +20,12 @@ integral counter that sets the fine bank.
                                                      out_buffer ─► spine_stage ─► clk_out
 ```
 
+A second product, weavelock_lo, runs from 2.0 to 4.0 GHz (M = 2, 3 and 4) on a four-stage pseudo-differential
+ring with a quadrature output, clk_out_q, and shares every other block. Its DCO (`cells/dco_lo.sch`,
+doc/blocks/dco_lo.rst) and the rows of the dco bench are built and judged by `signoff/weavelock_lo.toml`.
+Its other rows wait for the variant's divider ratios, QFD guard, logic parameter and benches, and are listed
+in `signoff/pending`, so that configuration ends SIGNOFF OPEN.
+
 The analog blocks are xschem schematics on the PDK's BSIM-CMG models, the level above them is hand-written
 SPICE, and the logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
