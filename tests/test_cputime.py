@@ -287,3 +287,17 @@ def test_run_table_gives_each_bench_and_the_shares_of_one_run(tmp_path):
     assert whole.split()[-2:] == ["40.0", "1.000"]
     faults = next(line for line in text.splitlines() if line.startswith("faults "))
     assert faults.split()[-2:] == ["6.0", "0.150"]
+
+
+def test_record_names_a_variant_bench_after_its_configuration(tmp_path):
+    run = make_run(tmp_path)
+    variant = run / "clone/build/signoff/weavelock_lo"
+    bench_run(variant, "spec/dco", "fast", "python3 -m weavelock.benches.dco --product weavelock_lo", 3000, 3060)
+    hook_record(run / "times", "times.4", "fast", command="python3 -m weavelock.benches.dco --product weavelock_lo",
+                start=3000.1, end=3059.9)
+    out = tmp_path / "cpu.csv"
+    cputime.record(run, out, "a test run")
+    _, entries = cputime.read_table(out)
+    (entry,) = [entry for entry in entries if entry.corner == "fast" and entry.stage == "spec" and "dco" in entry.name]
+    assert (entry.name, entry.bench, entry.part) == ("weavelock_lo dco", "weavelock_lo dco", "weavelock_lo")
+    assert cputime.part_sums(entries)["weavelock_lo"] == pytest.approx(entry.cpu_min)
