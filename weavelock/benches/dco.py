@@ -81,15 +81,16 @@ class Product:
     first_period_limit: float
     top_step: float
     top_period_limit: float
+    power_key: str
     largest_step: float = None
 
 
-WEAVELOCK = Product("weavelock", "dco", TARGETS, 4, FIRST_STEP, FIRST_PERIOD_LIMIT, TOP_STEP, TOP_PERIOD_LIMIT)
+WEAVELOCK = Product("weavelock", "dco", TARGETS, 4, FIRST_STEP, FIRST_PERIOD_LIMIT, TOP_STEP, TOP_PERIOD_LIMIT, "5g0")
 # Band 0 runs near 1.06 GHz at slow and band 62 near 7.4 GHz at fast. At fast, runs near band 0 with
 # steps of 8 to 9 ps ended in "timestep too small" after warnings of a singular matrix inside a fine
 # varactor, and steps of 6 ps or less ran, so no band run takes a step above 5 ps.
 WEAVELOCK_LO = Product("weavelock_lo", "dco_lo", {"2g0": 2.0e9, "3g0": 3.0e9, "4g0": 4.0e9}, 2,
-                       4e-12, 1200e-12, 2e-12, 330e-12, largest_step=5e-12)
+                       4e-12, 1200e-12, 2e-12, 330e-12, "4g0", largest_step=5e-12)
 PRODUCTS = {product.name: product for product in (WEAVELOCK, WEAVELOCK_LO)}
 
 
@@ -808,41 +809,43 @@ def measure_bands(folder, vdd, product=WEAVELOCK):
     return measured, powers
 
 
-def main_lo(folder, vdd, product):
-    measured, powers = measure_bands(folder, vdd, product)
+def band_figures(measured, powers, product):
+    """Overlaps at the targets, range, steps and spans, and power at the product's stated target."""
     targets = product.targets
+    low, middle = list(targets)[:2]
     overlaps = {key: target_overlap(measured, target) for key, target in targets.items()}
     f_low, f_high = band_arrays(measured)
     step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
 
-    # fine span and band step where the bank is most loaded, at the band used for 2.0 GHz
-    band_2g0, _ = code_for(f_low, f_high, targets["2g0"])
-    span_2g0 = (f_high[band_2g0] / f_low[band_2g0] - 1) * 100
-    upper = min(band_2g0 + 1, BANDS - 1)
-    step_2g0 = (f_low[upper] / f_low[upper - 1] - 1) * 100
+    # fine span and band step where the bank is most loaded, at the band of the lowest target
+    band_low, _ = code_for(f_low, f_high, targets[low])
+    span_low = (f_high[band_low] / f_low[band_low] - 1) * 100
+    upper = min(band_low + 1, BANDS - 1)
+    step_low = (f_low[upper] / f_low[upper - 1] - 1) * 100
 
-    band_3g0, _ = code_for(f_low, f_high, targets["3g0"])
-    lsb_ppm = (f_high[band_3g0] - f_low[band_3g0]) / FINE_TOP / targets["3g0"] * 1e6
-    band_4g0, _ = code_for(f_low, f_high, targets["4g0"])
-    power = power_at(targets["4g0"], f_low[band_4g0], f_high[band_4g0],
-                     powers[(band_4g0, 0)], powers[(band_4g0, FINE_TOP)])
+    band_middle, fine_middle = code_for(f_low, f_high, targets[middle])
+    lsb_ppm = (f_high[band_middle] - f_low[band_middle]) / FINE_TOP / targets[middle] * 1e6
+    band_power, _ = code_for(f_low, f_high, targets[product.power_key])
+    power = power_at(targets[product.power_key], f_low[band_power], f_high[band_power],
+                     powers[(band_power, 0)], powers[(band_power, FINE_TOP)])
 
     figures = {f"overlap_{key}_pct": overlaps[key] for key in targets}
     figures.update({
         "band_step_63_pct": step_63,
         "f_band0_ghz": f_low[0] / 1e9,
         "f_band63_ghz": f_high[63] / 1e9,
-        "band_step_2g0_pct": step_2g0,
-        "fine_span_pct": span_2g0,
+        f"band_{low}": band_low,
+        f"band_step_{low}_pct": step_low,
+        "fine_span_pct": span_low,
+        f"band_{middle}": band_middle,
+        f"fine_{middle}": fine_middle,
         "fine_lsb_ppm": lsb_ppm,
-        "band_step_3g0_lsb": band_step_lsb(f_low, f_high, band_3g0, targets["3g0"]),
+        f"band_step_{middle}_lsb": band_step_lsb(f_low, f_high, band_middle, targets[middle]),
         "power_mw": power,
         "devices": dco_devices(netlist_text(product.cell), product.cell),
         "band_runs": len(measured),
     })
-    figures.update(measure_lo_codes(folder, vdd, f_low, f_high, product))
-    figures.update(measure_common_mode(folder, vdd, product))
-    return measured, f_low, f_high, figures
+    return f_low, f_high, figures
 
 
 def main():
@@ -852,46 +855,13 @@ def main():
     folder = spice.run_folder("dco" if product is WEAVELOCK else f"dco_{product.name}")
     vdd = spice.vdd()
 
-    if product is not WEAVELOCK:
-        measured, f_low, f_high, figures = main_lo(folder, vdd, product)
-        report(folder, measured, f_low, f_high, figures)
-        return
-
-    measured, powers = measure_bands(folder, vdd)
-    overlaps = {key: target_overlap(measured, target) for key, target in TARGETS.items()}
-    f_low, f_high = band_arrays(measured)
-    step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
-
-    # fine span and band step where the bank is most loaded, at the band used for 4.0 GHz
-    band_4g0, _ = code_for(f_low, f_high, TARGETS["4g0"])
-    span_4g0 = (f_high[band_4g0] / f_low[band_4g0] - 1) * 100
-    upper = min(band_4g0 + 1, BANDS - 1)
-    step_4g0 = (f_low[upper] / f_low[upper - 1] - 1) * 100
-
-    band_5g0, fine_5g0 = code_for(f_low, f_high, TARGETS["5g0"])
-    lsb_ppm = (f_high[band_5g0] - f_low[band_5g0]) / FINE_TOP / TARGETS["5g0"] * 1e6
-    power = power_at(TARGETS["5g0"], f_low[band_5g0], f_high[band_5g0],
-                     powers[(band_5g0, 0)], powers[(band_5g0, FINE_TOP)])
-
-    figures = {
-        "overlap_4g0_pct": overlaps["4g0"],
-        "overlap_5g0_pct": overlaps["5g0"],
-        "overlap_6g0_pct": overlaps["6g0"],
-        "band_step_63_pct": step_63,
-        "f_band0_ghz": f_low[0] / 1e9,
-        "f_band63_ghz": f_high[63] / 1e9,
-        "band_4g0": band_4g0,
-        "band_step_4g0_pct": step_4g0,
-        "fine_span_pct": span_4g0,
-        "band_5g0": band_5g0,
-        "fine_5g0": fine_5g0,
-        "fine_lsb_ppm": lsb_ppm,
-        "band_step_5g0_lsb": band_step_lsb(f_low, f_high, band_5g0, TARGETS["5g0"]),
-        "power_mw": power,
-        "devices": dco_devices(netlist_text()),
-        "band_runs": len(measured),
-    }
-    figures.update(measure_codes(folder, vdd, f_low, f_high))
+    measured, powers = measure_bands(folder, vdd, product)
+    f_low, f_high, figures = band_figures(measured, powers, product)
+    if product is WEAVELOCK:
+        figures.update(measure_codes(folder, vdd, f_low, f_high))
+    else:
+        figures.update(measure_lo_codes(folder, vdd, f_low, f_high, product))
+        figures.update(measure_common_mode(folder, vdd, product))
     report(folder, measured, f_low, f_high, figures)
 
 
