@@ -341,3 +341,46 @@ plan's new parts.
        discarded, and a preset start takes its first step from the BAND_STEP register, whose reset value
        is a strap.
      - logic-bench ramp and preset-start hop cases.
+
+Findings of the review of the 2.0 to 4.0 GHz variant
+----------------------------------------------------
+
+These are the findings of the design review of the plan's change for weavelock_lo (architecture, section
+The 2.0 to 4.0 GHz variant). The figures in the second column are the review's. C3 is covered by a run;
+C4 and C5 are open and listed on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3
+     - With both phases equal, each phase of the pseudo-differential ring is a four-inverter ring, which
+       latches with stages 0 and 2 high. A noiseless bench started there stays there, and so can silicon
+       after a supply ramp that lifts both phases together.
+     - blocker
+     - The cross pair is sized so that the latch has no DC solution (or a device held on in reset breaks
+       the symmetry).
+     - row ring_start of weavelock_lo (starts from the latch, from one rail and from equal phases), met at
+       every corner, 0.50 to 0.68 cycles; the dco bench's common_mode_gain (0.79 to 0.84) and
+       common_mode_solutions (1) (doc/blocks/dco_lo.rst).
+   * - C4
+     - Band 0 at slow near 1.1 GHz is -72% for M = 4, which the samples read as 28% fast, so BAND sees
+       downs at band 0 and fails. Band 63 at fast near 8.5 GHz is +325% for M = 2, past the guard's read
+       range.
+     - blocker
+     - The guard gains a low branch and a counter that reads to +350%, and the variant's far points become
+       a row.
+     - pending: qfd_far_lo and lock_time of weavelock_lo, with qfd_guard_low, div_m_ratios and
+       logic_m_base. The dco bench gives band 0 at 1.00 GHz at slow and band 63 at 8.74 GHz at fast.
+   * - C5
+     - weavelock alone was 318 CPU minutes (48 on eight cores, about 160 on two against a landing limit of
+       120), and the variant adds about 100.
+     - major
+     - weavelock cut to 0.6 of that run's CPU time, both products within 0.8 (aim 0.69), time-outs set for
+       two cores.
+     - the CPU table in doc/margins.rst; pending as ci_time (258.2 CPU minutes for weavelock at fe4c4fb).
