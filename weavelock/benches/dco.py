@@ -689,13 +689,7 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product):
 def read_run_columns(folder, name, vdd, cycles):
     """read_run for a file that carries the clocks after v(out) and i(vdco)."""
     t, columns = spice.read_wrdata(folder / name)
-    out, current = columns[:, 0], columns[:, 1]
-    edges = measure.crossings(t, out, vdd / 2, "rise")
-    if edges.size < SETTLE_CYCLES + cycles + 1:
-        raise spice.SimulationFailed(f"{name}: {edges.size} rising edges, {SETTLE_CYCLES + cycles + 1} needed")
-    start, stop = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + cycles]
-    window = (t >= start) & (t <= stop)
-    return measure.frequency(t, out, vdd / 2, start=start, stop=stop), measure.mean_power_mw(t[window], current[window], vdd)
+    return frequency_and_power(t, columns, name, vdd, cycles)
 
 
 def run_name(band, fine):
@@ -707,6 +701,11 @@ def read_run(folder, name, vdd, cycles):
     t, columns = spice.read_wrdata(folder / name)
     if columns.shape[1] != 2:
         raise spice.SimulationFailed(f"{name}: expected v(out) and i(vdco), found {columns.shape[1]} columns")
+    return frequency_and_power(t, columns, name, vdd, cycles)
+
+
+def frequency_and_power(t, columns, name, vdd, cycles):
+    """Frequency of v(out) over the cycles after start-up, and the power of i(vdco) over the same cycles."""
     out, current = columns[:, 0], columns[:, 1]
     edges = measure.crossings(t, out, vdd / 2, "rise")
     if edges.size < SETTLE_CYCLES + cycles + 1:
