@@ -82,9 +82,16 @@ runs/tuning/%/tuning.csv: $(NETLISTS) weavelock/benches/dco.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; the pending list is printed even when a run fails
+# Every configuration whole, all started at once so that the longest bench of each starts first. Each
+# run's output goes to its own log, printed when both have ended, and the pending list is printed even
+# when a run fails.
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # every spec row at the three corners with every local net at two wire loads, in place of a layout.
@@ -147,7 +154,13 @@ ci-cpu:
 cpu-table:
 	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv
 
-check: build test behavioural signoff
+# Python packages of requirements.txt, for the benches, the model and the tests
+.PHONY: packages
+packages:
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+
+check: packages
+	$(MAKE) build test behavioural signoff
 
 clean:
 	rm -rf build runs

@@ -301,3 +301,13 @@ def test_record_names_a_variant_bench_after_its_configuration(tmp_path):
     (entry,) = [entry for entry in entries if entry.corner == "fast" and entry.stage == "spec" and "dco" in entry.name]
     assert (entry.name, entry.bench, entry.part) == ("weavelock_lo dco", "weavelock_lo dco", "weavelock_lo")
     assert cputime.part_sums(entries)["weavelock_lo"] == pytest.approx(entry.cpu_min)
+
+
+def test_record_names_every_configuration_verdict(tmp_path):
+    run = make_run(tmp_path)
+    (run / "ci.log").write_text("== signoff run signoff/weavelock.toml\nSIGNOFF PASS\n"
+                                "== signoff run signoff/weavelock_lo.toml\nSIGNOFF OPEN\n")
+    out = tmp_path / "cpu.csv"
+    cputime.record(run, out, "a test run")
+    description, _ = cputime.read_table(out)
+    assert description.endswith("a test run; SIGNOFF PASS, SIGNOFF OPEN")

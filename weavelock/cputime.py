@@ -263,7 +263,7 @@ def record(run, destination, description):
     if rest < 0:
         raise CpuError(f"{run}: the parts add to more than the whole")
     verdicts = re.findall(r"^SIGNOFF \w+", (run / "ci.log").read_text(), re.M)
-    verdict = verdicts[-1] if verdicts else "no verdict"
+    verdict = ", ".join(verdicts) if verdicts else "no verdict"
     entries.sort(key=lambda entry: (entry.stage != "spec", entry.name, CORNERS.index(entry.corner)))
     entries += [Entry("rest", "build, tests, behavioural loop, signoff", "rest", "", rest, 0.0),
                 Entry("total", ".ci/run", "total", "", total / 60, wall / 60)]
