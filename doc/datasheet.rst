@@ -393,15 +393,18 @@ of 20 seeds of threshold mismatch (20 mV sigma). A figure tagged schematic is a 
 pre-layout cells in ngspice. The closed loop is run twice at each corner. The settling run takes a 20 ps
 reference phase step through the slew and 32 cycles of hold with the reference buffer, div_ms2, the
 samplers, the BBPD and the QFD on transistors, and the ring with div_tspc2 and div_m as a phase integrator
-fitted to that corner's DCO runs (tag "settling run"). The second run has every block on transistors for
-ten reference cycles, started in lock, and gives the jitter, spur and power (tag "transistors alone"). Its
-40 ns record reads the spur 20 to 30 dB higher than a 32-cycle record of the same loop, because the limit
-cycle's sidebands leak through its window (README, Results), so the figure is pessimistic. A figure tagged model is the phase-domain model (``doc/blocks/model.rst``),
+fitted to that corner's DCO runs (tag "settling run"). The second run has every block on transistors. It
+starts 5 ps late, checks that each decision corrects the phase by the proportional swing within 25%, and
+gives the jitter, spur and power over a record of 32 reference cycles, two periods of the longest limit
+cycle seen in the hold (tag "transistors alone"). A figure tagged model is the phase-domain model
+(``doc/blocks/model.rst``),
 whose block parameters come from transistor runs of the same schematic at the same corner, and its random
 jitter is an estimate from simulated sensitivities and device noise. RTL figures run the logic in Verilator
 around the model or in Icarus, and flow figures come from the logic's layout. The margin is the distance to
-the nearer bound, in the row's unit, and is negative for a row that is not met. Stretch rows are printed and
-gate nothing. ``doc/margins.rst`` repeats every row with the wire loads doubled.
+the nearer bound in the row's unit. Whether a row is met is signoff's word, and the last column quotes the
+status of the row's item in the run's ``report.json`` (pass, fail or error, with the reason from
+``signoff/pending`` where the row is pending). Stretch rows are printed and gate nothing.
+``doc/margins.rst`` repeats every row with the wire loads doubled.
 
 .. begin generated performance
 
@@ -978,11 +981,11 @@ These items stand on the pending list (``signoff/pending``):
 - The QFD gives a net up count from 28% above the target at typical and fast and from 29% at slow, rather
   than from 25% (``make qfd-onset``, schematic, at commit ac007d8). The rows qfd_sign and qfd_far are
   met, because qfd_far's grid starts at +30%.
-- The laid-out logic drives most code bits through small buffers of about 2.6 kohm, while the DCO's band
-  bits 0 and 1 need about 100 ohm (``doc/blocks/dco.rst``, ``doc/blocks/flow.rst``). Local drivers in the
-  DCO, or a constraint that makes the flow size those buffers up, are not built.
-- CI is within its CPU time, but its qfd bench takes more than that bench's share of the plan's budget
-  (``doc/margins.rst``, CPU time of CI). The pending list gives the figures.
+- A band hop across a carry of the band code can move the output phase by tens of ps, because every band
+  bit has the same driver while their loads differ 32 to 1 (Design review, finding D1). Drivers sized to
+  their loads with make-before-break switching are not built, and neither is the row hop_phase_hit.
+- CI takes more CPU time than its budget, mostly in the loop bench (``doc/margins.rst``, CPU time of CI).
+  The pending list gives the figures.
 - The analog blocks have no layout. The margins with doubled wire loads stand in for it.
 
 Supply
@@ -1040,10 +1043,11 @@ ripple row.
 .. end generated supply
 
 In the run named above, the step the loop rides through lies a little above the reach of the proportional
-path (half its step over the supply sensitivity). Beyond it the integral must take up the rest, at one fine LSB every 32 reference
-cycles (128 ns) at ``k_track`` = 5, before the phase drifts by a quarter of an I period. ``vdd`` must
-therefore come from a quiet regulator of its own, kept apart from the switching current of other blocks.
-Slow drift is tracked by the integral.
+path (half its step over the supply sensitivity). Beyond it the run-length gear speeds the integral up, and
+the phase error can pass several hundred ps during such a step while ``lock`` stays high, because the search
+counts a step as ridden unless the phase moves by a quarter of an I period (Design review, finding D4).
+``vdd`` must therefore come from a quiet regulator of its own, kept apart from the switching current of
+other blocks. Slow drift is tracked by the integral.
 
 Logic area and power
 --------------------
@@ -1080,9 +1084,9 @@ Power
 -----
 
 The specification limits the power at the typical corner to 30 mW, and the power has two parts. The analog
-core's part is the mean supply power of every transistor block over the ten cycles of the closed loop's
-run on transistors alone at 5.0 GHz, started in lock, the output buffer and the spine stage included. The logic runs as RTL in that run and draws no
-supply current there, so its part comes from the flow.
+core's part is the mean supply power of every transistor block over the 32-cycle record of the closed
+loop's run on transistors alone at 5.0 GHz, the output buffer and the spine stage included. The logic runs
+as RTL in that run and draws no supply current there, so its part comes from the flow.
 
 .. begin generated power
 

@@ -51,7 +51,7 @@ VALUES = {("overlap", "typical"): (7.5, "%"), ("overlap", "slow"): (4.5, "%"),
           ("jitter", "typical"): (4.0, "ps"), ("jitter", "slow"): (7.0, "ps"),
           ("power", "typical"): (3.5, "mW"),
           ("jitter_stretch", "typical"): (4.0, "ps"), ("jitter_stretch", "slow"): (7.0, "ps")}
-WORST = {"overlap": 4.5, "jitter": 7.0, "power": 3.5, "jitter_stretch": 7.0}
+STATUS = {"overlap": "pass", "jitter": "pass", "power": "pass"}
 REASON = "the flow is not set up yet"
 DOC = """Datasheet
 =========
@@ -75,12 +75,13 @@ Text after.
 """
 
 
-def make_run(folder, values=VALUES, worst=WORST, pending=None, logs=None):
+def make_run(folder, values=VALUES, status=STATUS, pending=None, logs=None):
     pending = {"slack": REASON} if pending is None else pending
-    items = [{"name": name, "status": "pass"} for name in worst]
-    items += [{"name": name, "status": "fail", "pending": reason} for name, reason in pending.items()]
-    report = {"verdict": "OPEN", "figures": {f"spec.{name}": value for name, value in worst.items()},
-              "checks": {"spec": {"items": items}}}
+    items = [{"name": name, "status": state, "text": "as signoff words it"} for name, state in status.items()]
+    items += [{"name": name, "status": "error", "text": "no value was measured", "pending": reason}
+              for name, reason in pending.items()]
+    report = {"verdict": "OPEN", "figures": {"spec.overlap": 4.5},
+              "checks": {"spec": {"status": "open", "items": items, "figures": {}, "notes": []}}}
     (folder / "spec").mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps(report))
     lines = ["row,where,value,unit,netlist"]
@@ -135,57 +136,94 @@ def test_min_and_max_rows_give_figure_and_margin(tmp_path, limits):
     assert entries["jitter_stretch", "slow"].margin == pytest.approx(-1.0)
 
     table = "\n".join(build(make_run(tmp_path / "b"), limits)["performance"])
-    assert "     - 7.5 %\n     - 4.5 %\n     - schematic" in table
-    assert "     - 7 ps\n     - 3 ps\n     - schematic" in table
-    assert "stretch, gates nothing" in table
-    assert "the test run" in table
+    assert "     - 7.5 %\n     - 4.5 %\n     - schematic\n     - pass\n" in table
+    assert "     - 7 ps\n     - 3 ps\n     - schematic, transistors alone\n     - pass\n" in table
+    assert "     - stretch, gates nothing" in table
+    assert "the test run" in table and "ended SIGNOFF OPEN" in table
+    assert "which ended open" in " ".join(table.split())
 
 
-def test_row_missing_from_the_report_is_not_built_with_its_reason(tmp_path, limits):
+def test_status_is_quoted_from_the_report_not_judged_from_the_limits(tmp_path, limits):
+    table = "\n".join(build(make_run(tmp_path / "a", status={**STATUS, "jitter": "fail"}), limits)["performance"])
+    assert "     - 4 ps\n     - 6 ps\n     - schematic, transistors alone\n     - fail\n" in table
+    assert "     - 7.5 %\n     - 4.5 %\n     - schematic\n     - pass\n" in table
+
+    values = {**VALUES, ("overlap", "slow"): (2.0, "%")}
+    table = "\n".join(build(make_run(tmp_path / "b", values=values), limits)["performance"])
+    assert "     - 2 %\n     - -1 %\n     - schematic\n     - pass\n" in table
+    assert "not met" not in table and " met" not in table
+
+
+def test_row_without_a_figure_quotes_its_status_and_pending_reason(tmp_path, limits):
     table = "\n".join(build(make_run(tmp_path), limits)["performance"])
     row = table[table.index("   * - slack"):]
-    assert row.splitlines()[3:7] == ["     - not built", "     -", "     - flow", f"     - not built: {REASON}"]
-    assert "Of the 6 binding row and corner pairs, 5 are met, 0 not met and 1 not built." in " ".join(table.split())
+    assert row.splitlines()[3:7] == ["     - not measured", "     -", "     - flow",
+                                     f"     - error, pending: {REASON}"]
 
 
-def test_row_over_its_limit_is_not_met(tmp_path, limits):
-    values = {**VALUES, ("jitter", "slow"): (12.0, "ps")}
-    table = "\n".join(build(make_run(tmp_path, values=values, worst={**WORST, "jitter": 12.0}), limits)["performance"])
-    assert "     - 12 ps\n     - -2 ps\n     - schematic, transistors alone\n     - not met\n" in table
-    assert "4 are met, 1 not met and 1 not built" in " ".join(table.split())
-
-
-def test_row_missing_without_a_reason_fails(tmp_path, limits):
+def test_binding_row_missing_from_the_report_fails(tmp_path, limits):
     with pytest.raises(datasheet.DatasheetError, match="slack"):
         build(make_run(tmp_path, pending={}), limits)
-
-
-@pytest.mark.parametrize("typical, slow", [(4.0, 7.0), (7.0, 4.0)])
-def test_report_worst_must_be_the_worst_corner(tmp_path, limits, typical, slow):
-    values = dict(VALUES)
-    values["jitter", "typical"] = (typical, "ps")
-    values["jitter", "slow"] = (slow, "ps")
-    build(make_run(tmp_path / "right", values=values), limits)
     with pytest.raises(datasheet.DatasheetError, match="jitter"):
-        build(make_run(tmp_path / "wrong", values=values, worst={**WORST, "jitter": 4.0}), limits)
+        build(make_run(tmp_path / "b", status={"overlap": "pass", "power": "pass"}), limits)
 
 
-@pytest.mark.parametrize("garble", ["not json", "no checks", "text figure", "bad csv"])
-def test_garbled_report_fails(tmp_path, limits, garble):
+def test_stretch_row_needs_no_item(tmp_path, limits):
+    run = datasheet.read_report(make_run(tmp_path))
+    assert "jitter_stretch" not in run.items
+    assert datasheet.quoted(datasheet.margins.read_limits(limits)[-1], run) == "stretch, gates nothing"
+
+
+def test_repeated_item_quotes_each_status_once(tmp_path, limits):
     report = make_run(tmp_path)
     content = json.loads(report.read_text())
+    content["checks"]["spec"]["items"] += [{"name": "jitter", "status": "fail", "text": "again"},
+                                          {"name": "jitter", "status": "fail", "text": "once more"}]
+    report.write_text(json.dumps(content))
+    entries = found(report, limits)
+    assert entries["jitter", "slow"].status == "pass; fail"
+
+
+@pytest.mark.parametrize("garble", ["not json", "no checks", "no spec", "no items", "no status", "odd status",
+                                    "item without status", "reason not text", "no verdict", "bad csv",
+                                    "no csv"])
+def test_garbled_or_missing_report_fails(tmp_path, limits, garble):
+    report = make_run(tmp_path)
+    content = json.loads(report.read_text())
+    spec = content["checks"]["spec"]
     if garble == "not json":
         report.write_text(report.read_text()[:-20])
-    elif garble == "no checks":
-        del content["checks"]
-        report.write_text(json.dumps(content))
-    elif garble == "text figure":
-        content["figures"]["spec.jitter"] = "7.0"
-        report.write_text(json.dumps(content))
-    else:
+    elif garble == "bad csv":
         (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\njitter,slow,seven,ps,schematic\n")
-    with pytest.raises(datasheet.DatasheetError):
+    elif garble == "no csv":
+        (tmp_path / "spec/values.csv").unlink()
+    else:
+        if garble == "no checks":
+            del content["checks"]
+        elif garble == "no spec":
+            del content["checks"]["spec"]
+        elif garble == "no items":
+            del spec["items"]
+        elif garble == "no status":
+            del spec["status"]
+        elif garble == "odd status":
+            spec["items"][0]["status"] = "met"
+        elif garble == "item without status":
+            del spec["items"][1]["status"]
+        elif garble == "reason not text":
+            spec["items"][-1]["pending"] = 3
+        else:
+            del content["verdict"]
+        report.write_text(json.dumps(content))
+    with pytest.raises((datasheet.DatasheetError, OSError)):
         build(report, limits)
+
+
+def test_missing_report_fails_from_the_command_line(tmp_path, limits):
+    doc = tmp_path / "datasheet.rst"
+    doc.write_text(DOC)
+    assert main_fails(tmp_path / "absent/report.json", limits, doc)
+    assert doc.read_text() == DOC
 
 
 def test_supply_figures_and_step_in_millivolts(tmp_path, limits):

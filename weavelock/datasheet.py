@@ -40,6 +40,9 @@ LOGIC_FIGURES = (("area", "flow.area_um2", "um²"), ("power", "flow.power_mw", "
                  ("cells", "flow.cells", ""))
 
 
+STATUSES = ("pass", "fail", "error")
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -69,8 +72,8 @@ def section(mapping, key, kind, where):
 class Run:
     folder: Path
     verdict: str
-    worst: dict
-    pending: dict
+    spec_status: str
+    items: dict
     rows: margins.Figures
     benches: dict
 
@@ -82,7 +85,7 @@ class Run:
 
 
 def read_report(path):
-    """The report's verdict, worst figure and pending reason per row, and the run's spec/values.csv."""
+    """The verdict and the spec check's items from signoff's report.json, and the run's spec/values.csv."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -90,26 +93,23 @@ def read_report(path):
         raise DatasheetError(f"{path}: not JSON ({error})") from None
 
     verdict = section(report, "verdict", str, path)
-    figures = section(report, "figures", dict, path)
-    items = section(section(section(report, "checks", dict, path), "spec", dict, f"{path}: checks"),
-                    "items", list, f"{path}: checks.spec")
-
-    worst = {}
-    for key, value in figures.items():
-        if key.startswith("spec."):
-            worst[key[len("spec."):]] = finite(value, f"{path}: figure {key}")
-    pending = {}
-    for item in items:
-        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or "status" not in item:
+    spec = section(section(report, "checks", dict, path), "spec", dict, f"{path}: checks")
+    status = section(spec, "status", str, f"{path}: checks.spec")
+    items = {}
+    for item in section(spec, "items", list, f"{path}: checks.spec"):
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status")):
             raise DatasheetError(f"{path}: checks.spec item {item!r} has no name or status")
-        if item.get("pending"):
-            pending[item["name"]] = str(item["pending"])
+        if item["status"] not in STATUSES:
+            raise DatasheetError(f"{path}: checks.spec item {item['name']} has the status {item['status']!r}")
+        if "pending" in item and not isinstance(item["pending"], str):
+            raise DatasheetError(f"{path}: checks.spec item {item['name']} has a pending reason that is no text")
+        items.setdefault(item["name"], []).append(item)
 
     try:
         rows = margins.read_figures(path.parent / "spec/values.csv")
     except MarginError as error:
         raise DatasheetError(str(error)) from None
-    return Run(path.parent, verdict, worst, pending, rows, {})
+    return Run(path.parent, verdict, status, items, rows, {})
 
 
 def printed_figures(folder):
@@ -133,31 +133,6 @@ def printed_figures(folder):
             values[name] = value
         found[corner.name] = values
     return found
-
-
-def check_run(limits, run):
-    """The report's worst figure of each row must be the worst of that row's corners in values.csv."""
-    try:
-        margins.check_rows(limits, run.rows, run.folder / "spec/values.csv")
-        known = {limit.name for limit in limits}
-        stray = sorted(set(run.worst) - known)
-        if stray:
-            raise DatasheetError(f"{run.folder}: report figures for rows the limits do not hold: {stray}")
-        for limit in limits:
-            values = [value for corner in limit.corners
-                      if (value := margins.figure_at(run.rows, limit, corner)) is not None]
-            reported = run.worst.get(limit.name)
-            if not values and reported is None:
-                continue
-            if not values or reported is None:
-                raise DatasheetError(f"row {limit.name}: the report and spec/values.csv disagree on whether "
-                                     "it has a figure")
-            worst = min(values, key=lambda value: distance(value, limit.low, limit.high)[0])
-            if not math.isclose(worst, reported, rel_tol=1e-4, abs_tol=1e-9):
-                raise DatasheetError(f"row {limit.name}: the report's figure {reported} is not the worst "
-                                     f"of spec/values.csv, {worst}")
-    except MarginError as error:
-        raise DatasheetError(str(error)) from None
 
 
 def read_corners(path=LIMITS):
@@ -184,7 +159,7 @@ class Entry:
     limit: margins.Limit
     corner: str
     value: float | None
-    reason: str
+    status: str
 
     @property
     def margin(self):
@@ -192,26 +167,28 @@ class Entry:
             return None
         return distance(self.value, self.limit.low, self.limit.high)[0]
 
-    def note(self):
-        notes = []
-        if self.value is None:
-            notes.append(f"not built: {self.reason}")
-        elif self.margin < 0:
-            notes.append("not met" + (f": {self.reason}" if self.reason else ""))
-        if self.limit.stretch:
-            notes.append("stretch, gates nothing")
-        return "; ".join(notes)
+
+def quoted(limit, run):
+    """The row's status as signoff's spec check gives it, with the pending reason where there is one."""
+    if limit.stretch:
+        return "stretch, gates nothing"
+    items = run.items.get(limit.name)
+    if not items:
+        raise DatasheetError(f"row {limit.name}: the report's spec check has no item of that name")
+    words = []
+    for item in items:
+        word = item["status"] + (f", pending: {item['pending']}" if "pending" in item else "")
+        if word not in words:
+            words.append(word)
+    return "; ".join(words)
 
 
 def entries(limits, run):
     found = []
     for limit in limits:
+        status = quoted(limit, run)
         for corner in limit.corners:
-            value = margins.figure_at(run.rows, limit, corner)
-            reason = run.pending.get(limit.name, "")
-            if value is None and not reason:
-                raise DatasheetError(f"row {limit.name} has no figure at {corner} and no pending reason")
-            found.append(Entry(limit, corner, value, reason))
+            found.append(Entry(limit, corner, margins.figure_at(run.rows, limit, corner), status))
     return found
 
 
@@ -239,29 +216,25 @@ def opening(name, verdict=None):
 
 
 def performance(limits, run, name):
-    found = entries(limits, run)
-    binding = [entry for entry in found if not entry.limit.stretch]
-    met = [entry for entry in binding if entry.value is not None and entry.margin >= 0]
-    missed = [entry for entry in binding if entry.value is not None and entry.margin < 0]
-    absent = [entry for entry in binding if entry.value is None]
     out = opening(name, run.verdict)
-    out += paragraph(f"Of the {len(binding)} binding row and corner pairs, {len(met)} are met, {len(missed)} "
-                     f"not met and {len(absent)} not built.")
+    out += paragraph(f"The status column quotes the item of each row in the run's spec check, which ended "
+                     f"{run.spec_status}.")
     rows = []
-    for entry in found:
+    for entry in entries(limits, run):
         unit = entry.limit.unit
-        figure = "not built" if entry.value is None else with_unit(entry.value, unit)
+        figure = "not measured" if entry.value is None else with_unit(entry.value, unit)
         margin = "" if entry.value is None else with_unit(entry.margin, unit)
         rows.append([entry.limit.name, entry.corner, entry.limit.text(), figure, margin,
-                     tag(entry.limit.figure), entry.note()])
+                     tag(entry.limit.figure), entry.status])
     return out + list_table("Specification rows",
-                            ["Row", "Corner", "Limit", "Figure", "Margin", "From", "Note"], rows)
+                            ["Row", "Corner", "Limit", "Figure", "Margin", "From", "Status in signoff's report"],
+                            rows)
 
 
 def absent_text(limits, run, bench):
     """A missing bench figure, with the pending reason of that bench's rows where there is one."""
-    reasons = [run.pending[limit.name] for limit in limits
-               if limit.figure.startswith(f"{bench}.") and limit.name in run.pending]
+    reasons = [item["pending"] for limit in limits if limit.figure.startswith(f"{bench}.")
+               for item in run.items.get(limit.name, []) if "pending" in item]
     return f"not built: {reasons[0]}" if reasons else "not built"
 
 
@@ -378,7 +351,6 @@ def git_name(folder):
 
 def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY, config=None):
     limits = margins.read_rows(limits_path, config)
-    check_run(limits, run)
     return {"performance": performance(limits, run, name),
             "supply": supply(run, read_corners(limits_path), name, noise_supply),
             "logic": logic(limits, run, name),
