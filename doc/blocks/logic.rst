@@ -286,15 +286,10 @@ The checks below run at one point, because no analog corner bears on them.
 ``verilator --lint-only -Wall rtl/weavelock_logic.sv`` is clean, with one waiver for the unused top bits of
 ``reg_wdata``.
 
-- ``benches/cosim_smoke.sp`` (run with ``ngspice -b`` from the project root after ``make cosim``) drives the
-  shared library through ``adc_bridge`` inputs from a 250 MHz pulse and PWL sources, each through 100 ohm
-  with 20 ps edges, and reads the codes through ``dac_bridge`` outputs with 20 ps edges and a 0.7 V high
-  level. With ``cal_preset`` = 1, band 37 and fine 600, the codes equal the straps in reset and after
-  release, 32 equal decisions move the fine code by exactly one LSB, lock rises on the 16th edge after
-  release, and a run of 47 keeps lock while the 48th decision sets ``lol``. It printed
-  ``smoke_failures = 0`` before the gear. Its runs of 32 and 48 equal decisions now engage the gear,
-  which the tied-off register port cannot turn off, so those checks no longer hold, and the deck was not
-  rerun after the gear went in.
+- ``make behavioural`` (part of ``make check``) runs the shared library in ngspice around behavioural
+  blocks, from two cold starts and a preset start, and replays each run's decisions through the RTL in
+  Icarus. The replay must give the same band, fine code, ``lock`` and ``lol`` at every reference edge, so
+  a wrong bit order in either d_cosim vector shows as a mismatch.
 - ``make reset-test`` runs Icarus with the straps driven, samples every output before the first clock edge,
   during four clocked reset cycles and for 24 cycles after release while the read address steps through
   all eight registers, and prints ``reset_unknown_outputs = 0``.
