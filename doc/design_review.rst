@@ -60,7 +60,7 @@ Findings of the first review
      - major
      - bb_up = XNOR(i_s, q_s), bb_up = 1 removes the load and counts up, acc adds plus or minus 2^(6-k), fine is
        always acc[15:6].
-     - RTL and the co-simulation smoke deck; loop bench lock rows; the logic bench checks every PHASE to
+     - RTL and the behavioural loop's Icarus replay; loop bench lock rows; the logic bench checks every PHASE to
        TRACK change for a fine-code jump over the boost plus one LSB, and the planted integral_sign fault
        must fail it.
    * - R7
@@ -162,9 +162,9 @@ it, and no other run of them is recorded in this repository. Each finding was fi
      - loop bench prints devices and minutes. The samplers, BBPD and QFD lost 38 transistors (478 to
        440), and no ngspice option cut more than 4% of the Newton iterations, so the single run stayed
        at 42 to 47 minutes. The bench now makes two runs side by side: the settling run with a
-       behavioural oscillator and dividers fitted to the corner's preset runs (275 transistors), and ten
-       cycles on all 440 transistors started in lock. 11.8 to 13.2 minutes a corner; ``make loop-whole``
-       keeps the single run outside CI.
+       behavioural oscillator and dividers fitted to the corner's preset runs, and a run on every
+       transistor that starts 5 ps late and records 32 cycles (B5c). ``make loop-whole`` keeps the single
+       run outside CI.
    * - A3
      - The model bench would read the BBPD bench's results, which exist only at the slow corner and in
        another folder, so a fault copy that reruns the model bench alone would find no offset.
@@ -384,3 +384,123 @@ C4 and C5 are open and listed on the pending list.
      - weavelock cut to 0.6 of that run's CPU time, both products within 0.8 (aim 0.69), time-outs set for
        two cores.
      - the CPU table in doc/margins.rst; pending as ci_time (258.2 CPU minutes for weavelock at fe4c4fb).
+
+Findings of the review after the drift landing
+----------------------------------------------
+
+These are the findings of the design review of the architecture (section Review after the drift landing).
+D1 to D8 read the built design at 88755e3, and E1 to E5 read the plan's new sections (hitless hops, phase
+steps and ramps, the regulated ring, the CI budget) as first written. The figures in the second column are
+the review's. Where the part that covers a finding is not built yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A TRACK hop from band 32, fine 679 to band 31, fine 896 at typical, with the flow's drive on the
+       codes, gives one clk_out period of 150 ps against 215 ps, a phase hit of -79.7 ps. Every band bit
+       has the same driver while the loads differ 32 to 1.
+     - blocker
+     - Drivers sized to their loads, make-before-break switching, band and fine changed in the same cycle.
+     - not built: row hop_phase_hit on transistors at every carry and corner, with the model taking the
+       measured hit (pending as hop_carry_skew).
+   * - D2
+     - From lock, a 30 ps reference phase step at fast overshoots by 19.8 ps (2.0 ps with the gear truly
+       off), and a 100 ps step at typical by 114 ps with the DCO 8500 ppm off and lock high.
+     - major
+     - The gear's reach and overshoot are set with the regulated ring (E1).
+     - the model bench prints phase_step_overshoot_ps; row phase_step_overshoot with the regulated ring,
+       not built.
+   * - D3
+     - The model bench wrote HOP at cycle 0, inside the reset synchroniser, so the write was lost and its
+       runs with the gear off had the gear on (HOP read 0x0cd2).
+     - major (evidence)
+     - Write HOP after release, read it back and fail when the gear is still on.
+     - the model bench's read-back of HOP, and a unit test of the write's cycle.
+   * - D4
+     - A 5 mV supply step at slow peaks at 888 to 967 ps of phase error and 2.9 to 3.1% of DCO frequency
+       error with lock high, and supply_step counts it as ridden.
+     - major
+     - The row stays as defined and prints its peak errors; a bounded row comes with the regulated ring.
+     - supply_step prints its peak phase and frequency error; row supply_step_bounded (phase error within
+       50 ps) with the regulated ring, not built.
+   * - D5
+     - weavelock_lo's quadrature error of 0.07 to 0.44 degrees came from a ring without threshold
+       mismatch. The supply sensitivity suggests 1.5 to 2 degrees of sigma between stages 0 and 2, near the
+       2 degree limit.
+     - major
+     - Fixed seeds of delvtrand with the corner's sigma_vt, worst judged, and a trim load if it misses.
+     - weavelock_lo's dco bench, whose quadrature and common-mode runs take fixed seeds of delvtrand and
+       judge the worst.
+   * - D6
+     - The oversized proportional unit was aimed at prop_swing_m5, a dco bench row, so no circuit fault
+       moved a row of the model.
+     - major
+     - Aim the fault at a model row again.
+     - signoff's faults check, prop_unit_oversized aimed at loop_bandwidth (a model row), with its aim at
+       prop_swing_m5 kept as a second entry.
+   * - D7
+     - Drift ramps cut at the band ends and noise runs that lost lock were printed with no row, the
+       crossings were of a DCO since changed, the loop's hand run judged the limits file itself and the
+       datasheet counted met rows.
+     - major
+     - Locked rows for both, crossings rerun, verdicts only from signoff.
+     - rows drift_range and random_jitter_locked (locked); the crossings of today's cells (Margins with
+       doubled wire loads, section Crossings); ``make`` runs the loop through ``signoff sim``; the datasheet
+       quotes each row's status from signoff's report.
+   * - D8
+     - The pending row, the README and the margin report quoted three different CPU runs, the newest
+       (302.9 CPU minutes, 70 minutes) none of them, and the loop's 120-minute time-out was below the
+       configuration's own rule at 47.2 CPU minutes a corner.
+     - minor
+     - One CPU table of the final run, and time-outs from the plan's rule.
+     - the CPU table of the final run (Margins with doubled wire loads, section CPU time of CI), and the
+       time-outs in the configuration.
+   * - E1
+     - After a 100 ps step at typical the detector sees the zero crossing a sample late while the geared
+       integral holds 0.75 to 0.9% of frequency, so the phase runs to -64 ps before any rule at the first
+       reversal can act, and the loop rings (-64, +70, -24, +18 ps). A gear capped near 0.25 LSB a
+       decision gives 3 to 6 ps but rides only 1.5 to 2 mV unregulated.
+     - blocker
+     - The gear's reach is set with the regulated ring, where phase_step_overshoot becomes a row.
+     - the model bench prints phase_step_overshoot_ps; row phase_step_overshoot with the regulated ring,
+       not built.
+   * - E2
+     - A full-range ramp needs 0.101, 0.040 and 0.144 LSB a cycle at typical, slow and fast, so the gear
+       engages within 30 to 50 cycles and dirties every frame. A cycle model found no clean frame in 5500
+       ramp cycles at any corner, so a ramp term learnt from clean frames is never learnt.
+     - blocker
+     - A second integrator driven by the decisions, cleared on entry to TRACK and left alone by hops.
+     - not built: the ramp term and row drift_phase_hitless, which wait for hitless hops.
+   * - E3
+     - A regulator of -30 dB leaves 0.63 mV of a 20 mV step at the ring, four times what the proportional
+       path holds. At 66 mV of dropout the pass device is in weak inversion and feeds about -5 dB through,
+       and -30 dB at 10 MHz from a passive filter would need about 7 nF.
+     - blocker
+     - 0.85 vdd (100 mV of dropout at slow), -40 dB below 1 MHz from the loop gain and -30 dB from 1 MHz
+       to 1 GHz, measured by .ac on the ring's small-signal equivalent and by transients above 100 MHz.
+     - not built: the regulated ring and rows ldo_psrr_low, ldo_psrr_high, ldo_dropout and
+       supply_step_bounded.
+   * - E4
+     - At the 31/32 carry the passing state is band 63, 105 to 125% fast, so 8 ps of skew gives 8 to 10 ps
+       of hit. Retiming only the band bits puts the fine shift a reference cycle ahead of the band step,
+       70 to 100 ps.
+     - major
+     - Make-before-break switching with the slower passing state (about 8 ps allowed for 3 ps), band and
+       fine changed in the same cycle, a hit limit of 3 ps.
+     - not built: row hop_phase_hit, with hitless hops.
+   * - E5
+     - At 727e0d2 the slower machine took 302.9 CPU minutes (loop 133.5, qfd 44.9, flow 34.7, model 25.4,
+       faults 21.7). The plan's 140 for weavelock needed cuts that no named change gives, and an ldo
+       transient at 100 kHz would cost about 130 CPU minutes a corner.
+     - major
+     - The budget is built part by part from the measured record with a named cut for each, the ldo's low
+       frequencies by .ac, and the two-core case stated with its figure.
+     - the CPU table of the final run against the plan's budget table (Margins with doubled wire loads,
+       section CPU time of CI).
