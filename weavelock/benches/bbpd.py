@@ -17,24 +17,19 @@ SOURCE_OHMS = 100
 OPTIONS = "method=trap chgtol=1e-17 reltol=3e-4"
 MAX_STEP = 100e-12
 
-# mismatch run: one copy without mismatch, then one copy a seed
+# mismatch seeds
 SEEDS = tuple(range(1, 21))
 SIGMA_VT = 0.020
 MISMATCHED = ("samplers", "bbpd")
 
-# every reference cycle takes one decision, a rising I edge in the odd cycles (Q low) and a
-# falling one in the even cycles (Q high). A cycle stays a whole 4 ns period, because near the flip
-# the samplers' precharge and regeneration time set the decision; a run ends when its last
-# decision has been retimed.
+# Each cycle keeps its whole 4 ns period, because near the flip the samplers' precharge and
+# regeneration time set the decision.
 FIRST_EDGE = 0.6e-9
 Q_DELAY = PERIOD / 4
 DECISION_DELAY = 0.3e-9
 WINDOW = 0.25e-9
 
-# search: POINTS shifts per edge and copy in each pass, each pass a quarter of the last bracket.
-# Every flip is first found to COARSE_PS, two passes from the starting bracket. Only the flips that
-# can still be the worst, and the pair without mismatch, go on to RESOLUTION_PS, so the printed
-# offset_ps keeps the fine resolution while most seeds take one pass less.
+# threshold search
 HALF_WIDTH_PS = 3.2
 POINTS = 3
 RESOLUTION_PS = 0.1
@@ -45,7 +40,7 @@ MAX_PASSES = 9
 MAX_SHIFT_PS = 150.0
 
 EDGES = ("rise", "fall")
-# I, Q and both samples start low, the sense amplifiers precharged and the BBPD late
+# initial state
 START = [("ref_in", 0), ("xref.mid", 1), ("clk", 0), ("master", 1), ("slave", 1), ("i", 0), ("q", 0),
          ("i_s", 0), ("q_s", 0), ("bb_up", 1), ("xsamplers.i_sb", 1), ("xsamplers.q_sb", 1),
          *[(f"xsamplers.{node}_{channel}", 1) for channel in "iq" for node in ("set", "rst", "int", "inr")],
@@ -73,7 +68,7 @@ def devices(body):
 
 
 def seeded(body, name, new_name, offsets):
-    """body with each device given its delvtrand in order; positive lowers |Vt| on this kit."""
+    # a positive delvtrand lowers |Vt| on this kit
     lines, count = [], 0
     for line in body.split("\n"):
         if re.match(r"(?i)n\w*\s", line):
@@ -94,8 +89,6 @@ def draws(seed, count, sigma):
 
 
 def gate_loads(body, ports):
-    """Fins of the devices whose gates sit on the given ports of a subcircuit, summed by
-    model and length, as {port: {(model, l): fins}}."""
     header = re.match(r"(?i)\.subckt\s+\S+\s+(.*)", body.split("\n")[0])
     names = header[1].split()
     loads = {port: {} for port in ports}
@@ -116,7 +109,6 @@ def gate_loads(body, ports):
 
 
 def load_cards(prefix, net, loads):
-    """Gate loads with drain, source and body on the device's own rail."""
     cards = []
     for number, ((model, length), fins) in enumerate(sorted(loads.items())):
         rail = "vdd" if model.lower().startswith("p") else "0"
@@ -127,8 +119,6 @@ def load_cards(prefix, net, loads):
 # deck
 
 def output_stages(body, ports):
-    """The devices that drive the given ports of a subcircuit from its rails, as
-    {port: [(model, l, fins, rail)]}."""
     stages = {port: [] for port in ports}
     for line in devices(body):
         fields = line.split()
@@ -152,8 +142,6 @@ def stage_cards(name, output, gate, stage):
 
 
 def divider_times(shifts):
-    """Toggle times of the inputs of div_ms2's output stages: each cycle's I edge at its
-    shift (ps) from the reference edge, and the Q edge a quarter period after it."""
     i_times, q_times = [], []
     for cycle, shift in enumerate(shifts, start=1):
         edge = FIRST_EDGE + (cycle - 1) * PERIOD
@@ -172,8 +160,6 @@ def pwl(times, start):
 
 
 def deck(cells, seed, shifts, sigma):
-    """One copy of the samplers and the BBPD, with mismatch drawn from seed (None for none),
-    taking one decision a reference cycle at the given I shifts (ps)."""
     bodies = {name: subckt(cells, name) for name in MISMATCHED}
     counts = [len(devices(bodies[name])) for name in MISMATCHED]
     divider = subckt(cells, "div_ms2")
@@ -200,7 +186,7 @@ def deck(cells, seed, shifts, sigma):
         f"rref ref_source ref_in {SOURCE_OHMS}",
         "xref ref_in clk vdd 0 ref_buffer",
 
-        # div_ms2's output stages, their inputs stepped by the sources
+        # div_ms2 output stages
         f"vmaster master_source 0 pwl({pwl(i_times, 1)})",
         f"rmaster master_source master {SOURCE_OHMS}",
         f"vslave slave_source 0 pwl({pwl(q_times, 1)})",
@@ -211,7 +197,7 @@ def deck(cells, seed, shifts, sigma):
         f"xsamplers clk i q i_s q_s vdd 0 {names['samplers']}",
         f"xbbpd i_s q_s clk bb_up vdd 0 {names['bbpd']}",
 
-        # next stages: the QFD's inputs, div_ms2's own gates on I and Q, the proportional driver
+        # loads of the next stages
         *load_cards("is", "i_s", qfd_loads["i_s"]),
         *load_cards("qs", "q_s", qfd_loads["q_s"]),
         *load_cards("i", "i", qfd_loads["i"]),
@@ -241,7 +227,6 @@ def edge_type(cycle):
 
 
 def single_crossing(t, v, level, start, stop):
-    """Time and direction of the one crossing of level inside [start, stop]."""
     found = [(time, direction) for direction in EDGES
              for time in measure.crossings(t, v, level, direction) if start <= time <= stop]
     if len(found) != 1:
@@ -250,8 +235,6 @@ def single_crossing(t, v, level, start, stop):
 
 
 def read_decisions(t, columns, cycles, half):
-    """Per cycle: (edge, I at the samplers less the reference at their clock input in ps,
-    late). columns are supply, clock, I and bb_up."""
     if columns.shape[1] != 4:
         raise ValueError(f"{columns.shape[1]} columns, 4 expected")
     clock, data, bb_up = columns[:, 1], columns[:, 2], columns[:, 3]
@@ -275,11 +258,8 @@ def read_decisions(t, columns, cycles, half):
 
 
 def bracket(tested, initial):
-    """Shift bracket (ps) that holds the flip from early to late, from the tested points
-    (shift, offset, late); initial when nothing is tested yet. A side not yet seen is
-    searched beyond the points, first over the space between two points of the first pass
-    (where most seeds that miss the starting bracket land) and then over twice as much at
-    each further pass."""
+    # A side not yet seen is searched beyond the points, first over one point spacing of the first
+    # pass (where most seeds that miss the starting bracket land), then twice as far each pass.
     if not tested:
         return initial
     early = [shift for shift, _, late in tested if not late]
@@ -304,8 +284,6 @@ def next_points(span, count=POINTS):
 
 
 def bounds(tested):
-    """(shift, offset) in ps of the two decisions that bound the flip, the early one first;
-    None while one side is missing."""
     early = [(shift, offset) for shift, offset, late in tested if not late]
     late = [(shift, offset) for shift, offset, late in tested if late]
     if not early or not late:
@@ -318,8 +296,6 @@ def bounds(tested):
 
 
 def resolved(tested, resolution=RESOLUTION_PS):
-    """Flip offset (ps) at the samplers, the mean of the two points that bound it, once the
-    bracket is within resolution; None before."""
     found = bounds(tested)
     if found is None:
         return None
@@ -332,9 +308,8 @@ def resolved(tested, resolution=RESOLUTION_PS):
 
 
 def to_refine(brackets, done):
-    """Keys of the coarse flips that may still be the worst. brackets holds the offsets (ps) of
-    each flip's bounding decisions; done is the set of keys already at the fine resolution.
-    A flip is kept while its far bound reaches the largest near bound of any flip."""
+    # A coarse flip goes on to the fine resolution while its far bound reaches the largest near
+    # bound of any flip, so most seeds take one pass less.
     def near(pair):
         return 0.0 if pair[0] * pair[1] <= 0 else min(abs(pair[0]), abs(pair[1]))
 
@@ -344,7 +319,6 @@ def to_refine(brackets, done):
 
 
 def worst(values):
-    """The value of largest magnitude, with its sign."""
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
         raise ValueError("no finite values to pick the worst from")
@@ -354,7 +328,6 @@ def worst(values):
 # search
 
 def run_copy(cells, seed, shifts, sigma, folder):
-    """Decisions of one copy at the given shifts, in one transient."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(deck(cells, seed, shifts, sigma), folder, "decisions")
     t, columns = spice.read_wrdata(folder / "decisions.txt")
@@ -363,10 +336,9 @@ def run_copy(cells, seed, shifts, sigma, folder):
 
 
 def search(cells, sigma, folder):
-    """Flip offsets (ps) by copy and edge: the copy without mismatch first, then one a seed."""
     copies = [None, *SEEDS]
 
-    # centre the brackets where the copy without mismatch sees I on the reference
+    # brackets centred on the nominal copy
     calibration = run_copy(cells, None, [0.0, 0.0], sigma, folder / "calibration")
     initial = {edge: (-offset - HALF_WIDTH_PS, -offset + HALF_WIDTH_PS) for edge, offset, _ in calibration}
 
@@ -391,7 +363,7 @@ def search(cells, sigma, folder):
         if any(None in per_copy.values() for per_copy in offsets):
             continue
 
-        # the flips that may still set offset_ps go on to the fine resolution
+        # refine the candidates for the worst
         brackets = {(copy, edge): tuple(offset for _, offset in bounds(tested[copy][edge]))
                     for copy in range(1, len(copies)) for edge in EDGES}
         refine = to_refine(brackets, fine)
@@ -406,7 +378,6 @@ def search(cells, sigma, folder):
 
 
 def early_shift(tested):
-    """A shift well on the early side of a resolved flip, to fill that edge's cycles."""
     return min(shift for shift, _, _ in tested) - 2.0
 
 

@@ -32,17 +32,17 @@ COLD_STOP = 6e-6
 PRESET_STOP = 3e-6
 ALIGN_STOP = 3e-9
 
-# Cold starts: band 63 is about +80% at typical, band 42 about +27%, inside the glitch's own range
+# Band 63 is about +80% at typical, band 42 about +27%, inside the glitch's own range.
 COLD_STARTS = {"cold": 63, "glitch": 42}
 
-# QFD model grid in fractional frequency error, the far points from two reference phases
+# QFD model grid
 QFD_SIGN = [-0.25, -0.20, -0.15, -0.10, -0.05, -0.02, 0.02, 0.05, 0.10, 0.15, 0.20, 0.25]
 QFD_FAR = [-0.60, -0.50, -0.40, -0.30, 0.30, 0.40, 0.50, 0.75, 1.00, 1.25, 1.50]
 QFD_PHASES = [0, 90]
 QFD_SKIP = 10
 QFD_CYCLES = 200
 
-# Status register address and its state field, and the deck net that carries the logic clock
+# STATUS register and clock net
 STATUS_ADDRESS = 4
 STATE_SHIFT, STATE_WIDTH = 3, 3
 CLOCK_ALIAS = {"clk": "ref"}
@@ -58,7 +58,6 @@ def spice_number(text):
 
 
 def block_parameters():
-    """Numeric .param values of the behavioural blocks (expressions are left out)."""
     values = {}
     for line in BLOCKS.read_text().splitlines():
         if line.lower().startswith(".param"):
@@ -80,7 +79,7 @@ def dco_frequency(parameters, band, fine, bb_up):
 # co-simulation vectors
 
 def wrapper_order():
-    """Input and output nets of the co-simulation top, most significant bit first."""
+    # most significant bit first
     text = WRAPPER.read_text()
     vectors = {"in_vec": {}, "out_vec": {}}
     for port, vector, high, low in re.findall(r"\.(\w+)\s*\(\s*(in_vec|out_vec)\[(\d+)(?::(\d+))?\]\s*\)", text):
@@ -128,7 +127,6 @@ def deck_text(settings):
 
 
 def run_deck(deck, folder, name):
-    """One ngspice run in its own folder; returns the CPU seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("wave_*.txt"):
         old.unlink()
@@ -141,8 +139,6 @@ def run_deck(deck, folder, name):
 # digital waveforms
 
 class Net:
-    """A digital net from wrdata: the level after each event, held until the next one."""
-
     def __init__(self, folder, name):
         path = folder / f"wave_{name}.txt"
         if not path.is_file():
@@ -175,8 +171,6 @@ def code(folder, prefix, width, times):
 
 
 class Record:
-    """Per-reference-cycle view of a loop run: detector samples before each edge, codes after it."""
-
     def __init__(self, folder):
         self.folder = folder
         self.edges = Net(folder, "ref").edges(True)
@@ -197,7 +191,7 @@ class Record:
         i = Net(folder, "i")
         self.error = measure.phase_errors(self.edges, np.concatenate([i.edges(True), i.edges(False)]))
 
-        # QFD causes, read just before the retiming edge that clears them
+        # QFD causes, read before the retiming edge clears them
         caught = self.edges + T_REFERENCE / 2 - 5e-12
         self.double = Net(folder, "double").at(caught)
         self.guard = Net(folder, "guard").at(caught)
@@ -249,11 +243,8 @@ def state_names():
 
 
 def replay_states(record, strap_band, strap_fine, strap_preset):
-    """Sequencer state after each edge, from the RTL in Icarus driven by the run's own samples.
-
-    The co-simulation top has no state output, so the same inputs are replayed with the register
-    port on STATUS, and the replayed codes, lock and lol must match the co-simulated ones at every edge.
-    """
+    # The co-simulation top has no state output, so the run's inputs are replayed in Icarus with the
+    # register port on STATUS, and the codes, lock and lol must match at every edge.
     folder = record.folder
     stimulus = np.stack([record.rst_n, record.bb_up, record.qfd_up, record.qfd_dn], axis=1)
     (folder / "replay_stimulus.txt").write_text("".join("".join(map(str, row)) + "\n" for row in stimulus))
@@ -270,7 +261,7 @@ def replay_states(record, strap_band, strap_fine, strap_preset):
         raise SimulationFailed(f"replay gave {len(rows)} of {len(stimulus)} cycles:\n{ran.stdout}{ran.stderr}")
     table = np.array(rows, dtype=np.int64)
 
-    # STATUS is registered, so edge n + 1 shows the state that edge n left
+    # STATUS is registered, one edge late
     state = (table[1:, 1] >> STATE_SHIFT) & ((1 << STATE_WIDTH) - 1)
     mismatches = int(np.sum((table[:, 2] != record.band) | (table[:, 3] != record.fine) |
                             (table[:, 4] != record.lock) | (table[:, 5] != record.lol)))
@@ -300,7 +291,7 @@ def loop_results(prefix, record, state, mismatches, cpu_seconds):
     results[f"{prefix}_final_band"] = int(record.band[-1])
     results[f"{prefix}_final_fine"] = int(record.fine[-1])
 
-    # A slip is the QFD net count since lock leaving -1 to +1, as the logic counts it
+    # slips as the logic counts them
     hold = slice(len(record.edges) - HOLD_CYCLES, len(record.edges))
     slip = np.zeros(len(record.edges), dtype=bool)
     if lock is not None:
@@ -345,7 +336,7 @@ def cold_start(folder, start_band, prefix):
     results[f"{prefix}_wraps"] = int(wrapped.size)
     results[f"{prefix}_wrap_us"] = (record.edges[wrapped[0]] - record.release) * 1e6 if wrapped.size else np.nan
 
-    # What drove the band search: the logic takes at edge n what the QFD caught in cycle n - 1
+    # QFD events of the band search, one cycle late
     band_state = {name: value for value, name in state_names().items()}["BAND"]
     searching = np.flatnonzero(state[:-1] == band_state) + 1
     wrap = wrapped[0] if wrapped.size else len(record.edges)
@@ -364,7 +355,6 @@ def cold_start(folder, start_band, prefix):
 
 
 def preset_codes(parameters):
-    """Band nearest mid fine, and the fine code that puts 5.0 GHz midway between the proportional states."""
     best = None
     for band in range(64):
         centre = dco_frequency(parameters, band, 512, 0.5)
@@ -466,7 +456,7 @@ def qfd_check(folder):
         net = measure.qfd_net_count(up, dn)
         results[f"qfd_model_net_{qfd_label(error)}" + (f"_phase{phase}" if error in QFD_FAR else "")] = net
 
-        # right sign inside +-25% (up when the feedback is slow), a net up beyond it
+        # expected sign
         expected = -np.sign(error) if abs(error) <= 0.25 else 1
         if np.sign(net) != expected:
             failures.append(f"QFD model: net {net} at {error:+.0%} from phase {phase}")

@@ -23,13 +23,9 @@ def read_case(folder, band, m):
 
 
 def divided_window(t, dco, i, m, level):
-    """One whole I period from the first I edge after the settling time, and the DCO frequency over it.
-
-    The chain is a small state machine, so once it is on its cycle every I period holds the same
-    number of DCO cycles and one period shows the division. The period runs from an edge of either
-    direction to the next one of the same direction. A chain that has stopped or divides far too
-    slowly leaves no whole period; it then reads as an I frequency of zero rather than as a failed run.
-    """
+    # One whole I period shows the division once the chain is on its cycle. A chain that has stopped
+    # leaves no whole period and reads as an I frequency of zero, so it counts as a divide error
+    # rather than a failed run.
     settle = t[0] + SETTLE_PERIODS * 4 * m / measure.frequency(t, dco, level)
     periods = []
     for edge in ("rise", "fall"):
@@ -44,7 +40,6 @@ def divided_window(t, dco, i, m, level):
 
 
 def duty_pct(t, v, level, start, stop):
-    """Mean high time over whole cycles between start and stop, in percent of the period."""
     rises = measure.crossings(t, v, level, "rise")
     falls = measure.crossings(t, v, level, "fall")
     rises = rises[(rises >= start) & (rises <= stop)]
@@ -60,7 +55,7 @@ def duty_pct(t, v, level, start, stop):
 
 
 def iq_skew_ps(t, i, q, level, start, stop, f_i):
-    """Largest deviation of Q from a quarter I period behind I, over rising and falling edges."""
+    # worst over rising and falling edges
     quarter = 0.25 / f_i
     worst = None
     for edge in ("rise", "fall"):
@@ -79,10 +74,10 @@ def iq_skew_ps(t, i, q, level, start, stop, f_i):
 
 
 def case_figures(t, wave, m, level, vdd):
-    """Ratio error of one case (divided frequency times 4M over the DCO's, less one) and its figures."""
     window, f_i, f_dco = divided_window(t, wave["dco"], wave["i"], m, level)
     ratio_error = f_i * 4 * m / f_dco - 1
     figures = {"dco_ghz": f_dco / 1e9, "i_mhz": f_i / 1e6, "ratio_error_pct": 100 * ratio_error}
+    # duty, skew and power over the window
     if window is not None:
         start, stop = window
         inside = (t >= start) & (t <= stop)
@@ -93,7 +88,6 @@ def case_figures(t, wave, m, level, vdd):
 
 
 def chain_figures(folder, vdd):
-    """Cases that divide wrongly, counted over every band and M, and every case's figures by name."""
     level = vdd / 2
     errors = 0
     figures = {}
