@@ -963,7 +963,8 @@ after a hop (doc/blocks/model.rst); the traces of these two runs were not read. 
 4.42 MHz against 4.5 MHz, where t63 moves by one reference cycle (a quantised step). The next are
 static_phase_error at slow (3.37 to 4.15 ps against 6 ps) and the reference spur at typical (-87.6 to
 -82.2 dBc). The DCO's band overlaps move by 0.04 points or less, and the divider chain, the QFD and the
-logic do not move at all.
+logic do not move at all. The prop_swing rows, added after cae265e, and drift_range and
+random_jitter_locked, locked since, have no figure in either run and are listed as not measured.
 
 Crossings
 ---------
@@ -981,15 +982,35 @@ SS, fast passives   SS devices, 0.665 V, 125 C, passives at 0.8
 FF, slow passives   FF devices, 0.735 V, -40 C, passives at 1.2
 ==================  =========================================================================
 
-The runs used ``signoff sim signoff/weavelock.toml BENCH --corner slow|fast --at ...`` on clean clones,
-one wire load. The dco and chain runs are of commit 9847cff, whose DCO, dividers and buffers are those
-of this release. The bbpd runs are of commit 9499884 and the qfd runs of commit f2cab39, whose samplers, BBPD and QFD are
-those of this release. The bbpd bench loads its copies with the QFD's input devices, and those runs took
-them from the QFD as it stood at 9499884, before its cut from 206 to 174 transistors. signoff refuses ``--at cscale`` for the chain deck,
-because the deck's own text never names ``cscale`` (its passives reach it through the cells and
-``cnet``), so the two passive crossings of the chain were run by hand: the deck that signoff wrote for the
-plain slow or fast corner, with its ``rscale`` and ``cscale`` lines changed, through ngspice and the
-chain's post script.
+The dco, chain and bbpd runs are of the current cells, made in one worktree at commits b2b3d19 to 6222bfd,
+whose cells, decks and bench scripts differ only in comments. Each is ``signoff sim signoff/weavelock.toml
+BENCH`` with one wire load and these options:
+
+==================  ==================================================================
+Crossing            Options
+==================  ==================================================================
+slow and cold       ``--corner slow --at temp=-40``
+fast, hot, low      ``--corner fast --at vdd=0.665 --at temp=125``
+SS, fast passives   ``--corner slow --at rscale=0.8 --at cscale=0.8``
+FF, slow passives   ``--corner fast --at rscale=1.2 --at cscale=1.2``
+==================  ==================================================================
+
+signoff refuses ``--at cscale`` for the chain deck, because the deck's own text never names ``cscale`` (its
+passives reach it through the cells and ``cnet``). The chain's two passive crossings were therefore run by
+hand. We took the deck that signoff wrote for the slow and cold crossing and set its temperature to 125 C,
+and the deck of the fast, hot and low crossing with its supply set to 0.735 V and its temperature to -40 C.
+In both we changed the ``rscale`` and ``cscale`` lines, ran the deck with ``ngspice -b`` and read the runs
+with ``SIGNOFF_VDD=<vdd> SIGNOFF_DIR=<folder> python3 -m weavelock.benches.chain_post``.
+
+The bbpd bench loads its copies with the gates of the QFD and of the DCO's proportional units on its
+nets, and both cells have changed since the earlier bbpd crossings (the QFD's cut at f2cab39 and the DCO's
+drivers and units chosen by m at 2d78949), so the bbpd runs were made again. The samplers, the BBPD, the
+QFD and their qfd bench loads have not changed since f2cab39, and the qfd rows below are still those runs
+of f2cab39.
+
+Each run took 1.4 to 2.2 CPU minutes (``/usr/bin/time``, one thread, AMD EPYC with eight cores, beside
+other benches at a load of about 10). The crossings of dco_lo, weavelock_lo's ring, are not built, and
+neither is a planted fault in weavelock_lo's configuration.
 
 .. list-table:: Crossing results, schematic
    :header-rows: 1
@@ -1003,25 +1024,32 @@ chain's post script.
      - Limit
    * - dco (dco, div_tspc2, out_buffer)
      - least band overlap at 4.0, 5.0, 6.0 GHz, %
-     - 5.76
-     - 7.48
-     - 7.62
-     - 5.63
+     - 5.71
+     - 7.50
+     - 7.58
+     - 5.66
      - at least 3
    * - 
      - band step into band 63, %
-     - 3.14
-     - 4.08
-     - 3.42
-     - 3.90
+     - 3.13
+     - 4.05
+     - 3.39
+     - 3.89
      - plan 4
    * - 
      - band 0 to band 63, GHz
-     - 2.67 to 8.71
-     - 2.62 to 10.82
+     - 2.66 to 8.71
+     - 2.62 to 10.81
      - 2.08 to 7.31
-     - 3.64 to 14.76
+     - 3.63 to 14.76
      - 4.0 and 6.0 inside
+   * - 
+     - proportional swing at M = 4, 5, 6, ps
+     - 2.25, 2.23, 2.21
+     - 2.65, 2.69, 2.72
+     - 2.83, 2.91, 2.81
+     - 2.15, 2.09, 2.17
+     - 2 to 3
    * - chain (DCO, dividers, ref_buffer, spine_stage)
      - divide errors, bands 0 and 63, M = 4, 5, 6
      - 0
@@ -1031,31 +1059,31 @@ chain's post script.
      - at most 0
    * - 
      - worst I/Q skew, ps
-     - 6.4
-     - 5.5
-     - 8.6
-     - 4.9
+     - 6.0
+     - 6.0
+     - 7.1
+     - 3.7
      - plan 30
    * - 
      - div_m duty, %
-     - 49.95 to 50.10
-     - 49.99 to 50.14
-     - 49.97 to 50.17
-     - 49.96 to 50.12
+     - 49.95 to 50.09
+     - 49.99 to 50.15
+     - 49.98 to 50.17
+     - 49.97 to 50.12
      - plan 50 +- 1.5
    * - bbpd (ref_buffer, samplers, bbpd)
      - worst offset over 20 seeds, ps
-     - 2.61
-     - 2.34
-     - 3.39
-     - 1.64
+     - 2.50
+     - 2.16
+     - 3.48
+     - 1.73
      - at most 6
    * - 
      - offset without mismatch, rising and falling I, ps
-     - 0.34, 0.76
-     - 0.65, 0.45
-     - 1.12, 1.17
-     - 0.45, -0.04
+     - 0.14, 0.67
+     - 0.74, 0.35
+     - 1.12, 1.18
+     - 0.45, -0.12
      - plan 2
    * - qfd (samplers, qfd, bbpd)
      - least net count in the right direction within 25%
@@ -1071,6 +1099,18 @@ chain's post script.
      - 5
      - 5
      - at least 1
+
+signoff sim printed every row of its dco, chain and bbpd runs as met, and the two hand runs of the chain
+counted no divide error. The closest to a limit is the proportional swing at M = 5, 2.91 ps against 3 ps
+with SS devices and fast passives and 2.09 ps against 2 ps with FF devices and slow passives, as at the
+slow and fast corners (2.91 and 2.09 ps in the sign-off run of 7a4aced). The bbpd bench's largest offset
+is at SS with fast passives, 3.48 ps against 6 ps, where the offset without mismatch is also largest (1.12
+and 1.18 ps). The band step into band 63 reads 4.05% at fast, hot and low supply, against the plan's 4%,
+with the band overlaps at 7.5% or more there, so no row moves. Against the earlier runs of 9847cff, on the
+DCO before its drivers, the least band overlaps moved by 0.05 points at most, the band ends by 0.01 GHz
+and the worst I/Q skew by 1.5 ps, and the bbpd bench's worst offsets moved by 0.18 ps at most. The qfd bench's
+onset read 28% at FF with slow passives, as at the fast corner (then part of the qfd bench, now ``make
+qfd-onset``). Its figure at the other three crossings was not kept.
 
 Time step
 ---------
@@ -1305,4 +1345,4 @@ CPU minutes            46.0        40.0       42.6        37.6       48.1       
 
 The whole run reads TIE and the spur over its 32-cycle hold after the settling, and the run on transistors
 alone over its 32-cycle record from 5 ps late. The two agree within 0.7 ps and 0.6 dB.
-The CPU minutes are of the Intel Xeon machine of the CPU table below, with other runs beside them.
+The CPU minutes are of the Intel Xeon machine (section CPU time of CI), with other runs beside them.
