@@ -186,7 +186,7 @@ def test_repeated_item_quotes_each_status_once(tmp_path, limits):
 
 @pytest.mark.parametrize("garble", ["not json", "no checks", "no spec", "no items", "no status", "odd status",
                                     "item without status", "reason not text", "no verdict", "bad csv",
-                                    "no csv"])
+                                    "no csv", "stray row"])
 def test_garbled_or_missing_report_fails(tmp_path, limits, garble):
     report = make_run(tmp_path)
     content = json.loads(report.read_text())
@@ -197,6 +197,9 @@ def test_garbled_or_missing_report_fails(tmp_path, limits, garble):
         (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\njitter,slow,seven,ps,schematic\n")
     elif garble == "no csv":
         (tmp_path / "spec/values.csv").unlink()
+    elif garble == "stray row":
+        with open(tmp_path / "spec/values.csv", "a") as handle:
+            handle.write("unknown_row,slow,1.0,ps,schematic\n")
     else:
         if garble == "no checks":
             del content["checks"]

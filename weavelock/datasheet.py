@@ -351,6 +351,10 @@ def git_name(folder):
 
 def blocks(run, name, limits_path=LIMITS, noise_supply=NOISE_SUPPLY, config=None):
     limits = margins.read_rows(limits_path, config)
+    try:
+        margins.check_rows(limits, run.rows, run.folder / "spec/values.csv")
+    except MarginError as error:
+        raise DatasheetError(str(error)) from None
     return {"performance": performance(limits, run, name),
             "supply": supply(run, read_corners(limits_path), name, noise_supply),
             "logic": logic(limits, run, name),
