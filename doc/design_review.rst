@@ -409,7 +409,7 @@ the review's. Where the part that covers a finding is not built yet, the last co
      - blocker
      - Drivers sized to their loads, make-before-break switching, band and fine changed in the same cycle.
      - not built: row hop_phase_hit on transistors at every carry and corner, with the model taking the
-       measured hit (pending as hop_carry_skew).
+       measured hit.
    * - D2
      - From lock, a 30 ps reference phase step at fast overshoots by 19.8 ps (2.0 ps with the gear truly
        off), and a 100 ps step at typical by 114 ps with the DCO 8500 ppm off and lock high.
