@@ -397,9 +397,8 @@ fitted to that corner's DCO runs (tag "settling run"). The second run has every 
 starts 5 ps late, checks that each decision corrects the phase by the proportional swing within 25%, and
 gives the jitter, spur and power over a record of 32 reference cycles, two periods of the longest limit
 cycle seen in the hold (tag "transistors alone"). A figure tagged model is the phase-domain model
-(``doc/blocks/model.rst``),
-whose block parameters come from transistor runs of the same schematic at the same corner, and its random
-jitter is an estimate from simulated sensitivities and device noise. RTL figures run the logic in Verilator
+(``doc/blocks/model.rst``), whose block parameters come from transistor runs of the same schematic at the
+same corner, and its random jitter is an estimate from simulated sensitivities and device noise. RTL figures run the logic in Verilator
 around the model or in Icarus, and flow figures come from the logic's layout. The margin is the distance to
 the nearer bound in the row's unit. Whether a row is met is signoff's word, and the last column quotes the
 status of the row's item in the run's ``report.json`` (pass, fail or error, with the reason from
