@@ -93,10 +93,11 @@ def test_a_row_that_gains_is_not_flagged(limits):
     assert rising.notes() == ""
 
 
-def test_zero_margin_that_breaks_is_flagged_and_fails(limits):
+def test_zero_margin_that_goes_negative_is_flagged(limits):
     edge = line(limits["overlap"], 3.0, 2.9)
     assert edge.halved
-    assert "fails at two" in edge.notes()
+    assert edge.margin(2.9)[0] == pytest.approx(-0.1)
+    assert edge.notes() == "lost over half"
 
 
 def test_two_sided_row_takes_the_nearer_bound_in_both_orders(limits):
