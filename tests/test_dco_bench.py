@@ -409,3 +409,227 @@ def test_hold_switches_every_ring_node_until_the_release():
     switches = [line for line in lines if line.startswith("shold_")]
     assert [line.split()[1] for line in switches] == dco.LO_NODES
     assert f"pwl(0 1 {dco.HOLD_TIME:.6g} 1 {dco.HOLD_TIME + dco.HOLD_EDGE:.6g} 0)" in lines[0]
+
+
+# frequency and power of a run
+
+def stepped_run(frequencies=(2.5e9, 3.0e9, 3.6e9), currents=(-5e-3, -2e-3, -5e-3), cycles=4, vdd=0.7, step=0.05e-12):
+    """v(out) and i(vdco) whose frequency and current take the first values over the settling cycles, the
+    second over the measured cycles and the third after them. Rising edges fall on whole cycles of the
+    phase, and every change falls on a rising edge."""
+    bounds = [-0.25, dco.SETTLE_CYCLES, dco.SETTLE_CYCLES + cycles, dco.SETTLE_CYCLES + cycles + 1.5]
+    times = np.concatenate([[0.0], np.cumsum(np.diff(bounds) / np.array(frequencies))])
+    t = np.arange(0.0, times[-1], step)
+    phase = np.interp(t, times, bounds)
+    segment = np.clip(np.searchsorted(times, t, side="right") - 1, 0, 2)
+    out = vdd / 2 * (1 + np.sin(2 * np.pi * phase))
+    return t, np.column_stack([out, np.array(currents)[segment]])
+
+
+def test_frequency_and_power_read_the_measured_cycles_alone():
+    t, columns = stepped_run()
+    frequency, power = dco.frequency_and_power(t, columns, "run", 0.7, 4)
+    assert frequency == pytest.approx(3.0e9, rel=1e-5)
+    assert power == pytest.approx(1.4, rel=2e-3)
+
+
+def test_frequency_and_power_follow_the_rising_edges():
+    # Counted from falling edges, the window would take half a cycle at 3.6 GHz and read 3.07 GHz.
+    t, columns = stepped_run()
+    frequency, _ = dco.frequency_and_power(t, columns, "run", 0.7, 4)
+    inverted = columns.copy()
+    inverted[:, 0] = 0.7 - inverted[:, 0]
+    shifted, _ = dco.frequency_and_power(t, inverted, "run", 0.7, 4)
+    assert frequency == pytest.approx(3.0e9, rel=1e-5)
+    assert shifted != pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_power_of_a_sinking_supply_reads_negative():
+    t, columns = stepped_run(currents=(5e-3, 2e-3, 5e-3))
+    _, power = dco.frequency_and_power(t, columns, "run", 0.7, 4)
+    assert power == pytest.approx(-1.4, rel=2e-3)
+
+
+@pytest.mark.parametrize("frequencies, currents", [((2.5e9, 3.0e9, 3.6e9), (-8e-3, -2e-3, -1e-3)),
+                                                    ((3.6e9, 3.0e9, 2.5e9), (-1e-3, -2e-3, -8e-3))])
+def test_frequency_and_power_ignore_the_cycles_either_side(frequencies, currents):
+    t, columns = stepped_run(frequencies, currents)
+    frequency, power = dco.frequency_and_power(t, columns, "run", 0.7, 4)
+    assert frequency == pytest.approx(3.0e9, rel=1e-5)
+    assert power == pytest.approx(1.4, rel=2e-3)
+
+
+def test_frequency_and_power_refuse_a_garbled_run():
+    t, columns = stepped_run()
+    with pytest.raises(spice.SimulationFailed):
+        dco.frequency_and_power(t, columns, "run", 0.7, 8)
+    with pytest.raises(spice.SimulationFailed):
+        dco.frequency_and_power(t, columns[:, :1], "run", 0.7, 4)
+    with pytest.raises(spice.SimulationFailed):
+        dco.frequency_and_power(t[:-5], columns, "run", 0.7, 4)
+    with pytest.raises(spice.SimulationFailed):
+        dco.frequency_and_power(t, np.full_like(columns, 0.1), "run", 0.7, 4)
+    garbled = columns.copy()
+    garbled[len(t) // 2, 1] = np.nan
+    with pytest.raises(ValueError):
+        dco.frequency_and_power(t, garbled, "run", 0.7, 4)
+
+
+def write_wrdata(path, t, columns):
+    """A wrdata file: the time column before every vector."""
+    np.savetxt(path, np.column_stack([part for column in columns.T for part in (t, column)]))
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_read_run_columns_needs_the_clocks_and_nothing_more(tmp_path, count):
+    t, columns = stepped_run()
+    clocks = np.column_stack([columns, columns[:, 0], columns[:, 0]])
+    write_wrdata(tmp_path / "good", t, clocks)
+    frequency, power = dco.read_run_columns(tmp_path, "good", 0.7, 4)
+    assert frequency == pytest.approx(3.0e9, rel=1e-5) and power == pytest.approx(1.4, rel=2e-3)
+    write_wrdata(tmp_path / "bad", t, np.column_stack([clocks, columns[:, 0]])[:, :count])
+    with pytest.raises(spice.SimulationFailed):
+        dco.read_run_columns(tmp_path, "bad", 0.7, 4)
+    with pytest.raises(spice.SimulationFailed):
+        dco.read_run(tmp_path, "good", 0.7, 4)
+
+
+# weavelock_lo under mismatch
+
+def test_quadrature_figures_take_the_largest_error_in_either_order():
+    nominal = {"2g0": 0.1, "3g0": -0.05, "4g0": 0.2}
+    seeded = {1: {"2g0": 0.4, "3g0": -1.7, "4g0": 0.9}, 2: {"2g0": -0.6, "3g0": 1.1, "4g0": -2.3}}
+    figures = dco.quadrature_figures(nominal, seeded)
+    assert figures["quadrature_error_deg"] == pytest.approx(2.3)
+    assert figures["quadrature_4g0_worst_deg"] == pytest.approx(-2.3)
+    assert figures["quadrature_3g0_worst_deg"] == pytest.approx(-1.7)
+    assert figures["quadrature_seed1_deg"] == pytest.approx(-1.7)
+    assert figures["quadrature_2g0_mean_deg"] == pytest.approx(-0.1)
+    assert figures["quadrature_2g0_sigma_deg"] == pytest.approx(np.std([0.4, -0.6], ddof=1))
+    assert figures["quadrature_2g0_nominal_deg"] == 0.1
+    swapped = dco.quadrature_figures(nominal, {1: seeded[2], 2: seeded[1]})
+    assert swapped["quadrature_error_deg"] == pytest.approx(2.3)
+    assert swapped["quadrature_4g0_worst_deg"] == pytest.approx(-2.3)
+
+
+def test_quadrature_figures_keep_a_nominal_error_above_every_seed():
+    figures = dco.quadrature_figures({"3g0": -2.5}, {1: {"3g0": 0.3}, 2: {"3g0": -0.2}})
+    assert figures["quadrature_error_deg"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("seeded", [{}, {1: {"2g0": 0.1}}, {1: {"2g0": 0.1, "3g0": 0.2, "4g0": 0.3, "5g0": 0.0}}])
+def test_quadrature_figures_need_every_target_of_every_seed(seeded):
+    with pytest.raises(ValueError):
+        dco.quadrature_figures({"2g0": 0.1, "3g0": 0.2, "4g0": 0.3}, seeded)
+
+
+LO_NETLIST = "\n".join([
+    ".subckt dco_lo band5 out vdd vss",
+    "N1 ring0 ring3b vdd vdd pmos_lvt l=40n nfin=180",
+    "N2 ring0 ring3b vss vss nmos_lvt l=40n nfin=144",
+    "N3 ring0b ring3 vdd vdd pmos_lvt l=40n nfin=180",
+    "N4 ring0b ring3 vss vss nmos_lvt l=40n nfin=144",
+    "N17 ring0b ring0 vdd vdd pmos_slvt l=20n nfin=110",
+    "N18 ring0b ring0 vss vss nmos_slvt l=20n nfin=88",
+    "N19 ring0 ring0b vdd vdd pmos_slvt l=20n nfin=110",
+    "N20 ring0 ring0b vss vss nmos_slvt l=20n nfin=88",
+    "Cwire_ring0 ring0 vss {cnet}",
+    ".ends",
+    ".subckt div_tspc2 in out vdd vss",
+    "N1 out in vss vss nmos_lvt l=20n nfin=2",
+    ".ends",
+    ".subckt out_buffer in out vdd vss",
+    "N1 out in vss vss nmos_lvt l=20n nfin=4",
+    "N2 out in vdd vdd pmos_lvt l=20n nfin=4",
+    ".ends",
+    ".subckt spine_stage in out vdd vss",
+    "N1 out in vss vss nmos_lvt l=20n nfin=8",
+    ".ends",
+]) + "\n"
+
+
+def test_mismatch_offsets_are_fixed_by_the_seed_and_scale_with_sigma():
+    first = dco.mismatch_offsets(LO_NETLIST, 3, 0.02)
+    assert list(first) == list(dco.LO_CELLS)
+    assert list(first["xdco"]) == ["N1", "N2", "N3", "N4", "N17", "N18", "N19", "N20"]
+    assert first == dco.mismatch_offsets(LO_NETLIST, 3, 0.02)
+    assert first["xbuf"] != first["xbuf_q"]
+    assert first["xdco"] != dco.mismatch_offsets(LO_NETLIST, 4, 0.02)["xdco"]
+    doubled = dco.mismatch_offsets(LO_NETLIST, 3, 0.04)
+    assert doubled["xdco"]["N17"] == pytest.approx(2 * first["xdco"]["N17"])
+    assert first["xdco"]["N1"] == pytest.approx(np.random.default_rng(3).normal(0.0, 0.02, 1)[0])
+
+
+def test_seeded_cells_give_every_device_its_offset_under_its_instance_name():
+    offsets = dco.mismatch_offsets(LO_NETLIST, 1, 0.02)
+    copies = dco.seeded_cells(LO_NETLIST, offsets)
+    assert copies["xbuf_q"].splitlines()[0] == ".subckt out_buffer_xbuf_q in out vdd vss"
+    ring = copies["xdco"].splitlines()
+    assert ring[0] == ".subckt dco_lo_xdco band5 out vdd vss"
+    assert ring[5] == f"N17 ring0b ring0 vdd vdd pmos_slvt l=20n nfin=110 delvtrand={offsets['xdco']['N17']:.6f}"
+    assert "Cwire_ring0 ring0 vss {cnet}" in ring and sum("delvtrand" in line for line in ring) == 8
+    del offsets["xdco"]["N20"]
+    with pytest.raises(spice.SimulationFailed):
+        dco.seeded_cells(LO_NETLIST, offsets)
+
+
+def test_lo_deck_instances_the_seeded_copies(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LO_NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    text = dco.lo_deck(["tran 1p 1n"], offsets=dco.mismatch_offsets(LO_NETLIST, 2, 0.02))
+    assert ".subckt spine_stage_xspine_q in out vdd vss" in text
+    assert "xspine_q spine_q clk_q vdd_load 0 spine_stage_xspine_q" in text
+    assert " dco_lo_xdco\n" in text and "delvtrand=" in text
+    with pytest.raises(ValueError):
+        dco.lo_deck(["tran 1p 1n"], held=True, offsets={})
+
+
+def test_sigma_vt_comes_from_signoff_or_the_header(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_SIGMA_VT", "0.025")
+    assert dco.sigma_vt() == 0.025
+    monkeypatch.setenv("SIGNOFF_SIGMA_VT", "0")
+    with pytest.raises(ValueError):
+        dco.sigma_vt()
+    monkeypatch.delenv("SIGNOFF_SIGMA_VT")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param rscale=1 cscale=1 cwire=0.15e-15 sigma_vt=0.018\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert dco.sigma_vt() == 0.018
+    header.write_text(".temp 25\n.param vdd=0.7\n")
+    with pytest.raises(spice.SimulationFailed):
+        dco.sigma_vt()
+
+
+def test_common_mode_stage_of_the_other_phase_takes_offsets_by_device():
+    offsets = {"N3": 0.011, "N4": -0.007, "N17": 0.002, "N18": -0.019}
+    assert dco.common_mode_stage(LO_NETLIST, "ring0b", offsets) == [
+        "N3 ring0b sweep_in vdd vdd pmos_lvt l=40n nfin=180 delvtrand=0.011000",
+        "N4 ring0b sweep_in 0 0 nmos_lvt l=40n nfin=144 delvtrand=-0.007000",
+        "N17 ring0b ring0b vdd vdd pmos_slvt l=20n nfin=110 delvtrand=0.002000",
+        "N18 ring0b ring0b 0 0 nmos_slvt l=20n nfin=88 delvtrand=-0.019000"]
+    assert [dco.ring_input(node) for node in ("ring0", "ring2", "ring0b", "ring3b")] == ["ring3b", "ring1", "ring3", "ring2b"]
+    assert dco.partner("ring2") == "ring2b" and dco.partner("ring2b") == "ring2"
+
+
+@pytest.mark.parametrize("latching", [0, 5])
+def test_common_mode_figures_take_the_worst_copy_in_either_order(latching):
+    v_in, gentle = stage_transfer(0.8)
+    _, steep = stage_transfer(1.4)
+    copies = [gentle] * 8 + [gentle] * 8 + [gentle] * 8
+    copies[8 + 8 * (latching > 0) + latching] = steep
+    names = ["nominal", "seed1", "seed2"]
+    figures = dco.common_mode_figures(v_in, np.column_stack(copies), names)
+    assert figures["common_mode_gain"] == pytest.approx(1.4, rel=1e-3)
+    assert figures["common_mode_gain_nominal"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["common_mode_solutions_nominal"] == 1
+    with pytest.raises(ValueError):
+        dco.common_mode_figures(v_in, np.column_stack(copies[:-1]), names)
+
+
+def test_a_loop_of_unequal_stages_latches_when_their_gain_product_exceeds_one():
+    v_in, gentle = stage_transfer(0.9)
+    _, steep = stage_transfer(1.6)
+    assert len(dco.loop_solutions(v_in, [gentle] * 7 + [steep])) == 1
+    assert len(dco.loop_solutions(v_in, [steep] * 7 + [gentle])) == 3
+    assert len(dco.loop_solutions(v_in, [gentle] + [steep] * 7)) == 3

@@ -181,6 +181,10 @@ def deck(control, probe=False, extra=(), product=WEAVELOCK):
 # units of vdd). The default is a moment of the differential mode, with the edge at stage 0.
 LO_NODES = [f"ring{stage}{phase}" for stage in range(4) for phase in ("", "b")]
 LO_RUNNING = dict(zip(LO_NODES, (0, 1, 1, 0, 0, 1, 1, 0)))
+# each node is driven by the one before it, through the twist at stage 0
+LO_LOOP = ["ring0", "ring1", "ring2", "ring3", "ring0b", "ring1b", "ring2b", "ring3b"]
+LO_CELLS = {"xdco": "dco_lo", "xdiv": "div_tspc2", "xbuf": "out_buffer", "xspine": "spine_stage",
+            "xbuf_q": "out_buffer", "xspine_q": "spine_stage"}
 
 
 def start_param(node):
@@ -211,19 +215,27 @@ def hold_lines():
     return lines
 
 
-def lo_deck(control, held=False):
+def lo_deck(control, held=False, offsets=None):
     """dco_lo into div_tspc2, and stage 0's and stage 2's true taps through out_buffer and spine_stage
     to clk and clk_q. With held, the cell is a copy with its ring nodes as ports, held at their start
-    levels until HOLD_TIME."""
+    levels until HOLD_TIME. With offsets (from mismatch_offsets), every instance is a copy of its cell
+    with those delvtrand values."""
+    if held and offsets is not None:
+        raise ValueError("the held deck takes no mismatch")
     ports = " ".join([f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
     starts = " ".join(f"{start_param(node)}={level}" for node, level in LO_RUNNING.items())
+    names = dict(LO_CELLS)
+    cell = []
+    if offsets is not None:
+        copies = seeded_cells(spice.netlist_path().read_text(), offsets)
+        cell = list(copies.values())
+        names = {instance: seeded_name(instance) for instance in LO_CELLS}
     if held:
         cell = [lo_probe_cell(netlist_text("dco_lo")), *hold_lines()]
         instance = f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 {' '.join(LO_NODES)} dco_lo_probe"
         ring_levels = " ".join(f"v({node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
     else:
-        cell = []
-        instance = f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 dco_lo"
+        instance = f"xdco {ports} bb_up m1 m0 out outb out_q out_qb vdd_dco 0 {names['xdco']}"
         ring_levels = " ".join(f"v(xdco.{node})={{vdd*{start_param(node)}}}" for node in LO_NODES)
     return "\n".join([
         "* weavelock_lo dco bench",
@@ -236,12 +248,12 @@ def lo_deck(control, held=False):
         "vload vdd_load 0 {vdd*supply}",
         *code_sources(),
         instance,
-        "xdiv out div vdd_load 0 div_tspc2",
+        f"xdiv out div vdd_load 0 {names['xdiv']}",
         f"cdiv div 0 {{{DIV_M_INPUT}*cscale}}",
-        "xbuf outb spine vdd_load 0 out_buffer",
-        "xspine spine clk vdd_load 0 spine_stage",
-        "xbuf_q out_qb spine_q vdd_load 0 out_buffer",
-        "xspine_q spine_q clk_q vdd_load 0 spine_stage",
+        f"xbuf outb spine vdd_load 0 {names['xbuf']}",
+        f"xspine spine clk vdd_load 0 {names['xspine']}",
+        f"xbuf_q out_qb spine_q vdd_load 0 {names['xbuf_q']}",
+        f"xspine_q spine_q clk_q vdd_load 0 {names['xspine_q']}",
         *[f"cw{net} {net} 0 {{cnet}}" for net in ("out", "outb", "out_q", "out_qb", "spine", "spine_q")],
         f".ic {ring_levels} " + code_levels(),
         ".options method=trap klu",
@@ -490,8 +502,11 @@ def measure_codes(folder, vdd, f_low, f_high):
     return figures
 
 
-# dco_lo: quadrature at each target's code, and start-up from three states at the 3.0 GHz code
-QUADRATURE_CYCLES = 4
+# dco_lo: quadrature at each target's code, and start-up from three states at the 3.0 GHz code. The
+# lag settles within a cycle of the start, and two cycles after two settling ones read within 0.06
+# degrees of four after three. At 50 steps a cycle the lag at 4.0 GHz scattered by 0.3 degrees.
+QUADRATURE_SETTLE_CYCLES = 2
+QUADRATURE_CYCLES = 2
 QUADRATURE_STEPS_PER_CYCLE = 100
 START_CYCLES = 24
 START_STEPS_PER_CYCLE = 40
@@ -566,42 +581,63 @@ def start_cycles(t, true, comp, vdd, run_cycles):
     return time / period
 
 
-def common_mode_stage(netlist_text):
-    """A deck body for one stage of dco_lo in the common-mode state: the main inverter into ring0 with
-    its input swept (node sweep_in), and the cross inverter into ring0 with its input tied to ring0, as
-    it is when both phases are equal. Only these two inverters carry DC current into ring0."""
+def ring_input(node):
+    return LO_LOOP[LO_LOOP.index(node) - 1]
+
+
+def partner(node):
+    return node[:-1] if node.endswith("b") else node + "b"
+
+
+def common_mode_stage(netlist_text, node="ring0", offsets=None):
+    """A deck body for one stage of dco_lo in the common-mode state: the main inverter into node with
+    its input swept (node sweep_in), and the cross inverter into node with its input tied to node, as
+    it is when both phases are equal. Only these two inverters carry DC current into the node. offsets
+    gives a delvtrand by device name."""
     devices = []
     for line in dco_subckt(netlist_text, "dco_lo").splitlines()[1:]:
         words = line.split()
-        if not words or words[0][0].upper() != "N" or words[1] != "ring0":
+        if not words or words[0][0].upper() != "N" or words[1] != node:
             continue
-        if words[2] == "ring3b":
+        if words[2] == ring_input(node):
             words[2] = "sweep_in"
-        elif words[2] != "ring0b":
+        elif words[2] != partner(node):
             continue
         else:
-            words[2] = "ring0"
-        devices.append(" ".join([words[0]] + [{"vss": "0"}.get(node, node) for node in words[1:5]] + words[5:]))
+            words[2] = node
+        if offsets is not None:
+            words.append(f"delvtrand={offsets[words[0]]:.6f}")
+        devices.append(" ".join([words[0]] + [{"vss": "0"}.get(net, net) for net in words[1:5]] + words[5:]))
     if len(devices) != 4:
-        raise spice.SimulationFailed(f"found {len(devices)} devices driving ring0 from ring3b and ring0b, 4 expected")
+        raise spice.SimulationFailed(f"found {len(devices)} devices driving {node} from {ring_input(node)} and "
+                                     f"{partner(node)}, 4 expected")
     return devices
+
+
+def loop_solutions(v_in, transfers):
+    """Levels of the first node at which a loop of stages with these transfers, in loop order, can rest:
+    the fixed points of the transfers applied in turn."""
+    v_in = np.asarray(v_in, dtype=float)
+    level = v_in
+    for transfer in transfers:
+        level = np.interp(level, v_in, np.asarray(transfer, dtype=float))
+    around = level - v_in
+    signs = np.sign(around)
+    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    levels = []
+    for index in changes:
+        low, high = around[index], around[index + 1]
+        level = v_in[index] if high == low else v_in[index] - low * (v_in[index + 1] - v_in[index]) / (high - low)
+        if not levels or level - levels[-1] > 2 * (v_in[1] - v_in[0]):
+            levels.append(float(level))
+    return levels
 
 
 def common_mode_solutions(v_in, v_out):
     """Levels of stage 0 at which a four-stage ring of this stage transfer can rest, with stages 0 and 2
     at one level and 1 and 3 at the transfer of it: the fixed points of the transfer applied twice. One
     solution is the trip point, where the ring cannot latch; three mean a latch."""
-    v_in, v_out = np.asarray(v_in, dtype=float), np.asarray(v_out, dtype=float)
-    twice = np.interp(np.interp(v_in, v_in, v_out), v_in, v_out) - v_in
-    signs = np.sign(twice)
-    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
-    levels = []
-    for index in changes:
-        low, high = twice[index], twice[index + 1]
-        level = v_in[index] if high == low else v_in[index] - low * (v_in[index + 1] - v_in[index]) / (high - low)
-        if not levels or level - levels[-1] > 2 * (v_in[1] - v_in[0]):
-            levels.append(float(level))
-    return levels
+    return loop_solutions(v_in, [v_out, v_out])
 
 
 def trip_gain(v_in, v_out):
@@ -613,15 +649,113 @@ def trip_gain(v_in, v_out):
     return float(abs(np.interp(trip[0], v_in, np.gradient(v_out, v_in))))
 
 
-def measure_common_mode(folder, vdd, product):
+# dco_lo under threshold mismatch. Each seed draws a delvtrand with the corner's sigma_vt for every
+# device of the ring, the divider and both clock paths, and the quadrature and common-mode checks
+# take the worst seed. The runs are short to stay within the bench's CPU budget.
+MISMATCH_SEEDS = tuple(range(1, 7))
+
+
+def sigma_vt():
+    if "SIGNOFF_SIGMA_VT" in os.environ:
+        value = float(os.environ["SIGNOFF_SIGMA_VT"])
+    else:
+        match = re.search(r"(?im)^\.param\b.*\bsigma_vt\s*=\s*([-+0-9.eE]+)", spice.header_text())
+        if not match:
+            raise spice.SimulationFailed("neither SIGNOFF_SIGMA_VT nor the corner header gives sigma_vt")
+        value = float(match[1])
+    if not value > 0:
+        raise ValueError(f"sigma_vt must be positive, got {value}")
+    return value
+
+
+def device_names(body):
+    return [line.split()[0] for line in body.splitlines()[1:] if line[:1].upper() in ("N", "M")]
+
+
+def mismatch_offsets(netlist_text, seed, sigma):
+    """delvtrand of each device of each instance in LO_CELLS, as {instance: {device: offset}}, drawn in
+    the order of the instances and of the devices in each cell."""
+    names = {instance: device_names(spice.subckt_text(netlist_text, cell)) for instance, cell in LO_CELLS.items()}
+    values = np.random.default_rng(seed).normal(0.0, sigma, sum(len(devices) for devices in names.values()))
+    offsets, first = {}, 0
+    for instance, devices in names.items():
+        offsets[instance] = dict(zip(devices, values[first:first + len(devices)]))
+        first += len(devices)
+    return offsets
+
+
+def seeded_name(instance):
+    return f"{LO_CELLS[instance]}_{instance}"
+
+
+def seeded_cells(netlist_text, offsets):
+    """A copy of each instance's cell, named by seeded_name, with every device given its delvtrand."""
+    copies = {}
+    for instance, cell in LO_CELLS.items():
+        body = spice.subckt_text(netlist_text, cell)
+        if sorted(device_names(body)) != sorted(offsets[instance]):
+            raise spice.SimulationFailed(f"{instance}: the offsets do not match the devices of {cell}")
+        lines = []
+        for line in body.splitlines():
+            name = line.split()[0] if line.strip() else ""
+            if name in offsets[instance]:
+                line = f"{line} delvtrand={offsets[instance][name]:.6f}"
+            lines.append(line)
+        lines[0] = re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{seeded_name(instance)}", lines[0])
+        copies[instance] = "\n".join(lines)
+    return copies
+
+
+def measure_common_mode(folder, vdd, product, seeds=MISMATCH_SEEDS, sigma=None):
+    """Every node's common-mode stage without mismatch and with each seed's offsets, in one DC sweep."""
+    text = netlist_text(product.cell)
+    cells = spice.netlist_path().read_text()
+    copies = {"nominal": None}
+    copies.update({f"seed{seed}": mismatch_offsets(cells, seed, sigma)["xdco"] for seed in seeds})
+    body, vectors = [], []
+    for name, offsets in copies.items():
+        for node in LO_LOOP:
+            for line in common_mode_stage(text, node, offsets):
+                words = line.split()
+                words[0] = f"{words[0]}_{name}"
+                words[1:3] = [f"{name}_{node}" if net == node else net for net in words[1:3]]
+                body.append(" ".join(words))
+            vectors.append(f"v({name}_{node})")
     step = vdd / 350
-    lines = ["* weavelock_lo common-mode stage", spice.header_text(), "vdd vdd 0 {vdd}", "vin sweep_in 0 0",
-             *common_mode_stage(netlist_text(product.cell)),
-             ".control", f"dc vin 0 {vdd:.6g} {step:.6g}", "wrdata common_mode v(ring0)", ".endc", ".end"]
+    lines = ["* weavelock_lo common-mode stages", spice.header_text(), "vdd vdd 0 {vdd}", "vin sweep_in 0 0", *body,
+             ".control", f"dc vin 0 {vdd:.6g} {step:.6g}", f"wrdata common_mode {' '.join(vectors)}", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "common_mode")
-    v_in, columns = spice.read_wrdata(folder / "common_mode")
-    return {"common_mode_gain": trip_gain(v_in, columns[:, 0]),
-            "common_mode_solutions": len(common_mode_solutions(v_in, columns[:, 0]))}
+    v_in, columns = read_columns(folder, "common_mode", len(vectors))
+    return common_mode_figures(v_in, columns, list(copies))
+
+
+def common_mode_figures(v_in, columns, names):
+    """Largest trip gain and most common-mode solutions of the ring over the copies, and those of the
+    first copy (without mismatch). Each copy holds one column a node, in the order of LO_LOOP."""
+    if names[0] != "nominal" or np.shape(columns)[1] != len(names) * len(LO_LOOP):
+        raise ValueError(f"{np.shape(columns)[1]} columns for {len(names)} copies of {len(LO_LOOP)} nodes")
+    gains, solutions = {}, {}
+    for index, name in enumerate(names):
+        transfers = np.asarray(columns)[:, index * len(LO_LOOP):(index + 1) * len(LO_LOOP)].T
+        gains[name] = max(trip_gain(v_in, transfer) for transfer in transfers)
+        # each node is driven by the one before it, so the loop from ring0 starts at ring1's transfer
+        solutions[name] = len(loop_solutions(v_in, [*transfers[1:], transfers[0]]))
+    return {"common_mode_gain_nominal": gains["nominal"], "common_mode_gain": max(gains.values()),
+            "common_mode_solutions_nominal": solutions["nominal"], "common_mode_solutions": max(solutions.values())}
+
+
+def clocks_control(codes, product, prefix="", cycles=QUADRATURE_CYCLES, steps_per_cycle=QUADRATURE_STEPS_PER_CYCLE,
+                   keys=None, settle=SETTLE_CYCLES):
+    """Runs at the targets' codes that record both clocks, settle and then cycles long."""
+    lines = []
+    for key in keys or product.targets:
+        target = product.targets[key]
+        step = min(1 / target / steps_per_cycle, product.largest_step or np.inf)
+        stop = (settle + cycles + 1.5) / target
+        lines += set_codes(*codes[key], 0, mcode=m_code(target, product))
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+                  f"wrdata {prefix}{key}_clocks v(out) i(vdco) v(clk) v(clk_q)"]
+    return lines
 
 
 def lo_codes_control(codes, product):
@@ -630,13 +764,7 @@ def lo_codes_control(codes, product):
                          product.targets["3g0"], SWING_CYCLES, product)
     lines = [line.replace(" i(vdco)", " i(vdco) v(clk) v(clk_q)") if line.startswith("wrdata") else line
              for line in lines]
-    for key in ("2g0", "4g0"):
-        target = product.targets[key]
-        step = min(1 / target / QUADRATURE_STEPS_PER_CYCLE, product.largest_step or np.inf)
-        stop = (SETTLE_CYCLES + QUADRATURE_CYCLES + 1.5) / target
-        lines += set_codes(*codes[key], 0, mcode=m_code(target, product))
-        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {key}_clocks v(out) i(vdco) v(clk) v(clk_q)"]
-    return lines
+    return lines + clocks_control(codes, product, keys=("2g0", "4g0"), settle=QUADRATURE_SETTLE_CYCLES)
 
 
 def start_control(band, fine, target, product):
@@ -651,8 +779,50 @@ def start_control(band, fine, target, product):
     return lines
 
 
-def measure_lo_codes(folder, vdd, f_low, f_high, product):
-    """Swing at 3.0 GHz, quadrature at the three targets' codes, and the three starts at 3.0 GHz."""
+def run_quadrature(folder, name, vdd, settle=SETTLE_CYCLES):
+    """Quadrature error of one run that records the clocks, over its cycles after settle."""
+    t, columns = read_columns(folder, name, 4)
+    edges = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
+    if edges.size <= settle:
+        raise spice.SimulationFailed(f"{name}: {edges.size} rising edges, more than {settle} needed")
+    return quadrature_error_deg(t, columns[:, 2], columns[:, 3], vdd / 2, edges[settle])
+
+
+def quadrature_figures(nominal, seeded):
+    """Figures from the errors without mismatch ({key: degrees}) and with each seed ({seed: {key:
+    degrees}}): each target's signed worst, mean and standard deviation over the seeds, each seed's
+    signed worst, and quadrature_error_deg, the largest magnitude of them all."""
+    if not seeded or any(set(errors) != set(nominal) for errors in seeded.values()):
+        raise ValueError("every seed needs an error at each of the nominal run's targets")
+    figures = {}
+    for key in nominal:
+        values = np.array([errors[key] for errors in seeded.values()])
+        figures[f"quadrature_{key}_nominal_deg"] = nominal[key]
+        figures[f"quadrature_{key}_worst_deg"] = float(values[np.argmax(np.abs(values))])
+        figures[f"quadrature_{key}_mean_deg"] = float(np.mean(values))
+        figures[f"quadrature_{key}_sigma_deg"] = float(np.std(values, ddof=1)) if values.size > 1 else 0.0
+    for seed, errors in seeded.items():
+        figures[f"quadrature_seed{seed}_deg"] = max(errors.values(), key=abs)
+    figures["quadrature_error_deg"] = max(abs(error) for errors in [nominal, *seeded.values()]
+                                          for error in errors.values())
+    return figures
+
+
+def measure_quadrature(folder, vdd, codes, product, seeds, sigma):
+    """Quadrature at the three codes for each seed, one deck a seed."""
+    cells = spice.netlist_path().read_text()
+    seeded = {}
+    for seed in seeds:
+        control = clocks_control(codes, product, f"seed{seed}_", settle=QUADRATURE_SETTLE_CYCLES)
+        spice.run(lo_deck(control, offsets=mismatch_offsets(cells, seed, sigma)), folder, f"quadrature_seed{seed}")
+        seeded[seed] = {key: run_quadrature(folder, f"seed{seed}_{key}_clocks", vdd, QUADRATURE_SETTLE_CYCLES)
+                        for key in product.targets}
+    return seeded
+
+
+def measure_lo_codes(folder, vdd, f_low, f_high, product, seeds=MISMATCH_SEEDS, sigma=None):
+    """Swing at 3.0 GHz, quadrature at the three targets' codes without and with mismatch, and the three
+    starts at 3.0 GHz."""
     codes = {key: code_for(f_low, f_high, target) for key, target in product.targets.items()}
     spice.run(deck(lo_codes_control(codes, product), product=product), folder, "codes")
     spice.run(deck(start_control(*codes["3g0"], product.targets["3g0"], product), probe=True, product=product),
@@ -663,15 +833,9 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product):
     released, _ = read_run_columns(folder, "3g0_prop_bb1", vdd, SWING_CYCLES)
     figures["prop_swing_3g0_ps"] = swing_ps(loaded, released)
     figures["m_3g0"] = m_code(product.targets["3g0"], product)
-    errors = {}
-    for key, name in (("2g0", "2g0_clocks"), ("3g0", "3g0_prop_bb0"), ("4g0", "4g0_clocks")):
-        t, columns = spice.read_wrdata(folder / name)
-        edges = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
-        if edges.size <= SETTLE_CYCLES:
-            raise spice.SimulationFailed(f"{name}: {edges.size} rising edges, more than {SETTLE_CYCLES} needed")
-        errors[key] = quadrature_error_deg(t, columns[:, 2], columns[:, 3], vdd / 2, edges[SETTLE_CYCLES])
-        figures[f"quadrature_{key}_deg"] = errors[key]
-    figures["quadrature_error_deg"] = max(abs(error) for error in errors.values())
+    nominal = {"3g0": run_quadrature(folder, "3g0_prop_bb0", vdd)}
+    nominal.update({key: run_quadrature(folder, f"{key}_clocks", vdd, QUADRATURE_SETTLE_CYCLES) for key in ("2g0", "4g0")})
+    figures.update(quadrature_figures(nominal, measure_quadrature(folder, vdd, codes, product, seeds, sigma)))
 
     starts = {}
     for name in START_STATES:
@@ -686,9 +850,17 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product):
     return figures
 
 
+def read_columns(folder, name, count):
+    """Time and the value columns of a wrdata file, which must hold exactly count vectors."""
+    t, columns = spice.read_wrdata(folder / name)
+    if columns.shape[1] != count:
+        raise spice.SimulationFailed(f"{name}: {columns.shape[1]} columns, {count} expected")
+    return t, columns
+
+
 def read_run_columns(folder, name, vdd, cycles):
     """read_run for a file that carries the clocks after v(out) and i(vdco)."""
-    t, columns = spice.read_wrdata(folder / name)
+    t, columns = read_columns(folder, name, 4)
     return frequency_and_power(t, columns, name, vdd, cycles)
 
 
@@ -698,14 +870,15 @@ def run_name(band, fine):
 
 def read_run(folder, name, vdd, cycles):
     """Frequency over the cycles after start-up, and the supply power over the same cycles."""
-    t, columns = spice.read_wrdata(folder / name)
-    if columns.shape[1] != 2:
-        raise spice.SimulationFailed(f"{name}: expected v(out) and i(vdco), found {columns.shape[1]} columns")
+    t, columns = read_columns(folder, name, 2)
     return frequency_and_power(t, columns, name, vdd, cycles)
 
 
 def frequency_and_power(t, columns, name, vdd, cycles):
     """Frequency of v(out) over the cycles after start-up, and the power of i(vdco) over the same cycles."""
+    columns = np.asarray(columns, dtype=float)
+    if columns.ndim != 2 or columns.shape[1] < 2 or columns.shape[0] != np.size(t):
+        raise spice.SimulationFailed(f"{name}: columns of shape {columns.shape} for {np.size(t)} times")
     out, current = columns[:, 0], columns[:, 1]
     edges = measure.crossings(t, out, vdd / 2, "rise")
     if edges.size < SETTLE_CYCLES + cycles + 1:
@@ -859,8 +1032,11 @@ def main():
     if product is WEAVELOCK:
         figures.update(measure_codes(folder, vdd, f_low, f_high))
     else:
-        figures.update(measure_lo_codes(folder, vdd, f_low, f_high, product))
-        figures.update(measure_common_mode(folder, vdd, product))
+        sigma = sigma_vt()
+        figures["sigma_vt_v"] = sigma
+        figures["mismatch_seeds"] = len(MISMATCH_SEEDS)
+        figures.update(measure_lo_codes(folder, vdd, f_low, f_high, product, MISMATCH_SEEDS, sigma))
+        figures.update(measure_common_mode(folder, vdd, product, MISMATCH_SEEDS, sigma))
     report(folder, measured, f_low, f_high, figures)
 
 
