@@ -608,7 +608,8 @@ def test_common_mode_stage_of_the_other_phase_takes_offsets_by_device():
         "N4 ring0b sweep_in 0 0 nmos_lvt l=40n nfin=144 delvtrand=-0.007000",
         "N17 ring0b ring0b vdd vdd pmos_slvt l=20n nfin=110 delvtrand=0.002000",
         "N18 ring0b ring0b 0 0 nmos_slvt l=20n nfin=88 delvtrand=-0.019000"]
-    assert [dco.ring_input(node) for node in ("ring0", "ring2", "ring0b", "ring3b")] == ["ring3b", "ring1", "ring3", "ring2b"]
+    inputs = [dco.ring_input(node) for node in ("ring0", "ring2", "ring0b", "ring3b")]
+    assert inputs == ["ring3b", "ring1", "ring3", "ring2b"]
     assert dco.partner("ring2") == "ring2b" and dco.partner("ring2b") == "ring2"
 
 

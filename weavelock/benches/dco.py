@@ -1,6 +1,4 @@
-"""DCO bench: band coverage of 4.0, 5.0 and 6.0 GHz, range, band and fine steps, power, proportional swing by M,
-temperature coefficient and supply ripple spur; runs shared with the model. With --product weavelock_lo it judges
-the four-stage dco_lo at 2.0, 3.0 and 4.0 GHz, with its quadrature and start-up."""
+"""DCO bench of weavelock's dco, or with --product weavelock_lo of dco_lo."""
 
 import argparse
 import os
@@ -17,11 +15,10 @@ BANDS = 64
 FINE_TOP = 1023
 TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9, "6g0": 6.0e9}
 
-# bb_up comes from the BBPD's flop, not from the logic's output cells
+# bb_up drive (the BBPD's flop)
 BB_OHMS = 100
 
-# sweep of every band (tuning plot, model table): two runs per band, each paced by the previous
-# band's period
+# sweep of every band
 SETTLE_CYCLES = 3
 SWEEP_CYCLES = 4
 # 56 keeps at least 50 steps a cycle when a run is up to 12% faster than the one that paced it.
@@ -29,44 +26,37 @@ STEPS_PER_CYCLE = 56
 FIRST_STEP = 4e-12
 FIRST_PERIOD_LIMIT = 600e-12
 
-# band edges for the overlap rows: runs at fine 0 and 1023 at the ends of the range and around
-# each target. Two cycles after the three settling ones read within 0.05% of the sweep's four (an
-# even count, because the divider's load alternates), which moves an overlap by at most 0.1 point.
+# band edges for the overlap rows
 BAND_CYCLES = 2
 TOP_BAND = 62
 TOP_STEP = 1.4e-12
 TOP_PERIOD_LIMIT = 200e-12
-# fine 1023 runs 6 to 14% faster than fine 0, from band 0 to band 63
+# fine span, a first guess
 FINE_SPAN_GUESS = 0.10
 TARGET_DECKS = 4
 
-# proportional step and supply sensitivity at a code, run by the model bench. The supply runs are
-# short: over 8 cycles beta still reads 3% high at typical, while the supply sensitivity is within
-# 0.05% of its 24-cycle value.
+# proportional step and supply sensitivity
 PROP_CYCLES = 24
 PROP_STEP = 2e-12
 SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 8
 
-# proportional swing at each target with its own m, from runs as the model bench's but shorter. At
-# the 2 ps step, 16 cycles read within 2% of 24 at every corner, where 56 steps a cycle scattered by up
-# to 8% as the step grid beats against the period.
+# proportional swing at each target
 SWING_CYCLES = 16
 F_REF = 250e6
 
-# temperature coefficient from runs either side of the corner's temperature
+# temperature coefficient
 TEMP_OFFSET = 15
 TEMP_CYCLES = 4
 
-# supply ripple on the DCO alone. The Hann window spans two ripple periods, so the carrier falls in
-# its nulls at +-250 MHz and the sidebands can be read from a record of 8 ns.
+# supply ripple on the DCO alone
 RIPPLE_HZ = 250e6
 RIPPLE_VOLTS = 1e-3
 RIPPLE_PERIODS = 2
 RIPPLE_SETTLE = 0.6e-9
 SPUR_LIMIT_DBC = -35
 
-# inputs of the stages after div_tspc2 and out_buffer (div_m, spine_stage)
+# div_m and spine_stage inputs
 DIV_M_INPUT = "1.5f"
 SPINE_INPUT = "4f"
 
@@ -86,9 +76,8 @@ class Product:
 
 
 WEAVELOCK = Product("weavelock", "dco", TARGETS, 4, FIRST_STEP, FIRST_PERIOD_LIMIT, TOP_STEP, TOP_PERIOD_LIMIT, "5g0")
-# Band 0 runs near 1.06 GHz at slow and band 62 near 7.4 GHz at fast. At fast, runs near band 0 with
-# steps of 8 to 9 ps ended in "timestep too small" after warnings of a singular matrix inside a fine
-# varactor, and steps of 6 ps or less ran, so no band run takes a step above 5 ps.
+# At fast, runs near band 0 with steps of 8 to 9 ps stopped on "timestep too small" inside a fine
+# varactor, so no band run takes a step above 5 ps.
 WEAVELOCK_LO = Product("weavelock_lo", "dco_lo", {"2g0": 2.0e9, "3g0": 3.0e9, "4g0": 4.0e9}, 2,
                        4e-12, 1200e-12, 2e-12, 330e-12, "4g0", largest_step=5e-12)
 PRODUCTS = {product.name: product for product in (WEAVELOCK, WEAVELOCK_LO)}
@@ -148,7 +137,7 @@ def deck(control, probe=False, extra=(), product=WEAVELOCK):
         cell = []
         instance = f"xdco {ports} bb_up m1 m0 out outb vdd_dco 0 dco"
         rings = ("xdco.ring1", "xdco.ring2")
-    # The codes come from the logic, so they stay at vdd while supply moves the DCO and its loads.
+    # codes stay at the logic's vdd
     return "\n".join([
         "* weavelock dco bench",
         spice.header_text(),
@@ -177,11 +166,10 @@ def deck(control, probe=False, extra=(), product=WEAVELOCK):
     ]) + "\n"
 
 
-# dco_lo: eight ring nodes, each phase of each stage, and their levels at the start of a run (in
-# units of vdd). The default is a moment of the differential mode, with the edge at stage 0.
+# dco_lo ring nodes and start levels
 LO_NODES = [f"ring{stage}{phase}" for stage in range(4) for phase in ("", "b")]
 LO_RUNNING = dict(zip(LO_NODES, (0, 1, 1, 0, 0, 1, 1, 0)))
-# each node is driven by the one before it, through the twist at stage 0
+# loop order through the twist
 LO_LOOP = ["ring0", "ring1", "ring2", "ring3", "ring0b", "ring1b", "ring2b", "ring3b"]
 LO_CELLS = {"xdco": "dco_lo", "xdiv": "div_tspc2", "xbuf": "out_buffer", "xspine": "spine_stage",
             "xbuf_q": "out_buffer", "xspine_q": "spine_stage"}
@@ -290,7 +278,7 @@ def sweep_control(half, bands=range(BANDS), steps_per_cycle=STEPS_PER_CYCLE, see
                 lines += [f"let step = {source}/{steps_per_cycle}",
                           f"let stop = {source}*{edges + 1}",
                           "tran $&step $&stop 0 $&step uic"]
-            # Faster runs follow, so the next run of this fine code takes its pace from this one.
+            # pace of the next run
             lines += [f"meas tran edge_first when v(out)={half} rise={SETTLE_CYCLES + 1}",
                       f"meas tran edge_last when v(out)={half} rise={edges + 1}",
                       f"let {period} = (edge_last-edge_first)/{SWEEP_CYCLES}",
@@ -502,22 +490,17 @@ def measure_codes(folder, vdd, f_low, f_high):
     return figures
 
 
-# dco_lo: quadrature at each target's code, and start-up from three states at the 3.0 GHz code. The
-# lag settles within a cycle of the start, and two cycles after two settling ones read within 0.06
-# degrees of four after three. At 50 steps a cycle the lag at 4.0 GHz scattered by 0.3 degrees.
+# dco_lo quadrature and start-up
 QUADRATURE_SETTLE_CYCLES = 2
 QUADRATURE_CYCLES = 2
 QUADRATURE_STEPS_PER_CYCLE = 100
 START_CYCLES = 24
 START_STEPS_PER_CYCLE = 40
-# The starts hold the ring nodes through switches, because an operating point forced by .ic at the
-# latch state gave hundreds of volts on the spine nets at fast and the run aborted, and uic alone let the
-# nodes start elsewhere (the latch state began at 0.32 V in place of 0.7 V at typical). The cycles count
-# from the release.
+# The starts hold the ring nodes through switches, because .ic at the latch state aborted at fast and
+# uic alone let the nodes start elsewhere. The cycles count from the release.
 HOLD_TIME = 200e-12
 HOLD_EDGE = 5e-12
-# stages 0 and 2 high and 1 and 3 low in both phases; every node at vss; both phases of every stage
-# at mid-supply
+# latch, rail and equal starts
 START_STATES = {
     "latch": {node: 1 - int(node[4]) % 2 for node in LO_NODES},
     "rail": {node: 0 for node in LO_NODES},
@@ -649,9 +632,7 @@ def trip_gain(v_in, v_out):
     return float(abs(np.interp(trip[0], v_in, np.gradient(v_out, v_in))))
 
 
-# dco_lo under threshold mismatch. Each seed draws a delvtrand with the corner's sigma_vt for every
-# device of the ring, the divider and both clock paths, and the quadrature and common-mode checks
-# take the worst seed. The runs are short to stay within the bench's CPU budget.
+# dco_lo under threshold mismatch
 MISMATCH_SEEDS = tuple(range(1, 7))
 
 
@@ -706,7 +687,7 @@ def seeded_cells(netlist_text, offsets):
     return copies
 
 
-def measure_common_mode(folder, vdd, product, seeds=MISMATCH_SEEDS, sigma=None):
+def measure_common_mode(folder, vdd, product, seeds, sigma):
     """Every node's common-mode stage without mismatch and with each seed's offsets, in one DC sweep."""
     text = netlist_text(product.cell)
     cells = spice.netlist_path().read_text()
@@ -738,20 +719,20 @@ def common_mode_figures(v_in, columns, names):
     for index, name in enumerate(names):
         transfers = np.asarray(columns)[:, index * len(LO_LOOP):(index + 1) * len(LO_LOOP)].T
         gains[name] = max(trip_gain(v_in, transfer) for transfer in transfers)
-        # each node is driven by the one before it, so the loop from ring0 starts at ring1's transfer
+        # loop from ring0
         solutions[name] = len(loop_solutions(v_in, [*transfers[1:], transfers[0]]))
     return {"common_mode_gain_nominal": gains["nominal"], "common_mode_gain": max(gains.values()),
             "common_mode_solutions_nominal": solutions["nominal"], "common_mode_solutions": max(solutions.values())}
 
 
-def clocks_control(codes, product, prefix="", cycles=QUADRATURE_CYCLES, steps_per_cycle=QUADRATURE_STEPS_PER_CYCLE,
-                   keys=None, settle=SETTLE_CYCLES):
-    """Runs at the targets' codes that record both clocks, settle and then cycles long."""
+def clocks_control(codes, product, prefix="", keys=None):
+    """Runs at the targets' codes that record both clocks, QUADRATURE_SETTLE_CYCLES and then
+    QUADRATURE_CYCLES long."""
     lines = []
     for key in keys or product.targets:
         target = product.targets[key]
-        step = min(1 / target / steps_per_cycle, product.largest_step or np.inf)
-        stop = (settle + cycles + 1.5) / target
+        step = min(1 / target / QUADRATURE_STEPS_PER_CYCLE, product.largest_step or np.inf)
+        stop = (QUADRATURE_SETTLE_CYCLES + QUADRATURE_CYCLES + 1.5) / target
         lines += set_codes(*codes[key], 0, mcode=m_code(target, product))
         lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
                   f"wrdata {prefix}{key}_clocks v(out) i(vdco) v(clk) v(clk_q)"]
@@ -764,7 +745,7 @@ def lo_codes_control(codes, product):
                          product.targets["3g0"], SWING_CYCLES, product)
     lines = [line.replace(" i(vdco)", " i(vdco) v(clk) v(clk_q)") if line.startswith("wrdata") else line
              for line in lines]
-    return lines + clocks_control(codes, product, keys=("2g0", "4g0"), settle=QUADRATURE_SETTLE_CYCLES)
+    return lines + clocks_control(codes, product, keys=("2g0", "4g0"))
 
 
 def start_control(band, fine, target, product):
@@ -813,14 +794,14 @@ def measure_quadrature(folder, vdd, codes, product, seeds, sigma):
     cells = spice.netlist_path().read_text()
     seeded = {}
     for seed in seeds:
-        control = clocks_control(codes, product, f"seed{seed}_", settle=QUADRATURE_SETTLE_CYCLES)
+        control = clocks_control(codes, product, f"seed{seed}_")
         spice.run(lo_deck(control, offsets=mismatch_offsets(cells, seed, sigma)), folder, f"quadrature_seed{seed}")
         seeded[seed] = {key: run_quadrature(folder, f"seed{seed}_{key}_clocks", vdd, QUADRATURE_SETTLE_CYCLES)
                         for key in product.targets}
     return seeded
 
 
-def measure_lo_codes(folder, vdd, f_low, f_high, product, seeds=MISMATCH_SEEDS, sigma=None):
+def measure_lo_codes(folder, vdd, f_low, f_high, product, seeds, sigma):
     """Swing at 3.0 GHz, quadrature at the three targets' codes without and with mismatch, and the three
     starts at 3.0 GHz."""
     codes = {key: code_for(f_low, f_high, target) for key, target in product.targets.items()}
@@ -833,8 +814,9 @@ def measure_lo_codes(folder, vdd, f_low, f_high, product, seeds=MISMATCH_SEEDS, 
     released, _ = read_run_columns(folder, "3g0_prop_bb1", vdd, SWING_CYCLES)
     figures["prop_swing_3g0_ps"] = swing_ps(loaded, released)
     figures["m_3g0"] = m_code(product.targets["3g0"], product)
-    nominal = {"3g0": run_quadrature(folder, "3g0_prop_bb0", vdd)}
-    nominal.update({key: run_quadrature(folder, f"{key}_clocks", vdd, QUADRATURE_SETTLE_CYCLES) for key in ("2g0", "4g0")})
+    records = {"2g0": ("2g0_clocks", QUADRATURE_SETTLE_CYCLES), "3g0": ("3g0_prop_bb0", SETTLE_CYCLES),
+               "4g0": ("4g0_clocks", QUADRATURE_SETTLE_CYCLES)}
+    nominal = {key: run_quadrature(folder, name, vdd, settle) for key, (name, settle) in records.items()}
     figures.update(quadrature_figures(nominal, measure_quadrature(folder, vdd, codes, product, seeds, sigma)))
 
     starts = {}
@@ -959,8 +941,7 @@ def measure_bands(folder, vdd, product=WEAVELOCK):
         for band, fine, *_ in runs:
             measured[(band, fine)], powers[(band, fine)] = read_run(folder, run_name(band, fine), vdd, BAND_CYCLES)
 
-    # The first runs at each end of the range take fixed steps, fine for the fastest corner, and
-    # lengths for the slowest. Every later run is paced from a period already measured or expected.
+    # range ends, fixed steps first
     run("ends_first", [(0, 0, product.first_step, product.first_period_limit),
                        (TOP_BAND, 0, product.top_step, product.top_period_limit)])
     bottom, top = 1 / measured[(0, 0)], 1 / measured[(TOP_BAND, 0)]
@@ -968,8 +949,7 @@ def measure_bands(folder, vdd, product=WEAVELOCK):
     run("ends", [paced(0, FINE_TOP, bottom / faster), paced(TOP_BAND, FINE_TOP, top / faster),
                  paced(BANDS - 1, 0, top), paced(BANDS - 1, FINE_TOP, top / faster)])
 
-    # Each target's block is first taken from the expected frequencies, and a later deck adds any
-    # band that the measured edges show to be missing.
+    # target blocks, widened as measured
     for number in range(1, TARGET_DECKS + 1):
         wanted = sorted({run for target in targets.values() for run in target_runs(measured, target)})
         if not wanted:
@@ -989,7 +969,7 @@ def band_figures(measured, powers, product):
     f_low, f_high = band_arrays(measured)
     step_63 = max(f_low[63] / f_low[62] - 1, f_high[63] / f_high[62] - 1) * 100
 
-    # fine span and band step where the bank is most loaded, at the band of the lowest target
+    # span and step at the lowest target
     band_low, _ = code_for(f_low, f_high, targets[low])
     span_low = (f_high[band_low] / f_low[band_low] - 1) * 100
     upper = min(band_low + 1, BANDS - 1)
