@@ -328,3 +328,16 @@ dco_lo runs near band 0 aborted at fast
 At the fast corner, runs near band 0 with time steps of 8 to 9 ps ended in "timestep too small" after
 singular-matrix warnings inside a fine varactor. Steps of 6 ps and less ran, so no run of dco_lo in the dco
 bench takes a step above 5 ps.
+
+dco_lo's quadrature misses 2 degrees under mismatch
+---------------------------------------------------
+
+With every device given a threshold offset drawn with sigma_vt (20 mV, six fixed seeds), the lag of clk_q
+behind clk was off by up to 7.6, 9.2 and 9.5 degrees at typical, slow and fast in the dco bench of
+weavelock_lo at 21bfdb5, against 0.07, 0.29 and 0.43 without mismatch. Hand runs at typical with the offsets on one group of
+devices alone showed two causes. The ring's main and cross inverters alone spread the lag by 3.4 to 3.6
+degrees (one sigma) at each of the three codes, because the lag from stage 0 to stage 2 is two stage delays
+and each stage's delay follows its own devices. Both clock paths alone (out_buffer and spine_stage) spread it
+by 1.1 to 2.1 degrees, growing with frequency as a fixed skew does. A fixed trim load on stages 1 and 3
+moves every seed's lag alike, so it can correct only the mean over the seeds (-1.6 to 0.1 degrees, small
+beside a spread of 4.5 to 6.2 degrees), and it was not added. There is no fix yet, and the row is open.

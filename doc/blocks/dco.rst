@@ -130,13 +130,13 @@ beta grows with frequency, about 465, 589 and 712 ppm at the 4.0, 5.0 and 6.0 GH
 the 13-fin unit alone, so its swing would be about 1.65 ps at M = 4 (fast) and 3.5 ps at M = 6 (slow). The
 logic's ``m`` therefore chooses the unit, with ``m1`` and ``m0`` on the cell's ports:
 
-======  =======================================================  ==================================
-M       Units switched by ``bb_up``                              Effect
-======  =======================================================  ==================================
+======  ========================================================  ==================================
+M       Units switched by ``bb_up``                               Effect
+======  ========================================================  ==================================
 4       13-fin unit, and a 4-fin unit (SLVT, 40 nm)               adds about 0.55 ps at typical
 5       13-fin unit alone                                         as before
 6       13-fin unit, and a 2-fin unit (SLVT, 45 nm) in antiphase  takes back about 0.5 ps at typical
-======  =======================================================  ==================================
+======  ========================================================  ==================================
 
 The M = 4 unit has its own drive node, pulled low only while ``bb_up`` is 0 and ``m`` is 0 (an OR of
 ``drive_bb``, ``m1`` and ``m0``, then an inverter). The M = 6 unit sits on a NAND of ``drive_bb`` and
@@ -197,6 +197,12 @@ The power figure comes from the same runs. A ring draws about the same supply po
 the bench interpolates the power of the 5.0 GHz band's fine 0 and fine 1023 runs in period to the 5.0 GHz
 code. The codes that were run are left in the run folder as ``tuning.csv``, with ``nan`` for a code not
 run.
+
+Each record is read with a check of its vectors. A band or code run holds ``v(out)`` and ``i(vdco)``, and
+the runs of weavelock_lo that record the clocks hold ``v(clk)`` and ``v(clk_q)`` after them, so a file with a
+vector missing or one too many fails the bench. The frequency is the mean period of the rising crossings of
+``out`` from the fourth rising edge over the run's cycles, and the power is the mean of ``-i(vdco)`` times
+``vdd`` over the same window, so a supply that sinks current reads negative.
 
 The last deck works at the code of each target: the band whose fine range holds it nearest its middle, at
 the fine code interpolated in period. Each target runs with its own ``m``, at a 2 ps step, once with
@@ -288,6 +294,10 @@ at every corner. The 16-cycle figures carry up to 2% of scatter, so the closest 
 (125 C) than at fast (-40 C), and it is negative everywhere, so the ring slows as it warms at each corner.
 The ripple for -35 dBc is 0.86 mV at slow, so the DCO's supply must carry less than about 0.9 mV at the
 reference frequency.
+
+The typical command at 21bfdb5, where the bench reads every record with a check of its vectors, printed
+all 28 figures of b2b3d19 unchanged on the AMD EPYC machine, in 1.17 CPU minutes against 1.46 for b2b3d19
+(both with other benches running beside them).
 
 The table below is the record of the cell before the code drivers. The bench as it stood then (commit
 2eb7455) gave these figures in the runs ``signoff sim signoff/weavelock.toml dco --corner NAME``, on the
