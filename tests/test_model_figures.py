@@ -46,6 +46,122 @@ def test_bandwidth_and_slew():
         figures.bandwidth_mhz(0, F_REF)
 
 
+def stepped(step, swing=10e-12, cycles=300, start=100):
+    """Error record of a reference step at cycle start: -step, back past zero by swing, then settled."""
+    errors = np.full(cycles, 0.5e-12)
+    errors[::2] = -0.5e-12
+    back = np.linspace(-step, step / abs(step) * swing, 40)
+    errors[start:start + 40] = back
+    errors[start + 40:start + 60] = np.linspace(step / abs(step) * swing, 0.0, 20)
+    return errors
+
+
+@pytest.mark.parametrize("step", [30e-12, -30e-12, 100e-12, -100e-12])
+def test_overshoot_past_the_new_phase_of_either_sign(step):
+    assert figures.overshoot_ps(stepped(step), 100, step) == pytest.approx(10.0)
+    assert figures.overshoot_ps(stepped(step, swing=4e-12), 100, step) == pytest.approx(4.0)
+
+
+def test_overshoot_counts_from_the_mean_before_the_step():
+    errors = stepped(50e-12) + 2e-12
+    assert figures.overshoot_ps(errors, 100, 50e-12) == pytest.approx(10.0)
+    settled = stepped(50e-12)
+    settled[100:] = np.minimum(settled[100:], -1e-12)
+    assert figures.overshoot_ps(settled, 100, 50e-12) == 0.0
+
+
+def test_overshoot_refuses_a_step_of_the_wrong_sign_or_place():
+    with pytest.raises(ValueError, match="did not move"):
+        figures.overshoot_ps(stepped(30e-12), 100, -30e-12)
+    with pytest.raises(ValueError, match="did not move"):
+        figures.overshoot_ps(stepped(30e-12), 90, 30e-12)
+
+
+@pytest.mark.parametrize("record, start, step", [
+    (np.full(300, np.nan), 100, 30e-12),
+    (np.zeros((2, 150)), 100, 30e-12),
+    ([], 100, 30e-12),
+    (stepped(30e-12), 10, 30e-12),
+    (stepped(30e-12), 299, 30e-12),
+    (stepped(30e-12), 100, 0.0),
+    (stepped(30e-12), 100.5, 30e-12),
+])
+def test_overshoot_refuses_a_garbled_record(record, start, step):
+    with pytest.raises(ValueError):
+        figures.overshoot_ps(record, start, step)
+
+
+def phase_step_trace(name, step, swing, start=512, gear=True, band_step=200):
+    cycles = start + 200
+    trace = Trace(name, cycles, F_REF, cycles,
+                  {"cal_band_step": band_step,
+                   "events": [{"cycle": start, "kind": "ref_phase_step", "value": step, "address": 0}]})
+    trace.phase_s[:] = stepped(step, swing, cycles, start)
+    trace.lock[15:] = 1
+    trace.m[:] = 5
+    trace.f_dco_hz[:] = 5e9
+    trace.f_dco_hz[start + 5] = 5e9 * (1 + 3e-3 * swing / 10e-12)
+    trace.reg_rdata[:] = band_step | bench.HOP_ENABLE | (bench.GEAR_ENABLE if gear else 0)
+    return trace
+
+
+def test_phase_step_figures_take_the_worst_in_either_order():
+    small = phase_step_trace("phase_p30", 30e-12, 4e-12)
+    large = phase_step_trace("phase_m100", -100e-12, 20e-12)
+    quiet = phase_step_trace("phase_p30_nogear", 30e-12, 2e-12, gear=False)
+    for order in ([small, large, quiet], [quiet, large, small]):
+        values = bench.phase_step_figures(order)
+        assert values["phase_step_overshoot_ps"] == pytest.approx(20.0)
+        assert values["phase_step_overshoot_nogear_ps"] == pytest.approx(2.0)
+        assert values["phase_m100_overshoot_ps"] == pytest.approx(20.0)
+        assert values["phase_step_frequency_error_ppm"] == pytest.approx(6000.0)
+        assert values["phase_step_runs_unlocked"] == values["phase_step_nogear_runs_unlocked"] == 0
+
+
+def test_a_step_that_loses_lock_is_counted_and_only_geared_runs_keep_their_overshoot():
+    geared = phase_step_trace("phase_p100", 100e-12, 30e-12)
+    geared.lol[600:] = 1
+    searched = phase_step_trace("phase_p100_nogear", 100e-12, 900e-12, gear=False)
+    searched.lock[560:] = 0
+    held = phase_step_trace("phase_p30_nogear", 30e-12, 2e-12, gear=False)
+    values = bench.phase_step_figures([geared, searched, held])
+    assert values["phase_step_overshoot_ps"] == pytest.approx(30.0)
+    assert values["phase_step_overshoot_nogear_ps"] == pytest.approx(2.0)
+    assert values["phase_step_runs_unlocked"] == 1 and values["phase_step_nogear_runs_unlocked"] == 1
+    assert "phase_p100_nogear_overshoot_ps" not in values
+
+
+def test_phase_step_figures_fail_without_lock_gear_or_step():
+    quiet = phase_step_trace("phase_p30_nogear", 30e-12, 2e-12, gear=False)
+    unlocked = phase_step_trace("phase_p30", 30e-12, 4e-12)
+    unlocked.lock[:] = 0
+    with pytest.raises(bench.SimulationFailed, match="not in lock"):
+        bench.phase_step_figures([unlocked, quiet])
+    geared = phase_step_trace("phase_p30_nogear", 30e-12, 2e-12, gear=True)
+    with pytest.raises(bench.SimulationFailed, match="gear on"):
+        bench.phase_step_figures([phase_step_trace("phase_p30", 30e-12, 4e-12), geared])
+    stepless = phase_step_trace("phase_p30", 30e-12, 4e-12)
+    stepless.scenario["events"] = []
+    with pytest.raises(bench.SimulationFailed, match="no reference phase step"):
+        bench.phase_step_figures([stepless, quiet])
+    with pytest.raises(bench.SimulationFailed, match="gear on and off"):
+        bench.phase_step_figures([phase_step_trace("phase_p30", 30e-12, 4e-12)])
+
+
+def test_phase_steps_run_both_signs_with_the_gear_on_and_off():
+    scenarios = bench.phase_step_scenarios(37, 438, 200)
+    names = [scenario.name for scenario in scenarios]
+    assert names == [f"phase_{sign}{size}{gear}" for gear in ("", "_nogear") for size in (30, 50, 100)
+                     for sign in ("p", "m")]
+    for scenario in scenarios:
+        step = [event for event in scenario.events if event.kind == "ref_phase_step"]
+        assert len(step) == 1 and step[0].cycle == bench.PHASE_STEP_CYCLE
+        assert (step[0].value > 0) == ("_p" in scenario.name)
+        writes = [event for event in scenario.events if event.kind == "write"]
+        assert len(writes) == scenario.name.endswith("_nogear")
+        assert all(event.cycle >= 2 for event in writes)
+
+
 def synthetic(cycles, white_s, line_s, seed):
     rng = np.random.default_rng(seed)
     k = np.arange(cycles)

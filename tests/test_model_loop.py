@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from weavelock.benches import model as model_bench
 from weavelock.model import figures, runner
 from weavelock.model.analog import Dco
 from weavelock.model.params import Params
@@ -105,3 +106,37 @@ def test_a_failing_run_raises(folder):
     params = single(6e-4)
     with pytest.raises(SimulationFailed):
         runner.simulate(params, [Scenario("outside", cal_band=5, cycles=10)], folder)
+
+
+def hop_run(folder, events, cycles=40, band_step=210):
+    params = single(6e-4)
+    band, fine = Dco(params).nearest_code(5e9)
+    scenario = Scenario("hop", cal_band=band, cal_fine=fine, cal_preset=True, start_error_s=0.0, cycles=cycles,
+                        cal_band_step=band_step, events=events)
+    return runner.simulate(params, [scenario], folder)[0]
+
+
+def test_gear_off_lands_after_the_reset_synchroniser_and_reads_back(folder):
+    trace = hop_run(folder, model_bench.gear_off(210))
+    model_bench.check_hop(trace, gear=False)
+    assert trace.reg_rdata[-1] == 210 | model_bench.HOP_ENABLE
+    with pytest.raises(SimulationFailed, match="gear off"):
+        model_bench.check_hop(trace, gear=True)
+
+
+def test_a_hop_write_at_cycle_0_is_lost_and_refused(folder):
+    for cycle in (0, 1):
+        with pytest.raises(ValueError, match="reset synchroniser"):
+            model_bench.gear_off(210, cycle=cycle)
+    lost = hop_run(folder, [Event(0, "write", 210 | model_bench.HOP_ENABLE, model_bench.ADDRESS_HOP),
+                            model_bench.hop_read()])
+    with pytest.raises(SimulationFailed, match="gear on"):
+        model_bench.check_hop(lost, gear=False)
+    model_bench.check_hop(lost, gear=True)
+
+
+def test_hop_read_back_fails_without_a_read(folder):
+    trace = hop_run(folder, [Event(model_bench.HOP_WRITE_CYCLE, "write", 210 | model_bench.HOP_ENABLE,
+                                   model_bench.ADDRESS_HOP)])
+    with pytest.raises(SimulationFailed):
+        model_bench.check_hop(trace, gear=False)

@@ -1,5 +1,4 @@
-"""Model bench: block parameters from the transistors at this corner, then the phase-domain model
-around the RTL logic."""
+"""Model bench: block parameters from the schematic at this corner, then the model around the RTL."""
 
 import argparse
 import csv
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..model import blocks_dco, blocks_path, figures
+from ..model import blocks_dco, blocks_path, cosim, figures
 from ..model.analog import Dco
 from ..model.params import Params
 from ..model.runner import simulate
@@ -27,11 +26,12 @@ from ..spice import SimulationFailed
 F_REF = 250e6
 TARGET_M = 5
 
-# lock time: bound of twice the 5 us limit, so a slow start still reads its own time
+# cold starts, bound at twice the 5 us limit
 LOCK_BOUND_CYCLES = 2500
 LOCK_STARTS = [(m, band) for m in (4, 5, 6) for band in (0, 32, 63)]
 RATIO_STARTS = {"p100": 2.0, "p110": 2.1}
 
+# 20 ps steps
 STEP_S = 20e-12
 STEP_CYCLES = 200
 # The logic's m reads M = 5 until CTRL takes effect at cycle 2, so a preset start at M = 4 or 6 would
@@ -40,22 +40,30 @@ STEP_CYCLES = 200
 # would hold it.
 STEP_M_CYCLE = 2
 
-# HOP register: band step in fine LSB, hop enable (bit 10) and gear enable (bit 11)
+# HOP register
 ADDRESS_HOP = 6
 HOP_ENABLE = 1 << 10
 GEAR_ENABLE = 1 << 11
+# A write in the first two cycles after release is lost in the reset synchroniser, and CTRL takes
+# cycle 1, so HOP is written at cycle 2 and read back from cycle 3 on.
+HOP_WRITE_CYCLE = 2
 
-# limit cycle with and without the gear, peak-to-peak of the output phase after the settling cycles
+# limit cycle
 LIMIT_SETTLE_CYCLES = 512
 LIMIT_CYCLES = 4096
 
-# temperature ramps over the whole range in DRIFT_CYCLES, both ways, from lock at each M
+# reference phase steps from lock
+PHASE_STEPS_S = (30e-12, 50e-12, 100e-12)
+PHASE_STEP_CYCLE = 512
+PHASE_STEP_RECORD_CYCLES = 512
+
+# temperature ramps
 DRIFT_LOW_C = -40.0
 DRIFT_HIGH_C = 125.0
 DRIFT_CYCLES = 25000
 DRIFT_SETTLE_CYCLES = 512
 DRIFT_TAIL_CYCLES = 256
-# A ramp stops where the target would come within this many fine LSB of band 0's or band 63's rail.
+# ramp cut near band 0's or band 63's rail, fine LSB
 DRIFT_RAIL_MARGIN = 32
 
 NOISE_SEED = 1
@@ -84,8 +92,7 @@ def cpu_seconds():
 
 
 def measure_params(folder, extra=False):
-    # The DCO's runs go in a process of their own beside the path's, so that each part's CPU time
-    # counts only its own ngspice runs.
+    # The DCO runs in a process of its own, so each part's CPU time counts only its own ngspice runs.
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
         dco_job = pool.submit(blocks_dco.measure, folder, extra)
         path = blocks_path.measure(folder)
@@ -96,8 +103,8 @@ def measure_params(folder, extra=False):
 
 
 def weakened(params, power=0.01):
-    """params with every noise source at a small fraction of its power, which breaks the limit cycle's
-    lines as any noise does but adds almost no noise of its own."""
+    # Every source at 1% of its power breaks the limit cycle's lines as any noise does, but adds
+    # almost no noise of its own.
     amplitude = math.sqrt(power)
     return dataclasses.replace(
         params, dco_thermal_hz=params.dco_thermal_hz * power, dco_flicker_hz2=params.dco_flicker_hz2 * power,
@@ -106,7 +113,6 @@ def weakened(params, power=0.01):
 
 
 def only(params, names):
-    """params with every noise source off except the named fields."""
     quiet = params.quiet()
     return dataclasses.replace(quiet, **{name: getattr(params, name) for name in names})
 
@@ -114,7 +120,6 @@ def only(params, names):
 # scenarios
 
 def lock_scenarios(params, stop_on_lock=True):
-    """The cold starts, each stopping at lock detect unless told to run on to the bound."""
     dco = Dco(params)
     scenarios = [Scenario(f"m{m}_b{band}", m=m, f_ref_hz=F_REF, cal_band=band, cal_fine=512, cycles=LOCK_BOUND_CYCLES,
                           stop_on_lock=stop_on_lock)
@@ -134,14 +139,30 @@ def preset_scenario(name, band, fine, cycles, start_error_s=0.0, noise=False, ev
                     stop_on_fail=False, **others)
 
 
-def gear_off(band_step):
-    """The HOP write that turns the gear off and leaves hops and the band step as they were."""
-    return Event(0, "write", band_step | HOP_ENABLE, address=ADDRESS_HOP)
+def hop_read(cycle=HOP_WRITE_CYCLE + 1):
+    return Event(cycle, "read", address=ADDRESS_HOP)
+
+
+def gear_off(band_step, cycle=HOP_WRITE_CYCLE):
+    if cycle < cosim.PROGRAM_DELAY:
+        raise ValueError(f"a HOP write at cycle {cycle} is lost in the reset synchroniser")
+    return [Event(cycle, "write", band_step | HOP_ENABLE, address=ADDRESS_HOP), hop_read(cycle + 1)]
+
+
+def check_hop(trace, gear, read_cycle=HOP_WRITE_CYCLE + 1):
+    """Raise unless HOP reads hops on, the strap's band step and the gear as asked after the read."""
+    expected = int(trace.scenario["cal_band_step"]) | HOP_ENABLE | (GEAR_ENABLE if gear else 0)
+    words = np.asarray(trace.reg_rdata[read_cycle + 1:])
+    if words.size == 0:
+        raise SimulationFailed(f"{trace.name}: HOP was never read back")
+    wrong = words[words != expected]
+    if wrong.size:
+        state = "on" if wrong[0] & GEAR_ENABLE else "off"
+        raise SimulationFailed(f"{trace.name}: HOP reads 0x{int(wrong[0]):04x} (gear {state}), "
+                               f"not 0x{expected:04x}")
 
 
 def noise_runs(params, band, fine, shares=False):
-    """(params, scenario) for the noiseless run and every source together, and with shares the run
-    with every source weakened and each source alone."""
     cycles = NOISE_SETTLE_CYCLES + NOISE_CYCLES
     runs = {"clean": (params.quiet(), preset_scenario("noise_clean", band, fine, cycles)),
             "all": (params, preset_scenario("noise_all", band, fine, cycles, noise=True))}
@@ -153,8 +174,7 @@ def noise_runs(params, band, fine, shares=False):
 
 
 def preset_code(params, m=TARGET_M):
-    """The code for 4 M f_ref in the measured band whose fine span is centred nearest to it, so that
-    the preset never sits on an interpolated band."""
+    # only measured bands, so the preset never sits on an interpolated one
     table = Dco(params)
     target = 4 * m * F_REF
     spans = [(abs(math.log(target / math.sqrt(table.frequency(band, 0) * table.frequency(band, 1023)))), band)
@@ -165,16 +185,60 @@ def preset_code(params, m=TARGET_M):
     return table.nearest_code(target, min(spans)[1], m)
 
 
+def phase_step_scenarios(band, fine, band_step):
+    scenarios = []
+    for gear in (True, False):
+        for size in PHASE_STEPS_S:
+            for sign in (1, -1):
+                name = f"phase_{'p' if sign > 0 else 'm'}{size * 1e12:.0f}" + ("" if gear else "_nogear")
+                events = [Event(PHASE_STEP_CYCLE, "ref_phase_step", sign * size)]
+                events += [hop_read()] if gear else gear_off(band_step)
+                scenarios.append(preset_scenario(name, band, fine, PHASE_STEP_CYCLE + PHASE_STEP_RECORD_CYCLES,
+                                                 events=events, cal_band_step=band_step))
+    return scenarios
+
+
+def phase_step_figures(traces, start=PHASE_STEP_CYCLE):
+    """Overshoot of each reference phase step, the worst with the gear on and off, the largest DCO
+    frequency error after a step with the gear on, and the runs that lost lock."""
+    values, worst = {}, {True: [], False: []}
+    unlocked = {True: 0, False: 0}
+    frequency = 0.0
+    for trace in traces:
+        gear = not trace.name.endswith("_nogear")
+        check_hop(trace, gear)
+        if len(trace) <= start or not trace.lock[start - 1] or trace.lol[start - 1]:
+            raise SimulationFailed(f"{trace.name}: the loop was not in lock before the phase step")
+        step = next((event["value"] for event in trace.scenario.get("events", [])
+                     if event["kind"] == "ref_phase_step" and event["cycle"] == start), None)
+        if step is None:
+            raise SimulationFailed(f"{trace.name}: the run holds no reference phase step at cycle {start}")
+        held = bool(np.all(trace.lock[start:])) and not np.any(trace.lol[start:])
+        unlocked[gear] += int(not held)
+        if gear:
+            target = 4 * trace.m[start] * F_REF
+            frequency = max(frequency, float(np.max(np.abs(trace.f_dco_hz[start:] / target - 1))))
+        # Without the gear a long step runs into the 48-decision rule and searches again, which is
+        # no overshoot, so that run is only counted.
+        if held or gear:
+            overshoot = figures.overshoot_ps(trace.phase_s, start, step)
+            values[f"{trace.name}_overshoot_ps"] = overshoot
+            worst[gear].append(overshoot)
+    if not worst[True] or not worst[False]:
+        raise SimulationFailed("the phase steps need runs in lock with the gear on and off")
+    return {"phase_step_overshoot_ps": max(worst[True]), "phase_step_overshoot_nogear_ps": max(worst[False]),
+            "phase_step_frequency_error_ppm": frequency * 1e6, "phase_step_runs_unlocked": unlocked[True],
+            "phase_step_nogear_runs_unlocked": unlocked[False], **values}
+
+
 # temperature ramps
 
 def fine_at(table, band, frequency):
-    """Fine code, not rounded, that gives frequency in band (period linear in fine code)."""
     low, high = table.period_fine0[band], table.period_fine1023[band]
     return (1 / frequency - low) / (high - low) * 1023
 
 
 def band_step_lsb(table, band, frequency, upwards):
-    """Fine LSB between frequency in band and in the next band up or down, as the logic learns it."""
     other = band + 1 if upwards else band - 1
     if not 0 <= other < 64:
         other, band = band, band - 1 if upwards else band + 1
@@ -183,9 +247,7 @@ def band_step_lsb(table, band, frequency, upwards):
 
 
 def drift_cases(params, log=print):
-    """(scenario, note) for each ramp: M = 4, 5, 6, cold to hot and hot to cold. The DCO is scaled to
-    the ramp's starting temperature and preset at the code nearest the target there, with the band
-    step of that code in BAND_STEP, so the ramp starts from lock without a search."""
+    """(scenario, note) for each ramp, preset in lock at the ramp's starting temperature."""
     if params.temperature_coefficient is None or params.temperature_c is None:
         raise SimulationFailed("the temperature ramps need the DCO's temperature coefficient")
     table = Dco(params)
@@ -196,7 +258,7 @@ def drift_cases(params, log=print):
     cases = []
     for m in (4, 5, 6):
         target = 4 * m * F_REF
-        # The code frequency is target / scale, so these are the temperatures where it meets each end.
+        # temperatures where the target meets each end of the range
         reach = {end: params.temperature_c + math.log(target / f) / tc for end, f in ((0, lowest), (63, highest))}
         coldest, hottest = sorted(reach.values())
         for name, start, stop in (("up", DRIFT_LOW_C, DRIFT_HIGH_C), ("down", DRIFT_HIGH_C, DRIFT_LOW_C)):
@@ -225,9 +287,7 @@ def drift_cases(params, log=print):
 
 
 def drift_figures(traces, start=DRIFT_SETTLE_CYCLES):
-    """Loss-of-lock events (lol rising, QFD slips and returns to BAND, added up), the largest phase
-    error at the detector and the band hops, all from the start of each ramp, where the loop must
-    be in lock."""
+    """Loss-of-lock events, largest phase error and band hops from the start of each ramp."""
     events = hops = 0
     largest = 0.0
     for trace in traces:
@@ -248,10 +308,8 @@ def drift_figures(traces, start=DRIFT_SETTLE_CYCLES):
 # figures
 
 def noise_shares(rj):
-    """Each source's share of the random jitter. Any noise turns the limit cycle's lines into a
-    continuum that the line removal cannot find, so the share of a source alone holds that floor too.
-    The floor is measured with every source at 1% of its power and removed from each share in
-    quadrature, and the shares and the floor then add in quadrature to about rj_rms_ps."""
+    # A source alone also breaks the limit cycle's lines into a continuum, so the weakened run's
+    # floor is removed from each share in quadrature.
     floor = rj["floor"]
     values = {"rj_floor_ps": floor}
     shares = []
@@ -297,32 +355,33 @@ def block_figures(params, dco, band, fine):
 
 
 def run_model(params, folder, extra=False, logic=None, log=print):
-    """Every model figure at these parameters, as an ordered dict of name and value. extra adds the
-    noise shares. logic overrides the logic's module parameters."""
     band, fine = preset_code(params)
     table = Dco(params)
     band_step = band_step_lsb(table, band, 4 * TARGET_M * F_REF, True)
     results = {}
     quiet = params.quiet()
 
-    # every run in one simulator process, the runs outside the bench going on past lock for the plot
+    # scenarios, all in one simulator process
     locks = lock_scenarios(quiet, stop_on_lock=not extra)
-    steps = {"step": preset_scenario("step", band, fine, STEP_CYCLES, start_error_s=STEP_S),
+    steps = {"step": preset_scenario("step", band, fine, STEP_CYCLES, start_error_s=STEP_S, events=[hop_read()],
+                                     cal_band_step=band_step),
              "step_nogear": preset_scenario("step_nogear", band, fine, STEP_CYCLES, start_error_s=STEP_S,
-                                            events=[gear_off(band_step)], cal_band_step=band_step)}
+                                            events=gear_off(band_step), cal_band_step=band_step)}
     for m in (4, 6):
         other_band, other_fine = preset_code(params, m)
         delay = params.divider_delay_s[str(m)] - params.divider_delay_s[str(TARGET_M)]
         events = [Event(STEP_M_CYCLE, "freq_scale", m / TARGET_M), Event(STEP_M_CYCLE + 1, "ref_phase_step", delay)]
         steps[f"step_m{m}"] = preset_scenario(f"step_m{m}", other_band, other_fine, STEP_CYCLES, start_error_s=STEP_S,
                                               events=events, m=m, start_scale=TARGET_M / m)
-    limits = {"limit": preset_scenario("limit", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES),
+    limits = {"limit": preset_scenario("limit", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES, events=[hop_read()],
+                                       cal_band_step=band_step),
               "limit_nogear": preset_scenario("limit_nogear", band, fine, LIMIT_SETTLE_CYCLES + LIMIT_CYCLES,
-                                              events=[gear_off(band_step)], cal_band_step=band_step)}
+                                              events=gear_off(band_step), cal_band_step=band_step)}
+    jumps = phase_step_scenarios(band, fine, band_step)
     drifts = drift_cases(params, log)
     supply = SupplySearch("supply", TARGET_M, band, fine)
     noise = noise_runs(params, band, fine, shares=extra)
-    runs = [(quiet, scenario) for scenario in [*locks, *steps.values(), *limits.values()]]
+    runs = [(quiet, scenario) for scenario in [*locks, *steps.values(), *limits.values(), *jumps]]
     runs += [(quiet, scenario) for scenario, _ in drifts] + [(quiet, supply)] + list(noise.values())
     outcome = simulate([values for values, _ in runs], [scenario for _, scenario in runs], folder, logic)
     traces = [item for item in outcome if not isinstance(item, dict)]
@@ -330,6 +389,7 @@ def run_model(params, folder, extra=False, logic=None, log=print):
     lock_traces = [next(cursor) for _ in locks]
     step_traces = {name: next(cursor) for name in steps}
     limit_traces = {name: next(cursor) for name in limits}
+    jump_traces = [next(cursor) for _ in jumps]
     drift_traces = [next(cursor) for _ in drifts]
     searched = next(cursor)
     noise_traces = {name: next(cursor) for name in noise}
@@ -342,7 +402,13 @@ def run_model(params, folder, extra=False, logic=None, log=print):
     results["lock_failures"] = sum(trace.lock_cycle is None for trace in lock_traces)
     results["lock_bound_us"] = LOCK_BOUND_CYCLES / F_REF * 1e6
 
-    # step response at each M, and at M = 5 without the gear
+    # HOP read back
+    for traces_by_name in (step_traces, limit_traces):
+        for name in ("step", "step_nogear", "limit", "limit_nogear"):
+            if name in traces_by_name:
+                check_hop(traces_by_name[name], gear=not name.endswith("_nogear"))
+
+    # step response
     step_trace = step_traces["step"]
     t63 = figures.t63_cycles(step_trace.error_s, STEP_S)
     results["bandwidth_mhz"] = figures.bandwidth_mhz(t63, F_REF)
@@ -359,12 +425,15 @@ def run_model(params, folder, extra=False, logic=None, log=print):
         results[f"t63_m{m}_cycles"] = other
         results[f"step_m{m}_error_ps"] = trace.error_s[1] * 1e12
 
-    # limit cycle with and without the gear
+    # limit cycle
     for name, trace in limit_traces.items():
         if not np.all(trace.lock[LIMIT_SETTLE_CYCLES:]):
             raise SimulationFailed(f"{name}: the preset start was not in lock over the record")
         record = trace.out_phase_s[LIMIT_SETTLE_CYCLES:]
         results[f"{name}_pp_ps"] = float(np.ptp(record)) * 1e12
+
+    # reference phase steps
+    results.update(phase_step_figures(jump_traces))
 
     # temperature ramps
     events, largest, hops = drift_figures(drift_traces)
@@ -407,8 +476,6 @@ def print_figures(values):
 
 
 def record(folder, out, command):
-    """Write the figures of the runs outside the bench at every corner, from folder/<corner>/figures.json,
-    to out as figure,corner,value under a line naming the command and the commit."""
     rows = []
     for corner in CORNERS:
         path = Path(folder) / corner / "figures.json"
@@ -466,7 +533,7 @@ def main():
     folder = spice.run_folder(NOISE_SUPPLY_FOLDER if arguments.noise_supply else "model")
     corner = spice.corner_name()
     if arguments.params:
-        # hand runs of the model alone, for attempts at the logic's parameters and noise sweeps
+        # model alone
         params, dco = Params.load(arguments.params), {}
         params = dataclasses.replace(params, dco_flicker_hz2=params.dco_flicker_hz2 * arguments.flicker_scale)
         folder = folder / "hand"

@@ -46,6 +46,28 @@ def bandwidth_mhz(t63, f_ref):
     return f_ref / (2 * math.pi * t63) / 1e6
 
 
+def overshoot_ps(phase, start, step, settled=64):
+    """Largest excursion of the phase error past its new value after a reference step, in ps.
+
+    The step moves the reference later by step at cycle start, which pulls the error (positive when
+    the feedback is late) by -step. The new value is the mean error over the settled cycles before
+    the step, and the excursion is counted on the side opposite to the step's first error.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or not np.all(np.isfinite(phase)):
+        raise ValueError("the phase error must be a one-dimensional finite record")
+    if not step or not math.isfinite(step):
+        raise ValueError("step must be finite and not zero")
+    if int(start) != start or not settled <= start < phase.size - 1:
+        raise ValueError(f"the step at cycle {start} needs {settled} cycles before it and two after it "
+                         f"in a record of {phase.size}")
+    sign = math.copysign(1.0, step)
+    after = (phase[start:] - np.mean(phase[start - settled:start])) * sign
+    if not after[:2].min() <= -abs(step) / 2:
+        raise ValueError(f"the error did not move by -{step * 1e12:.3g} ps at cycle {start}")
+    return max(float(np.max(after)), 0.0) * 1e12
+
+
 def slew_ps(errors, step):
     """Mean slew in ps a cycle from the first decision to t63."""
     end = t63_cycles(errors, step)
