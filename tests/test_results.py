@@ -71,6 +71,16 @@ def test_bench_figures_and_the_supply_sensitivity(tmp_path):
     assert "the same step" not in rows
 
 
+def test_phase_step_overshoot_rows(tmp_path):
+    record = tmp_path / "record.csv"
+    record.write_text(RECORD.read_text() + "model.phase_step_overshoot_ps,slow,91.73,ps\n"
+                      "model.phase_step_overshoot_ps,typical,114.1,ps\n"
+                      "model.phase_step_overshoot_nogear_ps,slow,2.11,ps\n")
+    rows = table(write_readme(tmp_path, record=record))
+    assert rows["overshoot of the 30, 50 and 100 ps reference steps, gear on"][:3] == ["", "114 ps", "91.7 ps"]
+    assert rows["overshoot of the reference steps held in lock, gear off"][:3] == ["", "", "2.11 ps"]
+
+
 def test_readme_without_markers_fails(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# Title\n")
