@@ -328,3 +328,12 @@ dco_lo runs near band 0 aborted at fast
 At the fast corner, runs near band 0 with time steps of 8 to 9 ps ended in "timestep too small" after
 singular-matrix warnings inside a fine varactor. Steps of 6 ps and less ran, so no run of dco_lo in the dco
 bench takes a step above 5 ps.
+
+The model's gear-off runs had the gear on
+-----------------------------------------
+
+The model bench turned the gear off for its second 20 ps step and limit-cycle run by writing HOP in cycle 0.
+The reset synchroniser holds the registers in reset for the first two edges after release, so the write was
+lost and HOP still read 0x0cd2 with the gear enabled. Every gear-off figure therefore equalled its gear-on
+figure. HOP is now written in cycle 2 and read back, and the bench fails unless it reads the gear off (and
+the gear-on runs read it on). A HOP write before cycle 2 is refused.

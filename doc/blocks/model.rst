@@ -111,21 +111,18 @@ cycle aliases as it does in the circuit. It follows ``detectors.rst`` gate by ga
   counter steps 11, 10, 00, 01 on rising edges of ``w0``, the reference divided by two on its falling
   edges, and rests at 01. Away from 01 it forces up and blocks down, for 6 or 7 cycles depending on the
   phase of ``w0``. A new trigger restarts it.
-- Harmonic guard. A 3-bit down counter on the falling reference edge holds the 4-bit I edge counter set
-  while it is at 000, one cycle in eight. The guard flop reads on the rising edge whether the count since
-  the window opened stands between 12 and 15. The counter rolls over at the 16th edge.
+- Harmonic guard. A 3-bit counter of I rising edges is held set while the window counter's top bit is
+  high, four reference cycles in eight, and counts for the other four. From the 6th edge until it rolls
+  over on the 8th, or the window closes, the guard drives ``trig`` directly and so sets the hold.
 - Retiming. On the falling edge, up is ``slow`` or the hold, and down is ``fast`` without the hold.
 
 The start state is the qfd bench's: previous samples equal to the first samples, hold idle, window counter
-at 000 so that the first falling edge opens a window, edge counter set, outputs low.
+two cycles before the window opens, edge counter set, outputs low.
 
-The window opens on a falling edge and closes on the eighth, but the guard reads on rising edges, so the
-last read of a window sees 6.5 cycles of I edges, not 7. The guard therefore fires in every window above
-12/6.5 - 1 = +84.6% and never below 11/6.5 - 1 = +69.2%, where the plan gives +71.4% and +57.1% for a full seven cycles. One
-schematic run of the qfd cell at +78% (I at 10 degrees, 30 cycles, the bench's deck with the guard and
-window nodes saved) raised the guard in the first and fourth windows and not in the second and third,
-exactly as the model does. The rotation alone gives up from +25% to beyond +95%, so the loop does not
-depend on the guard in that range.
+A window of four cycles holds 4(1 + x) I edges, rounded either way, so the guard fires in every window
+from +50%, never at or below +25%, and in some windows between. The window opens and closes 100 ps after
+its falling edges (``GUARD_DELAY``), and an edge must come that long before a falling edge to set the hold
+in time for its retiming.
 
 Noise
 ~~~~~
@@ -208,9 +205,10 @@ GEAR_GROWTH=G --logic-parameter GEAR_CAP=C``). Attempts 1 to 5 ran at commit 9a2
 slow) and 9a2cde9 (fast), without the two extra points of M = 5's unit that 92a11ed measured. Attempts 6
 and 7 ran at 6e4cc21, after the logic's last change, with P from the bench runs at 6e4cc21, on the same
 cells as the Results.
-In every attempt t63 of the M = 5 step read the same with the gear on and off (11, 11 and 14 cycles at
-typical, slow and fast), and so did the limit cycle's peak-to-peak (2.90, 3.45 and 2.41 ps). t63 at
-M = 4 and 6 read the same in every attempt. The supply step is the model's, in mV at the corner's vdd.
+In every attempt t63 of the M = 5 step read 11, 11 and 14 cycles at typical, slow and fast, the limit
+cycle's peak-to-peak read 2.90, 3.45 and 2.41 ps, and t63 at M = 4 and 6 did not move. The runs then
+labelled gear off wrote HOP in cycle 0, which the reset synchroniser drops, so they ran with the gear on
+and say nothing about it. The runs with the gear truly off are in Results. The supply step is the model's, in mV at the corner's vdd.
 
 =======  ========  ======  ====  =======  =======  =======
 Attempt  GEAR_RUN  GROWTH  CAP   typical  slow     fast
@@ -237,45 +235,58 @@ that the plan expected. Attempt 7 shows that at this run the cap of 8 LSB would 
 Figures
 -------
 
-=====================  ================================================================================
-Figure                 Definition
-=====================  ================================================================================
-lock_time_us           Time from reset release to lock, worst over M = 4, 5, 6 from bands 0, 32 and 63
-                       (fine 512), and over starts at +100% and +110% (M = 5) from the band nearest
-                       that frequency. A start that does not lock within 2500 cycles reads 10 us. The
-                       bench stops each start at lock detect.
-bandwidth_mhz          :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes (the
-                       code whose two proportional states straddle 5.0 GHz most evenly, in the measured
-                       band whose fine range is centred nearest to it).
-t63_cycles             First cycle at which the error has fallen to 37% of the step, cycle 0 being the
-                       first decision.
-t63_nogear_cycles      The same with the gear off (HOP written with bit 11 clear in cycle 0).
-bandwidth_m4_mhz,      The same step at M = 4 and 6 from the preset code for 4.0 and 6.0 GHz. The logic's
-bandwidth_m6_mhz       m reads M = 5 until CTRL takes effect at cycle 2, so the DCO runs 5/M times as fast
-                       until then and the reference moves by the change of divider delay at cycle 3. The
-                       I phase then stays where a divider already at M would hold it.
-slew_ps                Mean fall of the error per cycle from the first decision to t63.
-limit_pp_ps,           Peak-to-peak of the output phase over 4096 cycles after 512 cycles from the preset
-limit_nogear_pp_ps     start, noiseless, with the gear on and off.
-drift_lol_events       Over six temperature ramps (M = 4, 5, 6, -40 to 125 C and back, 165 degrees in
-                       25,000 cycles), the rising edges of lol, the entries of the QFD net count beyond
-                       -1 to +1 and the returns to BAND, added up from the start of each ramp.
-drift_phase_error_ps   Largest phase error at the detector over the same ramps.
-supply_step_max_mv     Largest supply step, in mV at the corner's vdd, applied in lock, that causes no
-                       slip, the worse of a rise and a fall (supply_step_max_pct in percent of vdd).
-dco_fom_dbc_hz         :math:`10\log(a_{th}/\Delta f^2) - 20\log(f_0/\Delta f) + 10\log(P/1\,\mathrm{mW})` at
-                       the 5.0 GHz code, P being the DCO's own supply power there.
-rj_rms_ps              Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window, linear
-                       trend removed), with the bins where the noiseless run has a line (more than a tenth
-                       of the noisy run's local median, widened by three bins) replaced by that median,
-                       integrated from 10 kHz to 125 MHz.
-rj_floor_ps            The same with every source at 1% of its power (0.1 of its amplitude).
-rj_<source>_alone_ps   The same with one source alone.
-rj_<source>_ps         That source's share, rj_<source>_alone_ps with rj_floor_ps removed in quadrature
-                       (0 where the run alone reads below the floor).
-rj_shares_rss_ps       The shares and the floor added in quadrature, to compare with rj_rms_ps.
-limit_cycle_rms_ps     The noiseless run's output phase over the same band, nothing removed.
-=====================  ================================================================================
+===============================  ================================================================================
+Figure                           Definition
+===============================  ================================================================================
+lock_time_us                     Time from reset release to lock, worst over M = 4, 5, 6 from bands 0, 32 and 63
+                                 (fine 512), and over starts at +100% and +110% (M = 5) from the band nearest
+                                 that frequency. A start that does not lock within 2500 cycles reads 10 us. The
+                                 bench stops each start at lock detect.
+bandwidth_mhz                    :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes (the
+                                 code whose two proportional states straddle 5.0 GHz most evenly, in the measured
+                                 band whose fine range is centred nearest to it).
+t63_cycles                       First cycle at which the error has fallen to 37% of the step, cycle 0 being the
+                                 first decision.
+t63_nogear_cycles                The same with the gear off. HOP is written with bit 11 clear in cycle 2, after the
+                                 reset synchroniser has let go, and read back from cycle 3 on. The bench fails
+                                 unless every later read gives the gear off, and the gear-on runs read it on.
+bandwidth_m4_mhz,                The same step at M = 4 and 6 from the preset code for 4.0 and 6.0 GHz. The logic's
+bandwidth_m6_mhz                 m reads M = 5 until CTRL takes effect at cycle 2, so the DCO runs 5/M times as fast
+                                 until then and the reference moves by the change of divider delay at cycle 3. The
+                                 I phase then stays where a divider already at M would hold it.
+slew_ps                          Mean fall of the error per cycle from the first decision to t63.
+limit_pp_ps,                     Peak-to-peak of the output phase over 4096 cycles after 512 cycles from the preset
+limit_nogear_pp_ps               start, noiseless, with the gear on and off.
+phase_step_overshoot_ps          From lock (512 cycles after the preset start, noiseless), the reference moves
+                                 later by 30, 50 or 100 ps of either sign, which moves the phase error by minus the
+                                 step. The overshoot is the largest excursion of the unwrapped phase error past its
+                                 mean over the 64 cycles before the step, on the side opposite to the step's first
+                                 error, over the 512 cycles after it, and 0 if it never passes. The figure is the
+                                 worst of the six steps with the gear on. It includes the limit cycle's own swing.
+phase_step_overshoot_nogear_ps   The worst of the same steps with the gear off, over the runs that held lock. Without
+                                 the gear a long step runs into the 48-decision rule and searches again, and such a
+                                 run is counted in phase_step_nogear_runs_unlocked instead.
+phase_step_frequency_error_ppm   Largest DCO frequency error against the target over the six steps with the gear on,
+                                 from the step to the end of the run.
+drift_lol_events                 Over six temperature ramps (M = 4, 5, 6, -40 to 125 C and back, 165 degrees in
+                                 25,000 cycles), the rising edges of lol, the entries of the QFD net count beyond
+                                 -1 to +1 and the returns to BAND, added up from the start of each ramp.
+drift_phase_error_ps             Largest phase error at the detector over the same ramps.
+supply_step_max_mv               Largest supply step, in mV at the corner's vdd, applied in lock, that causes no
+                                 slip, the worse of a rise and a fall (supply_step_max_pct in percent of vdd).
+dco_fom_dbc_hz                   :math:`10\log(a_{th}/\Delta f^2) - 20\log(f_0/\Delta f) + 10\log(P/1\,\mathrm{mW})` at
+                                 the 5.0 GHz code, P being the DCO's own supply power there.
+rj_rms_ps                        Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window, linear
+                                 trend removed), with the bins where the noiseless run has a line (more than a tenth
+                                 of the noisy run's local median, widened by three bins) replaced by that median,
+                                 integrated from 10 kHz to 125 MHz.
+rj_floor_ps                      The same with every source at 1% of its power (0.1 of its amplitude).
+rj_<source>_alone_ps             The same with one source alone.
+rj_<source>_ps                   That source's share, rj_<source>_alone_ps with rj_floor_ps removed in quadrature
+                                 (0 where the run alone reads below the floor).
+rj_shares_rss_ps                 The shares and the floor added in quadrature, to compare with rj_rms_ps.
+limit_cycle_rms_ps               The noiseless run's output phase over the same band, nothing removed.
+===============================  ================================================================================
 
 The shares and the floor come from ``--noise-supply`` runs (see Running the model), and the bench prints
 every other figure.
@@ -299,9 +310,9 @@ Running the model
 ``python3 -m weavelock.benches.model`` (bench ``model``) measures the blocks at the corner under test in
 its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, runs the scenarios its rows
 need and prints the figures as ``name = value``, with the block figures it used. These are the eleven cold
-starts, the 20 ps steps (M = 5 with and without the gear, M = 4 and 6), the two limit-cycle runs, the six
-temperature ramps, the supply-step search and the noiseless and all-source noise runs of :math:`2^{16}`
-cycles in lock, all in one simulator process. The traces are saved in the folder's ``model`` subfolder.
+starts, the 20 ps steps (M = 5 with and without the gear, M = 4 and 6), the two limit-cycle runs, the
+twelve reference phase steps, the six temperature ramps, the supply-step search and the noiseless and
+all-source noise runs of :math:`2^{16}` cycles in lock, all in one simulator process. The traces are saved in the folder's ``model`` subfolder.
 
 The runs that feed no row are made by ``--noise-supply``, in ``runs/model-noise-supply/<corner>``. It
 runs the bench's scenarios with the cold starts carried on to 2500 cycles for the plot, and adds the floor
@@ -469,15 +480,14 @@ the loop treats small errors. The 0.02 ps between the runs is the scatter of the
 QFD against the schematic
 -------------------------
 
-The model's QFD was run open-loop at every point of the qfd bench (I and Q in exact quadrature at
-250 MHz (1 + x), the bench's start state and start phases, its cycle counts and its reading of the
-retimed outputs), with each corner's measured sampler offsets. All 34 nets equal the schematic's nets in
-detectors.rst at all three corners, including +30% (7 and 11), +100% (7) and +125% (3), which depend on the
-hold length and on the guard's window. ``tests/test_model_analog.py`` repeats this for every point.
-
-The one difference with detectors.rst is the guard's range, covered under QFD above. The unit tests keep
-the +71.4% claim as a listed miss (``test_guard_fires_in_every_window_above_71_percent``, an expected
-failure) and check the circuit's limits, +69.2% and +84.6%.
+``tests/test_model_analog.py`` runs the model's QFD open-loop at every point of the qfd bench (I and Q in
+exact quadrature at 250 MHz (1 + x), the bench's start state and start phases, its cycle counts and its
+reading of the retimed outputs), with one pair of sampler offsets. Its 34 nets equal the typical column of
+detectors.rst, including +30% (7 and 11), +100% (10) and +125% (5), which depend on the hold length and on
+the guard's window. At the onset points from +27% to +29% a double step or a guard edge can come within a
+few picoseconds of a retiming edge, where a model that steps once a cycle can be one cycle off, so those
+nets match to within 2, and read up wherever the schematic's do. The model's up onset reads 28%, as the schematic's does at
+typical.
 
 Limits
 ------
