@@ -199,8 +199,7 @@ def phase_step_scenarios(band, fine, band_step):
 
 
 def phase_step_figures(traces, start=PHASE_STEP_CYCLE):
-    """Overshoot of each reference phase step, the worst with the gear on and off, the largest DCO
-    frequency error after a step with the gear on, and the runs that lost lock."""
+    """Each step's overshoot, the worst with the gear on and off, and the runs that lost lock."""
     values, worst = {}, {True: [], False: []}
     unlocked = {True: 0, False: 0}
     frequency = 0.0
