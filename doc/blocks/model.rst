@@ -232,6 +232,35 @@ shortest that keeps cycle 15 at slow, 14 at typical. Attempt 6 is therefore the 
 (``GEAR_RUN`` 14, ``GEAR_GROWTH`` 1, ``GEAR_CAP`` 1024), and it rides 5.12 mV at slow, close to the edge
 that the plan expected. Attempt 7 shows that at this run the cap of 8 LSB would miss 5 mV again.
 
+Reference phase steps
+---------------------
+
+A step of the reference phase leaves no frequency error, so whatever the gear adds to the integral is
+error. From lock the bench moves the reference by 30, 50 and 100 ps of either sign, with the gear on and
+off, and prints each step's overshoot past the new phase and the worst of them (phase_step_overshoot_ps,
+defined under Figures). The table gives the overshoot in ps with the gear on and off, from the runs of
+the Results below. "lock lost" marks a run without the gear that ended its step in loss of lock.
+
+=========  =================  =================  =================
+Step       typical            slow               fast
+=========  =================  =================  =================
++30 ps     11.8, 1.70         2.81, 1.54         19.7, 1.42
+-30 ps     9.70, 1.50         4.03, 2.07         18.5, 1.93
++50 ps     35.0, 1.69         48.2, 2.11         52.8, 1.43
+-50 ps     32.9, 2.12         50.5, 2.08         51.9, 1.95
++100 ps    114.1, lock lost   87.9, lock lost    86.1, lock lost
+-100 ps    113.1, lock lost   91.7, lock lost    86.1, lock lost
+=========  =================  =================  =================
+
+With the gear on, every run held lock, and the DCO ran up to 8700 ppm off its target (typical). The gear
+grows the integral's step after 14 equal decisions, and the detector sees the zero crossing a sample late,
+so the phase runs on past zero before the halving at the reversal can act. Without the gear the 30 and
+50 ps steps overshoot by no more than the limit cycle's own swing. A 100 ps step takes more than 48 equal
+decisions to slew at k = 5, so loss of lock rises and the sequencer goes back to BAND (cycles 47 and 48
+after the step in the fast run's traces). The gear is what rides supply_step, and a gear gentle enough to
+bound the overshoot rides a smaller supply step (architecture, section Hitless hops, phase steps and
+ramps), so the figure is printed without a limit.
+
 Figures
 -------
 
@@ -312,7 +341,8 @@ its run folder (``runs/model/<corner>`` by hand), writes ``params.json`` there, 
 need and prints the figures as ``name = value``, with the block figures it used. These are the eleven cold
 starts, the 20 ps steps (M = 5 with and without the gear, M = 4 and 6), the two limit-cycle runs, the
 twelve reference phase steps, the six temperature ramps, the supply-step search and the noiseless and
-all-source noise runs of :math:`2^{16}` cycles in lock, all in one simulator process. The traces are saved in the folder's ``model`` subfolder.
+all-source noise runs of :math:`2^{16}` cycles in lock, all in one simulator process. The traces are saved
+in the folder's ``model`` subfolder.
 
 The runs that feed no row are made by ``--noise-supply``, in ``runs/model-noise-supply/<corner>``. It
 runs the bench's scenarios with the cold starts carried on to 2500 cycles for the plot, and adds the floor
@@ -400,40 +430,47 @@ Results
 -------
 
 All figures are from the model, on parameters measured on the schematic, in
-``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 009d003. Every run exited 0 and
+``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 047bbdb, one corner after the
+other on the AMD EPYC machine of eight cores while other benches ran beside it. Every run exited 0 and
 every row of the bench was met at every corner.
 
-==========================  ==========  ==========  ==========  ========================================
-Figure                      typical     slow        fast        Note
-==========================  ==========  ==========  ==========  ========================================
-lock_time_us                3.04        2.93        3.20        worst of 11 starts
-lock_failures               0           0           0           of 11 starts, bound 10 us
-bandwidth_mhz               3.62        3.62        2.84        M = 5, the row loop_bandwidth
-t63_cycles                  11, 11      11, 11      14, 14      gear on, gear off
-bandwidth_m4_mhz            3.62        3.98        3.32        t63 11, 10, 12
-bandwidth_m6_mhz            3.32        3.98        2.49        t63 12, 10, 16
-limit_pp_ps                 2.90, 2.90  3.45, 3.45  2.41, 2.41  gear on, gear off
-drift_lol_events            0           0           0           six ramps
-drift_phase_error_ps        43.5        62.1        52.9
-drift_hops                  67          23          91          band hops over the six ramps
-supply_step_max_mv          5.95        5.12        8.11        the worse of rise and fall
-supply_step_rise_max_pct    0.914       0.828       1.104
-supply_step_fall_max_pct    0.851       0.770       1.134
-rj_rms_ps                   1.17        1.55        0.84        seed 1, 65536 cycles in lock
-limit_cycle_rms_ps          0.93        1.05        0.58        noiseless run, 10 kHz to 125 MHz
-slew_ps                     1.23        1.16        0.95
-dco_fom_dbc_hz              -166.0      -164.8      -166.6      ring stages alone -166.0, -164.8, -166.6
-cpu_minutes                 8.26        6.58        8.88        ngspice, Verilator and the model
-==========================  ==========  ==========  ==========  ========================================
+===============================  ==========  ==========  ==========  ====================================
+Figure                           typical     slow        fast        Note
+===============================  ==========  ==========  ==========  ====================================
+lock_time_us                     3.07        2.93        3.12        worst of 11 starts
+lock_failures                    0           0           0           of 11 starts, bound 10 us
+bandwidth_mhz                    3.62        3.62        2.84        M = 5, the row loop_bandwidth
+t63_cycles                       11, 11      11, 11      14, 14      gear on, gear off
+bandwidth_m4_mhz                 3.62        3.98        3.32        t63 11, 10, 12
+bandwidth_m6_mhz                 3.32        3.98        2.49        t63 12, 10, 16
+limit_pp_ps                      2.90, 2.90  3.45, 3.45  2.41, 2.41  gear on, gear off
+phase_step_overshoot_ps          114.1       91.7        86.1        gear on, worst of six steps
+phase_step_overshoot_nogear_ps   2.12        2.11        1.95        gear off, the four that held lock
+phase_step_frequency_error_ppm   8687        8436        7670        gear on
+drift_lol_events                 0           0           0           six ramps
+drift_phase_error_ps             47.8        89.6        46.1
+drift_cases_cut                  0           0           0
+drift_hops                       67          23          90          band hops over the six ramps
+supply_step_max_mv               5.95        5.12        8.11        the worse of rise and fall
+supply_step_rise_max_pct         0.914       0.828       1.104
+supply_step_fall_max_pct         0.851       0.770       1.134
+rj_rms_ps                        1.17        1.55        0.84        seed 1, 65536 cycles in lock
+rj_noise_runs_unlocked           0           0           0
+limit_cycle_rms_ps               0.93        1.05        0.58        noiseless run, 10 kHz to 125 MHz
+slew_ps                          1.23        1.16        0.95
+dco_fom_dbc_hz                   -166.0      -164.8      -166.6
+cpu_minutes                      3.20        3.46        3.34        ngspice, Verilator and the model
+===============================  ==========  ==========  ==========  ====================================
 
-The gear leaves the 20 ps step and the limit cycle exactly as they are without it at every corner, and
-the supply step it rides is 5.1 mV at slow, the worst corner, against about 0.2 mV before the gear
-(``make model-noise-supply`` at 9998860). No ramp lost
-lock or slipped. The largest phase error over the ramps is 62 ps at slow in the model bench at 009d003, and 89.6 ps in
-the sign-off run of cae265e. The difference was not traced. In the traces of the fast run every
-ramp's largest error lies in a geared run, mostly a few cycles after a hop, where the fine code moves by 4
-to 8 LSB a cycle. No ramp left the range of band 0 or 63, so none was cut. The lowest bandwidth
-of the three M is 2.49 MHz, at M = 6 and fast.
+With the gear truly off, t63 of the 20 ps step and the limit cycle's peak-to-peak read exactly as with it
+on at every corner. In the fast run's traces the step runs 17 equal decisions, so the gear acts on the
+last three of them. That is after t63, and it moves the error there by at most 1.3 ps. The limit cycle's
+longest run is 3 decisions, and its traces with and without the gear are identical. The supply step it rides is 5.1 mV at slow, the
+worst corner, against about 0.2 mV before the gear (``make model-noise-supply`` at 9998860). No ramp lost
+lock or slipped, and none was cut at the end of the range. The largest phase error over the ramps is
+89.6 ps at slow. In the traces of the fast run at 009d003 every ramp's largest error lay in a geared run,
+mostly a few cycles after a hop, where the fine code moves by 4 to 8 LSB a cycle. The lowest bandwidth of
+the three M is 2.49 MHz, at M = 6 and fast.
 
 The step's t63 depends on where the preset code leaves the loop's frequency within a fine LSB of the
 target. The preset's two proportional states straddle 5.0 GHz unevenly by the midpoint error in the
