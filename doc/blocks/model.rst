@@ -208,7 +208,8 @@ cells as the Results.
 In every attempt t63 of the M = 5 step read 11, 11 and 14 cycles at typical, slow and fast, the limit
 cycle's peak-to-peak read 2.90, 3.45 and 2.41 ps, and t63 at M = 4 and 6 did not move. The runs then
 labelled gear off wrote HOP in cycle 0, which the reset synchroniser drops, so they ran with the gear on
-and say nothing about it. The runs with the gear truly off are in Results. The supply step is the model's, in mV at the corner's vdd.
+and say nothing about it. The runs with the gear truly off are in Results. The supply step is the
+model's, in mV at the corner's vdd.
 
 =======  ========  ======  ====  =======  =======  =======
 Attempt  GEAR_RUN  GROWTH  CAP   typical  slow     fast
@@ -271,44 +272,51 @@ lock_time_us                     Time from reset release to lock, worst over M =
                                  (fine 512), and over starts at +100% and +110% (M = 5) from the band nearest
                                  that frequency. A start that does not lock within 2500 cycles reads 10 us. The
                                  bench stops each start at lock detect.
-bandwidth_mhz                    :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes (the
-                                 code whose two proportional states straddle 5.0 GHz most evenly, in the measured
-                                 band whose fine range is centred nearest to it).
+bandwidth_mhz                    :math:`1/(2\pi\, t_{63} T)` of the noiseless 20 ps step from the preset codes
+                                 (the code whose two proportional states straddle 5.0 GHz most evenly, in the
+                                 measured band whose fine range is centred nearest to it).
 t63_cycles                       First cycle at which the error has fallen to 37% of the step, cycle 0 being the
                                  first decision.
-t63_nogear_cycles                The same with the gear off. HOP is written with bit 11 clear in cycle 2, after the
-                                 reset synchroniser has let go, and read back from cycle 3 on. The bench fails
-                                 unless every later read gives the gear off, and the gear-on runs read it on.
-bandwidth_m4_mhz,                The same step at M = 4 and 6 from the preset code for 4.0 and 6.0 GHz. The logic's
-bandwidth_m6_mhz                 m reads M = 5 until CTRL takes effect at cycle 2, so the DCO runs 5/M times as fast
-                                 until then and the reference moves by the change of divider delay at cycle 3. The
-                                 I phase then stays where a divider already at M would hold it.
+t63_nogear_cycles                The same with the gear off. HOP is written with bit 11 clear in cycle 2, after
+                                 the reset synchroniser has let go, and read back from cycle 3 on. The bench
+                                 fails unless every later read gives the gear off, and the gear-on runs read it
+                                 on.
+bandwidth_m4_mhz,                The same step at M = 4 and 6 from the preset code for 4.0 and 6.0 GHz. The
+bandwidth_m6_mhz                 logic's m reads M = 5 until CTRL takes effect at cycle 2, so the DCO runs 5/M
+                                 times as fast until then and the reference moves by the change of divider delay
+                                 at cycle 3. The I phase then stays where a divider already at M would hold it.
 slew_ps                          Mean fall of the error per cycle from the first decision to t63.
-limit_pp_ps,                     Peak-to-peak of the output phase over 4096 cycles after 512 cycles from the preset
-limit_nogear_pp_ps               start, noiseless, with the gear on and off.
+limit_pp_ps,                     Peak-to-peak of the output phase over 4096 cycles after 512 cycles from the
+limit_nogear_pp_ps               preset start, noiseless, with the gear on and off.
 phase_step_overshoot_ps          From lock (512 cycles after the preset start, noiseless), the reference moves
-                                 later by 30, 50 or 100 ps of either sign, which moves the phase error by minus the
-                                 step. The overshoot is the largest excursion of the unwrapped phase error past its
-                                 mean over the 64 cycles before the step, on the side opposite to the step's first
-                                 error, over the 512 cycles after it, and 0 if it never passes. The figure is the
-                                 worst of the six steps with the gear on. It includes the limit cycle's own swing.
-phase_step_overshoot_nogear_ps   The worst of the same steps with the gear off, over the runs that held lock. Without
-                                 the gear a long step runs into the 48-decision rule and searches again, and such a
-                                 run is counted in phase_step_nogear_runs_unlocked instead.
-phase_step_frequency_error_ppm   Largest DCO frequency error against the target over the six steps with the gear on,
-                                 from the step to the end of the run.
+                                 later by 30, 50 or 100 ps of either sign, which moves the phase error by minus
+                                 the step. The overshoot is the largest excursion of the unwrapped phase error
+                                 past its mean over the 64 cycles before the step, on the side opposite to the
+                                 step's first error, over the 512 cycles after it, and 0 if it never passes. The
+                                 figure is the worst of the six steps with the gear on. It includes the limit
+                                 cycle's own swing.
+phase_step_overshoot_nogear_ps   The worst of the same steps with the gear off, over the runs that held lock.
+                                 Without the gear a long step runs into the 48-decision rule and searches again,
+                                 and such a run is counted in phase_step_nogear_runs_unlocked instead.
+phase_step_frequency_error_ppm   Largest DCO frequency error against the target over the six steps with the gear
+                                 on, from the step to the end of the run.
+phase_step_runs_unlocked,        The step runs in which lock fell or lol rose after the step, with the gear on
+phase_step_nogear_runs_unlocked  and off.
+phase_<s><size>_overshoot_ps     Each step's own overshoot, s being p or m for its sign and _nogear marking the
+                                 gear off (phase_m100_nogear_overshoot_ps).
 drift_lol_events                 Over six temperature ramps (M = 4, 5, 6, -40 to 125 C and back, 165 degrees in
                                  25,000 cycles), the rising edges of lol, the entries of the QFD net count beyond
                                  -1 to +1 and the returns to BAND, added up from the start of each ramp.
 drift_phase_error_ps             Largest phase error at the detector over the same ramps.
 supply_step_max_mv               Largest supply step, in mV at the corner's vdd, applied in lock, that causes no
                                  slip, the worse of a rise and a fall (supply_step_max_pct in percent of vdd).
-dco_fom_dbc_hz                   :math:`10\log(a_{th}/\Delta f^2) - 20\log(f_0/\Delta f) + 10\log(P/1\,\mathrm{mW})` at
-                                 the 5.0 GHz code, P being the DCO's own supply power there.
-rj_rms_ps                        Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window, linear
-                                 trend removed), with the bins where the noiseless run has a line (more than a tenth
-                                 of the noisy run's local median, widened by three bins) replaced by that median,
-                                 integrated from 10 kHz to 125 MHz.
+dco_fom_dbc_hz                   :math:`10\log(a_{th}/\Delta f^2) - 20\log(f_0/\Delta f) +
+                                 10\log(P/1\,\mathrm{mW})` at the 5.0 GHz code, P being the DCO's own supply
+                                 power there.
+rj_rms_ps                        Phase noise of the output in lock over :math:`2^{16}` cycles (Hann window,
+                                 linear trend removed), with the bins where the noiseless run has a line (more
+                                 than a tenth of the noisy run's local median, widened by three bins) replaced by
+                                 that median, integrated from 10 kHz to 125 MHz.
 rj_floor_ps                      The same with every source at 1% of its power (0.1 of its amplitude).
 rj_<source>_alone_ps             The same with one source alone.
 rj_<source>_ps                   That source's share, rj_<source>_alone_ps with rj_floor_ps removed in quadrature
