@@ -440,7 +440,8 @@ Results
 All figures are from the model, on parameters measured on the schematic, in
 ``signoff sim signoff/weavelock.toml model --corner <corner>`` at commit 047bbdb, one corner after the
 other on the AMD EPYC machine of eight cores while other benches ran beside it. Every run exited 0 and
-every row of the bench was met at every corner.
+every row of the bench was met at every corner. The same runs at c2656dd, whose bench code is the same,
+gave every figure again exactly, in 2.86, 2.67 and 3.07 CPU minutes.
 
 ===============================  ==========  ==========  ==========  ====================================
 Figure                           typical     slow        fast        Note
