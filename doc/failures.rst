@@ -341,3 +341,12 @@ and each stage's delay follows its own devices. Both clock paths alone (out_buff
 by 1.1 to 2.1 degrees, growing with frequency as a fixed skew does. A fixed trim load on stages 1 and 3
 moves every seed's lag alike, so it can correct only the mean over the seeds (-1.6 to 0.1 degrees, small
 beside a spread of 4.5 to 6.2 degrees), and it was not added. There is no fix yet, and the row is open.
+
+The model's gear-off runs had the gear on
+-----------------------------------------
+
+The model bench turned the gear off for its second 20 ps step and limit-cycle run by writing HOP in cycle 0.
+The reset synchroniser holds the registers in reset for the first two edges after release, so the write was
+lost and HOP still read 0x0cd2 with the gear enabled. Every gear-off figure therefore equalled its gear-on
+figure. HOP is now written in cycle 2 and read back, and the bench fails unless it reads the gear off (and
+the gear-on runs read it on). A HOP write before cycle 2 is refused.
