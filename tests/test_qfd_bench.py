@@ -181,3 +181,95 @@ def test_no_onset_in_the_range_prints_no_figure_and_fails(tmp_path, monkeypatch,
     out, err = capsys.readouterr()
     assert "up_onset_pct" not in out
     assert "no up onset up to +30%" in err
+
+
+# row figures
+
+SIGN_TABLE = {-25: 4, -20: 4, -15: 4, -10: 3, -5: 2, -2: 2, 2: -2, 5: -2, 10: -3, 15: -4, 20: -4, 25: -4}
+FAR_TABLE = {"net_m60_a": 7, "net_m60_b": 9, "net_m50_a": 9, "net_m40_a": 9, "net_m30_a": 9, "net_p30_a": 7,
+             "net_p30_b": 11, "net_p40_a": 7, "net_p40_b": 9, "net_p50_a": 9, "net_p75_a": 9, "net_p100_a": 10,
+             "net_p100_b": 10, "net_p125_a": 5, "net_p125_b": 5, "net_p150_a": 9}
+
+
+def table_nets(**changes):
+    nets = {qfd.point_name(error): net for error, net in SIGN_TABLE.items()} | FAR_TABLE
+    return nets | changes
+
+
+def test_table_nets_hold_exactly_the_grid():
+    assert set(table_nets()) == {point.name for point in qfd.grid_points()}
+
+
+def test_sign_figure_of_the_measured_table():
+    assert qfd.sign_net_min(table_nets()) == 2
+
+
+def test_swapped_detector_outputs_give_a_negative_sign_figure():
+    swapped = {name: -net for name, net in table_nets().items()}
+    assert qfd.sign_net_min(swapped) == -4
+
+
+@pytest.mark.parametrize("name, net, figure", [("net_p10", 3, -3), ("net_m10", -3, -3), ("net_p2", 0, 0)])
+def test_one_sign_point_the_wrong_way_sets_the_sign_figure(name, net, figure):
+    assert qfd.sign_net_min(table_nets(**{name: net})) == figure
+
+
+@pytest.mark.parametrize("low, high", [("net_m25", "net_p25"), ("net_p25", "net_m25")])
+def test_sign_figure_is_the_least_from_either_side(low, high):
+    changes = {low: 1 if low.startswith("net_m") else -1, high: 6 if high.startswith("net_m") else -6}
+    nets = table_nets(**changes)
+    assert qfd.sign_net_min(nets) == 1
+    assert qfd.sign_net_min(dict(reversed(list(nets.items())))) == 1
+
+
+def test_sign_figure_ignores_the_far_points():
+    assert qfd.sign_net_min(table_nets(net_p30_a=-9, net_m60_b=-9)) == 2
+
+
+def test_far_figure_of_the_measured_table():
+    assert qfd.far_net_up_min(table_nets()) == 5
+
+
+@pytest.mark.parametrize("low, high", [("net_p125_a", "net_p125_b"), ("net_p125_b", "net_p125_a"),
+                                       ("net_m60_a", "net_p150_a"), ("net_p150_a", "net_m60_a")])
+def test_far_figure_is_the_least_over_points_and_phases(low, high):
+    nets = table_nets(**{low: 2, high: 12})
+    assert qfd.far_net_up_min(nets) == 2
+    assert qfd.far_net_up_min(dict(reversed(list(nets.items())))) == 2
+
+
+def test_a_far_point_reading_down_gives_a_negative_far_figure():
+    assert qfd.far_net_up_min(table_nets(net_m30_a=-9)) == -9
+
+
+def test_far_figure_ignores_the_sign_points():
+    assert qfd.far_net_up_min(table_nets(net_p25=-8, net_m2=-8)) == 5
+
+
+@pytest.mark.parametrize("figure, name", [(qfd.sign_net_min, "net_p5"), (qfd.far_net_up_min, "net_p125_b")])
+@pytest.mark.parametrize("net", [None, "2", 2.5, True, float("nan")])
+def test_a_garbled_net_fails(figure, name, net):
+    with pytest.raises(ValueError, match=name):
+        figure(table_nets(**{name: net}))
+
+
+@pytest.mark.parametrize("figure, name", [(qfd.sign_net_min, "net_m2"), (qfd.sign_net_min, "net_p25"),
+                                          (qfd.far_net_up_min, "net_m60_b"), (qfd.far_net_up_min, "net_p150_a")])
+def test_a_missing_point_fails(figure, name):
+    nets = table_nets()
+    del nets[name]
+    with pytest.raises(ValueError, match=name):
+        figure(nets)
+
+
+def test_the_rows_grid_prints_both_figures(tmp_path, monkeypatch, capsys):
+    nets = table_nets(net_p15=-1, net_p100_b=3)
+    monkeypatch.setattr(qfd.spice, "run_folder", lambda bench: tmp_path)
+    monkeypatch.setattr(qfd, "run_points", lambda folder, points, workers: {
+        point.name: (nets[point.name], 0.002) for point in points})
+    monkeypatch.setattr(qfd.sys, "argv", ["qfd"])
+    qfd.main()
+    out = capsys.readouterr().out
+    assert "\nsign_net_min = 1\n" in out
+    assert "\nfar_net_up_min = 3\n" in out
+    assert "\npower_mw = 0.0020\n" in out

@@ -225,6 +225,27 @@ def sweep_points():
             for error in FAR_ERRORS if len(far_phases(error)) == 1 for tag, phase in SWEEP_PHASES.items()]
 
 
+# row figures
+
+def point_net(nets, name):
+    if name not in nets:
+        raise ValueError(f"no net for {name}")
+    net = nets[name]
+    if isinstance(net, bool) or not isinstance(net, (int, np.integer)):
+        raise ValueError(f"{name}: net {net!r} is not a count")
+    return int(net)
+
+
+def sign_net_min(nets):
+    """Least net in the right direction over the sign points: up below zero error, down above it."""
+    return min(point_net(nets, point_name(error)) * (-1 if error > 0 else 1) for error in SIGN_ERRORS)
+
+
+def far_net_up_min(nets):
+    """Least net over every far point and phase of the grid."""
+    return min(point_net(nets, point.name) for point in grid_points() if point.error in FAR_ERRORS)
+
+
 # runs
 
 def net_count(folder, name):
@@ -289,10 +310,8 @@ def main():
 
     if arguments.grid == "rows":
         # row figures
-        sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
-        far = [nets[point.name] for point in points if point.error in FAR_ERRORS]
-        print(f"sign_net_min = {int(min(sign_right))}")
-        print(f"far_net_up_min = {int(min(far))}")
+        print(f"sign_net_min = {sign_net_min(nets)}")
+        print(f"far_net_up_min = {far_net_up_min(nets)}")
         print(f"power_mw = {np.mean([power for _, power in results.values()]):.4f}")
     elif arguments.grid == "onset":
         # onset figure
