@@ -94,15 +94,27 @@ def fake_run(failures, log_text):
     return run, decks
 
 
-def test_a_point_that_stops_on_a_small_step_runs_again_at_the_default(tmp_path, monkeypatch):
-    run, decks = fake_run(1, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
+def deck_step(deck):
+    options = re.search(r"(?m)^\.options (.*)$", deck)[1]
+    max_step = float(re.search(r"(?m)^\.tran 1p \S+ 0 (\S+) uic$", deck)[1])
+    return qfd.Step(options, max_step)
+
+
+@pytest.mark.parametrize("failures", [0, 1, 2])
+def test_a_point_that_stops_on_a_small_step_runs_again_one_step_finer(tmp_path, monkeypatch, failures):
+    run, decks = fake_run(failures, "doAnalyses: TRAN:  Timestep too small; time = 5.7e-08")
     monkeypatch.setattr(qfd.spice, "run", run)
     monkeypatch.setattr(qfd, "net_count", lambda folder, name: (3, 0.0))
     assert qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b")) == (3, 0.0)
-    assert [f".options {step.options}\n" in deck for deck, step in zip(decks, (qfd.STEP, qfd.RETRY))] == [True, True]
+    assert [deck_step(deck) for deck in decks] == list(qfd.STEPS[:failures + 1])
 
 
-@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (2, "Timestep too small")])
+def test_steps_get_finer():
+    assert [step.max_step for step in qfd.STEPS] == sorted((step.max_step for step in qfd.STEPS), reverse=True)
+    assert len(set(qfd.STEPS)) == len(qfd.STEPS)
+
+
+@pytest.mark.parametrize("failures, log_text", [(1, "Error: no such vector"), (3, "Timestep too small")])
 def test_other_failures_and_a_second_stop_still_fail(tmp_path, monkeypatch, failures, log_text):
     run, _ = fake_run(failures, log_text)
     monkeypatch.setattr(qfd.spice, "run", run)
@@ -111,9 +123,8 @@ def test_other_failures_and_a_second_stop_still_fail(tmp_path, monkeypatch, fail
         qfd.run_point(tmp_path, qfd.Point(30, 135, 14, "net_p30_b"))
 
 
-@pytest.mark.parametrize("step", ["STEP", "RETRY"])
+@pytest.mark.parametrize("step", qfd.STEPS)
 def test_deck_takes_the_step_asked_for(step):
-    step = getattr(qfd, step)
     text = qfd.deck(40, 10, 8, "net_p40_a", step)
     assert f"\n.options {step.options}\n" in text
     assert re.search(r"(?m)^\.tran 1p \S+ 0 (\S+) uic$", text)[1] == f"{step.max_step:g}"
@@ -273,3 +284,13 @@ def test_the_rows_grid_prints_both_figures(tmp_path, monkeypatch, capsys):
     assert "\nsign_net_min = 1\n" in out
     assert "\nfar_net_up_min = 3\n" in out
     assert "\npower_mw = 0.0020\n" in out
+
+
+@pytest.mark.parametrize("cycles", [3, 8, 14, 26])
+def test_a_run_reads_one_edge_more_than_its_cycles_and_ends_just_after_the_last(cycles):
+    stop = float(re.search(r"(?m)^\.tran 1p (\S+) ", qfd.deck(-2, 45, cycles, "net_m2"))[1])
+    edges = [qfd.FIRST_EDGE + k * qfd.PERIOD for k in range(cycles + 10)]
+    read = [edge for edge in edges[qfd.SKIP_CYCLES:] if edge + qfd.EDGE < stop]
+    assert len(read) == cycles + 1
+    assert stop - read[-1] == pytest.approx(qfd.TAIL)
+    assert qfd.EDGE < qfd.TAIL < qfd.PERIOD / 2

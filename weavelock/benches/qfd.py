@@ -17,13 +17,16 @@ EDGE = 20e-12
 SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
+TAIL = 50e-12
 
-# time step
+# time steps, coarsest first
 # chgtol sits below one wire load's charge, because at the default the step outruns the TSPC
-# stack nodes. trtol 20 can still stop on "timestep too small", so such a point runs again at RETRY.
+# stack nodes. A 150 ps ceiling, trtol 28 or chgtol 1e-16 stop on "timestep too small" at node ref,
+# so a point that stops here runs again one step finer.
 Step = namedtuple("Step", "options max_step")
-STEP = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
-RETRY = Step("method=trap chgtol=1e-17", 50e-12)
+STEPS = (Step("method=trap chgtol=1e-17 trtol=20", 100e-12),
+         Step("method=trap chgtol=1e-17 trtol=20", 50e-12),
+         Step("method=trap chgtol=1e-17", 50e-12))
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # sign points, x in percent
@@ -106,12 +109,12 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles, name, step=STEP):
+def deck(error, phase, cycles, name, step=STEPS[0]):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
     i_rise = FIRST_EDGE - phase / 360 * feedback_period
-    stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.1) * PERIOD
+    stop = FIRST_EDGE + (cycles + SKIP_CYCLES) * PERIOD + TAIL
     return "\n".join([
         f"* weavelock qfd bench, x = {error:+d} %, I at {phase:g} degrees",
         spice.header_text(),
@@ -265,13 +268,15 @@ def run_point(folder, point):
     error, phase, cycles, name = point
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    try:
-        spice.run(deck(error, phase, cycles, name), folder, name)
-    except spice.SimulationFailed:
-        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
-            raise
-        print(f"{name}: timestep too small at {STEP.options}, rerun at {RETRY.options}", file=sys.stderr)
-        spice.run(deck(error, phase, cycles, name, RETRY), folder, name)
+    for step, finer in zip(STEPS, STEPS[1:] + (None,)):
+        try:
+            spice.run(deck(error, phase, cycles, name, step), folder, name)
+            break
+        except spice.SimulationFailed:
+            if finer is None or "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+                raise
+            print(f"{name}: timestep too small at {step.options} and {step.max_step:g} s, "
+                  f"rerun at {finer.options} and {finer.max_step:g} s", file=sys.stderr)
     return net_count(folder, name)
 
 
