@@ -11,10 +11,28 @@ def test_point_names_carry_sign_and_phase():
     assert qfd.point_name(25) == "net_p25"
 
 
-def test_small_errors_get_more_cycles():
-    assert qfd.sign_cycles(2) > qfd.sign_cycles(25)
-    assert qfd.sign_cycles(-10) == qfd.sign_cycles(10)
-    assert qfd.sign_cycles(2) >= qfd.SIGN_STEPS / 0.08
+@pytest.mark.parametrize("error, cycles", [(2, 19), (5, 8), (10, 6), (15, 5), (20, 4), (25, 3)])
+def test_sign_windows(error, cycles):
+    assert qfd.sign_cycles(error) == qfd.sign_cycles(-error) == cycles
+
+
+def steps_from_the_sign_phase(error, cycles):
+    quadrants = [qfd.sign_quadrant(error, sample) for sample in range(cycles + 2)]
+    return sum(1 for before, after in zip(quadrants, quadrants[1:]) if before != after)
+
+
+@pytest.mark.parametrize("error", qfd.SIGN_ERRORS)
+def test_sign_windows_keep_every_step_of_the_window_for_any_phase(error):
+    any_phase = math.ceil(qfd.SIGN_STEPS / (4 * abs(error) / 100)) + 1
+    assert qfd.sign_cycles(error) <= any_phase
+    assert steps_from_the_sign_phase(error, qfd.sign_cycles(error)) == steps_from_the_sign_phase(error, any_phase)
+    assert steps_from_the_sign_phase(error, qfd.sign_cycles(error)) >= qfd.SIGN_STEPS
+
+
+@pytest.mark.parametrize("error, samples", [(2, [0, 0, 0, 0, 0, 0, 0, 1]), (-2, [0, 0, 0, 0, 0, 0, 0, -1]),
+                                            (25, [0, 1, 2, 3, 4]), (-25, [0, -1, -2, -3, -4])])
+def test_sign_quadrant_moves_the_way_of_the_error(error, samples):
+    assert [qfd.sign_quadrant(error, sample) for sample in range(len(samples))] == samples
 
 
 def test_clock_source_crosses_half_way_at_the_asked_time():

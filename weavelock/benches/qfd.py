@@ -143,8 +143,20 @@ def deck(error, phase, cycles, name, step=STEPS[0]):
 
 
 def sign_cycles(error):
-    """Enough cycles for SIGN_STEPS quadrant steps at 4 |x| steps a cycle, and one more."""
-    return math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+    """Enough cycles for SIGN_STEPS quadrant steps from any phase, and one more.
+
+    From SIGN_PHASE the window then ends one quiet reading after the last step that it holds,
+    which drops the quiet tail of the small errors (19 cycles in place of 26 at 2%).
+    """
+    cycles = math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+    last = max(reading for reading in range(1, cycles + 2)
+               if sign_quadrant(error, reading) != sign_quadrant(error, reading - 1))
+    return min(cycles, last)
+
+
+def sign_quadrant(error, sample):
+    """Quadrant of I at a sign point's sample, counted from 0 at the first one."""
+    return (SIGN_PHASE * 100 + 360 * error * sample) // 9000
 
 
 def quadrant_step(error):
