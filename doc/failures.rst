@@ -328,3 +328,15 @@ dco_lo runs near band 0 aborted at fast
 At the fast corner, runs near band 0 with time steps of 8 to 9 ps ended in "timestep too small" after
 singular-matrix warnings inside a fine varactor. Steps of 6 ps and less ran, so no run of dco_lo in the dco
 bench takes a step above 5 ps.
+
+A later qfd start floated w1 again
+----------------------------------
+
+To save the settling cycle of every qfd point we started the runs one cycle later, with the window
+counter in state 100 and ``w1x`` high as a settled run leaves it. Every net at typical stayed the same,
+but ``w1`` again rose from 0 to 0.20 V (slow) and 0.26 V (fast) before the first edge, and at slow ``w2``
+sagged to 0.54 V and the counter went to 111 in place of 011 on the first falling edge. Setting the other
+46 QFD nodes to the levels of a settled run did not stop the rise. Keeping state 101 and starting the
+samples one cycle later moved the guard's window one sample later and changed the nets at +100% and
++125% (9 against 10, 3 against 5). The bench keeps its start, and the cut was dropped
+(doc/blocks/detectors.rst, CPU time).

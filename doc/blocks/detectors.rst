@@ -354,9 +354,13 @@ ngspice runs. Under signoff it runs one point at a time.
 Windows and start phases
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-The small errors run long enough for two quadrant steps from any phase and one more cycle (26 cycles at
-2%, 3 at 25%). The sampled phase of I moves by 4x quadrants a cycle, so each far point steps by the two
-whole numbers of quadrants around 4x modulo 4. A step of one quadrant forward is fast (down), two is a
+The small errors run long enough for two quadrant steps from any phase and one more cycle (3 cycles at
+25%). At 2% and 5% such a window ends in a run of quiet readings, so from 45 degrees the run stops one
+reading after the last step that the full window holds. That gives 19 cycles in place of 26 at 2% and 8
+in place of 11 at 5%, and every sign point counts the same steps as over the full window.
+
+The sampled phase of I moves by 4x quadrants a cycle, so each far point steps by the two whole numbers of
+quadrants around 4x modulo 4. A step of one quadrant forward is fast (down), two is a
 double step (hold, up), three is one back (slow, up), and none gives nothing. That sets the far windows
 and phases:
 
@@ -399,13 +403,15 @@ point's net and ``up_onset_pct`` (Onset above +25%).
 Time step
 ^^^^^^^^^
 
-Every run uses trap integration with a 50 ps maximum step, a charge tolerance of 1e-17 C and trtol = 20.
-With the default charge tolerance the step outruns the TSPC stack nodes and ngspice stops with "timestep
-too small". trtol = 20 (the default is 7) takes about 30% fewer Newton iterations, and a point that still
-stops that way runs again at the default.
+Every run uses trap integration with a 100 ps maximum step, a charge tolerance of 1e-17 C and trtol = 20,
+and it ends 50 ps after the reference edge of its last reading. With the default charge tolerance the step
+outruns the TSPC stack nodes and ngspice stops with "timestep too small". trtol = 20 (the default is 7)
+takes about 30% fewer Newton iterations. A point that still stops that way runs again with a 50 ps
+ceiling, and then once more at the default trtol.
 
-A coarser step was tried and is not used. With trtol = 40 and a 100 ps ceiling the slow corner gave the
-same count at every point that ran through, in 27% fewer time points. The table compares both steps
+Before commit e132bf0 the ceiling was 50 ps. An earlier coarser step was tried and not used. With trtol =
+40 and a 100 ps ceiling the slow corner gave the same count at every point that ran through, in 27% fewer
+time points. The table compares both steps
 there. The fine column is ``SIGNOFF_CORNER=slow python3 -m weavelock.benches.qfd --grid rows --step fine
 --workers 2`` at commit 981a78d, and the coarse column is ``signoff sim signoff/weavelock.toml qfd
 --corner slow`` at commit f191af7, both on the schematic. ``net_p30_a`` and ``net_p100_b`` stopped with
@@ -435,7 +441,7 @@ net_p25       -4      -4          net_p100_a    10      10
 
 At the other corners the coarse step stopped far more often, on node ``ref``, and every stopped point
 ran again at a finer step. At typical 12 of the 26 points stopped, and the run took 11.34 CPU minutes
-against 7.66 at the fine step (Measured figures). At fast 19 of the first 21 points stopped, and the run
+against 7.66 at the fine step (the run of 1478ea9). At fast 19 of the first 21 points stopped, and the run
 was ended there. Even at slow the coarse run took 7.77 CPU minutes against 7.14 at the fine step, in runs
 that shared the machine with other benches.
 
@@ -443,12 +449,76 @@ Looser settings stop sooner. At slow the bench at commit 981a78d, with reltol = 
 40, stopped at 6 of the 28 points, and in the single-point trials reltol = 5e-3, trtol = 70 and a 200 ps
 ceiling stopped at most points tried.
 
+CPU time
+^^^^^^^^
+
+Almost all of the bench's CPU time is ngspice, and it follows the number of time points, about 4 ms each
+on the AMD EPYC machine. A reference cycle takes 150 to 250 of them, and most sit within 150 ps of an
+edge of the three pulse sources, because after every breakpoint ngspice cuts the step to a tenth and
+drops to first order. At commit b2b3d19 the grid took 73,330 time points at typical. The six 14-cycle far
+points took 35% of them and the two 2% points 14%. In the runs at the 100 ps ceiling the two cycles before
+the first reading took 19%.
+
+Three cuts are kept. They leave every net and both row figures exactly as they were at all three corners
+(Measured figures), so they stay inside any spread over start phases.
+
+- The ceiling went from 50 to 100 ps, with the finer steps behind it for a point that stops. All 28 points
+  ran through at typical at 100 ps, in 60,834 time points against 73,330. At fast two points stopped and
+  ran again (``net_p75_a`` once, ``net_p30_b`` twice), against four points at the old step.
+- Each run ends 50 ps after its last read edge in place of 400 ps, which saves about 550 time points.
+- The sign windows at 2% and 5% end one quiet reading after their last step (Windows and start phases).
+
+The cuts below were tried and not kept. Unless stated, each was a hand run of single points at typical on
+the schematic, from the deck of commit b2b3d19 with the change named.
+
+=====================================  ========================================================
+Cut                                    Result
+=====================================  ========================================================
+150 ps ceiling                         stopped with "timestep too small" on node ``ref`` at
+                                       ``net_p2`` and ``net_p125_b``, the first two points tried
+200 ps ceiling                         stopped on ``ref`` at all five points tried (``net_p2``,
+                                       ``net_p125_b``, ``net_p30_a``, ``net_m60_a``,
+                                       ``net_p150_a``), and with rshunt = 1e12 at all three tried
+chgtol = 1e-16 at 100 ps               stopped on ``ref`` at the same five points
+trtol = 28 at 100 ps                   stopped on ``ref`` at ``net_p125_b`` (on the deck that
+                                       starts one cycle later, below)
+vntol = 1e-5, abstol = 1e-11           0.8% fewer time points at ``net_p2`` (on the same deck)
+KLU, or five saved vectors             the two, run side by side at ``net_p2`` and
+                                       ``net_p125_b``, took the same CPU time to 2%; neither was
+                                       run beside the plain deck
+several points in one ngspice run      not built, because a run starts in 0.11 CPU seconds (the
+                                       deck with a 2 ps transient), about 3 s for the grid
+start one cycle later, window          every net unchanged at typical in 7.6% fewer time points,
+counter in state 100                   but ``w1`` floats up to 0.20 V (slow) and 0.26 V (fast)
+                                       before the first edge, and at slow ``w2`` sagged to 0.54 V
+                                       and the counter (w2 w1 w0) went to 111 in place of 011 on
+                                       the first falling edge; setting the other 46 QFD nodes
+                                       to the levels of a settled run did not stop the float
+start one cycle later, window          +100%: 9 and 9 against 10 and 10, +125%: 3 and 3 against
+counter in state 101                   5 and 5, because the guard's window then opens one sample
+                                       later
+smooth edges on I and Q                a behavioural tanh edge of 20 ps with no breakpoints stopped
+                                       at 0.5 ns
+I, Q and ref from sine sources         stopped at the first transition, also at the two finer
+through two inverters of the kit       steps (``net_m60_a``)
+8 cycles at +30, +100 and +125%        not run, because the first nine readings of the 14-cycle
+                                       runs already give +30%: 1 and 5 against 7 and 11, +100%: 5
+                                       and 6 against 10 and 10, +125%: 3 and 3 against 5 and 5
+=====================================  ========================================================
+
+The far windows stay as they are. At 8 cycles the points that run 14 would move outside the spread of
+their two start phases, and +125%, which sets ``far_net_up_min``, reads 5 from both. The 8-cycle points
+read up in every cycle from every phase tried, so any shorter window lowers their net below the one value
+that all phases give. The shorter starts were run from copies of the deck with the start levels and the
+I phase changed, so that the first edge of the run takes the first step.
+
 Measured figures
 ----------------
 
-All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml qfd --corner NAME`` at
-commit 1478ea9 for typical, slow (SS, 0.665 V, 125 C) and fast (FF, 0.735 V, -40 C), the three run side by
-side. Nets are up less down.
+All figures are from the schematic, in the runs ``signoff sim signoff/weavelock.toml qfd --corner NAME
+--out build/signoff/qfd-NAME`` at commit ad0e1df for typical, slow (SS, 0.665 V, 125 C) and fast (FF,
+0.735 V, -40 C). Nets are up less down. Every net is the same as at commit b2b3d19, before the cuts in CPU
+time, in runs of the same command at the three corners, and as in the earlier runs at 1478ea9.
 
 ============  =======  =====  =====     ============  =======  =====  =====
 Point         typical  slow   fast      Point         typical  slow   fast
@@ -471,26 +541,40 @@ net_p25       -4       -4     -4        net_p100_a    10       10     8
                                         net_p150_a    9        9      9
 ============  =======  =====  =====     ============  =======  =====  =====
 
-==============================  =======  =======  =======  ============
-Figure                          typical  slow     fast     Limit
-==============================  =======  =======  =======  ============
-sign_net_min                    2        2        2        at least 1
-far_net_up_min                  5        5        5        at least 1
-power_mw                        0.0024   0.0024   0.0026
-CPU minutes (user and system)   7.66     7.14     8.72
-wall minutes                    9.7      9.1      10.8
-points run again at default     1        0        4
-==============================  =======  =======  =======  ============
+The second table gives the row figures and the cost at ad0e1df, with the runs of b2b3d19 beside them.
+CPU minutes are user and system time of the whole ``signoff sim`` command as GNU time gives them, on the
+AMD EPYC machine (8 cores) with other benches running beside it, the load average between 7 and 11. Each
+corner of b2b3d19 ran at the same time as a run of the cut bench (typical beside commit e132bf0, which
+took 4.09 CPU minutes, slow beside the typical run below, fast beside the fast run below), so each pair
+shared the same load. An earlier typical run of b2b3d19 under a heavier load took 6.03 CPU minutes.
+
+==============================  =======  =======  =======  =======  =======  =======  ============
+Figure                          typical  slow     fast     typical  slow     fast     Limit
+                                ad0e1df  ad0e1df  ad0e1df  b2b3d19  b2b3d19  b2b3d19
+==============================  =======  =======  =======  =======  =======  =======  ============
+sign_net_min                    2        2        2        2        2        2        at least 1
+far_net_up_min                  5        5        5        5        5        5        at least 1
+power_mw                        0.0024   0.0024   0.0026   0.0024   0.0024   0.0026
+CPU minutes (user and system)   4.04     4.06     4.42     4.90     4.80     5.72
+wall minutes                    4.0      4.1      4.4      5.1      4.8      5.7
+time points                     57,283   58,280   57,777   73,330   72,999   76,189
+points run again                0        0        2        1        0        4
+==============================  =======  =======  =======  =======  =======  =======  ============
+
+Over the three corners the cut bench takes 12.52 CPU minutes against 15.42, or 0.81, and 0.78 of the time
+points (a run that stopped and ran again counts only its last time points). That is short of the two
+thirds that the CI budget asks of this bench. The windows and the grid that are left hold every figure,
+and the cuts that would go further either stop ngspice or move a net (CPU time).
 
 The weakest far point is +125%, where the rotation reads a fast step every cycle, so the up pulses come
 only from the guard's holds, one for each window of eight cycles.
 
-The CPU minutes are user and system time of the whole ``signoff sim`` run, as GNU time gives them, with other benches sharing the machine. Before this grid, the bench ran 46 points (the onset
-points, both phases everywhere, 14 cycles at every far point) at the same step on three workers, and the
-same command at typical took 23.41 CPU minutes at commit 36af14f. The grid above takes 0.33 of that at
-typical. Of the 15.75 CPU minutes saved, the onset points account for about 7 to 8 (their own run takes
-8.13 at typical, Onset above +25%), and the far points that run from one phase or over 8 cycles for the
-rest.
+Before the grid of 1478ea9, the bench ran 46 points (the onset points, both phases everywhere, 14 cycles
+at every far point) at the 50 ps ceiling on three workers, and the same command at typical took 23.41 CPU
+minutes at commit 36af14f. The grid of 1478ea9 took 7.66 CPU minutes at typical, 0.33 of that, and 7.14
+and 8.72 at slow and fast, on a machine shared with other benches. Of the 15.75 CPU minutes saved, the
+onset points account for about 7 to 8 (their own run takes 8.13 at typical, Onset above +25%), and the far
+points that run from one phase or over 8 cycles for the rest.
 
 Model parameters
 ----------------

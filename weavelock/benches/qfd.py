@@ -21,8 +21,8 @@ TAIL = 50e-12
 
 # time steps, coarsest first
 # chgtol sits below one wire load's charge, because at the default the step outruns the TSPC
-# stack nodes. A 150 ps ceiling, trtol 28 or chgtol 1e-16 stop on "timestep too small" at node ref,
-# so a point that stops here runs again one step finer.
+# stack nodes. A 150 ps ceiling, trtol 28 or chgtol 1e-16 stop on "timestep too small" at node
+# ref, and 100 ps stops at a few points at fast, which then run again one step finer.
 Step = namedtuple("Step", "options max_step")
 STEPS = (Step("method=trap chgtol=1e-17 trtol=20", 100e-12),
          Step("method=trap chgtol=1e-17 trtol=20", 50e-12),
@@ -145,8 +145,8 @@ def deck(error, phase, cycles, name, step=STEPS[0]):
 def sign_cycles(error):
     """Enough cycles for SIGN_STEPS quadrant steps from any phase, and one more.
 
-    From SIGN_PHASE the window then ends one quiet reading after the last step that it holds,
-    which drops the quiet tail of the small errors (19 cycles in place of 26 at 2%).
+    The run still stops one quiet reading after the last step that this window holds from
+    SIGN_PHASE, which cuts the quiet tail at small errors (19 cycles at 2%).
     """
     cycles = math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
     last = max(reading for reading in range(1, cycles + 2)
@@ -167,20 +167,13 @@ def quadrant_step(error):
 def far_cycles(error):
     """Short window where a slow or double step comes at least every other cycle.
 
-    Between steps of 1 and 2 that holds when half or more are double, and steps of 2 and 3
-    are all slow or double. Elsewhere (+30%, where a double step comes every fifth cycle, and
-    +100% and +125%, where only the guard's hold gives up) the first up can come 5 cycles
-    late, so those points keep the long window.
+    Elsewhere (+30%, +100% and +125%) the first up can come 5 cycles late.
     """
     return SHORT_CYCLES if 150 <= quadrant_step(error) <= 300 else FAR_CYCLES
 
 
 def far_phases(error):
-    """Phase a alone where every step is slow or double, so every cycle reads up from any phase.
-
-    The sweep grid ran these six points from four more phases at the slow corner, and every
-    run read up in every cycle, as phase a does.
-    """
+    """Phase a alone where every step is slow or double, so every cycle reads up from any phase."""
     if 200 <= quadrant_step(error) <= 300:
         return {"a": FAR_PHASES["a"]}
     return FAR_PHASES
