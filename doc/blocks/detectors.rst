@@ -488,19 +488,20 @@ KLU, or five saved vectors             the two, run side by side at ``net_p2`` a
                                        run beside the plain deck
 several points in one ngspice run      not built, because a run starts in 0.11 CPU seconds (the
                                        deck with a 2 ps transient), about 3 s for the grid
-start one cycle later, window          every net unchanged at typical in 7.6% fewer time points,
-counter in state 100                   but ``w1`` floats up to 0.20 V (slow) and 0.26 V (fast)
+later start, counter in state 100      every net unchanged at typical in 7.6% fewer time points,
+                                       but ``w1`` floats up to 0.20 V (slow) and 0.26 V (fast)
                                        before the first edge, and at slow ``w2`` sagged to 0.54 V
                                        and the counter (w2 w1 w0) went to 111 in place of 011 on
                                        the first falling edge; setting the other 46 QFD nodes
                                        to the levels of a settled run did not stop the float
-start one cycle later, window          +100%: 9 and 9 against 10 and 10, +125%: 3 and 3 against
-counter in state 101                   5 and 5, because the guard's window then opens one sample
+later start, counter in state 101      +100%: 9 and 9 against 10 and 10, +125%: 3 and 3 against
+                                       5 and 5, because the guard's window then opens one sample
                                        later
 smooth edges on I and Q                a behavioural tanh edge of 20 ps with no breakpoints stopped
                                        at 0.5 ns
-I, Q and ref from sine sources         stopped at the first transition, also at the two finer
-through two inverters of the kit       steps (``net_m60_a``)
+sines through two kit inverters        I, Q and ref from sine sources through two inverters of
+                                       the kit stopped at the first transition, also at the two
+                                       finer steps (``net_m60_a``)
 8 cycles at +30, +100 and +125%        not run, because the first nine readings of the 14-cycle
                                        runs already give +30%: 1 and 5 against 7 and 11, +100%: 5
                                        and 6 against 10 and 10, +125%: 3 and 3 against 5 and 5
@@ -509,7 +510,7 @@ through two inverters of the kit       steps (``net_m60_a``)
 The far windows stay as they are. At 8 cycles the points that run 14 would move outside the spread of
 their two start phases, and +125%, which sets ``far_net_up_min``, reads 5 from both. The 8-cycle points
 read up in every cycle from every phase tried, so any shorter window lowers their net below the one value
-that all phases give. The shorter starts were run from copies of the deck with the start levels and the
+that all phases give. The later starts were run from copies of the deck with the start levels and the
 I phase changed, so that the first edge of the run takes the first step.
 
 Measured figures
