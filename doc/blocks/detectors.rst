@@ -507,11 +507,15 @@ sines through two kit inverters        I, Q and ref from sine sources through tw
                                        and 6 against 10 and 10, +125%: 3 and 3 against 5 and 5
 =====================================  ========================================================
 
-The far windows stay as they are. At 8 cycles the points that run 14 would move outside the spread of
-their two start phases, and +125%, which sets ``far_net_up_min``, reads 5 from both. The 8-cycle points
-read up in every cycle from every phase tried, so any shorter window lowers their net below the one value
-that all phases give. The later starts were run from copies of the deck with the start levels and the
-I phase changed, so that the first edge of the run takes the first step.
+The far windows stay as they are. To find the spread over start phases, the three 14-cycle points ran
+at typical from seven more phases (32.5, 55, 77.5, 180, 225, 270 and 315 degrees, commit e33437a, hand
+runs of single points through the bench's own ``run_point``). +100% read 10 and +125% read 5 from every one
+of them, as ``_a`` and ``_b`` do, so the spread of each is that one value. Both end on an up reading, and
+any shorter window reads less. +30% read from 7 to 15, with ``_a`` at the bottom, and every shorter window
+takes ``_a`` below 7. The 8-cycle points read up in every cycle from every phase tried, so any shorter
+window lowers their net below the one value that all phases give. The later starts in the table were run
+from copies of the deck with the start levels and the I phase changed, so that the first edge of the run
+takes the first step.
 
 Measured figures
 ----------------
