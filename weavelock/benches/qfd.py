@@ -22,7 +22,7 @@ TAIL = 50e-12
 # time steps, coarsest first
 # chgtol sits below one wire load's charge, because at the default the step outruns the TSPC
 # stack nodes. A 150 ps ceiling, trtol 28 or chgtol 1e-16 stop on "timestep too small" at node
-# ref, and 100 ps stops at a few points at fast, which then run again one step finer.
+# ref, and 100 ps stops at a few points, which then run again one step finer.
 Step = namedtuple("Step", "options max_step")
 STEPS = (Step("method=trap chgtol=1e-17 trtol=20", 100e-12),
          Step("method=trap chgtol=1e-17 trtol=20", 50e-12),
