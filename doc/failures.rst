@@ -350,3 +350,15 @@ The reset synchroniser holds the registers in reset for the first two edges afte
 lost and HOP still read 0x0cd2 with the gear enabled. Every gear-off figure therefore equalled its gear-on
 figure. HOP is now written in cycle 2 and read back, and the bench fails unless it reads the gear off (and
 the gear-on runs read it on). A HOP write before cycle 2 is refused.
+
+A later qfd start floated w1 again
+----------------------------------
+
+To save the settling cycle of every qfd point we started the runs one cycle later, with the window
+counter in state 100 and ``w1x`` high as a settled run leaves it. Every net at typical stayed the same,
+but ``w1`` again rose from 0 to 0.20 V (slow) and 0.26 V (fast) before the first edge, and at slow ``w2``
+sagged to 0.54 V and the counter went to 111 in place of 011 on the first falling edge. Setting the other
+46 QFD nodes to the levels of a settled run did not stop the rise. Keeping state 101 and starting the
+samples one cycle later moved the guard's window one sample later and changed the nets at +100% and
++125% (9 against 10, 3 against 5). The bench keeps its start, and the cut was dropped
+(doc/blocks/detectors.rst, CPU time).

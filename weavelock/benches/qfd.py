@@ -17,13 +17,16 @@ EDGE = 20e-12
 SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
 SKIP_CYCLES = 2
+TAIL = 50e-12
 
-# time step
+# time steps, coarsest first
 # chgtol sits below one wire load's charge, because at the default the step outruns the TSPC
-# stack nodes. trtol 20 can still stop on "timestep too small", so such a point runs again at RETRY.
+# stack nodes. A 150 ps ceiling, trtol 28 or chgtol 1e-16 stop on "timestep too small" at node
+# ref, and 100 ps stops at a few points, which then run again one step finer.
 Step = namedtuple("Step", "options max_step")
-STEP = Step("method=trap chgtol=1e-17 trtol=20", 50e-12)
-RETRY = Step("method=trap chgtol=1e-17", 50e-12)
+STEPS = (Step("method=trap chgtol=1e-17 trtol=20", 100e-12),
+         Step("method=trap chgtol=1e-17 trtol=20", 50e-12),
+         Step("method=trap chgtol=1e-17", 50e-12))
 JUNCTIONS = "asej='2 * 9.18e-16' adej='2 * 9.18e-16' psej='2 * 6.8e-8' pdej='2 * 6.8e-8'"
 
 # sign points, x in percent
@@ -106,12 +109,12 @@ def clock_source(name, node, frequency, rise_time):
             f"r{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def deck(error, phase, cycles, name, step=STEP):
+def deck(error, phase, cycles, name, step=STEPS[0]):
     """Detectors at one frequency error; I at phase (degrees) at the first reference edge."""
     feedback = F_REF * (1 + error / 100)
     feedback_period = 1 / feedback
     i_rise = FIRST_EDGE - phase / 360 * feedback_period
-    stop = FIRST_EDGE + (cycles + SKIP_CYCLES + 0.1) * PERIOD
+    stop = FIRST_EDGE + (cycles + SKIP_CYCLES) * PERIOD + TAIL
     return "\n".join([
         f"* weavelock qfd bench, x = {error:+d} %, I at {phase:g} degrees",
         spice.header_text(),
@@ -140,8 +143,20 @@ def deck(error, phase, cycles, name, step=STEP):
 
 
 def sign_cycles(error):
-    """Enough cycles for SIGN_STEPS quadrant steps at 4 |x| steps a cycle, and one more."""
-    return math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+    """Enough cycles for SIGN_STEPS quadrant steps from any phase, and one more.
+
+    The run still stops one quiet reading after the last step that this window holds from
+    SIGN_PHASE, which cuts the quiet tail at small errors (19 cycles at 2%).
+    """
+    cycles = math.ceil(SIGN_STEPS / (4 * abs(error) / 100)) + 1
+    last = max(reading for reading in range(1, cycles + 2)
+               if sign_quadrant(error, reading) != sign_quadrant(error, reading - 1))
+    return min(cycles, last)
+
+
+def sign_quadrant(error, sample):
+    """Quadrant of I at a sign point's sample, counted from 0 at the first one."""
+    return (SIGN_PHASE * 100 + 360 * error * sample) // 9000
 
 
 def quadrant_step(error):
@@ -152,20 +167,13 @@ def quadrant_step(error):
 def far_cycles(error):
     """Short window where a slow or double step comes at least every other cycle.
 
-    Between steps of 1 and 2 that holds when half or more are double, and steps of 2 and 3
-    are all slow or double. Elsewhere (+30%, where a double step comes every fifth cycle, and
-    +100% and +125%, where only the guard's hold gives up) the first up can come 5 cycles
-    late, so those points keep the long window.
+    Elsewhere (+30%, +100% and +125%) the first up can come 5 cycles late.
     """
     return SHORT_CYCLES if 150 <= quadrant_step(error) <= 300 else FAR_CYCLES
 
 
 def far_phases(error):
-    """Phase a alone where every step is slow or double, so every cycle reads up from any phase.
-
-    The sweep grid ran these six points from four more phases at the slow corner, and every
-    run read up in every cycle, as phase a does.
-    """
+    """Phase a alone where every step is slow or double, so every cycle reads up from any phase."""
     if 200 <= quadrant_step(error) <= 300:
         return {"a": FAR_PHASES["a"]}
     return FAR_PHASES
@@ -225,6 +233,27 @@ def sweep_points():
             for error in FAR_ERRORS if len(far_phases(error)) == 1 for tag, phase in SWEEP_PHASES.items()]
 
 
+# row figures
+
+def point_net(nets, name):
+    if name not in nets:
+        raise ValueError(f"no net for {name}")
+    net = nets[name]
+    if isinstance(net, bool) or not isinstance(net, (int, np.integer)):
+        raise ValueError(f"{name}: net {net!r} is not a count")
+    return int(net)
+
+
+def sign_net_min(nets):
+    """Least net in the right direction over the sign points: up below zero error, down above it."""
+    return min(point_net(nets, point_name(error)) * (-1 if error > 0 else 1) for error in SIGN_ERRORS)
+
+
+def far_net_up_min(nets):
+    """Least net over every far point and phase of the grid."""
+    return min(point_net(nets, point.name) for point in grid_points() if point.error in FAR_ERRORS)
+
+
 # runs
 
 def net_count(folder, name):
@@ -244,13 +273,15 @@ def run_point(folder, point):
     error, phase, cycles, name = point
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    try:
-        spice.run(deck(error, phase, cycles, name), folder, name)
-    except spice.SimulationFailed:
-        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
-            raise
-        print(f"{name}: timestep too small at {STEP.options}, rerun at {RETRY.options}", file=sys.stderr)
-        spice.run(deck(error, phase, cycles, name, RETRY), folder, name)
+    for step, finer in zip(STEPS, STEPS[1:] + (None,)):
+        try:
+            spice.run(deck(error, phase, cycles, name, step), folder, name)
+            break
+        except spice.SimulationFailed:
+            if finer is None or "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+                raise
+            print(f"{name}: timestep too small at {step.options} and {step.max_step:g} s, "
+                  f"rerun at {finer.options} and {finer.max_step:g} s", file=sys.stderr)
     return net_count(folder, name)
 
 
@@ -289,10 +320,8 @@ def main():
 
     if arguments.grid == "rows":
         # row figures
-        sign_right = [-np.sign(error) * nets[point_name(error)] for error in SIGN_ERRORS]
-        far = [nets[point.name] for point in points if point.error in FAR_ERRORS]
-        print(f"sign_net_min = {int(min(sign_right))}")
-        print(f"far_net_up_min = {int(min(far))}")
+        print(f"sign_net_min = {sign_net_min(nets)}")
+        print(f"far_net_up_min = {far_net_up_min(nets)}")
         print(f"power_mw = {np.mean([power for _, power in results.values()]):.4f}")
     elif arguments.grid == "onset":
         # onset figure
