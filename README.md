@@ -123,8 +123,9 @@ logic measures during the search and learns again at every hop. A run-length gea
 after 14 equal decisions and halves it back at each reversal, so a supply step of several millivolts is
 ridden without a slip. The model bench checks both over full-range temperature ramps in 100 us at M = 4, 5
 and 6 (rows drift_lock and drift_phase) and with the largest supply step (supply_step), and it takes the
-proportional gain band by band, with the unit that m selects, for the bandwidth at M = 4 and 6. These five
-rows are the project's own until the next review locks them (doc/blocks/logic.rst, doc/blocks/model.rst).
+proportional gain band by band, with the unit that m selects, for the bandwidth at M = 4 and 6. Of these
+rows supply_step is still the project's own, and the others are locked (doc/blocks/logic.rst,
+doc/blocks/model.rst).
 
 ![Cold start from band 63 at M = 5, typical corner, model](doc/model_cold_start.png)
 
@@ -148,10 +149,11 @@ The datasheet for integrators is doc/datasheet.rst: pins, start-up, the register
 corner and what changed from the published quadricorrelator PLL. The DCO's tuning curves at the three
 corners are in doc/blocks/dco.rst (`make tuning-plot`).
 
-Five planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
-unit in the DCO (the dco bench's prop_swing_m5), the integral's sign in the RTL (logic bench), the band hop's
-integral shift with the wrong sign (logic bench), div_m's mode inverter on the wrong select bit
-(divider_chain) and a mistyped derate in the flow's report script (logic_slack_slow). Each reruns the shortest bench that shows it.
+Six planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
+unit in the DCO, entered twice so that it is caught on the dco bench's prop_swing_m5 and on the model's
+loop_bandwidth, the integral's sign in the RTL (logic bench), the band hop's integral shift with the wrong
+sign (logic bench), div_m's mode inverter on the wrong select bit (divider_chain) and a mistyped derate in
+the flow's report script (logic_slack_slow). Each reruns the shortest bench that shows its row.
 
 Each block has a short design note in `doc/blocks/`. Design failures met so far, with their causes and
 fixes, are in `doc/failures.rst`, and the design review's findings with what covers them are in
@@ -177,34 +179,34 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 ## Set-up and use
 
 ```
-python3 -m pip install -r requirements.txt
-make check
+make          # the typical closed loop through signoff sim
+make check    # build, unit tests, behavioural loop and signoff run on each configuration
 ```
 
-`make` builds the cell netlists and the co-simulation library and runs the typical closed loop by hand in
-runs/loop/typical, which took 22 minutes on two cores at commit 49e2900. It prints each stage as it starts
-and ends (preset runs, alignment probes, settling run, run on transistors alone, model step), then the
-bench's figures, and it closes with the loop rows of `signoff/weavelock.limits.toml` at that corner (lock
-held, TIE, spur, power and step agreement), each with its figure, its limit and a verdict. A hand run is
-not a sign-off, but it builds the same decks as `signoff sim signoff/weavelock.toml loop --corner typical`.
-Only the header (the same models, temperature and parameters, written another way, without signoff's seed
-option, which no deck uses) and the path of the cell netlist differ. Every loop deck writes ten digits
-(`set numdgt=10`), as signoff's own start-up file asks, because the preset and probe readings feed the
-later decks. The samplers' deck of the model step keeps ngspice's default digits by hand. The hand run of
-49e2900 and the sign-off run of d35a0b9 (the same decks) gave the same value for every figure.
-`make model` runs the model bench by hand at `SIGNOFF_CORNER` (typical unless set).
-`make model-noise-supply` runs the model's per-source noise and supply-step runs at the three corners and
-`make qfd-onset` the QFD's onset points from +27% to +30%, both outside CI. `make ci-cpu REV=... NAME=...`
-runs `.ci/run` on a clean clone and records its CPU time by bench (as root, with Debian's acct package
-installed), and `make cpu-table` writes the
-comparison of two such runs into doc/margins.rst.
-`make loop-whole` repeats the closed loop as one 56-cycle run on transistors (about 45 minutes, outside CI). `make flow` runs the logic's layout flow into build/flow, `make layout-plot` draws it, and `make datasheet` fills the datasheet's tables from the last sign-off run.
-`make margins` runs every spec row at the three corners with the wire loads doubled (`-D wires=2`) and
-writes the margin report, doc/margins.rst; it is not part of CI. `make check` builds, runs the unit tests and the behavioural loop, then runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs `.ci/run`, which
-installs the Python packages (cocotb among them, which runs the RTL on Verilator inside the model) and
-calls `make check`. ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 PDK under
-`$PDK_ROOT` must be installed.
+Each of the two installs the Python packages of `requirements.txt` first (cocotb among them, which runs the
+RTL on Verilator inside the model). ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD, the
+`signoff` command and the ASAP7 PDK must be installed, with `PDK_ROOT` and `FLOW_HOME` set.
+
+`make` builds the cell netlists, the co-simulation library and the model's Verilator build, then runs
+`signoff sim signoff/weavelock.toml loop --corner typical`. The bench prints each stage as it starts and
+ends (preset runs, alignment probes beside the samplers' deck, settling run, run on transistors alone, model
+step) and then its figures, and signoff judges the loop rows at that corner. `make check` runs the unit
+tests and the behavioural loop, then `signoff run` on both configurations at once, and prints
+`signoff/pending`. CI runs `.ci/run`, which calls `make check`.
+
+Other targets run outside CI:
+
+| Target | Runs |
+|---|---|
+| `make loop-whole` | the closed loop as one 56-cycle run on transistors at `SIGNOFF_CORNER` (about 45 CPU minutes) |
+| `make model` | the model bench by hand at `SIGNOFF_CORNER` (typical unless set) |
+| `make model-noise-supply` | the model's per-source noise and supply-step runs at the three corners |
+| `make qfd-onset` | the QFD's onset points from +27% to +30% |
+| `make margins` | every spec row at the three corners with the wire loads doubled (`-D wires=2`), into doc/margins.rst |
+| `make flow`, `make layout-plot` | the logic's layout flow into build/flow, and its plot |
+| `make datasheet` | the datasheet's tables from the last sign-off run's report |
+| `make ci-cpu REV=... NAME=...` | `.ci/run` on a clean clone with its CPU time by bench (as root, with Debian's acct package) |
+| `make cpu-table` | the comparison of two such runs in doc/margins.rst |
 
 ## Layout of the repository
 
