@@ -243,7 +243,7 @@ module weavelock_logic #(
     logic        measure_up;
     logic signed [18:0] step_change;
     logic signed [18:0] step_estimate;
-    logic [15:0] stride_step;
+    logic [15:0] stride_sum [2];
     logic [2:0]  net_now;
     logic        fine_at_rail;
     logic        band_at_end;
@@ -252,21 +252,28 @@ module weavelock_logic #(
     logic [9:0]  next_fine;
     logic [10:0] boosted [2];
     logic [9:0]  phase_fine [2];
-    logic [10:0] hop_boosted [2];
-    logic [9:0]  hop_fine [2];
+    logic        measure_hops [2];
+    logic        phase_rail;
     logic        step_rail [2];
     logic        track_rail;
-    logic        measure_hop;
 
+    // One adder for either direction. Its carry is the overflow going up and the absence of a borrow
+    // going down, so the saturation needs no comparator.
     function automatic logic [15:0] add_sat(input logic [15:0] value, input logic [15:0] step,
                                             input logic up);
-        logic [15:0] sum;
-        if (up) begin
-            sum = value + step;
-            return (sum < value) ? 16'hFFFF : sum;
-        end
-        return (value < step) ? 16'h0000 : value - step;
+        logic [16:0] sum;
+        sum = {1'b0, value} + {1'b0, up ? step : ~step} + 17'(!up);
+        if (sum[16] == up) return {16{up}};
+        return sum[15:0];
     endfunction
+
+    // FREQ's stride step for either QFD direction, from registers only. qfd_up comes half a cycle late,
+    // so it only picks one of the two sums.
+    for (genvar direction = 0; direction < 2; direction++) begin : per_direction
+        wire [1:0] shift = stride_shift + 2'(have_direction && direction != int'(last_up));
+
+        assign stride_sum[direction] = add_sat(acc, 16'h1000 >> shift, direction == 1);
+    end
 
     // Integral gain, k = 0 in PHASE
     assign gear       = (state == PHASE) ? 3'd0 : ((k_track > 3'd6) ? 3'd6 : k_track);
@@ -330,17 +337,22 @@ module weavelock_logic #(
         end
     end
 
-    // Rail and PHASE code out with the boost, for either decision
+    // Rail and PHASE code out with the boost, for either decision. The first quiet window of PHASE ends
+    // in the measurement hop unless a run of PHASE_RUN restarts it, so each decision works out from
+    // registers whether it hops, and its one boost adder takes either the hopped code or the integral's.
     for (genvar decision = 0; decision < 2; decision++) begin : per_decision
-        wire [9:0] sum_fine = step_sum[decision][15:6];
+        wire [9:0] sum_fine  = step_sum[decision][15:6];
+        wire       continued  = run != 6'd0 && decision == int'(last_decision);
+        wire       window_end = !(continued && run_longer >= 6'(PHASE_RUN)) && quiet == 7'(PHASE_WINDOW - 1);
+        wire [9:0] boost_base;
+
+        assign measure_hops[decision] = state == PHASE && !measuring && window_end && hop_enable && shift_room &&
+                                        !(phase_rail || cycles == 11'(PHASE_CAP - 1));
+        assign boost_base = measure_hops[decision] ? hopped_acc[15:6] : sum_fine;
 
         assign step_rail[decision]  = sum_fine == 10'd0 || sum_fine == 10'h3FF;
-        assign boosted[decision]    = (decision == 1) ? {1'b0, sum_fine} + {5'd0, boost} : {1'b0, sum_fine} - {5'd0, boost};
-        assign phase_fine[decision] = (boosted[decision] > 11'h3FF) ? {10{decision == 1}} : boosted[decision][9:0];
-
-        assign hop_boosted[decision] = (decision == 1) ? {1'b0, hopped_acc[15:6]} + {5'd0, boost}
-                                                       : {1'b0, hopped_acc[15:6]} - {5'd0, boost};
-        assign hop_fine[decision]    = (hop_boosted[decision] > 11'h3FF) ? {10{decision == 1}} : hop_boosted[decision][9:0];
+        assign boosted[decision]    = (decision == 1) ? {1'b0, boost_base} + {5'd0, boost} : {1'b0, boost_base} - {5'd0, boost};
+        assign phase_fine[decision] = boosted[decision][10] ? {10{decision == 1}} : boosted[decision][9:0];
     end
 
     // An and-or pick rather than a mux, so that synthesis does not share the two adders again.
@@ -359,8 +371,8 @@ module weavelock_logic #(
     // shifted code stays inside 0..1023.
     assign measure_up   = band_code == 6'd0 || (band_code != 6'd63 && acc[15]);
     assign shift_down   = (state == TRACK) ? acc[15:6] < HOP_LOW : !measure_up;
-    assign shift_sum    = shift_down ? {1'b0, acc} + {1'b0, learnt} : {1'b0, acc} - {1'b0, learnt};
-    assign shift_room   = !shift_sum[16];
+    assign shift_sum    = {1'b0, acc} + {1'b0, shift_down ? learnt : ~learnt} + 17'(!shift_down);
+    assign shift_room   = shift_sum[16] != shift_down;
     assign hopped_acc   = shift_room ? shift_sum[15:0] : {16{shift_down}};
     assign hopped_mark  = add_sat(mark, learnt, shift_down);
     assign tracked_fine = (hop_up || hop_down) ? hopped_acc[15:6] : track_fine;
@@ -379,7 +391,10 @@ module weavelock_logic #(
     wire        clear_lol = write_status && reg_wdata[1];
     wire [9:0]  acc_fine  = acc[15:6];
 
-    assign qfd_live = cycles >= 11'(TRACK_QFD_BLANK);
+    assign qfd_live     = cycles >= 11'(TRACK_QFD_BLANK);
+    assign fine_at_rail = acc_fine == 10'd0 || acc_fine == 10'h3FF;
+    assign band_at_end  = band_code == 6'd0 || band_code == 6'd63;
+    assign phase_rail   = fine_at_rail && band_at_end && rail == 7'(RAIL_CYCLES - 1);
 
     always_comb begin
         qfd_event = qfd_up || qfd_dn;
@@ -412,13 +427,11 @@ module weavelock_logic #(
         lol_next            = lol_q && !clear_lol;
         band_next           = band_code;
         acc_next            = acc;
-        stride_step         = 16'd0;
         net_now             = net;
         long_run            = 1'b0;
         fault               = 1'b0;
 
         learnt_next         = learnt;
-        measure_hop         = 1'b0;
         hop_wait_next       = (hop_wait == 9'd0) ? hop_wait : hop_wait - 9'd1;
         hop_rising_next     = hop_rising;
         hop_origin_next     = hop_origin;
@@ -432,9 +445,7 @@ module weavelock_logic #(
         hop_count_next      = hop_count;
         mark_next           = mark;
 
-        fine_at_rail = acc_fine == 10'd0 || acc_fine == 10'h3FF;
-        band_at_end  = band_code == 6'd0 || band_code == 6'd63;
-        rail_next    = (fine_at_rail && band_at_end) ? ((rail == 7'h7F) ? rail : rail + 7'd1) : 7'd0;
+        rail_next = (fine_at_rail && band_at_end) ? ((rail == 7'h7F) ? rail : rail + 7'd1) : 7'd0;
 
         case (state)
             RESET: begin
@@ -507,8 +518,7 @@ module weavelock_logic #(
                     last_up_next        = qfd_up;
                     have_direction_next = 1'b1;
                     if (reversal) stride_shift_next = stride_shift + 2'd1;
-                    stride_step = 16'h1000 >> stride_shift_next;
-                    acc_next    = add_sat(acc, stride_step, qfd_up);
+                    acc_next = ({16{qfd_up}} & stride_sum[1]) | ({16{!qfd_up}} & stride_sum[0]);
                 end else begin
                     quiet_next = quiet + 7'd1;
                 end
@@ -545,7 +555,6 @@ module weavelock_logic #(
                     band_next       = measure_up ? band_code + 6'd1 : band_code - 6'd1;
                     acc_next        = hopped_acc;
                     hop_origin_next = fine_mean;
-                    measure_hop     = 1'b1;
                     hop_rising_next = measure_up;
                     hop_wait_next   = 9'(HOP_SPACING);
                     measuring_next  = 1'b1;
@@ -692,8 +701,6 @@ module weavelock_logic #(
     always_comb begin
         if (state_next == FAIL)
             fine_next = fine_code;
-        else if (state_next == PHASE && measure_hop)
-            fine_next = ({10{bb_up}} & hop_fine[1]) | ({10{!bb_up}} & hop_fine[0]);
         else if (state_next == PHASE)
             fine_next = ({10{bb_up}} & phase_fine[1]) | ({10{!bb_up}} & phase_fine[0]);
         else
