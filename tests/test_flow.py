@@ -101,6 +101,34 @@ def test_threads_refuse_a_bad_count(monkeypatch, text):
         flow.threads()
 
 
+def test_flow_home_is_the_installed_flow(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("all:\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert flow._flow_home() == tmp_path
+
+
+@pytest.mark.parametrize("home", [None, "", "missing", "empty"])
+def test_flow_home_unset_or_wrong_fails(tmp_path, monkeypatch, home):
+    if home is None:
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    elif home == "":
+        monkeypatch.setenv("FLOW_HOME", "")
+    else:
+        (tmp_path / "empty").mkdir()
+        monkeypatch.setenv("FLOW_HOME", str(tmp_path / home))
+    with pytest.raises(flow.SimulationFailed, match="FLOW_HOME"):
+        flow._flow_home()
+
+
+def test_bench_stops_before_any_work_without_flow_home(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    with pytest.raises(flow.SimulationFailed, match="FLOW_HOME"):
+        flow.main()
+    assert not (tmp_path / "build").exists() and not (tmp_path / "run").exists()
+
+
 def _printed_lists(tmp_path, names):
     files = {}
     for corner, name in flow.LIBRARIES.items():

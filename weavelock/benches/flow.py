@@ -19,7 +19,7 @@ STAGE = Path("asap7") / "weavelock_logic" / "base"
 OUTPUTS = ("logs", "objects", "reports", "results")
 KEY_FILE = "inputs.sha256"
 
-# The platform's own Liberty lists, not the design's, so the report cannot inherit a wrong corner
+# the platform's Liberty lists by corner
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 
 REPORT_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
@@ -185,16 +185,16 @@ def routed_block(home, work):
     results = work / "results" / STAGE
     logs = work / "logs" / STAGE
     wanted = (logs / "5_2_route.log", logs / "6_report.json", results / "6_final.odb", results / "6_final.spef")
+    # routed block of the same inputs
     if stamp.is_file() and stamp.read_text().strip() == key and all(path.is_file() for path in wanted):
         return False
 
-    # make would keep stages older than a changed config or SDC, so every stage runs again
+    # make would keep stages older than a changed config or SDC
     stamp.unlink(missing_ok=True)
     for name in OUTPUTS:
         shutil.rmtree(work / name, ignore_errors=True)
 
-    # The final report step gives the routed database and its parasitics. The merged GDS of make
-    # finish feeds no figure, so it is left to make layout-plot.
+    # through the final report, without the merged GDS
     _make(home, work, str(logs / "6_report.log"), log=work / "flow.log")
     for path in wanted:
         if not path.is_file():
@@ -231,12 +231,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     work.mkdir(parents=True, exist_ok=True)
 
+    # layout
     routed = routed_block(home, work)
     logs = work / "logs" / STAGE
     results = work / "results" / STAGE
     violations = route_violations((logs / "5_2_route.log").read_text())
     cells, area = cell_metrics((logs / "6_report.json").read_text())
 
+    # timing and power
     corners = libraries(home, work)
     slow = report(folder, results, "slow", corners["slow"])
     fast = report(folder, results, "fast", corners["fast"])

@@ -19,7 +19,7 @@ RESULTS_NAME = "logic_bench.json"
 PARAMETER_FILES = {corner: ROOT / "tests" / "cases" / f"model_params_{corner}.json"
                    for corner in ("typical", "slow", "fast")}
 
-# FREQ strides in fine LSB (the accumulator steps 4096, 2048 and 1024)
+# FREQ strides in fine LSB
 STRIDES = (64, 32, 16)
 QUIET_CYCLES = 96
 BLANK_CYCLES = 2
