@@ -19,7 +19,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # ps, as in the platform's Liberty
 export HOLD_SLACK_MARGIN = 20
 
-# About 3,600 cells and 430 um2 after synthesis, 484 um2 once placed, so the 39.69 um core fills to 31%.
+# About 3,400 cells and 410 um2 after synthesis, 464 um2 once routed, so the 39.69 um core fills to 29%.
 # The hops and the gear took the block from 1,500 cells, and the core grew with it.
 export DIE_AREA      = 0 0 44 44
 export CORE_AREA     = 2.16 2.16 41.85 41.85

@@ -30,7 +30,7 @@ CORNER                                WC                  synthesis maps to the 
                                                           being the fast one
 CORNERS                               slow fast           the repair steps see both, with the WC and BC NLDM lists
 HOLD_SLACK_MARGIN                     20 ps               hold is the binding check (below)
-DIE_AREA, CORE_AREA                   44 um, 39.69 um     490 um2 of cells fill under a third of the core
+DIE_AREA, CORE_AREA                   44 um, 39.69 um     464 um2 of cells fill under a third of the core
 IO_CONSTRAINTS                        ``flow/io.tcl``     pins that face the analog core on the bottom edge, SoC pins
                                                           on the top
 GPL_TIMING_DRIVEN                     0                   the timing-driven pass stopped with RSZ-2008 on this block
@@ -72,9 +72,9 @@ not used.
 Detailed routing of the larger logic
 ------------------------------------
 
-With the band hops and the gear, detailed routing takes about 22 of the flow bench's 29 CPU minutes (the
-bench in the ``.ci/run`` at cae265e). Its first two iterations reroute every net at about 8 CPU minutes
-each, and the repair iterations after them take another 5. We looked for settings of the stock flow
+With the band hops and the gear, and before the logic shared its arithmetic, detailed routing took about
+22 of the flow bench's 29 CPU minutes (the bench in the ``.ci/run`` at cae265e). Its first two iterations
+rerouted every net at about 8 CPU minutes each, and the repair iterations after them took another 5. We looked for settings of the stock flow
 that shorten it, in hand runs of ORFS at commit b572e70 on one thread (``make -C $FLOW_HOME
 DESIGN_CONFIG=<trial>/config.mk WORK_HOME=<trial> NUM_CORES=1`` up to ``6_report``, with each trial's
 ``config.mk`` including ``flow/config.mk`` and overriding the settings in the table). Three ran at a time
@@ -154,89 +154,84 @@ is where the worst setup path lies.
 Results
 -------
 
-With band hops, the learnt band step and the run-length gear the logic has 4618 cells (489.55 um2) against
-2060, and the flow bench of the sign-off run in ``.ci/run`` at cae265e printed a slack of 0.0372 ns at the
-slow corner and 0.0262 ns at the fast corner, no route violations, and 0.2227 mW, in 28.9 CPU minutes
-(doc/margins.rst, CPU time of this issue's run). The tables below are of the logic before that change.
+The figures below come from ``signoff sim signoff/weavelock.toml flow --corner typical`` with one thread,
+run on the tree of b2b3d19 and then on that of 51026c2, whose logic shares its arithmetic (Loop logic,
+Shared arithmetic) and is otherwise the same cycle for cycle. Both runs routed the block themselves
+(``routed_here = 1``) on the AMD EPYC machine (8 cores) while other jobs shared it. The figures are the
+flow's own estimates: OpenSTA on OpenRCX parasitics for slack and power, TritonRoute for violations. The
+slow corner is the platform's SS library (0.63 V, 100 C in its ``config.mk``) and the fast corner its FF
+library (0.77 V, 25 C).
 
-The figures below come from ``signoff sim signoff/weavelock.toml flow --corner typical --out
-build/signoff/after-flow-typical``, run on commit eb5b51a with one thread. They are the flow's own
-estimates: OpenSTA on OpenRCX parasitics for slack and power, TritonRoute for violations. The slow corner
-is the platform's SS library (0.63 V, 100 C in its ``config.mk``) and the fast corner its FF library
-(0.77 V, 25 C). Runs of the same command with ``--corner slow`` and ``--corner fast`` (the bench has no
-corners of its own) printed the same figures.
+=====================  ========  ========  ==============================================
+Figure                 b2b3d19   51026c2   Row or note
+=====================  ========  ========  ==============================================
+slack_slow_ns          0.0372    0.0380    logic_slack_slow, at least 0
+slack_fast_ns          0.0262    0.0266    logic_slack_fast, at least 0
+route_violations       0         0         logic_route, at most 0
+cells                  4618      4333      taps and tie cells included, fill left out
+cells in synthesis     3651      3398      the flow's ``synth_stat.txt``
+area_um2               489.55    463.73
+power_mw               0.2227    0.5926    typical library, vectorless activity (below)
+CPU minutes            12.92     10.73     the whole bench, user and system time
+detailed routing       9.96      8.11      CPU minutes, from ``5_2_route.log``
+=====================  ========  ========  ==============================================
 
-==================  ========  ========  ========
-Worst slack (ns)    slow      fast      typical
-==================  ========  ========  ========
-setup and recovery  0.223     1.025     0.742
-hold and removal    0.024     0.020     0.025
-==================  ========  ========  ========
+==================  ===============  ===============  ===============
+Worst slack (ns)    slow             fast             typical
+==================  ===============  ===============  ===============
+setup and recovery  0.637 / 0.641    1.133 / 1.100    1.018 / 0.999
+hold and removal    0.037 / 0.038    0.026 / 0.027    0.034 / 0.029
+==================  ===============  ===============  ===============
 
-=====================  ============  ==========================================
-Figure                 Value         Row or note
-=====================  ============  ==========================================
-slack_slow_ns          0.0244        logic_slack_slow, at least 0
-slack_fast_ns          0.0199        logic_slack_fast, at least 0
-route_violations       0             logic_route, at most 0
-cells                  2060          taps and tie cells included, fill left out
-area_um2               222.13
-power_mw               0.141         typical library, locked-loop activity
-threads                1             from signoff
-minutes                10.7          wall time on a busy machine
-=====================  ============  ==========================================
+Each cell of the slack table gives b2b3d19 first and 51026c2 second. Detailed routing left 868, 147, 99
+and 0 violations after its iterations at b2b3d19, and 794, 115, 54, 2 and 0 at 51026c2. The shared logic
+took 0.83 of the bench's CPU time and 0.81 of that of detailed routing, but the same settings vary by
+about a tenth from run to run on a loaded machine (see Detailed routing of the larger logic). With the
+logic bench, the two benches still need more than the 20 CPU minutes that the architecture allows them
+on the slower machine, about 7.6 on this one.
 
-The run took 9.4 CPU minutes (529 s user and 37 s system), 6.2 of them in detailed routing. Its three
-optimization iterations left 335, 51 and 11 violations, and a fourth cleared them. The slow and fast runs
-took 8.3 and 7.9 CPU minutes, as the load of the machine fell. The same command on commit 36af14f, with
-four threads and pin access done twice, took 13.4 CPU minutes an hour earlier, and printed the figures of
-the previous layout (slow 0.027 ns, fast 0.0236 ns, 2053 cells). Run side by side from clean copies of
-both commits, started together, the bench took 12.4 CPU minutes at 36af14f and 8.7 at 560938d (whose
-bench is that of eb5b51a), so it now costs 0.70 of what it did.
-
-A hand run of ``make flow`` with the settings of 36af14f at one thread placed the same layout as at four,
-so the thread count does not change the figures (recorded at commit 206e989). At four threads the two global placement passes alone took 48 CPU seconds each,
-against 7 and 10 at one thread, because the threads wait on each other when the machine is loaded.
-
-Detailed routing is now two thirds of the bench. Its first two iterations each take about 2 CPU minutes
-whatever the placement (see Settings), so the bench cannot come down to 0.55 of its former time without
-routing less than the row needs.
-
-The worst setup path runs from ``qfd_up`` through the FREQ stride adder and the fine code's saturation
-and boost into ``fine_code[9]``. It takes about 1.6 ns at the slow corner, against the 1.85 ns it has.
-The worst hold paths run from the SoC inputs (``cal_fine``, ``reg_wdata``), whose minimum delay of 50 ps
-is shorter than the clock tree's insertion delay (75 ps at the fast corner, derated), and from ``rst_n``
-into the reset synchroniser. The flow found 67 endpoints with hold violations after clock tree synthesis
-and added 110 hold buffers (and one more after global routing), so both printed slacks sit close to the
-20 ps margin. Recovery and removal
-checks are included in the worst slacks.
+The worst setup path runs from ``qfd_up`` through the FREQ and TRACK control into the mark
+(``mark[8]`` at 51026c2, ``run[5]`` at b2b3d19), with about 0.64 ns to spare at the slow corner in the
+half cycle that the detectors leave. The worst hold paths run from the straps (``cal_fine``), whose
+minimum delay of 50 ps is shorter than the clock tree's insertion delay, into ``acc`` and ``fine_code``.
+After clock tree synthesis the flow found 95 endpoints with hold violations at 51026c2 and added 218
+hold buffers, and one more after global routing (97 endpoints and 251 buffers at b2b3d19), so both
+printed slacks sit close to the 20 ps margin. Recovery and removal checks are included in the worst
+slacks. A hand run of ``make flow`` at one and at four threads placed the same layout (recorded at
+commit 206e989), so the thread count does not change the figures.
 
 Power is taken at the typical library (0.70 V) with the activity of a locked loop. ``bb_up`` changes
 about every other cycle (0.5 transitions a cycle), every other input and the drivers of ``band``,
 ``fine`` and ``m`` toggle at 0.01 a cycle, and the clock runs at 250 MHz. OpenSTA carries these rates
-through the logic. About 40% of the 0.141 mW (eb5b51a) is the clock tree.
+through the logic and through the registers without a simulation, and around the loops of the sequencer
+this overstates them. At both commits it gives many registers close to one toggle a cycle, ``band_code``
+among them at 51026c2, where a locked loop hops bands hundreds of cycles apart. The registers of the two
+commits switch on the same cycles, and the rise from 0.2227 to 0.5926 mW is in the combinational logic
+(73 against 395 uW in OpenSTA's ``report_power`` on each routed block), where the estimate follows the
+gate structure. The clock tree is 78 uW at both.
 
-The code outputs are driven by the output buffers that the flow sizes for slew: BUFx24 on ``band[5]``,
-BUFx6f on ``band[4]``, BUFx3 on ``band[3]`` and BUFx2 on every other code bit. From the slope of their
-typical Liberty delay tables, these present about 0.3, 0.9, 1.7 and 2.6 kohm. Through 1 kohm the DCO's
-band bits 0 and 1 lose up to a fifth of their weight (``doc/blocks/dco.rst``), so the DCO has its own
-drivers at its code inputs, and the benches drive the codes as the BUFx2 would
+Every code output is driven by a BUFx2 output buffer, which the flow chose at both commits. From the
+slope of its typical Liberty delay table it presents about 2.6 kohm. Through 1 kohm the DCO's band bits 0
+and 1 lose up to a fifth of their weight (DCO, Code drivers), so the DCO has its
+own drivers at its code inputs, and the benches drive the codes as the BUFx2 would
 (``weavelock/spice.py``).
 
 .. figure:: ../logic_layout.png
 
-   The routed block, M2 to M6 with cell outlines, drawn from the flow bench of the sign-off run at cae265e by ``flow/plot_layout.py``.
+   The routed block, M2 to M6 with cell outlines, drawn by ``make layout-plot`` (``flow/plot_layout.py``)
+   from the flow bench's run on the tree of 51026c2.
    The analog side is at the bottom and the SoC side at the top. The wide vertical M5 and horizontal
    M6 stripes are the platform's power grid.
 
 The planted fault of the flow is ``tests/faults/report_derate_typo.patch``, which types the late derate
-of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of commit eb5b51a with the patch
-applied placed and routed the same block as the run above and gave -0.476 ns of setup slack and -0.032 ns
-of hold slack at the slow corner (``slack_slow_ns = -0.476``, ``slack_fast_ns = -0.0048``), so
-``logic_slack_slow`` fails. A slip in the SDC was tried first: counting the detectors' half cycle twice
-gave ``slack_slow_ns = -1.5813`` and ``slack_fast_ns = -0.8838`` in a scratch copy (recorded at commit
-dd631eb), but the bench took 22.8 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A
-fault reruns its bench, so CI keeps the one that leaves the flow's own run unchanged.
+of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of 51026c2 with the patch applied
+and the routed block of the run above in its ``build/flow`` reused that block (``routed_here = 0``) and
+gave -0.3424 ns of setup slack and -0.0307 ns of hold slack at the slow corner (``slack_slow_ns =
+-0.3424``, ``slack_fast_ns = -0.0108``), so ``logic_slack_slow`` fails. It took 0.19 CPU minutes. A slip
+in the SDC was tried first: counting the detectors' half cycle twice gave ``slack_slow_ns = -1.5813`` and
+``slack_fast_ns = -0.8838`` in a scratch copy (recorded at commit dd631eb), but the bench took 22.8
+minutes there, because the repair steps work on the 106 failing endpoints without closing them. A fault
+reruns its bench, so CI keeps the one that leaves the flow's own run unchanged.
 
 Reruns of the flow bench keep the routed block
 ----------------------------------------------

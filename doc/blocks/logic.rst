@@ -220,7 +220,44 @@ step halves. A reversal at the k_track step leaves the gear. This matters becaus
 reverse once the phase is back at zero, by which time a plain gear has carried the frequency about as far
 past the target as it started off, and the next run slips. Runs in gear do not count toward the 48-run
 rule, and a hop in gear moves the mark with the accumulator. The three constants are module parameters
-(defaults 16, 1 and 512), so the model can try others with Verilator ``-G`` overrides.
+(defaults 14, 1 and 1024), so the model can try others with Verilator ``-G`` overrides.
+
+Shared arithmetic
+-----------------
+
+``bb_up`` and the QFD outputs reach the logic about 2.2 ns into the cycle, so no adder may sit behind
+them. Every sum that a decision or a QFD direction chooses between is formed from registers for both
+values, and the late input only picks one. Within that rule one adder serves every state that needs it.
+
+==============  ====  =====================================================================
+Adder           Bits  Use
+==============  ====  =====================================================================
+integral (2)    16    PHASE and TRACK, one per decision, at the k_track or gear step
+stride (2)      16    FREQ, one per QFD direction
+boost (2)       11    PHASE code out for each decision, or the code of the measurement hop
+shift           17    hops in TRACK and the measurement hop, either direction
+mark            17    the mark's shift at a hop, either direction
+rewind          17    mean of the accumulator and the mark
+slope           17    slope frames
+window sum      16    fine codes over PHASE's quiet window
+step estimate   19    learning window in TRACK and band-step measurement in PHASE
+==============  ====  =====================================================================
+
+A saturating adder takes its overflow or borrow from its own carry, with no comparator, and an adder that
+works in either direction inverts its operand rather than doubling up. The measurement hop needs the boost
+adders in the cycle where PHASE's first quiet window closes. Which cycle that is depends on the decision,
+because a run of 8 equal decisions restarts the window, so each decision works out from registers whether
+it closes the window, and its boost adder then takes the hopped code in place of its integral sum.
+
+The sharing changed no register and no cycle. The model bench at typical (``signoff sim
+signoff/weavelock.toml model --corner typical``) printed the same figures at ead371d as at b2b3d19, and
+the 25 traces of its model runs were the same byte for byte, as was the logic bench's results file (see
+Results below). The flow's synthesis maps the shared logic to 3398 cells (410.4 um2) against 3651
+(434.2 um2) at b2b3d19, the commit before it (``synth_stat.txt`` of ``signoff sim signoff/weavelock.toml
+flow --corner typical`` on the trees of 51026c2 and b2b3d19). Logic layout (Results) gives the routed
+block. Rewriting the step estimate as one subtraction with swapped operands, sharing one
+adder between the rewind and the slope, and dropping the saturation of the good and rail counters each
+gave more cells after mapping, so none of them was kept.
 
 Registers
 ---------
@@ -460,7 +497,7 @@ supply step of 30 LSB with a hop                       step, peak error   1.69 m
 limit cycle, gear on and off                           TIE peak-to-peak   2.64 ps   3.22 ps   2.53 ps
 =====================================================  =================  ========  ========  ========
 
-With its defaults (``GEAR_RUN`` = 16) the gear never acts in the limit cycle or within t63 of the 20 ps
+With ``GEAR_RUN`` = 16, its default in that run, the gear never acts in the limit cycle or within t63 of the 20 ps
 step, so both figures are the same with it on and off. The supply-step cases hold lock through the hop
 but their phase error runs to 220 to 290 ps, which is for the model's supply-step search to judge. The
 two end-band cases set ``lol`` with the fine code at 1020 and at 8, one capped gear step from the rail.
@@ -482,3 +519,9 @@ the project at 0c1a92e, it raised ``failed_checks`` to 435, with misses in 188 o
 the bench. ``tests/faults/hop_shift_sign.patch`` gives the hop's accumulator shift the wrong sign. Applied
 to a copy at db2b0cb, it raised ``failed_checks`` to 33, with misses in 15 of the 209 cases (every case
 that hops in TRACK).
+
+At ead371d the bench (``signoff sim signoff/weavelock.toml logic``, model figures) gave
+``reset_unknown_outputs = 0``, ``failed_checks = 0``, ``listed_misses = 3`` and ``cases_run = 233``, and
+its results file, with every check of every case, was the same byte for byte as at b2b3d19. With
+``integral_sign.patch`` applied to a copy of ead371d it gave ``failed_checks = 538``, with misses in 215
+cases, and with ``hop_shift_sign.patch`` 32, in 15 cases, exactly as copies of b2b3d19 did.
