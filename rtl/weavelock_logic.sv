@@ -261,10 +261,11 @@ module weavelock_logic #(
     // going down, so the saturation needs no comparator.
     function automatic logic [15:0] add_sat(input logic [15:0] value, input logic [15:0] step,
                                             input logic up);
-        logic [16:0] sum;
-        sum = {1'b0, value} + {1'b0, up ? step : ~step} + 17'(!up);
-        if (sum[16] == up) return {16{up}};
-        return sum[15:0];
+        logic        carry;
+        logic [15:0] sum;
+        {carry, sum} = {1'b0, value} + {1'b0, up ? step : ~step} + 17'(!up);
+        if (carry == up) return {16{up}};
+        return sum;
     endfunction
 
     // FREQ's stride step for either QFD direction, from registers only. qfd_up comes half a cycle late,
