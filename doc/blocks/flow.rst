@@ -155,7 +155,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/weavelock.toml flow --corner typical`` with one thread,
-run on the tree of b2b3d19 and then on that of 51026c2, whose logic shares its arithmetic (Loop logic,
+run on the tree of b2b3d19 and then on that of a67fac5, whose logic shares its arithmetic (Loop logic,
 Shared arithmetic) and is otherwise the same cycle for cycle. Both runs routed the block themselves
 (``routed_here = 1``) on the AMD EPYC machine (8 cores) while other jobs shared it. The figures are the
 flow's own estimates: OpenSTA on OpenRCX parasitics for slack and power, TritonRoute for violations. The
@@ -163,7 +163,7 @@ slow corner is the platform's SS library (0.63 V, 100 C in its ``config.mk``) an
 library (0.77 V, 25 C).
 
 =====================  ========  ========  ==============================================
-Figure                 b2b3d19   51026c2   Row or note
+Figure                 b2b3d19   a67fac5   Row or note
 =====================  ========  ========  ==============================================
 slack_slow_ns          0.0372    0.0380    logic_slack_slow, at least 0
 slack_fast_ns          0.0262    0.0266    logic_slack_fast, at least 0
@@ -172,8 +172,8 @@ cells                  4618      4333      taps and tie cells included, fill lef
 cells in synthesis     3651      3398      the flow's ``synth_stat.txt``
 area_um2               489.55    463.73
 power_mw               0.2227    0.5926    typical library, vectorless activity (below)
-CPU minutes            12.92     10.73     the whole bench, user and system time
-detailed routing       9.96      8.11      CPU minutes, from ``5_2_route.log``
+CPU minutes            12.92     10.81     the whole bench, user and system time
+detailed routing       9.96      8.04      CPU minutes, from ``5_2_route.log``
 =====================  ========  ========  ==============================================
 
 ==================  ===============  ===============  ===============
@@ -183,18 +183,20 @@ setup and recovery  0.637 / 0.641    1.133 / 1.100    1.018 / 0.999
 hold and removal    0.037 / 0.038    0.026 / 0.027    0.034 / 0.029
 ==================  ===============  ===============  ===============
 
-Each cell of the slack table gives b2b3d19 first and 51026c2 second. Detailed routing left 868, 147, 99
-and 0 violations after its iterations at b2b3d19, and 794, 115, 54, 2 and 0 at 51026c2. The shared logic
-took 0.83 of the bench's CPU time and 0.81 of that of detailed routing, but the same settings vary by
-about a tenth from run to run on a loaded machine (see Detailed routing of the larger logic). With the
+Each cell of the slack table gives b2b3d19 first and a67fac5 second. Detailed routing left 868, 147, 99
+and 0 violations after its iterations at b2b3d19, and 794, 115, 54, 2 and 0 at a67fac5. The shared logic
+took 0.84 of the bench's CPU time and 0.81 of that of detailed routing, but the same settings vary by
+about a tenth from run to run on a loaded machine (see Detailed routing of the larger logic). A run at
+51026c2, whose RTL synthesizes to the same netlist, gave the same figures in 10.73 CPU minutes, 8.11 of
+them in detailed routing. With the
 logic bench, the two benches still need more than the 20 CPU minutes that the architecture allows them
 on the slower machine, about 7.6 on this one.
 
 The worst setup path runs from ``qfd_up`` through the FREQ and TRACK control into the mark
-(``mark[8]`` at 51026c2, ``run[5]`` at b2b3d19), with about 0.64 ns to spare at the slow corner in the
+(``mark[8]`` at a67fac5, ``run[5]`` at b2b3d19), with about 0.64 ns to spare at the slow corner in the
 half cycle that the detectors leave. The worst hold paths run from the straps (``cal_fine``), whose
 minimum delay of 50 ps is shorter than the clock tree's insertion delay, into ``acc`` and ``fine_code``.
-After clock tree synthesis the flow found 95 endpoints with hold violations at 51026c2 and added 218
+After clock tree synthesis the flow found 95 endpoints with hold violations at a67fac5 and added 218
 hold buffers, and one more after global routing (97 endpoints and 251 buffers at b2b3d19), so both
 printed slacks sit close to the 20 ps margin. Recovery and removal checks are included in the worst
 slacks. A hand run of ``make flow`` at one and at four threads placed the same layout (recorded at
@@ -205,7 +207,7 @@ about every other cycle (0.5 transitions a cycle), every other input and the dri
 ``fine`` and ``m`` toggle at 0.01 a cycle, and the clock runs at 250 MHz. OpenSTA carries these rates
 through the logic and through the registers without a simulation, and around the loops of the sequencer
 this overstates them. At both commits it gives many registers close to one toggle a cycle, ``band_code``
-among them at 51026c2, where a locked loop hops bands hundreds of cycles apart. The registers of the two
+among them at a67fac5, where a locked loop hops bands hundreds of cycles apart. The registers of the two
 commits switch on the same cycles, and the rise from 0.2227 to 0.5926 mW is in the combinational logic
 (73 against 395 uW in OpenSTA's ``report_power`` on each routed block), where the estimate follows the
 gate structure. The clock tree is 78 uW at both.
@@ -219,15 +221,15 @@ own drivers at its code inputs, and the benches drive the codes as the BUFx2 wou
 .. figure:: ../logic_layout.png
 
    The routed block, M2 to M6 with cell outlines, drawn by ``make layout-plot`` (``flow/plot_layout.py``)
-   from the flow bench's run on the tree of 51026c2.
+   from the flow bench's run on the tree of a67fac5.
    The analog side is at the bottom and the SoC side at the top. The wide vertical M5 and horizontal
    M6 stripes are the platform's power grid.
 
 The planted fault of the flow is ``tests/faults/report_derate_typo.patch``, which types the late derate
-of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of 51026c2 with the patch applied
+of ``flow/report.tcl`` as 1.5 for 1.05. The bench run on a scratch copy of a67fac5 with the patch applied
 and the routed block of the run above in its ``build/flow`` reused that block (``routed_here = 0``) and
 gave -0.3424 ns of setup slack and -0.0307 ns of hold slack at the slow corner (``slack_slow_ns =
--0.3424``, ``slack_fast_ns = -0.0108``), so ``logic_slack_slow`` fails. It took 0.19 CPU minutes. A slip
+-0.3424``, ``slack_fast_ns = -0.0108``), so ``logic_slack_slow`` fails. It took 0.23 CPU minutes. A slip
 in the SDC was tried first: counting the detectors' half cycle twice gave ``slack_slow_ns = -1.5813`` and
 ``slack_fast_ns = -0.8838`` in a scratch copy (recorded at commit dd631eb), but the bench took 22.8
 minutes there, because the repair steps work on the 106 failing endpoints without closing them. A fault

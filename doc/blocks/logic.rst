@@ -235,8 +235,8 @@ Adder           Bits  Use
 integral (2)    16    PHASE and TRACK, one per decision, at the k_track or gear step
 stride (2)      16    FREQ, one per QFD direction
 boost (2)       11    PHASE code out for each decision, or the code of the measurement hop
-shift           17    hops in TRACK and the measurement hop, either direction
-mark            17    the mark's shift at a hop, either direction
+shift           16    hops in TRACK and the measurement hop, either direction
+mark            16    the mark's shift at a hop, either direction
 rewind          17    mean of the accumulator and the mark
 slope           17    slope frames
 window sum      16    fine codes over PHASE's quiet window
@@ -250,14 +250,16 @@ because a run of 8 equal decisions restarts the window, so each decision works o
 it closes the window, and its boost adder then takes the hopped code in place of its integral sum.
 
 The sharing changed no register and no cycle. The model bench at typical (``signoff sim
-signoff/weavelock.toml model --corner typical``) printed the same figures at ead371d as at b2b3d19, and
+signoff/weavelock.toml model --corner typical``) printed the same figures at a67fac5 as at b2b3d19, and
 the 25 traces of its model runs were the same byte for byte, as was the logic bench's results file (see
 Results below). The flow's synthesis maps the shared logic to 3398 cells (410.4 um2) against 3651
 (434.2 um2) at b2b3d19, the commit before it (``synth_stat.txt`` of ``signoff sim signoff/weavelock.toml
-flow --corner typical`` on the trees of 51026c2 and b2b3d19). Logic layout (Results) gives the routed
-block. Rewriting the step estimate as one subtraction with swapped operands, sharing one
-adder between the rewind and the slope, and dropping the saturation of the good and rail counters each
-gave more cells after mapping, so none of them was kept.
+flow --corner typical`` on the trees of a67fac5 and b2b3d19). Logic layout (Results) gives the routed
+block. We tried three more changes in hand runs of the flow's synthesis (``make -C $FLOW_HOME
+DESIGN_CONFIG=flow/config.mk synth``) on the RTL of 51026c2 and kept none. The step estimate as one
+subtraction with swapped operands gave 3547 cells, and the good and rail counters without their
+saturation 3552, against 3398, while one adder for the rewind and the
+slope (they never act in the same cycle) saved 3 cells.
 
 Registers
 ---------
@@ -520,8 +522,8 @@ the bench. ``tests/faults/hop_shift_sign.patch`` gives the hop's accumulator shi
 to a copy at db2b0cb, it raised ``failed_checks`` to 33, with misses in 15 of the 209 cases (every case
 that hops in TRACK).
 
-At ead371d the bench (``signoff sim signoff/weavelock.toml logic``, model figures) gave
+At a67fac5 the bench (``signoff sim signoff/weavelock.toml logic``, model figures) gave
 ``reset_unknown_outputs = 0``, ``failed_checks = 0``, ``listed_misses = 3`` and ``cases_run = 233``, and
 its results file, with every check of every case, was the same byte for byte as at b2b3d19. With
-``integral_sign.patch`` applied to a copy of ead371d it gave ``failed_checks = 538``, with misses in 215
+``integral_sign.patch`` applied to a copy of a67fac5 it gave ``failed_checks = 538``, with misses in 215
 cases, and with ``hop_shift_sign.patch`` 32, in 15 cases, exactly as copies of b2b3d19 did.
