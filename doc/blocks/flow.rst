@@ -187,10 +187,9 @@ Each cell of the slack table gives b2b3d19 first and a67fac5 second. Detailed ro
 and 0 violations after its iterations at b2b3d19, and 794, 115, 54, 2 and 0 at a67fac5. The shared logic
 took 0.84 of the bench's CPU time and 0.81 of that of detailed routing, but the same settings vary by
 about a tenth from run to run on a loaded machine (see Detailed routing of the larger logic). A run at
-51026c2, whose RTL synthesizes to the same netlist, gave the same figures in 10.73 CPU minutes, 8.11 of
-them in detailed routing. With the
-logic bench, the two benches still need more than the 20 CPU minutes that the architecture allows them
-on the slower machine, about 7.6 on this one.
+51026c2, whose RTL synthesizes to the same netlist, routed the same block (its ``6_final.def`` the same
+byte for byte) in 10.73 CPU minutes, 8.11 of them in detailed routing. With the logic bench, the two benches still need more than the 20 CPU minutes
+that the architecture allows them on the slower machine, about 7.6 on this one.
 
 The worst setup path runs from ``qfd_up`` through the FREQ and TRACK control into the mark
 (``mark[8]`` at a67fac5, ``run[5]`` at b2b3d19), with about 0.64 ns to spare at the slow corner in the
@@ -209,13 +208,14 @@ through the logic and through the registers without a simulation, and around the
 this overstates them. At both commits it gives many registers close to one toggle a cycle, ``band_code``
 among them at a67fac5, where a locked loop hops bands hundreds of cycles apart. The registers of the two
 commits switch on the same cycles, and the rise from 0.2227 to 0.5926 mW is in the combinational logic
-(73 against 395 uW in OpenSTA's ``report_power`` on each routed block), where the estimate follows the
-gate structure. The clock tree is 78 uW at both.
+(73 against 395 uW from ``report_power`` in OpenROAD, with the activity of ``flow/report.tcl``, on the
+routed blocks of the two runs above), where the estimate follows the gate structure. The clock tree is
+78 uW at both.
 
 Every code output is driven by a BUFx2 output buffer, which the flow chose at both commits. From the
 slope of its typical Liberty delay table it presents about 2.6 kohm. Through 1 kohm the DCO's band bits 0
-and 1 lose up to a fifth of their weight (DCO, Code drivers), so the DCO has its
-own drivers at its code inputs, and the benches drive the codes as the BUFx2 would
+and 1 lose up to a fifth of their weight (DCO, Code drivers), so the DCO has its own drivers at its code
+inputs, and the benches drive the codes as the BUFx2 would
 (``weavelock/spice.py``).
 
 .. figure:: ../logic_layout.png
