@@ -443,8 +443,8 @@ the review's. Where the part that covers a finding is not built yet, the last co
        moved a row of the model.
      - major
      - Aim the fault at a model row again.
-     - signoff's faults check, prop_unit_oversized aimed at loop_bandwidth (a model row), with its aim at
-       prop_swing_m5 kept as a second entry.
+     - signoff's faults check, prop_unit_oversized aimed at loop_bandwidth (a model row). Its aim at
+       prop_swing_m5 was dropped, because it would rerun the dco bench at every corner.
    * - D7
      - Drift ramps cut at the band ends and noise runs that lost lock were printed with no row, the
        crossings were of a DCO since changed, the loop's hand run judged the limits file itself and the

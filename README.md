@@ -149,9 +149,8 @@ The datasheet for integrators is doc/datasheet.rst: pins, start-up, the register
 corner and what changed from the published quadricorrelator PLL. The DCO's tuning curves at the three
 corners are in doc/blocks/dco.rst (`make tuning-plot`).
 
-Six planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
-unit in the DCO, entered twice so that it is caught on the dco bench's prop_swing_m5 and on the model's
-loop_bandwidth, the integral's sign in the RTL (logic bench), the band hop's integral shift with the wrong
+Five planted faults test the checks, each a patch that CI applies to a copy: an oversized proportional
+unit in the DCO (the model's loop_bandwidth), the integral's sign in the RTL (logic bench), the band hop's integral shift with the wrong
 sign (logic bench), div_m's mode inverter on the wrong select bit (divider_chain) and a mistyped derate in
 the flow's report script (logic_slack_slow). Each reruns the shortest bench that shows its row.
 
