@@ -257,13 +257,12 @@ def stand_in_step(calls):
 
 
 def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path):
-    from weavelock.model import blocks_path, figures
+    from weavelock.model import figures
 
     calls = {}
     monkeypatch.setattr(figures, "step_response", stand_in_step(calls))
-    monkeypatch.setattr(blocks_path, "sampler_offsets", lambda folder: (1.5e-12, -0.5e-12), raising=False)
 
-    errors, t63 = loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
+    errors, t63 = loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1, (1.5e-12, -0.5e-12))
     assert errors == pytest.approx(slew(20.0, 1.25))
     assert t63 is figures.t63_cycles
     assert (calls["band"], calls["fine"], calls["residual"], calls["step_s"], calls["cycles"]) == (37, 440, -37e-6, 20e-12, 24)
@@ -272,22 +271,6 @@ def test_model_step_passes_codes_residual_and_offsets(monkeypatch, tmp_path):
     assert params.table_bands == [37]
     assert (params.table_f_fine0_hz, params.table_f_fine1023_hz, params.beta) == ([4.8167e9], [5.2818e9], 590e-6)
     assert (params.sampler_offset_rise_s, params.sampler_offset_fall_s) == (1.5e-12, -0.5e-12)
-
-
-@pytest.mark.parametrize("failure", [ValueError("final fall bracket spans 0.108 ps of I edge, more than 0.1 ps"),
-                                     SimulationFailed("ngspice failed on offsets.sp")])
-def test_model_step_fails_when_the_offset_run_fails(monkeypatch, tmp_path, failure):
-    from weavelock.model import blocks_path, figures
-
-    def failing(folder):
-        raise failure
-
-    calls = {}
-    monkeypatch.setattr(figures, "step_response", stand_in_step(calls))
-    monkeypatch.setattr(blocks_path, "sampler_offsets", failing)
-    with pytest.raises(type(failure)):
-        loop.model_step(tmp_path, 37, (4.8167e9, 5.2818e9), 590e-6, 440, -37e-6, 1)
-    assert not calls
 
 
 # mean error over the hold
@@ -431,11 +414,25 @@ def test_transistor_run_fails_outside_its_bounds(changes, message):
         loop.check_transistor_run(held_figures(**changes), 2.40)
 
 
-def test_transistor_record_holds_two_of_the_longest_periods_seen():
+def test_transistor_record_holds_one_of_the_longest_periods_a_hold_can_show():
     record = loop.TRANSISTOR_CYCLES - loop.TRANSISTOR_SETTLE_CYCLES
-    assert record >= 2 * 15
+    assert record == loop.TRANSISTOR_RECORD_CYCLES == 16
+    slowest = np.tile(np.r_[np.linspace(-1, 1, 8), np.linspace(1, -1, 8)], loop.HOLD_CYCLES // 16) * 1e-12
+    assert loop.limit_cycle_period(slowest) == record
     assert loop.TRANSISTOR_SETTLE_CYCLES >= loop.QFD_BLANK_CYCLES
     assert loop.TRANSISTOR_ERROR == pytest.approx(5e-12)
+
+
+def test_record_length_check_passes_a_period_that_fits():
+    loop.check_record_length(15)
+    loop.check_record_length(16)
+    loop.check_record_length(16, record=16)
+
+
+@pytest.mark.parametrize("period, record", [(17, 16), (16, 15)])
+def test_record_length_check_fails_a_longer_limit_cycle(period, record):
+    with pytest.raises(SimulationFailed, match=f"limit cycle of {period} cycles, longer than the {record}-cycle record"):
+        loop.check_record_length(period, record=record)
 
 
 def long_locked_run(cycles, lag, settle_lag=None, ups=()):
@@ -469,31 +466,6 @@ def test_transistor_figures_read_the_record_after_the_settling_cycles():
     assert figures["transistor_count_errors"] == 0
     assert figures["transistor_correction_ps"] == pytest.approx(0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.7 * 1e-3 * 1e3, rel=1e-3)
-
-
-# hand run's closing summary
-
-def test_summary_judges_the_loop_rows_at_the_corner():
-    figures = {"lock_held_cycles": 32, "tie_pp_ps": 7.0, "spur_dbc": -60.5, "power_mw": 3.5, "step_agreement_pct": 4.0}
-    lines = loop.summary(figures, "typical")
-    rows = {line.split()[0]: line for line in lines[1:-1]}
-    assert set(rows) == {"lock_typical", "lock_corners", "deterministic_jitter", "deterministic_jitter_stretch",
-                         "reference_spur", "power", "step_agreement"}
-    assert rows["deterministic_jitter"].endswith(" met")
-    assert rows["deterministic_jitter_stretch"].endswith("missed (stretch)")
-    assert "at most 10" in rows["deterministic_jitter"] and "at least 32" in rows["lock_typical"]
-    assert lines[-1] == "verdict: every row met"
-
-
-def test_summary_names_missed_and_missing_rows():
-    figures = {"lock_held_cycles": 31, "tie_pp_ps": 3.0, "spur_dbc": -30.0, "step_agreement_pct": 4.0}
-    lines = loop.summary(figures, "fast")
-    rows = {line.split()[0]: line for line in lines[1:-1]}
-    assert "lock_typical" not in rows and "power" not in rows
-    assert rows["lock_corners"].endswith("missed") and rows["reference_spur"].endswith("missed")
-    assert lines[-1] == "verdict: lock_corners, reference_spur missed"
-    assert loop.summary({}, "typical")[-1].startswith("verdict: lock_typical, lock_corners")
-    assert "not measured" in loop.summary({}, "typical")[1]
 
 
 # settling run's oscillator
@@ -558,6 +530,8 @@ def test_every_deck_writes_ten_digits(plain_decks):
 
 
 def test_whole_run_builds_its_deck(plain_decks, monkeypatch, tmp_path):
+    from weavelock.model import blocks_path
+
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
     (tmp_path / "cosim.so").write_text("")
@@ -570,9 +544,109 @@ def test_whole_run_builds_its_deck(plain_decks, monkeypatch, tmp_path):
         raise SimulationFailed("deck written")
 
     monkeypatch.setattr(loop, "run_loop", stop_at_the_deck)
+    monkeypatch.setattr(blocks_path, "sampler_offsets", lambda folder: (1.5e-12, -0.5e-12))
     monkeypatch.setattr(sys, "argv", ["loop", "--whole"])
     with pytest.raises(SimulationFailed, match="deck written"):
         loop.main()
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", decks["loop"])[1])
     assert stop == pytest.approx(5.0e-9 - 20e-12 + (loop.SETTLE_CYCLES + loop.HOLD_CYCLES + 0.5) / loop.F_REF)
     assert "acosim" in decks["loop"] and "xana ref_in" in decks["loop"]
+
+
+# the two runs, and the settling run alone
+
+@pytest.fixture
+def stopped_bench(plain_decks, monkeypatch, tmp_path):
+    """main() up to its closed-loop decks, with the probes, the samplers' deck and the preset stood in."""
+    from weavelock.model import blocks_path
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
+    (tmp_path / "cosim.so").write_text("")
+    monkeypatch.setattr(loop, "preset", lambda dco: (37, 440, 596e-6, 4.9985e9, (4.8167e9, 5.2818e9)))
+    fit = dict(band=37, period_fine0_ns=0.2076, period_step_ns=-1.79e-5, scale=0.998, log_step=0.0187)
+    monkeypatch.setattr(loop, "oscillator_fit", lambda dco, band, fine, span: fit)
+    monkeypatch.setattr(loop, "deck_devices", lambda deck: 0)
+    calls = {"offsets": [], "probes": []}
+
+    def probe(folder, name, deck, half):
+        calls["probes"].append(deck(9e-9, 9.15e-9))
+        return 16e-12, 5.0e-9
+
+    def i_edge(folder, name, deck, half):
+        calls["probes"].append(deck(None, 8.05e-9))
+        return 5.1e-9
+
+    def offsets(folder):
+        calls["offsets"].append(folder)
+        return 1.5e-12, -0.5e-12
+
+    decks = {}
+
+    def stop_at_the_deck(folder, name, deck):
+        decks[folder.name] = deck
+        raise SimulationFailed("deck written")
+
+    monkeypatch.setattr(loop, "probe_alignment", probe)
+    monkeypatch.setattr(loop, "probe_i_edge", i_edge)
+    monkeypatch.setattr(blocks_path, "sampler_offsets", offsets)
+    monkeypatch.setattr(loop, "run_loop", stop_at_the_deck)
+    return calls, decks, tmp_path
+
+
+def tran_of(deck):
+    return [float(value[:-1]) * 1e-12 if value.endswith("p") else float(value)
+            for value in re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)", deck).groups()]
+
+
+def test_two_runs_start_the_samplers_deck_beside_the_probes(stopped_bench):
+    calls, decks, folder = stopped_bench
+    with pytest.raises(SimulationFailed, match="deck written"):
+        loop.main([])
+    assert calls["offsets"] == [folder / "offsets"]
+    assert len(calls["probes"]) == 2
+    assert set(decks) == {"settling", "transistor"}
+    assert tran_of(decks["settling"])[2] == pytest.approx(loop.SETTLING_MAX_STEP)
+    assert tran_of(decks["transistor"])[1] == pytest.approx(5.1e-9 + 24 / loop.F_REF + loop.RUN_TAIL)
+
+
+def test_settling_run_alone_takes_its_step_and_start(stopped_bench):
+    calls, decks, folder = stopped_bench
+    with pytest.raises(SimulationFailed, match="deck written"):
+        loop.main(["--settling-only", "--settling-step", "1e-12", "--start-offset", "0.4e-12"])
+    assert calls["offsets"] == [] and set(decks) == {folder.name}
+    deck = decks[folder.name]
+    assert tran_of(deck)[2] == pytest.approx(1e-12)
+    assert tran_of(calls["probes"][0])[2] == pytest.approx(1e-12)
+    start = float(re.search(r"(?m)^vref ref_src 0 pulse\(0 \{vdd\} (\S+)", deck)[1])
+    assert start == pytest.approx(5.0e-9 - 20e-12 - 16e-12 - 10e-12 + 0.4e-12)
+
+
+@pytest.mark.parametrize("arguments", [["--settling-step", "1e-12"], ["--start-offset", "2e-13"],
+                                       ["--preset-runs", "preset_runs.csv"], ["--whole", "--settling-only"],
+                                       ["--settling-only", "--settling-step", "6e-12"],
+                                       ["--settling-only", "--settling-step", "0"],
+                                       ["--settling-only", "--start-offset", "-1e-13"]])
+def test_study_options_are_refused_outside_the_settling_run_alone(arguments):
+    with pytest.raises(SystemExit):
+        loop.parse_arguments(arguments)
+
+
+def test_preset_runs_read_back_as_measured(tmp_path):
+    dco = loop.Dco(tmp_path)
+    dco.known = {(37, 0, 0): (4.8167e9, True), (37, 440, 1): (5.0012e9, False)}
+    (tmp_path / "preset_runs.csv").write_text(dco.table())
+    again = loop.Dco(tmp_path)
+    again.load(tmp_path / "preset_runs.csv")
+    assert again.known == dco.known and again.runs == 0
+    assert again.frequency(37, 440, 1) == 5.0012e9
+
+
+@pytest.mark.parametrize("text", [None, "band,fine,bb_up,coarse,frequency_hz\n", "band,fine\n37,0\n",
+                                  "band,fine,bb_up,coarse,frequency_hz\n37,0,0,1,fast\n"])
+def test_preset_runs_fail_when_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "preset_runs.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationFailed, match="preset runs"):
+        loop.Dco(tmp_path).load(path)

@@ -2,10 +2,10 @@
 model's step."""
 
 import argparse
-import os
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -22,17 +22,21 @@ HOLD_CYCLES = 32
 QFD_BLANK_CYCLES = 8
 LOCK_SAMPLE_DELAY = 2e-9
 
-# The transistor record is as long as the hold, which covers two periods of the limit cycle (its
-# period was 15 cycles in the typical settling hold of d35a0b9). The 5 ps start is worked off before the
-# logic's QFD blank ends, so the record starts there.
+# run on transistors alone
+#
+# The record holds one period of the longest limit cycle that a 32-cycle hold can show (half the hold).
+# The run goes beside the settling run, so its length is fixed before the hold's period is known, and the
+# bench fails when the hold shows a longer one. The 5 ps start is worked off within the QFD blank.
 TRANSISTOR_ERROR = 5e-12
 TRANSISTOR_SETTLE_CYCLES = QFD_BLANK_CYCLES
-TRANSISTOR_CYCLES = TRANSISTOR_SETTLE_CYCLES + HOLD_CYCLES
+TRANSISTOR_RECORD_CYCLES = HOLD_CYCLES // 2
+TRANSISTOR_CYCLES = TRANSISTOR_SETTLE_CYCLES + TRANSISTOR_RECORD_CYCLES
 CORRECTION_TOLERANCE = 0.25
 
 RUN_TAIL = 0.5e-9
 DRIVE_OHMS = 100
 COSIM = ROOT / "build" / "logic" / "weavelock_cosim.so"
+ANALOG = ROOT / "spice" / "weavelock_analog.sp"
 
 BAND_BITS = [f"band{bit}" for bit in range(5, -1, -1)]
 FINE_BITS = [f"fine{bit}" for bit in range(9, -1, -1)]
@@ -49,14 +53,13 @@ def bits(value, width):
 
 SOLVER = ".options klu"
 
-# Ten digits as under signoff, whose .spiceinit sets numdgt. The preset and probe readings feed the
-# later decks, so a hand run with ngspice's default digits drifts from a sign-off run.
+# Ten digits as signoff's .spiceinit sets them, because the preset and probe readings feed later decks.
 WRITE_SETTINGS = "set wr_singlescale\nset numdgt=10"
 
 
 def common(title):
     return "\n".join([title, spice.header_text(), spice.netlist_include(),
-                      f'.include "{ROOT}/spice/weavelock_analog.sp"', "vdd vdd 0 {vdd}", SOLVER, ""])
+                      f'.include "{ANALOG}"', "vdd vdd 0 {vdd}", SOLVER, ""])
 
 
 # DCO in its whole loop load, static codes through the logic's drive resistance
@@ -180,6 +183,18 @@ class Dco:
             self.known[key] = (dco_frequency(t, v[:, 0], spice.vdd() / 2, start, settled_ppm=settled_ppm), coarse)
             self.runs += 1
         return self.known[key][0]
+
+    def load(self, path):
+        """Frequencies of an earlier run's table, each taken as if measured here."""
+        try:
+            rows = Path(path).read_text().splitlines()[1:]
+            data = np.loadtxt(rows, delimiter=",", ndmin=2) if rows else np.empty((0, 5))
+        except (OSError, ValueError) as failure:
+            raise SimulationFailed(f"preset runs {path} cannot be read: {failure}") from None
+        if data.shape[1:] != (5,) or not data.size or not np.all(np.isfinite(data)):
+            raise SimulationFailed(f"preset runs {path} hold no rows of band, fine, bb_up, coarse and frequency")
+        for band, fine, bb_up, coarse, frequency in data:
+            self.known[(int(band), int(fine), int(bb_up))] = (float(frequency), bool(coarse))
 
     def table(self):
         rows = [f"{band},{fine},{bb_up},{int(coarse)},{frequency:.9e}"
@@ -378,7 +393,7 @@ def weighted_code(prefix, width):
     return "+".join(f"{1 << bit}*v({prefix}{bit})" for bit in range(width - 1, -1, -1))
 
 
-def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False):
+def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False, max_step=SETTLING_MAX_STEP):
     lines = [common("* weavelock loop bench: settling run on a behavioural oscillator and dividers")]
     lines.append(reference_source(ref_delay, probe))
     lines.append("rref ref_src ref_in 100")
@@ -413,9 +428,14 @@ def settling_deck(fit, band, fine, beta, ref_delay, stop, probe=False):
     lines += logic_lines(band, fine, ["d_lock", "d_lol", "d_search_fail"])
     saved = "v(i) v(clk_logic)" if probe else "v(i) v(clk_logic) v(bb_up) v(qfd_up) v(qfd_dn) v(lock) v(lol) v(m1) v(m0)"
     lines.append(f".save {saved}")
-    lines.append(f".tran {STEP} {stop} 0 {SETTLING_MAX_STEP} uic")
+    lines.append(f".tran {STEP} {stop} 0 {max_step:.6g} uic")
     lines.append(f".control\n{WRITE_SETTINGS}\nrun\nwrdata loop.txt {saved}\n.endc\n.end\n")
     return "\n".join(lines)
+
+
+def deck_devices(deck):
+    """Transistors that a loop deck instantiates."""
+    return spice.device_count(deck, [spice.netlist_path().read_text(), ANALOG.read_text()])
 
 
 def run_loop(folder, name, deck):
@@ -481,12 +501,12 @@ def step_agreement(schematic, model, t63_cycles, step=STEP_ERROR):
     }
 
 
-def model_step(folder, band, span, beta, fine, residual, start_bb_up):
-    """The model's error sequence from the same codes, residual error, sampling offsets and power-up
-    decision, with its t63 rule."""
-    from .model import blocks_path, figures, params
+def model_step(folder, band, span, beta, fine, residual, start_bb_up, offsets):
+    """The model's error sequence from the same codes, residual error, sampling offsets (rising and
+    falling I edge) and power-up decision, with its t63 rule."""
+    from .model import figures, params
 
-    rise, fall = blocks_path.sampler_offsets(folder / "offsets")
+    rise, fall = offsets
     model = params.Params.single_band(band, span[0], span[1], beta, sampler_offset_rise_s=rise,
                                       sampler_offset_fall_s=fall)
     errors = figures.step_response(model, band, fine, residual, step_s=STEP_ERROR, cycles=SETTLE_CYCLES,
@@ -683,7 +703,6 @@ def probe_i_edge(folder, name, deck, half):
 
 TRANSISTOR_WAVES = ["i", "ref", "out", "bb_up", "qfd_up", "qfd_dn", "lock", "lol", "supply"]
 SETTLING_WAVES = ["i", "ref", "bb_up", "qfd_up", "qfd_dn", "lock", "lol", "m1", "m0"]
-SETTLING_CELLS = ["ref_buffer", "div_ms2", "samplers", "bbpd", "qfd"]
 
 
 def stage(name, begun=None, detail=""):
@@ -695,56 +714,94 @@ def stage(name, begun=None, detail=""):
     return None
 
 
-LIMITS = ROOT / "signoff" / "weavelock.limits.toml"
+def check_record_length(hold_period, record=TRANSISTOR_RECORD_CYCLES):
+    if hold_period > record:
+        raise SimulationFailed(f"the settling hold shows a limit cycle of {hold_period} cycles, longer than the "
+                               f"{record}-cycle record on transistors alone, which then holds less than a period")
 
 
-def summary(figures, corner, limits=LIMITS):
-    """Lines judging the figures against the loop rows of the limits file at one corner."""
-    import tomllib
-
-    lines = [f"loop rows at {corner} from {limits.relative_to(ROOT)}, a hand run and not a sign-off:"]
-    missed = []
-    for row in tomllib.loads(limits.read_text())["spec"]:
-        bench, _, name = row["figure"].partition(".")
-        if bench != "loop" or corner not in row.get("corners", [corner]):
-            continue
-        bounds = []
-        if "min" in row:
-            bounds.append(f"at least {row['min']:g}")
-        if "max" in row:
-            bounds.append(f"at most {row['max']:g}")
-        value = figures.get(name)
-        if value is None:
-            verdict = "not measured"
-        else:
-            met = row.get("min", -np.inf) <= value <= row.get("max", np.inf)
-            verdict = "met" if met else "missed"
-        if row.get("stretch"):
-            verdict += " (stretch)"
-        elif verdict != "met":
-            missed.append(row["name"])
-        shown = "-" if value is None else f"{value:.4g}"
-        lines.append(f"  {row['name']:<30} {name:<20} {shown:>9} {row.get('unit', ''):<7} "
-                     f"{' and '.join(bounds):<14} {verdict}")
-    lines.append("verdict: every row met" if not missed else f"verdict: {', '.join(missed)} missed")
-    return lines
-
-
-def main():
+def parse_arguments(arguments=None):
     parser = argparse.ArgumentParser(description="weavelock loop bench")
-    parser.add_argument("--whole", action="store_true",
-                        help="one run on transistors through the settling and the hold, in place of the two runs")
-    arguments = parser.parse_args()
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--whole", action="store_true",
+                      help="one run on transistors through the settling and the hold, in place of the two runs")
+    mode.add_argument("--settling-only", action="store_true",
+                      help="the settling run and the model step alone, for time-step studies outside CI")
+    parser.add_argument("--settling-step", type=float, default=SETTLING_MAX_STEP,
+                        help="maximum time step of the settling probe and run in s (with --settling-only)")
+    parser.add_argument("--start-offset", type=float, default=0.0,
+                        help="reference of the settling run started this much later in s (with --settling-only)")
+    parser.add_argument("--preset-runs", type=Path,
+                        help="preset_runs.csv of an earlier run on the same cells and corner (with --settling-only)")
+    parser.add_argument("--folder", type=Path, help="run folder in place of runs/<bench>/<corner>")
+    parsed = parser.parse_args(arguments)
+    studied = parsed.settling_step != SETTLING_MAX_STEP or parsed.start_offset or parsed.preset_runs
+    if studied and not parsed.settling_only:
+        parser.error("--settling-step, --start-offset and --preset-runs need --settling-only")
+    if not 0 < parsed.settling_step <= SETTLING_MAX_STEP:
+        parser.error(f"--settling-step must lie above 0 and at most {SETTLING_MAX_STEP:g} s")
+    if not 0 <= parsed.start_offset < 2e-12:
+        parser.error("--start-offset must lie from 0 to below 2 ps")
+    return parsed
 
+
+def settling_results(t, v, ref_delay, beta):
+    """Settling figures of a settling run, with its per-cycle records."""
+    waves = waves_of(v, SETTLING_WAVES)
+    records = cycle_records(t, waves, ref_delay, SETTLE_CYCLES + HOLD_CYCLES)
+    check_first_error(records["error"][0], STEP_ERROR)
+    ratio = measure.sample_levels(t, waves["m1"], records["ref_rise"], 0.5), \
+        measure.sample_levels(t, waves["m0"], records["ref_rise"], 0.5)
+    if np.any(ratio[0]) or not np.all(ratio[1]):
+        raise SimulationFailed("the logic left M = 5 during the settling run, whose dividers hold it")
+    figures = settling_figures(records, beta)
+    figures["hold_limit_cycle_cycles"] = limit_cycle_period(records["error"][SETTLE_CYCLES:])
+    return figures, records
+
+
+def closing_figures(folder, figures, records, band, span, beta, fine, offsets, started):
+    """The model's step beside the settling run's, with the bench's time."""
+    # The BBPD's retiming flop powers up at a level of its own and drives the proportional unit until
+    # the first decision, so the model starts from that level too.
+    begun = stage("model step")
+    schematic = records["error"][:SETTLE_CYCLES]
+    start_bb_up = int(records["decisions"][0])
+    residual = figures["residual_error_ppm"] * 1e-6
+    used = cpu_minutes()
+    model, t63_cycles = model_step(folder, band, span, beta, fine, residual, start_bb_up, offsets)
+    agreement = step_agreement(schematic, model, t63_cycles)
+    np.savetxt(folder / "step_agreement.csv",
+               np.column_stack([np.arange(SETTLE_CYCLES), schematic * 1e12, model * 1e12]), delimiter=",",
+               header="# generated by weavelock.loop: phase error after the 20 ps step\ncycle,schematic_ps,model_ps",
+               comments="")
+    stage("model step", begun)
+    return {**agreement, "start_bb_up": start_bb_up, "model_cpu_minutes": cpu_minutes() - used,
+            "minutes": (time.time() - started) / 60, "cpu_minutes": cpu_minutes()}
+
+
+def save_step_response(folder, records):
+    np.savetxt(folder / "step_response.csv",
+               np.column_stack([np.arange(records["error"].size), records["error"] * 1e12, records["decisions"],
+                                records["locked"], records["lost"]]),
+               delimiter=",", header="cycle,error_ps,bb_up,lock,lol", comments="")
+
+
+def main(arguments=None):
+    arguments = parse_arguments(arguments)
     started = time.time()
-    folder = spice.run_folder("loop-whole" if arguments.whole else "loop")
+    bench = "loop-whole" if arguments.whole else "loop-settling" if arguments.settling_only else "loop"
+    folder = arguments.folder or spice.run_folder(bench)
+    folder.mkdir(parents=True, exist_ok=True)
     half = spice.vdd() / 2
     if not COSIM.exists():
         raise SimulationFailed(f"{COSIM} is missing: run make cosim")
+    from .model import blocks_path
 
     # preset runs
     begun = stage("preset runs", detail=f" ({spice.corner_name()}, in {folder})")
     dco = Dco(folder)
+    if arguments.preset_runs:
+        dco.load(arguments.preset_runs)
     band, fine, beta, f_preset, span = preset(dco)
     fit = None if arguments.whole else oscillator_fit(dco, band, fine, span)
     (folder / "preset_runs.csv").write_text(dco.table())
@@ -765,13 +822,22 @@ def main():
     def transistor_probe(edge, stop):
         return loop_deck(band, fine, edge, stop, probe=True)
 
+    def settling(edge, stop, probe=False):
+        return settling_deck(fit, band, fine, beta, edge, stop, probe=probe, max_step=arguments.settling_step)
+
+    offsets_folder = folder / "offsets"
+
     # whole run on transistors
     if arguments.whole:
-        begun = stage("probe and whole run on transistors")
-        buffer_delay, i_edge = probe_alignment(folder, "probe", transistor_probe, half)
-        first_edge = i_edge - STEP_ERROR
-        ref_delay = first_edge - buffer_delay - 10e-12
-        t, v = run_loop(folder, "loop", loop_deck(band, fine, ref_delay, first_edge + (cycles + 0.5) / F_REF))
+        begun = stage("probe and whole run on transistors", detail=" (samplers' decision points beside them)")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            offsets_job = pool.submit(blocks_path.sampler_offsets, offsets_folder)
+            buffer_delay, i_edge = probe_alignment(folder, "probe", transistor_probe, half)
+            first_edge = i_edge - STEP_ERROR
+            ref_delay = first_edge - buffer_delay - 10e-12
+            deck = loop_deck(band, fine, ref_delay, first_edge + (cycles + 0.5) / F_REF)
+            t, v = run_loop(folder, "loop", deck)
+            offsets = offsets_job.result()
         stage("probe and whole run on transistors", begun)
         waves = waves_of(v, TRANSISTOR_WAVES)
         records = cycle_records(t, waves, ref_delay, cycles)
@@ -780,21 +846,45 @@ def main():
         figures["hold_limit_cycle_cycles"] = limit_cycle_period(records["error"][SETTLE_CYCLES:])
         figures.update(output_figures(t, waves["out"], waves["supply"], records["ref_rise"][SETTLE_CYCLES],
                                       records["ref_rise"][-1] + 1 / F_REF))
-        figures["devices"] = spice.device_count()
+        figures["devices"] = deck_devices(deck)
+
+    # settling run alone, one process at a time
+    elif arguments.settling_only:
+        detail = f" (step {arguments.settling_step * 1e12:g} ps, start {arguments.start_offset * 1e12:g} ps late)"
+        begun = stage("settling probe and run", detail=detail)
+        buffer_delay, settling_edge = probe_alignment(folder, "probe", settling, half)
+        settling_first = settling_edge - STEP_ERROR
+        settling_delay = settling_first - buffer_delay - 10e-12 + arguments.start_offset
+        settling_stop = settling_first + (cycles - 1) / F_REF + LOCK_SAMPLE_DELAY + RUN_TAIL
+        deck = settling(settling_delay, settling_stop)
+        t, v = run_loop(folder, "loop", deck)
+        stage("settling probe and run", begun)
+        settled, records = settling_results(t, v, settling_delay, beta)
+        figures.update(settled)
+        figures.update({"settling_step_ps": arguments.settling_step * 1e12,
+                        "start_offset_ps": arguments.start_offset * 1e12,
+                        "settling_devices": deck_devices(deck),
+                        "settling_cpu_minutes": cpu_minutes() - figures["preset_cpu_minutes"]})
+        begun = stage("samplers' decision points")
+        offsets = blocks_path.sampler_offsets(offsets_folder)
+        stage("samplers' decision points", begun)
+
     else:
-        # probes side by side
-        settling = folder / "settling"
-        transistor = folder / "transistor"
-        settling.mkdir(exist_ok=True)
-        transistor.mkdir(exist_ok=True)
+        # probes and samplers' decision points side by side
+        settling_folder = folder / "settling"
+        transistor_folder = folder / "transistor"
+        settling_folder.mkdir(exist_ok=True)
+        transistor_folder.mkdir(exist_ok=True)
         used = cpu_minutes()
-        begun = stage("alignment probes")
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settling_probe = pool.submit(probe_alignment, settling, "probe",
-                                         lambda edge, stop: settling_deck(fit, band, fine, beta, edge, stop, probe=True), half)
-            i_edge_probe = pool.submit(probe_i_edge, transistor, "probe", transistor_probe, half)
+        begun = stage("alignment probes", detail=" (samplers' decision points beside them)")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            settling_probe = pool.submit(probe_alignment, settling_folder, "probe",
+                                         lambda edge, stop: settling(edge, stop, probe=True), half)
+            i_edge_probe = pool.submit(probe_i_edge, transistor_folder, "probe", transistor_probe, half)
+            offsets_job = pool.submit(blocks_path.sampler_offsets, offsets_folder)
             buffer_delay, settling_edge = settling_probe.result()
             i_edge = i_edge_probe.result()
+            offsets = offsets_job.result()
         stage("alignment probes", begun)
         probe_cpu = cpu_minutes() - used
         settling_first = settling_edge - STEP_ERROR
@@ -804,6 +894,8 @@ def main():
         # settling run beside the run on transistors alone
         settling_stop = settling_first + (cycles - 1) / F_REF + LOCK_SAMPLE_DELAY + RUN_TAIL
         transistor_stop = i_edge + TRANSISTOR_CYCLES / F_REF + RUN_TAIL
+        decks = {"settling": settling(settling_delay, settling_stop),
+                 "transistor": loop_deck(band, fine, transistor_delay, transistor_stop)}
 
         def timed(run_folder, deck, name):
             begun = stage(name)
@@ -812,24 +904,14 @@ def main():
             return result, (time.time() - begun) / 60
 
         with ThreadPoolExecutor(max_workers=2) as pool:
-            settling_job = pool.submit(timed, settling, settling_deck(fit, band, fine, beta, settling_delay, settling_stop),
-                                       "settling run")
-            transistor_job = pool.submit(timed, transistor, loop_deck(band, fine, transistor_delay, transistor_stop),
-                                         "run on transistors alone")
+            settling_job = pool.submit(timed, settling_folder, decks["settling"], "settling run")
+            transistor_job = pool.submit(timed, transistor_folder, decks["transistor"], "run on transistors alone")
             (t_settling, v_settling), settling_minutes = settling_job.result()
             (t, v), transistor_minutes = transistor_job.result()
         runs_cpu = cpu_minutes() - used - probe_cpu
 
-        # settling figures
-        waves = waves_of(v_settling, SETTLING_WAVES)
-        records = cycle_records(t_settling, waves, settling_delay, cycles)
-        check_first_error(records["error"][0], STEP_ERROR)
-        ratio = measure.sample_levels(t_settling, waves["m1"], records["ref_rise"], 0.5), \
-            measure.sample_levels(t_settling, waves["m0"], records["ref_rise"], 0.5)
-        if np.any(ratio[0]) or not np.all(ratio[1]):
-            raise SimulationFailed("the logic left M = 5 during the settling run, whose dividers hold it")
-        figures.update(settling_figures(records, beta))
-        figures["hold_limit_cycle_cycles"] = limit_cycle_period(records["error"][SETTLE_CYCLES:])
+        settled, records = settling_results(t_settling, v_settling, settling_delay, beta)
+        figures.update(settled)
 
         # figures on transistors alone
         transistor_waves = waves_of(v, TRANSISTOR_WAVES)
@@ -837,8 +919,8 @@ def main():
         check_first_error(transistor_records["error"][0], TRANSISTOR_ERROR)
         figures.update(transistor_figures(t, transistor_waves, transistor_records))
         figures.update({
-            "devices": spice.device_count(),
-            "settling_devices": spice.device_count(SETTLING_CELLS),
+            "devices": deck_devices(decks["transistor"]),
+            "settling_devices": deck_devices(decks["settling"]),
             "settling_minutes": settling_minutes,
             "transistor_minutes": transistor_minutes,
             "probe_cpu_minutes": probe_cpu,
@@ -846,32 +928,12 @@ def main():
         })
         figures.update({"fit_" + name: value for name, value in fit.items() if name != "band"})
 
-    np.savetxt(folder / "step_response.csv",
-               np.column_stack([np.arange(cycles), records["error"] * 1e12, records["decisions"], records["locked"], records["lost"]]),
-               delimiter=",", header="cycle,error_ps,bb_up,lock,lol", comments="")
+    save_step_response(folder, records)
     print_figures(figures)
-    if not arguments.whole:
+    if not (arguments.whole or arguments.settling_only):
+        check_record_length(figures["hold_limit_cycle_cycles"])
         check_transistor_run(figures, figures["prop_swing_ps"])
-
-    # The BBPD's retiming flop powers up at a level of its own and drives the proportional unit until
-    # the first decision, so the model starts from that level too.
-    begun = stage("model step", detail=" (samplers' decision points, then the model)")
-    schematic = records["error"][:SETTLE_CYCLES]
-    start_bb_up = int(records["decisions"][0])
-    residual = figures["residual_error_ppm"] * 1e-6
-    used = cpu_minutes()
-    model, t63_cycles = model_step(folder, band, span, beta, fine, residual, start_bb_up)
-    agreement = step_agreement(schematic, model, t63_cycles)
-    np.savetxt(folder / "step_agreement.csv",
-               np.column_stack([np.arange(SETTLE_CYCLES), schematic * 1e12, model * 1e12]), delimiter=",",
-               header="# generated by weavelock.loop: phase error after the 20 ps step\ncycle,schematic_ps,model_ps",
-               comments="")
-    stage("model step", begun)
-    closing = {**agreement, "start_bb_up": start_bb_up, "model_cpu_minutes": cpu_minutes() - used,
-               "minutes": (time.time() - started) / 60, "cpu_minutes": cpu_minutes()}
-    print_figures(closing)
-    if "SIGNOFF_DIR" not in os.environ:
-        print("\n".join(summary({**figures, **closing}, spice.corner_name())), flush=True)
+    print_figures(closing_figures(folder, figures, records, band, span, beta, fine, offsets, started))
 
 
 if __name__ == "__main__":

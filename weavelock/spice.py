@@ -86,7 +86,7 @@ def header_text():
     if "SIGNOFF_HEADER" in os.environ:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     corner = CORNERS[corner_name()]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     return "\n".join([
         f".include {pdk}/asap7/models/ngspice/7nm_{corner['process']}.pm",
         f".temp {corner['temp']}",
@@ -94,6 +94,13 @@ def header_text():
         f".param rscale={corner['rscale']} cscale={corner['cscale']} cwire=0.15e-15 sigma_vt=0.020",
         f'.include "{ROOT}/spice/wires{wires()}.spice"',
     ]) + "\n"
+
+
+def pdk_root():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationFailed("PDK_ROOT is not set: it must name the folder that holds asap7")
+    return pdk
 
 
 def wires():
@@ -132,10 +139,10 @@ def run_folder(bench):
 def _init_dir(folder):
     if "SPICE_USERINIT_DIR" in os.environ:
         return os.environ["SPICE_USERINIT_DIR"]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    # Runs in one folder may start side by side, so the file is replaced whole, never seen half written.
+    pdk = pdk_root()
+
+    # Runs in one folder may start side by side, so the file is replaced whole, never half written.
     staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    # numdgt and norefvalue as in signoff's own start-up file, so a hand run reads the same digits
     staged.write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset norefvalue\n"
                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     staged.replace(folder / ".spiceinit")
@@ -178,12 +185,71 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1::2] if paired else data[:, 1:]
 
 
-def device_count(cells=None):
-    """Transistors in the cells that the decks include, or in the named cells alone."""
-    text = netlist_path().read_text()
-    if cells is None:
-        return sum(1 for line in text.split("\n") if re.match(r"(?i)n\w*\s", line))
-    return sum(subckt_devices(text, cell) for cell in cells)
+def device_count(deck, library=()):
+    """Transistors that a deck instantiates, through its subcircuits and those of the library texts.
+
+    A transistor is an instance line whose name starts with N or M. Each line counts once whatever its
+    m, because the count measures the simulator's work, and a device with m is evaluated once."""
+    definitions = {}
+    top = []
+    # the deck's first line is its title
+    texts = [*library, deck.split("\n", 1)[1] if "\n" in deck else ""]
+    for number, text in enumerate(texts):
+        deck_text = number == len(texts) - 1
+        current = top if deck_text else None
+        control = False
+        for line in _logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword in (".control", ".endc"):
+                control = keyword == ".control"
+            elif control:
+                continue
+            elif keyword == ".subckt":
+                if len(words) < 2:
+                    raise SimulationFailed(f"a .subckt line without a name: {line!r}")
+                current = definitions.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                current = top if deck_text else None
+            elif current is not None:
+                current.append(words)
+
+    counted = {}
+
+    def count(lines, path):
+        total = 0
+        for words in lines:
+            kind = words[0][0].upper()
+            if kind in ("N", "M"):
+                total += 1
+            elif kind == "X":
+                name = next((word.lower() for word in reversed(words[1:]) if "=" not in word), None)
+                if name not in definitions:
+                    raise SimulationFailed(f"{words[0]} instantiates {name}, which no subcircuit defines")
+                if name in path:
+                    raise SimulationFailed(f"subcircuit {name} instantiates itself")
+                if name not in counted:
+                    counted[name] = count(definitions[name], path | {name})
+                total += counted[name]
+        return total
+
+    return count(top, frozenset())
+
+
+def _logical_lines(text):
+    """Lines with their continuations joined, without comments or blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise SimulationFailed("a continuation line opens the netlist")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
 
 
 def subckt_text(netlist_text, cell):
