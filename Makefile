@@ -4,8 +4,12 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists loop behavioural model logic-cases test signoff check clean
-all: build loop
+.PHONY: all requirements build netlists loop behavioural model logic-cases test signoff check clean
+all: loop
+
+# the Python packages that the benches, the model and the tests import
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 build: netlists cosim model-build
 
@@ -22,15 +26,15 @@ build/cells/%.spice: cells/%.sch weavelock/netlist.py $(wildcard cells/asap7/*.s
 model-build:
 	$(PYTHON) -m weavelock.model.runner
 
-# closed loop by hand at SIGNOFF_CORNER (typical unless set), in runs/loop/<corner>, with its stages as
-# they run and the loop rows judged at the end
-loop: build
-	$(PYTHON) -m weavelock.loop
+# the typical closed loop through signoff, which prints the bench's stages and figures, then judges the
+# loop rows
+loop: requirements build
+	signoff sim signoff/weavelock.toml loop --corner typical
 
-# the same loop as one run on transistors through the settling and the hold, in runs/loop-whole/typical
-# (about 45 minutes on one thread, outside CI)
+# the loop as one 56-cycle run on transistors by hand at SIGNOFF_CORNER (typical unless set), in
+# runs/loop-whole/<corner>; figures only, outside CI
 .PHONY: loop-whole
-loop-whole: build
+loop-whole: requirements build
 	$(PYTHON) -m weavelock.loop --whole
 
 # loop on behavioural blocks with the real logic: cold starts through the wrap
