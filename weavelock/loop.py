@@ -24,9 +24,8 @@ LOCK_SAMPLE_DELAY = 2e-9
 
 # run on transistors alone
 #
-# The record holds one period of the longest limit cycle that a 32-cycle hold can show (half the hold).
-# The run goes beside the settling run, so its length is fixed before the hold's period is known, and the
-# bench fails when the hold shows a longer one. The 5 ps start is worked off within the QFD blank.
+# The record is one period of the longest limit cycle a 32-cycle hold can show. It is fixed before the
+# hold is read, because both runs go side by side, so a longer period in the hold fails the bench.
 TRANSISTOR_ERROR = 5e-12
 TRANSISTOR_SETTLE_CYCLES = QFD_BLANK_CYCLES
 TRANSISTOR_RECORD_CYCLES = HOLD_CYCLES // 2
@@ -42,7 +41,7 @@ BAND_BITS = [f"band{bit}" for bit in range(5, -1, -1)]
 FINE_BITS = [f"fine{bit}" for bit in range(9, -1, -1)]
 CODE_NETS = BAND_BITS + FINE_BITS
 
-# d_cosim vectors, most significant bit first (rtl/weavelock_cosim.sv)
+# d_cosim vectors, MSB first
 COSIM_INPUTS = ["d_clk", "d_rst_n", "d_cal_preset", *[f"d_cal_{name}" for name in CODE_NETS], "d_bb_up", "d_qfd_up", "d_qfd_dn"]
 COSIM_OUTPUTS = [*[f"d_{name}" for name in CODE_NETS], "d_m1", "d_m0", "d_lock", "d_lol", "d_search_fail"]
 
@@ -62,7 +61,7 @@ def common(title):
                       f'.include "{ANALOG}"', "vdd vdd 0 {vdd}", SOLVER, ""])
 
 
-# DCO in its whole loop load, static codes through the logic's drive resistance
+# DCO at static codes
 
 def tran(stop):
     return f".tran {STEP} {stop} 0 {STEP} uic"
@@ -84,8 +83,7 @@ def dco_deck(band, fine, bb_up, stop):
     lines.append("xdivm div2 m1 m0 divm vdd 0 div_m")
     lines.append("xdivq divm i q vdd 0 div_ms2")
 
-    # The samplers load I and Q as in the loop, with their clock held low, which leaves the input
-    # stages that I and Q drive as they are. The four gates of the QFD's guard on I are left out.
+    # Samplers with their clock held low load I and Q as in the loop. The QFD guard's four gates are left out.
     lines.append("xsamp 0 i q i_s q_s vdd 0 samplers")
     lines += [f"cw_{net} {net} 0 {{cnet}}" for net in ["dco_out", "dco_outb", "spine_in", "clk_out", "div2", "divm", "i", "q", "i_s", "q_s"]]
     lines.append(tran(stop))
@@ -110,8 +108,8 @@ COARSE_PPM = 1000
 FINE_TOP = 1023
 FINE_MIDDLE = 512
 
-# The period falls linearly with the band code and would reach zero near ZERO_BAND at every corner,
-# so one probe run gives a first band within about one.
+# The period falls linearly with the band code towards zero near ZERO_BAND at every corner, so one
+# probe run places the first band within about one.
 PROBE_BAND = 32
 ZERO_BAND = 89
 PROBE_FLOOR = 3.0e9
@@ -848,7 +846,7 @@ def main(arguments=None):
                                       records["ref_rise"][-1] + 1 / F_REF))
         figures["devices"] = deck_devices(deck)
 
-    # settling run alone, one process at a time
+    # settling run alone
     elif arguments.settling_only:
         detail = f" (step {arguments.settling_step * 1e12:g} ps, start {arguments.start_offset * 1e12:g} ps late)"
         begun = stage("settling probe and run", detail=detail)
@@ -870,7 +868,7 @@ def main(arguments=None):
         stage("samplers' decision points", begun)
 
     else:
-        # probes and samplers' decision points side by side
+        # probes beside the samplers' deck
         settling_folder = folder / "settling"
         transistor_folder = folder / "transistor"
         settling_folder.mkdir(exist_ok=True)
@@ -891,7 +889,7 @@ def main(arguments=None):
         settling_delay = settling_first - buffer_delay - 10e-12
         transistor_delay = i_edge - TRANSISTOR_ERROR - buffer_delay - 10e-12
 
-        # settling run beside the run on transistors alone
+        # both closed-loop runs
         settling_stop = settling_first + (cycles - 1) / F_REF + LOCK_SAMPLE_DELAY + RUN_TAIL
         transistor_stop = i_edge + TRANSISTOR_CYCLES / F_REF + RUN_TAIL
         decks = {"settling": settling(settling_delay, settling_stop),

@@ -13,14 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 _snapshot = None
 
-# Corners for hand runs; under signoff the header comes from $SIGNOFF_HEADER
+# hand-run corners
 CORNERS = {
     "typical": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
     "slow": dict(process="SS", vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
     "fast": dict(process="FF", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
 }
 
-# ngspice reports these and still exits 0 (ASAP7 time-step aborts among them)
+# aborts that still exit 0
 ABORTS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"interrupted due to error|unable to open input file|no such command|doAnalyses: ")
 
@@ -141,7 +141,7 @@ def _init_dir(folder):
         return os.environ["SPICE_USERINIT_DIR"]
     pdk = pdk_root()
 
-    # Runs in one folder may start side by side, so the file is replaced whole, never half written.
+    # Runs in one folder may start together, so the file is replaced whole.
     staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
     staged.write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset norefvalue\n"
                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")

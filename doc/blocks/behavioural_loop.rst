@@ -405,11 +405,18 @@ Loop bench on transistors
 The loop bench (``python3 -m weavelock.loop``, or ``make loop`` by hand) closes the loop on the schematic
 at one corner, from preset codes for 5.0 GHz. Two shorter runs stand in for one long one, as the
 specification allows. The settling run takes a 20 ps reference step through the slew and then holds 32
-cycles, with the reference buffer, div_ms2, samplers, BBPD and QFD on transistors and the ring, div_tspc2
-and div_m as a phase integrator fitted to the corner's DCO runs. Ten reference cycles on all 440
-transistors, started in lock, show the right output count and a correction of the right sign, and give
-the TIE, the spur and the power. ``make loop-whole`` makes the single 56-cycle run on transistors instead,
-outside CI.
+cycles, with the reference buffer, div_ms2, samplers, BBPD and QFD on transistors (275 of them) and the
+ring, div_tspc2 and div_m as a phase integrator fitted to the corner's DCO runs. The run on transistors
+alone has all 486 transistors of the loop deck. It starts 5 ps from lock, waits out the logic's 8-cycle QFD
+blank, and then records 16 reference cycles, which show the right output count and a correction of the
+right sign and give the TIE, the spur and the power. Sixteen cycles are one period of the longest limit
+cycle that the 32-cycle hold can show, and the bench fails when the settling hold's period
+(``hold_limit_cycle_cycles``) is longer than the record. ``make loop-whole`` makes the single 56-cycle run
+on transistors instead, outside CI.
+
+The device counts (``devices`` and ``settling_devices``) are the transistors that each deck instantiates
+through its subcircuits. A transistor with a multiplier m counts once, because it is evaluated once and
+the counts measure the simulator's work.
 
 Each run below is one ngspice process on one thread, except the model step, and each gives a row or
 something a later run needs.
@@ -437,12 +444,13 @@ something a later run needs.
        last cycle are sampled
      - lock_typical, lock_corners, the residual frequency error, and the step response for step_agreement
    * - run on transistors alone
-     - 40 reference cycles from 5 ps late, 2 ps steps, beside the settling run; the first 8 cycles are
-       the logic's QFD blank, and the figures are read over the 32 after them
+     - 24 reference cycles from 5 ps late, 2 ps steps, beside the settling run. The first 8 cycles are
+       the logic's QFD blank, and the figures are read over the 16 after them.
      - deterministic_jitter, reference_spur and power, the output count in each I cycle, the QFD net, and
        the correction per cycle of bb_up against the proportional swing (within 25%)
    * - samplers' decision points
-     - the model's sampler deck (``weavelock/model/blocks_path.py``), a bisection for each I edge
+     - the model's sampler deck (``weavelock/model/blocks_path.py``), a bisection for each I edge, beside
+       the two probes
      - the sampling offsets that the model's step uses
    * - model step
      - 24 cycles in cocotb around the RTL on Verilator
@@ -536,9 +544,9 @@ Run time
 
 The bench prints its transistor counts (``devices`` and ``settling_devices``), its wall time
 (``minutes``, ``preset_minutes``, ``settling_minutes`` and ``transistor_minutes``) and its CPU time with
-that of its ngspice runs (``cpu_minutes``, split into ``preset_cpu_minutes``, ``probe_cpu_minutes``,
-``runs_cpu_minutes`` for the two closed-loop runs together, and ``model_cpu_minutes`` for the samplers'
-deck and the model step).
+that of its ngspice runs (``cpu_minutes``, split into ``preset_cpu_minutes``, ``probe_cpu_minutes`` for
+the two probes and the samplers' deck beside them, ``runs_cpu_minutes`` for the two closed-loop runs
+together, and ``model_cpu_minutes`` for the model step).
 
 The table gives user and system time of ``signoff sim signoff/weavelock.toml loop --corner C`` under
 GNU time, on the project's machine beside the other work on it. The same commit at the same corner took
