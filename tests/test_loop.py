@@ -414,11 +414,11 @@ def test_transistor_run_fails_outside_its_bounds(changes, message):
         loop.check_transistor_run(held_figures(**changes), 2.40)
 
 
-def test_transistor_record_holds_one_of_the_longest_periods_a_hold_can_show():
+def test_transistor_record_holds_the_longest_period_a_hold_can_show():
     record = loop.TRANSISTOR_CYCLES - loop.TRANSISTOR_SETTLE_CYCLES
-    assert record == loop.TRANSISTOR_RECORD_CYCLES == 16
+    assert record == loop.TRANSISTOR_RECORD_CYCLES == loop.HOLD_CYCLES
     slowest = np.tile(np.r_[np.linspace(-1, 1, 8), np.linspace(1, -1, 8)], loop.HOLD_CYCLES // 16) * 1e-12
-    assert loop.limit_cycle_period(slowest) == record
+    assert loop.limit_cycle_period(slowest) == 16 <= record
     assert loop.TRANSISTOR_SETTLE_CYCLES >= loop.QFD_BLANK_CYCLES
     assert loop.TRANSISTOR_ERROR == pytest.approx(5e-12)
 
@@ -607,7 +607,7 @@ def test_two_runs_start_the_samplers_deck_beside_the_probes(stopped_bench):
     assert len(calls["probes"]) == 2
     assert set(decks) == {"settling", "transistor"}
     assert tran_of(decks["settling"])[2] == pytest.approx(loop.SETTLING_MAX_STEP)
-    assert tran_of(decks["transistor"])[1] == pytest.approx(5.1e-9 + 24 / loop.F_REF + loop.RUN_TAIL)
+    assert tran_of(decks["transistor"])[1] == pytest.approx(5.1e-9 + 40 / loop.F_REF + loop.RUN_TAIL)
 
 
 def test_settling_run_alone_takes_its_step_and_start(stopped_bench):
