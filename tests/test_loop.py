@@ -613,16 +613,16 @@ def test_two_runs_start_the_samplers_deck_beside_the_probes(stopped_bench):
 def test_settling_run_alone_takes_its_step_and_start(stopped_bench):
     calls, decks, folder = stopped_bench
     with pytest.raises(SimulationFailed, match="deck written"):
-        loop.main(["--settling-only", "--settling-step", "1e-12", "--start-offset", "0.4e-12"])
+        loop.main(["--settling-only", "--settling-step", "2e-12", "--start-offset", "0.4e-12"])
     assert calls["offsets"] == [] and set(decks) == {folder.name}
     deck = decks[folder.name]
-    assert tran_of(deck)[2] == pytest.approx(1e-12)
-    assert tran_of(calls["probes"][0])[2] == pytest.approx(1e-12)
+    assert tran_of(deck)[2] == pytest.approx(2e-12)
+    assert tran_of(calls["probes"][0])[2] == pytest.approx(2e-12)
     start = float(re.search(r"(?m)^vref ref_src 0 pulse\(0 \{vdd\} (\S+)", deck)[1])
     assert start == pytest.approx(5.0e-9 - 20e-12 - 16e-12 - 10e-12 + 0.4e-12)
 
 
-@pytest.mark.parametrize("arguments", [["--settling-step", "1e-12"], ["--start-offset", "2e-13"],
+@pytest.mark.parametrize("arguments", [["--settling-step", "2e-12"], ["--start-offset", "2e-13"],
                                        ["--preset-runs", "preset_runs.csv"], ["--whole", "--settling-only"],
                                        ["--settling-only", "--settling-step", "6e-12"],
                                        ["--settling-only", "--settling-step", "0"],

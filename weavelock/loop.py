@@ -351,11 +351,12 @@ def loop_deck(band, fine, ref_delay, stop, probe=False):
 
 # settling run
 #
-# We cap the step at 5 ps because 10 ps stopped the run with "timestep too small" near 80 ns, with this
-# oscillator and with XSPICE ones alike. The latency of the replaced dividers is left out, since the
-# alignment probe places the I edge.
+# The step is capped at 1 ps. At 2 and 5 ps the fast corner's settled error and step agreement moved
+# further than a start 0.2 ps later moves them. The latency of the replaced dividers is left out, since
+# the alignment probe places the I edge.
 
-SETTLING_MAX_STEP = 5e-12
+SETTLING_MAX_STEP = 1e-12
+STUDY_MAX_STEP = 5e-12
 EDGE_TIME = 20e-12
 CODE_LEVELS = ".model code_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)"
 
@@ -738,8 +739,8 @@ def parse_arguments(arguments=None):
     studied = parsed.settling_step != SETTLING_MAX_STEP or parsed.start_offset or parsed.preset_runs
     if studied and not parsed.settling_only:
         parser.error("--settling-step, --start-offset and --preset-runs need --settling-only")
-    if not 0 < parsed.settling_step <= SETTLING_MAX_STEP:
-        parser.error(f"--settling-step must lie above 0 and at most {SETTLING_MAX_STEP:g} s")
+    if not 0 < parsed.settling_step <= STUDY_MAX_STEP:
+        parser.error(f"--settling-step must lie above 0 and at most {STUDY_MAX_STEP:g} s")
     if not 0 <= parsed.start_offset < 2e-12:
         parser.error("--start-offset must lie from 0 to below 2 ps")
     return parsed
