@@ -328,3 +328,22 @@ dco_lo runs near band 0 aborted at fast
 At the fast corner, runs near band 0 with time steps of 8 to 9 ps ended in "timestep too small" after
 singular-matrix warnings inside a fine varactor. Steps of 6 ps and less ran, so no run of dco_lo in the dco
 bench takes a step above 5 ps.
+
+The settling run's 5 ps step moved its figures
+----------------------------------------------
+
+At the 5 ps maximum step the settling run settled about 1 ps later than at 2 and 1 ps at every corner,
+and at fast its step agreement read 3.1 to 14.3% against 14.3 to 26.7% at the finer steps, for starts up
+to 0.4 ps apart (hand runs of ``python3 -m weavelock.loop --settling-only`` at commit 409b5aa,
+doc/blocks/behavioural_loop.rst, Time step of the settling run). At 2 and 1 ps the figures agree within
+the spread that the start phase alone gives, except one start at fast. The settling run now takes 1 ps,
+at about four times the CPU time of the 5 ps run.
+
+A 16-cycle record misread the spur
+----------------------------------
+
+A record of 16 cycles on transistors alone, one period of the longest limit cycle a 32-cycle hold can
+show, read the typical spur at -62.9 dBc against -87.6 dBc over 32 cycles, and the slow TIE at 3.36 ps
+against 4.17 ps (first 16 cycles of the 32-cycle records of hand runs at commit b2b3d19). The error wanders
+over more than 16 cycles, probably with the integral, and the short window's wide main lobe carries that
+wander into the 250 MHz sidebands. The record stays at 32 cycles.

@@ -402,17 +402,18 @@ M = 5. Nothing here is a sign-off figure.
 Loop bench on transistors
 -------------------------
 
-The loop bench (``python3 -m weavelock.loop``, or ``make loop`` by hand) closes the loop on the schematic
+The loop bench (``python3 -m weavelock.loop``, run through ``signoff sim`` by ``make loop``) closes the loop on the schematic
 at one corner, from preset codes for 5.0 GHz. Two shorter runs stand in for one long one, as the
 specification allows. The settling run takes a 20 ps reference step through the slew and then holds 32
 cycles, with the reference buffer, div_ms2, samplers, BBPD and QFD on transistors (275 of them) and the
 ring, div_tspc2 and div_m as a phase integrator fitted to the corner's DCO runs. The run on transistors
 alone has all 486 transistors of the loop deck. It starts 5 ps from lock, waits out the logic's 8-cycle QFD
-blank, and then records 16 reference cycles, which show the right output count and a correction of the
-right sign and give the TIE, the spur and the power. Sixteen cycles are one period of the longest limit
-cycle that the 32-cycle hold can show, and the bench fails when the settling hold's period
-(``hold_limit_cycle_cycles``) is longer than the record. ``make loop-whole`` makes the single 56-cycle run
-on transistors instead, outside CI.
+blank, and then records 32 reference cycles, which show the right output count and a correction of the
+right sign and give the TIE, the spur and the power. The record must hold at least one period of the
+longest limit cycle in the settling hold, and the bench fails when the hold's period
+(``hold_limit_cycle_cycles``) is longer than the record. A shorter record was tried and dropped (Length
+of the record on transistors alone, below). ``make loop-whole`` makes the single 56-cycle run on
+transistors instead, outside CI.
 
 The device counts (``devices`` and ``settling_devices``) are the transistors that each deck instantiates
 through its subcircuits. A transistor with a multiplier m counts once, because it is evaluated once and
@@ -434,18 +435,18 @@ something a later run needs.
        search are counted from 3 ns, when the switched-off band loads have settled. Eight cycles each.
      - preset band and fine code, beta, the band's span, and the oscillator of the settling run
    * - settling probe
-     - settling deck to 9.15 ns, reference low until 9 ns
+     - settling deck to 9.15 ns, reference low until 9 ns, 1 ps maximum step
      - the settling run's first regular I edge, and the reference buffer delay for both closed-loop runs
    * - transistor probe
      - whole deck to 8.05 ns with the reference held low, beside the settling probe
      - the first regular I edge of the run on transistors alone
    * - settling run
-     - 56 reference cycles from 20 ps late, 5 ps maximum step, ending 0.5 ns after the lock flags of its
-       last cycle are sampled
+     - 56 reference cycles from 20 ps late, 1 ps maximum step (Time step of the settling run, below),
+       ending 0.5 ns after the lock flags of its last cycle are sampled
      - lock_typical, lock_corners, the residual frequency error, and the step response for step_agreement
    * - run on transistors alone
-     - 24 reference cycles from 5 ps late, 2 ps steps, beside the settling run. The first 8 cycles are
-       the logic's QFD blank, and the figures are read over the 16 after them.
+     - 40 reference cycles from 5 ps late, 2 ps steps, beside the settling run. The first 8 cycles are
+       the logic's QFD blank, and the figures are read over the 32 after them.
      - deterministic_jitter, reference_spur and power, the output count in each I cycle, the QFD net, and
        the correction per cycle of bb_up against the proportional swing (within 25%)
    * - samplers' decision points
@@ -538,6 +539,108 @@ window of a 40 ns record. When the transistor run's probe began to stop once its
 take the reference buffer's delay from the settling probe, the fast corner's TIE moved from 2.34 to
 2.95 ps and its spur from -56.6 to -60.7 dBc (sign-off runs of 1192641 and cc26411). The other corners
 stayed as they were.
+
+Time step of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run's figures move with its maximum step, and they also move when the run starts a fraction
+of a picosecond later, because a bang-bang decision can turn on a sub-picosecond difference at the
+samplers. We ran the settling run alone at 5, 2 and 1 ps (0.5 ps once at fast), each from the bench's own
+start and from starts 0.2 and 0.4 ps later, and took as fine enough a step whose figures lie within the
+spread of the start phases at the next finer step. The command was
+
+.. code-block:: sh
+
+   SIGNOFF_CORNER=<corner> python3 -m weavelock.loop --settling-only --settling-step <step> \
+       --start-offset <offset> --preset-runs <preset_runs.csv> --folder <run folder>
+
+at commit 409b5aa, whose settling deck is the bench's own with the step and the reference's start changed.
+A later start moves every reference edge, so the first error reads 20 ps less the offset. The preset runs
+were read from the hand runs of b2b3d19 at typical and slow, and from the first 1 ps run at fast. The
+5 ps rows from the bench's own start are the settling runs of those hand runs, whose figures equal the
+sign-off run of 7a4aced at typical and slow. Every figure is from the schematic, with the behavioural
+ring. The CPU minutes are those of the settling-only command (probe, settling run, samplers' deck and
+model step), on the AMD EPYC machine of eight cores with other benches beside them (load average 7 to 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, ps
+     - Start, ps later
+     - settled_error_ps
+     - lock_held_cycles
+     - hold_limit_cycle_cycles
+     - step_agreement_pct
+     - t63, settling run and model
+     - residual_error_ppm
+     - CPU minutes
+STUDY_ROWS
+
+Lock was held over all 32 cycles of the hold in every run. At 5 ps the settled error reads about 1 ps
+higher than at 2 and 1 ps at every corner (0.73 to 1.84 ps at slow against -0.70 to +0.64 ps), and at fast
+the step agreement falls to 3.1 to 3.9% from a start 0.2 or 0.4 ps later, against 14.3 to 20% at 2 and 1 ps.
+At 2 and 1 ps the runs from the same start agree within 0.05 ps at typical and slow and within 0.03 ps at
+fast from the later starts. From the bench's own start at fast, 2 ps settles at +1.36 ps and 1 ps at
+-0.30 ps, which lies inside the spread of the 1 ps starts (-0.30 to +1.19 ps). FINEST_TEXT The settling run
+now takes 1 ps, which costs about 12 CPU minutes a corner on this machine against about 3 at 5 ps.
+
+step_agreement moves in whole steps. t63 is counted in whole cycles (one cycle is 6.7% at fast, where
+t63 is 15 cycles), and one bb_up decision more or less in the 32-cycle hold moves the residual error by
+beta/16 (33 ppm at fast) and the model's t63 with it. At fast, with the 1 ps step, the row reads 14.3 to
+26.7% depending on the start alone, on both sides of its 20% limit.
+
+Length of the record on transistors alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A record of 16 cycles, one period of the longest limit cycle that a 32-cycle hold can show, would save
+about 40% of the run on transistors alone. We read it from the 32-cycle record of a hand run at each
+corner (``SIGNOFF_CORNER=<corner> python3 -m weavelock.loop`` at commit b2b3d19, whose decks and figures
+are those of the sign-off run of 7a4aced), taking the TIE and the spur over the first 16 cycles of the
+record and over every other 16-cycle window in it. All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - TIE, 32-cycle record
+     - 3.34 ps
+     - 4.17 ps
+     - FAST_TIE32
+   * - TIE, first 16 cycles
+     - 3.34 ps
+     - 3.36 ps
+     - FAST_TIE16
+   * - TIE, any 16-cycle window
+     - 2.97 to 3.34 ps
+     - 3.22 to 4.17 ps
+     - FAST_TIEW
+   * - spur, 32-cycle record
+     - -87.6 dBc
+     - -77.9 dBc
+     - FAST_SPUR32
+   * - spur, first 16 cycles
+     - -62.9 dBc
+     - -77.8 dBc
+     - FAST_SPUR16
+   * - spur, any 16-cycle window
+     - -70.2 to -60.7 dBc
+     - -78.0 to -58.8 dBc
+     - FAST_SPURW
+   * - TIE and spur, 56-cycle run of ``make loop-whole`` at 02d45ac
+     - 3.37 ps, -87.9 dBc
+     - 4.83 ps, -78.1 dBc
+     - 3.47 ps, -88.6 dBc
+
+Power moved by less than 0.01%. Between runs that differ only in how they start (the 32-cycle record
+against the whole run) the TIE moved by up to 0.66 ps and the spur by up to 0.5 dB. The 16-cycle record
+moved the spur by 25 dB at typical and the TIE by 0.8 ps at slow, so we kept 32 cycles. In the slow run the
+error drifts down by about 1.2 ps over 20 cycles, and near cycle 34 of the run the decisions skip a beat
+(three low in a row), which is where the TIE and the spur of the later windows grow. At typical the spur needs about 28
+cycles to settle: 24-cycle windows read -75.8 to -88.3 dBc and 28-cycle windows -87.3 to -87.9 dBc.
 
 Run time
 ~~~~~~~~
