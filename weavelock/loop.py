@@ -25,9 +25,9 @@ LOCK_SAMPLE_DELAY = 2e-9
 # run on transistors alone
 #
 # The record is as long as the hold. Sixteen cycles, one period of the longest limit cycle a 32-cycle
-# hold can show, read the spur up to 25 dB higher and the slow TIE 0.8 ps lower, because the integral
-# wanders over more than 16 cycles. The record is fixed before the hold is read, as both runs go side by
-# side, so a longer period in the hold fails the bench.
+# hold can show, read the spur up to 25 dB higher and the slow TIE 0.8 ps lower, as the error wanders
+# over more than 16 cycles. The record is fixed before the hold is read, as both runs go side by side,
+# so a longer period in the hold fails the bench.
 TRANSISTOR_ERROR = 5e-12
 TRANSISTOR_SETTLE_CYCLES = QFD_BLANK_CYCLES
 TRANSISTOR_RECORD_CYCLES = HOLD_CYCLES

@@ -556,11 +556,13 @@ spread of the start phases at the next finer step. The command was
 
 at commit 409b5aa, whose settling deck is the bench's own with the step and the reference's start changed.
 A later start moves every reference edge, so the first error reads 20 ps less the offset. The preset runs
-were read from the hand runs of b2b3d19 at typical and slow, and from the first 1 ps run at fast. The
-5 ps rows from the bench's own start are the settling runs of those hand runs, whose figures equal the
-sign-off run of 7a4aced at typical and slow. Every figure is from the schematic, with the behavioural
-ring. The CPU minutes are those of the settling-only command (probe, settling run, samplers' deck and
-model step), on the AMD EPYC machine of eight cores with other benches beside them (load average 7 to 10).
+were read from the hand runs of b2b3d19 at typical and slow, and from the first 1 ps run at fast. At
+typical and slow the 5 ps rows from the bench's own start are the settling runs of those hand runs, whose
+figures equal the sign-off run of 7a4aced, and at fast the 5 ps run from the bench's own start gave the
+sign-off run's 14.3% too. Every figure is from the schematic, with the behavioural ring. The CPU minutes
+are those of the settling-only command (probe, settling run, samplers' deck and model step, with the
+preset read back), on the AMD EPYC machine of eight cores with other benches beside them (load average
+4 to 10).
 
 .. list-table::
    :header-rows: 1
@@ -575,15 +577,295 @@ model step), on the AMD EPYC machine of eight cores with other benches beside th
      - t63, settling run and model
      - residual_error_ppm
      - CPU minutes
-STUDY_ROWS
+   * - typical
+     - 5
+     - 0
+     - -0.17
+     - 32
+     - 14
+     - 9.1
+     - 11, 10
+     - -110
+     - in the bench run
+   * - typical
+     - 5
+     - 0.2
+     - +0.74
+     - 32
+     - 7
+     - 2.6
+     - 11, 11
+     - -73
+     - 2.9
+   * - typical
+     - 5
+     - 0.4
+     - +1.81
+     - 32
+     - 14
+     - 3.7
+     - 11, 11
+     - -73
+     - 2.9
+   * - typical
+     - 2
+     - 0
+     - -0.07
+     - 32
+     - 5
+     - 9.1
+     - 11, 10
+     - -110
+     - 5.8
+   * - typical
+     - 2
+     - 0.2
+     - -0.27
+     - 32
+     - 14
+     - 9.1
+     - 11, 10
+     - -110
+     - 6.1
+   * - typical
+     - 2
+     - 0.4
+     - +0.65
+     - 32
+     - 14
+     - 3.1
+     - 11, 11
+     - -73
+     - 5.9
+   * - typical
+     - 1
+     - 0
+     - -0.11
+     - 32
+     - 5
+     - 9.1
+     - 11, 10
+     - -110
+     - 12.2
+   * - typical
+     - 1
+     - 0.2
+     - -0.31
+     - 32
+     - 14
+     - 9.1
+     - 11, 10
+     - -110
+     - 11.2
+   * - typical
+     - 1
+     - 0.4
+     - +0.61
+     - 32
+     - 14
+     - 3.3
+     - 11, 11
+     - -73
+     - 11.9
+   * - slow
+     - 5
+     - 0
+     - +0.92
+     - 32
+     - 8
+     - 3.8
+     - 9, 9
+     - 0
+     - in the bench run
+   * - slow
+     - 5
+     - 0.2
+     - +0.73
+     - 32
+     - 8
+     - 3.8
+     - 9, 9
+     - 0
+     - 2.9
+   * - slow
+     - 5
+     - 0.4
+     - +1.84
+     - 32
+     - 8
+     - 4.9
+     - 9, 9
+     - 0
+     - 2.9
+   * - slow
+     - 2
+     - 0
+     - -0.50
+     - 32
+     - 8
+     - 3.0
+     - 9, 9
+     - 0
+     - 6.0
+   * - slow
+     - 2
+     - 0.2
+     - -0.70
+     - 32
+     - 8
+     - 3.2
+     - 9, 9
+     - 0
+     - 5.9
+   * - slow
+     - 2
+     - 0.4
+     - +0.64
+     - 32
+     - 8
+     - 3.2
+     - 9, 9
+     - -45
+     - 6.0
+   * - slow
+     - 1
+     - 0
+     - -0.49
+     - 32
+     - 8
+     - 3.0
+     - 9, 9
+     - 0
+     - 11.9
+   * - slow
+     - 1
+     - 0.2
+     - -0.69
+     - 32
+     - 8
+     - 3.1
+     - 9, 9
+     - 0
+     - 12.0
+   * - slow
+     - 1
+     - 0.4
+     - +0.65
+     - 32
+     - 8
+     - 3.9
+     - 9, 9
+     - 0
+     - 11.8
+   * - fast
+     - 5
+     - 0
+     - +1.19
+     - 32
+     - 5
+     - 14.3
+     - 14, 12
+     - -66
+     - 3.1
+   * - fast
+     - 5
+     - 0.2
+     - +2.08
+     - 32
+     - 15
+     - 3.9
+     - 14, 14
+     - 0
+     - 2.9
+   * - fast
+     - 5
+     - 0.4
+     - +1.87
+     - 32
+     - 15
+     - 3.1
+     - 14, 14
+     - 0
+     - 2.9
+   * - fast
+     - 2
+     - 0
+     - +1.36
+     - 32
+     - 10
+     - 20.0
+     - 15, 12
+     - -66
+     - 6.2
+   * - fast
+     - 2
+     - 0.2
+     - +1.16
+     - 32
+     - 15
+     - 20.0
+     - 15, 12
+     - -66
+     - 6.0
+   * - fast
+     - 2
+     - 0.4
+     - +0.97
+     - 32
+     - 13
+     - 14.3
+     - 14, 12
+     - -66
+     - 6.1
+   * - fast
+     - 1
+     - 0
+     - -0.30
+     - 32
+     - 10
+     - 26.7
+     - 15, 11
+     - -98
+     - 12.4
+   * - fast
+     - 1
+     - 0.2
+     - +1.19
+     - 32
+     - 15
+     - 20.0
+     - 15, 12
+     - -66
+     - 11.6
+   * - fast
+     - 1
+     - 0.4
+     - +1.00
+     - 32
+     - 13
+     - 14.3
+     - 14, 12
+     - -66
+     - 11.7
+   * - fast
+     - 0.5
+     - 0
+     - -0.47
+     - 32
+     - 5
+     - 26.7
+     - 15, 11
+     - -98
+     - 22.0
 
 Lock was held over all 32 cycles of the hold in every run. At 5 ps the settled error reads about 1 ps
 higher than at 2 and 1 ps at every corner (0.73 to 1.84 ps at slow against -0.70 to +0.64 ps), and at fast
 the step agreement falls to 3.1 to 3.9% from a start 0.2 or 0.4 ps later, against 14.3 to 20% at 2 and 1 ps.
 At 2 and 1 ps the runs from the same start agree within 0.05 ps at typical and slow and within 0.03 ps at
-fast from the later starts. From the bench's own start at fast, 2 ps settles at +1.36 ps and 1 ps at
--0.30 ps, which lies inside the spread of the 1 ps starts (-0.30 to +1.19 ps). FINEST_TEXT The settling run
-now takes 1 ps, which costs about 12 CPU minutes a corner on this machine against about 3 at 5 ps.
+fast from the later starts. From the bench's own start at fast, 2 ps settles at +1.36 ps with a step
+agreement of 20.0%, while 1 ps settles at -0.30 ps and 0.5 ps at -0.47 ps, both with 26.7% and the same
+residual error and hold. The figures thus stop moving at 1 ps, and the settling run now takes 1 ps, which
+costs about 12 CPU minutes a corner on this machine against about 3 at 5 ps.
 
 step_agreement moves in whole steps. t63 is counted in whole cycles (one cycle is 6.7% at fast, where
 t63 is 15 cycles), and one bb_up decision more or less in the 32-cycle hold moves the residual error by
@@ -594,10 +876,11 @@ Length of the record on transistors alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A record of 16 cycles, one period of the longest limit cycle that a 32-cycle hold can show, would save
-about 40% of the run on transistors alone. We read it from the 32-cycle record of a hand run at each
-corner (``SIGNOFF_CORNER=<corner> python3 -m weavelock.loop`` at commit b2b3d19, whose decks and figures
-are those of the sign-off run of 7a4aced), taking the TIE and the spur over the first 16 cycles of the
-record and over every other 16-cycle window in it. All are schematic figures.
+about 40% of the run on transistors alone. We read it from 32-cycle records, taking the TIE and the spur
+over the first 16 cycles of the record and over every other 16-cycle window in it. At typical and slow
+the record is that of a hand run (``SIGNOFF_CORNER=<corner> python3 -m weavelock.loop`` at commit b2b3d19,
+whose decks and figures are those of the sign-off run of 7a4aced). At fast it is that of
+``signoff sim signoff/weavelock.toml loop --corner fast`` at commit b594f88. All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -609,27 +892,27 @@ record and over every other 16-cycle window in it. All are schematic figures.
    * - TIE, 32-cycle record
      - 3.34 ps
      - 4.17 ps
-     - FAST_TIE32
+     - 3.18 ps
    * - TIE, first 16 cycles
      - 3.34 ps
      - 3.36 ps
-     - FAST_TIE16
+     - 3.18 ps
    * - TIE, any 16-cycle window
      - 2.97 to 3.34 ps
      - 3.22 to 4.17 ps
-     - FAST_TIEW
+     - 2.18 to 3.18 ps
    * - spur, 32-cycle record
      - -87.6 dBc
      - -77.9 dBc
-     - FAST_SPUR32
+     - -87.9 dBc
    * - spur, first 16 cycles
      - -62.9 dBc
      - -77.8 dBc
-     - FAST_SPUR16
+     - -63.6 dBc
    * - spur, any 16-cycle window
      - -70.2 to -60.7 dBc
      - -78.0 to -58.8 dBc
-     - FAST_SPURW
+     - -71.2 to -63.6 dBc
    * - TIE and spur, 56-cycle run of ``make loop-whole`` at 02d45ac
      - 3.37 ps, -87.9 dBc
      - 4.83 ps, -78.1 dBc
@@ -637,10 +920,81 @@ record and over every other 16-cycle window in it. All are schematic figures.
 
 Power moved by less than 0.01%. Between runs that differ only in how they start (the 32-cycle record
 against the whole run) the TIE moved by up to 0.66 ps and the spur by up to 0.5 dB. The 16-cycle record
-moved the spur by 25 dB at typical and the TIE by 0.8 ps at slow, so we kept 32 cycles. In the slow run the
+moved the spur by 24 to 25 dB at typical and fast and the TIE by 0.8 ps at slow, so we kept 32 cycles.
+The runs of b594f88 at typical and slow, which start a fraction of a picosecond apart from those of
+b2b3d19 because the settling probe now takes 1 ps steps, show the same picture (typical spur -63.0
+against -87.4 dBc, slow TIE 3.36 against 4.46 ps). In the slow run the
 error drifts down by about 1.2 ps over 20 cycles, and near cycle 34 of the run the decisions skip a beat
 (three low in a row), which is where the TIE and the spur of the later windows grow. At typical the spur needs about 28
 cycles to settle: 24-cycle windows read -75.8 to -88.3 dBc and 28-cycle windows -87.3 to -87.9 dBc.
+
+Figures at b594f88
+~~~~~~~~~~~~~~~~~~
+
+The table gives the loop rows and the bench's other figures from
+``signoff sim signoff/weavelock.toml loop --corner <corner>`` at commit b594f88, with the 1 ps settling
+step and the 32-cycle record. All are schematic figures, and the settling run has the behavioural ring.
+signoff judged every loop row met at the three corners except step_agreement at fast (26.7% against at
+most 20%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - lock held over the hold
+     - 32 cycles
+     - 32 cycles
+     - 32 cycles
+   * - TIE over the record
+     - 3.62 ps
+     - 4.46 ps
+     - 3.18 ps
+   * - spur at 250 MHz
+     - -87.4 dBc
+     - -77.9 dBc
+     - -87.9 dBc
+   * - power
+     - 3.53 mW
+     - 2.20 mW
+     - 5.82 mW
+   * - step_agreement
+     - 9.09%
+     - 2.99%
+     - 26.7%
+   * - t63, settling run and model
+     - 11, 10 cycles
+     - 9, 9 cycles
+     - 15, 11 cycles
+   * - settled error, error at the first decision
+     - -0.11, 20.00 ps
+     - -0.49, 20.04 ps
+     - -0.30, 19.99 ps
+   * - residual error from the hold
+     - -110 ppm
+     - 0 ppm
+     - -98 ppm
+   * - limit cycle, settling hold and transistors alone
+     - 5, 12 cycles
+     - 8, 12 cycles
+     - 10, 8 cycles
+   * - error moved per cycle of bb_up, proportional swing
+     - -2.37, 2.35 ps
+     - -2.90, 2.89 ps
+     - -2.07, 2.10 ps
+   * - preset band and fine code
+     - 37, 445
+     - 52, 468
+     - 21, 550
+   * - transistors, loop deck and settling deck
+     - 486, 275
+     - 486, 275
+     - 486, 275
+
+The samplers' deck now runs beside the probes and gave the same sampling points as when it ran after the
+closed-loop runs (typical, b2b3d19 against b594f88, both edges to the last digit of the bisection).
 
 Run time
 ~~~~~~~~
@@ -679,11 +1033,27 @@ together, and the step count below is the steadier measure.
      - fast
      - 15.5
      - 12.5
+   * - b2b3d19 (``python3 -m weavelock.loop``, 5 ps settling step)
+     - typical, slow
+     - 17.3, 16.2
+     - 25.0, 23.4
+   * - b594f88 (1 ps settling step)
+     - typical, slow, fast
+     - 24.1, 21.5, 26.2
+     - 12.6, 11.6, 13.9
 
 The runs of both commits alternated between 07:26 and 09:17 UTC, and the last three typical runs (10.2,
 12.7 and 12.8 minutes) show that the spread is larger than the change. In the last one the preset search
 took 1.57 CPU minutes, the two probes 1.27, the two closed-loop runs 8.66 and the samplers' deck with the
 model step 1.25.
+
+The runs of b2b3d19 and b594f88 were made on an AMD EPYC machine of eight cores, about 2.6 times faster
+than the Intel Xeon machine of the sign-off runs, with other benches beside them (load average 4 to 10)
+and up to two ngspice runs of the step study of the settling run. The hand runs of b2b3d19 ran two
+corners side by side, and the runs of b594f88 one corner at a time. At b594f88 the typical run took 1.31
+CPU minutes for the preset search, 1.53 for the probes and the samplers' deck, 21.1 for the two
+closed-loop runs and 0.08 for the model step. The 1 ps settling run (10.6 wall minutes) now takes as long
+as the run on transistors alone (10.5), and it adds 5 to 7 CPU minutes a corner to the 5 ps bench.
 
 Time steps times transistors give a measure that does not move with the machine. At typical the bench
 made 30.1 million device steps at 36af14f and 29.1 million since: the preset search 3.8 million in both,
