@@ -9,7 +9,7 @@ all: loop
 
 # the Python packages that the benches, the model and the tests import
 requirements:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 build: netlists cosim model-build
 
@@ -158,12 +158,7 @@ ci-cpu:
 cpu-table:
 	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv
 
-# Python packages of requirements.txt, for the benches, the model and the tests
-.PHONY: packages
-packages:
-	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
-
-check: packages
+check: requirements
 	$(MAKE) build test behavioural signoff
 
 clean:

@@ -872,6 +872,35 @@ t63 is 15 cycles), and one bb_up decision more or less in the 32-cycle hold move
 beta/16 (33 ppm at fast) and the model's t63 with it. At fast, with the 1 ps step, the row reads 14.3 to
 26.7% depending on the start alone, on both sides of its 20% limit.
 
+The model's t63 follows the residual error that it starts from more than the settling run does. We
+reran the model step alone on the records of the sign-off-style runs of b594f88 (``loop.model_step`` with
+the run's preset, sampling offsets and first decision, and three residual errors), which gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residual error, ppm
+     - t63, settling run and model
+     - step_agreement_pct
+   * - typical
+     - -110 (hold duty), +41 (preset runs), 0
+     - 11, and 10, 13, 12
+     - 9.1, 18.2, 9.1
+   * - slow
+     - 0 (hold duty), +3 (preset runs)
+     - 9, and 9, 9
+     - 3.0, 2.9
+   * - fast
+     - -98 (hold duty), -19 (preset runs), 0
+     - 15, and 11, 13, 14
+     - 26.7, 13.3, 6.7
+
+The hold duty and the preset runs disagree by up to 150 ppm at typical, a quarter of beta, because the
+integral and the gear move the fine code during the step. Neither source makes the row hold at every
+corner, so the bench keeps the plan's hold duty and step_agreement at fast stands open with its figure
+(``signoff/pending``) until the model's start follows the settling run's own code and error.
+
 Length of the record on transistors alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
