@@ -873,7 +873,7 @@ beta/16 (33 ppm at fast) and the model's t63 with it. At fast, with the 1 ps ste
 26.7% depending on the start alone, on both sides of its 20% limit.
 
 The model's t63 follows the residual error that it starts from more than the settling run does. We
-reran the model step alone on the records of the sign-off-style runs of b594f88 (``loop.model_step`` with
+reran the model step alone on the records of the ``signoff sim`` runs of b594f88 (``loop.model_step`` with
 the run's preset, sampling offsets and first decision, and three residual errors), which gave:
 
 .. list-table::
@@ -896,8 +896,9 @@ the run's preset, sampling offsets and first decision, and three residual errors
      - 15, and 11, 13, 14
      - 26.7, 13.3, 6.7
 
-The hold duty and the preset runs disagree by up to 150 ppm at typical, a quarter of beta, because the
-integral and the gear move the fine code during the step. Neither source makes the row hold at every
+The hold duty and the preset runs disagree by up to 150 ppm at typical, a quarter of beta. The integral
+may have moved the fine code during the step, but the code that it left was not read in these runs.
+Neither source makes the row hold at every
 corner, so the bench keeps the plan's hold duty and step_agreement at fast stands open with its figure
 (``signoff/pending``) until the model's start follows the settling run's own code and error.
 
