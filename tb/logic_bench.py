@@ -860,11 +860,14 @@ async def gear_step(dut, result, corner):
     at = 300
     figures = {}
     for gear in (True, False):
-        events = [Event(at, "ref_phase_step", 20e-12)]
+        events = [Event(at, "ref_phase_step", 20e-12), Event(10, "read", 0, HOP)]
         if not gear:
             events.append(Event(5, "write", bench.hop_word(BAND_STEP_TYPICAL, gear_enable=False), HOP))
         trace = await run(dut, parameters(corner), preset_scenario(result.name, corner, cycles=at + 200, events=events))
         name = "on" if gear else "off"
+        hop = read_back(trace, 10)
+        result.check(f"HOP reads the gear {name} before the step",
+                     hop is not None and bool(hop & bench.GEAR_ENABLE) == gear)
         figures[f"t63_{name}"] = bench.step_t63(trace.error_s, at, 20e-12)
         figures[f"tie_pp_{name}_ps"] = round(bench.peak_to_peak(trace.out_phase_s[100:at]) * 1e12, 3)
         check_held(result, trace, f"lock held from its rise to the end, no lol, TRACK throughout (gear {name})")
