@@ -103,12 +103,14 @@ ci-cpu), at commit 7a4aced, which ended SIGNOFF PASS. The other runs are named i
 <!-- end generated results -->
 
 The loop bench makes two runs side by side from preset codes. The settling run takes the 20 ps step
-through the detectors on transistors and a behavioural ring fitted to the corner's DCO runs. The run on
-transistors alone starts 5 ps late, checks that each decision corrects the phase by the proportional swing
-within 25%, and gives TIE, spur and power over 32 reference cycles, two periods of the longest limit cycle
-seen in the hold. doc/blocks/behavioural_loop.rst (Loop bench on transistors) describes the runs and gives
-the rest of their figures, and doc/margins.rst gives the whole 56-cycle run of `make loop-whole` beside
-them.
+through the detectors on transistors and a behavioural ring fitted to the corner's DCO runs, at a 1 ps
+maximum step, the coarsest at which its figures stop moving (doc/blocks/behavioural_loop.rst, Time step of
+the settling run). The run on transistors alone starts 5 ps late, checks that each decision corrects the
+phase by the proportional swing within 25%, and gives TIE, spur and power over 32 reference cycles on the
+deck's 486 transistors. The bench fails if the settling hold shows a limit cycle longer than that record. A
+16-cycle record was tried and moved the spur by 25 dB, so it was not kept. doc/blocks/behavioural_loop.rst
+(Loop bench on transistors) describes the runs and gives the rest of their figures, and doc/margins.rst
+gives the whole 56-cycle run of `make loop-whole` beside them.
 
 The model bench measures its blocks at each corner and then runs the model around the RTL. Lock time is
 the worst of eleven cold starts, and every start above +25% wraps to band 0 and climbs back, as in the
