@@ -436,8 +436,9 @@ the review's. Where the part that covers a finding is not built yet, the last co
        2 degree limit.
      - major
      - Fixed seeds of delvtrand with the corner's sigma_vt, worst judged, and a trim load if it misses.
-     - weavelock_lo's dco bench, whose quadrature and common-mode runs take fixed seeds of delvtrand and
-       judge the worst.
+     - weavelock_lo's dco bench, whose quadrature and common-mode runs take six fixed seeds of delvtrand
+       and judge the worst. The worst reads 7.6, 9.2 and 9.5 degrees, so quadrature_error is open. A fixed
+       trim load moves only the mean over the seeds and was not added.
    * - D6
      - The oversized proportional unit was aimed at prop_swing_m5, a dco bench row, so no circuit fault
        moved a row of the model.

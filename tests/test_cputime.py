@@ -243,35 +243,43 @@ def write_table(path, dco_typical, loop_slow, fault, rest, total):
     return path
 
 
-def test_table_gives_ratios_and_shares(tmp_path):
+def test_table_scales_each_part_by_its_own_ratio_to_the_slower_machine(tmp_path):
     before = write_table(tmp_path / "before.csv", 4.0, 20.0, 6.0, 10.0, 40.0)
     after = write_table(tmp_path / "after.csv", 1.0, 10.0, 3.0, 10.0, 24.0)
+    slower = write_table(tmp_path / "slower.csv", 12.0, 40.0, 6.0, 10.0, 68.0)
     doc = tmp_path / "doc.rst"
     doc.write_text(f"Title\n\n{cputime.BEGIN}\nold\n{cputime.END}\n\nAfter.\n")
-    cputime.table(before, after, doc)
+    cputime.table(before, after, slower, doc)
     text = doc.read_text()
     assert "old" not in text and text.endswith("After.\n")
-    dco = next(line for line in text.splitlines() if line.startswith("dco "))
-    assert dco.split()[-3:] == ["4.0", "1.0", "0.25"]
-    loop = next(line for line in text.splitlines() if line.startswith("loop "))
-    assert loop.split()[-3:] == ["20.0", "10.0", "0.50"]
-    whole = next(line for line in text.splitlines() if line.startswith("whole of .ci/run"))
-    assert whole.split()[-4:] == ["40.0", "24.0", "0.600", "0.60"]
-    faults = next(line for line in text.splitlines() if line.startswith("faults "))
-    assert faults.split()[-2:] == ["0.075", "0.07"]
+    rows = {line.split("  ")[0]: line.split() for line in text.splitlines()}
+    assert rows["dco"][-3:] == ["4.0", "1.0", "0.25"]
+    # dco 3 times slower there, loop twice, the faults alike
+    assert rows["dco, chain, bbpd"][-6:] == ["4.0", "1.0", "0.25", "12.0", "3.0", "25"]
+    assert rows["loop"][-6:] == ["20.0", "10.0", "0.50", "40.0", "20.0", "90"]
+    assert rows["faults"][-6:] == ["6.0", "3.0", "0.50", "6.0", "3.0", "30"]
+    assert rows["whole of .ci/run"][-6:] == ["40.0", "24.0", "0.60", "68.0", "36.0", "335"]
+    # a part with no minutes before takes the whole runs' ratio, and the wall time its own
+    assert rows["weavelock_lo dco"][-2:] == ["0.0", "15"]
+    assert rows["wall minutes of .ci/run"][-6:] == ["40.0", "40.0", "1.00", "40.0", "40.0", "60"]
+    assert rows["weavelock ldo bench"][-3:] == ["not", "built", "10"]
 
 
-def test_table_needs_markers_and_columns(tmp_path):
+def test_table_needs_markers_columns_and_three_runs(tmp_path):
     before = write_table(tmp_path / "before.csv", 4.0, 20.0, 6.0, 10.0, 40.0)
     doc = tmp_path / "doc.rst"
     doc.write_text("no markers\n")
     with pytest.raises(CpuError):
-        cputime.table(before, before, doc)
+        cputime.table(before, before, before, doc)
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("# a run\nstage,name\nspec,dco\n")
     doc.write_text(f"{cputime.BEGIN}\n{cputime.END}\n")
     with pytest.raises(CpuError):
-        cputime.table(before, garbled, doc)
+        cputime.table(before, garbled, before, doc)
+    with pytest.raises(CpuError):
+        cputime.table(before, before, garbled, doc)
+    with pytest.raises(OSError):
+        cputime.table(before, before, tmp_path / "missing.csv", doc)
 
 
 def test_run_table_gives_each_bench_and_the_shares_of_one_run(tmp_path):
@@ -300,7 +308,7 @@ def test_record_names_a_variant_bench_after_its_configuration(tmp_path):
     _, entries = cputime.read_table(out)
     (entry,) = [entry for entry in entries if entry.corner == "fast" and entry.stage == "spec" and "dco" in entry.name]
     assert (entry.name, entry.bench, entry.part) == ("weavelock_lo dco", "weavelock_lo dco", "weavelock_lo")
-    assert cputime.part_sums(entries)["weavelock_lo"] == pytest.approx(entry.cpu_min)
+    assert cputime.part_sums(entries)["weavelock_lo dco"] == pytest.approx(entry.cpu_min)
 
 
 def test_record_names_every_configuration_verdict(tmp_path):
