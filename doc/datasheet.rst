@@ -390,13 +390,14 @@ fast       FF       0.735 V  -40 °C       20% low
 
 Every local net carries 0.15 fF, scaled with the other capacitors, and the static phase error is the worst
 of 20 seeds of threshold mismatch (20 mV sigma). A figure tagged schematic is a transistor run of the
-pre-layout cells in ngspice. The closed loop is run twice at each corner. The settling run takes a 20 ps
-reference phase step through the slew and 32 cycles of hold with the reference buffer, div_ms2, the
+pre-layout cells in ngspice. The closed loop is run twice at each corner. The settling run, at steps of
+at most 1 ps, takes a 20 ps reference phase step through the slew and 32 cycles of hold with the
+reference buffer, div_ms2, the
 samplers, the BBPD and the QFD on transistors, and the ring with div_tspc2 and div_m as a phase integrator
 fitted to that corner's DCO runs (tag "settling run"). The second run has every block on transistors. It
 starts 5 ps late, checks that each decision corrects the phase by the proportional swing within 25%, and
-gives the jitter, spur and power over a record of 32 reference cycles, two periods of the longest limit
-cycle seen in the hold (tag "transistors alone"). A figure tagged model is the phase-domain model
+gives the jitter, spur and power over a record of 32 reference cycles, which must hold at least one
+period of the longest limit cycle seen in the hold (tag "transistors alone"). A figure tagged model is the phase-domain model
 (``doc/blocks/model.rst``), whose block parameters come from transistor runs of the same schematic at the
 same corner, and its random jitter is an estimate from simulated sensitivities and device noise. RTL figures run the logic in Verilator
 around the model or in Icarus, and flow figures come from the logic's layout. The margin is the distance to
@@ -1156,7 +1157,8 @@ Time step
 ---------
 
 The closed-loop runs on transistors alone use a 2 ps time step, which gives 100 points in a 5.0 GHz cycle
-(the settling run, whose ring is behavioural, takes steps of up to 5 ps). To bound what the step does to
+(the settling run, whose ring is behavioural, takes steps of up to 1 ps, the coarsest at which its figures
+stop moving, ``doc/blocks/behavioural_loop.rst``). To bound what the step does to
 the deterministic jitter, the whole typical loop bench, then a single 56-cycle run, was run once by hand with a
 1 ps step (``STEP`` in ``weavelock/loop.py`` changed in a copy of commit 9847cff, 74.5 minutes on one
 thread). Its circuit is that of the sign-off run of commit 62539e3 (478 transistors, before the detectors
