@@ -154,9 +154,11 @@ REV ?= HEAD
 ci-cpu:
 	$(PYTHON) -m weavelock.cputime measure $(REV) $(NAME) $(if $(CORES),--cores $(CORES))
 
-# the table of two such runs in doc/margins.rst
+# the table of two such runs on one machine in doc/margins.rst, against the plan's budget through
+# SLOWER, the run of the BEFORE benches on the slower machine
 cpu-table:
-	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv
+	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv \
+	    doc/margins/cpu-$(SLOWER).csv
 
 check: requirements
 	$(MAKE) build test behavioural signoff

@@ -188,8 +188,11 @@ and 0 violations after its iterations at b2b3d19, and 794, 115, 54, 2 and 0 at a
 took 0.84 of the bench's CPU time and 0.81 of that of detailed routing, but the same settings vary by
 about a tenth from run to run on a loaded machine (see Detailed routing of the larger logic). A run at
 51026c2, whose RTL synthesizes to the same netlist, routed the same block (its ``6_final.def`` the same
-byte for byte) in 10.73 CPU minutes, 8.11 of them in detailed routing. With the logic bench, the two benches still need more than the 20 CPU minutes
-that the architecture allows them on the slower machine, about 7.6 on this one.
+byte for byte) in 10.73 CPU minutes, 8.11 of them in detailed routing. In the two CI runs made one after
+the other with nothing beside them (doc/margins.rst, CPU time of CI), the flow bench took 11.9 CPU minutes
+at 88755e3 and 12.1 at 67c9856, so the smaller logic saves nothing beyond that spread. With the logic bench,
+the two benches still need about 35 CPU minutes on the slower machine against the 20 that the plan allows
+them.
 
 The worst setup path runs from ``qfd_up`` through the FREQ and TRACK control into the mark
 (``mark[8]`` at a67fac5, ``run[5]`` at b2b3d19), with about 0.64 ns to spare at the slow corner in the
