@@ -1221,7 +1221,36 @@ wall minutes of .ci/run               28.6    28.3   0.99   70.0            69.5
 
 .. end generated cpu
 
-CPUSUMMARY
+The final run, of 67c9856, ended with exit 0 after 28.3 minutes and 163.8 CPU minutes, with every fault
+caught. signoff judged weavelock open on one row (step_agreement at fast, 26.7% against 20%) and
+weavelock_lo open on its rows not yet built and on quadrature_error. The run of 88755e3 took 28.6
+minutes and 120.8 CPU minutes, so the final run costs 1.36 times as much here. Scaled part by part it
+comes to about 416 CPU minutes on the slower machine, against the 240 that the plan allows the parts built
+so far (335 with the ldo bench and the variant's benches), and to about 69.5 minutes against 60. The
+budget is missed, and ``ci_time`` stays on ``signoff/pending``. On two cores of the slower machine the
+run would need about 210 minutes, which the plan records as a risk and not a budget.
+
+The loop bench is most of the miss. Its settling run now takes the 1 ps step at which its figures stop
+moving, which costs about four times the 5 ps run (doc/blocks/behavioural_loop.rst, Time step of the
+settling run), so the bench costs 1.75 times what it did. Each cut that the plan names was measured:
+
+- The record on transistors alone at 16 cycles (one limit-cycle period) moved the spur by 25 dB at
+  typical and fast and the TIE at slow by 0.8 ps, against a spread of 0.5 dB and 0.66 ps between runs
+  that differ only in how they start, so the record stays at 32 cycles.
+- Both configurations start together, with the longest jobs first. The wall time stayed at 28.3 minutes
+  against 28.6 while the CPU time grew by 43 minutes.
+- The samplers' deck of the model step runs beside the alignment probes, which saves wall time only.
+- The logic shares its adders, which took it from 4618 to 4333 cells with the same outputs cycle for
+  cycle. The flow bench took 12.1 CPU minutes against 11.9, within the spread, so the cut saves nothing
+  measurable, and logic and flow stay at about 35 against 20 on the slower machine.
+- The qfd bench's windows and time step took it to 0.85 of its CPU time with every figure unchanged
+  (doc/blocks/detectors.rst, CPU time). No further cut kept the figures within their spread.
+- The oversized-unit fault moved from the dco bench to the model's loop_bandwidth, and its aim at the dco
+  bench was dropped. Its reruns cost 9.5 CPU minutes here against 3.8.
+
+The other parts that grew are weavelock_lo's dco bench (its six seeds of threshold mismatch, 13.0 against
+9.5) and the model bench (the reference phase steps and the read-back of HOP, 11.1 against 9.9, inside
+the spread of 18% seen between runs of the same code on the slower machine).
 
 Whole runs on transistors
 -------------------------

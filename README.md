@@ -183,13 +183,15 @@ fixes, are in `doc/failures.rst`, and the design review's findings with what cov
 
 ## CI time
 
-A machine of the project may have only two cores, so CI is held to its CPU time, measured side by side on
-one machine with `make ci-cpu` (doc/margins.rst, CPU time of CI). On the machine of that table `.ci/run`
-took 108.7 CPU minutes at commit cc26411 against 207.7 at 36af14f (0.52 of it). Band hops, the gear, the
-DCO's drivers, the new model rows and the longer record on transistors then took it to 293.3 CPU minutes at
-cae265e on a machine about 1.55 times slower, about 0.9 of the reference run and about 150 minutes on two
-cores, so `ci_time` stands on the pending list (doc/margins.rst, CPU time of this issue's run). The bench
-time-outs in `signoff/weavelock.toml` are set for two cores of a machine 1.8 times slower than the first.
+CI must land within 120 minutes, and the project's machines differ in speed by up to 2.6 times, so the
+plan sets its budget on the slower one: at most 60 minutes on eight cores and a table of CPU minutes by
+part. `make ci-cpu` measures `.ci/run` on a clean clone by bench, corner and fault (doc/margins.rst, CPU
+time of CI). On the AMD EPYC machine, alone on its eight cores, `.ci/run` of 67c9856 took 28.3 minutes
+and 163.8 CPU minutes against 28.6 and 120.8 for 88755e3. Scaled part by part to the slower machine that
+is about 416 CPU minutes and 69.5 minutes, against the plan's 240 for the parts built so far and 60, so
+`ci_time` stands on the pending list. Most of the excess is the loop bench's settling run at the 1 ps
+step that its figures need. The bench time-outs in `signoff/weavelock.toml` follow the plan's rule for
+two cores of the slower machine.
 
 ## Sign-off
 
