@@ -154,8 +154,8 @@ REV ?= HEAD
 ci-cpu:
 	$(PYTHON) -m weavelock.cputime measure $(REV) $(NAME) $(if $(CORES),--cores $(CORES))
 
-# the table of two such runs on one machine in doc/margins.rst, against the plan's budget through
-# SLOWER, the run of the BEFORE benches on the slower machine
+# the table of two such runs on one machine in doc/margins.rst, against the CPU budget through SLOWER,
+# the run of the BEFORE benches on the slower machine
 cpu-table:
 	$(PYTHON) -m weavelock.cputime table doc/margins/cpu-$(BEFORE).csv doc/margins/cpu-$(AFTER).csv \
 	    doc/margins/cpu-$(SLOWER).csv

@@ -1035,7 +1035,7 @@ neither is a planted fault in weavelock_lo's configuration.
      - 4.05
      - 3.39
      - 3.89
-     - plan 4
+     - target 4
    * - 
      - band 0 to band 63, GHz
      - 2.66 to 8.71
@@ -1063,14 +1063,14 @@ neither is a planted fault in weavelock_lo's configuration.
      - 6.0
      - 7.1
      - 3.7
-     - plan 30
+     - target 30
    * - 
      - div_m duty, %
      - 49.95 to 50.09
      - 49.99 to 50.15
      - 49.98 to 50.17
      - 49.97 to 50.12
-     - plan 50 +- 1.5
+     - target 50 +- 1.5
    * - bbpd (ref_buffer, samplers, bbpd)
      - worst offset over 20 seeds, ps
      - 2.50
@@ -1084,7 +1084,7 @@ neither is a planted fault in weavelock_lo's configuration.
      - 0.74, 0.35
      - 1.12, 1.18
      - 0.45, -0.12
-     - plan 2
+     - target 2
    * - qfd (samplers, qfd, bbpd)
      - least net count in the right direction within 25%
      - 2
@@ -1105,7 +1105,7 @@ counted no divide error. The closest to a limit is the proportional swing at M =
 with SS devices and fast passives and 2.09 ps against 2 ps with FF devices and slow passives, as at the
 slow and fast corners (2.91 and 2.09 ps in the sign-off run of 7a4aced). The bbpd bench's largest offset
 is at SS with fast passives, 3.48 ps against 6 ps, where the offset without mismatch is also largest (1.12
-and 1.18 ps). The band step into band 63 reads 4.05% at fast, hot and low supply, against the plan's 4%,
+and 1.18 ps). The band step into band 63 reads 4.05% at fast, hot and low supply, against 4%,
 with the band overlaps at 7.5% or more there, so no row moves. Against the earlier runs of 9847cff, on the
 DCO before its drivers, the least band overlaps moved by 0.05 points at most, the band ends by 0.01 GHz
 and the worst I/Q skew by 1.5 ps, and the bbpd bench's worst offsets moved by 0.18 ps at most. The qfd bench's
@@ -1142,7 +1142,7 @@ leaves a different residual error, and step_agreement stays within its limit at 
 Every block met every row at every crossing. The closest to a limit was the bbpd bench at SS with fast
 passives, 3.39 ps against 6 ps (57% of the limit, a margin of 2.61 ps), where the offset without mismatch
 is also largest (1.12 and 1.17 ps). We have not separated which passive moves it. The band step into band 63
-reached 4.08% at fast, hot and low supply, against the plan's 4%, with the band overlaps at 7.5% or more
+reached 4.08% at fast, hot and low supply, against 4%, with the band overlaps at 7.5% or more
 there, so no row moves. The qfd bench's onset read 28% at FF with slow passives, as at the fast corner
 (then part of the qfd bench, now ``make qfd-onset``).
 Its figure at the other three crossings was not kept, because each run's folder was emptied by the next.
@@ -1151,7 +1151,7 @@ CPU time of CI
 --------------
 
 CI must land within 120 minutes on the machine of the submitting session, and the project's machines
-differ in speed by up to 2.6 times. The plan therefore sets the budget on the slower machine (Intel Xeon):
+differ in speed by up to 2.6 times. The budget is therefore set on the slower machine (Intel Xeon):
 at most 60 minutes on its eight cores with nothing beside it, and a table of CPU minutes by part. We hold
 CI to its CPU time, user and system summed over every process, and compare two commits only by runs on the
 same machine. ``make ci-cpu REV=... NAME=...`` runs ``.ci/run`` on a clean clone of REV with an empty HOME,
@@ -1166,7 +1166,7 @@ as CI does, and ``weavelock/cputime.py`` takes the figures apart:
   loop and signoff's own work, copies of the project for the faults among it.
 
 The final run and the run of the benches before the cuts were made one after the other on the AMD EPYC
-machine, each alone on its eight cores. The plan's table was measured on the slower machine at 727e0d2,
+machine, each alone on its eight cores. The budget's table was measured on the slower machine at 727e0d2,
 whose benches are those of 88755e3, so each part after the cuts is scaled to that machine by its own ratio
 of the slower machine's record to the run of 88755e3 here. ``make cpu-table BEFORE=epyc-88755e3
 AFTER=epyc-67c9856 SLOWER=xeon-727e0d2`` writes the tables below.
@@ -1200,7 +1200,7 @@ fault prop_unit_oversized  1.2 / 3.3    1.1 / 2.9    1.4 / 3.3    3.8     9.5   
 fault report_derate_typo   0.2 / 0.2    - / -        - / -        0.2     0.2    1.22
 =========================  ===========  ===========  ===========  ======  =====  =====
 
-The plan's parts in CPU minutes, before and after on one machine, the slower machine's record of the same benches as before, and the part after scaled by its own ratio of the slower machine to before, against the plan's budget on the slower machine. The last row is the wall time, scaled by the ratio of the whole runs' wall times.
+The parts in CPU minutes, before and after on one machine, the slower machine's record of the same benches as before, and the part after scaled by its own ratio of the slower machine to before, against the budget on the slower machine. The last row is the wall time, scaled by the ratio of the whole runs' wall times.
 
 ====================================  ======  =====  =====  ==============  =============  ======
 Part                                  before  after  ratio  slower, before  slower, after  budget
@@ -1225,14 +1225,14 @@ The final run, of 67c9856, ended with exit 0 after 28.3 minutes and 163.8 CPU mi
 caught. signoff judged weavelock open on one row (step_agreement at fast, 26.7% against 20%) and
 weavelock_lo open on its rows not yet built and on quadrature_error. The run of 88755e3 took 28.6
 minutes and 120.8 CPU minutes, so the final run costs 1.36 times as much here. Scaled part by part it
-comes to about 416 CPU minutes on the slower machine, against the 240 that the plan allows the parts built
+comes to about 416 CPU minutes on the slower machine, against the 240 that the budget allows the parts built
 so far (335 with the ldo bench and the variant's benches), and to about 69.5 minutes against 60. The
 budget is missed, and ``ci_time`` stays on ``signoff/pending``. On two cores of the slower machine the
-run would need about 210 minutes, which the plan records as a risk and not a budget.
+run would need about 210 minutes, a risk that is recorded and not budgeted.
 
 The loop bench is most of the miss. Its settling run now takes the 1 ps step at which its figures stop
 moving, which costs about four times the 5 ps run (doc/blocks/behavioural_loop.rst, Time step of the
-settling run), so the bench costs 1.75 times what it did. Each cut that the plan names was measured:
+settling run), so the bench costs 1.75 times what it did. Each cut named for the budget was measured:
 
 - The record on transistors alone at 16 cycles (one limit-cycle period) moved the spur by 25 dB at
   typical and fast and the TIE at slow by 0.8 ps, against a spread of 0.5 dB and 0.66 ps between runs

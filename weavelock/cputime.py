@@ -32,7 +32,7 @@ AHZ = 100
 # a record ends within this of its run's log, and begins no earlier than this before its command file
 SLACK_S = 2.5
 
-# the plan's parts of .ci/run, each with its budget in CPU minutes on the slower of the project's machines
+# parts of .ci/run, each with its budget in CPU minutes on the slower of the project's machines
 PARTS = [
     ("build, unit tests, behavioural loop", ("rest",), 5),
     ("dco, chain, bbpd", ("dco", "chain", "bbpd"), 25),
@@ -43,7 +43,7 @@ PARTS = [
     ("faults", ("fault",), 30),
     ("weavelock_lo dco", ("weavelock_lo",), 15),
 ]
-# parts of the plan with no bench yet, and the whole, in the same minutes
+# parts with no bench yet, and the whole, in the same minutes
 UNBUILT = [("weavelock ldo bench", 10), ("weavelock_lo chain, qfd, loop, model", 85)]
 WHOLE_BUDGET = 335
 WALL_BUDGET = 60
@@ -387,9 +387,9 @@ def generated(before, after, slower, names):
     out += ["CPU minutes (user and system) of each bench at each corner, before / after, and of each fault's "
             "reruns. A dash is a run that was not made.", ""]
     out += grid(["Bench or fault", "typical", "slow", "fast", "before", "after", "ratio"], rows)
-    out += ["", "The plan's parts in CPU minutes, before and after on one machine, the slower machine's record "
+    out += ["", "The parts in CPU minutes, before and after on one machine, the slower machine's record "
             "of the same benches as before, and the part after scaled by its own ratio of the slower machine to "
-            "before, against the plan's budget on the slower machine. The last row is the wall time, scaled by "
+            "before, against the budget on the slower machine. The last row is the wall time, scaled by "
             "the ratio of the whole runs' wall times.", ""]
     out += grid(["Part", "before", "after", "ratio", "slower, before", "slower, after", "budget"], part_rows)
     out += ["", END]
@@ -397,7 +397,7 @@ def generated(before, after, slower, names):
 
 
 def generated_run(run, name):
-    """One run alone: each bench's CPU minutes at each corner, and the plan's parts as shares of its whole."""
+    """One run alone: each bench's CPU minutes at each corner, and the parts as shares of its whole."""
     description, entries = run
     runs = by_key(entries)
     rows = []
@@ -418,7 +418,7 @@ def generated_run(run, name):
     out += ["CPU minutes (user and system) of each bench at each corner and of each fault's reruns. A dash is a "
             "run that was not made.", ""]
     out += grid(["Bench or fault", "typical", "slow", "fast", "total"], rows)
-    out += ["", "The plan's parts, as shares of this run's whole.", ""]
+    out += ["", "The parts, as shares of this run's whole.", ""]
     out += grid(["Part", "CPU minutes", "share"], part_rows)
     out += ["", RUN_END]
     return out

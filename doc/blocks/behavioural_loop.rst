@@ -899,7 +899,7 @@ the run's preset, sampling offsets and first decision, and three residual errors
 The hold duty and the preset runs disagree by up to 150 ppm at typical, a quarter of beta. The integral
 may have moved the fine code during the step, but the code that it left was not read in these runs.
 Neither source makes the row hold at every
-corner, so the bench keeps the plan's hold duty and step_agreement at fast stands open with its figure
+corner, so the bench keeps the hold duty and step_agreement at fast stands open with its figure
 (``signoff/pending``) until the model's start follows the settling run's own code and error.
 
 Length of the record on transistors alone

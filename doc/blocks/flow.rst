@@ -191,7 +191,7 @@ about a tenth from run to run on a loaded machine (see Detailed routing of the l
 byte for byte) in 10.73 CPU minutes, 8.11 of them in detailed routing. In the two CI runs made one after
 the other with nothing beside them (doc/margins.rst, CPU time of CI), the flow bench took 11.9 CPU minutes
 at 88755e3 and 12.1 at 67c9856, so the smaller logic saves nothing beyond that spread. With the logic bench,
-the two benches still need about 35 CPU minutes on the slower machine against the 20 that the plan allows
+the two benches still need about 35 CPU minutes on the slower machine against the 20 that the budget allows
 them.
 
 The worst setup path runs from ``qfd_up`` through the FREQ and TRACK control into the mark

@@ -184,14 +184,14 @@ fixes, are in `doc/failures.rst`, and the design review's findings with what cov
 ## CI time
 
 CI must land within 120 minutes, and the project's machines differ in speed by up to 2.6 times, so the
-plan sets its budget on the slower one: at most 60 minutes on eight cores and a table of CPU minutes by
+budget is set on the slower one: at most 60 minutes on eight cores and a table of CPU minutes by
 part. `make ci-cpu` measures `.ci/run` on a clean clone by bench, corner and fault (doc/margins.rst, CPU
 time of CI). On the AMD EPYC machine, alone on its eight cores, `.ci/run` of 67c9856 took 28.3 minutes
 and 163.8 CPU minutes against 28.6 and 120.8 for 88755e3. Scaled part by part to the slower machine that
-is about 416 CPU minutes and 69.5 minutes, against the plan's 240 for the parts built so far and 60, so
+is about 416 CPU minutes and 69.5 minutes, against the budget of 240 for the parts built so far and 60 minutes, so
 `ci_time` stands on the pending list. Most of the excess is the loop bench's settling run at the 1 ps
-step that its figures need. The bench time-outs in `signoff/weavelock.toml` follow the plan's rule for
-two cores of the slower machine.
+step that its figures need. The bench time-outs in `signoff/weavelock.toml` hold on two cores of the slower
+machine: each is its bench's largest CPU minutes at one corner there, times 2, times 1.3.
 
 ## Sign-off
 
