@@ -8,6 +8,7 @@ import resource
 import numpy as np
 
 from .. import measure, spice
+from ..mismatch import draws, seeded, sigma_vt
 from .qfd import JUNCTIONS
 
 F_REF = 250e6
@@ -19,7 +20,6 @@ MAX_STEP = 100e-12
 
 # mismatch seeds
 SEEDS = tuple(range(1, 21))
-SIGMA_VT = 0.020
 MISMATCHED = ("samplers", "bbpd")
 
 # Each cycle keeps its whole 4 ns period, because near the flip the samplers' precharge and
@@ -47,13 +47,6 @@ START = [("ref_in", 0), ("xref.mid", 1), ("clk", 0), ("master", 1), ("slave", 1)
          ("xbbpd.x", 0), ("xbbpd.y", 1), ("xbbpd.late_n", 0)]
 
 
-def sigma_vt():
-    value = float(os.environ.get("SIGNOFF_SIGMA_VT", SIGMA_VT))
-    if not value > 0:
-        raise ValueError(f"sigma_vt must be positive, got {value}")
-    return value
-
-
 # netlist handling
 
 def subckt(text, name):
@@ -65,27 +58,6 @@ def subckt(text, name):
 
 def devices(body):
     return [line for line in body.split("\n") if re.match(r"(?i)n\w*\s", line)]
-
-
-def seeded(body, name, new_name, offsets):
-    # a positive delvtrand lowers |Vt| on this kit
-    lines, count = [], 0
-    for line in body.split("\n"):
-        if re.match(r"(?i)n\w*\s", line):
-            if count >= len(offsets):
-                raise ValueError(f"{name}: more devices than offsets")
-            line = f"{line} delvtrand={offsets[count]:.6f}"
-            count += 1
-        lines.append(line)
-    if count != len(offsets):
-        raise ValueError(f"{name}: {count} devices for {len(offsets)} offsets")
-    text = "\n".join(lines)
-    text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{new_name}", text, count=1)
-    return re.sub(rf"(?im)^(\.ends)\s+{name}\b", r"\1", text)
-
-
-def draws(seed, count, sigma):
-    return np.random.default_rng(seed).normal(0.0, sigma, count)
 
 
 def gate_loads(body, ports):

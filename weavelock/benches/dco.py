@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import measure, spice
+from ..mismatch import draws, seeded, sigma_vt
 
 BANDS = 64
 FINE_TOP = 1023
@@ -636,19 +637,6 @@ def trip_gain(v_in, v_out):
 MISMATCH_SEEDS = tuple(range(1, 7))
 
 
-def sigma_vt():
-    if "SIGNOFF_SIGMA_VT" in os.environ:
-        value = float(os.environ["SIGNOFF_SIGMA_VT"])
-    else:
-        match = re.search(r"(?im)^\.param\b.*\bsigma_vt\s*=\s*([-+0-9.eE]+)", spice.header_text())
-        if not match:
-            raise spice.SimulationFailed("neither SIGNOFF_SIGMA_VT nor the corner header gives sigma_vt")
-        value = float(match[1])
-    if not value > 0:
-        raise ValueError(f"sigma_vt must be positive, got {value}")
-    return value
-
-
 def device_names(body):
     return [line.split()[0] for line in body.splitlines()[1:] if line[:1].upper() in ("N", "M")]
 
@@ -657,7 +645,7 @@ def mismatch_offsets(netlist_text, seed, sigma):
     """delvtrand of each device of each instance in LO_CELLS, as {instance: {device: offset}}, drawn in
     the order of the instances and of the devices in each cell."""
     names = {instance: device_names(spice.subckt_text(netlist_text, cell)) for instance, cell in LO_CELLS.items()}
-    values = np.random.default_rng(seed).normal(0.0, sigma, sum(len(devices) for devices in names.values()))
+    values = draws(seed, sum(len(devices) for devices in names.values()), sigma)
     offsets, first = {}, 0
     for instance, devices in names.items():
         offsets[instance] = dict(zip(devices, values[first:first + len(devices)]))
@@ -674,16 +662,10 @@ def seeded_cells(netlist_text, offsets):
     copies = {}
     for instance, cell in LO_CELLS.items():
         body = spice.subckt_text(netlist_text, cell)
-        if sorted(device_names(body)) != sorted(offsets[instance]):
+        devices = device_names(body)
+        if sorted(devices) != sorted(offsets[instance]):
             raise spice.SimulationFailed(f"{instance}: the offsets do not match the devices of {cell}")
-        lines = []
-        for line in body.splitlines():
-            name = line.split()[0] if line.strip() else ""
-            if name in offsets[instance]:
-                line = f"{line} delvtrand={offsets[instance][name]:.6f}"
-            lines.append(line)
-        lines[0] = re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{seeded_name(instance)}", lines[0])
-        copies[instance] = "\n".join(lines)
+        copies[instance] = seeded(body, cell, seeded_name(instance), [offsets[instance][name] for name in devices])
     return copies
 
 
