@@ -381,3 +381,15 @@ show, read the typical spur at -62.9 dBc against -87.6 dBc over 32 cycles, and t
 against 4.17 ps (first 16 cycles of the 32-cycle records of hand runs at commit b2b3d19). The error wanders
 over more than 16 cycles, probably with the integral, and the short window's wide main lobe carries that
 wander into the 250 MHz sidebands. The record stays at 32 cycles.
+
+step_agreement at fast misses at the converged settling step
+--------------------------------------------------------------
+
+With the settling run at 1 ps, the fast corner's step agreement reads 26.7% against 20% in the sign-off
+run of 67c9856, where the 5 ps step had read 14.3%. The settling run's t63 is 15 cycles and the model's
+11. The model starts from the residual error that the hold's decisions give (-98 ppm), and from the preset
+runs' -19 ppm or from zero its t63 reads 13 or 14 cycles (model step rerun by hand on that run's
+records). A start 0.2 or 0.4 ps later gives 20.0 and 14.3%, because t63 counts whole cycles and one
+decision more in the hold moves the residual error by 33 ppm. The whole run on transistors agrees with
+its model step within 2.85% at fast. There is no fix yet: the model's start has to follow the settling
+run's own code and error, and the row stands open on ``signoff/pending``.
