@@ -142,7 +142,7 @@ The runs with the gear off write HOP after the reset synchroniser has let go and
 bench fails unless it reads the gear off. The 20 ps step and the limit cycle give the same figures either
 way, because the step runs 17 equal decisions, so the gear acts only on the last three, after t63, and the
 limit cycle's longest run is three decisions. Reference phase steps of 30, 50 and 100 ps from lock show
-what the gear costs. With it every step holds lock but overshoots by up to 114 ps, and the DCO runs up to
+what the gear costs (model, sign-off run of 67c9856). With it every step holds lock but overshoots by up to 114 ps, and the DCO runs up to
 8700 ppm off. Without it the 30 and 50 ps steps overshoot by about 2 ps and the 100 ps steps end in loss
 of lock and a new search. The gear's reach is to be set with the regulated ring, where the overshoot
 becomes a row.
@@ -161,9 +161,9 @@ logic. Its block delays are chosen, not fitted, so its figures are not sign-off 
 
 The logic goes through the PDK's stock OpenROAD flow (`flow/`, bench `flow`, doc/blocks/flow.rst). With
 the flow's estimate for the logic beside the loop bench's analog power, weavelock draws about 4.1 mW at
-5.0 GHz at typical. The logic shares its adders between steps that never act in the same cycle, which
+5.0 GHz at typical (schematic and flow, sign-off run of 67c9856). The logic shares its adders between steps that never act in the same cycle, which
 took it from 4618 to 4333 cells with the same behaviour cycle for cycle (doc/blocks/logic.rst, Shared
-arithmetic). The flow's power estimate rose from 0.22 to 0.59 mW with it, because the estimate carries
+arithmetic). The flow's power estimate rose from 0.22 mW (run of 7a4aced) to 0.59 mW (run of 67c9856) with it, because the estimate carries
 activity through the registers without a simulation (doc/blocks/flow.rst).
 
 ![Routed logic, flow bench of the run on the tree of a67fac5](doc/logic_layout.png)
