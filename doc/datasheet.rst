@@ -171,13 +171,17 @@ Preset start
 ~~~~~~~~~~~~
 
 With ``cal_preset`` at 1 the release goes straight into TRACK on ``cal_band`` and ``cal_fine``, with no
-search, and ``lock`` rises on the 16th rising reference edge after ``rst_n`` goes high. TRACK pulls in a
-frequency error slowly, one fine LSB every 32 decisions at ``k_track`` = 5, so the preset codes should lie
-within a few fine LSB of the target. The codes for a given frequency move with process, supply and
-temperature, so a preset start suits codes read from CODES after an earlier lock of the same part. If the codes are too far off, TRACK sees a slip or a rail and, with ``relock_enable``, returns to
-BAND and searches as in a cold start. The same start can be made through the registers: write BAND_PRESET
-and FINE_PRESET, write CTRL with ``enable`` cleared, then write it with ``preset`` and ``enable`` set. The
-closed-loop transistor runs make a preset start from the straps.
+search, and ``lock`` rises on the 16th rising reference edge after ``rst_n`` goes high, whatever the phase
+error, so after a preset start it says only that the codes are loaded. Until the start's phase error has
+been pulled in, the output's TIE can exceed the specification's deterministic-jitter limit, and it does with
+the preset codes a few LSB off. TRACK pulls in a frequency error slowly, one fine LSB every 32 decisions at
+``k_track`` = 5, so the preset codes should lie within a few fine LSB of the target for TRACK to hold them
+without a slip. The codes for a given frequency move with process, supply and temperature, so a preset start
+suits codes read from CODES after an earlier lock of the same part. If the codes are too far off, TRACK sees
+a slip or a rail and, with ``relock_enable``, returns to BAND and searches as in a cold start. The same
+start can be made through the registers: write BAND_PRESET and FINE_PRESET, write CTRL with ``enable``
+cleared, then write it with ``preset`` and ``enable`` set. The closed-loop transistor runs make a preset
+start from the straps.
 
 Lock, loss of lock and search_fail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -202,8 +206,10 @@ of both signs (RTL around the model).
 ``search_fail`` is asserted when the sequencer enters FAIL. That happens when a state reaches its cap, when
 the fine code sits at 0 or 1023 on band 0 or band 63 for 64 cycles (the target is outside the DCO's range),
 or at the fourth return from TRACK to BAND without 1024 cycles of lock in between. In FAIL the codes are
-held. Clearing ``enable`` returns the sequencer to RESET and drops ``search_fail``, and setting it again
-restarts the search.
+held, and they may be held at either end of the range. A target far below band 0 reads there as a feedback
+more than 25% fast, where the QFD gives a net up, so the search climbs and wraps as for a target above the
+range and holds band 63 at fine 1023, with ``clk_out`` at the top of the DCO's range. Clearing ``enable``
+returns the sequencer to RESET and drops ``search_fail``, and setting it again restarts the search.
 
 Holding lock
 ~~~~~~~~~~~~
@@ -1247,7 +1253,8 @@ section.
    * - Lock detection
      - None. Lock is read from simulated waveforms (6.9).
      - ``lock``, a sticky ``lol`` and ``search_fail``, with relock.
-     - The SoC needs to know when the clock can be used.
+     - The SoC needs to know when the clock can be used. After a preset start ``lock`` says only that the
+       codes are loaded, not that the phase has settled (Preset start).
    * - Control
      - None. The loop runs from power-up.
      - Straps, a preset start into TRACK and six registers (M, gains, presets, status and codes).

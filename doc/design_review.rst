@@ -391,7 +391,8 @@ Findings of the review after the drift landing
 These are the findings of the design review of the architecture (section Review after the drift landing).
 D1 to D8 read the built design at 88755e3, and E1 to E5 read the plan's new sections (hitless hops, phase
 steps and ramps, the regulated ring, the CI budget) as first written. The figures in the second column are
-the review's. Where the part that covers a finding is not built yet, the last column says so.
+the review's. Where the part that covers a finding is not built yet, the last column says so. F1 came later,
+from runs outside the project that the documents at 62eaf9f did not describe.
 
 .. list-table::
    :header-rows: 1
@@ -505,3 +506,9 @@ the review's. Where the part that covers a finding is not built yet, the last co
        frequencies by .ac, and the two-core case stated with its figure.
      - the CPU table of the final run against the plan's budget table (Margins with doubled wire loads,
        section CPU time of CI).
+   * - F1
+     - A target far below band 0 wraps and ends in FAIL at band 63, fine 1023. After a preset start lock
+       rises before the phase error is pulled in.
+     - minor
+     - Documents narrowed.
+     - datasheet and doc/blocks/logic.rst.

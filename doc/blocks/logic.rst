@@ -132,10 +132,14 @@ search has climbed from band 0 all the way back, so the target lies above band 6
 rule then decides as at band 0, and a second wrap cannot happen. A target above band 63's centre costs a
 second climb from band 0, at 3 cycles or more a band, which the BAND cap covers.
 
-A reference outside the range ends in FAIL through the same rules. Below band 0's fine span, BAND hands
-over at band 0 and FREQ's fine code reaches 0. Above band 63's, the search climbs, wraps, climbs again, and
-FREQ's fine code reaches 1023. Well outside the span the QFD keeps giving events in one direction, so FREQ
-neither reverses nor falls quiet, and PHASE and TRACK are never reached.
+A reference outside the range ends in FAIL through the same rules. A target a little below band 0's fine
+span (0.85 times band 0 at fine 0 in the logic bench) hands over at band 0, and FREQ's fine code reaches 0.
+One further below reads at band 0 as a feedback more than 25% fast, where the QFD gives a net up, so the
+search climbs and wraps as for a target above the range and ends in FAIL at band 63 with the fine code at
+1023, holding clk_out at the top of the DCO's range. The logic bench has no case below 0.85 times band 0 at
+fine 0. Above band 63's fine span, the search climbs, wraps, climbs again, and FREQ's fine code reaches
+1023. Well outside the span the QFD keeps giving events in one direction, so FREQ neither reverses nor falls
+quiet, and PHASE and TRACK are never reached.
 
 Integral
 --------
@@ -158,8 +162,12 @@ Lock and loss of lock
 ---------------------
 
 Lock is asserted after 64 good cycles in TRACK. Entering TRACK straight from reset with ``cal_preset`` set,
-the count is preloaded so that lock rises on the 16th rising clock edge after ``rst_n`` goes high. Two of
-those edges are spent in the reset synchronizer and one in the RESET exit.
+the count is preloaded so that lock rises on the 16th rising clock edge after ``rst_n`` goes high, whatever
+the phase error. Two of those edges are spent in the reset synchronizer and one in the RESET exit. After a
+preset start lock therefore says only that the codes are loaded. Until the start's phase error has been
+pulled in, clk_out's TIE can exceed the specification's deterministic-jitter limit, and it does with the
+preset codes a few LSB off. The logic bench's preset case checks the edge on which lock rises, not the phase
+while lock is high.
 
 Once locked, any of these is a loss of lock:
 
