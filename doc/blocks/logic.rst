@@ -166,8 +166,9 @@ the count is preloaded so that lock rises on the 16th rising clock edge after ``
 the phase error. Two of those edges are spent in the reset synchronizer and one in the RESET exit. After a
 preset start lock therefore says only that the codes are loaded. Until the start's phase error has been
 pulled in, clk_out's TIE can exceed the specification's deterministic-jitter limit, and it does with the
-preset codes a few LSB off. The logic bench's preset case checks the edge on which lock rises, not the phase
-while lock is high.
+preset codes a few LSB off. The logic bench's preset case (RTL around the model, a 20 ps start error) checks
+the edge on which lock rises and the error over the last 100 of its 300 cycles, not the error in the cycles
+just after lock rises.
 
 Once locked, any of these is a loss of lock:
 
